@@ -1,0 +1,1 @@
+"""jetlvf: Liberty characterisation of sky130_fd_sc_hd sequential cells."""

@@ -1,0 +1,199 @@
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import JetlvfError
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL_DIR = ROOT / "cells"
+LIBRARY = "sky130_fd_sc_hd"
+CELL_NAME = re.compile(r"^[A-Za-z0-9_]+$")
+
+
+class CatalogueError(JetlvfError):
+    pass
+
+
+def kit_root():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CatalogueError("PDK_ROOT is not set; the sky130A kit is needed")
+    kit = Path(pdk_root) / os.environ.get("PDK", "sky130A")
+    if not kit.is_dir():
+        raise CatalogueError(f"no kit at {kit}")
+    return kit
+
+
+def kit_cell_exists(name):
+    return (kit_root() / "libs.ref" / LIBRARY / "mag" / f"{name}.mag").is_file()
+
+
+@dataclass
+class Entry:
+    name: str
+    ports: list[str]                       # subcircuit port order
+    pins: list[dict]
+    pg_pins: list[dict]
+    storage: dict | None = None
+    arcs: list[dict] = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)
+    source: Path | None = None
+
+    def pin(self, name):
+        for pin in self.pins:
+            if pin["name"] == name:
+                return pin
+        raise CatalogueError(f"{self.name}: no pin {name}")
+
+    @property
+    def inputs(self):
+        return [p["name"] for p in self.pins if p["direction"] == "input"]
+
+    @property
+    def outputs(self):
+        return [p["name"] for p in self.pins if p["direction"] == "output"]
+
+
+# FUNCTION STRINGS
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()*+'])|(\S))")
+
+
+def check_function(text, names, cell):
+    """Parse a Liberty boolean expression; raise naming the cell on any fault."""
+    tokens = []
+    for match in TOKEN.finditer(text):
+        name, operator, bad = match.groups()
+        if bad:
+            raise CatalogueError(f"{cell}: garbled function string {text!r} at {bad!r}")
+        if name:
+            if name not in names:
+                raise CatalogueError(f"{cell}: function string {text!r} names {name}, which is no pin or state of the cell")
+            tokens.append(("name", name))
+        elif operator:
+            tokens.append(("op", operator))
+    position = 0
+
+    def primary():
+        nonlocal position
+        if position >= len(tokens):
+            raise CatalogueError(f"{cell}: garbled function string {text!r} (ends early)")
+        kind, value = tokens[position]
+        if kind == "op" and value == "!":
+            position += 1
+            primary()
+        elif kind == "op" and value == "(":
+            position += 1
+            expression()
+            if position >= len(tokens) or tokens[position] != ("op", ")"):
+                raise CatalogueError(f"{cell}: garbled function string {text!r} (unbalanced parenthesis)")
+            position += 1
+        elif kind == "name":
+            position += 1
+        else:
+            raise CatalogueError(f"{cell}: garbled function string {text!r} at {value!r}")
+        while position < len(tokens) and tokens[position] == ("op", "'"):
+            position += 1
+
+    def expression():
+        nonlocal position
+        primary()
+        while position < len(tokens):
+            kind, value = tokens[position]
+            if kind == "op" and value in "&|^*+":
+                position += 1
+                primary()
+            elif kind == "name" or (kind == "op" and value in "!("):
+                primary()
+            else:
+                break
+
+    expression()
+    if position != len(tokens):
+        raise CatalogueError(f"{cell}: garbled function string {text!r}")
+
+
+def load(name):
+    path = CELL_DIR / f"{name}.toml"
+    if not path.is_file():
+        raise CatalogueError(f"{name}: the catalogue does not describe this cell (no {path.relative_to(ROOT)})")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CatalogueError(f"{path.relative_to(ROOT)}: {error}") from None
+    try:
+        entry = Entry(name=data["name"], ports=list(data["ports"]), pins=list(data["pin"]),
+                      pg_pins=list(data["pg_pin"]), storage=data.get("storage"),
+                      arcs=list(data.get("arc", [])), capacitance=dict(data.get("capacitance", {})),
+                      source=path)
+    except KeyError as error:
+        raise CatalogueError(f"{name}: catalogue entry lacks {error.args[0]}") from None
+    if entry.name != name:
+        raise CatalogueError(f"{path.relative_to(ROOT)} describes {entry.name}, not {name}")
+    validate(entry)
+    return entry
+
+
+def validate(entry):
+    cell = entry.name
+    pins = {p.get("name") for p in entry.pins}
+    pg = {p.get("name") for p in entry.pg_pins}
+    for pin in entry.pins:
+        if pin.get("direction") not in ("input", "output"):
+            raise CatalogueError(f"{cell}: pin {pin.get('name')} has no direction input or output")
+    if set(entry.ports) != pins | pg or len(entry.ports) != len(pins | pg):
+        missing = sorted((set(entry.ports) ^ (pins | pg)))
+        raise CatalogueError(f"{cell}: ports and pins disagree on {', '.join(missing)}")
+    names = set(pins)
+    if entry.storage:
+        names |= set(entry.storage.get("names", []))
+        for key in ("next_state", "clocked_on", "clear", "preset", "enable", "data_in"):
+            if key in entry.storage:
+                check_function(entry.storage[key], names, cell)
+    for pin in entry.pins:
+        if "function" in pin:
+            check_function(pin["function"], names, cell)
+    for arc in entry.arcs:
+        for key in ("pin", "related_pin"):
+            if arc.get(key) not in pins:
+                raise CatalogueError(f"{cell}: arc names pin {arc.get(key)}, which the cell does not have")
+
+
+# CELL LISTS
+def read_cell_list(path):
+    """Names from a cells.txt, in order; any bad line stops with every fault named."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise CatalogueError(f"{path}: {error.strerror}") from None
+    faults = []
+    names = []
+    seen = {}
+    for number, raw in enumerate(lines, start=1):
+        text = raw.split("#", 1)[0].strip()
+        where = f"{path}:{number}"
+        if not text:
+            continue
+        if not CELL_NAME.match(text):
+            faults.append(f"{where}: garbled line {raw.strip()!r}; one full cell name a line")
+            continue
+        if text in seen:
+            faults.append(f"{where}: {text} is listed twice (first on line {seen[text]})")
+            continue
+        seen[text] = number
+        if not text.startswith(LIBRARY + "__") or not kit_cell_exists(text):
+            faults.append(f"{where}: unknown cell {text}; {LIBRARY} has no such cell")
+            continue
+        try:
+            load(text)
+        except CatalogueError as error:
+            faults.append(f"{where}: {error}")
+            continue
+        names.append(text)
+    if faults:
+        raise CatalogueError("\n".join(faults))
+    if not names:
+        raise CatalogueError(f"{path}: no cells listed")
+    return names

@@ -1,0 +1,52 @@
+import argparse
+import sys
+
+from . import catalogue
+from .errors import JetlvfError
+
+
+def cmd_extract(args):
+    from . import extract
+    cells = catalogue.read_cell_list(args.cells)
+    extract.extract_cells(cells, args.out, jobs=args.jobs)
+
+
+def cmd_char(args):
+    from . import char
+    cells = catalogue.read_cell_list(args.cells)
+    char.characterise(cells, use=args.use, netlist=args.netlist, out=args.out, jobs=args.jobs,
+                      method=args.method, samples=args.mc, seed=args.seed)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jetlvf", description="Liberty characterisation of sky130_fd_sc_hd sequential cells")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    extract = commands.add_parser("extract", help="extract each listed cell's layout with Magic (C only)")
+    extract.add_argument("cells", help="cell list, one full cell name a line")
+    extract.add_argument("-o", "--out", default="netlists/extracted")
+    extract.add_argument("-j", "--jobs", type=int, default=None)
+    extract.set_defaults(func=cmd_extract)
+
+    char = commands.add_parser("char", help="characterise the listed cells at one use and write USE.lib")
+    char.add_argument("cells")
+    char.add_argument("--use", required=True)
+    char.add_argument("--netlist", choices=["extracted", "plain"], default="extracted")
+    char.add_argument("--method", choices=["mc", "sensitivity"], default="mc")
+    char.add_argument("--mc", type=int, default=100)
+    char.add_argument("--seed", type=int, default=7)
+    char.add_argument("-o", "--out", default="build/lib")
+    char.add_argument("-j", "--jobs", type=int, default=None)
+    char.set_defaults(func=cmd_char)
+
+    args = parser.parse_args(argv)
+    try:
+        args.func(args)
+    except JetlvfError as error:
+        print(f"jetlvf: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

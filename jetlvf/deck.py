@@ -1,0 +1,175 @@
+import functools
+import hashlib
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from .errors import JetlvfError
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "templates"
+CACHE = ROOT / "build" / "cache"
+OPTIONS = "noinit reltol=1e-3"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"     # the kit's start-up settings
+
+
+class DeckError(JetlvfError):
+    pass
+
+
+@functools.cache
+def template(name):
+    return Template((TEMPLATES / name).read_text())
+
+
+@functools.cache
+def ngspice_version():
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise DeckError(f"ngspice cannot be run: {error}") from None
+    for line in result.stdout.splitlines():
+        match = re.search(r"ngspice-\S+", line)
+        if match:
+            return match.group(0)
+    raise DeckError("ngspice -v printed no version line")
+
+
+def spice_number(value):
+    return f"{value:.6g}"
+
+
+def seconds(value_ns):
+    return f"{value_ns:.6g}n"
+
+
+# STIMULUS
+@dataclass
+class Event:
+    pin: str
+    level: int           # 0 or 1
+    start: float         # ns, start of the full ramp
+    ramp: float          # ns, full 0 to 100 % ramp
+
+
+def pwl(start_level, events, vdd):
+    """PWL vector of one source as 'time value' pairs in seconds and volts."""
+    points = [(0.0, start_level * vdd)]
+    level = start_level
+    for event in events:
+        if event.level == level:
+            raise DeckError(f"event drives {event.pin} to {event.level}, which it already holds")
+        if event.start <= points[-1][0]:
+            raise DeckError(f"events on {event.pin} overlap at {event.start} ns")
+        points.append((event.start, level * vdd))
+        points.append((event.start + event.ramp, event.level * vdd))
+        level = event.level
+    return " ".join(f"{seconds(time)} {spice_number(volts)}" for time, volts in points)
+
+
+def parse_assignment(text, cell):
+    pin, _, level = text.partition("=")
+    if level.strip() not in ("0", "1") or not pin.strip():
+        raise DeckError(f"{cell}: stimulus step {text!r} is not PIN=0 or PIN=1")
+    return pin.strip(), int(level)
+
+
+# BLOCKS AND DECKS
+@dataclass
+class Block:
+    name: str
+    text: str                       # control lines; {results} stands for the results file
+    key: str = ""
+
+    def with_results(self, path):
+        return self.text.replace("{results}", path)
+
+
+@dataclass
+class Deck:
+    cell: str
+    use: str
+    common: Template
+    fields: dict
+    netlist: Path
+    models: str
+    blocks: list[Block] = field(default_factory=list)
+
+    def common_text(self):
+        return self.common.safe_substitute(self.fields, control="{control}", blocks="{blocks}")
+
+    def add(self, name, text):
+        block = Block(name, text)
+        block.key = block_key(self, block)
+        self.blocks.append(block)
+        return block
+
+    def text(self, blocks, results_name):
+        control = []
+        for block in blocks:
+            results = results_name(block)
+            control.append(f"* BLOCK {block.name}")
+            control.append(f'echo "* {block.name} {block.key}" > {results}')
+            control.append(block.with_results(results))
+            control.append(f'echo "end = {block.key}" >> {results}')
+        names = ", ".join(block.name for block in blocks)
+        return self.common_text().replace("{control}", "\n".join(control)).replace("{blocks}", names)
+
+
+def block_key(deck, block):
+    """Cache key of a block: its own text and everything of the deck that can change its results."""
+    digest = hashlib.sha256()
+    for part in (SPICEINIT, deck.common_text(), block.text, Path(deck.netlist).read_text(), deck.models,
+                 ngspice_version()):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+# RESULTS
+def parse_results(text, origin):
+    """'name = value' lines to a dict; an empty value or 'failed' reads as None."""
+    values = {}
+    complete = False
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        name, equals, value = line.partition("=")
+        name, value = name.strip(), value.strip()
+        if not equals or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+            raise DeckError(f"{origin}:{number}: unparsed results line {line!r}")
+        if name == "end":
+            complete = True
+            continue
+        if value in ("", "failed"):
+            values[name] = None
+            continue
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise DeckError(f"{origin}:{number}: value of {name} is not a number: {value!r}") from None
+    if not complete:
+        raise DeckError(f"{origin}: results end early (no end line)")
+    return values
+
+
+def cache_path(key):
+    return CACHE / f"{key}.txt"
+
+
+def cached(block):
+    path = cache_path(block.key)
+    if path.is_file():
+        return parse_results(path.read_text(), path)
+    return None
+
+
+def store(block, text):
+    CACHE.mkdir(parents=True, exist_ok=True)
+    path = cache_path(block.key)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(text)
+    temporary.replace(path)

@@ -1,0 +1,2 @@
+class JetlvfError(Exception):
+    """An input or run fault that stops a command with a message and writes nothing."""

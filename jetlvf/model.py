@@ -1,0 +1,63 @@
+from dataclasses import dataclass, field
+
+
+@dataclass
+class Table:
+    kind: str                      # cell_rise, fall_transition, rise_constraint, ...
+    index_1: list[float]           # ns
+    index_2: list[float] | None    # pF for delays, ns for constraints; None for one-axis tables
+    values: list[list[float]]      # values[i][j] over index_1 x index_2, ns
+
+
+@dataclass
+class Timing:
+    related_pin: str
+    timing_type: str               # rising_edge, clear, setup_rising, ...
+    timing_sense: str | None       # non_unate, positive_unate, ...
+    tables: list[Table]
+    when: str | None = None
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str                 # input, output
+    clock: bool = False
+    function: str | None = None
+    capacitance: float | None = None         # pF
+    rise_capacitance: float | None = None
+    fall_capacitance: float | None = None
+    max_transition: float | None = None      # ns
+    max_capacitance: float | None = None     # pF
+    timings: list[Timing] = field(default_factory=list)
+
+
+@dataclass
+class PgPin:
+    name: str
+    pg_type: str                   # primary_power, primary_ground, nwell, pwell
+    voltage_name: str
+
+
+@dataclass
+class Storage:
+    group: str                     # ff, latch
+    names: tuple[str, str]         # ("IQ", "IQ_N")
+    attributes: dict[str, str]     # next_state, clocked_on, clear, preset, ...
+
+
+@dataclass
+class Cell:
+    name: str
+    area: float                    # um2
+    pg_pins: list[PgPin]
+    pins: list[Pin]
+    storage: Storage | None = None
+    comments: list[str] = field(default_factory=list)
+
+
+@dataclass
+class Library:
+    use: str                       # typ, hot125, cold-40
+    cells: list[Cell]
+    comments: list[str] = field(default_factory=list)

@@ -1,0 +1,525 @@
+import argparse
+import json
+import math
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+from liberty.parser import parse_liberty
+
+from . import catalogue, corners, deck
+from .errors import JetlvfError
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "templates" / "chain.sp"
+STA_SCRIPT = ROOT / "sta" / "paths.tcl"
+MODELS = Path("libs.tech") / "combined" / "sky130.lib.spice"
+CELL = "sky130_fd_sc_hd__dfrtp_4"
+BOUND_PCT = 10.0
+EDGES = ("rise", "fall")
+
+# A hung tool must fail the check instead of stalling CI. The guard is far above a normal
+# run and never shapes a result.
+HANG_GUARD = 1800
+
+
+class PathError(JetlvfError):
+    pass
+
+
+# CHAIN
+@dataclass(frozen=True)
+class Endpoint:
+    name: str            # OpenSTA pin or port
+    node: str            # SPICE node, the driving flop's Q
+    launch: str          # launching flop instance
+    wire_ff: float       # lumped wire capacitance
+    rise_edge: int       # clock rising edge that launches the rise, counted from 1
+    fall_edge: int
+
+
+@dataclass(frozen=True)
+class Chain:
+    top: str = "chain"
+    clock: str = "clk"
+    reset: str = "reset_b"
+    data: str = "din"
+    output: str = "q"
+    flops: int = 4
+    wires_ff: tuple = (5.0, 20.0, 50.0, 150.0)   # d2, d3, d4, then the output port
+    clock_slew_ns: float = 0.1                   # 20-80 %, off the kit's index points
+    data_slew_ns: float = 0.1
+    period_ns: float = 4.0
+    first_edge_ns: float = 4.0                   # 50 % point of the first rising clock edge
+    reset_release_ns: float = 1.0
+    step_ps: float = 5.0
+
+    def net(self, stage):
+        """Net on Q of flop 'stage' (1-based); the last flop drives the output port."""
+        return self.output if stage == self.flops else f"d{stage + 1}"
+
+    def d_net(self, stage):
+        return self.data if stage == 1 else self.net(stage - 1)
+
+    @property
+    def endpoints(self):
+        points = []
+        for stage in range(1, self.flops + 1):
+            net = self.net(stage)
+            name = self.output if stage == self.flops else f"ff{stage + 1}/D"
+            points.append(Endpoint(name, net, f"ff{stage}", self.wires_ff[stage - 1], stage, stage + 1))
+        return points
+
+    @property
+    def clock_edges(self):
+        return self.flops + 1
+
+    @property
+    def stop_ns(self):
+        return self.first_edge_ns + (self.clock_edges - 1) * self.period_ns + self.period_ns / 2
+
+
+CHAIN = Chain()
+
+
+def verilog(chain):
+    lines = [f"module {chain.top} ({chain.clock}, {chain.reset}, {chain.data}, {chain.output});",
+             f"  input {chain.clock}, {chain.reset}, {chain.data};",
+             f"  output {chain.output};"]
+    internal = [chain.net(stage) for stage in range(1, chain.flops)]
+    lines.append(f"  wire {', '.join(internal)};")
+    for stage in range(1, chain.flops + 1):
+        lines.append(f"  {CELL} ff{stage} (.CLK({chain.clock}), .D({chain.d_net(stage)}), "
+                     f".RESET_B({chain.reset}), .Q({chain.net(stage)}));")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+# LIBRARY HEADER
+THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall",
+              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+              "slew_derate_from_library")
+
+
+def parse_library(lib_path):
+    path = Path(lib_path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PathError(f"{path}: {error.strerror}") from None
+    try:
+        return parse_liberty(text)
+    except Exception as error:
+        raise PathError(f"{path}: the library does not parse ({error})") from None
+
+
+def thresholds(library, origin):
+    values = {}
+    for name in THRESHOLDS:
+        value = library[name]
+        if value is None:
+            raise PathError(f"{origin}: the library header has no {name}")
+        try:
+            values[name] = float(value)
+        except (TypeError, ValueError):
+            raise PathError(f"{origin}: garbled {name} {value!r}") from None
+    for edge in EDGES:
+        lower = values[f"slew_lower_threshold_pct_{edge}"]
+        upper = values[f"slew_upper_threshold_pct_{edge}"]
+        if not 0 <= lower < upper <= 100:
+            raise PathError(f"{origin}: slew thresholds {lower} and {upper} % for {edge} are not in order")
+    if values["slew_derate_from_library"] <= 0:
+        raise PathError(f"{origin}: slew_derate_from_library must be above zero")
+    return values
+
+
+def ramp_ns(slew_ns, edge, header):
+    """Full 0-100 % length of a linear ramp whose table slew is slew_ns."""
+    span = header[f"slew_upper_threshold_pct_{edge}"] - header[f"slew_lower_threshold_pct_{edge}"]
+    return slew_ns * header["slew_derate_from_library"] * 100.0 / span
+
+
+# STIMULUS
+def pwl(edges, slew_ns, header, vdd):
+    """PWL text for a source starting low; edges are (time of the 50 % point in ns, edge)."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for centre, edge in edges:
+        ramp = ramp_ns(slew_ns, edge, header)
+        pct = header[f"input_threshold_pct_{edge}"] / 100.0
+        start = centre - (pct if edge == "rise" else 1.0 - pct) * ramp
+        if start <= points[-1][0]:
+            raise PathError(f"stimulus edges overlap at {centre} ns")
+        target = vdd if edge == "rise" else 0.0
+        points += [(start, level), (start + ramp, target)]
+        level = target
+    return " ".join(f"{when:.6g}n {volts:.6g}" for when, volts in points)
+
+
+def clock_edges(chain):
+    edges = []
+    for number in range(chain.clock_edges):
+        rise = chain.first_edge_ns + number * chain.period_ns
+        edges += [(rise, "rise"), (rise + chain.period_ns / 2, "fall")]
+    return edges
+
+
+# SPICE DECK
+def subckt_ports(netlist, cell):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise PathError(f"{netlist}: {error.strerror}") from None
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = words[2:]
+            for more in lines[number + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise PathError(f"{netlist}: no .subckt {cell}")
+
+
+def deck_text(chain, use, header, netlist, models, results):
+    ports = subckt_ports(netlist, CELL)
+    expected = catalogue.load(CELL).ports
+    if sorted(ports) != sorted(expected):
+        raise PathError(f"{netlist}: subckt {CELL} has ports {' '.join(ports)}, expected {' '.join(expected)}")
+
+    supplies = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr"}
+    instances = []
+    for stage in range(1, chain.flops + 1):
+        nets = dict(supplies, CLK=chain.clock, D=chain.d_net(stage), RESET_B=chain.reset, Q=chain.net(stage))
+        instances.append(f"xff{stage} {' '.join(nets[port] for port in ports)} {CELL}")
+    wires = [f"cwire_{point.node} {point.node} 0 {point.wire_ff:g}f" for point in chain.endpoints]
+
+    measures, echoes = [], []
+    clock_level = use.vdd * header["input_threshold_pct_rise"] / 100.0
+    for point in chain.endpoints:
+        for edge in EDGES:
+            name = f"{point.node}_{edge}"
+            level = use.vdd * header[f"output_threshold_pct_{edge}"] / 100.0
+            count = point.rise_edge if edge == "rise" else point.fall_edge
+            measures.append(f"meas tran {name} trig v({chain.clock}) val={clock_level:.6g} rise={count} "
+                            f"targ v({point.node}) val={level:.6g} {edge}=1")
+            echoes.append(f'echo "{name} = $&{name}" >> {results}')
+
+    data_centre = chain.first_edge_ns - chain.period_ns / 2
+    fields = {
+        "cell": CELL, "use": use.name, "models": models, "section": use.section, "netlist": Path(netlist).resolve(),
+        "temp": f"{use.temp:g}", "vdd": f"{use.vdd:g}", "options": deck.OPTIONS,
+        "clock": chain.clock, "reset": chain.reset, "data": chain.data,
+        "clock_pwl": pwl(clock_edges(chain), chain.clock_slew_ns, header, use.vdd),
+        "reset_pwl": pwl([(chain.reset_release_ns, "rise")], chain.data_slew_ns, header, use.vdd),
+        "data_pwl": pwl([(data_centre, "rise"), (data_centre + chain.period_ns, "fall")],
+                        chain.data_slew_ns, header, use.vdd),
+        "instances": "\n".join(instances), "wires": "\n".join(wires),
+        "step": f"{chain.step_ps:g}p", "stop": f"{chain.stop_ns:g}n",
+        "measures": "\n".join(measures), "echoes": "\n".join(echoes), "results": results,
+    }
+    try:
+        return Template(TEMPLATE.read_text()).substitute(fields)
+    except OSError as error:
+        raise PathError(f"{TEMPLATE}: {error.strerror}") from None
+    except (KeyError, ValueError) as error:
+        raise PathError(f"{TEMPLATE}: bad placeholder {error}") from None
+
+
+def parse_results(text, origin, names):
+    """Delays in ns from the deck's 'name = value' lines; every name must be there once, as a number."""
+    values = {}
+    complete = False
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+            raise PathError(f"{origin}:{number}: unparsed line {line!r}")
+        if name == "end":
+            complete = True
+            continue
+        if name not in names:
+            raise PathError(f"{origin}:{number}: unexpected result {name}")
+        if name in values:
+            raise PathError(f"{origin}:{number}: {name} is given twice")
+        if value in ("", "failed"):
+            raise PathError(f"{origin}:{number}: measurement {name} failed")
+        try:
+            seconds = float(value)
+        except ValueError:
+            raise PathError(f"{origin}:{number}: {name} is not a number: {value!r}") from None
+        if not math.isfinite(seconds) or seconds <= 0:
+            raise PathError(f"{origin}:{number}: {name} = {value} is no delay")
+        values[name] = seconds * 1e9
+    if not complete:
+        raise PathError(f"{origin}: results end early (no end line)")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise PathError(f"{origin}: no result for {', '.join(missing)}")
+    return values
+
+
+def error_lines(text, origin):
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.lstrip().lower().startswith("error"):
+            raise PathError(f"{origin}:{number}: {line.strip()}")
+
+
+def run_tool(command, folder, label, env=None):
+    try:
+        process = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=env, timeout=HANG_GUARD)
+    except FileNotFoundError:
+        raise PathError(f"{label}: {command[0]} is not on PATH") from None
+    except OSError as error:
+        raise PathError(f"{label}: {command[0]} cannot be run ({error})") from None
+    except subprocess.TimeoutExpired:
+        raise PathError(f"{label}: {command[0]} hung for {HANG_GUARD} s in {folder}") from None
+    return process
+
+
+def run_spice(chain, use, header, netlist, folder):
+    kit_models = catalogue.kit_root() / MODELS
+    if not kit_models.is_file():
+        raise PathError(f"the model library {kit_models} is missing")
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise PathError(f"netlist {netlist} is missing")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    results = folder / "chain.results"
+    results.unlink(missing_ok=True)
+    (folder / "chain.sp").write_text(deck_text(chain, use, header, netlist, kit_models, results.name))
+    (folder / ".spiceinit").write_text(deck.SPICEINIT)
+
+    started = time.monotonic()
+    process = run_tool(["ngspice", "-b", "chain.sp"], folder, f"chain at {use.name}")
+    seconds = time.monotonic() - started
+    (folder / "ngspice.out").write_text(process.stdout)
+    (folder / "ngspice.err").write_text(process.stderr)
+    error_lines(process.stdout, folder / "ngspice.out")
+    error_lines(process.stderr, folder / "ngspice.err")
+    if process.returncode != 0:
+        raise PathError(f"ngspice exited with {process.returncode} on the chain; see {folder}")
+    if not results.is_file():
+        raise PathError(f"ngspice wrote no results ({results})")
+
+    names = [f"{point.node}_{edge}" for point in chain.endpoints for edge in EDGES]
+    values = parse_results(results.read_text(), results, names)
+    delays = {(point.name, edge): values[f"{point.node}_{edge}"] for point in chain.endpoints for edge in EDGES}
+    return delays, seconds
+
+
+# OPENSTA
+def tcl_list(items):
+    return "{" + " ".join(str(item) for item in items) + "}"
+
+
+def sta_setup(chain, lib_path, verilog_path):
+    loads = []
+    port_loads = []
+    for point in chain.endpoints:
+        target = port_loads if point.node == chain.output else loads
+        target += [point.node, f"{point.wire_ff * 1e-15:.6g}"]
+    endpoints = []
+    for point in chain.endpoints:
+        endpoints += [point.name, point.launch]
+    return "\n".join([
+        f"set liberty_file {{{Path(lib_path).resolve()}}}",
+        f"set verilog_file {{{Path(verilog_path).resolve()}}}",
+        f"set top {chain.top}",
+        f"set clock_port {chain.clock}",
+        f"set period {chain.period_ns * 1e-9:.6g}",
+        f"set clock_slew {chain.clock_slew_ns * 1e-9:.6g}",
+        f"set data_ports {tcl_list([chain.data])}",
+        f"set data_slew {chain.data_slew_ns * 1e-9:.6g}",
+        f"set output_ports {tcl_list([chain.output])}",
+        f"set tied_high {tcl_list([chain.reset])}",
+        f"set net_loads {tcl_list(loads)}",
+        f"set port_loads {tcl_list(port_loads)}",
+        f"set endpoints {tcl_list(endpoints)}",
+        f"source {{{STA_SCRIPT}}}",
+    ]) + "\n"
+
+
+PROBLEM = re.compile(r"\b(warning|error)\b", re.IGNORECASE)
+NUMBER = r"([-+0-9.eE]+)"
+
+
+def parse_sta(text, origin, chain):
+    """Arrivals in ns from the OpenSTA log; any warning, error or missing line fails."""
+    scale = None
+    arrivals = {}
+    clock_slews = {}
+    complete = False
+    expected = {point.name: point for point in chain.endpoints}
+    for number, line in enumerate(text.splitlines(), start=1):
+        where = f"{origin}:{number}"
+        if PROBLEM.search(line):
+            raise PathError(f"{where}: OpenSTA says {line.strip()!r}")
+        words = line.split()
+        if not words or words[0] not in ("UNIT", "ARRIVAL", "CLOCK_SLEW", "END"):
+            continue
+        try:
+            if words[0] == "UNIT":
+                if len(words) != 3 or words[1] != "time":
+                    raise ValueError
+                scale = float(words[2])
+            elif words[0] == "ARRIVAL":
+                if len(words) != 6 or words[1] not in expected or words[2] not in EDGES:
+                    raise ValueError
+                key = (words[1], words[2])
+                if key in arrivals:
+                    raise PathError(f"{where}: arrival at {words[1]} {words[2]} given twice")
+                launch = expected[words[1]].launch
+                if words[4] != f"{launch}/Q" or words[5] != "clk":
+                    raise PathError(f"{where}: the path to {words[1]} starts at {words[4]} on clock {words[5]}, "
+                                    f"not at {launch}/Q on clk")
+                arrivals[key] = float(words[3])
+            elif words[0] == "CLOCK_SLEW":
+                if len(words) != 4 or words[2] not in EDGES:
+                    raise ValueError
+                clock_slews[(words[1], words[2])] = float(words[3])
+            else:
+                if len(words) != 1:
+                    raise ValueError
+                complete = True
+        except ValueError:
+            raise PathError(f"{where}: unparsed line {line.strip()!r}") from None
+    if not complete:
+        raise PathError(f"{origin}: the OpenSTA report ends early (no END line)")
+    if scale is None or not scale > 0:
+        raise PathError(f"{origin}: the OpenSTA report gives no time unit")
+
+    missing = [f"{name} {edge}" for name in expected for edge in EDGES if (name, edge) not in arrivals]
+    if missing:
+        raise PathError(f"{origin}: no arrival for {', '.join(missing)}")
+    # A clock pin slew other than the port's input transition means OpenSTA timed an ideal clock.
+    for point in chain.endpoints:
+        pin = f"{point.launch}/CLK"
+        slew = clock_slews.get((pin, "rise"))
+        if slew is None:
+            raise PathError(f"{origin}: no clock slew at {pin}")
+        if abs(slew * scale * 1e9 - chain.clock_slew_ns) > 1e-6:
+            raise PathError(f"{origin}: clock slew at {pin} is {slew}, "
+                            f"not the input transition of {chain.clock_slew_ns} ns")
+    return {key: value * scale * 1e9 for key, value in arrivals.items()}
+
+
+def run_sta(lib_path, folder, chain=CHAIN):
+    """OpenSTA arrivals in ns at every endpoint of the chain, keyed by (endpoint, edge)."""
+    lib_path = Path(lib_path)
+    if not lib_path.is_file():
+        raise PathError(f"library {lib_path} is missing")
+    if not STA_SCRIPT.is_file():
+        raise PathError(f"{STA_SCRIPT} is missing")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    verilog_path = folder / f"{chain.top}.v"
+    verilog_path.write_text(verilog(chain))
+    (folder / "run.tcl").write_text(sta_setup(chain, lib_path, verilog_path))
+
+    process = run_tool(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], folder, "OpenSTA on the chain")
+    log = folder / "sta.log"
+    log.write_text(process.stdout + process.stderr)
+    if process.returncode != 0:
+        raise PathError(f"OpenSTA exited with {process.returncode}; see {log}")
+    return parse_sta(process.stdout + process.stderr, log, chain)
+
+
+# COMPARISON
+def compare(sta, spice, bound_pct=BOUND_PCT):
+    """Rows of (endpoint, edge, sta, spice, error %) and the worst; an arrival on one side only fails."""
+    if set(sta) != set(spice):
+        only = sorted(set(sta) ^ set(spice))
+        raise PathError(f"OpenSTA and ngspice disagree on the endpoints: {only}")
+    if not sta:
+        raise PathError("no arrivals to compare")
+    rows = []
+    for key in spice:
+        reference = spice[key]
+        if not reference > 0:
+            raise PathError(f"ngspice delay at {key[0]} {key[1]} is {reference} ns, which is no delay")
+        error = 100.0 * (sta[key] - reference) / reference
+        rows.append({"endpoint": key[0], "edge": key[1], "sta_ns": sta[key], "spice_ns": reference,
+                     "error_pct": error, "passed": abs(error) <= bound_pct})
+    worst = max(rows, key=lambda row: abs(row["error_pct"]))
+    return rows, worst, all(row["passed"] for row in rows)
+
+
+def check_paths(lib_path, use_name, netlist_dir="netlists/extracted", out_dir=None, bound_pct=BOUND_PCT,
+                chain=CHAIN):
+    use = corners.load(use_name)
+    lib_path = Path(lib_path)
+    netlist_dir = Path(netlist_dir)
+    if not netlist_dir.is_absolute():
+        netlist_dir = ROOT / netlist_dir
+    out_dir = Path(out_dir) if out_dir else ROOT / "build" / "paths" / use.name
+    (out_dir / "paths.json").unlink(missing_ok=True)
+
+    if not lib_path.is_file():
+        raise PathError(f"library {lib_path} is missing")
+    header = thresholds(parse_library(lib_path), lib_path)
+    sta = run_sta(lib_path, out_dir / "sta", chain)
+    spice, seconds = run_spice(chain, use, header, netlist_dir / f"{CELL}.spice", out_dir / "spice")
+    rows, worst, passed = compare(sta, spice, bound_pct)
+
+    wires = {point.name: point.wire_ff for point in chain.endpoints}
+    for row in rows:
+        row["wire_ff"] = wires[row["endpoint"]]
+    report = {
+        "use": use.name, "library": str(lib_path), "cell": CELL, "bound_pct": bound_pct,
+        "models": use.section, "vdd": use.vdd, "temp": use.temp,
+        "clock_slew_ns": chain.clock_slew_ns, "data_slew_ns": chain.data_slew_ns,
+        "period_ns": chain.period_ns, "step_ps": chain.step_ps,
+        "rows": rows, "worst": worst, "passed": passed,
+        "spice_seconds": round(seconds, 2), "out_dir": str(out_dir),
+    }
+    (out_dir / "paths.json").write_text(json.dumps(report, indent=2) + "\n")
+    return report
+
+
+# REPORT
+def table(report):
+    lines = [f"timed paths of {report['cell']} at {report['use']} ({report['library']}), "
+             f"clock slew {report['clock_slew_ns']} ns, bound {report['bound_pct']:g} %",
+             f"{'endpoint':<10} {'wire fF':>8} {'edge':<5} {'OpenSTA ns':>11} {'ngspice ns':>11} {'error %':>8}"]
+    for row in report["rows"]:
+        mark = "" if row["passed"] else "  MISS"
+        lines.append(f"{row['endpoint']:<10} {row['wire_ff']:>8g} {row['edge']:<5} {row['sta_ns']:>11.4f} "
+                     f"{row['spice_ns']:>11.4f} {row['error_pct']:>+8.2f}{mark}")
+    worst = report["worst"]
+    verdict = "pass" if report["passed"] else "FAIL"
+    lines.append(f"worst {worst['endpoint']} {worst['edge']} {worst['error_pct']:+.2f} %: {verdict} "
+                 f"(ngspice {report['spice_seconds']} s)")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jetlvf paths",
+                                     description="compare OpenSTA arrivals on a dfrtp_4 chain with ngspice")
+    parser.add_argument("library")
+    parser.add_argument("--use", required=True)
+    parser.add_argument("--netlist-dir", default="netlists/extracted")
+    parser.add_argument("-o", "--out", default=None)
+    args = parser.parse_args(argv)
+    try:
+        report = check_paths(args.library, args.use, args.netlist_dir, args.out)
+    except JetlvfError as error:
+        print(f"jetlvf: {error}", file=sys.stderr)
+        return 2
+    print(table(report))
+    return 0 if report["passed"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

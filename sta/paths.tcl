@@ -1,0 +1,53 @@
+# LIBRARY AND DESIGN
+read_liberty $liberty_file
+read_verilog $verilog_file
+link_design $top
+
+set time_scale [sta::unit_scale time]
+set cap_scale [sta::unit_scale capacitance]
+puts "UNIT time $time_scale"
+
+# CONSTRAINTS
+# The clock is propagated so that every CLK pin sees the port's input transition. An ideal
+# clock would reach the flops with a zero slew.
+create_clock -name clk -period [expr {$period / $time_scale}] [get_ports $clock_port]
+set_propagated_clock [all_clocks]
+set_input_transition [expr {$clock_slew / $time_scale}] [get_ports $clock_port]
+set_input_transition [expr {$data_slew / $time_scale}] [get_ports $data_ports]
+set_input_delay 0 -clock clk [get_ports $data_ports]
+set_output_delay 0 -clock clk [get_ports $output_ports]
+
+# RESET_B is tied high as in the SPICE run after its initial clear. This also disables the
+# RESET_B to Q arcs, so every arrival comes from the clock.
+foreach port $tied_high {
+  set_case_analysis 1 [get_ports $port]
+}
+
+foreach {net cap} $net_loads {
+  set_load [expr {$cap / $cap_scale}] [get_nets $net]
+}
+foreach {port cap} $port_loads {
+  set_load -pin_load [expr {$cap / $cap_scale}] [get_ports $port]
+}
+
+# ARRIVALS
+foreach {endpoint launch} $endpoints {
+  set object [get_pins -quiet $endpoint]
+  if {[llength $object] == 0} {
+    set object [get_ports $endpoint]
+  }
+  foreach edge {rise fall} {
+    report_checks -${edge}_to $object -path_delay max -fields {slew cap input_pins} -digits 5
+    set ends [find_timing_paths -${edge}_to $object -path_delay max]
+    if {[llength $ends] != 1} {
+      puts "MISSING $endpoint $edge"
+      continue
+    }
+    set last [lindex [get_property $ends points] end]
+    set origin [get_full_name [get_property $ends startpoint]]
+    set clock [get_name [get_property $ends startpoint_clock]]
+    puts "ARRIVAL $endpoint $edge [get_property $last arrival] $origin $clock"
+  }
+  puts "CLOCK_SLEW $launch/CLK rise [get_property [get_pins $launch/CLK] slew_max_rise]"
+}
+puts "END"

@@ -1,0 +1,5 @@
+* ${label}
+${alters}
+tran ${step} ${stop} 0 ${step}
+${measures}
+destroy all

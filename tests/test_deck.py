@@ -1,0 +1,107 @@
+from string import Template
+
+import pytest
+
+from jetlvf import deck as decks
+from jetlvf import run
+
+CASES = decks.ROOT / "tests" / "cases"
+COMMON = Template("""* deck test ${blocks}
+.include "${netlist}"
+va A 0 pwl(0 0 1n 0 1.1n 1)
+x1 A Y rc_cell
+.control
+set num_threads=1
+${control}
+.endc
+.end
+""")
+
+
+def make_deck(netlist, control):
+    deck = decks.Deck("rc_cell", "test", COMMON, {"netlist": str(netlist)}, netlist, "none")
+    deck.add("only", control)
+    return deck
+
+
+@pytest.fixture
+def cache(tmp_path, monkeypatch):
+    monkeypatch.setattr(decks, "CACHE", tmp_path / "cache")
+    return tmp_path
+
+
+MEASURE = """tran 10p 10n
+meas tran y_half when v(Y)=0.5 rise=1
+meas tran y_never when v(Y)=2 rise=1
+echo "y_half = $&y_half" >> {results}
+echo "y_never = $&y_never" >> {results}
+destroy all"""
+
+
+def test_failed_measure_reads_as_failed(cache):
+    netlist = CASES / "rc_cell.spice"
+    results = run.run_deck(make_deck(netlist, MEASURE), cache / "run")
+    values = results["only"]
+    assert values["y_half"] == pytest.approx(1.05e-9 + 0.693e-9, rel=0.02)   # ramp midpoint plus RC ln 2
+    assert values["y_never"] is None
+    cached_text = decks.cached(make_deck(netlist, MEASURE).blocks[0])
+    assert cached_text["y_never"] is None
+
+
+def test_error_line_fails_the_deck(cache):
+    netlist = CASES / "rc_cell.spice"
+    with pytest.raises(decks.DeckError, match="no such"):
+        run.run_deck(make_deck(netlist, "alter vnothere dc = 1\n" + MEASURE), cache / "run")
+
+
+def test_refused_parameter_fails_the_deck(cache):
+    netlist = CASES / "rc_cell.spice"
+    with pytest.raises(decks.DeckError, match="Error"):
+        run.run_deck(make_deck(netlist, "alter va nosuch = 2\n" + MEASURE), cache / "run")
+
+
+def test_cache_misses_after_netlist_change(cache):
+    netlist = cache / "rc_cell.spice"
+    netlist.write_text((CASES / "rc_cell.spice").read_text())
+    first = make_deck(netlist, MEASURE).blocks[0].key
+    run.run_deck(make_deck(netlist, MEASURE), cache / "run")
+    assert decks.cached(make_deck(netlist, MEASURE).blocks[0]) is not None
+    netlist.write_text(netlist.read_text().replace("1k", "2k"))
+    changed = make_deck(netlist, MEASURE).blocks[0]
+    assert changed.key != first
+    assert decks.cached(changed) is None
+    assert run.run_deck(make_deck(netlist, MEASURE), cache / "run")["only"]["y_half"] == pytest.approx(
+        1.05e-9 + 2 * 0.693e-9, rel=0.02)
+
+
+def test_cache_misses_after_common_part_change(cache):
+    netlist = CASES / "rc_cell.spice"
+    hot = decks.Deck("rc_cell", "hot", Template(COMMON.template.replace("* deck", ".temp 125\n* deck")),
+                     {"netlist": str(netlist)}, netlist, "none")
+    cold = decks.Deck("rc_cell", "hot", Template(COMMON.template.replace("* deck", ".temp 150\n* deck")),
+                      {"netlist": str(netlist)}, netlist, "none")
+    assert hot.add("only", MEASURE).key != cold.add("only", MEASURE).key
+
+
+def test_results_parsing_faults():
+    assert decks.parse_results("a = 1.5\nb = failed\nc =\nend = x\n", "t") == {"a": 1.5, "b": None, "c": None}
+    with pytest.raises(decks.DeckError, match="end"):
+        decks.parse_results("a = 1.5\n", "t")
+    with pytest.raises(decks.DeckError, match="unparsed"):
+        decks.parse_results("a 1.5\nend = x\n", "t")
+    with pytest.raises(decks.DeckError, match="not a number"):
+        decks.parse_results("a = 1.5x\nend = x\n", "t")
+
+
+def test_output_check():
+    assert run.check_output("Error: measure  p1_o50  when(WHEN) : out of interval\n", "t") == {"p1_o50"}
+    with pytest.raises(decks.DeckError):
+        run.check_output("Note: fine\nError: no such parameter nosuch.\n", "t")
+    assert run.check_output("Warning: Eta0 = -0.02 is negative.\n", "t") == set()
+
+
+def test_pwl_rejects_no_change():
+    events = [decks.Event("D", 1, 1.0, 0.1), decks.Event("D", 1, 2.0, 0.1)]
+    with pytest.raises(decks.DeckError):
+        decks.pwl(0, events, 1.8)
+    assert decks.pwl(0, events[:1], 1.8) == "0n 0 1n 0 1.1n 1.8"
