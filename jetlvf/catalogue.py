@@ -30,6 +30,22 @@ def kit_cell_exists(name):
     return (kit_root() / "libs.ref" / LIBRARY / "mag" / f"{name}.mag").is_file()
 
 
+def cell_area(name):
+    """Area in um2 from the SIZE of the cell's macro in the kit's LEF."""
+    lef = kit_root() / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
+    try:
+        text = lef.read_text()
+    except OSError as error:
+        raise CatalogueError(f"{lef}: {error.strerror}") from None
+    match = re.search(rf"^MACRO {name}\s*$(.*?)^END {name}\s*$", text, re.S | re.M)
+    if not match:
+        raise CatalogueError(f"{name}: no MACRO in {lef}")
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1), re.M)
+    if not size:
+        raise CatalogueError(f"{name}: its MACRO in {lef} has no SIZE")
+    return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
 @dataclass
 class Entry:
     name: str

@@ -1,5 +1,7 @@
+import hashlib
 import json
 import math
+import re
 import os
 import time
 from dataclasses import dataclass, field
@@ -15,8 +17,11 @@ MODELS = "libs.tech/combined/sky130.lib.spice"
 NETLISTS = ROOT / "netlists"
 START_NS = 0.2                  # first prepare edge
 CALIBRATION_WINDOW_NS = 20.0
-WINDOW_FACTOR = 3.0             # settle time multiple after the measured edge
-WINDOW_FLOOR_NS = 0.5
+WINDOW_FACTOR = 2.0             # multiple of the sharp-edge settle time after each edge
+WINDOW_FLOOR_NS = 0.3
+MAX_STEP_NS = 0.01              # see the timestep study in doc/method.rst
+MIN_STEP_NS = 0.0005
+STEPS_PER_SLEW = 25
 LEVEL_BAND = 0.10               # output within 10 % of its rail before and after an edge
 STUDY_AGREE_PCT = 0.5
 STUDY_AGREE_PS = 0.2
@@ -36,12 +41,15 @@ class Edge:
     output: str                     # rise or fall
     start: dict
     prepare: list
+    sides: list                     # extra prepare steps, one list a side state
     measured: tuple                 # (pin, level)
     index_1: list                   # input slews, ns
     index_2: list                   # loads, pF
     values: dict = field(default_factory=dict)       # (slew, load) -> (delay, transition)
     failed: list = field(default_factory=list)
     probes: list = field(default_factory=list)
+    spread: float = 0.0             # largest delay difference between side states, ns
+    raw: dict = field(default_factory=dict)          # (slew, load, side) -> (delay, transition)
     added: list = field(default_factory=list)
 
     @property
@@ -61,6 +69,20 @@ class Point:
     load: float
     step: float = 0.0
     marker: str = ""
+    side: int = 0
+
+
+def interpolate(pairs, load):
+    """Linear in load between calibrated (load, value) pairs, clamped below and scaled above."""
+    loads = [item[0] for item in pairs]
+    values = [item[1] for item in pairs]
+    if load <= loads[0]:
+        return values[0]
+    if load >= loads[-1]:
+        return values[-1] * load / loads[-1]
+    k = tables.interval(loads, load)
+    u = (load - loads[k]) / (loads[k + 1] - loads[k])
+    return values[k] + u * (values[k + 1] - values[k])
 
 
 class Bench:
@@ -71,33 +93,26 @@ class Bench:
         self.use = use
         self.kit = kit
         self.netlist = netlist
-        self.thresholds = kit.thresholds()
-        span = (self.thresholds["slew_upper_rise"] - self.thresholds["slew_lower_rise"]) / 100
-        self.ramp_per_slew = 1 / span
+        self.thresholds = kitlib.thresholds(kit.header)
         self.settle = None          # (load, settle ns) pairs from calibration
+        self.slews = None           # (load, output slew ns) pairs from calibration
         self.counter = 0
 
     # TIMING
-    def ramp(self, slew):
-        return slew * self.ramp_per_slew
+    def ramp(self, slew, edge="rise"):
+        return self.thresholds.full_ramp(slew, edge)
 
     def window(self, load):
         if self.settle is None:
             return CALIBRATION_WINDOW_NS
-        loads = [item[0] for item in self.settle]
-        settles = [item[1] for item in self.settle]
-        if load <= loads[0]:
-            settle = settles[0]
-        elif load >= loads[-1]:
-            settle = settles[-1] * load / loads[-1]
-        else:
-            k = tables.interval(loads, load)
-            u = (load - loads[k]) / (loads[k + 1] - loads[k])
-            settle = settles[k] + u * (settles[k + 1] - settles[k])
-        return max(WINDOW_FACTOR * settle, WINDOW_FLOOR_NS)
+        return WINDOW_FACTOR * interpolate(self.settle, load) + WINDOW_FLOOR_NS
 
-    def step(self, ramp):
-        return min(10e-3, max(1e-3, ramp / 10))
+    def step(self, load):
+        """Largest time step: a share of the expected output slew at this load, at most 10 ps."""
+        if self.settle is None:
+            return MAX_STEP_NS
+        slew = interpolate(self.slews, load)
+        return min(MAX_STEP_NS, max(MIN_STEP_NS, slew / STEPS_PER_SLEW))
 
     def sharp(self):
         return self.ramp(self.fastest_slew)
@@ -131,45 +146,56 @@ class Bench:
             lines.append(f"alter cl{pin.lower()} = {spice_number(loads[pin] * 1e-12)}")
         return "\n".join(lines)
 
-    def key(self, prefix):
-        self.counter += 1
-        return f"{prefix}{self.counter}"
+    def key(self, prefix, *parts):
+        """A measurement name fixed by what the point is, so that a block's text does not depend on its neighbours."""
+        digest = hashlib.sha1(repr((prefix, *parts)).encode()).hexdigest()[:12]
+        return f"{prefix}{digest}"
 
-    def edge_point(self, edge, slew, load, prefix="p", step_scale=1.0):
+    def edge_point(self, edge, slew, load, prefix="p", step_scale=1.0, side=0):
         start = dict(edge.start)
-        events, (measured,), stop = self.schedule(start, edge.prepare, edge.measured, load, slew)
-        key = self.key(prefix)
+        prepare = edge.prepare + edge.sides[side]
+        events, (measured,), stop = self.schedule(start, prepare, edge.measured, load, slew)
+        key = self.key(prefix, edge.name, side, slew, load, step_scale)
         out = edge.pin
         vdd = self.use.vdd
         direction = edge.output
         t = self.thresholds
-        levels = {
-            "o50": t[f"output_{direction}"] / 100 * vdd,
-            "olo": t[f"slew_lower_{direction}"] / 100 * vdd,
-            "ohi": t[f"slew_upper_{direction}"] / 100 * vdd,
-        }
+        low = getattr(t, f"slew_lower_{direction}") / 100 * vdd
+        high = getattr(t, f"slew_upper_{direction}") / 100 * vdd
+        first, second = (low, high) if direction == "rise" else (high, low)
+        measured_direction = "rise" if measured.level else "fall"
+        fraction = getattr(t, f"input_{measured_direction}") / 100
+        if not measured.level:
+            fraction = 1 - fraction
+        input_time = measured.start + fraction * measured.ramp
+        output_level = getattr(t, f"output_{direction}") / 100 * vdd
         td = seconds(measured.start)
-        measures = [f"meas tran {key}_pre find v({out}) at={td}"]
-        for name, volts in levels.items():
-            measures.append(f"meas tran {key}_{name} when v({out})={spice_number(volts)} {direction}=1 td={td}")
-        step = self.step(measured.ramp) * step_scale
-        measures.append(f"meas tran {key}_end find v({out}) at={seconds(stop - 2 * step)}")
+        step = self.step(load) * step_scale
+
+        # delays and slews are measured as differences, because echo keeps six digits
+        measures = [
+            f"meas tran {key}_pre find v({out}) at={td}",
+            f"meas tran {key}_delay trig at={seconds(input_time)} "
+            f"targ v({out}) val={spice_number(output_level)} {direction}=1 td={td}",
+            f"meas tran {key}_slew trig v({out}) val={spice_number(first)} {direction}=1 td={td} "
+            f"targ v({out}) val={spice_number(second)} {direction}=1 td={td}",
+            f"meas tran {key}_end find v({out}) at={seconds(stop - 2 * step)}",
+        ]
         loads = {pin: self.first_load for pin in self.entry.outputs}
         loads[out] = load
         text = template("point.sp").substitute(
-            label=f"{edge.name} slew {slew} load {load}",
+            label=f"{edge.name} side {side} slew {slew} load {load}",
             alters=self.alters(start, events, loads),
             step=seconds(step), stop=seconds(stop),
             measures="\n".join(measures + [f'echo "{key}_{name} = $&{key}_{name}" >> {{results}}'
-                                           for name in ("pre", *levels, "end")]))
-        point = Point(key, edge, slew, load, step)
-        point.marker = measured
+                                           for name in ("pre", "delay", "slew", "end")]))
+        point = Point(key, edge, slew, load, step, measured, side)
         return point, text
 
     def read_edge_point(self, point, values):
         """Delay and transition of a point in ns, or None with the reason."""
         key = point.key
-        got = {name: values.get(f"{key}_{name}") for name in ("pre", "o50", "olo", "ohi", "end")}
+        got = {name: values.get(f"{key}_{name}") for name in ("pre", "delay", "slew", "end")}
         missing = [name for name, value in got.items() if value is None]
         if missing:
             return None, f"measure {', '.join(missing)} failed"
@@ -180,15 +206,9 @@ class Bench:
             return None, f"output at {got['pre']:.3f} V before the edge, not at its rail"
         if abs(got["end"] - end_rail) > LEVEL_BAND * vdd:
             return None, f"output at {got['end']:.3f} V at the end, not at its rail"
-        measured = point.marker
-        direction = "rise" if measured.level else "fall"
-        input_fraction = self.thresholds[f"input_{direction}"] / 100
-        if not measured.level:
-            input_fraction = 1 - input_fraction
-        input_time = measured.start + input_fraction * measured.ramp
-        delay = got["o50"] * 1e9 - input_time
-        transition = abs(got["ohi"] - got["olo"]) * 1e9
-        return (delay, transition), None
+        if got["slew"] <= 0:
+            return None, f"output slew measured as {got['slew']:.4g} s"
+        return (got["delay"] * 1e9, got["slew"] * 1e9 / self.thresholds.slew_derate), None
 
     def capacitance_point(self, pin, spec, slew):
         start = dict(spec["start"])
@@ -199,7 +219,7 @@ class Bench:
         level = prepared[pin]
         events, measured, stop = self.schedule(start, spec.get("prepare", []), (pin, 1 - level),
                                                self.first_load, slew, extra=[(pin, level)])
-        key = self.key("c")
+        key = self.key("c", pin, slew)
         measures = []
         for event in measured:
             edge = "rise" if event.level else "fall"
@@ -209,7 +229,7 @@ class Bench:
         loads = {name: self.first_load for name in self.entry.outputs}
         text = template("point.sp").substitute(
             label=f"capacitance {pin}", alters=self.alters(start, events, loads),
-            step=seconds(self.step(self.ramp(slew))), stop=seconds(stop), measures="\n".join(measures))
+            step=seconds(self.step(self.first_load)), stop=seconds(stop), measures="\n".join(measures))
         return Point(key, None, slew, self.first_load), text
 
     def read_capacitance(self, point, values):
@@ -229,7 +249,7 @@ class Bench:
         sources = "\n".join(f"v{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in self.entry.inputs)
         loads = "\n".join(f"cl{pin.lower()} {pin} 0 1f" for pin in self.entry.outputs)
         fields = {
-            "cell": self.entry.name, "use": self.use.name, "models": str(kitlib.kit_root() / MODELS),
+            "cell": self.entry.name, "use": self.use.name, "models": str(catalogue.kit_root() / MODELS),
             "section": self.use.section, "netlist": str(self.netlist), "temp": spice_number(self.use.temp),
             "vdd": spice_number(self.use.vdd), "options": deck_options(), "sources": sources,
             "ports": " ".join(self.entry.ports), "loads": loads,
@@ -255,21 +275,42 @@ def edges_of(entry, kit):
                 raise CharError(f"{entry.name} {arc['related_pin']} to {arc['pin']}: the kit's {kind_delay} and "
                                 f"{kind_transition} tables have different index values")
             pin, level = parse_assignment(spec["measured"], entry.name)
+            sides = [list(side) for side in spec.get("sides", [[]])]
+            if not sides:
+                raise CharError(f"{entry.name} {arc['related_pin']} to {arc['pin']}: sides lists no side state")
             edges.append(Edge(entry.name, arc, spec["output"], dict(spec["start"]), list(spec.get("prepare", [])),
+                              sides,
                               (pin, level), list(index[0]), list(index[1])))
     if not edges:
         raise CharError(f"{entry.name}: the catalogue gives no arcs to characterise yet")
     return edges
 
 
-def run_block(bench, name, items, jobs):
-    """Run points as one block of the cell's deck; return {key: values}."""
-    if not items:
-        return {}
+def slowest_spread(measured):
+    delays = [got[0] for _, got in measured]
+    return max(delays) - min(delays)
+
+
+def slowest(values):
+    """Element-wise maximum over side states: the slowest delay and the slowest slew."""
+    if not values:
+        raise CharError("no side state to pick the slowest from")
+    return tuple(max(value[column] for value in values) for column in range(len(values[0])))
+
+
+def run_blocks(bench, blocks, jobs):
+    """Run named groups of points as blocks of one deck, each cached on its own; return {key: value}."""
     deck = bench.deck()
-    deck.add(name, "\n".join(text for _, text in items))
+    for name, items in blocks:
+        if items:
+            deck.add(name, "\n".join(text for _, text in items))
+    if not deck.blocks:
+        return {}
     (results,) = run_decks(jobs, [deck], log=progress)
-    return results[name]
+    merged = {}
+    for values in results.values():
+        merged.update(values)
+    return merged
 
 
 class CellRun:
@@ -291,49 +332,58 @@ class CellRun:
         items = []
         for edge in self.edges:
             for load in (edge.index_2[0], edge.index_2[-1]):
-                items.append(self.bench.edge_point(edge, edge.index_1[-1], load, prefix="k"))
-        values = run_block(self.bench, "calibration", items, self.jobs)
+                items.append(self.bench.edge_point(edge, self.bench.fastest_slew, load, prefix="k"))
+        values = run_blocks(self.bench, [("calibration", items)], self.jobs)
         settle = {}
+        slews = {}
         for point, _ in items:
             got, reason = self.bench.read_edge_point(point, values)
             if got is None:
                 raise CharError(f"{self.entry.name} at {self.use.name}: calibration of {point.edge.name} "
                                 f"at {point.load} pF failed: {reason}")
-            ramp = self.bench.ramp(point.slew)
-            after = got[0] + ramp / 2 + got[1] / 0.6
+            after = self.bench.ramp(point.slew) / 2 + got[0] + got[1]
             settle[point.load] = max(settle.get(point.load, 0.0), after)
+            slews[point.load] = min(slews.get(point.load, math.inf), got[1])
         self.bench.settle = sorted(settle.items())
+        self.bench.slews = sorted(slews.items())
 
     # GRID AND REFINEMENT
     def grid_items(self, edge, slews, loads):
-        return [self.bench.edge_point(edge, slew, load) for slew in slews for load in loads
-                if (slew, load) not in edge.values]
+        return [self.bench.edge_point(edge, slew, load, side=side) for slew in slews for load in loads
+                if (slew, load) not in edge.values for side in range(len(edge.sides))]
 
     def probe_items(self, edge, only=None):
         items = []
         for _, _, x, y in tables.centres(edge.index_1, edge.index_2, only):
-            point, text = self.bench.edge_point(edge, x, y, prefix="q")
-            items.append((point, text))
+            for side in range(len(edge.sides)):
+                items.append(self.bench.edge_point(edge, x, y, prefix="q", side=side))
         return items
 
     def table(self, edge, column):
         return [[edge.values[(x, y)][column] for y in edge.index_2] for x in edge.index_1]
 
     def collect(self, items, values):
-        """Store grid results; a failed grid point fails its edge."""
-        probes = []
+        """Keep the slowest side state of each point; a failed grid point fails its edge."""
+        states = {}
         for point, _ in items:
             got, reason = self.bench.read_edge_point(point, values)
-            if point.key.startswith("q"):
-                if got is None:
-                    point.edge.failed.append(f"probe at slew {point.slew:.5g} ns, load {point.load:.5g} pF: {reason}")
-                else:
-                    probes.append((point, got))
-                continue
+            where = "probe at " if point.key.startswith("q") else ""
             if got is None:
-                point.edge.failed.append(f"slew {point.slew:.5g} ns, load {point.load:.5g} pF: {reason}")
+                point.edge.failed.append(f"{where}slew {point.slew:.5g} ns, load {point.load:.5g} pF, "
+                                         f"side state {point.side}: {reason}")
+                continue
+            states.setdefault((id(point.edge), point.slew, point.load, point.key[0]), []).append((point, got))
+            if point.key.startswith("p"):
+                point.edge.raw[(point.slew, point.load, point.side)] = got
+        probes = []
+        for measured in states.values():
+            point, _ = measured[0]
+            worst = slowest([got for _, got in measured])
+            point.edge.spread = max(point.edge.spread, slowest_spread(measured))
+            if point.key.startswith("q"):
+                probes.append((point, worst))
             else:
-                point.edge.values[(point.slew, point.load)] = got
+                point.edge.values[(point.slew, point.load)] = worst
         return probes
 
     def judge(self, edge, probes):
@@ -350,56 +400,74 @@ class CellRun:
         self.calibrate()
 
         progress(f"{name}: grid, capacitance and first probes")
-        items = []
-        for edge in self.edges:
-            items += self.grid_items(edge, edge.index_1, edge.index_2)
+        blocks = []
+        items, probe_items = [], []
+        for number, edge in enumerate(self.edges):
+            grid = self.grid_items(edge, edge.index_1, edge.index_2)
+            probe = self.probe_items(edge)
+            blocks += [(f"grid{number}", grid), (f"probe{number}", probe)]
+            items += grid
+            probe_items += probe
         capacitance_items = self.capacitance_items()
-        probe_items = [item for edge in self.edges for item in self.probe_items(edge)]
         study_items = self.study_items()
-        values = run_block(self.bench, "grid", items + capacitance_items + probe_items + study_items, self.jobs)
+        blocks += [("capacitance", capacitance_items), ("study", study_items)]
+        values = run_blocks(self.bench, blocks, self.jobs)
         self.collect(items, values)
         self.read_capacitances(capacitance_items, values)
         probes = self.collect(probe_items, values)
         self.read_study(study_items, values)
 
-        for round_number in (1, 2, 3):
+        for round_number in range(1, tables.ROUNDS + 2):
             refine = {}
             for edge in self.edges:
                 if edge.failed:
                     continue
                 records = self.judge(edge, probes)
-                edge.probes.append(records)
+                if records:
+                    edge.probes.append(records)
                 misses = [r for r in records if r.refine]
-                if misses and round_number < 3:
+                if misses and round_number <= tables.ROUNDS:
                     refine[edge.name] = misses
                 elif misses:
                     record = tables.worst(misses)
                     edge.failed.append(f"{record.table} misses its centre probe at slew {record.x:.5g} ns, "
                                        f"load {record.y:.5g} pF by {record.error * 1e3:.2f} ps "
-                                       f"({100 * record.error / abs(record.probed):.2f} %) after two refinements")
+                                       f"({100 * record.error / abs(record.probed):.2f} %) after "
+                                       f"{tables.ROUNDS} refinements")
             if not refine:
                 break
             progress(f"{name}: refinement round {round_number}")
-            items, probe_items = [], []
-            for edge in self.edges:
+            items, probe_items, blocks = [], [], []
+            for number, edge in enumerate(self.edges):
                 misses = refine.get(edge.name)
                 if not misses:
                     continue
                 old_1, old_2 = list(edge.index_1), list(edge.index_2)
-                add_1 = {(old_1[tables.interval(old_1, r.x)] + old_1[tables.interval(old_1, r.x) + 1]) / 2 for r in misses}
-                add_2 = {(old_2[tables.interval(old_2, r.y)] + old_2[tables.interval(old_2, r.y) + 1]) / 2 for r in misses}
+                add_1, add_2 = set(), set()
+                for record in misses:
+                    i = tables.interval(old_1, record.x)
+                    j = tables.interval(old_2, record.y)
+                    column = EDGE_TABLES[edge.output].index(record.table)
+                    along_1, along_2 = tables.axes_to_refine(old_1, old_2, self.table(edge, column), i, j)
+                    if along_1:
+                        add_1.add((old_1[i] + old_1[i + 1]) / 2)
+                    if along_2:
+                        add_2.add((old_2[j] + old_2[j + 1]) / 2)
                 edge.index_1 = tables.insert(old_1, add_1)
                 edge.index_2 = tables.insert(old_2, add_2)
                 edge.added.append({"round": round_number, "index_1": sorted(add_1), "index_2": sorted(add_2)})
-                items += self.grid_items(edge, edge.index_1, edge.index_2)
+                grid = self.grid_items(edge, edge.index_1, edge.index_2)
+                items += grid
                 old_cells_1 = set(zip(old_1, old_1[1:]))
                 old_cells_2 = set(zip(old_2, old_2[1:]))
 
                 def new_cell(i, j, edge=edge, old_cells_1=old_cells_1, old_cells_2=old_cells_2):
                     return ((edge.index_1[i], edge.index_1[i + 1]) not in old_cells_1
                             or (edge.index_2[j], edge.index_2[j + 1]) not in old_cells_2)
-                probe_items += self.probe_items(edge, new_cell)
-            values = run_block(self.bench, f"refine{round_number}", items + probe_items, self.jobs)
+                probe = self.probe_items(edge, new_cell)
+                probe_items += probe
+                blocks += [(f"refine{round_number}_{number}", grid), (f"probe{round_number}_{number}", probe)]
+            values = run_blocks(self.bench, blocks, self.jobs)
             self.collect(items, values)
             probes = self.collect(probe_items, values)
         return self.cell()
@@ -436,8 +504,8 @@ class CellRun:
             if edge.name in seen:
                 continue
             seen.add(edge.name)
-            slew = edge.index_1[len(edge.index_1) // 2]
-            load = edge.index_2[len(edge.index_2) // 2]
+            slew = edge.index_1[0]
+            load = edge.index_2[0]
             fine, text = self.bench.edge_point(edge, slew, load, prefix="s", step_scale=0.1)
             text = "option reltol=1e-4\n" + text + "\noption reltol=1e-3"
             items.append((fine, text))
@@ -446,7 +514,7 @@ class CellRun:
     def read_study(self, items, values):
         for point, _ in items:
             fine, reason = self.bench.read_edge_point(point, values)
-            coarse = point.edge.values.get((point.slew, point.load))
+            coarse = point.edge.raw.get((point.slew, point.load, point.side))
             if fine is None or coarse is None:
                 raise CharError(f"{self.entry.name} at {self.use.name}: timestep study of {point.edge.name} "
                                 f"could not be judged ({reason or 'grid point failed'})")
@@ -485,21 +553,31 @@ class CellRun:
                     timing.tables.append(model.Table(kind, list(edge.index_1), list(edge.index_2),
                                                      self.table(edge, column)))
             by_name[pin_name].timings.append(timing)
+
+        # LIMITS FROM THE CHARACTERISED RANGE
+        for edge in self.edges:
+            if edge.failed:
+                continue
+            output, related = by_name[edge.pin], by_name[edge.arc["related_pin"]]
+            output.max_capacitance = max(output.max_capacitance or 0.0, edge.index_2[-1])
+            related.max_transition = max(related.max_transition or 0.0, edge.index_1[-1])
         storage = None
         if self.entry.storage:
             attributes = {k: v for k, v in self.entry.storage.items() if k not in ("group", "names")}
             storage = model.Storage(self.entry.storage["group"], tuple(self.entry.storage["names"]), attributes)
         pg_pins = [model.PgPin(p["name"], p["pg_type"], p["name"]) for p in self.entry.pg_pins]
-        return model.Cell(self.entry.name, kitlib.cell_area(self.entry.name), pg_pins, pins, storage)
+        return model.Cell(self.entry.name, catalogue.cell_area(self.entry.name), pg_pins, pins, storage)
 
     def report(self):
         return {
             "cell": self.entry.name,
             "use": self.use.name,
             "settle_ns": self.bench.settle,
+            "slew_ns": self.bench.slews,
             "capacitance_pf": self.capacitance,
             "added": {edge.name: edge.added for edge in self.edges if edge.added},
             "probe_worst": {edge.name: worst_probe(edge) for edge in self.edges if edge.probes},
+            "side_spread_ps": {edge.name: edge.spread * 1e3 for edge in self.edges if len(edge.sides) > 1},
             "left_out": self.left_out,
             "study": self.study,
         }
@@ -520,21 +598,43 @@ def netlist_path(cell, kind):
         if not path.is_file():
             raise CharError(f"{cell}: no extracted netlist at {path.relative_to(ROOT)}; run jetlvf extract first")
         return path
-    raise CharError("the plain netlist path is not built yet (listed in signoff/pending)")
+    if kind == "plain":
+        return plain_netlist(cell)
+    raise CharError(f"unknown netlist kind {kind}")
 
 
-def characterise(cells, use, netlist="extracted", out="build/lib", jobs=None, method="mc", samples=100, seed=7):
+def plain_netlist(cell):
+    """The cell's subcircuit cut unchanged from the kit's SPICE into build/netlists/plain."""
+    source = catalogue.kit_root() / "libs.ref" / catalogue.LIBRARY / "spice" / f"{catalogue.LIBRARY}.spice"
+    try:
+        text = source.read_text()
+    except OSError as error:
+        raise CharError(f"{source}: {error.strerror}") from None
+    match = re.search(rf"^\.subckt {cell} .*?^\.ends\s*$", text, re.S | re.M | re.I)
+    if not match:
+        raise CharError(f"{cell}: no subcircuit in {source}")
+    path = ROOT / "build" / "netlists" / "plain" / f"{cell}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    body = f"* {cell}, cut unchanged from $PDK_ROOT/sky130A/libs.ref/{catalogue.LIBRARY}/spice\n{match.group(0)}\n"
+    if not path.is_file() or path.read_text() != body:
+        path.write_text(body)
+    return path
+
+
+def characterise(cells, use, netlist="extracted", out="build/lib", jobs=None, method="mc", samples=100, seed=7,
+                 corners_file=None):
     started = time.monotonic()
-    use = corners.load(use)
+    use = corners.load(use, corners_file)
     if use.outside_models:
         progress(f"warning: {corners.flag_message(use)}")
-    kit = kitlib.load(use)
+    kit = kitlib.for_use(use)
     runs = []
     for cell in cells:
         entry = catalogue.load(cell)
         runs.append(CellRun(entry, use, kit, netlist_path(cell, netlist), jobs))
     library_cells = [run.characterise() for run in runs]
-    comments = []
+    comments = [f"Generated by jetlvf char (jetlvf/char.py, jetlvf/liberty.py) from ngspice runs on the {netlist} "
+                f"netlists at {use.name}; do not edit by hand."]
     if use.outside_models:
         comments.append(corners.flag_message(use))
     library = model.Library(use.name, library_cells, comments)
@@ -547,8 +647,13 @@ def characterise(cells, use, netlist="extracted", out="build/lib", jobs=None, me
         "seconds": round(time.monotonic() - started, 1),
     }
     write_report(out / f"{use.name}.report.json", report)
-    liberty.write_library(library, use, kit, out / f"{use.name}.lib")
     write_text_report(out / f"{use.name}.report.txt", report)
+    unconverged = [f"{run.entry.name} {row['edge']} {row['table']} ({row['error_ps']:.3f} ps)"
+                   for run in runs for row in run.study if not row["pass"]]
+    if unconverged:
+        raise CharError(f"the timestep study at {use.name} disagrees by more than {STUDY_AGREE_PCT} % or "
+                        f"{STUDY_AGREE_PS} ps: {'; '.join(unconverged)}; no library written")
+    liberty.write_library(library, use, kit.header, out / f"{use.name}.lib")
     progress(f"wrote {out / (use.name + '.lib')} in {report['seconds']} s")
     return report
 
@@ -579,6 +684,9 @@ def write_text_report(path, report):
         for row in cell["study"]:
             lines.append(f"| {row['edge']} {row['table']} | {row['step_ps']:.2f} | {row['coarse_ns']:.5f} | "
                          f"{row['fine_ns']:.5f} | {row['error_ps']:.3f} | {'yes' if row['pass'] else 'no'} |")
+        if cell.get("side_spread_ps"):
+            lines += ["", "| arc edge | largest delay spread between side states (ps) |", "| --- | --- |"]
+            lines += [f"| {edge} | {spread:.2f} |" for edge, spread in cell["side_spread_ps"].items()]
         if cell["left_out"]:
             lines += ["", "Left out of the library:"]
             lines += [f"- {item['arc']}: {'; '.join(item['reasons'])}" for item in cell["left_out"]]

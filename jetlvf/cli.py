@@ -8,14 +8,26 @@ from .errors import JetlvfError
 def cmd_extract(args):
     from . import extract
     cells = catalogue.read_cell_list(args.cells)
-    extract.extract_cells(cells, args.out, jobs=args.jobs)
+    extract.extract_cells(cells, args.out, jobs=args.jobs, check=args.check)
+    return 0
 
 
 def cmd_char(args):
     from . import char
     cells = catalogue.read_cell_list(args.cells)
     char.characterise(cells, use=args.use, netlist=args.netlist, out=args.out, jobs=args.jobs,
-                      method=args.method, samples=args.mc, seed=args.seed)
+                      method=args.method, samples=args.mc, seed=args.seed, corners_file=args.corners)
+    return 0
+
+
+def cmd_paths(args):
+    from . import paths
+    return paths.main([args.library, "--use", args.use, *(["-o", args.out] if args.out else [])])
+
+
+def cmd_map(args):
+    from . import mapping
+    return mapping.main([args.library, *(["-o", args.out] if args.out else [])])
 
 
 def main(argv=None):
@@ -26,11 +38,14 @@ def main(argv=None):
     extract.add_argument("cells", help="cell list, one full cell name a line")
     extract.add_argument("-o", "--out", default="netlists/extracted")
     extract.add_argument("-j", "--jobs", type=int, default=None)
+    extract.add_argument("--check", action="store_true", help="extract again and compare with the written netlists")
     extract.set_defaults(func=cmd_extract)
 
     char = commands.add_parser("char", help="characterise the listed cells at one use and write USE.lib")
-    char.add_argument("cells")
-    char.add_argument("--use", required=True)
+    char.add_argument("cells", nargs="?", default=str(catalogue.ROOT / "cells.ci.txt"),
+                      help="cell list (default: the CI sample, dfrtp_4)")
+    char.add_argument("--use", default="typ")
+    char.add_argument("--corners", default=None, help="TOML file of further uses, beside corners.toml")
     char.add_argument("--netlist", choices=["extracted", "plain"], default="extracted")
     char.add_argument("--method", choices=["mc", "sensitivity"], default="mc")
     char.add_argument("--mc", type=int, default=100)
@@ -39,13 +54,23 @@ def main(argv=None):
     char.add_argument("-j", "--jobs", type=int, default=None)
     char.set_defaults(func=cmd_char)
 
+    paths = commands.add_parser("paths", help="time a chain of flip-flops in OpenSTA and in ngspice")
+    paths.add_argument("library")
+    paths.add_argument("--use", required=True)
+    paths.add_argument("-o", "--out", default=None)
+    paths.set_defaults(func=cmd_paths)
+
+    mapping = commands.add_parser("map", help="map a small design to a written library with Yosys")
+    mapping.add_argument("library")
+    mapping.add_argument("-o", "--out", default=None)
+    mapping.set_defaults(func=cmd_map)
+
     args = parser.parse_args(argv)
     try:
-        args.func(args)
+        return args.func(args)
     except JetlvfError as error:
         print(f"jetlvf: {error}", file=sys.stderr)
         return 2
-    return 0
 
 
 if __name__ == "__main__":

@@ -27,8 +27,8 @@ def template(name):
 @functools.cache
 def ngspice_version():
     try:
-        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    except OSError as error:
         raise DeckError(f"ngspice cannot be run: {error}") from None
     for line in result.stdout.splitlines():
         match = re.search(r"ngspice-\S+", line)
@@ -42,7 +42,7 @@ def spice_number(value):
 
 
 def seconds(value_ns):
-    return f"{value_ns:.6g}n"
+    return f"{value_ns:.10g}n"
 
 
 # STIMULUS
@@ -118,11 +118,26 @@ class Deck:
         return self.common_text().replace("{control}", "\n".join(control)).replace("{blocks}", names)
 
 
+@functools.cache
+def models_digest(path):
+    """SHA-256 of every file of the model library's folder, so that a changed kit misses the cache."""
+    folder = Path(path).parent
+    digest = hashlib.sha256()
+    files = sorted(item for item in folder.rglob("*") if item.is_file())
+    if not files:
+        raise DeckError(f"no model files under {folder}")
+    for item in files:
+        digest.update(str(item.relative_to(folder)).encode())
+        digest.update(b"\0")
+        digest.update(item.read_bytes())
+    return digest.hexdigest()
+
+
 def block_key(deck, block):
     """Cache key of a block: its own text and everything of the deck that can change its results."""
     digest = hashlib.sha256()
     for part in (SPICEINIT, deck.common_text(), block.text, Path(deck.netlist).read_text(), deck.models,
-                 ngspice_version()):
+                 models_digest(deck.models), ngspice_version()):
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()

@@ -11,10 +11,9 @@ from pathlib import Path
 from .errors import JetlvfError
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN = ROOT / "tests" / "cases" / "shift_reset.v"
+DESIGN = ROOT / "synth" / "shift_reset.v"
 TOP = "shift_reset"
 CELL = "sky130_fd_sc_hd__dfrtp_4"
-HANG_GUARD = 600                  # s, turns a hung Yosys or ABC into a failure
 
 # A library of flip-flops alone has no combinational cell, so ABC cannot convert it to its
 # own scl format and Yosys falls back to reading the Liberty file. That is harmless only
@@ -129,13 +128,11 @@ def check_mapping(lib_path, out_dir=None, design=DESIGN, top=TOP):
     environment = dict(os.environ, TMPDIR=scratch)
     try:
         process = subprocess.run(["yosys", "-l", "yosys.log", "-s", "map.ys"], cwd=out_dir, capture_output=True,
-                                 text=True, env=environment, timeout=HANG_GUARD)
+                                 text=True, env=environment)
     except FileNotFoundError:
         raise MappingError("yosys is not on PATH") from None
     except OSError as error:
         raise MappingError(f"yosys cannot be run ({error})") from None
-    except subprocess.TimeoutExpired:
-        raise MappingError(f"yosys hung for {HANG_GUARD} s in {out_dir}") from None
     finally:
         shutil.rmtree(scratch, ignore_errors=True)
 

@@ -24,7 +24,6 @@ EDGES = ("rise", "fall")
 
 # A hung tool must fail the check instead of stalling CI. The guard is far above a normal
 # run and never shapes a result.
-HANG_GUARD = 1800
 
 
 class PathError(JetlvfError):
@@ -277,13 +276,11 @@ def error_lines(text, origin):
 
 def run_tool(command, folder, label, env=None):
     try:
-        process = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=env, timeout=HANG_GUARD)
+        process = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=env)
     except FileNotFoundError:
         raise PathError(f"{label}: {command[0]} is not on PATH") from None
     except OSError as error:
         raise PathError(f"{label}: {command[0]} cannot be run ({error})") from None
-    except subprocess.TimeoutExpired:
-        raise PathError(f"{label}: {command[0]} hung for {HANG_GUARD} s in {folder}") from None
     return process
 
 

@@ -13,23 +13,27 @@ from .deck import DeckError
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN_DIR = ROOT / "build" / "run"
-FAILED_MEASURE = re.compile(r"^Error: measure\s+(\S+)\s")
+FAILED_MEASURE = re.compile(r"^Error: measure\s+(\S+)\s+\w+\(\w+\)\s*:\s*out of interval")
 MISSING_VECTOR = re.compile(r"^Error: &(\w+): no such variable")
 
 
 def check_output(text, origin):
     """Names of failed measurements; any other line that starts with Error fails the deck.
 
-    A failed meas leaves its vector undefined, so ngspice reports both the measure and the echo
-    of the missing vector; those two forms name a failed measurement and nothing else.
+    A measure whose crossing never comes reports 'out of interval' and leaves its vector undefined,
+    so the echo that follows reports the missing vector too. Those two lines name a failed
+    measurement; a measure on a missing node or with a bad keyword fails the deck.
     """
     failed = set()
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.startswith("Error"):
             continue
-        match = FAILED_MEASURE.match(line) or MISSING_VECTOR.match(line)
+        match = FAILED_MEASURE.match(line)
         if match:
             failed.add(match.group(1).lower())
+            continue
+        match = MISSING_VECTOR.match(line)
+        if match and match.group(1).lower() in failed:
             continue
         raise DeckError(f"{origin}:{number}: {line.strip()}")
     return failed
@@ -84,6 +88,7 @@ def run_deck(deck, folder, log=None):
         results[block.name] = values
     if log:
         log(f"ngspice {label}: done in {time.monotonic() - started:.1f} s")
+    shutil.rmtree(folder)
     return results
 
 
@@ -98,7 +103,8 @@ def run_decks(jobs, tasks, log=None):
     index = {id(task): number for number, task in enumerate(tasks)}
 
     def worker(number):
-        folder = RUN_DIR / f"worker{number}"
+        # a folder of this process's own, so that two char runs of one use never share one
+        folder = RUN_DIR / f"{os.getpid()}-worker{number}"
         while True:
             try:
                 task = work.get_nowait()

@@ -1,11 +1,12 @@
 import bisect
+import math
 from dataclasses import dataclass
 
 from .errors import JetlvfError
 
 REFINE_PCT = 2.5                # half the sign-off bound of 5 %
 REFINE_PS = 1.0                 # half the sign-off floor of 2 ps
-ROUNDS = 2
+ROUNDS = 3                      # a sharp bend in slew needs three halvings to fall inside the threshold
 
 
 class TableError(JetlvfError):
@@ -82,3 +83,29 @@ def worst(records):
 def insert(index, values_to_add):
     merged = sorted(set(index) | set(values_to_add))
     return merged
+
+
+def quadratic_residual(index, values, k):
+    """Estimated miss of linear interpolation at the middle of interval k, from a parabola through a neighbour."""
+    estimates = []
+    for first in (k - 1, k):
+        if first < 0 or first + 2 >= len(index):
+            continue
+        x = index[first:first + 3]
+        f = values[first:first + 3]
+        middle = (index[k] + index[k + 1]) / 2
+        parabola = sum(f[a] * math.prod((middle - x[b]) / (x[a] - x[b]) for b in range(3) if b != a)
+                       for a in range(3))
+        linear = (values[k] + values[k + 1]) / 2
+        estimates.append(abs(parabola - linear))
+    return max(estimates) if estimates else None
+
+
+def axes_to_refine(index_1, index_2, values, i, j):
+    """Which index of cell (i, j) gets its midpoint: the axis whose curvature explains the miss."""
+    along_1 = [quadratic_residual(index_1, [row[column] for row in values], i) for column in (j, j + 1)]
+    along_2 = [quadratic_residual(index_2, values[row], j) for row in (i, i + 1)]
+    if None in along_1 or None in along_2:
+        return True, True
+    error_1, error_2 = max(along_1), max(along_2)
+    return error_1 >= error_2 / 2, error_2 >= error_1 / 2

@@ -37,8 +37,8 @@ foreach {endpoint launch} $endpoints {
     set object [get_ports $endpoint]
   }
   foreach edge {rise fall} {
-    report_checks -${edge}_to $object -path_delay max -fields {slew cap input_pins} -digits 5
-    set ends [find_timing_paths -${edge}_to $object -path_delay max]
+    report_checks -${edge}_to $object -path_delay max -unconstrained -fields {slew cap input_pins} -digits 5
+    set ends [find_timing_paths -${edge}_to $object -path_delay max -unconstrained]
     if {[llength $ends] != 1} {
       puts "MISSING $endpoint $edge"
       continue

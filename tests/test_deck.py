@@ -6,6 +6,7 @@ from jetlvf import deck as decks
 from jetlvf import run
 
 CASES = decks.ROOT / "tests" / "cases"
+MODELS = str(CASES / "models" / "standin.lib.spice")
 COMMON = Template("""* deck test ${blocks}
 .include "${netlist}"
 va A 0 pwl(0 0 1n 0 1.1n 1)
@@ -19,7 +20,7 @@ ${control}
 
 
 def make_deck(netlist, control):
-    deck = decks.Deck("rc_cell", "test", COMMON, {"netlist": str(netlist)}, netlist, "none")
+    deck = decks.Deck("rc_cell", "test", COMMON, {"netlist": str(netlist)}, netlist, MODELS)
     deck.add("only", control)
     return deck
 
@@ -54,6 +55,13 @@ def test_error_line_fails_the_deck(cache):
         run.run_deck(make_deck(netlist, "alter vnothere dc = 1\n" + MEASURE), cache / "run")
 
 
+def test_measure_on_a_missing_node_fails_the_deck(cache):
+    netlist = CASES / "rc_cell.spice"
+    broken = MEASURE.replace("when v(Y)=0.5", "when v(YY)=0.5")
+    with pytest.raises(decks.DeckError, match="Error"):
+        run.run_deck(make_deck(netlist, broken), cache / "run")
+
+
 def test_refused_parameter_fails_the_deck(cache):
     netlist = CASES / "rc_cell.spice"
     with pytest.raises(decks.DeckError, match="Error"):
@@ -77,10 +85,23 @@ def test_cache_misses_after_netlist_change(cache):
 def test_cache_misses_after_common_part_change(cache):
     netlist = CASES / "rc_cell.spice"
     hot = decks.Deck("rc_cell", "hot", Template(COMMON.template.replace("* deck", ".temp 125\n* deck")),
-                     {"netlist": str(netlist)}, netlist, "none")
+                     {"netlist": str(netlist)}, netlist, MODELS)
     cold = decks.Deck("rc_cell", "hot", Template(COMMON.template.replace("* deck", ".temp 150\n* deck")),
-                      {"netlist": str(netlist)}, netlist, "none")
+                      {"netlist": str(netlist)}, netlist, MODELS)
     assert hot.add("only", MEASURE).key != cold.add("only", MEASURE).key
+
+
+def test_cache_misses_after_model_change(tmp_path):
+    models = tmp_path / "models" / "sky130.lib.spice"
+    models.parent.mkdir()
+    models.write_text(".lib tt\n.param sw_vth0=0.0\n.endl tt\n")
+    netlist = CASES / "rc_cell.spice"
+    first = decks.Deck("rc_cell", "test", COMMON, {"netlist": str(netlist)}, netlist, str(models)).add("only", MEASURE).key
+    models.write_text(".lib tt\n.param sw_vth0=0.05\n.endl tt\n")
+    decks.models_digest.cache_clear()
+    second = decks.Deck("rc_cell", "test", COMMON, {"netlist": str(netlist)}, netlist, str(models)).add("only", MEASURE).key
+    decks.models_digest.cache_clear()
+    assert first != second
 
 
 def test_results_parsing_faults():
@@ -95,6 +116,14 @@ def test_results_parsing_faults():
 
 def test_output_check():
     assert run.check_output("Error: measure  p1_o50  when(WHEN) : out of interval\n", "t") == {"p1_o50"}
+    assert run.check_output("Error: measure  p1_d  trig(TRIG) : out of interval\n"
+                            "Error: &p1_d: no such variable.\n", "t") == {"p1_d"}
+    with pytest.raises(decks.DeckError, match="no such variable"):
+        run.check_output("Error: &p2_d: no such variable.\n", "t")
+    with pytest.raises(decks.DeckError, match="no such vector"):
+        run.check_output("Error: measure  x  trig(TARG) : no such vector as 'v(qq)'\n", "t")
+    with pytest.raises(decks.DeckError, match="no such parameter"):
+        run.check_output("Error: measure  z  trig(TARG) : no such parameter as 'rsie'\n", "t")
     with pytest.raises(decks.DeckError):
         run.check_output("Note: fine\nError: no such parameter nosuch.\n", "t")
     assert run.check_output("Warning: Eta0 = -0.02 is negative.\n", "t") == set()

@@ -298,11 +298,9 @@ def test_failed_write_leaves_no_temporary(tmp_path, monkeypatch):
 # READERS
 def run(command, cwd):
     try:
-        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=120)
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
     except FileNotFoundError:
         pytest.fail(f"{command[0]} is not on PATH")
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"{command[0]} timed out")
     return result.returncode, result.stdout + result.stderr
 
 

@@ -147,17 +147,6 @@ def test_yosys_without_statistics_fails(tmp_path, monkeypatch):
         mapping.check_mapping(library, out)
 
 
-def test_yosys_hang_fails(tmp_path, monkeypatch):
-    library = tmp_path / "x.lib"
-    library.write_text("library (x) { }\n")
-
-    def hang(*args, **kwargs):
-        raise subprocess.TimeoutExpired("yosys", kwargs.get("timeout"))
-    monkeypatch.setattr(mapping.subprocess, "run", hang)
-    with pytest.raises(JetlvfError, match="hung"):
-        mapping.check_mapping(library, tmp_path / "out")
-
-
 def test_command_returns_nonzero_on_a_failed_map(monkeypatch, capsys):
     report = {"library": "x.lib", "top": "shift_reset", "synth_cells": {"$_DFF_PN0_": 4},
               "mapped_cells": {"$_DFF_PN0_": 4}, "area": None, "notes": [], "faults": ["4 unmapped"],

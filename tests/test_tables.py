@@ -72,3 +72,26 @@ def test_worst_in_both_orders():
     assert tables.worst([large, small]) is large
     with pytest.raises(tables.TableError):
         tables.worst([])
+
+
+# REFINEMENT AXIS
+def test_axis_follows_curvature_along_slew():
+    index_1 = [0.1, 0.5, 1.0, 2.0]
+    index_2 = [0.001, 0.01, 0.1]
+    values = [[x * x + 0.5 * y for y in index_2] for x in index_1]        # curved in slew, straight in load
+    assert tables.axes_to_refine(index_1, index_2, values, 1, 0) == (True, False)
+
+
+def test_axis_follows_curvature_along_load():
+    index_1 = [0.1, 0.5, 1.0]
+    index_2 = [0.001, 0.01, 0.1, 0.3]
+    values = [[x + 20 * y * y for y in index_2] for x in index_1]
+    assert tables.axes_to_refine(index_1, index_2, values, 0, 2) == (False, True)
+
+
+def test_axis_both_when_comparable_or_unknown():
+    index_1 = [0.0, 1.0, 2.0]
+    index_2 = [0.0, 1.0, 2.0]
+    values = [[x * x + y * y for y in index_2] for x in index_1]
+    assert tables.axes_to_refine(index_1, index_2, values, 0, 0) == (True, True)
+    assert tables.axes_to_refine([0.0, 1.0], index_2, [[0, 1, 4], [1, 2, 5]], 0, 0) == (True, True)

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before it was built, and twelve findings came out of that review. We keep one row per finding here, with the test or run that now covers it, or the row of ``signoff/pending`` that says the part is not built yet. The second set of cases (issue 7) and the review of this project's own changes to the plan follow.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Index values taken from the header templates, which hold placeholders (1 to 7 ns, 1 to 7 pF for dfrtp_4).
+     - high
+     - index_1 and index_2 come from the kit's own table of the same cell, pin, related pin, timing type and kind; a missing table stops the run naming the arc.
+     - ``tests/test_kitlib.py`` (dfrtp_4 Q against the kit at ss_n40C_1v60 and ss_100C_1v60, and a kit file without the table, which fails naming the arc); ``tests/test_char.py::test_index_values_come_from_the_kit_table``.
+   * - 2
+     - A fixed 2 ns reference and 4 ns bracket fail dfrtp_4 setup at cold-40, and one failed point dropped the cell.
+     - high
+     - Reference after both ramps plus 2 ns, confirmed 2 ns earlier; outward doubling search; a failed point drops its arc only.
+     - Not built yet: ``plan:arc:sky130_fd_sc_hd__dfrtp_4/D/setup_rising`` and the other constraint rows (issue 3). A failed delay point already drops its arc only (``char.CellRun.cell``).
+   * - 3
+     - Push-out has no edge to measure where the passing case keeps the output still (removal, ICG gating-off, latch setup).
+     - high
+     - A criterion per constraint kind.
+     - Not built yet: the constraint rows of ``signoff/pending`` (issue 3).
+   * - 4
+     - Sensitivity sigma read without the kit's size factors comes out 3 to 4 times low.
+     - high
+     - Each device's sigma from the kit's whole expression.
+     - Not built yet: ``plan:lvf:sensitivity``.
+   * - 5
+     - A refused ``alter`` prints an Error line while ngspice exits with 0, and the device silently contributes nothing.
+     - high
+     - ``altermod`` on the instance's model with read-back; any line starting with ``Error`` fails the deck.
+     - The general part: ``tests/test_deck.py`` (an unknown source and a refused parameter each fail the deck; a failed ``meas`` reads as failed, never as a value). The ``altermod`` part is not built yet (``plan:lvf:sensitivity``).
+   * - 6
+     - The hot125 header keeps ``default_operating_conditions : "ss_100C_1v60"`` and OpenSTA warns.
+     - high
+     - Library name, operating conditions, default operating conditions and nom_temperature set from the use together.
+     - ``tests/test_liberty.py`` (OpenSTA and Yosys read a written typ, hot125 and cold-40 header with no warning; a control library with the kit corner left in is caught); the sign-off liberty check on every CI run.
+   * - 7
+     - Plain netlists miss the 25 % kit median, and the first plan had no extracted run at a kit corner.
+     - high
+     - CI characterises every use on extracted netlists; plain libraries get their own configuration.
+     - The sign-off run of ``signoff/jetlvf.toml`` on extracted netlists at all three uses. The plain configuration is not built yet (``plan:config:plain``); see case 3 of the second review below.
+   * - 8
+     - Budgets were counted with too few points and runs and 0.1 s a run.
+     - high
+     - Budget rebuilt and replaced by measured stage times.
+     - ``.ci/run`` prints every stage's time; the run time against window length is recorded in ``doc/method.rst``.
+   * - 9
+     - Constraint tables were never refined, yet are held to 5 % or 2 ps between points.
+     - high
+     - Centre-probe refinement applies to constraint tables.
+     - Not built yet: ``plan:gate:playback`` and the constraint rows (issue 3). The refinement itself is built for delay and transition tables.
+   * - 10
+     - The dlclkp_2 clock-inverter fault cannot be caught by CLK to GCLK.
+     - high
+     - The fault doubles the inverter transistor that times the latch, chosen by measurement.
+     - Not built yet: ``plan:fault:clock-inverter`` (issue 4).
+   * - 11
+     - Full-swing charge and the matched-delay bench differ by 16 to 23 % on the plain D pin by construction.
+     - medium
+     - The matched-delay value is compared with charge up to the input's 50 % crossing.
+     - Not built yet: ``plan:capsplit``. The full-swing value written to Liberty is checked against a second simulation in ``tests/test_capacitance.py``.
+   * - 12
+     - The kit's ss and ff tables come from the legacy models, so a 10 % gate at cold-40 would fail a correct library.
+     - high
+     - typ is the use proven against the kit; cold-40 and hot125 carry ``unlike_kit``.
+     - The sign-off reference check at typ on every CI run. Our own run of the model-set measurement is not built yet (``plan:study:model-sets``).
+
+Second review of the plan
+-------------------------
+
+Five cases were found by reading the plan and the specification, with nothing simulated. We ran the shortest simulation that shows each case where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - Case
+     - What we ran or read
+     - Outcome
+   * - 1
+     - The block cache key omits the deck's common part, so a 150 C use with the hot125 header and grids would reuse 125 C results, and a sigma block would keep an old nominal constraint.
+     - ``tests/test_char.py``: the same grid block built for hot125 and for a 150 C use (``tests/cases/corners_user.toml``) gets different keys, and so does a block after the calibrated windows change. ``tests/test_deck.py`` has the same at deck level for ``.temp``.
+     - Held for the plan. Fixed: the key hashes the ngspice start-up settings and the filled common part (section, temperature, supplies, options), and every block carries the nominal results it uses in its own text.
+   * - 2
+     - One Newton step cannot give constraint sigma where the criterion saturates (removal) or the capture fails (a slow setup sample).
+     - Nothing run: constraint searches and sigma are not built.
+     - Held by reading. The rule is in ``doc/method.rst`` (each sample and each perturbed parameter gets a short bracketed bisection with its own reference delay), and the case stands on ``signoff/pending`` as ``plan:lvf:constraint-sigma``.
+   * - 3
+     - The plain libraries are expected never to pass the 25 % kit median, so no release could be cut.
+     - ``jetlvf char cells.ci.txt --use typ --netlist plain`` (the kit's subcircuit unchanged) and ``signoff run --only reference,arcs`` on it at typ.
+     - Wrong for dfrtp_4: its plain library is 19.2 % from the kit at typ, inside the locked 25 %, and its arcs pass. The plan's 29 % was one grid point, not the median. The other five cells are measured when they are built. The plain configuration itself is not built yet (``plan:config:plain``).
+   * - 4
+     - The Monte Carlo budget omits the per-sample full searches at the validation points, so the hot125 CI deck alone exceeds 60 minutes.
+     - Nothing run: Monte Carlo is not built.
+     - Held by reading (6 constraint tables, 17 runs, 100 samples is 10,200 runs). The rule is in ``doc/method.rst`` (CI runs one fixed constraint arc, the release run the others in decks split by sample range), and the case stands as ``plan:lvf:monte-carlo-budget``.
+   * - 5
+     - Constraint playback cannot catch the dlclkp_2 netlist fault, because its reference search runs on the same patched netlist.
+     - Nothing run: constraint playback is not built.
+     - Held by reading. The rule is in ``doc/method.rst`` (the reference search runs on a netlist extracted again from the kit layout, and CI runs a dlclkp_2 validation block), and the case stands as ``plan:gate:playback-reference``.

@@ -1,0 +1,73 @@
+Characterisation method
+=======================
+
+Every figure in the written libraries comes from our own ngspice 45 runs of the cell's netlist with the combined sky130 device models. This note gives the decks, the measurements and their checks, and the measured figures of the method itself. The figures name the run that made them.
+
+Decks and blocks
+----------------
+
+For every cell and use one deck is built from ``templates/common.sp`` and one ``templates/point.sp`` a point. The deck loads ``libs.tech/combined/sky130.lib.spice`` once with the use's mismatch section (``tt_mm`` or ``ss_mm``), includes one netlist, and runs with ``alterparam MC_MM_SWITCH=0`` and ``reset``, which gives the models without mismatch. Each point changes the output load with ``alter`` on its capacitor and every input edge by an ``alter`` of the source's PWL vector, so the circuit is not parsed again. ngspice runs in batch with one thread and the kit's start-up settings (``ngbehavior=hsa``, ``ng_nomodcheck``), the same as the sign-off command.
+
+A deck is made of blocks, one for each arc edge's grid, its centre probes, the capacitance points, the timestep study and each refinement round. Each block writes ``name = value`` lines into its own results file, which ends with an ``end`` line so that a block cut short is never read. A block's results are cached under ``build/cache`` by the SHA-256 of
+
+- the ngspice start-up settings,
+- the deck's filled common part (model path and section, temperature, supplies, options, sources and the instance line),
+- the block's own text, which holds the windows and steps derived from the calibration block,
+- the netlist text, the model path and the ngspice version string.
+
+A deck holds only the blocks that missed the cache. A measurement name is a hash of what the point is (edge, side state, slew, load), so a block's text does not change when its neighbours do.
+
+ngspice exits with 0 after a refused ``alter`` and reports it on stderr only. Any output line that starts with ``Error`` therefore fails the deck, with two exceptions that name a failed measurement and nothing else: ``Error: measure NAME ...`` and the ``Error: &NAME: no such variable`` of the echo that follows it. A failed measurement is read as failed and is never given a value. A point with a failed measurement fails its arc, which is left out of the library and listed in the report.
+
+Stimulus
+--------
+
+The catalogue entry of each arc edge gives the DC level of every input at the start, the prepare steps that put the cell in the state to be measured, the measured edge and, where the arc has side states, one list of extra prepare steps for each state. Prepare edges use the fastest slew of the arc's index and are one gap apart. The measured edge is a linear ramp of slew / 0.6, from the header's 20 % and 80 % thresholds and its linear ``normalized_driver_waveform``.
+
+The gap and the window after the measured edge follow from a calibration block. Each arc edge is run at its fastest slew at the first and last load with 20 ns gaps, and its settle time (half the ramp, plus delay, plus output slew) is interpolated linearly in load. Gap and window are twice the settle time plus 0.3 ns. The largest time step is the calibrated output slew at that load divided by 25, held between 0.5 ps and 10 ps.
+
+Measurements
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - Delay
+     - From the time the input ramp crosses its 50 % threshold (known exactly from the PWL) to the output's 50 % crossing after the ramp starts (``meas trig at= ... targ``).
+   * - Slew
+     - The time between the output's 20 % and 80 % crossings, divided by the header's slew derate (1.0).
+   * - Validity
+     - The output is within 10 % of its start rail when the measured ramp starts and within 10 % of its end rail at the end of the window. A point that fails either check is a failed point.
+   * - Side states
+     - Each arc edge is measured in every side state the catalogue lists, and the slowest delay and slowest slew are written. The dfrtp_4 clear arc has four (CLK low or high, D low or high). The report gives the largest delay spread between states.
+   * - Pin capacitance
+     - The charge drawn from the pin's source over each full input ramp, divided by the swing, at the middle slew of the CLK to Q index, with the output loaded by the first load index. Rise and fall are written as ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their mean.
+
+Delays and slews are measured as differences by ngspice, because ``echo`` keeps six significant digits, which is 0.1 ps on an absolute time of 80 ns.
+
+Refinement
+----------
+
+Index values are the kit's own for each table. After the grid run every cell of each delay and transition table is probed at its centre, the arithmetic mean of its index values on both axes. A probe misses when bilinear interpolation differs from it by more than 2.5 % of the probe or 1 ps, whichever is larger, which is half the sign-off bound. For each missed cell the midpoint of its interval is added to the index whose curvature explains the miss, or to both. The curvature along an axis is estimated from a parabola through the cell's two grid points and a neighbour, so a table that is straight in load but bent in slew gains only slew points. The new rows and columns are run, and the cells they touch are probed again. Refinement stops after two rounds, and a third probe set gives the verdict. An arc edge whose table still misses is left out of the library with its error. The added points are listed in the report.
+
+Timestep study
+--------------
+
+RESULTS_STUDY
+
+Run time
+--------
+
+RESULTS_RUNTIME
+
+Parts not built yet
+-------------------
+
+The rules below are part of the method and wait for the parts that use them (rows ``plan:`` of ``signoff/pending``).
+
+- Constraint sigma, both methods. One Newton step at the nominal constraint cannot give a sample's constraint where the criterion saturates (removal reads about 100 % for every sample that flips) or where a slow sample does not capture at all. Each Monte Carlo sample and each perturbed parameter therefore gets its own short bracketed bisection around the nominal constraint, with that sample's own reference delay, and the budget counts those runs.
+- Monte Carlo budget. A full search for every sample at the validation points is 17 runs times 100 samples for each constraint table, over 40 minutes for dfrtp_4's six tables alone. CI runs the per-sample search for one fixed constraint arc (dfrtp_4 D setup_rising), and the release run does the others in decks split by sample range.
+- Constraint playback reference. The playback's direct search runs on a netlist extracted again from the kit layout by ``jetlvf extract`` into the build folder, not on the committed file that built the library, so that a wrong committed netlist (the dlclkp_2 clock-inverter fault) moves the table and not its reference. CI runs that validation block for dlclkp_2 too.
+- Every block that uses a nominal result (a sigma block using the nominal constraint, for example) carries that value in its text, so that the value is part of its cache key.

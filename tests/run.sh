@@ -1,0 +1,63 @@
+#!/usr/bin/env bash
+# The project's test command: unit tests, extraction, the CI sample, the project's gates and sign-off.
+set -uo pipefail
+cd "$(dirname "$0")/.."
+export TMPDIR=/tmp
+failed=()
+
+stage() {
+    local name=$1; shift
+    local started=$(date +%s)
+    echo "=== $name"
+    if "$@"; then status=pass; else status=FAIL; failed+=("$name"); fi
+    echo "CI stage $name: $status in $(( $(date +%s) - started )) s"
+}
+
+characterise() {
+    local pids=() use status=0
+    mkdir -p build/lib
+    for use in typ hot125 cold-40; do
+        jetlvf char cells.ci.txt --use "$use" -o build/lib -j 1 > "build/lib/$use.char.out" 2>&1 &
+        pids+=($!)
+    done
+    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+    for use in typ hot125 cold-40; do
+        echo "--- $use"; tail -n 3 "build/lib/$use.char.out"
+        [ -f "build/lib/$use.report.txt" ] && cat "build/lib/$use.report.txt"
+    done
+    return $status
+}
+
+paths() {
+    local status=0
+    for use in typ hot125 cold-40; do jetlvf paths "build/lib/$use.lib" --use "$use" || status=1; done
+    return $status
+}
+
+mapping() {
+    local status=0
+    for use in typ hot125 cold-40; do jetlvf map "build/lib/$use.lib" || status=1; done
+    return $status
+}
+
+signoff_run() {
+    signoff run signoff/jetlvf.toml | tee build/signoff.out
+    local status=${PIPESTATUS[0]}
+    [ "$status" -eq 0 ] || return 1
+    tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
+}
+
+stage unit python3 -m pytest -q -m "not slow"
+stage extract jetlvf extract cells.txt --check
+stage characterise characterise
+stage paths paths
+stage mapping mapping
+stage slow-tests python3 -m pytest -q -m slow
+stage signoff signoff_run
+stage pending python3 -m jetlvf.pending signoff/pending
+
+if [ ${#failed[@]} -gt 0 ]; then
+    echo "CI failed stages: ${failed[*]}"
+    exit 1
+fi
+echo "CI passed"

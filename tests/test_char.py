@@ -1,0 +1,87 @@
+import pytest
+
+from jetlvf import catalogue, char, corners, kitlib
+
+CELL = "sky130_fd_sc_hd__dfrtp_4"
+CASES = catalogue.ROOT / "tests" / "cases"
+
+
+def cell_run(use):
+    entry = catalogue.load(CELL)
+    return char.CellRun(entry, use, kitlib.for_use(use), char.netlist_path(CELL, "extracted"), 1)
+
+
+def grid_key(run):
+    edge = run.edges[0]
+    deck = run.bench.deck()
+    return deck.add("grid", run.bench.edge_point(edge, edge.index_1[0], edge.index_2[0])[1]).key
+
+
+def test_a_150_c_use_never_hits_the_125_c_cache():
+    hot = cell_run(corners.load("hot125"))
+    hotter = cell_run(corners.load("hot150", CASES / "corners_user.toml"))
+    assert hotter.use.outside_models and not hot.use.outside_models
+    assert hot.bench.deck().fields["temp"] != hotter.bench.deck().fields["temp"]
+    assert grid_key(hot) != grid_key(hotter)
+
+
+def test_calibrated_windows_change_the_key():
+    run = cell_run(corners.load("typ"))
+    before = grid_key(run)
+    run.bench.settle = [(0.0005, 0.3), (0.55, 2.0)]
+    run.bench.slews = [(0.0005, 0.02), (0.55, 1.0)]
+    assert grid_key(run) != before
+
+
+def test_index_values_come_from_the_kit_table():
+    use = corners.load("cold-40")
+    run = cell_run(use)
+    kit = kitlib.for_use(use)
+    edge = run.edges[0]
+    index_1, index_2 = kit.index_values(CELL, "Q", "CLK", "rising_edge", "cell_rise")
+    assert (edge.index_1, edge.index_2) == (list(index_1), list(index_2))
+    assert edge.index_2[-1] == pytest.approx(0.8865, abs=1e-4)
+
+
+def test_window_and_step_follow_the_load():
+    run = cell_run(corners.load("typ"))
+    bench = run.bench
+    bench.settle = [(0.001, 0.4), (0.5, 3.0)]
+    bench.slews = [(0.001, 0.02), (0.5, 1.0)]
+    assert bench.window(0.001) == pytest.approx(2 * 0.4 + 0.3)
+    assert bench.window(0.2505) == pytest.approx(2 * 1.7 + 0.3)
+    assert bench.window(1.0) == pytest.approx(2 * 6.0 + 0.3)
+    assert bench.step(0.001) == pytest.approx(0.02 / 25)
+    assert bench.step(0.5) == pytest.approx(0.01)
+
+
+def test_stimulus_step_must_be_pin_and_level():
+    with pytest.raises(char.DeckError):
+        char.parse_assignment("RESET_B=2", CELL)
+    with pytest.raises(char.DeckError):
+        char.parse_assignment("=1", CELL)
+
+
+def test_cell_without_arcs_is_refused():
+    use = corners.load("typ")
+    entry = catalogue.load("sky130_fd_sc_hd__dlxtn_1")
+    with pytest.raises(char.CharError, match="no arcs"):
+        char.edges_of(entry, kitlib.for_use(use))
+
+
+def test_slowest_side_state_in_both_orders():
+    fast, slow = (0.300, 0.050), (0.320, 0.045)
+    assert char.slowest([fast, slow]) == (0.320, 0.050)
+    assert char.slowest([slow, fast]) == (0.320, 0.050)
+    with pytest.raises(char.CharError):
+        char.slowest([])
+
+
+def test_clear_arc_runs_every_side_state():
+    run = cell_run(corners.load("typ"))
+    clear = [edge for edge in run.edges if edge.arc["timing_type"] == "clear"][0]
+    assert len(clear.sides) == 4
+    items = run.grid_items(clear, clear.index_1[:1], clear.index_2[:1])
+    assert sorted(point.side for point, _ in items) == [0, 1, 2, 3]
+    texts = [text for _, text in items]
+    assert len(set(texts)) == 4

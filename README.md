@@ -1,0 +1,51 @@
+# jetlvf
+
+jetlvf characterises the sequential cells of sky130_fd_sc_hd in ngspice and writes Liberty libraries with NLDM delay and transition tables (LVF sigma tables follow). The libraries are for a timing team that signs off an automotive design hot (125 C) and cold (-40 C). A third use, typ, is where the library is proven against the kit's own tables.
+
+## Design
+
+A cell list (`cells.txt`, one full cell name a line) selects catalogue entries under `cells/`. Each entry gives the cell's pins, its storage group with function strings, and for every arc the stimulus that makes the output move. A use from `corners.toml` names the device-model section, supply and temperature, and the kit Liberty from which the header and each table's index values are taken. The kit's templates hold placeholder indices, so the index values come from the kit's own table of the same cell, pin, related pin and kind.
+
+For every cell and use one ngspice deck is built from the templates in `templates/`. It loads the combined sky130 models once, includes the cell's netlist (by default the Magic extraction in `netlists/extracted/`), and runs every slew and load point in a `.control` loop that changes the load with `alter` and the input edges by altering the PWL vector of each source. A deck is made of blocks (calibration, grid, refinement rounds). Each block's results are cached under `build/cache` by the SHA-256 of its own text, the deck's common part (models, section, supply, temperature, options), the netlist text, the model path and the ngspice version. Any ngspice line that starts with `Error`, other than a failed measurement, fails the deck. A failed measurement is never given a value, and its arc is left out of the library and reported.
+
+Delays are taken at the header's 50 % thresholds and slews at its 20 % and 80 % thresholds, with a linear input ramp of slew / 0.6. After the grid run every cell of a table is probed at its centre, and where bilinear interpolation misses the probe by more than 2.5 % or 1 ps the midpoints are added and run, for at most two rounds. A table that still misses keeps its arc out of the library. The method and its measured figures are in `doc/method.rst`, the results in `doc/results.rst`, and the review of the plan in `doc/design_review.rst`.
+
+## Tools
+
+| Tool | Version | Where it comes from |
+| --- | --- | --- |
+| ngspice | 45 | the machine's build on PATH |
+| Magic | 8.3 | the machine's build on PATH, with the kit's `libs.tech/magic/sky130A.magicrc` |
+| OpenSTA | 3.1 (`sta`) | the machine's build on PATH |
+| Yosys | 0.69 | the machine's build on PATH |
+| sky130A kit | 1.0.493 | `$PDK_ROOT/sky130A` (sky130_fd_sc_hd and the combined device models) |
+| signoff | 1.6 | the machine's sign-off command on PATH |
+| Python | 3.11 | with liberty-parser and numpy from PyPI (`pyproject.toml`) |
+
+The plan names liberty-parser for reading the kit's Liberty, and PyPI serves it (0.0.29). Only the header and the cells in use are cut out of the 13 MB kit files before liberty-parser parses them.
+
+`signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+## Commands
+
+On a fresh machine, this sets up and characterises the default cell list (dfrtp_4) at the default use (typ), writing `build/lib/typ.lib`:
+
+```
+python3 -m venv build/venv && build/venv/bin/pip install -e ".[test,plot]" && build/venv/bin/jetlvf char
+```
+
+This runs the tests (unit tests, extraction check, the CI sample at every use, the project's gates and `signoff run signoff/jetlvf.toml`):
+
+```
+.ci/run
+```
+
+The individual commands:
+
+```
+jetlvf extract cells.txt                   # Magic extraction into netlists/extracted (--check compares)
+jetlvf char cells.txt --use cold-40        # writes build/lib/cold-40.lib and its report
+jetlvf paths build/lib/typ.lib --use typ   # timed-path gate: OpenSTA against ngspice on a dfrtp_4 chain
+jetlvf map build/lib/typ.lib               # Yosys maps a shift register with reset to the library
+signoff run signoff/jetlvf.toml            # sign-off of the CI sample
+```
