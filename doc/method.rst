@@ -60,7 +60,25 @@ RESULTS_STUDY
 Run time
 --------
 
-RESULTS_RUNTIME
+A transient's cost grows with its window at the largest step. The table below was made by ``python3 -m jetlvf.runtime --use cold-40`` (dfrtp_4 CLK to Q fall at the fastest slew and first load, 10 ps largest step, ten runs a window, timed against a deck of one run) on the 8-core development machine while three characterisation runs were going.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window (ns)
+     - Seconds a run
+     - Model load and parse (s)
+   * - 8
+     - 0.27
+     - 5.5
+   * - 16
+     - 0.56
+     - 5.8
+   * - 40
+     - 1.19
+     - 8.3
+
+A run costs about 0.03 s for each nanosecond of window, so the windows follow the calibrated settle time and not a fixed length. The planning figure of 0.25 s a run holds for the short windows of small loads only. CI prints the measured time of every stage, and those replace the plan's estimates.
 
 Parts not built yet
 -------------------

@@ -299,17 +299,21 @@ def slowest(values):
 
 
 def run_blocks(bench, blocks, jobs):
-    """Run named groups of points as blocks of one deck, each cached on its own; return {key: value}."""
-    deck = bench.deck()
-    for name, items in blocks:
-        if items:
-            deck.add(name, "\n".join(text for _, text in items))
-    if not deck.blocks:
+    """Run named groups of points as cached blocks, spread over as many decks as there are workers."""
+    blocks = [(name, items) for name, items in blocks if items]
+    if not blocks:
         return {}
-    (results,) = run_decks(jobs, [deck], log=progress)
+    workers = max(1, min(jobs or os.cpu_count() or 1, len(blocks)))
+    loads = [0] * workers
+    decks = [bench.deck() for _ in range(workers)]
+    for name, items in sorted(blocks, key=lambda block: -len(block[1])):
+        lightest = loads.index(min(loads))
+        decks[lightest].add(name, "\n".join(text for _, text in items))
+        loads[lightest] += len(items)
     merged = {}
-    for values in results.values():
-        merged.update(values)
+    for results in run_decks(workers, decks, log=progress):
+        for values in results.values():
+            merged.update(values)
     return merged
 
 
@@ -554,13 +558,17 @@ class CellRun:
                                                      self.table(edge, column)))
             by_name[pin_name].timings.append(timing)
 
-        # LIMITS FROM THE CHARACTERISED RANGE
-        for edge in self.edges:
-            if edge.failed:
-                continue
-            output, related = by_name[edge.pin], by_name[edge.arc["related_pin"]]
-            output.max_capacitance = max(output.max_capacitance or 0.0, edge.index_2[-1])
-            related.max_transition = max(related.max_transition or 0.0, edge.index_1[-1])
+        # LOAD LIMIT
+        # Inputs keep the header's default_max_transition. An output's max_capacitance is the load at
+        # which its own written transition, driven at that slew, reaches it.
+        limit = self.kit.header.attributes.get("default_max_transition")
+        if limit is None:
+            raise CharError(f"{self.use.kit_lib}: the header has no default_max_transition")
+        for pin in pins:
+            written = [table for timing in pin.timings for table in timing.tables if table.kind.endswith("_transition")]
+            if written:
+                pin.max_capacitance = pin_load_limit(written, limit)
+
         storage = None
         if self.entry.storage:
             attributes = {k: v for k, v in self.entry.storage.items() if k not in ("group", "names")}
@@ -581,6 +589,25 @@ class CellRun:
             "left_out": self.left_out,
             "study": self.study,
         }
+
+
+def load_limit(table, limit):
+    """The load at which a transition table, read at an input slew of 'limit', reaches 'limit'."""
+    row = [tables.bilinear(table.index_1, table.index_2, table.values, limit, load) for load in table.index_2]
+    if row[0] >= limit:
+        return table.index_2[0]
+    for k in range(1, len(row)):
+        if row[k] >= limit:
+            u = (limit - row[k - 1]) / (row[k] - row[k - 1])
+            return table.index_2[k - 1] + u * (table.index_2[k] - table.index_2[k - 1])
+    return table.index_2[-1]
+
+
+def pin_load_limit(transition_tables, limit):
+    """The least load limit over an output's written transition tables."""
+    if not transition_tables:
+        raise CharError("no transition table to take a load limit from")
+    return min(load_limit(table, limit) for table in transition_tables)
 
 
 def worst_probe(edge):

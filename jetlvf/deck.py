@@ -111,6 +111,7 @@ class Deck:
         for block in blocks:
             results = results_name(block)
             control.append(f"* BLOCK {block.name}")
+            control.append(f'echo "jetlvf block {block.name}"')
             control.append(f'echo "* {block.name} {block.key}" > {results}')
             control.append(block.with_results(results))
             control.append(f'echo "end = {block.key}" >> {results}')
@@ -118,18 +119,35 @@ class Deck:
         return self.common_text().replace("{control}", "\n".join(control)).replace("{blocks}", names)
 
 
+INCLUDE = re.compile(r"^\s*\.(?:include\s+[\"']?([^\s\"']+)|lib\s+[\"']?([^\s\"']+)[\"']?\s+\w+)", re.I | re.M)
+
+
+def model_files(path):
+    """The model library and every file it includes or calls, in any section, followed to the end."""
+    found = {}
+    pending = [Path(path).resolve()]
+    while pending:
+        item = pending.pop()
+        if item in found:
+            continue
+        try:
+            text = item.read_text(errors="replace")
+        except OSError as error:
+            raise DeckError(f"model file {item}: {error.strerror}") from None
+        found[item] = text
+        for included, called in INCLUDE.findall(text):
+            pending.append((item.parent / (included or called)).resolve())
+    return found
+
+
 @functools.cache
 def models_digest(path):
-    """SHA-256 of every file of the model library's folder, so that a changed kit misses the cache."""
-    folder = Path(path).parent
+    """SHA-256 of the model library and all it reads, so that a changed kit misses the cache."""
     digest = hashlib.sha256()
-    files = sorted(item for item in folder.rglob("*") if item.is_file())
-    if not files:
-        raise DeckError(f"no model files under {folder}")
-    for item in files:
-        digest.update(str(item.relative_to(folder)).encode())
+    for item, text in sorted(model_files(path).items()):
+        digest.update(str(item).encode())
         digest.update(b"\0")
-        digest.update(item.read_bytes())
+        digest.update(text.encode())
     return digest.hexdigest()
 
 

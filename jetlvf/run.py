@@ -13,6 +13,7 @@ from .deck import DeckError
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN_DIR = ROOT / "build" / "run"
+BLOCK_MARKER = re.compile(r"^jetlvf block (\S+)$")
 FAILED_MEASURE = re.compile(r"^Error: measure\s+(\S+)\s+\w+\(\w+\)\s*:\s*out of interval")
 MISSING_VECTOR = re.compile(r"^Error: &(\w+): no such variable")
 
@@ -64,32 +65,73 @@ def run_deck(deck, folder, log=None):
     if log:
         log(f"ngspice {label}: {sum(line.startswith('tran ') for b in missing for line in b.text.splitlines())} runs")
     started = time.monotonic()
+    log_path = folder / "ngspice.log"
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+
+    # Both streams go line-buffered into one file, so every Error line stands after the marker
+    # of the block that printed it.
+    with open(log_path, "w") as output:
+        try:
+            process = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=folder,
+                                     env=environment, stdout=output, stderr=subprocess.STDOUT,
+                                     stdin=subprocess.DEVNULL)
+        except OSError as error:
+            raise DeckError(f"ngspice cannot be run for {label}: {error}") from None
+
+    fault = None
+    segments = split_log(log_path.read_text())
     try:
-        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), capture_output=True, text=True)
-    except OSError as error:
-        raise DeckError(f"ngspice cannot be run for {label}: {error}") from None
-    (folder / "ngspice.out").write_text(process.stdout)
-    (folder / "ngspice.err").write_text(process.stderr)
-    failed = check_output(process.stdout, folder / "ngspice.out") | check_output(process.stderr, folder / "ngspice.err")
+        check_output(segments.pop(None, ""), log_path)
+    except DeckError as error:
+        fault = error
+    for block in missing:
+        if fault is not None:
+            break
+        try:
+            failed = check_output(segments.get(block.name, ""), log_path)
+        except DeckError as error:
+            fault = error
+            break
+        path = folder / f"{block.name}.results"
+        if path.is_file() and f"end = {block.key}" in path.read_text():
+            results[block.name] = store_block(block, folder, failed)
+        elif process.returncode == 0:
+            fault = DeckError(f"{label}: block {block.name} wrote no complete results ({path})")
+    if fault is not None:
+        raise fault
     if process.returncode != 0:
         raise DeckError(f"ngspice exited with {process.returncode} on {label}; see {folder}")
-
-    for block in missing:
-        path = folder / f"{block.name}.results"
-        if not path.is_file():
-            raise DeckError(f"{label}: block {block.name} wrote no results ({path})")
-        raw = path.read_text()
-        values = decks.parse_results(raw, path)
-        for name in values:
-            if name.lower() in failed:
-                values[name] = None
-        lines = [f"{name} = {'failed' if value is None else repr(value)}" for name, value in values.items()]
-        decks.store(block, "\n".join(lines + [f"end = {block.key}"]) + "\n")
-        results[block.name] = values
     if log:
         log(f"ngspice {label}: done in {time.monotonic() - started:.1f} s")
     shutil.rmtree(folder)
     return results
+
+
+def split_log(text):
+    """ngspice output by block, from the marker each block echoes first; None holds what came before."""
+    segments = {None: []}
+    current = None
+    for line in text.splitlines():
+        match = BLOCK_MARKER.match(line.strip())
+        if match:
+            current = match.group(1)
+            segments[current] = []
+            continue
+        segments[current].append(line)
+    return {name: "\n".join(lines) for name, lines in segments.items()}
+
+
+def store_block(block, folder, failed):
+    path = folder / f"{block.name}.results"
+    if not path.is_file():
+        raise DeckError(f"block {block.name} wrote no results ({path})")
+    values = decks.parse_results(path.read_text(), path)
+    for name in values:
+        if name.lower() in failed:
+            values[name] = None
+    lines = [f"{name} = {'failed' if value is None else repr(value)}" for name, value in values.items()]
+    decks.store(block, "\n".join(lines + [f"end = {block.key}"]) + "\n")
+    return values
 
 
 def run_decks(jobs, tasks, log=None):
@@ -122,6 +164,8 @@ def run_decks(jobs, tasks, log=None):
         thread.join()
     if errors:
         raise errors[0]
+    for number in range(jobs):
+        shutil.rmtree(RUN_DIR / f"{os.getpid()}-worker{number}", ignore_errors=True)
     return outputs
 
 

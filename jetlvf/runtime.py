@@ -14,7 +14,7 @@ RUNS = 10
 
 
 def deck_text(run, window, runs):
-    """A deck of identical CLK-to-Q fall points with a fixed window, or none for the load time alone."""
+    """A deck of identical CLK-to-Q fall points with a fixed window."""
     bench = run.bench
     edge = [edge for edge in run.edges if edge.arc["related_pin"] == "CLK" and edge.output == "fall"][0]
     bench.settle = [(edge.index_2[0], (window - deck_margin(bench, edge)) / char.WINDOW_FACTOR / 5)]
@@ -57,16 +57,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     use = corners.load(args.use)
     run = char.CellRun(catalogue.load(CELL), use, kitlib.for_use(use), char.netlist_path(CELL, "extracted"), 1)
-    empty, _ = deck_text(run, WINDOWS_NS[0], 0)
-    load_time = timed(empty)
     print(f"{CELL} CLK to Q fall at {args.use}, 10 ps largest step, one thread")
-    print(f"| window (ns) | runs | seconds a run |")
-    print(f"| --- | --- | --- |")
-    print(f"| model load | 0 | {load_time:.2f} |")
+    print("| window (ns) | runs | seconds a run | model load and parse (s) |")
+    print("| --- | --- | --- | --- |")
     for window in WINDOWS_NS:
-        text, point = deck_text(run, window, args.runs)
-        seconds = (timed(text) - load_time) / args.runs
-        print(f"| {stop_of(point):.1f} | {args.runs} | {seconds:.3f} |")
+        single, point = deck_text(run, window, 1)
+        many, _ = deck_text(run, window, 1 + args.runs)
+        first = timed(single)
+        seconds = (timed(many) - first) / args.runs
+        print(f"| {stop_of(point):.1f} | {args.runs} | {seconds:.3f} | {first - seconds:.2f} |")
     return 0
 
 

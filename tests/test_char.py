@@ -85,3 +85,39 @@ def test_clear_arc_runs_every_side_state():
     assert sorted(point.side for point, _ in items) == [0, 1, 2, 3]
     texts = [text for _, text in items]
     assert len(set(texts)) == 4
+
+
+def test_blocks_spread_over_the_workers(monkeypatch):
+    run = cell_run(corners.load("typ"))
+    seen = []
+
+    def fake_run_decks(jobs, decks, log=None):
+        seen.append((jobs, [[block.name for block in deck.blocks] for deck in decks]))
+        return [{block.name: {} for block in deck.blocks} for deck in decks]
+    monkeypatch.setattr(char, "run_decks", fake_run_decks)
+    blocks = [("big", [(None, "a")] * 5), ("small", [(None, "b")]), ("middle", [(None, "c")] * 3), ("empty", [])]
+    char.run_blocks(run.bench, blocks, 2)
+    assert seen == [(2, [["big"], ["middle", "small"]])]
+    char.run_blocks(run.bench, blocks, 1)
+    assert seen[-1] == (1, [["big", "middle", "small"]])
+
+
+def transition_table(values):
+    return char.model.Table("rise_transition", [0.1, 1.5, 3.0], [0.01, 0.1, 0.5], values)
+
+
+def test_load_limit_where_the_transition_reaches_the_limit():
+    # at slew 1.5 ns the row is 0.5, 1.0, 2.5 ns, so 1.5 ns is reached a third of the way from 0.1 to 0.5 pF
+    table = transition_table([[0.1, 0.6, 2.0], [0.5, 1.0, 2.5], [0.9, 1.4, 2.9]])
+    assert char.load_limit(table, 1.5) == pytest.approx(0.1 + 0.4 / 3)
+    assert char.load_limit(transition_table([[0.1, 0.2, 0.3]] * 3), 1.5) == pytest.approx(0.5)
+    assert char.load_limit(transition_table([[1.6, 1.7, 1.8]] * 3), 1.5) == pytest.approx(0.01)
+
+
+def test_load_limit_takes_the_least_of_two_tables():
+    low = transition_table([[0.5, 1.0, 2.5]] * 3)
+    high = transition_table([[0.5, 1.4, 1.6]] * 3)
+    assert char.pin_load_limit([low, high], 1.5) == pytest.approx(0.1 + 0.4 / 3)
+    assert char.pin_load_limit([high, low], 1.5) == pytest.approx(0.1 + 0.4 / 3)
+    with pytest.raises(char.CharError):
+        char.pin_load_limit([], 1.5)

@@ -134,3 +134,61 @@ def test_pwl_rejects_no_change():
     with pytest.raises(decks.DeckError):
         decks.pwl(0, events, 1.8)
     assert decks.pwl(0, events[:1], 1.8) == "0n 0 1n 0 1.1n 1.8"
+
+
+def test_model_files_follow_includes_and_calls(tmp_path):
+    top = tmp_path / "lib" / "sky130.lib.spice"
+    (tmp_path / "lib" / "corners").mkdir(parents=True)
+    (tmp_path / "ref").mkdir()
+    top.write_text('.lib tt\n.include "corners/tt.spice"\n.endl tt\n.lib mc\n.lib "corners/mc.spice" mc\n.endl mc\n')
+    (tmp_path / "lib" / "corners" / "tt.spice").write_text(".include ../../ref/special.pm3.spice\n")
+    (tmp_path / "lib" / "corners" / "mc.spice").write_text("* monte carlo\n")
+    special = tmp_path / "ref" / "special.pm3.spice"
+    special.write_text(".param vth0=0.4\n")
+    assert {path.name for path in decks.model_files(top)} == {"sky130.lib.spice", "tt.spice", "mc.spice",
+                                                               "special.pm3.spice"}
+    before = decks.models_digest(str(top))
+    special.write_text(".param vth0=0.5\n")
+    decks.models_digest.cache_clear()
+    assert decks.models_digest(str(top)) != before
+    decks.models_digest.cache_clear()
+    special.unlink()
+    with pytest.raises(decks.DeckError, match="special.pm3.spice"):
+        decks.model_files(top)
+
+
+def two_blocks(netlist, second):
+    deck = decks.Deck("rc_cell", "test", COMMON, {"netlist": str(netlist)}, netlist, MODELS)
+    deck.add("first", MEASURE)
+    deck.add("second", second)
+    return deck
+
+
+KILLER = """pid=$$
+while [ "$pid" -gt 1 ]; do
+    if [ "$(cat /proc/$pid/comm)" = ngspice ]; then kill -9 "$pid"; exit 0; fi
+    pid=$(cut -d' ' -f4 /proc/$pid/stat)
+done
+exit 1
+"""
+
+
+def test_killed_run_keeps_the_finished_block(cache):
+    netlist = CASES / "rc_cell.spice"
+    killer = cache / "kill.sh"
+    killer.write_text(KILLER)
+    second = f"shell sh {killer}\n" + MEASURE
+    with pytest.raises(decks.DeckError, match="exited"):
+        run.run_deck(two_blocks(netlist, second), cache / "run")
+    deck = two_blocks(netlist, second)
+    assert decks.cached(deck.blocks[0])["y_half"] == pytest.approx(1.05e-9 + 0.693e-9, rel=0.02)
+    assert decks.cached(deck.blocks[1]) is None
+
+
+def test_error_in_a_later_block_keeps_the_earlier_one(cache):
+    netlist = CASES / "rc_cell.spice"
+    with pytest.raises(decks.DeckError, match="no such"):
+        run.run_deck(two_blocks(netlist, "alter vnothere dc = 1\n" + MEASURE), cache / "run")
+    deck = two_blocks(netlist, "alter vnothere dc = 1\n" + MEASURE)
+    assert decks.cached(deck.blocks[0]) is not None
+    assert decks.cached(deck.blocks[1]) is None

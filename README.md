@@ -31,7 +31,7 @@ The plan names liberty-parser for reading the kit's Liberty, and PyPI serves it 
 On a fresh machine, this sets up and characterises the default cell list (dfrtp_4) at the default use (typ), writing `build/lib/typ.lib`:
 
 ```
-python3 -m venv build/venv && build/venv/bin/pip install -e ".[test,plot]" && build/venv/bin/jetlvf char
+python3 -m venv build/venv && build/venv/bin/pip install -e ".[test]" && build/venv/bin/jetlvf char
 ```
 
 This runs the tests (unit tests, extraction check, the CI sample at every use, the project's gates and `signoff run signoff/jetlvf.toml`):
