@@ -109,3 +109,55 @@ Five cases were found by reading the plan and the specification, with nothing si
      - Constraint playback cannot catch the dlclkp_2 netlist fault, because its reference search runs on the same patched netlist.
      - Nothing run: constraint playback is not built.
      - Held by reading. The rule is in ``doc/method.rst`` (the reference search runs on a netlist extracted again from the kit layout, and CI runs a dlclkp_2 validation block), and the case stands as ``plan:gate:playback-reference``.
+
+Review of the changes made while building
+-----------------------------------------
+
+The plan left the windows, steps, cache key contents, error forms and refinement details open, and building the first cell changed some of them. Each set of changes was given to a reviewer who had no part in it, with the requirements, and who reported only faults it could show with a failing run. Two such reviews were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 46
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix and the test that covers it
+   * - R1
+     - The cache key held the model library's path but not its contents. A copy of the kit with ``sw_vth0`` of nfet_01v8 raised by 0.05 V gave the same key and returned 0.4248 ns from the cache, where a fresh run gives 0.5361 ns.
+     - medium
+     - The key hashes the model files (R4 widens it). ``tests/test_deck.py::test_cache_misses_after_model_change``.
+   * - R2
+     - The cold-40 clear arc was dropped although its worst probe error, 2.96 ps (3.16 %), lies inside the sign-off bound, because two refinement rounds cannot resolve the bend near 2 ns of RESET_B slew.
+     - medium
+     - Three refinement rounds, with the verdict still at the refinement threshold. The run at cold-40 keeps the arc at 1.26 ps (1.33 %), and the reviewer's 13 extra RESET_B slews in all four side states miss the written table by at most 1.23 ps.
+   * - R3
+     - ``Error: measure x trig(TARG) : no such vector as 'v(qq)'`` and a misspelt ``rsie=1`` were read as failed measurements, so a template fault would drop an arc quietly.
+     - low
+     - Only ``out of interval``, and the echo of that same missing vector, name a failed measurement. ``tests/test_deck.py::test_output_check`` and ``test_measure_on_a_missing_node_fails_the_deck``.
+   * - R4
+     - The model digest read only the folder of ``sky130.lib.spice``. Raising every ``vth0`` of the tt special_nfet_01v8 model under ``libs.ref`` by 0.1 V kept the key, and the cached CLK to Q fall was 9.7 ps short.
+     - medium
+     - The digest follows every ``.include`` and ``.lib`` call from the library (194 files). ``tests/test_deck.py::test_model_files_follow_includes_and_calls``.
+   * - R5
+     - A killed deck lost every block, not just the one in progress, because results were cached only after ngspice exited cleanly.
+     - medium
+     - Output is split by block markers and complete blocks before the fault are cached. ``tests/test_deck.py::test_killed_run_keeps_the_finished_block`` and ``test_error_in_a_later_block_keeps_the_earlier_one``.
+   * - R6
+     - ``-j`` had no effect, because each round was one deck.
+     - medium
+     - A round's blocks are spread over as many decks as there are workers. ``tests/test_char.py::test_blocks_spread_over_the_workers``. Cells are still characterised one after another, which matters once the release covers six cells.
+   * - R7
+     - ``max_capacitance`` and ``max_transition`` were taken from the table extent, 3.4 times the kit's limits at cold-40 and hot125 (Q at 1.186 pF and CLK at 5 ns at hot125).
+     - medium
+     - Inputs keep the header's ``default_max_transition``; an output's ``max_capacitance`` is the load at which its own transition reaches that slew. ``tests/test_char.py::test_load_limit_where_the_transition_reaches_the_limit``.
+   * - R8
+     - Limits were set from an edge whose arc was left out of the library.
+     - low
+     - Limits come from the written tables only.
+   * - R9
+     - Every finished run left two empty folders under ``build/run``.
+     - low
+     - A process removes its worker folders after a clean pool.
+
+No fault was found in the calibrated windows and steps, the delay and slew definitions, the ``alter`` stimulus, the pin capacitance, the plain netlist cut, the side states or the narrowed error rule.

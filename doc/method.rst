@@ -13,9 +13,10 @@ A deck is made of blocks, one for each arc edge's grid, its centre probes, the c
 - the ngspice start-up settings,
 - the deck's filled common part (model path and section, temperature, supplies, options, sources and the instance line),
 - the block's own text, which holds the windows and steps derived from the calibration block,
-- the netlist text, the model path and the ngspice version string.
+- the netlist text, the model path and the ngspice version string,
+- the text of the model library and of every file that it includes or calls, in any section (194 files for sky130A, among them the special_nfet_01v8 models under ``libs.ref/sky130_fd_pr``).
 
-A deck holds only the blocks that missed the cache. A measurement name is a hash of what the point is (edge, side state, slew, load), so a block's text does not change when its neighbours do.
+A deck holds only the blocks that missed the cache. The blocks of one round are spread over as many decks as there are workers (``-j``), and each worker runs its decks in a run folder of its own. A deck's output (stdout and stderr together, line-buffered) is split at the marker that each block echoes first, so every Error line is charged to the block that printed it. When ngspice is killed or a later block fails, the blocks already complete are still cached, and only the block in progress is lost. A measurement name is a hash of what the point is (edge, side state, slew, load), so a block's text does not change when its neighbours do.
 
 ngspice exits with 0 after a refused ``alter`` and reports it on stderr only. Any output line that starts with ``Error`` therefore fails the deck, with two exceptions that name a failed measurement and nothing else: ``Error: measure NAME ...`` and the ``Error: &NAME: no such variable`` of the echo that follows it. A failed measurement is read as failed and is never given a value. A point with a failed measurement fails its arc, which is left out of the library and listed in the report.
 
@@ -42,6 +43,8 @@ Measurements
      - The output is within 10 % of its start rail when the measured ramp starts and within 10 % of its end rail at the end of the window. A point that fails either check is a failed point.
    * - Side states
      - Each arc edge is measured in every side state the catalogue lists, and the slowest delay and slowest slew are written. The dfrtp_4 clear arc has four (CLK low or high, D low or high). The report gives the largest delay spread between states.
+   * - Load limit
+     - Inputs keep the header's ``default_max_transition``. An output's ``max_capacitance`` is the load at which its own written transition, driven at that slew, reaches ``default_max_transition``, the least over its transition tables, or the last load index where it never does. An arc left out of the library sets no limit.
    * - Pin capacitance
      - The charge drawn from the pin's source over each full input ramp, divided by the swing, at the middle slew of the CLK to Q index, with the output loaded by the first load index. Rise and fall are written as ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their mean.
 
@@ -50,12 +53,83 @@ Delays and slews are measured as differences by ngspice, because ``echo`` keeps 
 Refinement
 ----------
 
-Index values are the kit's own for each table. After the grid run every cell of each delay and transition table is probed at its centre, the arithmetic mean of its index values on both axes. A probe misses when bilinear interpolation differs from it by more than 2.5 % of the probe or 1 ps, whichever is larger, which is half the sign-off bound. For each missed cell the midpoint of its interval is added to the index whose curvature explains the miss, or to both. The curvature along an axis is estimated from a parabola through the cell's two grid points and a neighbour, so a table that is straight in load but bent in slew gains only slew points. The new rows and columns are run, and the cells they touch are probed again. Refinement stops after two rounds, and a third probe set gives the verdict. An arc edge whose table still misses is left out of the library with its error. The added points are listed in the report.
+Index values are the kit's own for each table. After the grid run every cell of each delay and transition table is probed at its centre, the arithmetic mean of its index values on both axes. A probe misses when bilinear interpolation differs from it by more than 2.5 % of the probe or 1 ps, whichever is larger, which is half the sign-off bound. For each missed cell the midpoint of its interval is added to the index whose curvature explains the miss, or to both. The curvature along an axis is estimated from a parabola through the cell's two grid points and a neighbour, so a table that is straight in load but bent in slew gains only slew points. The new rows and columns are run, and the cells they touch are probed again. Refinement stops after three rounds, and a fourth probe set gives the verdict. The plan had two rounds, but the dfrtp_4 clear arc's fall_transition at cold-40 bends sharply near 2 ns of RESET_B slew (flat below, about 20 ps/ns above), and two halvings left a miss of 2.96 ps (3.16 %) against a threshold of 2.34 ps. The third round brings it to 1.26 ps (1.33 %). An arc edge whose table still misses is left out of the library with its error. The added points are listed in the report.
 
 Timestep study
 --------------
 
-RESULTS_STUDY
+For one point of every arc edge at each end of the grid (the fastest slew at the first load, where the step is smallest, and the slowest slew at the last load, where it is 10 ps) the point is run again with a tenth of the step and ``reltol`` at 1e-4 instead of 1e-3. The two must agree within 0.5 % or 0.2 ps, and ``jetlvf char`` writes no library when they do not. The table shows cold-40, from ``jetlvf char cells.ci.txt --use cold-40`` of the results run (``doc/results.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc edge and table
+     - Slew (ns)
+     - Load (pF)
+     - Step (ps)
+     - Difference (ps)
+   * - CLK to Q rise, cell_rise
+     - 0.01
+     - 0.0005
+     - 2.32
+     - 0.051
+   * - CLK to Q rise, rise_transition
+     - 0.01
+     - 0.0005
+     - 2.32
+     - 0.008
+   * - CLK to Q rise, cell_rise
+     - 5
+     - 0.8865
+     - 10.00
+     - 0.020
+   * - CLK to Q rise, rise_transition
+     - 5
+     - 0.8865
+     - 10.00
+     - 0.000
+   * - CLK to Q fall, cell_fall
+     - 0.01
+     - 0.0005
+     - 2.32
+     - 0.062
+   * - CLK to Q fall, fall_transition
+     - 0.01
+     - 0.0005
+     - 2.32
+     - 0.004
+   * - CLK to Q fall, cell_fall
+     - 5
+     - 0.8865
+     - 10.00
+     - 0.110
+   * - CLK to Q fall, fall_transition
+     - 5
+     - 0.8865
+     - 10.00
+     - 0.020
+   * - RESET_B to Q fall (clear), cell_fall
+     - 0.01
+     - 0.0005
+     - 2.32
+     - 0.107
+   * - RESET_B to Q fall (clear), fall_transition
+     - 0.01
+     - 0.0005
+     - 2.32
+     - 0.004
+   * - RESET_B to Q fall (clear), cell_fall
+     - 5
+     - 0.8865
+     - 10.00
+     - 0.010
+   * - RESET_B to Q fall (clear), fall_transition
+     - 5
+     - 0.8865
+     - 10.00
+     - 0.010
+
+The largest difference is 0.190 ps at typ and 0.110 ps at cold-40 (CLK to Q fall delay at the slowest slew and last load) and 0.098 ps at hot125 (clear delay at the first point). All points agree.
 
 Run time
 --------

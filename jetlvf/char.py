@@ -286,6 +286,15 @@ def edges_of(entry, kit):
     return edges
 
 
+def calibration(measured):
+    """Per load, the longest settle time and the fastest output slew over the calibrated edges."""
+    settle, slews = {}, {}
+    for load, after, slew in measured:
+        settle[load] = max(settle.get(load, 0.0), after)
+        slews[load] = min(slews.get(load, math.inf), slew)
+    return sorted(settle.items()), sorted(slews.items())
+
+
 def slowest_spread(measured):
     delays = [got[0] for _, got in measured]
     return max(delays) - min(delays)
@@ -338,18 +347,14 @@ class CellRun:
             for load in (edge.index_2[0], edge.index_2[-1]):
                 items.append(self.bench.edge_point(edge, self.bench.fastest_slew, load, prefix="k"))
         values = run_blocks(self.bench, [("calibration", items)], self.jobs)
-        settle = {}
-        slews = {}
+        measured = []
         for point, _ in items:
             got, reason = self.bench.read_edge_point(point, values)
             if got is None:
                 raise CharError(f"{self.entry.name} at {self.use.name}: calibration of {point.edge.name} "
                                 f"at {point.load} pF failed: {reason}")
-            after = self.bench.ramp(point.slew) / 2 + got[0] + got[1]
-            settle[point.load] = max(settle.get(point.load, 0.0), after)
-            slews[point.load] = min(slews.get(point.load, math.inf), got[1])
-        self.bench.settle = sorted(settle.items())
-        self.bench.slews = sorted(slews.items())
+            measured.append((point.load, self.bench.ramp(point.slew) / 2 + got[0] + got[1], got[1]))
+        self.bench.settle, self.bench.slews = calibration(measured)
 
     # GRID AND REFINEMENT
     def grid_items(self, edge, slews, loads):
@@ -502,17 +507,13 @@ class CellRun:
 
     # TIMESTEP STUDY
     def study_items(self):
+        # the first grid point has the smallest step and the last the largest, 10 ps
         items = []
-        seen = set()
         for edge in self.edges:
-            if edge.name in seen:
-                continue
-            seen.add(edge.name)
-            slew = edge.index_1[0]
-            load = edge.index_2[0]
-            fine, text = self.bench.edge_point(edge, slew, load, prefix="s", step_scale=0.1)
-            text = "option reltol=1e-4\n" + text + "\noption reltol=1e-3"
-            items.append((fine, text))
+            for slew, load in ((edge.index_1[0], edge.index_2[0]), (edge.index_1[-1], edge.index_2[-1])):
+                fine, text = self.bench.edge_point(edge, slew, load, prefix="s", step_scale=0.1)
+                text = "option reltol=1e-4\n" + text + "\noption reltol=1e-3"
+                items.append((fine, text))
         return items
 
     def read_study(self, items, values):

@@ -177,6 +177,8 @@ def parse_results(text, origin):
         if name == "end":
             complete = True
             continue
+        if name in values:
+            raise DeckError(f"{origin}:{number}: {name} is given twice")
         if value in ("", "failed"):
             values[name] = None
             continue

@@ -235,33 +235,19 @@ def deck_text(chain, use, header, netlist, models, results):
 
 def parse_results(text, origin, names):
     """Delays in ns from the deck's 'name = value' lines; every name must be there once, as a number."""
+    try:
+        read = deck.parse_results(text, origin)
+    except JetlvfError as error:
+        raise PathError(str(error)) from None
     values = {}
-    complete = False
-    for number, line in enumerate(text.splitlines(), start=1):
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        name, equals, value = (part.strip() for part in line.partition("="))
-        if not equals or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
-            raise PathError(f"{origin}:{number}: unparsed line {line!r}")
-        if name == "end":
-            complete = True
-            continue
+    for name, value in read.items():
         if name not in names:
-            raise PathError(f"{origin}:{number}: unexpected result {name}")
-        if name in values:
-            raise PathError(f"{origin}:{number}: {name} is given twice")
-        if value in ("", "failed"):
-            raise PathError(f"{origin}:{number}: measurement {name} failed")
-        try:
-            seconds = float(value)
-        except ValueError:
-            raise PathError(f"{origin}:{number}: {name} is not a number: {value!r}") from None
-        if not math.isfinite(seconds) or seconds <= 0:
-            raise PathError(f"{origin}:{number}: {name} = {value} is no delay")
-        values[name] = seconds * 1e9
-    if not complete:
-        raise PathError(f"{origin}: results end early (no end line)")
+            raise PathError(f"{origin}: unexpected result {name}")
+        if value is None:
+            raise PathError(f"{origin}: measurement {name} failed")
+        if not math.isfinite(value) or value <= 0:
+            raise PathError(f"{origin}: {name} = {value} is no delay")
+        values[name] = value * 1e9
     missing = [name for name in names if name not in values]
     if missing:
         raise PathError(f"{origin}: no result for {', '.join(missing)}")

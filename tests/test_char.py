@@ -121,3 +121,11 @@ def test_load_limit_takes_the_least_of_two_tables():
     assert char.pin_load_limit([high, low], 1.5) == pytest.approx(0.1 + 0.4 / 3)
     with pytest.raises(char.CharError):
         char.pin_load_limit([], 1.5)
+
+
+def test_calibration_keeps_the_longest_settle_and_the_fastest_slew_in_both_orders():
+    rise, fall = (0.5, 1.2, 0.30), (0.5, 1.5, 0.20)
+    for measured in ([rise, fall], [fall, rise]):
+        settle, slews = char.calibration(measured + [(0.001, 0.3, 0.02)])
+        assert settle == [(0.001, 0.3), (0.5, 1.5)]
+        assert slews == [(0.001, 0.02), (0.5, 0.20)]

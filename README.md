@@ -28,23 +28,30 @@ The plan names liberty-parser for reading the kit's Liberty, and PyPI serves it 
 
 ## Commands
 
-On a fresh machine, this sets up and characterises the default cell list (dfrtp_4) at the default use (typ), writing `build/lib/typ.lib`:
+On a fresh machine, set up once:
 
 ```
-python3 -m venv build/venv && build/venv/bin/pip install -e ".[test]" && build/venv/bin/jetlvf char
+python3 -m venv build/venv && build/venv/bin/pip install -e ".[test]" && export PATH="$PWD/build/venv/bin:$PATH"
 ```
 
-This runs the tests (unit tests, extraction check, the CI sample at every use, the project's gates and `signoff run signoff/jetlvf.toml`):
+The main job characterises the default cell list (the CI sample, dfrtp_4) at the default use (typ) and writes `build/lib/typ.lib` with its report:
 
 ```
-.ci/run
+jetlvf char
+```
+
+The test command runs the unit tests, the extraction check, the CI sample at every use, the project's gates and `signoff run signoff/jetlvf.toml`, printing the time of each stage. `.ci/run` does the set-up above and then calls it.
+
+```
+bash tests/run.sh
 ```
 
 The individual commands:
 
 ```
 jetlvf extract cells.txt                   # Magic extraction into netlists/extracted (--check compares)
-jetlvf char cells.txt --use cold-40        # writes build/lib/cold-40.lib and its report
+jetlvf char cells.ci.txt --use cold-40     # writes build/lib/cold-40.lib and its report
+jetlvf char cells.ci.txt --use hot150 --corners my_uses.toml   # a use of your own; outside -40..125 C it is flagged
 jetlvf paths build/lib/typ.lib --use typ   # timed-path gate: OpenSTA against ngspice on a dfrtp_4 chain
 jetlvf map build/lib/typ.lib               # Yosys maps a shift register with reset to the library
 signoff run signoff/jetlvf.toml            # sign-off of the CI sample
