@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before it was built, and twelve findings came out of that review. We keep one row per finding here, with the test or run that now covers it, or the row of ``signoff/pending`` that says the part is not built yet. The second set of cases (issue 7) and the review of this project's own changes to the plan follow.
+The architecture was reviewed before it was built, and twelve findings came out of that review. We keep one row per finding here, with the test or run that now covers it, or the row of ``signoff/pending`` that says the part is not built yet. The second set of cases (issue 7) and the review of the changes made while building follow.
 
 Findings of the first review
 ----------------------------
@@ -76,10 +76,10 @@ Findings of the first review
      - typ is the use proven against the kit; cold-40 and hot125 carry ``unlike_kit``.
      - The sign-off reference check at typ on every CI run. Our own run of the model-set measurement is not built yet (``plan:study:model-sets``).
 
-Second review of the plan
--------------------------
+Second review of the architecture
+---------------------------------
 
-Five cases were found by reading the plan and the specification, with nothing simulated. We ran the shortest simulation that shows each case where the part exists.
+Five cases were found by reading the architecture and the specification, with nothing simulated. We ran the shortest simulation that shows each case where the part exists.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +92,7 @@ Five cases were found by reading the plan and the specification, with nothing si
    * - 1
      - The block cache key omits the deck's common part, so a 150 C use with the hot125 header and grids would reuse 125 C results, and a sigma block would keep an old nominal constraint.
      - ``tests/test_char.py``: the same grid block built for hot125 and for a 150 C use (``tests/cases/corners_user.toml``) gets different keys, and so does a block after the calibrated windows change. ``tests/test_deck.py`` has the same at deck level for ``.temp``.
-     - Held for the plan. Fixed: the key hashes the ngspice start-up settings and the filled common part (section, temperature, supplies, options), and every block carries the nominal results it uses in its own text.
+     - Held for the architecture. Fixed: the key hashes the ngspice start-up settings and the filled common part (section, temperature, supplies, options), and every block carries the nominal results it uses in its own text.
    * - 2
      - One Newton step cannot give constraint sigma where the criterion saturates (removal) or the capture fails (a slow setup sample).
      - Nothing run: constraint searches and sigma are not built.
@@ -100,7 +100,7 @@ Five cases were found by reading the plan and the specification, with nothing si
    * - 3
      - The plain libraries are expected never to pass the 25 % kit median, so no release could be cut.
      - ``jetlvf char cells.ci.txt --use typ --netlist plain`` (the kit's subcircuit unchanged) and ``signoff run --only reference,arcs`` on it at typ.
-     - Wrong for dfrtp_4: its plain library is 19.2 % from the kit at typ, inside the locked 25 %, and its arcs pass. The plan's 29 % was one grid point, not the median. The other five cells are measured when they are built. The plain configuration itself is not built yet (``plan:config:plain``).
+     - Wrong for dfrtp_4: its plain library is 19.2 % from the kit at typ, inside the locked 25 %, and its arcs pass. The architecture's 29 % was one grid point, not the median. The other five cells are measured when they are built. The plain configuration itself is not built yet (``plan:config:plain``).
    * - 4
      - The Monte Carlo budget omits the per-sample full searches at the validation points, so the hot125 CI deck alone exceeds 60 minutes.
      - Nothing run: Monte Carlo is not built.
@@ -113,7 +113,7 @@ Five cases were found by reading the plan and the specification, with nothing si
 Review of the changes made while building
 -----------------------------------------
 
-The plan left the windows, steps, cache key contents, error forms and refinement details open, and building the first cell changed some of them. Each set of changes was given to a reviewer who had no part in it, with the requirements, and who reported only faults it could show with a failing run. Two such reviews were made.
+The architecture left the windows, steps, cache key contents, error forms and refinement details open, and building the first cell changed some of them. Each set of changes was given to a reviewer who had no part in it, with the requirements, and who reported only faults it could show with a failing run. Two such reviews were made.
 
 .. list-table::
    :header-rows: 1

@@ -53,7 +53,7 @@ Delays and slews are measured as differences by ngspice, because ``echo`` keeps 
 Refinement
 ----------
 
-Index values are the kit's own for each table. After the grid run every cell of each delay and transition table is probed at its centre, the arithmetic mean of its index values on both axes. A probe misses when bilinear interpolation differs from it by more than 2.5 % of the probe or 1 ps, whichever is larger, which is half the sign-off bound. For each missed cell the midpoint of its interval is added to the index whose curvature explains the miss, or to both. The curvature along an axis is estimated from a parabola through the cell's two grid points and a neighbour, so a table that is straight in load but bent in slew gains only slew points. The new rows and columns are run, and the cells they touch are probed again. Refinement stops after three rounds, and a fourth probe set gives the verdict. The plan had two rounds, but the dfrtp_4 clear arc's fall_transition at cold-40 bends sharply near 2 ns of RESET_B slew (flat below, about 20 ps/ns above), and two halvings left a miss of 2.96 ps (3.16 %) against a threshold of 2.34 ps. The third round brings it to 1.26 ps (1.33 %). An arc edge whose table still misses is left out of the library with its error. The added points are listed in the report.
+Index values are the kit's own for each table. After the grid run every cell of each delay and transition table is probed at its centre, the arithmetic mean of its index values on both axes. A probe misses when bilinear interpolation differs from it by more than 2.5 % of the probe or 1 ps, whichever is larger, which is half the sign-off bound. For each missed cell the midpoint of its interval is added to the index whose curvature explains the miss, or to both. The curvature along an axis is estimated from a parabola through the cell's two grid points and a neighbour, so a table that is straight in load but bent in slew gains only slew points. The new rows and columns are run, and the cells they touch are probed again. Refinement stops after three rounds, and a fourth probe set gives the verdict. The architecture has two rounds, but the dfrtp_4 clear arc's fall_transition at cold-40 bends sharply near 2 ns of RESET_B slew (flat below, about 20 ps/ns above), and two halvings left a miss of 2.96 ps (3.16 %) against a threshold of 2.34 ps. The third round brings it to 1.26 ps (1.33 %). An arc edge whose table still misses is left out of the library with its error. The added points are listed in the report.
 
 Timestep study
 --------------
@@ -152,7 +152,29 @@ A transient's cost grows with its window at the largest step. The table below wa
      - 1.19
      - 8.3
 
-A run costs about 0.03 s for each nanosecond of window, so the windows follow the calibrated settle time and not a fixed length. The planning figure of 0.25 s a run holds for the short windows of small loads only. CI prints the measured time of every stage, and those replace the plan's estimates.
+A run costs about 0.03 s for each nanosecond of window, so the windows follow the calibrated settle time and not a fixed length. The planning figure of 0.25 s a run holds for the short windows of small loads only. CI prints the measured time of every stage, and those replace the budget estimates of the architecture. A run of ``.ci/run`` on a clean clone with an empty HOME on 2026-12-19, on the 8-core development machine with three single-thread characterisation runs side by side, took the times below. On two cores the characterisation stage will take about half as long again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Seconds
+   * - install (venv and the project)
+     - 27
+   * - unit tests
+     - 3
+   * - extraction of the six cells and comparison
+     - 1
+   * - characterisation, typ, hot125 and cold-40 side by side (typ 460, hot125 732, cold-40 about 1040)
+     - 1044
+   * - timed paths at three uses
+     - 32
+   * - Yosys mapping at three uses
+     - under 1
+   * - slow tests
+     - 46
+   * - ``signoff run signoff/jetlvf.toml``
+     - 3
 
 Parts not built yet
 -------------------

@@ -104,4 +104,4 @@ Full-swing charge over swing, in fF, as written (rise and fall). The D and CLK v
 Not measured yet
 ----------------
 
-Our own run of the kit-median measurement with the combined and the legacy models (finding 12) is not built (``plan:study:model-sets``), so the 13.3 % and 16.3 % of the plan at the ss corners are the plan's figures and not ours.
+Our own run of the kit-median measurement with the combined and the legacy models (finding 12) is not built (``plan:study:model-sets``), so the 13.3 % and 16.3 % at the ss corners are the architecture's figures and not ours.

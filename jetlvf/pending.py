@@ -32,7 +32,7 @@ def read(path):
 
 
 def accuracy_rows(rows):
-    """Rows that would excuse a built accuracy gate; items of the plan not built yet ('plan:') are no excuse."""
+    """Rows that would excuse a built accuracy gate; parts of the architecture not built yet ('plan:') are no excuse."""
     found = []
     for number, key, reason in rows:
         fields = key.split(":")

@@ -17,13 +17,12 @@ characterise() {
     local pids=() use status=0
     mkdir -p build/lib
     for use in typ hot125 cold-40; do
-        jetlvf char cells.ci.txt --use "$use" -o build/lib -j 1 > "build/lib/$use.char.out" 2>&1 &
+        ( set -o pipefail; jetlvf char cells.ci.txt --use "$use" -o build/lib -j 1 2>&1 | sed -u "s/^/$use: /" ) &
         pids+=($!)
     done
     for pid in "${pids[@]}"; do wait "$pid" || status=1; done
     for use in typ hot125 cold-40; do
-        echo "--- $use"; tail -n 3 "build/lib/$use.char.out"
-        [ -f "build/lib/$use.report.txt" ] && cat "build/lib/$use.report.txt"
+        [ -f "build/lib/$use.report.txt" ] && { echo "--- $use"; cat "build/lib/$use.report.txt"; }
     done
     return $status
 }
