@@ -1,14 +1,14 @@
 import hashlib
 import json
 import math
-import re
 import os
+import re
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import catalogue, corners, kitlib, liberty, model, tables
-from .deck import Deck, DeckError, Event, parse_assignment, pwl, seconds, spice_number, template
+from .deck import OPTIONS, Deck, DeckError, Event, parse_assignment, pwl, seconds, spice_number, template
 from .errors import JetlvfError
 from .run import progress, run_decks
 
@@ -68,7 +68,7 @@ class Point:
     slew: float
     load: float
     step: float = 0.0
-    marker: str = ""
+    marker: object = None          # the measured Event, or the pin of a capacitance point
     side: int = 0
 
 
@@ -96,7 +96,6 @@ class Bench:
         self.thresholds = kitlib.thresholds(kit.header)
         self.settle = None          # (load, settle ns) pairs from calibration
         self.slews = None           # (load, output slew ns) pairs from calibration
-        self.counter = 0
 
     # TIMING
     def ramp(self, slew, edge="rise"):
@@ -251,16 +250,11 @@ class Bench:
         fields = {
             "cell": self.entry.name, "use": self.use.name, "models": str(catalogue.kit_root() / MODELS),
             "section": self.use.section, "netlist": str(self.netlist), "temp": spice_number(self.use.temp),
-            "vdd": spice_number(self.use.vdd), "options": deck_options(), "sources": sources,
+            "vdd": spice_number(self.use.vdd), "options": OPTIONS, "sources": sources,
             "ports": " ".join(self.entry.ports), "loads": loads,
         }
         return Deck(self.entry.name, self.use.name, template("common.sp"), fields, self.netlist,
                     fields["models"])
-
-
-def deck_options():
-    from .deck import OPTIONS
-    return OPTIONS
 
 
 # FLOW
