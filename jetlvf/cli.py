@@ -13,11 +13,23 @@ def cmd_extract(args):
 
 
 def cmd_char(args):
+    refuse_lvf(args)
     from . import char
     cells = catalogue.read_cell_list(args.cells)
     char.characterise(cells, use=args.use, netlist=args.netlist, out=args.out, jobs=args.jobs,
-                      method=args.method, samples=args.mc, seed=args.seed, corners_file=args.corners)
+                      corners_file=args.corners)
     return 0
+
+
+def refuse_lvf(args):
+    # An explicit LVF option stops the run before any deck is built, because the library would
+    # otherwise come out without sigma tables and without a word about it.
+    given = [option for option, value in (("--method", args.method), ("--mc", args.mc), ("--seed", args.seed))
+             if value is not None]
+    if given:
+        raise JetlvfError(f"{', '.join(given)}: LVF is not built yet. The sigma tables and their Monte Carlo "
+                          "and sensitivity methods are open in signoff/pending as plan:lvf:monte-carlo and "
+                          "plan:lvf:sensitivity, and jetlvf char writes NLDM tables only.")
 
 
 def cmd_paths(args):
@@ -47,9 +59,9 @@ def main(argv=None):
     char.add_argument("--use", default="typ")
     char.add_argument("--corners", default=None, help="TOML file of further uses, beside corners.toml")
     char.add_argument("--netlist", choices=["extracted", "plain"], default="extracted")
-    char.add_argument("--method", choices=["mc", "sensitivity"], default="mc")
-    char.add_argument("--mc", type=int, default=100)
-    char.add_argument("--seed", type=int, default=7)
+    char.add_argument("--method", choices=["mc", "sensitivity"], default=None, help="LVF method (not built yet)")
+    char.add_argument("--mc", type=int, default=None, help="Monte Carlo samples (not built yet)")
+    char.add_argument("--seed", type=int, default=None, help="Monte Carlo seed (not built yet)")
     char.add_argument("-o", "--out", default="build/lib")
     char.add_argument("-j", "--jobs", type=int, default=None)
     char.set_defaults(func=cmd_char)

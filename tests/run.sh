@@ -3,6 +3,7 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 export TMPDIR=/tmp
+source tools/venv.sh || exit 1
 failed=()
 
 stage() {
@@ -13,11 +14,15 @@ stage() {
     echo "CI stage $name: $status in $(( $(date +%s) - started )) s"
 }
 
+# The three uses run side by side, so each is given a third of the cores, rounded up.
 characterise() {
     local pids=() use status=0
+    local cores=$(nproc)
+    local jobs=$(( (cores + 2) / 3 ))
+    echo "characterise: typ, hot125 and cold-40 side by side with -j $jobs each on $cores cores"
     mkdir -p build/lib
     for use in typ hot125 cold-40; do
-        ( set -o pipefail; jetlvf char cells.ci.txt --use "$use" -o build/lib -j 1 2>&1 | sed -u "s/^/$use: /" ) &
+        ( set -o pipefail; jetlvf char cells.ci.txt --use "$use" -o build/lib -j "$jobs" 2>&1 | sed -u "s/^/$use: /" ) &
         pids+=($!)
     done
     for pid in "${pids[@]}"; do wait "$pid" || status=1; done

@@ -28,19 +28,15 @@ The plan names liberty-parser for reading the kit's Liberty, and PyPI serves it 
 
 ## Commands
 
-On a fresh machine, set up once:
-
-```
-python3 -m venv build/venv && build/venv/bin/pip install -e ".[test]" && export PATH="$PWD/build/venv/bin:$PATH"
-```
+A fresh clone needs no set-up step. Both commands below create `build/venv` from `pyproject.toml` with `python3 -m venv` and pip when it is missing or older than `pyproject.toml` (`tools/venv.sh`), and then run from it.
 
 The main job characterises the default cell list (the CI sample, dfrtp_4) at the default use (typ) and writes `build/lib/typ.lib` with its report:
 
 ```
-jetlvf char
+bin/jetlvf char
 ```
 
-The test command runs the unit tests, the extraction check, the CI sample at every use, the project's gates and `signoff run signoff/jetlvf.toml`, printing the time of each stage. `.ci/run` does the set-up above and then calls it.
+The test command runs the unit tests, the extraction check, the CI sample at every use, the project's gates and `signoff run signoff/jetlvf.toml`, printing the time of each stage. The three uses are characterised side by side, each with a third of the cores (rounded up). `.ci/run` checks for the machine's tools, installs the Debian packages it lacks and then calls the test command.
 
 ```
 bash tests/run.sh
@@ -49,10 +45,12 @@ bash tests/run.sh
 The individual commands:
 
 ```
-jetlvf extract cells.txt                   # Magic extraction into netlists/extracted (--check compares)
-jetlvf char cells.ci.txt --use cold-40     # writes build/lib/cold-40.lib and its report
-jetlvf char cells.ci.txt --use hot150 --corners my_uses.toml   # a use of your own; outside -40..125 C it is flagged
-jetlvf paths build/lib/typ.lib --use typ   # timed-path gate: OpenSTA against ngspice on a dfrtp_4 chain
-jetlvf map build/lib/typ.lib               # Yosys maps a shift register with reset to the library
-signoff run signoff/jetlvf.toml            # sign-off of the CI sample
+bin/jetlvf extract cells.txt                   # Magic extraction into netlists/extracted (--check compares)
+bin/jetlvf char cells.ci.txt --use cold-40     # writes build/lib/cold-40.lib and its report
+bin/jetlvf char cells.ci.txt --use hot150 --corners my_uses.toml   # a use of your own; outside -40..125 C it is flagged
+bin/jetlvf paths build/lib/typ.lib --use typ   # timed-path gate: OpenSTA against ngspice on a dfrtp_4 chain
+bin/jetlvf map build/lib/typ.lib               # Yosys maps a shift register with reset to the library
+signoff run signoff/jetlvf.toml                # sign-off of the CI sample
 ```
+
+`bin/jetlvf` runs the venv's own `jetlvf`, which is also on PATH in a shell that has run `source tools/venv.sh`. The LVF options of `jetlvf char` (`--method`, `--mc` and `--seed`) stop with an error until LVF is built, because the library would have no sigma tables (`plan:lvf:monte-carlo` and `plan:lvf:sensitivity` in `signoff/pending`).
