@@ -183,7 +183,7 @@ class Bench:
         loads = {pin: self.first_load for pin in self.entry.outputs}
         loads[out] = load
         text = template("point.sp").substitute(
-            label=f"{edge.name} side {side} slew {slew} load {load}",
+            label=f"{edge.name} side {side} slew {slew} load {load}", key=key,
             alters=self.alters(start, events, loads),
             step=seconds(step), stop=seconds(stop),
             measures="\n".join(measures + [f'echo "{key}_{name} = $&{key}_{name}" >> {{results}}'
@@ -227,7 +227,7 @@ class Bench:
             measures.append(f'echo "{key}_{edge} = $&{key}_{edge}" >> {{results}}')
         loads = {name: self.first_load for name in self.entry.outputs}
         text = template("point.sp").substitute(
-            label=f"capacitance {pin}", alters=self.alters(start, events, loads),
+            label=f"capacitance {pin}", key=key, alters=self.alters(start, events, loads),
             step=seconds(self.step(self.first_load)), stop=seconds(stop), measures="\n".join(measures))
         return Point(key, None, slew, self.first_load), text
 
@@ -301,7 +301,19 @@ def slowest(values):
     return tuple(max(value[column] for value in values) for column in range(len(values[0])))
 
 
-def run_blocks(bench, blocks, jobs):
+def block_kind(name):
+    """calibration, grid, probe, refinement, study or capacitance, from a block's name."""
+    if name.startswith(("refine", "probe")) and "_" in name:
+        return "refinement"
+    return name.rstrip("0123456789")
+
+
+def table_points(items):
+    """Distinct points of a block: side states of one slew and load count once."""
+    return len({(point.edge.name if point.edge else point.marker, point.slew, point.load) for point, _ in items})
+
+
+def run_blocks(bench, blocks, jobs, records=None):
     """Run named groups of points as cached blocks, spread over as many decks as there are workers."""
     blocks = [(name, items) for name, items in blocks if items]
     if not blocks:
@@ -311,10 +323,11 @@ def run_blocks(bench, blocks, jobs):
     decks = [bench.deck() for _ in range(workers)]
     for name, items in sorted(blocks, key=lambda block: -len(block[1])):
         lightest = loads.index(min(loads))
-        decks[lightest].add(name, "\n".join(text for _, text in items))
+        decks[lightest].add(name, "\n".join(text for _, text in items), kind=block_kind(name),
+                            points=table_points(items))
         loads[lightest] += len(items)
     merged = {}
-    for results in run_decks(workers, decks, log=progress):
+    for results in run_decks(workers, decks, log=progress, records=records):
         for values in results.values():
             merged.update(values)
     return merged
@@ -333,6 +346,7 @@ class CellRun:
         self.capacitance = {}
         self.study = []
         self.left_out = []
+        self.records = []
 
     # CALIBRATION
     def calibrate(self):
@@ -340,7 +354,7 @@ class CellRun:
         for edge in self.edges:
             for load in (edge.index_2[0], edge.index_2[-1]):
                 items.append(self.bench.edge_point(edge, self.bench.fastest_slew, load, prefix="k"))
-        values = run_blocks(self.bench, [("calibration", items)], self.jobs)
+        values = run_blocks(self.bench, [("calibration", items)], self.jobs, self.records)
         measured = []
         for point, _ in items:
             got, reason = self.bench.read_edge_point(point, values)
@@ -414,7 +428,7 @@ class CellRun:
         capacitance_items = self.capacitance_items()
         study_items = self.study_items()
         blocks += [("capacitance", capacitance_items), ("study", study_items)]
-        values = run_blocks(self.bench, blocks, self.jobs)
+        values = run_blocks(self.bench, blocks, self.jobs, self.records)
         self.collect(items, values)
         self.read_capacitances(capacitance_items, values)
         probes = self.collect(probe_items, values)
@@ -470,7 +484,7 @@ class CellRun:
                 probe = self.probe_items(edge, new_cell)
                 probe_items += probe
                 blocks += [(f"refine{round_number}_{number}", grid), (f"probe{round_number}_{number}", probe)]
-            values = run_blocks(self.bench, blocks, self.jobs)
+            values = run_blocks(self.bench, blocks, self.jobs, self.records)
             self.collect(items, values)
             probes = self.collect(probe_items, values)
         return self.cell()
@@ -583,6 +597,7 @@ class CellRun:
             "side_spread_ps": {edge.name: edge.spread * 1e3 for edge in self.edges if len(edge.sides) > 1},
             "left_out": self.left_out,
             "study": self.study,
+            "blocks": self.records,
         }
 
 
@@ -643,8 +658,7 @@ def plain_netlist(cell):
     return path
 
 
-def characterise(cells, use, netlist="extracted", out="build/lib", jobs=None, method="mc", samples=100, seed=7,
-                 corners_file=None):
+def characterise(cells, use, netlist="extracted", out="build/lib", jobs=None, corners_file=None):
     started = time.monotonic()
     use = corners.load(use, corners_file)
     if use.outside_models:

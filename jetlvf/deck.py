@@ -14,6 +14,13 @@ CACHE = ROOT / "build" / "cache"
 OPTIONS = "noinit reltol=1e-3"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"     # the kit's start-up settings
 
+# CPU RECORD
+# ngspice substitutes every $ of a control line, so the CPU reading lives in a script beside the
+# deck. 'exec' makes ngspice the script's parent, whose user and system ticks it prints.
+CPU_SCRIPT = "cpu.sh"
+CPU_SCRIPT_TEXT = ('read -r _ _ _ _ _ _ _ _ _ _ _ _ _ user system _ < /proc/$PPID/stat\n'
+                   'echo "jetlvf cpu $* $user $system"\n')
+
 
 class DeckError(JetlvfError):
     pass
@@ -43,6 +50,16 @@ def spice_number(value):
 
 def seconds(value_ns):
     return f"{value_ns:.10g}n"
+
+
+def nanoseconds(text):
+    """A time written by seconds() back in ns."""
+    if not text.endswith("n"):
+        raise DeckError(f"time {text!r} is not in ns")
+    try:
+        return float(text[:-1])
+    except ValueError:
+        raise DeckError(f"time {text!r} is not a number") from None
 
 
 # STIMULUS
@@ -82,6 +99,12 @@ class Block:
     name: str
     text: str                       # control lines; {results} stands for the results file
     key: str = ""
+    kind: str = ""                  # calibration, grid, probe, refinement, study or capacitance
+    points: int = 0                 # table points that the block measures
+
+    @property
+    def runs(self):
+        return sum(line.startswith("tran ") for line in self.text.splitlines())
 
     def with_results(self, path):
         return self.text.replace("{results}", path)
@@ -100,8 +123,8 @@ class Deck:
     def common_text(self):
         return self.common.safe_substitute(self.fields, control="{control}", blocks="{blocks}")
 
-    def add(self, name, text):
-        block = Block(name, text)
+    def add(self, name, text, kind="", points=0):
+        block = Block(name, text, kind=kind, points=points)
         block.key = block_key(self, block)
         self.blocks.append(block)
         return block
@@ -112,6 +135,7 @@ class Deck:
             results = results_name(block)
             control.append(f"* BLOCK {block.name}")
             control.append(f'echo "jetlvf block {block.name}"')
+            control.append(f"shell exec sh {CPU_SCRIPT} block {block.name}")
             control.append(f'echo "* {block.name} {block.key}" > {results}')
             control.append(block.with_results(results))
             control.append(f'echo "end = {block.key}" >> {results}')

@@ -40,8 +40,12 @@ def check_output(text, origin):
     return failed
 
 
-def run_deck(deck, folder, log=None):
-    """Run the blocks of a deck that missed the cache; return {block name: results}."""
+def run_deck(deck, folder, log=None, records=None):
+    """Run the blocks of a deck that missed the cache; return {block name: results}.
+
+    A record of each block that ran (runs, simulated time and ngspice CPU time, in total and a run)
+    is appended to 'records'.
+    """
     results = {}
     missing = []
     for block in deck.blocks:
@@ -61,9 +65,10 @@ def run_deck(deck, folder, log=None):
     deck_path = folder / "deck.sp"
     deck_path.write_text(text)
     (folder / ".spiceinit").write_text(decks.SPICEINIT)
+    (folder / decks.CPU_SCRIPT).write_text(decks.CPU_SCRIPT_TEXT)
     label = f"{deck.cell} at {deck.use} ({', '.join(b.name for b in missing)})"
     if log:
-        log(f"ngspice {label}: {sum(line.startswith('tran ') for b in missing for line in b.text.splitlines())} runs")
+        log(f"ngspice {label}: {sum(block.runs for block in missing)} runs")
     started = time.monotonic()
     log_path = folder / "ngspice.log"
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
@@ -72,14 +77,16 @@ def run_deck(deck, folder, log=None):
     # of the block that printed it.
     with open(log_path, "w") as output:
         try:
-            process = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=folder,
-                                     env=environment, stdout=output, stderr=subprocess.STDOUT,
-                                     stdin=subprocess.DEVNULL)
+            process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=folder,
+                                       env=environment, stdout=output, stderr=subprocess.STDOUT,
+                                       stdin=subprocess.DEVNULL)
         except OSError as error:
             raise DeckError(f"ngspice cannot be run for {label}: {error}") from None
+        watch(process, log_path, missing, f"{deck.cell} at {deck.use}", log)
 
     fault = None
-    segments = split_log(log_path.read_text())
+    log_text = log_path.read_text()
+    segments = split_log(log_text)
     try:
         check_output(segments.pop(None, ""), log_path)
     except DeckError as error:
@@ -95,6 +102,8 @@ def run_deck(deck, folder, log=None):
         path = folder / f"{block.name}.results"
         if path.is_file() and f"end = {block.key}" in path.read_text():
             results[block.name] = store_block(block, folder, failed)
+            if records is not None:
+                records.append(block_record(deck, block, segments.get(block.name, ""), log_path))
         elif process.returncode == 0:
             fault = DeckError(f"{label}: block {block.name} wrote no complete results ({path})")
     if fault is not None:
@@ -105,6 +114,73 @@ def run_deck(deck, folder, log=None):
         log(f"ngspice {label}: done in {time.monotonic() - started:.1f} s")
     shutil.rmtree(folder)
     return results
+
+
+# PROGRESS
+PROGRESS_RUNS = 25
+POLL_SECONDS = 1.0
+
+
+def watch(process, log_path, blocks, name, log):
+    """Wait for ngspice, printing the runs done in each block every PROGRESS_RUNS runs."""
+    totals = {block.name: block.runs for block in blocks}
+    current, done, started, position, reported = None, 0, time.monotonic(), 0, 0
+    with open(log_path) as reader:
+        while True:
+            finished = process.poll() is not None
+            reader.seek(position)
+            chunk = reader.read()
+            complete = chunk.rfind("\n") + 1
+            position += len(chunk[:complete].encode())
+            for line in chunk[:complete].splitlines():
+                fields = line.split()
+                if fields[:3] == ["jetlvf", "cpu", "block"] and len(fields) > 3:
+                    current, done, started, reported = fields[3], 0, time.monotonic(), 0
+                elif fields[:3] == ["jetlvf", "cpu", "run"] and current:
+                    done += 1
+            if log and current and done - reported >= PROGRESS_RUNS:
+                rate = done / max(time.monotonic() - started, 1e-9)
+                log(f"ngspice {name}: block {current} {done}/{totals.get(current, '?')} runs, {rate:.2f} runs/s")
+                reported = done
+            if finished:
+                return
+            time.sleep(POLL_SECONDS)
+
+
+# RUN RECORDS
+CPU_LINE = re.compile(r"^jetlvf cpu (block|run) (\S+)(?: (\S+))? (\d+) (\d+)$")
+
+
+def cpu_readings(text, origin):
+    """The CPU lines of one block's output as (what, key, simulated ns, CPU seconds)."""
+    ticks = os.sysconf("SC_CLK_TCK")
+    readings = []
+    for line in text.splitlines():
+        if not line.startswith("jetlvf cpu"):
+            continue
+        match = CPU_LINE.match(line.strip())
+        if not match:
+            raise DeckError(f"{origin}: unparsed CPU line {line.strip()!r}")
+        what, key, stop, user, system = match.groups()
+        simulated = decks.nanoseconds(stop) if stop else None
+        readings.append((what, key, simulated, (int(user) + int(system)) / ticks))
+    return readings
+
+
+def block_record(deck, block, text, origin):
+    """Runs, simulated time and CPU time of one block from the CPU lines it printed."""
+    readings = cpu_readings(text, origin)
+    if not readings or readings[0][0] != "block":
+        raise DeckError(f"{origin}: block {block.name} printed no CPU reading at its start")
+    runs = []
+    for (_, _, _, before), (what, key, simulated, after) in zip(readings, readings[1:]):
+        if what != "run":
+            raise DeckError(f"{origin}: block {block.name} printed a second block reading")
+        runs.append({"key": key, "sim_ns": simulated, "cpu_s": round(after - before, 3)})
+    if len(runs) != block.runs:
+        raise DeckError(f"{origin}: block {block.name} has {block.runs} runs but printed {len(runs)} CPU readings")
+    return {"cell": deck.cell, "use": deck.use, "block": block.name, "kind": block.kind, "points": block.points,
+            "runs": runs}
 
 
 def split_log(text):
@@ -134,7 +210,7 @@ def store_block(block, folder, failed):
     return values
 
 
-def run_decks(jobs, tasks, log=None):
+def run_decks(jobs, tasks, log=None, records=None):
     """Run (deck, callback) tasks on a pool of workers, each with its own run folder."""
     jobs = max(1, min(jobs or os.cpu_count() or 1, len(tasks)))
     work = queue.Queue()
@@ -153,7 +229,7 @@ def run_decks(jobs, tasks, log=None):
             except queue.Empty:
                 return
             try:
-                outputs[index[id(task)]] = run_deck(task, folder / task.cell / task.use, log)
+                outputs[index[id(task)]] = run_deck(task, folder / task.cell / task.use, log, records)
             except Exception as error:
                 errors.append(error)
 

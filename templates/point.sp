@@ -3,3 +3,4 @@ ${alters}
 tran ${step} ${stop} 0 ${step}
 ${measures}
 destroy all
+shell exec sh cpu.sh run ${key} ${stop}

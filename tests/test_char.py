@@ -91,11 +91,13 @@ def test_blocks_spread_over_the_workers(monkeypatch):
     run = cell_run(corners.load("typ"))
     seen = []
 
-    def fake_run_decks(jobs, decks, log=None):
+    def fake_run_decks(jobs, decks, log=None, records=None):
         seen.append((jobs, [[block.name for block in deck.blocks] for deck in decks]))
         return [{block.name: {} for block in deck.blocks} for deck in decks]
     monkeypatch.setattr(char, "run_decks", fake_run_decks)
-    blocks = [("big", [(None, "a")] * 5), ("small", [(None, "b")]), ("middle", [(None, "c")] * 3), ("empty", [])]
+    def items(count, text):
+        return [(char.Point(f"k{n}", None, 0.1 * n, 0.01, marker="CLK"), text) for n in range(count)]
+    blocks = [("big", items(5, "a")), ("small", items(1, "b")), ("middle", items(3, "c")), ("empty", [])]
     char.run_blocks(run.bench, blocks, 2)
     assert seen == [(2, [["big"], ["middle", "small"]])]
     char.run_blocks(run.bench, blocks, 1)

@@ -1,3 +1,4 @@
+import os
 from string import Template
 
 import pytest
@@ -192,3 +193,40 @@ def test_error_in_a_later_block_keeps_the_earlier_one(cache):
     deck = two_blocks(netlist, "alter vnothere dc = 1\n" + MEASURE)
     assert decks.cached(deck.blocks[0]) is not None
     assert decks.cached(deck.blocks[1]) is None
+
+
+# RUN RECORDS
+TIMED = MEASURE + "\nshell exec sh cpu.sh run k1 10n\ntran 10p 30n\ndestroy all\nshell exec sh cpu.sh run k2 30n"
+
+
+def test_record_gives_each_run_its_time(cache):
+    netlist = CASES / "rc_cell.spice"
+    deck = decks.Deck("rc_cell", "test", COMMON, {"netlist": str(netlist)}, netlist, MODELS)
+    deck.add("only", TIMED, kind="grid", points=2)
+    records = []
+    run.run_deck(deck, cache / "run", records=records)
+    (record,) = records
+    assert (record["block"], record["kind"], record["points"]) == ("only", "grid", 2)
+    assert [item["key"] for item in record["runs"]] == ["k1", "k2"]
+    assert [item["sim_ns"] for item in record["runs"]] == [10.0, 30.0]
+    assert all(item["cpu_s"] >= 0 for item in record["runs"])
+    records.clear()
+    run.run_deck(deck, cache / "run", records=records)
+    assert records == []
+
+
+def test_record_faults():
+    block = decks.Block("only", "tran 1p 1n\ntran 1p 2n")
+    good = "jetlvf cpu block only 10 2\njetlvf cpu run a 1n 20 2\njetlvf cpu run b 2n 50 3\n"
+    deck = decks.Deck("rc_cell", "test", COMMON, {}, CASES / "rc_cell.spice", MODELS)
+    ticks = os.sysconf("SC_CLK_TCK")
+    record = run.block_record(deck, block, good, "t")
+    assert [item["cpu_s"] for item in record["runs"]] == [pytest.approx(10 / ticks), pytest.approx(31 / ticks)]
+    with pytest.raises(decks.DeckError, match="no CPU reading at its start"):
+        run.block_record(deck, block, good.split("\n", 1)[1], "t")
+    with pytest.raises(decks.DeckError, match="2 runs but printed 1"):
+        run.block_record(deck, block, good.rsplit("jetlvf", 1)[0], "t")
+    with pytest.raises(decks.DeckError, match="unparsed CPU line"):
+        run.block_record(deck, block, good.replace("run b 2n 50", "run b 2n fifty"), "t")
+    with pytest.raises(decks.DeckError, match="not in ns"):
+        run.block_record(deck, block, good.replace("run b 2n", "run b 2p"), "t")

@@ -1,0 +1,195 @@
+"""Cost of characterising dfrtp_4 from an empty cache, by block kind, against the same points run alone.
+
+Run from the project's root: python3 bench/cost.py [--use typ] [-j 2] [--against REV]
+"""
+import argparse
+import json
+import os
+import resource
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "sky130_fd_sc_hd__dfrtp_4"
+KINDS = ("calibration", "grid", "probe", "refinement", "study", "capacitance", "search")
+SAMPLE = 8
+
+
+class BenchError(Exception):
+    pass
+
+
+# FIGURES
+def kind_figures(records):
+    """Per block kind: blocks, runs, table points, simulated ns a run, CPU s a run and a table point."""
+    totals = {}
+    for record in records:
+        for field in ("kind", "block", "points", "runs"):
+            if field not in record:
+                raise BenchError(f"run record of {record.get('block', '?')} has no {field}")
+        if record["kind"] not in KINDS:
+            raise BenchError(f"run record of {record['block']} has an unknown kind {record['kind']!r}")
+        if not record["runs"] or record["points"] <= 0:
+            raise BenchError(f"run record of {record['block']} has no runs or no points")
+        row = totals.setdefault(record["kind"], {"blocks": 0, "runs": 0, "points": 0, "sim_ns": 0.0, "cpu_s": 0.0})
+        row["blocks"] += 1
+        row["points"] += record["points"]
+        for run in record["runs"]:
+            if run.get("sim_ns") is None or run.get("cpu_s") is None:
+                raise BenchError(f"run {run.get('key', '?')} of {record['block']} has no simulated time or CPU time")
+            row["runs"] += 1
+            row["sim_ns"] += run["sim_ns"]
+            row["cpu_s"] += run["cpu_s"]
+    figures = []
+    for kind in KINDS:
+        row = totals.get(kind)
+        if row is None:
+            continue
+        figures.append({"kind": kind, "blocks": row["blocks"], "runs": row["runs"], "points": row["points"],
+                        "cpu_s": row["cpu_s"], "sim_ns_run": row["sim_ns"] / row["runs"],
+                        "cpu_s_run": row["cpu_s"] / row["runs"], "cpu_s_point": row["cpu_s"] / row["points"]})
+    return figures
+
+
+def slowest_block(records):
+    """The block with the most CPU time, as (name, CPU seconds)."""
+    if not records:
+        raise BenchError("no run records")
+    costs = [(record["block"], sum(run["cpu_s"] for run in record["runs"])) for record in records]
+    return max(costs, key=lambda item: item[1])
+
+
+def sample_ratio(records, alone):
+    """CPU a run of the sampled points in the flow and alone, and their ratio."""
+    in_flow = {run["key"]: run["cpu_s"] for record in records for run in record["runs"]}
+    missing = [item["key"] for item in alone if item["key"] not in in_flow]
+    if missing or not alone:
+        raise BenchError(f"sampled points not found in the run records: {', '.join(missing) or 'no sample'}")
+    flow = sum(in_flow[item["key"]] for item in alone) / len(alone)
+    run_alone = sum(item["cpu_s"] for item in alone) / len(alone)
+    deck_alone = sum(item["process_cpu_s"] for item in alone) / len(alone)
+    if flow <= 0 or run_alone <= 0:
+        raise BenchError("a sampled point took no CPU time")
+    return {"points": len(alone), "flow_cpu_s": flow, "alone_cpu_s": run_alone, "deck_cpu_s": deck_alone,
+            "alone_ratio": run_alone / flow, "deck_ratio": deck_alone / flow}
+
+
+# MEASUREMENT
+def measure(use, jobs, sample):
+    """Characterise CELL from an empty cache with the jetlvf of this tree and run a sample alone."""
+    from jetlvf import char, deck, run
+
+    captured = []
+    run_blocks = char.run_blocks
+
+    def capturing(bench, blocks, jobs, records=None):
+        captured.extend((bench, name, items) for name, items in blocks if char.block_kind(name) == "grid")
+        return run_blocks(bench, blocks, jobs, records)
+
+    with tempfile.TemporaryDirectory() as folder:
+        deck.CACHE = Path(folder) / "cache"
+        char.run_blocks = capturing
+        report = char.characterise([CELL], use, out=Path(folder) / "lib", jobs=jobs)
+        records = [record for cell in report["cells"] for record in cell["blocks"]]
+        grid = [(bench, item) for bench, _, items in captured for item in items]
+        if not grid:
+            raise BenchError("the run measured no grid points")
+        chosen = [grid[round(k * (len(grid) - 1) / max(sample - 1, 1))] for k in range(sample)]
+        alone = []
+        for number, (bench, (point, text)) in enumerate(chosen):
+            job = bench.deck()
+            job.add("sample", text, kind="grid", points=1)
+            own = []
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            run.run_deck(job, Path(folder) / "alone" / str(number), records=own)
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            process = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+            for item in own[0]["runs"]:
+                alone.append({"key": item["key"], "cpu_s": item["cpu_s"], "process_cpu_s": process})
+    return {"use": use, "seconds": report["seconds"], "records": records, "alone": alone}
+
+
+# REPORT
+def print_report(label, result):
+    figures = kind_figures(result["records"])
+    print(f"{label}: {CELL} at {result['use']} from an empty cache in {result['seconds']} s")
+    print("| block kind | blocks | runs | table points | simulated ns a run | CPU s a run | CPU s a table point |")
+    print("| --- | --- | --- | --- | --- | --- | --- |")
+    for row in figures:
+        print(f"| {row['kind']} | {row['blocks']} | {row['runs']} | {row['points']} | {row['sim_ns_run']:.2f} | "
+              f"{row['cpu_s_run']:.3f} | {row['cpu_s_point']:.3f} |")
+    total = sum(row["cpu_s"] for row in figures)
+    name, cost = slowest_block(result["records"])
+    print(f"ngspice CPU {total:.0f} s in all; slowest block {name} ({cost:.0f} s)")
+    ratio = sample_ratio(result["records"], result["alone"])
+    print(f"sample of {ratio['points']} grid points made one deck a run: {ratio['alone_cpu_s']:.3f} CPU s a run "
+          f"without the model load ({ratio['alone_ratio']:.2f} x the flow's {ratio['flow_cpu_s']:.3f} s), "
+          f"{ratio['deck_cpu_s']:.2f} s with it ({ratio['deck_ratio']:.1f} x)")
+    print()
+    return figures
+
+
+def child(tree, use, jobs, sample, output):
+    """Measure in a fresh interpreter that imports jetlvf from 'tree'."""
+    command = [sys.executable, str(Path(tree) / "bench" / "cost.py"), "--use", use, "-j", str(jobs),
+               "--sample", str(sample), "--json", str(output)]
+    environment = dict(os.environ, PYTHONPATH=str(tree))
+    return subprocess.Popen(command, cwd=tree, env=environment)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--use", default="typ")
+    parser.add_argument("-j", "--jobs", type=int, default=1)
+    parser.add_argument("--sample", type=int, default=SAMPLE)
+    parser.add_argument("--against", metavar="REV", help="measure REV too, side by side, and print the ratio")
+    parser.add_argument("--json", help=argparse.SUPPRESS)
+    args = parser.parse_args(argv)
+
+    if args.json:
+        result = measure(args.use, args.jobs, args.sample)
+        Path(args.json).write_text(json.dumps(result))
+        return 0
+
+    with tempfile.TemporaryDirectory() as folder:
+        trees = {"this tree": ROOT}
+        if args.against:
+            tree = Path(folder) / "against"
+            subprocess.run(["git", "-C", str(ROOT), "worktree", "add", "--detach", str(tree), args.against],
+                           check=True, capture_output=True)
+            trees[args.against] = tree
+        try:
+            outputs = {label: Path(folder) / f"{number}.json" for number, label in enumerate(trees)}
+            processes = {label: child(tree, args.use, args.jobs, args.sample, outputs[label])
+                         for label, tree in trees.items()}
+            failed = [label for label, process in processes.items() if process.wait() != 0]
+            if failed:
+                raise BenchError(f"the measurement of {', '.join(failed)} failed")
+            figures = {label: print_report(label, json.loads(outputs[label].read_text())) for label in trees}
+        finally:
+            if args.against:
+                subprocess.run(["git", "-C", str(ROOT), "worktree", "remove", "--force", str(trees[args.against])],
+                               capture_output=True)
+    if args.against:
+        print_ratio(figures["this tree"], figures[args.against], args.against)
+    return 0
+
+
+def print_ratio(this, against, label):
+    before = {row["kind"]: row for row in against}
+    print(f"this tree against {label}, CPU a table point")
+    print("| block kind | ratio |")
+    print("| --- | --- |")
+    for row in this:
+        if row["kind"] in before:
+            print(f"| {row['kind']} | {row['cpu_s_point'] / before[row['kind']]['cpu_s_point']:.2f} |")
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"bench: {error}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,74 @@
+import copy
+import importlib.util
+import json
+
+import pytest
+
+from jetlvf import catalogue
+
+CASES = catalogue.ROOT / "tests" / "cases"
+spec = importlib.util.spec_from_file_location("cost", catalogue.ROOT / "bench" / "cost.py")
+cost = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(cost)
+
+
+@pytest.fixture
+def fixture():
+    return json.loads((CASES / "bench_records.json").read_text())
+
+
+def by_kind(records):
+    return {row["kind"]: row for row in cost.kind_figures(records)}
+
+
+def test_figures_by_block_kind(fixture):
+    rows = by_kind(fixture["records"])
+    assert list(rows) == ["calibration", "grid", "refinement"]
+    grid = rows["grid"]
+    assert (grid["blocks"], grid["runs"], grid["points"]) == (2, 6, 3)
+    assert grid["sim_ns_run"] == pytest.approx(42.0 / 6)
+    assert grid["cpu_s_run"] == pytest.approx(6.0 / 6)
+    assert grid["cpu_s_point"] == pytest.approx(6.0 / 3)
+    assert rows["calibration"]["cpu_s_point"] == pytest.approx(4.0)
+
+
+def test_slowest_block_in_both_orders(fixture):
+    records = fixture["records"]
+    assert cost.slowest_block(records) == ("refine1_0", 9.0)
+    assert cost.slowest_block(list(reversed(records))) == ("refine1_0", 9.0)
+    heavier = copy.deepcopy(records)
+    heavier[0]["runs"][1]["cpu_s"] = 6.5
+    assert cost.slowest_block(heavier) == ("calibration", 9.5)
+    assert cost.slowest_block(list(reversed(heavier))) == ("calibration", 9.5)
+
+
+def test_sample_against_the_flow(fixture):
+    ratio = cost.sample_ratio(fixture["records"], fixture["alone"])
+    assert ratio["flow_cpu_s"] == pytest.approx(1.0)
+    assert ratio["alone_cpu_s"] == pytest.approx(1.0)
+    assert ratio["deck_ratio"] == pytest.approx(9.0)
+
+
+def test_sample_point_missing_from_the_flow_fails(fixture):
+    with pytest.raises(cost.BenchError, match="p99"):
+        cost.sample_ratio(fixture["records"], [{"key": "p99", "cpu_s": 1.0, "process_cpu_s": 8.0}])
+    with pytest.raises(cost.BenchError, match="no sample"):
+        cost.sample_ratio(fixture["records"], [])
+
+
+@pytest.mark.parametrize("damage", [
+    lambda records: records[1]["runs"][0].pop("cpu_s"),
+    lambda records: records[1].pop("points"),
+    lambda records: records[1].update(kind="grids"),
+    lambda records: records[1].update(runs=[]),
+])
+def test_garbled_record_fails(fixture, damage):
+    records = fixture["records"]
+    damage(records)
+    with pytest.raises(cost.BenchError):
+        cost.kind_figures(records)
+
+
+def test_no_records_fails():
+    with pytest.raises(cost.BenchError):
+        cost.slowest_block([])
