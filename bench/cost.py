@@ -108,7 +108,8 @@ def measure(use, jobs, sample):
             process = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
             for item in own[0]["runs"]:
                 alone.append({"key": item["key"], "cpu_s": item["cpu_s"], "process_cpu_s": process})
-    return {"use": use, "seconds": report["seconds"], "records": records, "alone": alone}
+    return {"use": use, "seconds": report["seconds"], "records": records, "alone": alone,
+            "steps_per_slew": [cell.get("steps_per_slew", 25) for cell in report["cells"]]}
 
 
 # REPORT
@@ -122,7 +123,8 @@ def print_report(label, result):
               f"{row['cpu_s_run']:.3f} | {row['cpu_s_point']:.3f} |")
     total = sum(row["cpu_s"] for row in figures)
     name, cost = slowest_block(result["records"])
-    print(f"ngspice CPU {total:.0f} s in all; slowest block {name} ({cost:.0f} s)")
+    print(f"ngspice CPU {total:.0f} s in all; slowest block {name} ({cost:.0f} s); "
+          f"largest step 1/{result.get('steps_per_slew', [25])[0]} of the output slew")
     ratio = sample_ratio(result["records"], result["alone"])
     print(f"sample of {ratio['points']} grid points made one deck a run: {ratio['alone_cpu_s']:.3f} CPU s a run "
           f"without the model load ({ratio['alone_ratio']:.2f} x the flow's {ratio['flow_cpu_s']:.3f} s), "

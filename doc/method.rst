@@ -8,7 +8,7 @@ Decks and blocks
 
 For every cell and use one deck is built from ``templates/common.sp`` and one ``templates/point.sp`` a point. The deck loads ``libs.tech/combined/sky130.lib.spice`` once with the use's mismatch section (``tt_mm`` or ``ss_mm``), includes one netlist, and runs with ``alterparam MC_MM_SWITCH=0`` and ``reset``, which gives the models without mismatch. Each point changes the output load with ``alter`` on its capacitor and every input edge by an ``alter`` of the source's PWL vector, so the circuit is not parsed again. ngspice runs in batch with one thread and the kit's start-up settings (``ngbehavior=hsa``, ``ng_nomodcheck``), the same as the sign-off command.
 
-A deck is made of blocks, one for each arc edge's grid, its centre probes, the capacitance points, the timestep study and each refinement round. Each block writes ``name = value`` lines into its own results file, which ends with an ``end`` line so that a block cut short is never read. A block's results are cached under ``build/cache`` by the SHA-256 of
+A deck is made of blocks. The calibration and the timestep study run first, one block for each arc edge, and then one block for each arc edge's grid, its centre probes, the capacitance points and each refinement round. Each block writes ``name = value`` lines into its own results file, which ends with an ``end`` line so that a block cut short is never read. A block's results are cached under ``build/cache`` by the SHA-256 of
 
 - the ngspice start-up settings,
 - the deck's filled common part (model path and section, temperature, supplies, options, sources and the instance line),
@@ -18,6 +18,8 @@ A deck is made of blocks, one for each arc edge's grid, its centre probes, the c
 
 A deck holds only the blocks that missed the cache. The blocks of one round are spread over as many decks as there are workers (``-j``), and each worker runs its decks in a run folder of its own. A deck's output (stdout and stderr together, line-buffered) is split at the marker that each block echoes first, so every Error line is charged to the block that printed it. When ngspice is killed or a later block fails, the blocks already complete are still cached, and only the block in progress is lost. A measurement name is a hash of what the point is (edge, side state, slew, load), so a block's text does not change when its neighbours do.
 
+After every run a script beside the deck prints ngspice's own CPU time, read from ``/proc`` (ngspice substitutes every ``$`` of a control line, so the reading cannot be written inline). The report gives each block kind's runs, simulated time and CPU time, and ``jetlvf char`` prints the runs done in a block and their rate every 25 runs.
+
 ngspice exits with 0 after a refused ``alter`` and reports it on stderr only. Any output line that starts with ``Error`` therefore fails the deck, with two exceptions that name a failed measurement and nothing else: ``Error: measure NAME ...`` and the ``Error: &NAME: no such variable`` of the echo that follows it. A failed measurement is read as failed and is never given a value. A point with a failed measurement fails its arc, which is left out of the library and listed in the report.
 
 Stimulus
@@ -25,7 +27,42 @@ Stimulus
 
 The catalogue entry of each arc edge gives the DC level of every input at the start, the prepare steps that put the cell in the state to be measured, the measured edge and, where the arc has side states, one list of extra prepare steps for each state. Prepare edges use the fastest slew of the arc's index and are one gap apart. The measured edge is a linear ramp of slew / 0.6, from the header's 20 % and 80 % thresholds and its linear ``normalized_driver_waveform``.
 
-The gap and the window after the measured edge follow from a calibration block. Each arc edge is run at its fastest slew at the first and last load with 20 ns gaps, and its settle time (half the ramp, plus delay, plus output slew) is interpolated linearly in load. Gap and window are twice the settle time plus 0.3 ns. The largest time step is the calibrated output slew at that load divided by 25, held between 0.5 ps and 10 ps.
+The time after each step comes from a calibration block. Every side state of every arc edge is run at its fastest slew, at the first and at the last load, with 20 ns after each step. For every step the block measures each output's level before and after the step and the time at which the output came within 1 % of the supply of its new rail. The time after a step is then as follows.
+
+- A step that moves an output is followed by 1.25 times that output's settle time, interpolated linearly in load.
+- A step that moves no output is followed by the quiet gap, 1.25 times the slowest settle time of any calibrated step at the first load. Internal nodes drive less than the lightest output load, so they have settled by then.
+- The measured edge follows the last prepare step by at least the dwell, which is the window of the first landing (twice the cell's slowest response, half the sharp ramp plus delay plus output slew, plus 0.3 ns).
+- The window after the measured edge is its own output's gap.
+
+A step that moves an output at one calibrated load and not at the other stops the run, and so does an output that is not within 10 % of a rail before or after a step, or that has not settled 20 ns after it.
+
+The dwell is kept because some internal nodes creep for tens of ns after a step. With CLK high after a 1 has been captured, node ``a_651_413#`` of dfrtp_4 is reached by the master latch's feedback only through a PMOS that passes a low, and it falls from 0.92 V to 0.72 V between 0.6 ns and 20 ns after the CLK edge. The clear arc's delay and slew with CLK high grow with it, as ``python3 bench/dwell.py`` shows at typ (RESET_B slew 1.5 ns, load 0.5 fF, clear with CLK and D high).
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK edge end to RESET_B ramp start (ns)
+     - ``a_651_413#`` (V)
+     - Delay (ps)
+     - Slew (ps)
+   * - 0.6
+     - 0.919
+     - 920.66
+     - 63.09
+   * - 1.5
+     - 0.855
+     - 920.96
+     - 63.81
+   * - 5
+     - 0.787
+     - 921.46
+     - 65.09
+   * - 20
+     - 0.716
+     - 922.05
+     - 66.71
+
+No dwell is free of this creep, so the clear arc's CLK-high side states depend on the stimulus at the level of 1 ps. The written table holds the slowest side state. We compared the stimulus with the first landing's, in which every step is followed by one dwell, in ``tests/test_stimulus.py`` (slowest slew at the first load at typ, the point where a sweep of six points a side state moved most). The written delay and slew agree within 0.2 ps for CLK to Q rise and fall and for the clear arc. In that sweep one side state that is not written moved by more than that: the clear with CLK high and D low at the slowest slew and first load, whose slew is 0.30 ps faster (64.1 ps, while the written slew is the CLK-low states' 83.2 ps).
 
 Measurements
 ------------

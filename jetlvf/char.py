@@ -16,12 +16,14 @@ ROOT = Path(__file__).resolve().parent.parent
 MODELS = "libs.tech/combined/sky130.lib.spice"
 NETLISTS = ROOT / "netlists"
 START_NS = 0.2                  # first prepare edge
-CALIBRATION_WINDOW_NS = 20.0
-WINDOW_FACTOR = 2.0             # multiple of the sharp-edge settle time after each edge
-WINDOW_FLOOR_NS = 0.3
+CALIBRATION_GAP_NS = 20.0
+SETTLE_BAND = 0.01              # an output has settled within 1 % of the supply of its rail
+GAP_FACTOR = 1.25               # gap after a step, as a multiple of its calibrated settle time
+DWELL_FACTOR = 2.0              # least time from the last prepare step to the measured edge,
+DWELL_FLOOR_NS = 0.3            # as a multiple of the cell's response at this load, plus a floor
 MAX_STEP_NS = 0.01              # see the timestep study in doc/method.rst
 MIN_STEP_NS = 0.0005
-STEPS_PER_SLEW = 25
+STEPS_PER_SLEW = (25, 12, 8)    # candidate shares of the output slew, finest first; the study picks one
 LEVEL_BAND = 0.10               # output within 10 % of its rail before and after an edge
 STUDY_AGREE_PCT = 0.5
 STUDY_AGREE_PS = 0.2
@@ -70,6 +72,17 @@ class Point:
     step: float = 0.0
     marker: object = None          # the measured Event, or the pin of a capacitance point
     side: int = 0
+    share: int = 0                 # steps a calibrated output slew, where the point sets its own
+
+
+def schedule(steps):
+    """Events one after another from (pin, level, ramp, gap after it) steps, and the time after the last gap."""
+    events = []
+    time_ns = START_NS
+    for pin, level, ramp, gap in steps:
+        events.append(Event(pin, level, time_ns, ramp))
+        time_ns += ramp + gap
+    return events, time_ns
 
 
 def interpolate(pairs, load):
@@ -94,44 +107,61 @@ class Bench:
         self.kit = kit
         self.netlist = netlist
         self.thresholds = kitlib.thresholds(kit.header)
-        self.settle = None          # (load, settle ns) pairs from calibration
+        self.settle = None          # {(edge, side, step): {output: (load, settle ns) pairs}} from calibration
+        self.quiet = None           # gap after a step that moves no output, ns
+        self.response = None        # (load, half sharp ramp + delay + slew ns) pairs, slowest measured edge
         self.slews = None           # (load, output slew ns) pairs from calibration
+        self.steps_per_slew = None  # chosen by the timestep study
 
     # TIMING
     def ramp(self, slew, edge="rise"):
         return self.thresholds.full_ramp(slew, edge)
 
-    def window(self, load):
+    def gap(self, edge, side, number, load):
+        """Time after step 'number' of a side state's sequence: its outputs' settle time, or the quiet gap."""
         if self.settle is None:
-            return CALIBRATION_WINDOW_NS
-        return WINDOW_FACTOR * interpolate(self.settle, load) + WINDOW_FLOOR_NS
+            return CALIBRATION_GAP_NS
+        moved = self.settle.get((edge.name, side, number), {})
+        longest = max((interpolate(pairs, load if output == edge.pin else self.first_load)
+                       for output, pairs in moved.items()), default=0.0)
+        return max(self.quiet, GAP_FACTOR * longest)
 
-    def step(self, load):
+    def dwell(self, load):
+        """Least time between the last prepare step and the measured edge.
+
+        Some internal nodes creep for tens of ns after a step (dfrtp_4's master feedback node with CLK
+        high), so the measured delay depends on this time. It is held at the first landing's window.
+        """
+        if self.response is None:
+            return CALIBRATION_GAP_NS
+        return DWELL_FACTOR * interpolate(self.response, load) + DWELL_FLOOR_NS
+
+    def step(self, load, steps_per_slew=None):
         """Largest time step: a share of the expected output slew at this load, at most 10 ps."""
         if self.settle is None:
             return MAX_STEP_NS
+        share = steps_per_slew or self.steps_per_slew
+        if share is None:
+            raise CharError(f"{self.entry.name}: no time step chosen before the grid")
         slew = interpolate(self.slews, load)
-        return min(MAX_STEP_NS, max(MIN_STEP_NS, slew / STEPS_PER_SLEW))
+        return min(MAX_STEP_NS, max(MIN_STEP_NS, slew / share))
 
     def sharp(self):
         return self.ramp(self.fastest_slew)
 
-    def schedule(self, start, prepare, measured, load, measured_slew, extra=()):
-        """Events of one point: prepare edges one window apart, then the measured edge(s)."""
-        gap = self.window(load)
-        events = []
-        time_ns = START_NS
-        for step in prepare:
+    def sequence(self, edge, side, slew, load):
+        """Events of one point: the prepare and side steps at the sharp slew, then the measured edge."""
+        steps = edge.prepare + edge.sides[side]
+        timed = []
+        for number, step in enumerate(steps):
             pin, level = parse_assignment(step, self.entry.name)
-            events.append(Event(pin, level, time_ns, self.sharp()))
-            time_ns += self.sharp() + gap
-        measured_events = []
-        for pin, level in [measured, *extra]:
-            event = Event(pin, level, time_ns, self.ramp(measured_slew))
-            events.append(event)
-            measured_events.append(event)
-            time_ns += event.ramp + gap
-        return events, measured_events, time_ns
+            gap = self.gap(edge, side, number, load)
+            if number == len(steps) - 1:
+                gap = max(gap, self.dwell(load))
+            timed.append((pin, level, self.sharp(), gap))
+        pin, level = edge.measured
+        timed.append((pin, level, self.ramp(slew), self.gap(edge, side, len(steps), load)))
+        return schedule(timed)
 
     # DECK TEXT
     def alters(self, start, events, loads):
@@ -150,11 +180,11 @@ class Bench:
         digest = hashlib.sha1(repr((prefix, *parts)).encode()).hexdigest()[:12]
         return f"{prefix}{digest}"
 
-    def edge_point(self, edge, slew, load, prefix="p", step_scale=1.0, side=0):
+    def edge_point(self, edge, slew, load, prefix="p", step_scale=1.0, side=0, settling=False, steps_per_slew=None):
         start = dict(edge.start)
-        prepare = edge.prepare + edge.sides[side]
-        events, (measured,), stop = self.schedule(start, prepare, edge.measured, load, slew)
-        key = self.key(prefix, edge.name, side, slew, load, step_scale)
+        events, stop = self.sequence(edge, side, slew, load)
+        measured = events[-1]
+        key = self.key(prefix, edge.name, side, slew, load, step_scale, steps_per_slew)
         out = edge.pin
         vdd = self.use.vdd
         direction = edge.output
@@ -169,7 +199,7 @@ class Bench:
         input_time = measured.start + fraction * measured.ramp
         output_level = getattr(t, f"output_{direction}") / 100 * vdd
         td = seconds(measured.start)
-        step = self.step(load) * step_scale
+        step = self.step(load, steps_per_slew) * step_scale
 
         # delays and slews are measured as differences, because echo keeps six digits
         measures = [
@@ -180,16 +210,59 @@ class Bench:
             f"targ v({out}) val={spice_number(second)} {direction}=1 td={td}",
             f"meas tran {key}_end find v({out}) at={seconds(stop - 2 * step)}",
         ]
+        names = [f"{key}_{name}" for name in ("pre", "delay", "slew", "end")]
+        if settling:
+            settle_measures, settle_names = self.settle_measures(key, events, stop, step)
+            measures += settle_measures
+            names += settle_names
         loads = {pin: self.first_load for pin in self.entry.outputs}
         loads[out] = load
         text = template("point.sp").substitute(
             label=f"{edge.name} side {side} slew {slew} load {load}", key=key,
             alters=self.alters(start, events, loads),
             step=seconds(step), stop=seconds(stop),
-            measures="\n".join(measures + [f'echo "{key}_{name} = $&{key}_{name}" >> {{results}}'
-                                           for name in ("pre", "delay", "slew", "end")]))
-        point = Point(key, edge, slew, load, step, measured, side)
+            measures="\n".join(measures + [f'echo "{name} = $&{name}" >> {{results}}' for name in names]))
+        point = Point(key, edge, slew, load, step, measured, side, steps_per_slew or 0)
         return point, text
+
+    def settle_measures(self, key, events, stop, step):
+        """Each output's level before and after every step, and when it came within SETTLE_BAND of a rail."""
+        vdd = self.use.vdd
+        ends = [event.start for event in events[1:]] + [stop]
+        measures, names = [], []
+        for number, (event, end) in enumerate(zip(events, ends)):
+            for output in self.entry.outputs:
+                name = f"{key}_{number}_{output.lower()}"
+                node = f"v({output})"
+                td = seconds(event.start)
+                measures += [f"meas tran {name}_b find {node} at={td}",
+                             f"meas tran {name}_a find {node} at={seconds(end - 2 * step)}",
+                             f"meas tran {name}_r when {node}={spice_number((1 - SETTLE_BAND) * vdd)} rise=1 td={td}",
+                             f"meas tran {name}_f when {node}={spice_number(SETTLE_BAND * vdd)} fall=1 td={td}"]
+                names += [f"{name}_{part}" for part in "barf"]
+        return measures, names
+
+    def read_settling(self, point, values, where):
+        """{(step number, output): settle ns} for the outputs that each step moves."""
+        vdd = self.use.vdd
+        events, stop = self.sequence(point.edge, point.side, point.slew, point.load)
+        ends = [event.start for event in events[1:]] + [stop]
+        settled = {}
+        for number, (event, end) in enumerate(zip(events, ends)):
+            for output in self.entry.outputs:
+                name = f"{point.key}_{number}_{output.lower()}"
+                before, after = values.get(f"{name}_b"), values.get(f"{name}_a")
+                for level, when in ((before, "before"), (after, "after")):
+                    if level is None or min(abs(level), abs(level - vdd)) > LEVEL_BAND * vdd:
+                        raise CharError(f"{where}: {output} is not at a rail {when} step {number + 1}")
+                if abs(after - before) < vdd / 2:
+                    continue
+                crossing = values.get(f"{name}_r" if after > before else f"{name}_f")
+                if crossing is None or crossing * 1e9 > end:
+                    raise CharError(f"{where}: {output} does not settle within {CALIBRATION_GAP_NS} ns "
+                                    f"after step {number + 1}")
+                settled[(number, output)] = crossing * 1e9 - event.start
+        return settled
 
     def read_edge_point(self, point, values):
         """Delay and transition of a point in ns, or None with the reason."""
@@ -216,8 +289,13 @@ class Bench:
             name, level = parse_assignment(step, self.entry.name)
             prepared[name] = level
         level = prepared[pin]
-        events, measured, stop = self.schedule(start, spec.get("prepare", []), (pin, 1 - level),
-                                               self.first_load, slew, extra=[(pin, level)])
+
+        # every step is at the first load, where the quiet gap covers any calibrated output edge
+        gap = CALIBRATION_GAP_NS if self.settle is None else self.quiet
+        timed = [(*parse_assignment(step, self.entry.name), self.sharp(), gap) for step in spec.get("prepare", [])]
+        timed += [(pin, 1 - level, self.ramp(slew), gap), (pin, level, self.ramp(slew), gap)]
+        events, stop = schedule(timed)
+        measured = events[-2:]
         key = self.key("c", pin, slew)
         measures = []
         for event in measured:
@@ -280,13 +358,27 @@ def edges_of(entry, kit):
     return edges
 
 
-def calibration(measured):
-    """Per load, the longest settle time and the fastest output slew over the calibrated edges."""
-    settle, slews = {}, {}
-    for load, after, slew in measured:
-        settle[load] = max(settle.get(load, 0.0), after)
-        slews[load] = min(slews.get(load, math.inf), slew)
-    return sorted(settle.items()), sorted(slews.items())
+def calibration(settle, slews, responses, first_load):
+    """Settle pairs by step and output, the quiet gap, the fastest output slew and slowest response at each load.
+
+    A step must move the same outputs at both loads. The quiet gap, which follows a step that
+    moves no output, covers the slowest calibrated output edge at the first load.
+    """
+    moving = {}
+    for (edge, side, number, output), pairs in settle.items():
+        if len(pairs) != 2:
+            raise CharError(f"{edge} side state {side}: step {number + 1} moves {output} at one load only")
+        moving.setdefault((edge, side, number), {})[output] = sorted(pairs)
+    if not moving:
+        raise CharError("calibration found no step that moves an output")
+    quiet = GAP_FACTOR * max(interpolate(pairs, first_load) for outputs in moving.values()
+                             for pairs in outputs.values())
+    fastest, slowest_response = {}, {}
+    for load, slew in slews:
+        fastest[load] = min(fastest.get(load, math.inf), slew)
+    for load, response in responses:
+        slowest_response[load] = max(slowest_response.get(load, 0.0), response)
+    return moving, quiet, sorted(fastest.items()), sorted(slowest_response.items())
 
 
 def slowest_spread(measured):
@@ -345,24 +437,35 @@ class CellRun:
         self.bench.first_load = min(edge.index_2[0] for edge in self.edges)
         self.capacitance = {}
         self.study = []
+        self.study_candidates = []
         self.left_out = []
         self.records = []
 
     # CALIBRATION
     def calibrate(self):
+        """Settle time of every output after every step of every side state, at the first and last load."""
         items = []
         for edge in self.edges:
-            for load in (edge.index_2[0], edge.index_2[-1]):
-                items.append(self.bench.edge_point(edge, self.bench.fastest_slew, load, prefix="k"))
-        values = run_blocks(self.bench, [("calibration", items)], self.jobs, self.records)
-        measured = []
+            for side in range(len(edge.sides)):
+                for load in (edge.index_2[0], edge.index_2[-1]):
+                    items.append(self.bench.edge_point(edge, self.bench.fastest_slew, load, prefix="k", side=side,
+                                                       settling=True))
+        blocks = [(f"calibration{number}", [item for item in items if item[0].edge is edge])
+                  for number, edge in enumerate(self.edges)]
+        values = run_blocks(self.bench, blocks, self.jobs, self.records)
+        settle, slews, responses = {}, [], []
         for point, _ in items:
+            where = f"{self.entry.name} at {self.use.name}: calibration of {point.edge.name} side state {point.side}"
             got, reason = self.bench.read_edge_point(point, values)
             if got is None:
-                raise CharError(f"{self.entry.name} at {self.use.name}: calibration of {point.edge.name} "
-                                f"at {point.load} pF failed: {reason}")
-            measured.append((point.load, self.bench.ramp(point.slew) / 2 + got[0] + got[1], got[1]))
-        self.bench.settle, self.bench.slews = calibration(measured)
+                raise CharError(f"{where} at {point.load} pF failed: {reason}")
+            slews.append((point.load, got[1]))
+            responses.append((point.load, self.bench.ramp(point.slew) / 2 + got[0] + got[1]))
+            for (number, output), after in self.bench.read_settling(point, values, where).items():
+                settle.setdefault((point.edge.name, point.side, number, output), []).append((point.load, after))
+        bench = self.bench
+        bench.settle, bench.quiet, bench.slews, bench.response = calibration(settle, slews, responses,
+                                                                             bench.first_load)
 
     # GRID AND REFINEMENT
     def grid_items(self, edge, slews, loads):
@@ -416,6 +519,10 @@ class CellRun:
         progress(f"{name}: calibration")
         self.calibrate()
 
+        progress(f"{name}: timestep study")
+        study_items = self.study_items()
+        self.read_study(study_items, run_blocks(self.bench, self.study_blocks(study_items), self.jobs, self.records))
+
         progress(f"{name}: grid, capacitance and first probes")
         blocks = []
         items, probe_items = [], []
@@ -426,13 +533,11 @@ class CellRun:
             items += grid
             probe_items += probe
         capacitance_items = self.capacitance_items()
-        study_items = self.study_items()
-        blocks += [("capacitance", capacitance_items), ("study", study_items)]
+        blocks.append(("capacitance", capacitance_items))
         values = run_blocks(self.bench, blocks, self.jobs, self.records)
         self.collect(items, values)
         self.read_capacitances(capacitance_items, values)
         probes = self.collect(probe_items, values)
-        self.read_study(study_items, values)
 
         for round_number in range(1, tables.ROUNDS + 2):
             refine = {}
@@ -515,28 +620,51 @@ class CellRun:
 
     # TIMESTEP STUDY
     def study_items(self):
-        # the first grid point has the smallest step and the last the largest, 10 ps
+        """At both grid ends of every edge, each candidate step and a reference ten times finer than the finest.
+
+        The first grid point has the smallest step and the last the largest, which is held at 10 ps.
+        """
         items = []
         for edge in self.edges:
             for slew, load in ((edge.index_1[0], edge.index_2[0]), (edge.index_1[-1], edge.index_2[-1])):
-                fine, text = self.bench.edge_point(edge, slew, load, prefix="s", step_scale=0.1)
-                text = "option reltol=1e-4\n" + text + "\noption reltol=1e-3"
-                items.append((fine, text))
+                fine, text = self.bench.edge_point(edge, slew, load, prefix="s", step_scale=0.1,
+                                                   steps_per_slew=STEPS_PER_SLEW[0])
+                items.append((fine, "option reltol=1e-4\n" + text + "\noption reltol=1e-3"))
+                for share in STEPS_PER_SLEW:
+                    items.append(self.bench.edge_point(edge, slew, load, prefix="t", steps_per_slew=share))
         return items
 
+    def study_blocks(self, items):
+        return [(f"study{number}", [item for item in items if item[0].edge is edge])
+                for number, edge in enumerate(self.edges)]
+
     def read_study(self, items, values):
-        for point, _ in items:
-            fine, reason = self.bench.read_edge_point(point, values)
-            coarse = point.edge.raw.get((point.slew, point.load, point.side))
-            if fine is None or coarse is None:
-                raise CharError(f"{self.entry.name} at {self.use.name}: timestep study of {point.edge.name} "
-                                f"could not be judged ({reason or 'grid point failed'})")
+        """Pick the coarsest candidate step that agrees with the reference at every study point."""
+        where = f"{self.entry.name} at {self.use.name}: timestep study"
+        got = {}
+        for point, text in items:
+            result, reason = self.bench.read_edge_point(point, values)
+            if result is None:
+                raise CharError(f"{where} of {point.edge.name} could not be judged ({reason})")
+            share = None if point.key.startswith("s") else point.share
+            got[(point.edge.name, point.slew, point.load, share)] = (point, result)
+        rows = {share: [] for share in STEPS_PER_SLEW}
+        for (edge_name, slew, load, share), (point, coarse) in got.items():
+            if share is None:
+                continue
+            _, fine = got[(edge_name, slew, load, None)]
             for column, kind in enumerate(EDGE_TABLES[point.edge.output]):
                 error = abs(coarse[column] - fine[column])
                 limit = max(STUDY_AGREE_PCT / 100 * abs(fine[column]), STUDY_AGREE_PS * 1e-3)
-                self.study.append({"edge": point.edge.name, "table": kind, "slew": point.slew, "load": point.load,
-                                   "step_ps": point.step * 10 * 1e3, "coarse_ns": coarse[column],
-                                   "fine_ns": fine[column], "error_ps": error * 1e3, "pass": error <= limit})
+                rows[share].append({"edge": edge_name, "table": kind, "slew": slew, "load": load,
+                                    "steps_per_slew": share, "step_ps": point.step * 1e3, "coarse_ns": coarse[column],
+                                    "fine_ns": fine[column], "error_ps": error * 1e3, "pass": error <= limit})
+        passing = [share for share in STEPS_PER_SLEW if all(row["pass"] for row in rows[share])]
+        chosen = min(passing) if passing else STEPS_PER_SLEW[0]
+        self.bench.steps_per_slew = chosen
+        self.study = rows[chosen]
+        self.study_candidates = [{"steps_per_slew": share, "pass": share in passing,
+                                  "worst_ps": max(row["error_ps"] for row in rows[share])} for share in STEPS_PER_SLEW]
 
     # LIBERTY CELL
     def cell(self):
@@ -589,7 +717,11 @@ class CellRun:
         return {
             "cell": self.entry.name,
             "use": self.use.name,
-            "settle_ns": self.bench.settle,
+            "settle_ns": [{"edge": edge, "side": side, "step": number + 1, "output": output, "pairs": pairs}
+                          for (edge, side, number), outputs in self.bench.settle.items()
+                          for output, pairs in outputs.items()],
+            "quiet_gap_ns": self.bench.quiet,
+            "response_ns": self.bench.response,
             "slew_ns": self.bench.slews,
             "capacitance_pf": self.capacitance,
             "added": {edge.name: edge.added for edge in self.edges if edge.added},
@@ -597,6 +729,8 @@ class CellRun:
             "side_spread_ps": {edge.name: edge.spread * 1e3 for edge in self.edges if len(edge.sides) > 1},
             "left_out": self.left_out,
             "study": self.study,
+            "steps_per_slew": self.bench.steps_per_slew,
+            "study_candidates": self.study_candidates,
             "blocks": self.records,
         }
 
@@ -694,6 +828,17 @@ def characterise(cells, use, netlist="extracted", out="build/lib", jobs=None, co
     return report
 
 
+def block_costs(records):
+    """{kind: (blocks, runs, simulated ns, CPU s)} of the blocks that ran, in the order they first ran."""
+    costs = {}
+    for record in records:
+        blocks, runs, simulated, cpu = costs.get(record["kind"], (0, 0, 0.0, 0.0))
+        costs[record["kind"]] = (blocks + 1, runs + len(record["runs"]),
+                                 simulated + sum(run["sim_ns"] for run in record["runs"]),
+                                 cpu + sum(run["cpu_s"] for run in record["runs"]))
+    return costs
+
+
 def write_report(path, report):
     temporary = path.with_suffix(".tmp")
     temporary.write_text(json.dumps(report, indent=1, default=str) + "\n")
@@ -715,14 +860,23 @@ def write_text_report(path, report):
         lines += ["", "| pin | rise capacitance (pF) | fall capacitance (pF) |", "| --- | --- | --- |"]
         for pin, (rise, fall) in cell["capacitance_pf"].items():
             lines.append(f"| {pin} | {rise:.6f} | {fall:.6f} |")
-        lines += ["", "| timestep study | step (ps) | coarse (ns) | fine (ns) | difference (ps) | agrees |",
+        lines += ["", "| timestep study | step (ps) | chosen step (ns) | ten times finer (ns) | difference (ps) | agrees |",
                   "| --- | --- | --- | --- | --- | --- |"]
         for row in cell["study"]:
             lines.append(f"| {row['edge']} {row['table']} | {row['step_ps']:.2f} | {row['coarse_ns']:.5f} | "
                          f"{row['fine_ns']:.5f} | {row['error_ps']:.3f} | {'yes' if row['pass'] else 'no'} |")
+        lines += ["", "| largest step, share of the output slew | agrees at every study point | largest difference (ps) |",
+                  "| --- | --- | --- |"]
+        for row in cell["study_candidates"]:
+            chosen = " (chosen)" if row["steps_per_slew"] == cell["steps_per_slew"] else ""
+            lines.append(f"| 1/{row['steps_per_slew']}{chosen} | {'yes' if row['pass'] else 'no'} | "
+                         f"{row['worst_ps']:.3f} |")
         if cell.get("side_spread_ps"):
             lines += ["", "| arc edge | largest delay spread between side states (ps) |", "| --- | --- |"]
             lines += [f"| {edge} | {spread:.2f} |" for edge, spread in cell["side_spread_ps"].items()]
+        lines += ["", "| block kind | blocks run | runs | simulated ns a run | ngspice CPU s |", "| --- | --- | --- | --- | --- |"]
+        for kind, (blocks, runs, simulated, cpu) in block_costs(cell["blocks"]).items():
+            lines.append(f"| {kind} | {blocks} | {runs} | {simulated / runs:.2f} | {cpu:.1f} |")
         if cell["left_out"]:
             lines += ["", "Left out of the library:"]
             lines += [f"- {item['arc']}: {'; '.join(item['reasons'])}" for item in cell["left_out"]]

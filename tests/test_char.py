@@ -25,11 +25,21 @@ def test_a_150_c_use_never_hits_the_125_c_cache():
     assert grid_key(hot) != grid_key(hotter)
 
 
-def test_calibrated_windows_change_the_key():
-    run = cell_run(corners.load("typ"))
+def calibrated(run):
+    run.bench.settle = {("CLK_Q_rising_edge_rise", 0, 1): {"Q": [(0.0005, 0.4), (0.551157, 4.0)]}}
+    run.bench.quiet = 0.5
+    run.bench.slews = [(0.0005, 0.04), (0.551157, 0.6)]
+    run.bench.response = [(0.0005, 0.3), (0.551157, 2.0)]
+    run.bench.steps_per_slew = 25
+    return run
+
+
+def test_calibrated_gaps_change_the_key():
+    run = calibrated(cell_run(corners.load("typ")))
     before = grid_key(run)
-    run.bench.settle = [(0.0005, 0.3), (0.55, 2.0)]
-    run.bench.slews = [(0.0005, 0.02), (0.55, 1.0)]
+    run.bench.settle[("CLK_Q_rising_edge_rise", 0, 1)]["Q"] = [(0.0005, 0.41), (0.551157, 4.0)]
+    assert grid_key(run) != before
+    run.bench.steps_per_slew = 12
     assert grid_key(run) != before
 
 
@@ -43,16 +53,37 @@ def test_index_values_come_from_the_kit_table():
     assert edge.index_2[-1] == pytest.approx(0.8865, abs=1e-4)
 
 
-def test_window_and_step_follow_the_load():
-    run = cell_run(corners.load("typ"))
+def test_gap_and_step_follow_the_load():
+    run = calibrated(cell_run(corners.load("typ")))
     bench = run.bench
-    bench.settle = [(0.001, 0.4), (0.5, 3.0)]
-    bench.slews = [(0.001, 0.02), (0.5, 1.0)]
-    assert bench.window(0.001) == pytest.approx(2 * 0.4 + 0.3)
-    assert bench.window(0.2505) == pytest.approx(2 * 1.7 + 0.3)
-    assert bench.window(1.0) == pytest.approx(2 * 6.0 + 0.3)
-    assert bench.step(0.001) == pytest.approx(0.02 / 25)
-    assert bench.step(0.5) == pytest.approx(0.01)
+    rise = run.edges[0]
+    assert bench.gap(rise, 0, 1, 0.0005) == pytest.approx(1.25 * 0.4)
+    assert bench.gap(rise, 0, 1, 0.2758285) == pytest.approx(1.25 * 2.2)
+    assert bench.gap(rise, 0, 1, 1.102314) == pytest.approx(1.25 * 8.0)
+    assert bench.gap(rise, 0, 0, 0.551157) == pytest.approx(0.5)          # moves no output
+    assert bench.gap(run.edges[1], 0, 1, 0.551157) == pytest.approx(0.5)
+    assert bench.step(0.0005) == pytest.approx(0.04 / 25)
+    assert bench.step(0.0005, 12) == pytest.approx(0.04 / 12)
+    assert bench.step(0.551157) == pytest.approx(0.01)
+    bench.steps_per_slew = None
+    with pytest.raises(char.CharError, match="no time step"):
+        bench.step(0.0005)
+
+
+def test_sequence_places_each_step_its_gap_after_the_last():
+    run = calibrated(cell_run(corners.load("typ")))
+    bench = run.bench
+    events, stop = bench.sequence(run.edges[0], 0, 0.122474, 0.0005)
+    sharp = bench.sharp()
+    assert [(event.pin, event.level) for event in events] == [("RESET_B", 1), ("CLK", 1)]
+    assert events[0].start == pytest.approx(char.START_NS)
+    assert events[1].start == pytest.approx(char.START_NS + sharp + 2 * 0.3 + 0.3)    # the dwell, not 0.5
+    assert stop == pytest.approx(events[1].start + bench.ramp(0.122474) + 1.25 * 0.4)
+    events, _ = bench.sequence(run.edges[1], 0, 0.122474, 0.551157)
+    starts = [event.start for event in events]
+    assert starts[1] - starts[0] == pytest.approx(sharp + 0.5)                        # quiet
+    assert starts[2] - starts[1] == pytest.approx(sharp + 0.5)
+    assert starts[4] - starts[3] == pytest.approx(sharp + 2 * 2.0 + 0.3)
 
 
 def test_stimulus_step_must_be_pin_and_level():
@@ -125,9 +156,73 @@ def test_load_limit_takes_the_least_of_two_tables():
         char.pin_load_limit([], 1.5)
 
 
-def test_calibration_keeps_the_longest_settle_and_the_fastest_slew_in_both_orders():
-    rise, fall = (0.5, 1.2, 0.30), (0.5, 1.5, 0.20)
-    for measured in ([rise, fall], [fall, rise]):
-        settle, slews = char.calibration(measured + [(0.001, 0.3, 0.02)])
-        assert settle == [(0.001, 0.3), (0.5, 1.5)]
-        assert slews == [(0.001, 0.02), (0.5, 0.20)]
+def test_calibration_quiet_gap_covers_the_slowest_edge_at_the_first_load_in_both_orders():
+    fast = {("rise", 0, 1, "Q"): [(0.001, 0.3), (0.5, 3.0)]}
+    slow = {("fall", 0, 4, "Q"): [(0.5, 2.0), (0.001, 0.6)]}
+    for settle in ({**fast, **slow}, {**slow, **fast}):
+        moving, quiet, _, _ = char.calibration(settle, [(0.001, 0.02)], [(0.001, 0.3)], 0.001)
+        assert quiet == pytest.approx(1.25 * 0.6)
+        assert moving[("fall", 0, 4)]["Q"] == [(0.001, 0.6), (0.5, 2.0)]
+
+
+def test_calibration_keeps_the_fastest_slew_and_the_slowest_response_in_both_orders():
+    settle = {("rise", 0, 1, "Q"): [(0.001, 0.3), (0.5, 3.0)]}
+    rise, fall = (0.5, 0.30), (0.5, 0.20)
+    quick, slow = (0.5, 1.2), (0.5, 1.5)
+    for slews, responses in (([rise, fall], [quick, slow]), ([fall, rise], [slow, quick])):
+        _, _, fastest, response = char.calibration(settle, slews + [(0.001, 0.02)], responses + [(0.001, 0.3)], 0.001)
+        assert fastest == [(0.001, 0.02), (0.5, 0.20)]
+        assert response == [(0.001, 0.3), (0.5, 1.5)]
+
+
+def test_calibration_refuses_a_step_that_moves_at_one_load_only():
+    settle = {("rise", 0, 1, "Q"): [(0.001, 0.3)]}
+    with pytest.raises(char.CharError, match="step 2 moves Q at one load only"):
+        char.calibration(settle, [(0.001, 0.02)], [(0.001, 0.3)], 0.001)
+    with pytest.raises(char.CharError, match="no step"):
+        char.calibration({}, [(0.001, 0.02)], [(0.001, 0.3)], 0.001)
+
+
+# TIMESTEP STUDY
+def study_values(run, items, errors_ps):
+    """Results of the study points: the reference at 100 ps and 40 ps, each candidate off by errors_ps[share]."""
+    values = {}
+    vdd = run.use.vdd
+    for point, _ in items:
+        error = 0.0 if point.key.startswith("s") else errors_ps[point.share] * 1e-3
+        rail = (0.0, vdd) if point.edge.output == "rise" else (vdd, 0.0)
+        values.update({f"{point.key}_pre": rail[0], f"{point.key}_end": rail[1],
+                       f"{point.key}_delay": (0.1 + error) * 1e-9, f"{point.key}_slew": (0.04 + error) * 1e-9})
+    return values
+
+
+@pytest.mark.parametrize("errors, chosen", [
+    ({25: 0.0, 12: 0.1, 8: 0.5}, 12),     # 1/8 is past 0.2 ps on the 40 ps slew
+    ({25: 0.0, 12: 0.19, 8: 0.19}, 8),
+    ({25: 0.0, 12: 0.21, 8: 0.1}, 8),     # 1/12 just past, 1/8 inside: the coarsest that agrees
+    ({25: 0.3, 12: 0.3, 8: 0.3}, 25),     # none agrees: the finest, which then fails the run
+])
+def test_study_picks_the_coarsest_step_that_agrees(errors, chosen):
+    run = calibrated(cell_run(corners.load("typ")))
+    items = run.study_items()
+    run.read_study(items, study_values(run, items, errors))
+    assert run.bench.steps_per_slew == chosen
+    assert all(row["steps_per_slew"] == chosen for row in run.study)
+    assert all(row["pass"] for row in run.study) == (errors[chosen] <= 0.2)
+
+
+def test_study_with_a_failed_point_stops():
+    run = calibrated(cell_run(corners.load("typ")))
+    items = run.study_items()
+    values = study_values(run, items, {25: 0.0, 12: 0.0, 8: 0.0})
+    values[f"{items[1][0].key}_delay"] = None
+    with pytest.raises(char.CharError, match="timestep study"):
+        run.read_study(items, values)
+
+
+def test_block_costs_add_up_by_kind():
+    records = [{"kind": "grid", "runs": [{"sim_ns": 4.0, "cpu_s": 1.0}, {"sim_ns": 6.0, "cpu_s": 2.0}]},
+               {"kind": "calibration", "runs": [{"sim_ns": 40.0, "cpu_s": 3.0}]},
+               {"kind": "grid", "runs": [{"sim_ns": 2.0, "cpu_s": 0.5}]}]
+    assert char.block_costs(records) == {"grid": (2, 3, 12.0, 3.5), "calibration": (1, 1, 40.0, 3.0)}
+    assert char.block_costs([]) == {}
