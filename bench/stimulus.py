@@ -38,20 +38,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--use", default="typ")
     parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--no-dwell", action="store_true", help="today's gaps without the dwell before the measured edge")
     args = parser.parse_args(argv)
     run = calibrated_run(args.use, args.jobs)
     bench = run.bench
+    dwell = bench.dwell
 
     pairs = []
     for edge in run.edges:
         for side in range(len(edge.sides)):
             for slew, load in sweep_points(edge):
-                pairs.append((bench.edge_point(edge, slew, load, prefix="n", side=side),
-                              first_landing_point(bench, edge, slew, load, side)))
+                if args.no_dwell:
+                    bench.dwell = lambda load: 0.0
+                now = bench.edge_point(edge, slew, load, prefix="n", side=side)
+                bench.dwell = dwell
+                pairs.append((now, first_landing_point(bench, edge, slew, load, side)))
     items = [item for pair in pairs for item in pair]
     values = char.run_blocks(bench, [(f"stimulus{k}", items[k::args.jobs]) for k in range(args.jobs)], args.jobs)
 
-    print(f"{CELL} at {args.use}: today's stimulus less the first landing's, largest step 1/25 of the output slew")
+    print(f"{CELL} at {args.use}: today's stimulus{' without the dwell' if args.no_dwell else ''} less the first "
+          "landing's, largest step 1/25 of the output slew")
     print("| arc edge | side state | slew (ns) | load (pF) | delay (ps) | slew (ps) | difference in delay (ps) | "
           "difference in slew (ps) |")
     print("| --- | --- | --- | --- | --- | --- | --- | --- |")

@@ -62,7 +62,7 @@ The dwell is kept because some internal nodes creep for tens of ns after a step.
      - 922.05
      - 66.71
 
-No dwell is free of this creep, so the clear arc's CLK-high side states depend on the stimulus at the level of 1 ps. The written table holds the slowest side state. We compared the stimulus with the first landing's, in which every step is followed by one dwell, in ``tests/test_stimulus.py`` (slowest slew at the first load at typ, the point where a sweep of six points a side state moved most). The written delay and slew agree within 0.2 ps for CLK to Q rise and fall and for the clear arc. In that sweep one side state that is not written moved by more than that: the clear with CLK high and D low at the slowest slew and first load, whose slew is 0.30 ps faster (64.1 ps, while the written slew is the CLK-low states' 83.2 ps).
+No dwell is free of this creep, so the clear arc's CLK-high side states depend on the stimulus at the level of 1 ps. The written table holds the slowest side state. ``python3 bench/stimulus.py`` compares the stimulus with the first landing's, in which every step is followed by one dwell, at six points of every side state at typ with the same time step. The written values (slowest side state) agree within 0.12 ps. One side state that is not written moved by more than 0.2 ps, the clear with CLK high and D low at the slowest slew and first load, whose slew is 0.30 ps faster (64.1 ps, while the written slew is the CLK-low states' 83.2 ps). ``tests/test_stimulus.py`` repeats the comparison of the written values at that point for CLK to Q rise and fall and for the clear arc, within 0.2 ps.
 
 Measurements
 ------------
@@ -95,7 +95,33 @@ Index values are the kit's own for each table. After the grid run every cell of 
 Timestep study
 --------------
 
-For one point of every arc edge at each end of the grid (the fastest slew at the first load, where the step is smallest, and the slowest slew at the last load, where it is 10 ps) the point is run again with a tenth of the step and ``reltol`` at 1e-4 instead of 1e-3. The two must agree within 0.5 % or 0.2 ps, and ``jetlvf char`` writes no library when they do not. The table shows cold-40, from ``jetlvf char cells.ci.txt --use cold-40`` of the results run (``doc/results.rst``).
+The largest time step of a point is the calibrated output slew at its load divided by a share, held between 0.5 ps and 10 ps. The share is chosen for each cell and use by a study that runs after the calibration and before the grid. At each end of the grid of every arc edge (the fastest slew at the first load, where the step is smallest, and the slowest slew at the last load, where it is 10 ps) the point is run with the shares 25, 12 and 8, and once more with a tenth of the 1/25 step and ``reltol`` at 1e-4 instead of 1e-3. The coarsest share whose delays and slews all agree with that reference within 0.5 % or 0.2 ps is used for every table of the cell. When none agrees, 1/25 is used, and ``jetlvf char`` writes no library. The report lists the points of the chosen share and the largest difference of each candidate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Use
+     - 1/25
+     - 1/12
+     - 1/8
+     - Chosen
+   * - typ
+     - 0.190 ps
+     - 0.190 ps
+     - 0.434 ps, misses
+     - 1/12
+   * - hot125
+     - 0.099 ps
+     - 0.542 ps
+     - 0.844 ps, misses
+     - 1/12
+   * - cold-40
+     - 0.110 ps
+     - 0.600 ps
+     - 1.038 ps
+     - 1/8
+
+The table gives the chosen share's points at cold-40, from the clean-clone CI run of 2026-12-20 (``jetlvf char cells.ci.txt --use cold-40 -j 3``).
 
 .. list-table::
    :header-rows: 1
@@ -108,13 +134,13 @@ For one point of every arc edge at each end of the grid (the fastest slew at the
    * - CLK to Q rise, cell_rise
      - 0.01
      - 0.0005
-     - 2.32
-     - 0.051
+     - 7.26
+     - 0.455
    * - CLK to Q rise, rise_transition
      - 0.01
      - 0.0005
-     - 2.32
-     - 0.008
+     - 7.26
+     - 0.205
    * - CLK to Q rise, cell_rise
      - 5
      - 0.8865
@@ -128,13 +154,13 @@ For one point of every arc edge at each end of the grid (the fastest slew at the
    * - CLK to Q fall, cell_fall
      - 0.01
      - 0.0005
-     - 2.32
-     - 0.062
+     - 7.26
+     - 0.389
    * - CLK to Q fall, fall_transition
      - 0.01
      - 0.0005
-     - 2.32
-     - 0.004
+     - 7.26
+     - 0.070
    * - CLK to Q fall, cell_fall
      - 5
      - 0.8865
@@ -148,13 +174,13 @@ For one point of every arc edge at each end of the grid (the fastest slew at the
    * - RESET_B to Q fall (clear), cell_fall
      - 0.01
      - 0.0005
-     - 2.32
-     - 0.107
+     - 7.26
+     - 1.038
    * - RESET_B to Q fall (clear), fall_transition
      - 0.01
      - 0.0005
-     - 2.32
-     - 0.004
+     - 7.26
+     - 0.070
    * - RESET_B to Q fall (clear), cell_fall
      - 5
      - 0.8865
@@ -166,30 +192,77 @@ For one point of every arc edge at each end of the grid (the fastest slew at the
      - 10.00
      - 0.010
 
-The largest difference is 0.190 ps at typ and 0.110 ps at cold-40 (CLK to Q fall delay at the slowest slew and last load) and 0.098 ps at hot125 (clear delay at the first point). All points agree.
+The coarser steps moved the written libraries of that run by at most 0.82 ps (0.26 %) at typ, 0.95 ps (0.26 %) at hot125 and 1.68 ps (0.41 %) at cold-40 from those of the first landing, each time in the clear arc's delay at the fastest slew. The index values and the refinement points were the same.
 
 Run time
 --------
 
-A transient's cost grows with its window at the largest step. The table below was made by ``python3 -m jetlvf.runtime --use cold-40`` (dfrtp_4 CLK to Q fall at the fastest slew and first load, 10 ps largest step, ten runs a window, timed against a deck of one run) on the 8-core development machine while three characterisation runs were going.
+A run's cost is set by the number of time points, because the largest step holds over the whole transient and the per-run cost of ``alter``, the operating point and ``destroy`` is about 0.01 s. The stimulus therefore keeps quiet time short, and the time step follows the output slew of the load.
+
+``python3 bench/cost.py --use typ -j 2 --against 41ea2d0`` characterises dfrtp_4 at typ from an empty cache with this tree and with the first landing's stimulus (41ea2d0, which has the run records but not the new stimulus), side by side, and times eight of the grid points again, each as a deck of its own. It is a benchmark and gates nothing. Its figures are ngspice CPU time, so the other jobs on the machine change them little, and the ratio of the two trees comes from one run. The run below was made on 2026-12-20 on the 8-core development machine while other simulations were going.
 
 .. list-table::
    :header-rows: 1
 
-   * - Window (ns)
-     - Seconds a run
-     - Model load and parse (s)
-   * - 8
-     - 0.27
-     - 5.5
-   * - 16
-     - 0.56
-     - 5.8
-   * - 40
-     - 1.19
-     - 8.3
+   * - Block kind
+     - Runs
+     - Simulated ns a run, before and after
+     - CPU s a run, before and after
+     - CPU s a table point, before and after
+     - Ratio
+   * - calibration
+     - 6, 12
+     - 73.6, 76.9
+     - 3.74, 3.71
+     - 3.74, 7.43
+     - 1.99
+   * - grid
+     - 294
+     - 9.83, 6.09
+     - 1.23, 0.53
+     - 2.45, 1.05
+     - 0.43
+   * - centre probes
+     - 216
+     - 8.83, 5.48
+     - 1.20, 0.48
+     - 2.40, 0.95
+     - 0.40
+   * - refinement
+     - 236
+     - 9.45, 5.86
+     - 1.21, 0.45
+     - 4.84, 1.82
+     - 0.38
+   * - timestep study
+     - 6, 24
+     - 15.2, 9.8
+     - 12.7, 2.4
+     - 12.7, 9.6
+     - 0.76
+   * - capacitance
+     - 3
+     - 4.69, 2.62
+     - 1.11, 0.35
+     - 1.11, 0.35
+     - 0.32
 
-A run costs about 0.03 s for each nanosecond of window, so the windows follow the calibrated settle time and not a fixed length. The planning figure of 0.25 s a run holds for the short windows of small loads only. CI prints the measured time of every stage, and those replace the budget estimates of the architecture. A run of ``.ci/run`` on a clean clone with an empty HOME on 2026-12-19, on the 8-core development machine with three single-thread characterisation runs side by side, took the times below. On two cores the characterisation stage will take about half as long again.
+A delay-table point costs 0.43 of what it did, and the whole use 468 CPU s instead of 1007. Calibration doubles because every side state is calibrated now. The eight grid points run as decks of their own cost 1.04 times their CPU time in the flow without the model load, and 19.7 times with it (11.8 s to load the models).
+
+We measured the parts of the change one at a time, with the same benchmark on intermediate trees of this change on 2026-12-20. These ratios take the first landing's 2.40 CPU s a grid point from a separate run of the same day.
+
+- Gaps from each step's own settle time and the quiet gap, with no dwell and the step at 1/25, brought a grid point to 1.41 CPU s (0.59). ``python3 bench/stimulus.py --no-dwell`` shows that this moved the clear arc's CLK-high side states by up to 1.10 ps in delay and 0.70 ps in slew against the first landing's stimulus, through the creep described under Stimulus.
+- The timestep study on top of that brought it to 0.82 CPU s (0.34). It chooses 1/12 at typ and hot125 and 1/8 at cold-40, which halves the time points at the small loads.
+- The dwell before the measured edge gives back part of the saving (1.05 CPU s, 0.43 in the run of the table), and ``python3 bench/stimulus.py`` shows that with it every delay and slew of the sweep stays within 0.30 ps of the first landing's stimulus, and every written one within 0.2 ps.
+
+Two candidates were not built. Measuring several edges in one transient saves the operating point and the start of each run, about 0.01 s and 0.2 ns a run, and the rise of CLK to Q is the shortest run of a point, so putting it inside the fall's run would save about a seventh of a point's simulated time. Side states cannot share their prepare steps, because each needs its own capture. The aim of a quarter of the first landing's cost was not reached. It needs a shorter dwell, which moves the CLK-high clear states.
+
+Constraint searches are not built yet (issue 3), so no runs a search are reported.
+
+CI budget
+---------
+
+The clean-clone run of ``.ci/run`` on 2026-12-20 (8 cores, three uses side by side with ``-j 3`` each, other simulations on the machine) took the times below.
 
 .. list-table::
    :header-rows: 1
@@ -197,21 +270,59 @@ A run costs about 0.03 s for each nanosecond of window, so the windows follow th
    * - Stage
      - Seconds
    * - install (venv and the project)
-     - 27
+     - 43
    * - unit tests
-     - 3
+     - 19
    * - extraction of the six cells and comparison
-     - 1
-   * - characterisation, typ, hot125 and cold-40 side by side (typ 460, hot125 732, cold-40 about 1040)
-     - 1044
+     - 2
+   * - characterisation, typ, hot125 and cold-40 side by side (typ 453, hot125 677, cold-40 734)
+     - 736
    * - timed paths at three uses
-     - 32
+     - 70
    * - Yosys mapping at three uses
      - under 1
    * - slow tests
-     - 46
+     - 155
    * - ``signoff run signoff/jetlvf.toml``
+     - 10
+
+The decks' ngspice CPU time, from the run records in each use's report, and the projection for the LVF decks of the plan follow. The projection takes the plan's run counts and the measured CPU time a grid run of the same use. dlclkp_2 is not built, so its decks take the plan's 1,000 runs a use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI deck
+     - Runs
+     - CPU minutes
+   * - dfrtp_4 at typ, nominal (measured)
+     - 785
+     - 8.3
+   * - dfrtp_4 at hot125, nominal (measured)
+     - 1,169
+     - 14.8
+   * - dfrtp_4 at cold-40, nominal (measured)
+     - 1,297
+     - 16.1
+   * - timed-path chains at three uses (measured, ngspice time of one thread)
      - 3
+     - 1.1
+   * - dfrtp_4 at hot125, sensitivity on the sigma grid (projected at 0.77 s a run)
+     - 3,100
+     - 40
+   * - dfrtp_4 at hot125, Monte Carlo at the validation points (projected)
+     - 3,000
+     - 39
+   * - dfrtp_4 at cold-40, sensitivity on the sigma grid (projected at 0.75 s a run)
+     - 3,100
+     - 39
+   * - dlclkp_2 at typ, hot125 and cold-40, and at typ on the plain netlist (projected)
+     - 4,000
+     - 45
+   * - all
+     -
+     - 203
+
+On two cores the decks alone would take about 102 minutes. The rule of the plan is that when CI would pass 50 minutes on two cores, the cold-40 sigma tables move to the release run and are listed. That leaves 164 CPU minutes, about 82 minutes on two cores, so the rule is not enough, and constraint searches (issue 3) will add more. The LVF issue must cut its runs further (for example fewer Monte Carlo samples in CI, or the sigma grid at one use) or move more decks to the release run. This stands in ``signoff/pending`` as ``plan:budget:ci-lvf``.
 
 Parts not built yet
 -------------------

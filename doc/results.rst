@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures below come from one characterisation run of the CI sample (dfrtp_4) on the extracted netlist at each use, ``jetlvf char cells.ci.txt --use USE -j 2`` on 2026-12-19, whose libraries are committed under ``lib/``. The sign-off figures are from ``signoff run signoff/jetlvf.toml`` (signoff 1.6c) on those libraries, and the timed-path figures from ``jetlvf paths lib/USE.lib --use USE``. CI repeats all of them on every landing.
+The figures below come from the clean-clone run of ``.ci/run`` on 2026-12-20, which characterised the CI sample (dfrtp_4) on the extracted netlist at each use with ``jetlvf char cells.ci.txt --use USE -j 3`` and the stimulus and timestep study of ``doc/method.rst``. Its libraries are committed under ``lib/``. The sign-off figures are from ``signoff run signoff/jetlvf.toml`` (signoff 1.6c) in that run, and the timed-path figures from ``jetlvf paths build/lib/USE.lib --use USE``. CI repeats all of them on every landing.
 
 Sign-off
 --------
@@ -16,15 +16,15 @@ Sign-off
      - hot125
      - cold-40
    * - Kit median error, extracted netlist (bound 10 %)
-     - 2.61 %
+     - 2.60 %
      - not compared (``unlike_kit``)
      - not compared (``unlike_kit``)
    * - Worst arc playback error, grid and between points (bound 5 % or 2 ps)
-     - 1.14 % (CLK to Q rise delay, between points)
-     - 2.27 % (CLK to Q rise delay, between points, 30.6 ps)
-     - 0.47 % (CLK to Q rise delay, between points)
+     - 1.13 % (CLK to Q rise delay, between points)
+     - 2.29 % (CLK to Q rise delay, between points, 31 ps)
+     - 0.48 % (CLK to Q rise delay, between points)
 
-The plain netlist of dfrtp_4 (the kit's subcircuit unchanged) was characterised at typ in the same way. Its kit median error is 19.2 %, inside the locked 25 % for plain netlists (``signoff run --only reference,arcs`` on a scratch configuration), and its arcs pass.
+The plain netlist of dfrtp_4 (the kit's subcircuit unchanged) was characterised at typ with the first landing's stimulus on 2026-12-19, and has not been run again with this stimulus. Its kit median error is 19.2 %, inside the locked 25 % for plain netlists (``signoff run --only reference,arcs`` on a scratch configuration), and its arcs pass.
 
 Refinement
 ----------
@@ -39,19 +39,19 @@ Worst centre probe after refinement, and the points added, per arc edge. The ref
      - hot125
      - cold-40
    * - CLK to Q rise
-     - 9.86 ps (1.49 %), none added
-     - 34.16 ps (2.43 %), none added
-     - 29.77 ps (1.77 %), none added
+     - 9.85 ps (1.49 %), none added
+     - 34.15 ps (2.43 %), none added
+     - 29.76 ps (1.77 %), none added
    * - CLK to Q fall
-     - 13.11 ps (1.57 %), none added
-     - 39.92 ps (2.45 %), none added
-     - 34.41 ps (1.73 %), none added
+     - 13.17 ps (1.57 %), none added
+     - 39.93 ps (2.45 %), none added
+     - 34.42 ps (1.73 %), none added
    * - RESET_B to Q fall (clear)
-     - 1.64 ps (2.46 %), 1 slew and 2 loads in one round
-     - 6.69 ps (1.97 %), 3 slews and 4 loads in two rounds
-     - 1.26 ps (1.33 %), 3 slews and 5 loads in three rounds
+     - 1.61 ps (2.43 %), 1 slew and 2 loads in one round
+     - 6.71 ps (1.98 %), 3 slews and 4 loads in two rounds
+     - 1.22 ps (1.29 %), 3 slews and 5 loads in three rounds
 
-The clear arc's four side states differ in delay by up to 51.5 ps at typ, 246.6 ps at hot125 and 125.2 ps at cold-40, and the slowest state at each point is written.
+The clear arc's four side states differ in delay by up to 51.5 ps at typ, 246.5 ps at hot125 and 125.2 ps at cold-40, and the slowest state at each point is written.
 
 Timed paths
 -----------
@@ -71,7 +71,7 @@ OpenSTA against ngspice on a chain of four dfrtp_4 (wires of 5, 20 and 50 fF and
      - -0.90 %
      - q fall
    * - cold-40
-     - -0.79 %
+     - -0.80 %
      - q fall
 
 Yosys maps the four-bit shift register with reset to four dfrtp_4 at every use.
@@ -90,16 +90,16 @@ Full-swing charge over swing, in fF, as written (rise and fall). The D and CLK v
      - cold-40
    * - CLK
      - 1.938 / 1.708
-     - 1.899 / 1.716
-     - 1.841 / 1.557
+     - 1.899 / 1.714
+     - 1.841 / 1.556
    * - D
-     - 2.088 / 1.874
-     - 2.059 / 1.855
-     - 2.012 / 1.768
+     - 2.088 / 1.873
+     - 2.058 / 1.853
+     - 2.012 / 1.767
    * - RESET_B
-     - 3.751 / 3.747
-     - 3.688 / 3.687
-     - 3.572 / 3.567
+     - 3.750 / 3.746
+     - 3.684 / 3.685
+     - 3.570 / 3.566
 
 Not measured yet
 ----------------

@@ -45,8 +45,9 @@ def test_pin_capacitance_against_a_second_simulation(tmp_path, pin):
     kit = kitlib.for_use(use)
     entry = catalogue.load(CELL)
     run = char.CellRun(entry, use, kit, char.netlist_path(CELL, "extracted"), 1)
-    run.bench.settle = [(run.bench.first_load, 0.5)]
+    run.bench.settle, run.bench.quiet = {}, 1.3
     run.bench.slews = [(run.bench.first_load, 0.05)]
+    run.bench.steps_per_slew = char.STEPS_PER_SLEW[0]
     point, text = run.bench.capacitance_point(pin, entry.capacitance[pin], run.capacitance_slew())
     body = text.replace(f"destroy all", f"wrdata wave.txt v({pin}) i(v{pin.lower()})\ndestroy all")
     job = run.bench.deck()

@@ -51,6 +51,9 @@ bin/jetlvf char cells.ci.txt --use hot150 --corners my_uses.toml   # a use of yo
 bin/jetlvf paths build/lib/typ.lib --use typ   # timed-path gate: OpenSTA against ngspice on a dfrtp_4 chain
 bin/jetlvf map build/lib/typ.lib               # Yosys maps a shift register with reset to the library
 signoff run signoff/jetlvf.toml                # sign-off of the CI sample
+build/venv/bin/python bench/cost.py --against REV   # benchmark: CPU a table point by block kind, against REV
+build/venv/bin/python bench/stimulus.py             # today's stimulus against the first landing's, every side state
+build/venv/bin/python bench/dwell.py                # clear delay of dfrtp_4 against the time CLK has been high
 ```
 
 `bin/jetlvf` runs the venv's own `jetlvf`, which is also on PATH in a shell that has run `source tools/venv.sh`. The LVF options of `jetlvf char` (`--method`, `--mc` and `--seed`) stop with an error until LVF is built, because the library would have no sigma tables (`plan:lvf:monte-carlo` and `plan:lvf:sensitivity` in `signoff/pending`).
