@@ -126,11 +126,19 @@ class Bench:
                        for output, pairs in moved.items()), default=0.0)
         return max(self.quiet, GAP_FACTOR * longest)
 
-    def dwell(self, load):
-        """Least time between the last prepare step and the measured edge.
+    def held_from(self, edge, side, count):
+        """First prepare step followed by the dwell: the last one that moves an output, else the last one."""
+        if self.settle is None:
+            return 0
+        moving = [number for number in range(count) if self.settle.get((edge.name, side, number))]
+        return moving[-1] if moving else count - 1
 
-        Some internal nodes creep for tens of ns after a step (dfrtp_4's master feedback node with CLK
-        high), so the measured delay depends on this time. It is held at the first landing's window.
+    def dwell(self, load):
+        """Gap after each prepare step from the last capture on.
+
+        Some internal nodes creep for tens of ns after a capture (dfrtp_4's master feedback node with
+        CLK high), so a measured delay depends on the time since then. Those gaps are held at the
+        first landing's window.
         """
         if self.response is None:
             return CALIBRATION_GAP_NS
@@ -152,11 +160,12 @@ class Bench:
     def sequence(self, edge, side, slew, load):
         """Events of one point: the prepare and side steps at the sharp slew, then the measured edge."""
         steps = edge.prepare + edge.sides[side]
+        held = self.held_from(edge, side, len(steps))
         timed = []
         for number, step in enumerate(steps):
             pin, level = parse_assignment(step, self.entry.name)
             gap = self.gap(edge, side, number, load)
-            if number == len(steps) - 1:
+            if number >= held:
                 gap = max(gap, self.dwell(load))
             timed.append((pin, level, self.sharp(), gap))
         pin, level = edge.measured

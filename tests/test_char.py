@@ -86,6 +86,25 @@ def test_sequence_places_each_step_its_gap_after_the_last():
     assert starts[4] - starts[3] == pytest.approx(sharp + 2 * 2.0 + 0.3)
 
 
+def test_dwell_holds_from_the_last_capture_on():
+    run = calibrated(cell_run(corners.load("typ")))
+    bench = run.bench
+    clear = run.edges[2]
+    for side in range(4):
+        bench.settle[(clear.name, side, 1)] = {"Q": [(0.0005, 0.4), (0.551157, 4.0)]}
+    sharp = bench.sharp()
+    dwell = 2 * 2.0 + 0.3
+    for side, steps in ((0, 3), (1, 4), (2, 2), (3, 3)):
+        events, _ = bench.sequence(clear, side, 0.122474, 0.551157)
+        gaps = [later.start - earlier.start - sharp for earlier, later in zip(events, events[1:])]
+        assert len(gaps) == steps
+        assert gaps[0] == pytest.approx(0.5)                                            # before the capture
+        assert gaps[1] == pytest.approx(1.25 * 4.0)                                     # the capture's own, longer
+        assert gaps[2:] == [pytest.approx(dwell)] * (steps - 2)
+    assert bench.held_from(clear, 0, 3) == 1
+    assert bench.held_from(run.edges[0], 0, 1) == 0                                    # nothing moves: the last step
+
+
 def test_stimulus_step_must_be_pin_and_level():
     with pytest.raises(char.DeckError):
         char.parse_assignment("RESET_B=2", CELL)
