@@ -5,6 +5,7 @@ Run from the project's root: python3 bench/cost.py [--use typ] [-j 2] [--against
 import argparse
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -26,16 +27,18 @@ def kind_figures(records):
     """Per block kind: blocks, runs, table points, simulated ns a run, CPU s a run and a table point."""
     totals = {}
     for record in records:
-        for field in ("kind", "block", "points", "runs"):
+        for field in ("kind", "block", "points", "runs", "time_points"):
             if field not in record:
                 raise BenchError(f"run record of {record.get('block', '?')} has no {field}")
         if record["kind"] not in KINDS:
             raise BenchError(f"run record of {record['block']} has an unknown kind {record['kind']!r}")
         if not record["runs"] or record["points"] <= 0:
             raise BenchError(f"run record of {record['block']} has no runs or no points")
-        row = totals.setdefault(record["kind"], {"blocks": 0, "runs": 0, "points": 0, "sim_ns": 0.0, "cpu_s": 0.0})
+        row = totals.setdefault(record["kind"], {"blocks": 0, "runs": 0, "points": 0, "sim_ns": 0.0, "cpu_s": 0.0,
+                                                 "time_points": 0})
         row["blocks"] += 1
         row["points"] += record["points"]
+        row["time_points"] += record["time_points"]
         for run in record["runs"]:
             if run.get("sim_ns") is None or run.get("cpu_s") is None:
                 raise BenchError(f"run {run.get('key', '?')} of {record['block']} has no simulated time or CPU time")
@@ -49,7 +52,8 @@ def kind_figures(records):
             continue
         figures.append({"kind": kind, "blocks": row["blocks"], "runs": row["runs"], "points": row["points"],
                         "cpu_s": row["cpu_s"], "sim_ns_run": row["sim_ns"] / row["runs"],
-                        "cpu_s_run": row["cpu_s"] / row["runs"], "cpu_s_point": row["cpu_s"] / row["points"]})
+                        "cpu_s_run": row["cpu_s"] / row["runs"], "cpu_s_point": row["cpu_s"] / row["points"],
+                        "time_points_point": row["time_points"] / row["points"]})
     return figures
 
 
@@ -77,10 +81,30 @@ def sample_ratio(records, alone):
 
 
 # MEASUREMENT
+DATA_ROWS = re.compile(r"^No\. of Data Rows : (\d+)$", re.M)
+
+
+def count_time_points(run):
+    """Sum the data rows that ngspice prints for each transient, by block, from every deck's output."""
+    rows = {}
+    split = run.split_log
+
+    def counting(text):
+        segments = split(text)
+        for name, body in segments.items():
+            if name is not None:
+                rows[name] = rows.get(name, 0) + sum(int(count) for count in DATA_ROWS.findall(body))
+        return segments
+
+    run.split_log = counting
+    return rows
+
+
 def measure(use, jobs, sample):
-    """Characterise CELL from an empty cache with the jetlvf of this tree and run a sample alone."""
+    """Characterise CELL from an empty cache with the jetlvf on PYTHONPATH and run a sample alone."""
     from jetlvf import char, deck, run
 
+    rows = count_time_points(run)
     captured = []
     run_blocks = char.run_blocks
 
@@ -92,7 +116,8 @@ def measure(use, jobs, sample):
         deck.CACHE = Path(folder) / "cache"
         char.run_blocks = capturing
         report = char.characterise([CELL], use, out=Path(folder) / "lib", jobs=jobs)
-        records = [record for cell in report["cells"] for record in cell["blocks"]]
+        records = [dict(record, time_points=rows.get(record["block"], 0))
+                   for cell in report["cells"] for record in cell["blocks"]]
         grid = [(bench, item) for bench, _, items in captured for item in items]
         if not grid:
             raise BenchError("the run measured no grid points")
@@ -116,11 +141,12 @@ def measure(use, jobs, sample):
 def print_report(label, result):
     figures = kind_figures(result["records"])
     print(f"{label}: {CELL} at {result['use']} from an empty cache in {result['seconds']} s")
-    print("| block kind | blocks | runs | table points | simulated ns a run | CPU s a run | CPU s a table point |")
-    print("| --- | --- | --- | --- | --- | --- | --- |")
+    print("| block kind | blocks | runs | table points | simulated ns a run | CPU s a run | CPU s a table point | "
+          "time points a table point |")
+    print("| --- | --- | --- | --- | --- | --- | --- | --- |")
     for row in figures:
         print(f"| {row['kind']} | {row['blocks']} | {row['runs']} | {row['points']} | {row['sim_ns_run']:.2f} | "
-              f"{row['cpu_s_run']:.3f} | {row['cpu_s_point']:.3f} |")
+              f"{row['cpu_s_run']:.3f} | {row['cpu_s_point']:.3f} | {row['time_points_point']:.0f} |")
     total = sum(row["cpu_s"] for row in figures)
     name, cost = slowest_block(result["records"])
     print(f"ngspice CPU {total:.0f} s in all; slowest block {name} ({cost:.0f} s); "
@@ -134,8 +160,8 @@ def print_report(label, result):
 
 
 def child(tree, use, jobs, sample, output):
-    """Measure in a fresh interpreter that imports jetlvf from 'tree'."""
-    command = [sys.executable, str(Path(tree) / "bench" / "cost.py"), "--use", use, "-j", str(jobs),
+    """Measure with this script in a fresh interpreter that imports jetlvf from 'tree'."""
+    command = [sys.executable, str(Path(__file__).resolve()), "--use", use, "-j", str(jobs),
                "--sample", str(sample), "--json", str(output)]
     environment = dict(os.environ, PYTHONPATH=str(tree))
     return subprocess.Popen(command, cwd=tree, env=environment)
@@ -181,12 +207,14 @@ def main(argv=None):
 
 def print_ratio(this, against, label):
     before = {row["kind"]: row for row in against}
-    print(f"this tree against {label}, CPU a table point")
-    print("| block kind | ratio |")
-    print("| --- | --- |")
+    print(f"this tree against {label}, a table point")
+    print("| block kind | CPU ratio | time point ratio |")
+    print("| --- | --- | --- |")
     for row in this:
         if row["kind"] in before:
-            print(f"| {row['kind']} | {row['cpu_s_point'] / before[row['kind']]['cpu_s_point']:.2f} |")
+            old = before[row["kind"]]
+            print(f"| {row['kind']} | {row['cpu_s_point'] / old['cpu_s_point']:.2f} | "
+                  f"{row['time_points_point'] / old['time_points_point']:.2f} |")
 
 
 if __name__ == "__main__":

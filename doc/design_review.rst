@@ -161,3 +161,32 @@ The architecture left the windows, steps, cache key contents, error forms and re
      - A process removes its worker folders after a clean pool.
 
 No fault was found in the calibrated windows and steps, the delay and slew definitions, the ``alter`` stimulus, the pin capacitance, the plain netlist cut, the side states or the narrowed error rule.
+
+Review of the run-cost change
+-----------------------------
+
+The change of issue 9 (gaps from each step's calibrated settle time, the quiet gap, the dwell before the measured edge and the timestep study with coarser candidates) was reviewed before it landed. One reviewer who had no part in it got the issue's requirements and the change, and ran its own ngspice cases against the first landing's stimulus at typ, hot125 and cold-40. Its scripts were not kept, so its figures below are as it reported them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the dwell after the last prepare step only, the clear arc's written delay at cold-40 (slowest slew, first load) was 0.44 ps faster than with the first landing's stimulus, and at hot125 the delay (slowest slew, last load) 0.24 ps faster and the slew (second slowest slew, second load) 0.22 ps faster. In the side states with D or CLK steps after the capture the measured edge came 2.1 ns (cold-40) and 31 ns (hot125, 1.19 pF) sooner after the capture, and the creeping node had less time. The error is inside the sign-off's bound but past the change's own rule of 0.2 ps.
+     - medium
+     - Every prepare step from the capture on is followed by at least the dwell, so only the steps before the capture and the window after the measured edge are shortened.
+     - ``tests/test_stimulus.py`` (the three cases, with the three typ cases) and ``tests/test_char.py::test_dwell_holds_from_the_last_capture_on``. ``python3 bench/stimulus.py`` at every use now gives no difference above 0.0005 ps at six points of every side state.
+
+The reviewer found no fault in the following.
+
+- typ, the new stimulus against the first landing's at three slews and four loads for every edge and twelve more points of the clear arc, every side state. The largest written difference was 0.133 ps.
+- The step that the timestep study chooses, 1/12 at typ and 1/8 at cold-40, at 16 grid points an edge against a tenth of the 1/25 step and a tenth of the chosen step. The worst was 85 % of the bound (0.247 ps on a 57.9 ps rise transition at cold-40).
+- Pin capacitance at typ with the quiet gap against the first landing's window, which differed by under 0.013 %.
+- The calibration reader, which stopped on every failed or garbled measurement it was given.
+
+The reviewer also noted that neither stimulus has settled the creeping node. At cold-40 (slowest slew, first load, clear with CLK high and D low) the delay was 3.37198 ns with the reviewed stimulus, 3.37242 ns with the first landing's, 3.37376 ns with twice its windows and 3.37688 ns with 20 ns gaps, so longer histories read slower still.

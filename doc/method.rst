@@ -31,12 +31,12 @@ The time after each step comes from a calibration block. Every side state of eve
 
 - A step that moves an output is followed by 1.25 times that output's settle time, interpolated linearly in load.
 - A step that moves no output is followed by the quiet gap, 1.25 times the slowest settle time of any calibrated step at the first load. Internal nodes drive less than the lightest output load, so they have settled by then.
-- The measured edge follows the last prepare step by at least the dwell, which is the window of the first landing (twice the cell's slowest response, half the sharp ramp plus delay plus output slew, plus 0.3 ns).
+- From the last prepare step that moves an output (the capture) on, every prepare step is followed by at least the dwell, which is the window of the first landing (twice the cell's slowest response, half the sharp ramp plus delay plus output slew, plus 0.3 ns). Where no prepare step moves an output, the last one is followed by the dwell.
 - The window after the measured edge is its own output's gap.
 
 A step that moves an output at one calibrated load and not at the other stops the run, and so does an output that is not within 10 % of a rail before or after a step, or that has not settled 20 ns after it.
 
-The dwell is kept because some internal nodes creep for tens of ns after a step. With CLK high after a 1 has been captured, node ``a_651_413#`` of dfrtp_4 is reached by the master latch's feedback only through a PMOS that passes a low, and it falls from 0.92 V to 0.72 V between 0.6 ns and 20 ns after the CLK edge. The clear arc's delay and slew with CLK high grow with it, as ``python3 bench/dwell.py`` shows at typ (RESET_B slew 1.5 ns, load 0.5 fF, clear with CLK and D high).
+The dwell is kept because some internal nodes creep for tens of ns after a capture. With CLK high after a 1 has been captured, node ``a_651_413#`` of dfrtp_4 is reached by the master latch's feedback only through a PMOS that passes a low, and it falls from 0.92 V to 0.72 V between 0.6 ns and 20 ns after the CLK edge. The clear arc's delay and slew with CLK high grow with it, as ``python3 bench/dwell.py`` shows at typ (RESET_B slew 1.5 ns, load 0.5 fF, clear with CLK and D high).
 
 .. list-table::
    :header-rows: 1

@@ -151,32 +151,48 @@ def watch(process, log_path, blocks, name, log):
 CPU_LINE = re.compile(r"^jetlvf cpu (block|run) (\S+)(?: (\S+))? (\d+) (\d+)$")
 
 
+DATA_ROWS = re.compile(r"^No\. of Data Rows : (\d+)$")
+
+
 def cpu_readings(text, origin):
-    """The CPU lines of one block's output as (what, key, simulated ns, CPU seconds)."""
+    """The CPU lines of one block's output as (what, key, simulated ns, CPU seconds, time points).
+
+    A run's time points are the data rows that ngspice printed for its transient before the run's
+    CPU line.
+    """
     ticks = os.sysconf("SC_CLK_TCK")
     readings = []
+    rows = None
     for line in text.splitlines():
+        line = line.strip()
+        match = DATA_ROWS.match(line)
+        if match:
+            rows = int(match.group(1))
+            continue
         if not line.startswith("jetlvf cpu"):
             continue
-        match = CPU_LINE.match(line.strip())
+        match = CPU_LINE.match(line)
         if not match:
-            raise DeckError(f"{origin}: unparsed CPU line {line.strip()!r}")
+            raise DeckError(f"{origin}: unparsed CPU line {line!r}")
         what, key, stop, user, system = match.groups()
         simulated = decks.nanoseconds(stop) if stop else None
-        readings.append((what, key, simulated, (int(user) + int(system)) / ticks))
+        if what == "run" and rows is None:
+            raise DeckError(f"{origin}: run {key} printed no data rows before its CPU line")
+        readings.append((what, key, simulated, (int(user) + int(system)) / ticks, rows))
+        rows = None
     return readings
 
 
 def block_record(deck, block, text, origin):
-    """Runs, simulated time and CPU time of one block from the CPU lines it printed."""
+    """Runs, simulated time, time points and CPU time of one block from the lines it printed."""
     readings = cpu_readings(text, origin)
     if not readings or readings[0][0] != "block":
         raise DeckError(f"{origin}: block {block.name} printed no CPU reading at its start")
     runs = []
-    for (_, _, _, before), (what, key, simulated, after) in zip(readings, readings[1:]):
+    for (_, _, _, before, _), (what, key, simulated, after, rows) in zip(readings, readings[1:]):
         if what != "run":
             raise DeckError(f"{origin}: block {block.name} printed a second block reading")
-        runs.append({"key": key, "sim_ns": simulated, "cpu_s": round(after - before, 3)})
+        runs.append({"key": key, "sim_ns": simulated, "cpu_s": round(after - before, 3), "time_points": rows})
     if len(runs) != block.runs:
         raise DeckError(f"{origin}: block {block.name} has {block.runs} runs but printed {len(runs)} CPU readings")
     return {"cell": deck.cell, "use": deck.use, "block": block.name, "kind": block.kind, "points": block.points,

@@ -29,6 +29,7 @@ def test_figures_by_block_kind(fixture):
     assert grid["sim_ns_run"] == pytest.approx(42.0 / 6)
     assert grid["cpu_s_run"] == pytest.approx(6.0 / 6)
     assert grid["cpu_s_point"] == pytest.approx(6.0 / 3)
+    assert grid["time_points_point"] == pytest.approx(9000 / 3)
     assert rows["calibration"]["cpu_s_point"] == pytest.approx(4.0)
 
 
@@ -61,12 +62,25 @@ def test_sample_point_missing_from_the_flow_fails(fixture):
     lambda records: records[1].pop("points"),
     lambda records: records[1].update(kind="grids"),
     lambda records: records[1].update(runs=[]),
+    lambda records: records[1].pop("time_points"),
 ])
 def test_garbled_record_fails(fixture, damage):
     records = fixture["records"]
     damage(records)
     with pytest.raises(cost.BenchError):
         cost.kind_figures(records)
+
+
+def test_time_points_counted_by_block():
+    class Run:
+        @staticmethod
+        def split_log(text):
+            return {None: "", "grid0": text, "probe0": "No. of Data Rows : 5"}
+    run = Run()
+    rows = cost.count_time_points(run)
+    run.split_log("No. of Data Rows : 4044\nx\nNo. of Data Rows : 10\n")
+    run.split_log("No. of Data Rows : 6\n")
+    assert rows == {"grid0": 4060, "probe0": 10}
 
 
 def test_no_records_fails():

@@ -209,6 +209,7 @@ def test_record_gives_each_run_its_time(cache):
     assert (record["block"], record["kind"], record["points"]) == ("only", "grid", 2)
     assert [item["key"] for item in record["runs"]] == ["k1", "k2"]
     assert [item["sim_ns"] for item in record["runs"]] == [10.0, 30.0]
+    assert [item["time_points"] for item in record["runs"]] == [1014, 3014]
     assert all(item["cpu_s"] >= 0 for item in record["runs"])
     records.clear()
     run.run_deck(deck, cache / "run", records=records)
@@ -217,11 +218,13 @@ def test_record_gives_each_run_its_time(cache):
 
 def test_record_faults():
     block = decks.Block("only", "tran 1p 1n\ntran 1p 2n")
-    good = "jetlvf cpu block only 10 2\njetlvf cpu run a 1n 20 2\njetlvf cpu run b 2n 50 3\n"
+    good = ("jetlvf cpu block only 10 2\nNo. of Data Rows : 101\njetlvf cpu run a 1n 20 2\n"
+            "No. of Data Rows : 7\njetlvf cpu run b 2n 50 3\n")
     deck = decks.Deck("rc_cell", "test", COMMON, {}, CASES / "rc_cell.spice", MODELS)
     ticks = os.sysconf("SC_CLK_TCK")
     record = run.block_record(deck, block, good, "t")
     assert [item["cpu_s"] for item in record["runs"]] == [pytest.approx(10 / ticks), pytest.approx(31 / ticks)]
+    assert [item["time_points"] for item in record["runs"]] == [101, 7]
     with pytest.raises(decks.DeckError, match="no CPU reading at its start"):
         run.block_record(deck, block, good.split("\n", 1)[1], "t")
     with pytest.raises(decks.DeckError, match="2 runs but printed 1"):
@@ -230,3 +233,5 @@ def test_record_faults():
         run.block_record(deck, block, good.replace("run b 2n 50", "run b 2n fifty"), "t")
     with pytest.raises(decks.DeckError, match="not in ns"):
         run.block_record(deck, block, good.replace("run b 2n", "run b 2p"), "t")
+    with pytest.raises(decks.DeckError, match="run b printed no data rows"):
+        run.block_record(deck, block, good.replace("No. of Data Rows : 7\n", ""), "t")
