@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before it was built, and twelve findings came out of that review. We keep one row per finding here, with the test or run that now covers it, or the row of ``signoff/pending`` that says the part is not built yet. The second set of cases (issue 7) and the review of the changes made while building follow.
+The architecture was reviewed before it was built, and twelve findings came out of that review. We keep one row per finding here, with the test or run that now covers it, or the row of ``signoff/pending`` that says the part is not built yet. The second set of cases (issue 7), the review of the changes made while building and the review of the run-cost change (issue 9) follow.
 
 Findings of the first review
 ----------------------------

@@ -25,12 +25,12 @@ ngspice exits with 0 after a refused ``alter`` and reports it on stderr only. An
 Stimulus
 --------
 
-The catalogue entry of each arc edge gives the DC level of every input at the start, the prepare steps that put the cell in the state to be measured, the measured edge and, where the arc has side states, one list of extra prepare steps for each state. Prepare edges use the fastest slew of the arc's index and are one gap apart. The measured edge is a linear ramp of slew / 0.6, from the header's 20 % and 80 % thresholds and its linear ``normalized_driver_waveform``.
+The catalogue entry of each arc edge gives the DC level of every input at the start, the prepare steps that put the cell in the state to be measured, the measured edge and, where the arc has side states, one list of extra prepare steps for each state. Prepare edges use the fastest slew of the arc's index. The measured edge is a linear ramp of slew / 0.6, from the header's 20 % and 80 % thresholds and its linear ``normalized_driver_waveform``.
 
 The time after each step comes from a calibration block. Every side state of every arc edge is run at its fastest slew, at the first and at the last load, with 20 ns after each step. For every step the block measures each output's level before and after the step and the time at which the output came within 1 % of the supply of its new rail. The time after a step is then as follows.
 
 - A step that moves an output is followed by 1.25 times that output's settle time, interpolated linearly in load.
-- A step that moves no output is followed by the quiet gap, 1.25 times the slowest settle time of any calibrated step at the first load. Internal nodes drive less than the lightest output load, so they have settled by then.
+- A step that moves no output is followed by the quiet gap, 1.25 times the slowest settle time of any calibrated step at the first load. It is meant to cover the internal nodes, which drive less than the lightest output load, and the comparison below finds no effect of it.
 - From the last prepare step that moves an output (the capture) on, every prepare step is followed by at least the dwell, which is the window of the first landing (twice the cell's slowest response, half the sharp ramp plus delay plus output slew, plus 0.3 ns). Where no prepare step moves an output, the last one is followed by the dwell.
 - The window after the measured edge is its own output's gap.
 
@@ -62,7 +62,7 @@ The dwell is kept because some internal nodes creep for tens of ns after a captu
      - 922.05
      - 66.71
 
-No dwell is free of this creep, so the clear arc's CLK-high side states depend on the stimulus at the level of 1 ps. The written table holds the slowest side state. ``python3 bench/stimulus.py`` compares the stimulus with the first landing's, in which every step is followed by one dwell, at six points of every side state at typ with the same time step. The written values (slowest side state) agree within 0.12 ps. One side state that is not written moved by more than 0.2 ps, the clear with CLK high and D low at the slowest slew and first load, whose slew is 0.30 ps faster (64.1 ps, while the written slew is the CLK-low states' 83.2 ps). ``tests/test_stimulus.py`` repeats the comparison of the written values at that point for CLK to Q rise and fall and for the clear arc, within 0.2 ps.
+No dwell is free of this creep, so the clear arc's CLK-high side states depend on the stimulus at the level of 1 ps, and longer histories read slower still. We keep the first landing's timing from the capture on, so that the written tables do not move. ``python3 bench/stimulus.py`` compares the stimulus with the first landing's, in which every step is followed by one dwell, at six points of every side state with the same time step. At typ, hot125 and cold-40 no delay or slew differs by more than 0.0005 ps. ``tests/test_stimulus.py`` repeats the comparison of the written values (slowest side state) within 0.2 ps at the slowest slew and first load at typ for CLK to Q rise and fall and the clear arc, and at the three clear points of review case S1 (``doc/design_review.rst``), where a dwell after the last prepare step only had missed by up to 0.44 ps.
 
 Measurements
 ------------
@@ -108,20 +108,20 @@ The largest time step of a point is the calibrated output slew at its load divid
    * - typ
      - 0.190 ps
      - 0.190 ps
-     - 0.434 ps, misses
+     - 0.433 ps, misses
      - 1/12
    * - hot125
-     - 0.099 ps
+     - 0.098 ps
      - 0.542 ps
-     - 0.844 ps, misses
+     - 0.843 ps, misses
      - 1/12
    * - cold-40
      - 0.110 ps
-     - 0.600 ps
+     - 0.601 ps
      - 1.038 ps
      - 1/8
 
-The table gives the chosen share's points at cold-40, from the clean-clone CI run of 2026-12-20 (``jetlvf char cells.ci.txt --use cold-40 -j 3``).
+The figures are from the clean-clone CI run of daa358f on 2026-12-20 (``jetlvf char cells.ci.txt --use USE -j 3``). The table gives the chosen share's points at cold-40.
 
 .. list-table::
    :header-rows: 1
@@ -192,14 +192,14 @@ The table gives the chosen share's points at cold-40, from the clean-clone CI ru
      - 10.00
      - 0.010
 
-The coarser steps moved the written libraries of that run by at most 0.82 ps (0.26 %) at typ, 0.95 ps (0.26 %) at hot125 and 1.68 ps (0.41 %) at cold-40 from those of the first landing, each time in the clear arc's delay at the fastest slew. The index values and the refinement points were the same.
+The libraries of that run differ from the first landing's by at most 0.80 ps at typ, 0.91 ps at hot125 and 1.66 ps at cold-40 (each in the clear arc's delay at the fastest slew), and by at most 0.26 %, 0.26 % and 0.41 % (each in a CLK to Q rise_transition at the first load). Most of that is the coarser step. The index values and the refinement points are the same.
 
 Run time
 --------
 
 A run's cost is set by the number of time points, because the largest step holds over the whole transient and the per-run cost of ``alter``, the operating point and ``destroy`` is about 0.01 s. The stimulus therefore keeps quiet time short, and the time step follows the output slew of the load.
 
-``python3 bench/cost.py --use typ -j 2 --against 41ea2d0`` characterises dfrtp_4 at typ from an empty cache with this tree and with the first landing's stimulus (41ea2d0, which has the run records but not the new stimulus), side by side, and times eight of the grid points again, each as a deck of its own. It is a benchmark and gates nothing. Its figures are ngspice CPU time, so the other jobs on the machine change them little, and the ratio of the two trees comes from one run. The run below was made on 2026-12-20 on the 8-core development machine while other simulations were going.
+``python3 bench/cost.py --use typ -j 2 --against 41ea2d0`` characterises dfrtp_4 at typ from an empty cache twice side by side, with this tree and with 41ea2d0, which has the first landing's stimulus and these run records. It also times eight of the grid points again, each as a deck of its own. It is a benchmark and gates nothing. Its figures are ngspice CPU time and the time points that ngspice reports for each transient. The time points do not depend on the machine, and the CPU times of the two trees come from one run. The run below was made on 2026-12-20 at 7103c43 on the 8-core development machine, with a CI run going at the same time.
 
 .. list-table::
    :header-rows: 1
@@ -207,62 +207,62 @@ A run's cost is set by the number of time points, because the largest step holds
    * - Block kind
      - Runs
      - Simulated ns a run, before and after
-     - CPU s a run, before and after
      - CPU s a table point, before and after
-     - Ratio
+     - Time points a table point, before and after
+     - Ratio of CPU, of time points
    * - calibration
      - 6, 12
      - 73.6, 76.9
-     - 3.74, 3.71
-     - 3.74, 7.43
-     - 1.99
+     - 3.05, 7.39
+     - 7,391, 15,451
+     - 2.42, 2.09
    * - grid
      - 294
-     - 9.83, 6.09
-     - 1.23, 0.53
-     - 2.45, 1.05
-     - 0.43
+     - 9.83, 7.16
+     - 2.34, 1.14
+     - 5,600, 2,436
+     - 0.49, 0.43
    * - centre probes
      - 216
-     - 8.83, 5.48
-     - 1.20, 0.48
-     - 2.40, 0.95
-     - 0.40
+     - 8.83, 6.48
+     - 2.18, 1.09
+     - 5,308, 2,246
+     - 0.50, 0.42
    * - refinement
      - 236
-     - 9.45, 5.86
-     - 1.21, 0.45
-     - 4.84, 1.82
-     - 0.38
+     - 9.45, 6.80
+     - 4.29, 1.68
+     - 9,922, 4,035
+     - 0.39, 0.41
    * - timestep study
      - 6, 24
-     - 15.2, 9.8
-     - 12.7, 2.4
-     - 12.7, 9.6
-     - 0.76
+     - 15.2, 11.4
+     - 10.1, 10.8
+     - 28,414, 26,843
+     - 1.07, 0.94
    * - capacitance
      - 3
      - 4.69, 2.62
-     - 1.11, 0.35
-     - 1.11, 0.35
-     - 0.32
+     - 1.01, 0.32
+     - 2,865, 786
+     - 0.32, 0.27
 
-A delay-table point costs 0.43 of what it did, and the whole use 468 CPU s instead of 1007. Calibration doubles because every side state is calibrated now. The eight grid points run as decks of their own cost 1.04 times their CPU time in the flow without the model load, and 19.7 times with it (11.8 s to load the models).
+A delay-table point of the grid costs 0.49 of the first landing's CPU time (0.48 in an earlier run against the same tree, at daa358f, whose stimulus is the same) and 0.43 of its time points, and the whole use 495 CPU s instead of 914. A time point costs about 12 % more CPU than before, because the shorter runs hold more edges for each ns. Calibration costs twice as much, because every side state is calibrated now. The eight grid points run as decks of their own cost 0.94 times their CPU time in the flow without the model load, and 15.6 times with it (9.8 s to load the models).
 
-We measured the parts of the change one at a time, with the same benchmark on intermediate trees of this change on 2026-12-20. These ratios take the first landing's 2.40 CPU s a grid point from a separate run of the same day.
+We measured the parts of the change one at a time, with the same benchmark on intermediate trees of this change on 2026-12-20. These ratios of CPU time take the first landing's 2.40 CPU s a grid point from a separate run of the same day.
 
 - Gaps from each step's own settle time and the quiet gap, with no dwell and the step at 1/25, brought a grid point to 1.41 CPU s (0.59). ``python3 bench/stimulus.py --no-dwell`` shows that this moved the clear arc's CLK-high side states by up to 1.10 ps in delay and 0.70 ps in slew against the first landing's stimulus, through the creep described under Stimulus.
 - The timestep study on top of that brought it to 0.82 CPU s (0.34). It chooses 1/12 at typ and hot125 and 1/8 at cold-40, which halves the time points at the small loads.
-- The dwell before the measured edge gives back part of the saving (1.05 CPU s, 0.43 in the run of the table), and ``python3 bench/stimulus.py`` shows that with it every delay and slew of the sweep stays within 0.30 ps of the first landing's stimulus, and every written one within 0.2 ps.
+- The dwell from the capture on gives back part of the saving (1.14 CPU s, 0.49 in the run of the table), and with it ``python3 bench/stimulus.py`` finds no difference above 0.0005 ps from the first landing's stimulus at six points of every side state at every use.
 
-Two candidates were not built. Measuring several edges in one transient saves the operating point and the start of each run, about 0.01 s and 0.2 ns a run, and the rise of CLK to Q is the shortest run of a point, so putting it inside the fall's run would save about a seventh of a point's simulated time. Side states cannot share their prepare steps, because each needs its own capture. The aim of a quarter of the first landing's cost was not reached. It needs a shorter dwell, which moves the CLK-high clear states.
+Two candidates were not built. Measuring several edges in one transient saves the operating point and the start of each run, about 0.01 s and 0.2 ns a run, and the rise of CLK to Q is the shortest run of a point, so putting it inside the fall's run would save about a seventh of a point's simulated time. Side states cannot share their prepare steps, because each needs its own capture and its own dwell after it. The aim of a quarter of the first landing's cost was not reached. It needs a shorter dwell, which moves the CLK-high clear states.
 
 Constraint searches are not built yet (issue 3), so no runs a search are reported.
 
 CI budget
 ---------
 
-The clean-clone run of ``.ci/run`` on 2026-12-20 (8 cores, three uses side by side with ``-j 3`` each, other simulations on the machine) took the times below.
+The clean-clone run of ``.ci/run`` at daa358f on 2026-12-20 (empty HOME, 8 cores, three uses side by side with ``-j 3`` each, a benchmark on the machine at the same time) passed in the times below.
 
 .. list-table::
    :header-rows: 1
@@ -270,23 +270,23 @@ The clean-clone run of ``.ci/run`` on 2026-12-20 (8 cores, three uses side by si
    * - Stage
      - Seconds
    * - install (venv and the project)
-     - 43
+     - 40
    * - unit tests
-     - 19
+     - 15
    * - extraction of the six cells and comparison
      - 2
-   * - characterisation, typ, hot125 and cold-40 side by side (typ 453, hot125 677, cold-40 734)
-     - 736
+   * - characterisation, typ, hot125 and cold-40 side by side (typ 291, hot125 490, cold-40 596)
+     - 598
    * - timed paths at three uses
      - 70
    * - Yosys mapping at three uses
-     - under 1
+     - 1
    * - slow tests
-     - 155
+     - 224
    * - ``signoff run signoff/jetlvf.toml``
-     - 10
+     - 11
 
-The decks' ngspice CPU time, from the run records in each use's report, and the projection for the LVF decks of the plan follow. The projection takes the plan's run counts and the measured CPU time a grid run of the same use. dlclkp_2 is not built, so its decks take the plan's 1,000 runs a use.
+The decks' ngspice CPU time, from the run records in each use's report of that run, and the projection for the LVF decks of the plan follow. The projection takes the plan's run counts and the measured CPU time of a grid run at the same use. dlclkp_2 is not built, so its decks take the plan's 1,000 runs a use.
 
 .. list-table::
    :header-rows: 1
@@ -296,33 +296,33 @@ The decks' ngspice CPU time, from the run records in each use's report, and the 
      - CPU minutes
    * - dfrtp_4 at typ, nominal (measured)
      - 785
-     - 8.3
+     - 7.0
    * - dfrtp_4 at hot125, nominal (measured)
      - 1,169
-     - 14.8
+     - 12.9
    * - dfrtp_4 at cold-40, nominal (measured)
      - 1,297
-     - 16.1
+     - 15.1
    * - timed-path chains at three uses (measured, ngspice time of one thread)
      - 3
      - 1.1
-   * - dfrtp_4 at hot125, sensitivity on the sigma grid (projected at 0.77 s a run)
+   * - dfrtp_4 at hot125, sensitivity on the sigma grid (projected at 0.65 s a run)
      - 3,100
-     - 40
+     - 33.6
    * - dfrtp_4 at hot125, Monte Carlo at the validation points (projected)
      - 3,000
-     - 39
-   * - dfrtp_4 at cold-40, sensitivity on the sigma grid (projected at 0.75 s a run)
+     - 32.5
+   * - dfrtp_4 at cold-40, sensitivity on the sigma grid (projected at 0.65 s a run)
      - 3,100
-     - 39
+     - 33.8
    * - dlclkp_2 at typ, hot125 and cold-40, and at typ on the plain netlist (projected)
      - 4,000
-     - 45
+     - 37.1
    * - all
      -
-     - 203
+     - 173
 
-On two cores the decks alone would take about 102 minutes. The rule of the plan is that when CI would pass 50 minutes on two cores, the cold-40 sigma tables move to the release run and are listed. That leaves 164 CPU minutes, about 82 minutes on two cores, so the rule is not enough, and constraint searches (issue 3) will add more. The LVF issue must cut its runs further (for example fewer Monte Carlo samples in CI, or the sigma grid at one use) or move more decks to the release run. This stands in ``signoff/pending`` as ``plan:budget:ci-lvf``.
+On two cores the decks alone would take about 87 minutes. The rule of the plan is that when CI would pass 50 minutes on two cores, the cold-40 sigma tables move to the release run and are listed. That leaves 139 CPU minutes, about 70 minutes on two cores, so the rule is not enough, and constraint searches (issue 3) will add more. The LVF issue must cut its runs further (for example fewer Monte Carlo samples in CI, or the sigma grid at one use) or move more decks to the release run. This stands in ``signoff/pending`` as ``plan:budget:ci-lvf``. CI has not been run on two cores. Its characterisation stage there is bounded below by the slowest use's CPU time, 15 minutes today.
 
 Parts not built yet
 -------------------

@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures below come from the clean-clone run of ``.ci/run`` on 2026-12-20, which characterised the CI sample (dfrtp_4) on the extracted netlist at each use with ``jetlvf char cells.ci.txt --use USE -j 3`` and the stimulus and timestep study of ``doc/method.rst``. Its libraries are committed under ``lib/``. The sign-off figures are from ``signoff run signoff/jetlvf.toml`` (signoff 1.6c) in that run, and the timed-path figures from ``jetlvf paths build/lib/USE.lib --use USE``. CI repeats all of them on every landing.
+The figures below come from the clean-clone run of ``.ci/run`` at daa358f on 2026-12-20, which characterised the CI sample (dfrtp_4) on the extracted netlist at each use with ``jetlvf char cells.ci.txt --use USE -j 3`` and the stimulus and timestep study of ``doc/method.rst``. Its libraries are committed under ``lib/``. The sign-off figures are from ``signoff run signoff/jetlvf.toml`` (signoff 1.6c) in that run, and the timed-path figures from ``jetlvf paths build/lib/USE.lib --use USE``. CI repeats all of them on every landing.
 
 Sign-off
 --------
@@ -48,10 +48,10 @@ Worst centre probe after refinement, and the points added, per arc edge. The ref
      - 34.42 ps (1.73 %), none added
    * - RESET_B to Q fall (clear)
      - 1.61 ps (2.43 %), 1 slew and 2 loads in one round
-     - 6.71 ps (1.98 %), 3 slews and 4 loads in two rounds
+     - 6.70 ps (1.97 %), 3 slews and 4 loads in two rounds
      - 1.22 ps (1.29 %), 3 slews and 5 loads in three rounds
 
-The clear arc's four side states differ in delay by up to 51.5 ps at typ, 246.5 ps at hot125 and 125.2 ps at cold-40, and the slowest state at each point is written.
+The clear arc's four side states differ in delay by up to 51.5 ps at typ, 246.6 ps at hot125 and 125.2 ps at cold-40, and the slowest state at each point is written.
 
 Timed paths
 -----------
