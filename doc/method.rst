@@ -286,7 +286,7 @@ The clean-clone run of ``.ci/run`` at daa358f on 2026-12-20 (empty HOME, 8 cores
    * - ``signoff run signoff/jetlvf.toml``
      - 11
 
-The decks' ngspice CPU time, from the run records in each use's report of that run, and the projection for the LVF decks of the plan follow. The projection takes the plan's run counts and the measured CPU time of a grid run at the same use. dlclkp_2 is not built, so its decks take the plan's 1,000 runs a use.
+The decks' ngspice CPU time, from the run records in each use's report of that run, and the projection for the LVF decks of the architecture follow. The projection takes the architecture's run counts and the measured CPU time of a grid run at the same use. dlclkp_2 is not built, so its decks take the architecture's 1,000 runs a use.
 
 .. list-table::
    :header-rows: 1
@@ -322,7 +322,7 @@ The decks' ngspice CPU time, from the run records in each use's report of that r
      -
      - 173
 
-On two cores the decks alone would take about 87 minutes. The rule of the plan is that when CI would pass 50 minutes on two cores, the cold-40 sigma tables move to the release run and are listed. That leaves 139 CPU minutes, about 70 minutes on two cores, so the rule is not enough, and constraint searches (issue 3) will add more. The LVF issue must cut its runs further (for example fewer Monte Carlo samples in CI, or the sigma grid at one use) or move more decks to the release run. This stands in ``signoff/pending`` as ``plan:budget:ci-lvf``. CI has not been run on two cores. Its characterisation stage there is bounded below by the slowest use's CPU time, 15 minutes today.
+On two cores the decks alone would take about 87 minutes. The rule of the architecture is that when CI would pass 50 minutes on two cores, the cold-40 sigma tables move to the release run and are listed. That leaves 139 CPU minutes, about 70 minutes on two cores, so the rule is not enough, and constraint searches (issue 3) will add more. The LVF issue must cut its runs further (for example fewer Monte Carlo samples in CI, or the sigma grid at one use) or move more decks to the release run. This stands in ``signoff/pending`` as ``plan:budget:ci-lvf``. CI has not been run on two cores. Its characterisation stage there is bounded below by the slowest use's CPU time, 15 minutes today.
 
 Parts not built yet
 -------------------
