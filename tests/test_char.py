@@ -245,3 +245,42 @@ def test_block_costs_add_up_by_kind():
                {"kind": "grid", "runs": [{"sim_ns": 2.0, "cpu_s": 0.5}]}]
     assert char.block_costs(records) == {"grid": (2, 3, 12.0, 3.5), "calibration": (1, 1, 40.0, 3.0)}
     assert char.block_costs([]) == {}
+
+
+# CALIBRATION READING
+def settling_values(run, point, rise_at_ns):
+    """Q low before and after each step but the capture's, which rises at rise_at_ns after it starts."""
+    vdd = run.use.vdd
+    events, _ = run.bench.sequence(point.edge, point.side, point.slew, point.load)
+    values = {}
+    for number, event in enumerate(events):
+        name = f"{point.key}_{number}_q"
+        moved = number == 1
+        values.update({f"{name}_b": 0.0, f"{name}_a": vdd if moved else 0.0, f"{name}_f": None,
+                       f"{name}_r": (event.start + rise_at_ns) * 1e-9 if moved else None})
+    return values
+
+
+def test_settling_is_read_from_the_capture():
+    run = cell_run(corners.load("typ"))
+    run.bench.first_load = 0.0005
+    point, text = run.bench.edge_point(run.edges[0], 0.01, 0.0005, prefix="k", settling=True)
+    assert "_1_q_r when v(Q)=1.782 rise=1" in text
+    values = settling_values(run, point, 0.45)
+    assert run.bench.read_settling(point, values, "t") == {(1, "Q"): pytest.approx(0.45)}
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda values, key: values.update({f"{key}_0_q_a": None}), "not at a rail after step 1"),
+    (lambda values, key: values.update({f"{key}_0_q_b": 0.9}), "not at a rail before step 1"),
+    (lambda values, key: values.update({f"{key}_1_q_r": None}), "does not settle"),
+    (lambda values, key: values.update({f"{key}_1_q_r": 50e-9}), "does not settle"),
+])
+def test_settling_with_a_failed_or_garbled_measure_stops(damage, message):
+    run = cell_run(corners.load("typ"))
+    run.bench.first_load = 0.0005
+    point, _ = run.bench.edge_point(run.edges[0], 0.01, 0.0005, prefix="k", settling=True)
+    values = settling_values(run, point, 0.45)
+    damage(values, point.key)
+    with pytest.raises(char.CharError, match=message):
+        run.bench.read_settling(point, values, "t")
