@@ -5,9 +5,9 @@ Run from the project's root: python3 bench/dwell.py [--use typ] [--slew 1.5] [--
 import argparse
 import sys
 
-from jetlvf import catalogue, char, corners, kitlib
+from jetlvf import char
+from stimulus import CELL, calibrated_run
 
-CELL = "sky130_fd_sc_hd__dfrtp_4"
 DWELLS_NS = (0.6, 1.0, 1.5, 2.5, 5.0, 10.0, 20.0)
 CLOCK_HIGH = 2              # side state of the clear arc with CLK and D high
 NODE = "a_651_413#"
@@ -21,11 +21,8 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=4)
     args = parser.parse_args(argv)
 
-    use = corners.load(args.use)
-    run = char.CellRun(catalogue.load(CELL), use, kitlib.for_use(use), char.netlist_path(CELL, "extracted"), args.jobs)
-    run.calibrate()
+    run = calibrated_run(args.use, args.jobs)
     bench = run.bench
-    bench.steps_per_slew = char.STEPS_PER_SLEW[0]
     clear = next(edge for edge in run.edges if edge.arc["timing_type"] == "clear")
     capture = len(clear.prepare) - 1
     gap = bench.gap

@@ -82,7 +82,12 @@ def run_deck(deck, folder, log=None, records=None):
                                        stdin=subprocess.DEVNULL)
         except OSError as error:
             raise DeckError(f"ngspice cannot be run for {label}: {error}") from None
-        watch(process, log_path, missing, f"{deck.cell} at {deck.use}", log)
+        try:
+            watch(process, log_path, missing, f"{deck.cell} at {deck.use}", log)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
 
     fault = None
     log_text = log_path.read_text()
@@ -125,14 +130,14 @@ def watch(process, log_path, blocks, name, log):
     """Wait for ngspice, printing the runs done in each block every PROGRESS_RUNS runs."""
     totals = {block.name: block.runs for block in blocks}
     current, done, started, position, reported = None, 0, time.monotonic(), 0, 0
-    with open(log_path) as reader:
+    with open(log_path, "rb") as reader:
         while True:
             finished = process.poll() is not None
             reader.seek(position)
             chunk = reader.read()
-            complete = chunk.rfind("\n") + 1
-            position += len(chunk[:complete].encode())
-            for line in chunk[:complete].splitlines():
+            complete = chunk.rfind(b"\n") + 1
+            position += complete
+            for line in chunk[:complete].decode(errors="replace").splitlines():
                 fields = line.split()
                 if fields[:3] == ["jetlvf", "cpu", "block"] and len(fields) > 3:
                     current, done, started, reported = fields[3], 0, time.monotonic(), 0

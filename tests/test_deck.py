@@ -235,3 +235,20 @@ def test_record_faults():
         run.block_record(deck, block, good.replace("run b 2n", "run b 2p"), "t")
     with pytest.raises(decks.DeckError, match="run b printed no data rows"):
         run.block_record(deck, block, good.replace("No. of Data Rows : 7\n", ""), "t")
+
+
+def test_progress_survives_bytes_that_are_not_text(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_bytes(b"jetlvf cpu block only 1 0\n\xff\xfe odd\njetlvf cpu run k1 1n 2 0\n")
+    lines = []
+
+    class Finished:
+        @staticmethod
+        def poll():
+            return 0
+    run.PROGRESS_RUNS, saved = 1, run.PROGRESS_RUNS
+    try:
+        run.watch(Finished, log, [decks.Block("only", "tran 1p 1n")], "rc_cell at test", lines.append)
+    finally:
+        run.PROGRESS_RUNS = saved
+    assert lines and "block only 1/1 runs" in lines[0]
