@@ -92,6 +92,52 @@ Refinement
 
 Index values are the kit's own for each table. After the grid run every cell of each delay and transition table is probed at its centre, the arithmetic mean of its index values on both axes. A probe misses when bilinear interpolation differs from it by more than 2.5 % of the probe or 1 ps, whichever is larger, which is half the sign-off bound. For each missed cell the midpoint of its interval is added to the index whose curvature explains the miss, or to both. The curvature along an axis is estimated from a parabola through the cell's two grid points and a neighbour, so a table that is straight in load but bent in slew gains only slew points. The new rows and columns are run, and the cells they touch are probed again. Refinement stops after three rounds, and a fourth probe set gives the verdict. The architecture has two rounds, but the dfrtp_4 clear arc's fall_transition at cold-40 bends sharply near 2 ns of RESET_B slew (flat below, about 20 ps/ns above), and two halvings left a miss of 2.96 ps (3.16 %) against a threshold of 2.34 ps. The third round brings it to 1.26 ps (1.33 %). An arc edge whose table still misses is left out of the library with its error. The added points are listed in the report.
 
+Constraints
+-----------
+
+Every constraint is found by a search on the offset between two input edges, the second edge's 50 % point less the first's. The catalogue gives each table its start levels, prepare steps, the two edges, the output and the criterion (the ``[[constraint]]`` groups of ``cells/*.toml``). The related pin's edge takes the table's index_1 slew and the constrained pin's edge its index_2 slew. The output carries the first load index.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - First edge, second edge
+     - Criterion
+   * - setup_rising on D
+     - D, CLK rise
+     - push-out: Q moves to the new D
+   * - hold_rising on D
+     - CLK rise, D back to the stored value
+     - push-out: Q moves to the old D, which is opposite to the stored value
+   * - recovery_rising on RESET_B
+     - RESET_B rise, CLK rise
+     - push-out: Q rises to D = 1
+   * - removal_rising on RESET_B
+     - CLK rise, RESET_B rise
+     - hold-off: Q and node ``a_1283_21#`` stay at their rails
+   * - min_pulse_width on CLK, high and low
+     - the two edges of the pulse
+     - push-out: Q rises at the rising edge
+   * - min_pulse_width on RESET_B, low
+     - the two edges of the pulse
+     - push-out: Q falls at the falling edge
+
+The criteria are these.
+
+- Push-out. At the timed edge's ramp start the output is within 10 % of the supply of its old rail, and at the end of the window within 10 % of its new rail. Its 50 % crossing comes at most 10 % later after the timed edge's 50 % point than in the reference run. From the time it first comes within 10 % of its new rail to the end of the window it never leaves that band, so a later glitch fails.
+- Hold-off. From the start of the earlier searched ramp to the end of the window, the output and every storage node the catalogue names stay within 10 % of the supply of the rail they held at that start. dfrtp_4's removal names ``a_1283_21#``, the node that the clear holds high and that Q follows. The slave node ``a_1108_47#`` cannot serve, because it takes the master's level for a moment at the CLK edge even when the clear holds.
+
+The search is written in ngspice's control language (``templates/search.sp``), so one deck runs every search of a block without Python in the loop. The reference run places the edges both full ramps plus 2 ns apart, and a second run 2 ns further apart must give the same delay within 0.5 %, or the point fails. The first grid of a table is searched in a chain, each point starting at the previous point's result (the first at zero offset) with a half-width of both full ramps plus 1 ns. The bracket doubles outward at most 4 times until its ends disagree and is then bisected to 0.25 ps. The passing end is written. A point whose ends never disagree, whose early end passes while its late end fails, or which needs more runs than the bracket allows fails its table, and no value is given. A pulse whose two edges share a pin cannot be shorter than one full ramp, so the search's early end stops there, and a pulse that works at that width is written at it.
+
+Each transient of a search runs with the largest step held at 10 ps. The edge corners are put on a 1 fs grid, because a corner a few 1e-23 s from a time point that ngspice reached by summing steps made the transient abort with a timestep too small. Any aborted transient fails the deck. Prepare steps are followed by the quiet gap and the later searched edge by the dwell.
+
+Constraint tables are refined like the delay tables. Every cell of a table, or every interval of a pulse-width table, is searched at its centre, and a miss of more than 2.5 % or 1 ps adds the midpoint to the index that the curvature names. There are two rounds. A centre probe that lands on a new grid point is used as that point. New grid points and probes of a round start at the table's interpolation before that round with a half-width of 20 ps, which doubles like the first. After the last round a table is written when every probe is within 5 % or 2 ps, the bound of the constraint playback gate, and is left out with its worst probe otherwise. The report lists the added points, the reused probes and each table's worst probe.
+
+Constraint step study
+~~~~~~~~~~~~~~~~~~~~~
+
+For each constraint kind, at its first table's first grid point, the search at 10 ps is compared with one at 1 ps and ``reltol`` 1e-4. Both start at the grid result with a half-width of 2 ps and bisect to 0.01 ps, so that the comparison shows the step and not the bisection. They must agree within 0.5 % or 0.2 ps, or the kind's tables are left out.
+
 Timestep study
 --------------
 

@@ -55,6 +55,7 @@ class Entry:
     storage: dict | None = None
     arcs: list[dict] = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)
+    constraints: list[dict] = field(default_factory=list)
     source: Path | None = None
 
     def pin(self, name):
@@ -142,7 +143,7 @@ def load(name):
         entry = Entry(name=data["name"], ports=list(data["ports"]), pins=list(data["pin"]),
                       pg_pins=list(data["pg_pin"]), storage=data.get("storage"),
                       arcs=list(data.get("arc", [])), capacitance=dict(data.get("capacitance", {})),
-                      source=path)
+                      constraints=list(data.get("constraint", [])), source=path)
     except KeyError as error:
         raise CatalogueError(f"{name}: catalogue entry lacks {error.args[0]}") from None
     if entry.name != name:
@@ -170,7 +171,7 @@ def validate(entry):
     for pin in entry.pins:
         if "function" in pin:
             check_function(pin["function"], names, cell)
-    for arc in entry.arcs:
+    for arc in entry.arcs + entry.constraints:
         for key in ("pin", "related_pin"):
             if arc.get(key) not in pins:
                 raise CatalogueError(f"{cell}: arc names pin {arc.get(key)}, which the cell does not have")

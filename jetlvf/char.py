@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import catalogue, corners, kitlib, liberty, model, tables
+from . import catalogue, constraint, corners, kitlib, liberty, model, tables
 from .deck import OPTIONS, Deck, DeckError, Event, parse_assignment, pwl, seconds, spice_number, template
 from .errors import JetlvfError
 from .run import progress, run_decks
@@ -27,6 +27,7 @@ STEPS_PER_SLEW = (25, 12, 8)    # candidate shares of the output slew, finest fi
 LEVEL_BAND = 0.10               # output within 10 % of its rail before and after an edge
 STUDY_AGREE_PCT = 0.5
 STUDY_AGREE_PS = 0.2
+SEARCH_RUNS = 20                # runs of a typical constraint search, to balance decks
 
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
@@ -403,15 +404,23 @@ def slowest(values):
 
 
 def block_kind(name):
-    """calibration, grid, probe, refinement, study or capacitance, from a block's name."""
+    """calibration, grid, probe, refinement, study, capacitance or a constraint kind, from a block's name."""
     if name.startswith(("refine", "probe")) and "_" in name:
         return "refinement"
-    return name.rstrip("0123456789")
+    if name.startswith(("crefine", "cprobe")) and "_" in name:
+        return "constraint refinement"
+    kind = name.rstrip("0123456789")
+    return {"cprobe": "constraint probe", "cstudy": "constraint study"}.get(kind, kind)
 
 
 def table_points(items):
     """Distinct points of a block: side states of one slew and load count once."""
     return len({(point.edge.name if point.edge else point.marker, point.slew, point.load) for point, _ in items})
+
+
+def block_weight(items):
+    """Expected runs of a block: a constraint search takes about twenty."""
+    return sum(SEARCH_RUNS if isinstance(point, constraint.SearchPoint) else 1 for point, _ in items)
 
 
 def run_blocks(bench, blocks, jobs, records=None):
@@ -422,11 +431,11 @@ def run_blocks(bench, blocks, jobs, records=None):
     workers = max(1, min(jobs or os.cpu_count() or 1, len(blocks)))
     loads = [0] * workers
     decks = [bench.deck() for _ in range(workers)]
-    for name, items in sorted(blocks, key=lambda block: -len(block[1])):
+    for name, items in sorted(blocks, key=lambda block: -block_weight(block[1])):
         lightest = loads.index(min(loads))
         decks[lightest].add(name, "\n".join(text for _, text in items), kind=block_kind(name),
                             points=table_points(items))
-        loads[lightest] += len(items)
+        loads[lightest] += block_weight(items)
     merged = {}
     for results in run_decks(workers, decks, log=progress, records=records):
         for values in results.values():
@@ -449,6 +458,9 @@ class CellRun:
         self.study_candidates = []
         self.left_out = []
         self.records = []
+        self.constraints = constraint.constraints_of(entry, kit)
+        self.constraint_study = []
+        self.search = None
 
     # CALIBRATION
     def calibrate(self):
@@ -531,8 +543,9 @@ class CellRun:
         progress(f"{name}: timestep study")
         study_items = self.study_items()
         self.read_study(study_items, run_blocks(self.bench, self.study_blocks(study_items), self.jobs, self.records))
+        self.search = constraint.SearchBench(self.bench)
 
-        progress(f"{name}: grid, capacitance and first probes")
+        progress(f"{name}: grid, constraint searches, capacitance and first probes")
         blocks = []
         items, probe_items = [], []
         for number, edge in enumerate(self.edges):
@@ -541,67 +554,246 @@ class CellRun:
             blocks += [(f"grid{number}", grid), (f"probe{number}", probe)]
             items += grid
             probe_items += probe
+        search_items, search_probes = [], []
+        for number, table in enumerate(self.constraints):
+            grid = self.search_block(table, table.points(), "g", "grid")
+            probe = self.search_block(table, constraint.centres(table), "h", "probe")
+            blocks += [(f"constraint{number}", grid), (f"cprobe{number}", probe)]
+            search_items += grid
+            search_probes += probe
         capacitance_items = self.capacitance_items()
         blocks.append(("capacitance", capacitance_items))
         values = run_blocks(self.bench, blocks, self.jobs, self.records)
         self.collect(items, values)
         self.read_capacitances(capacitance_items, values)
         probes = self.collect(probe_items, values)
+        self.read_searches(search_items, values)
+        search_probes = self.read_searches(search_probes, values)
 
-        for round_number in range(1, tables.ROUNDS + 2):
-            refine = {}
-            for edge in self.edges:
-                if edge.failed:
-                    continue
-                records = self.judge(edge, probes)
-                if records:
-                    edge.probes.append(records)
-                misses = [r for r in records if r.refine]
-                if misses and round_number <= tables.ROUNDS:
-                    refine[edge.name] = misses
-                elif misses:
-                    record = tables.worst(misses)
-                    edge.failed.append(f"{record.table} misses its centre probe at slew {record.x:.5g} ns, "
-                                       f"load {record.y:.5g} pF by {record.error * 1e3:.2f} ps "
-                                       f"({100 * record.error / abs(record.probed):.2f} %) after "
-                                       f"{tables.ROUNDS} refinements")
-            if not refine:
+        study_pending = bool(self.constraints)
+        for round_number in range(1, max(tables.ROUNDS, constraint.ROUNDS) + 2):
+            items, probe_items, blocks = self.refine_delays(round_number, probes)
+            search_items, search_probe_items, search_blocks = self.refine_constraints(round_number, search_probes)
+            blocks += search_blocks
+            study_items = []
+            if study_pending:
+                study_items = self.constraint_study_items()
+                kinds = {}
+                for item in study_items:
+                    kinds.setdefault(item[0].constraint.arc["timing_type"], []).append(item)
+                blocks += [(f"cstudy{number}", group) for number, group in enumerate(kinds.values())]
+                study_pending = False
+            if not blocks:
                 break
             progress(f"{name}: refinement round {round_number}")
-            items, probe_items, blocks = [], [], []
-            for number, edge in enumerate(self.edges):
-                misses = refine.get(edge.name)
-                if not misses:
-                    continue
-                old_1, old_2 = list(edge.index_1), list(edge.index_2)
-                add_1, add_2 = set(), set()
-                for record in misses:
-                    i = tables.interval(old_1, record.x)
-                    j = tables.interval(old_2, record.y)
-                    column = EDGE_TABLES[edge.output].index(record.table)
-                    along_1, along_2 = tables.axes_to_refine(old_1, old_2, self.table(edge, column), i, j)
-                    if along_1:
-                        add_1.add((old_1[i] + old_1[i + 1]) / 2)
-                    if along_2:
-                        add_2.add((old_2[j] + old_2[j + 1]) / 2)
-                edge.index_1 = tables.insert(old_1, add_1)
-                edge.index_2 = tables.insert(old_2, add_2)
-                edge.added.append({"round": round_number, "index_1": sorted(add_1), "index_2": sorted(add_2)})
-                grid = self.grid_items(edge, edge.index_1, edge.index_2)
-                items += grid
-                old_cells_1 = set(zip(old_1, old_1[1:]))
-                old_cells_2 = set(zip(old_2, old_2[1:]))
-
-                def new_cell(i, j, edge=edge, old_cells_1=old_cells_1, old_cells_2=old_cells_2):
-                    return ((edge.index_1[i], edge.index_1[i + 1]) not in old_cells_1
-                            or (edge.index_2[j], edge.index_2[j + 1]) not in old_cells_2)
-                probe = self.probe_items(edge, new_cell)
-                probe_items += probe
-                blocks += [(f"refine{round_number}_{number}", grid), (f"probe{round_number}_{number}", probe)]
             values = run_blocks(self.bench, blocks, self.jobs, self.records)
             self.collect(items, values)
             probes = self.collect(probe_items, values)
+            self.read_searches(search_items, values)
+            search_probes = self.read_searches(search_probe_items, values)
+            if study_items:
+                self.read_constraint_study(study_items, values)
         return self.cell()
+
+    def refine_delays(self, round_number, probes):
+        """Judge each delay table's probes; the grid and probe items of the next round and their blocks."""
+        refine = {}
+        for edge in self.edges:
+            if edge.failed:
+                continue
+            records = self.judge(edge, probes)
+            if records:
+                edge.probes.append(records)
+            misses = [r for r in records if r.refine]
+            if misses and round_number <= tables.ROUNDS:
+                refine[edge.name] = misses
+            elif misses:
+                record = tables.worst(misses)
+                edge.failed.append(f"{record.table} misses its centre probe at slew {record.x:.5g} ns, "
+                                   f"load {record.y:.5g} pF by {record.error * 1e3:.2f} ps "
+                                   f"({100 * record.error / abs(record.probed):.2f} %) after "
+                                   f"{tables.ROUNDS} refinements")
+        items, probe_items, blocks = [], [], []
+        for number, edge in enumerate(self.edges):
+            misses = refine.get(edge.name)
+            if not misses:
+                continue
+            old_1, old_2 = list(edge.index_1), list(edge.index_2)
+            add_1, add_2 = set(), set()
+            for record in misses:
+                i = tables.interval(old_1, record.x)
+                j = tables.interval(old_2, record.y)
+                column = EDGE_TABLES[edge.output].index(record.table)
+                along_1, along_2 = tables.axes_to_refine(old_1, old_2, self.table(edge, column), i, j)
+                if along_1:
+                    add_1.add((old_1[i] + old_1[i + 1]) / 2)
+                if along_2:
+                    add_2.add((old_2[j] + old_2[j + 1]) / 2)
+            edge.index_1 = tables.insert(old_1, add_1)
+            edge.index_2 = tables.insert(old_2, add_2)
+            edge.added.append({"round": round_number, "index_1": sorted(add_1), "index_2": sorted(add_2)})
+            grid = self.grid_items(edge, edge.index_1, edge.index_2)
+            items += grid
+            probe = self.probe_items(edge, new_cells(old_1, old_2, edge.index_1, edge.index_2))
+            probe_items += probe
+            blocks += [(f"refine{round_number}_{number}", grid), (f"probe{round_number}_{number}", probe)]
+        return items, probe_items, blocks
+
+    # CONSTRAINTS
+    def search_block(self, table, points, prefix, kind):
+        items, text = constraint.chain(self.search, table, points, prefix, kind)
+        return [(item, text if number == 0 else "") for number, item in enumerate(items)]
+
+    def read_searches(self, items, values):
+        """Store grid results in their tables and return probe results as (point, value); failures fail the table."""
+        probes = []
+        for point, _ in items:
+            table = point.constraint
+            got, reason = constraint.read_search(point.key, values)
+            where = f"{point.kind} at related {point.slew:.5g} ns" + \
+                ("" if point.load is None else f", constrained {point.load:.5g} ns")
+            if got is None:
+                table.failed.append(f"{where}: {reason}")
+                continue
+            value, reference, runs = got
+            if point.kind == "grid":
+                table.values[(point.slew, point.load)] = value
+                table.reference[(point.slew, point.load)] = reference
+                table.runs[(point.slew, point.load)] = runs
+            else:
+                probes.append((point, value))
+        return probes
+
+    def refine_constraints(self, round_number, probes):
+        """Judge each constraint table's probes; the next round's searches and their blocks."""
+        items, probe_items, blocks = [], [], []
+        for number, table in enumerate(self.constraints):
+            if table.failed:
+                continue
+            records = []
+            for point, value in probes:
+                if point.constraint is not table:
+                    continue
+                interpolated = table.interpolate(point.slew, point.load)
+                error, refine = tables.miss(interpolated, value)
+                records.append(tables.Probe(table.table, point.slew, point.load, interpolated, value, error, refine))
+            if records:
+                table.probes.append(records)
+            misses = [record for record in records if record.refine]
+            if not misses:
+                continue
+            if round_number > constraint.ROUNDS:
+                outside = [record for record in records if not constraint.within_bound(record)]
+                record = tables.worst(outside or misses)
+                where = (f"at related {record.x:.5g} ns" + ("" if record.y is None else f", constrained {record.y:.5g} ns")
+                         + f" by {record.error * 1e3:.2f} ps ({100 * record.error / max(abs(record.probed), 1e-12):.2f} %)")
+                if outside:
+                    table.failed.append(f"misses its centre probe {where} after {constraint.ROUNDS} refinements, "
+                                        f"past {constraint.BOUND_PCT:g} % or {constraint.BOUND_PS:g} ps")
+                else:
+                    table.kept.append(f"misses the refinement threshold {where} after {constraint.ROUNDS} "
+                                      f"refinements, within {constraint.BOUND_PCT:g} % or {constraint.BOUND_PS:g} ps")
+                continue
+            old_1 = list(table.index_1)
+            old_2 = None if table.one_axis else list(table.index_2)
+            old_values = dict(table.values)
+
+            def estimate(x, y, old_1=old_1, old_2=old_2, old_values=old_values, one_axis=table.one_axis):
+                if one_axis:
+                    return constraint.linear(old_1, [old_values[(v, None)] for v in old_1], x)
+                return tables.bilinear(old_1, old_2, [[old_values[(a, b)] for b in old_2] for a in old_1], x, y)
+
+            add_1, add_2 = set(), set()
+            for record in misses:
+                i = tables.interval(old_1, record.x)
+                if table.one_axis:
+                    add_1.add((old_1[i] + old_1[i + 1]) / 2)
+                    continue
+                j = tables.interval(old_2, record.y)
+                along_1, along_2 = tables.axes_to_refine(old_1, old_2, table.table_values(), i, j)
+                if along_1:
+                    add_1.add((old_1[i] + old_1[i + 1]) / 2)
+                if along_2:
+                    add_2.add((old_2[j] + old_2[j + 1]) / 2)
+            table.index_1 = tables.insert(old_1, add_1)
+            if not table.one_axis:
+                table.index_2 = tables.insert(old_2, add_2)
+            for x, y in constraint.validation_points(table):
+                if x in table.index_1 or (y is not None and y in table.index_2):
+                    raise CharError(f"{self.entry.name} {table.name}: refinement put a grid point on the "
+                                    f"validation point")
+            table.added.append({"round": round_number, "index_1": sorted(add_1), "index_2": sorted(add_2)})
+
+            # a centre probe that falls on a new grid point is that point's search
+            probed = {(point.slew, point.load): value for point, value in probes if point.constraint is table}
+            for point in table.points():
+                if point in probed and point not in table.values:
+                    table.values[point] = probed[point]
+                    table.reused.append(point)
+            new_points = [point for point in table.points() if point not in table.values]
+            grid = constraint.started(self.search, table, new_points, "g", "grid", estimate)
+            if table.one_axis:
+                fresh = lambda i, j, table=table, old_1=old_1: (table.index_1[i], table.index_1[i + 1]) \
+                    not in set(zip(old_1, old_1[1:]))
+            else:
+                fresh = new_cells(old_1, old_2, table.index_1, table.index_2)
+            probe = constraint.started(self.search, table, constraint.centres(table, fresh), "h", "probe", estimate)
+            items += grid
+            probe_items += probe
+            for part, chunk in enumerate(constraint.chunks(grid)):
+                blocks.append((f"crefine{round_number}_{number}_{part}", chunk))
+            for part, chunk in enumerate(constraint.chunks(probe)):
+                blocks.append((f"cprobe{round_number}_{number}_{part}", chunk))
+        return items, probe_items, blocks
+
+    def constraint_study_items(self):
+        """One point a constraint kind, at its table's first grid point: the search at the chosen step
+        and at a tenth of it with reltol 1e-4, both to a finer resolution around the grid result."""
+        items = []
+        seen = set()
+        for table in self.constraints:
+            kind = table.arc["timing_type"]
+            if kind in seen or table.failed:
+                continue
+            seen.add(kind)
+            x, y = table.points()[0]
+            if (x, y) not in table.values:
+                continue
+            centre = table.values[(x, y)]
+            for label, step, prefix in (("study", constraint.STEP_NS, "u"),
+                                        ("study reference", constraint.STEP_NS / 10, "r")):
+                key = constraint.point_key(prefix, table.name, x, y)
+                text = self.search.text(table, x, y, centre, key, f"{table.name} {label}", step=step,
+                                        resolution=constraint.STUDY_RESOLUTION_PS,
+                                        halfwidth=constraint.STUDY_HALFWIDTH_NS)
+                if prefix == "r":
+                    text = "option reltol=1e-4\n" + text + "\noption reltol=1e-3"
+                items.append((constraint.SearchPoint(key, table, x, y, label), text))
+        return items
+
+    def read_constraint_study(self, items, values):
+        got = {}
+        for point, _ in items:
+            result, reason = constraint.read_search(point.key, values)
+            got[(point.constraint.name, point.kind)] = (point, result, reason)
+        self.constraint_study = []
+        for (name, kind), (point, result, reason) in got.items():
+            if kind != "study":
+                continue
+            _, fine, fine_reason = got[(name, "study reference")]
+            table = point.constraint
+            if result is None or fine is None:
+                table.failed.append(f"constraint step study could not be judged ({reason or fine_reason})")
+                continue
+            error = abs(result[0] - fine[0])
+            limit = max(STUDY_AGREE_PCT / 100 * abs(fine[0]), STUDY_AGREE_PS * 1e-3)
+            row = {"table": name, "slew": point.slew, "constrained": point.load, "step_ps": constraint.STEP_NS * 1e3,
+                   "coarse_ns": result[0], "fine_ns": fine[0], "error_ps": error * 1e3, "pass": error <= limit}
+            self.constraint_study.append(row)
+            if not row["pass"]:
+                for other in self.constraints:
+                    if other.arc["timing_type"] == table.arc["timing_type"]:
+                        other.failed.append(f"the constraint step study disagrees by {error * 1e3:.3f} ps")
 
     # CAPACITANCE
     def capacitance_items(self):
@@ -695,13 +887,32 @@ class CellRun:
             failed = [edge for edge in edges if edge.failed]
             if failed:
                 for edge in failed:
-                    self.left_out.append({"arc": edge.name, "reasons": edge.failed})
+                    self.left_out.append({"arc": edge.name, "item": f"{self.entry.name}/{pin_name}/{timing_type}",
+                                          "reasons": edge.failed})
                 continue
             timing = model.Timing(related, timing_type, edges[0].arc.get("timing_sense"), [])
             for edge in edges:
                 for column, kind in enumerate(EDGE_TABLES[edge.output]):
                     timing.tables.append(model.Table(kind, list(edge.index_1), list(edge.index_2),
                                                      self.table(edge, column)))
+            by_name[pin_name].timings.append(timing)
+
+        # CONSTRAINTS
+        groups = {}
+        for table in self.constraints:
+            groups.setdefault((table.arc["pin"], table.arc["related_pin"], table.arc["timing_type"]), []).append(table)
+        for (pin_name, related, timing_type), members in groups.items():
+            failed = [table for table in members if table.failed]
+            if failed:
+                for table in failed:
+                    self.left_out.append({"arc": table.name, "item": f"{self.entry.name}/{pin_name}/{timing_type}",
+                                          "reasons": table.failed})
+                continue
+            timing = model.Timing(related, timing_type, None, [])
+            for table in members:
+                timing.tables.append(model.Table(table.table, list(table.index_1),
+                                                 None if table.one_axis else list(table.index_2),
+                                                 table.table_values()))
             by_name[pin_name].timings.append(timing)
 
         # LOAD LIMIT
@@ -740,6 +951,8 @@ class CellRun:
             "study": self.study,
             "steps_per_slew": self.bench.steps_per_slew,
             "study_candidates": self.study_candidates,
+            "constraints": [constraint_report(table) for table in self.constraints],
+            "constraint_study": self.constraint_study,
             "blocks": self.records,
         }
 
@@ -761,6 +974,30 @@ def pin_load_limit(transition_tables, limit):
     if not transition_tables:
         raise CharError("no transition table to take a load limit from")
     return min(load_limit(table, limit) for table in transition_tables)
+
+
+def constraint_report(table):
+    worst = None
+    if table.probes and table.probes[-1]:
+        record = tables.worst(table.probes[-1])
+        worst = {"related": record.x, "constrained": record.y, "error_ps": record.error * 1e3,
+                 "error_pct": 100 * record.error / max(abs(record.probed), 1e-12)}
+    return {"table": table.name, "criterion": table.criterion, "index_1": table.index_1, "index_2": table.index_2,
+            "values": [[table.values.get((x, y)) for y in (table.index_2 or [None])] for x in table.index_1],
+            "reference_ns": [[x, y, value] for (x, y), value in table.reference.items()],
+            "runs": sum(table.runs.values()), "searches": len(table.runs),
+            "added": table.added, "reused": table.reused, "probe_worst": worst, "kept": table.kept,
+            "failed": table.failed}
+
+
+def new_cells(old_1, old_2, index_1, index_2):
+    """A test for the cells of a refined grid that were not cells of the old one."""
+    old_cells_1 = set(zip(old_1, old_1[1:]))
+    old_cells_2 = set(zip(old_2, old_2[1:]))
+
+    def fresh(i, j):
+        return (index_1[i], index_1[i + 1]) not in old_cells_1 or (index_2[j], index_2[j + 1]) not in old_cells_2
+    return fresh
 
 
 def worst_probe(edge):

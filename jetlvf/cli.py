@@ -37,6 +37,12 @@ def cmd_paths(args):
     return paths.main([args.library, "--use", args.use, *(["-o", args.out] if args.out else [])])
 
 
+def cmd_playback(args):
+    from . import playback
+    return playback.main([args.library, "--use", args.use, "--netlist", args.netlist,
+                          *(["-j", str(args.jobs)] if args.jobs else []), *(["-o", args.out] if args.out else [])])
+
+
 def cmd_map(args):
     from . import mapping
     return mapping.main([args.library, *(["-o", args.out] if args.out else [])])
@@ -71,6 +77,15 @@ def main(argv=None):
     paths.add_argument("--use", required=True)
     paths.add_argument("-o", "--out", default=None)
     paths.set_defaults(func=cmd_paths)
+
+    playback = commands.add_parser("playback", help="check a library's constraint tables against direct "
+                                                    "searches at the validation points")
+    playback.add_argument("library")
+    playback.add_argument("--use", required=True)
+    playback.add_argument("--netlist", choices=["extracted", "plain"], default="extracted")
+    playback.add_argument("-j", "--jobs", type=int, default=None)
+    playback.add_argument("-o", "--out", default=None)
+    playback.set_defaults(func=cmd_playback)
 
     mapping = commands.add_parser("map", help="map a small design to a written library with Yosys")
     mapping.add_argument("library")

@@ -104,7 +104,12 @@ class Block:
 
     @property
     def runs(self):
-        return sum(line.startswith("tran ") for line in self.text.splitlines())
+        """Transient lines; a block with a loop runs some of them more than once."""
+        return sum(line.strip().startswith("tran ") for line in self.text.splitlines())
+
+    @property
+    def loops(self):
+        return any(line.strip().startswith("while ") for line in self.text.splitlines())
 
     def with_results(self, path):
         return self.text.replace("{results}", path)
@@ -176,9 +181,14 @@ def models_digest(path):
 
 
 def block_key(deck, block):
-    """Cache key of a block: its own text and everything of the deck that can change its results."""
+    """Cache key of a block: its own text and everything of the deck that can change its results.
+
+    The netlist counts by its text and not by where it lies, so that a copy of the project (a
+    sign-off fault's) finds the blocks that the original ran.
+    """
     digest = hashlib.sha256()
-    for part in (SPICEINIT, deck.common_text(), block.text, Path(deck.netlist).read_text(), deck.models,
+    common = deck.common_text().replace(str(deck.netlist), "NETLIST")
+    for part in (SPICEINIT, common, block.text, Path(deck.netlist).read_text(), deck.models,
                  models_digest(deck.models), ngspice_version()):
         digest.update(part.encode())
         digest.update(b"\0")

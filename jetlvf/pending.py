@@ -1,3 +1,5 @@
+import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -43,11 +45,49 @@ def accuracy_rows(rows):
     return found
 
 
+def left_out(reports):
+    """{item: [use, ...]} of the arcs that the characterisation reports left out of their libraries."""
+    found = {}
+    for path in reports:
+        try:
+            report = json.loads(Path(path).read_text())
+            for cell in report["cells"]:
+                for entry in cell["left_out"]:
+                    found.setdefault(entry["item"], []).append(report["use"])
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise PendingError(f"{path}: not a readable characterisation report ({error})") from None
+    return found
+
+
+def unlisted(rows, found):
+    """Faults between the left:arc rows and the arcs that the reports left out."""
+    faults = []
+    listed = {key.split(":", 2)[2]: (number, reason) for number, key, reason in rows
+              if key.startswith("left:arc:") and key.count(":") >= 2}
+    for item, uses in sorted(found.items()):
+        if item not in listed:
+            faults.append(f"{item} is left out at {', '.join(uses)} and has no row left:arc:{item}")
+            continue
+        number, reason = listed[item]
+        missing = [use for use in uses if use not in reason]
+        if missing:
+            faults.append(f"line {number}: left:arc:{item} does not name {', '.join(missing)}, where it is left out")
+    for item, (number, _) in sorted(listed.items()):
+        if item not in found:
+            faults.append(f"line {number}: left:arc:{item} is written at every use reported, so the row must go")
+    return faults
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else "signoff/pending"
+    parser = argparse.ArgumentParser(prog="python3 -m jetlvf.pending")
+    parser.add_argument("path", nargs="?", default="signoff/pending")
+    parser.add_argument("--reports", nargs="*", default=[], help="characterisation reports whose left-out arcs "
+                                                                   "must each stand in a left:arc row")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    path = args.path
     try:
         rows = read(path)
+        found = left_out(args.reports) if args.reports else None
     except PendingError as error:
         print(f"jetlvf: {error}", file=sys.stderr)
         return 2
@@ -57,7 +97,10 @@ def main(argv=None):
     bad = accuracy_rows(rows)
     for number, key, _ in bad:
         print(f"{path}:{number}: {key} is an accuracy gate, which cannot stand on the pending list", file=sys.stderr)
-    return 1 if bad else 0
+    faults = [] if found is None else unlisted(rows, found)
+    for fault in faults:
+        print(f"{path}: {fault}", file=sys.stderr)
+    return 1 if bad or faults else 0
 
 
 if __name__ == "__main__":

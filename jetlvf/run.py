@@ -16,6 +16,7 @@ RUN_DIR = ROOT / "build" / "run"
 BLOCK_MARKER = re.compile(r"^jetlvf block (\S+)$")
 FAILED_MEASURE = re.compile(r"^Error: measure\s+(\S+)\s+\w+\(\w+\)\s*:\s*out of interval")
 MISSING_VECTOR = re.compile(r"^Error: &(\w+): no such variable")
+ABORTED = re.compile(r"Timestep too small|simulation\(s\) aborted")
 
 
 def check_output(text, origin):
@@ -27,6 +28,8 @@ def check_output(text, origin):
     """
     failed = set()
     for number, line in enumerate(text.splitlines(), start=1):
+        if ABORTED.search(line):
+            raise DeckError(f"{origin}:{number}: a transient was aborted: {line.strip()}")
         if not line.startswith("Error"):
             continue
         match = FAILED_MEASURE.match(line)
@@ -128,7 +131,7 @@ POLL_SECONDS = 1.0
 
 def watch(process, log_path, blocks, name, log):
     """Wait for ngspice, printing the runs done in each block every PROGRESS_RUNS runs."""
-    totals = {block.name: block.runs for block in blocks}
+    totals = {block.name: "?" if block.loops else block.runs for block in blocks}
     current, done, started, position, reported = None, 0, time.monotonic(), 0, 0
     with open(log_path, "rb") as reader:
         while True:
@@ -180,7 +183,11 @@ def cpu_readings(text, origin):
         if not match:
             raise DeckError(f"{origin}: unparsed CPU line {line!r}")
         what, key, stop, user, system = match.groups()
-        simulated = decks.nanoseconds(stop) if stop else None
+        simulated = None
+        if stop:
+            # a search's loop prints its stop time as a bare number of ns
+            bare = re.fullmatch(r"[0-9.]+(?:[eE][-+]?[0-9]+)?", stop)
+            simulated = decks.nanoseconds(stop + "n" if bare else stop)
         if what == "run" and rows is None:
             raise DeckError(f"{origin}: run {key} printed no data rows before its CPU line")
         readings.append((what, key, simulated, (int(user) + int(system)) / ticks, rows))
@@ -198,7 +205,7 @@ def block_record(deck, block, text, origin):
         if what != "run":
             raise DeckError(f"{origin}: block {block.name} printed a second block reading")
         runs.append({"key": key, "sim_ns": simulated, "cpu_s": round(after - before, 3), "time_points": rows})
-    if len(runs) != block.runs:
+    if len(runs) < block.runs or (len(runs) != block.runs and not block.loops):
         raise DeckError(f"{origin}: block {block.name} has {block.runs} runs but printed {len(runs)} CPU readings")
     return {"cell": deck.cell, "use": deck.use, "block": block.name, "kind": block.kind, "points": block.points,
             "runs": runs}

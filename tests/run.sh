@@ -15,11 +15,14 @@ stage() {
 }
 
 # The three uses run side by side, so each is given a third of the cores, rounded up.
+jobs_per_use() {
+    echo $(( ($(nproc) + 2) / 3 ))
+}
+
 characterise() {
     local pids=() use status=0
-    local cores=$(nproc)
-    local jobs=$(( (cores + 2) / 3 ))
-    echo "characterise: typ, hot125 and cold-40 side by side with -j $jobs each on $cores cores"
+    local jobs=$(jobs_per_use)
+    echo "characterise: typ, hot125 and cold-40 side by side with -j $jobs each on $(nproc) cores"
     mkdir -p build/lib
     for use in typ hot125 cold-40; do
         ( set -o pipefail; jetlvf char cells.ci.txt --use "$use" -o build/lib -j "$jobs" 2>&1 | sed -u "s/^/$use: /" ) &
@@ -28,6 +31,23 @@ characterise() {
     for pid in "${pids[@]}"; do wait "$pid" || status=1; done
     for use in typ hot125 cold-40; do
         [ -f "build/lib/$use.report.txt" ] && { echo "--- $use"; cat "build/lib/$use.report.txt"; }
+    done
+    return $status
+}
+
+playback() {
+    local pids=() use status=0
+    local jobs=$(jobs_per_use)
+    echo "playback: typ, hot125 and cold-40 side by side with -j $jobs each"
+    mkdir -p build/lib
+    for use in typ hot125 cold-40; do
+        jetlvf playback "build/lib/$use.lib" --use "$use" -j "$jobs" > "build/lib/$use.playback.txt" 2>&1 &
+        pids+=($!)
+    done
+    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+    for use in typ hot125 cold-40; do
+        echo "--- $use"
+        cat "build/lib/$use.playback.txt" || status=1
     done
     return $status
 }
@@ -54,6 +74,7 @@ signoff_run() {
 stage unit python3 -m pytest -q -m "not slow"
 stage extract jetlvf extract cells.txt --check
 stage characterise characterise
+stage playback playback
 stage paths paths
 stage mapping mapping
 stage slow-tests python3 -m pytest -q -m slow

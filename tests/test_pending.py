@@ -1,3 +1,4 @@
+import json
 import pytest
 
 from jetlvf import pending
@@ -38,3 +39,41 @@ def test_garbled_rows_fail(tmp_path, text):
 
 def test_missing_list_fails(tmp_path):
     assert pending.main([str(tmp_path / "absent")]) == 2
+
+
+def report(tmp_path, use, items):
+    path = tmp_path / f"{use}.report.json"
+    cells = [{"left_out": [{"arc": item, "item": item, "reasons": ["misses"]} for item in items]}]
+    path.write_text(json.dumps({"use": use, "cells": cells}))
+    return str(path)
+
+
+ITEM = "sky130_fd_sc_hd__dfrtp_4/CLK/min_pulse_width"
+
+
+def test_a_left_out_arc_needs_its_row(tmp_path):
+    reports = [report(tmp_path, "typ", [ITEM]), report(tmp_path, "hot125", [])]
+    path = write(tmp_path, "plan:x  not built yet\n")
+    assert pending.main([str(path), "--reports", *reports]) == 1
+    path = write(tmp_path, f"left:arc:{ITEM}  left out at typ: misses its centre probe by 11 ps\n")
+    assert pending.main([str(path), "--reports", *reports]) == 0
+
+
+def test_a_row_must_name_every_use_that_leaves_the_arc_out(tmp_path):
+    reports = [report(tmp_path, "typ", [ITEM]), report(tmp_path, "cold-40", [ITEM])]
+    path = write(tmp_path, f"left:arc:{ITEM}  left out at typ: misses its centre probe by 11 ps\n")
+    assert pending.main([str(path), "--reports", *reports]) == 1
+
+
+def test_a_row_whose_arc_is_written_must_go(tmp_path):
+    reports = [report(tmp_path, "typ", [])]
+    path = write(tmp_path, f"left:arc:{ITEM}  left out at typ\n")
+    assert pending.main([str(path), "--reports", *reports]) == 1
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"use": "typ"}', '{"use": "typ", "cells": [{}]}'])
+def test_a_garbled_report_fails(tmp_path, text):
+    (tmp_path / "typ.report.json").write_text(text)
+    path = write(tmp_path, "plan:x  not built yet\n")
+    assert pending.main([str(path), "--reports", str(tmp_path / "typ.report.json")]) == 2
+    assert pending.main([str(path), "--reports", str(tmp_path / "missing.report.json")]) == 2

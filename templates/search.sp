@@ -1,0 +1,166 @@
+* ${label}
+* Offsets and times are in seconds. The offset is the second event's 50 % point less the first's.
+let s_centre = ${centre}
+let s_width = ${halfwidth}
+let s_floor = ${floor}
+let s_phase = 0
+let s_runs = 0
+let s_doublings = 0
+let s_status = 0
+let s_lo = 0
+let s_hi = 0
+let s_lo_pass = 0
+let s_hi_pass = 0
+let s_reference = 0
+let s_limit = 1
+let s_offset = ${reference}
+while s_phase lt 9
+  * EVENT TIMES
+  let s_t1 = ${base1}
+  if s_t1 lt ${base2} - s_offset
+    let s_t1 = ${base2} - s_offset
+  end
+  let s_t2 = s_t1 + s_offset
+  let s_a1 = s_t1 - ${lead1}
+  let s_a2 = s_t2 - ${lead2}
+  let s_b1 = s_a1 + ${ramp1}
+  let s_b2 = s_a2 + ${ramp2}
+
+  * Edge corners go on a 1 fs grid. A corner a few 1e-23 s from a time point that ngspice reached
+  * by summing steps made the transient abort with a timestep too small.
+  let s_a1 = floor(s_a1 * 1e15 + 0.5) / 1e15
+  let s_a2 = floor(s_a2 * 1e15 + 0.5) / 1e15
+  let s_b1 = floor(s_b1 * 1e15 + 0.5) / 1e15
+  let s_b2 = floor(s_b2 * 1e15 + 0.5) / 1e15
+  let s_start = s_a1
+  if s_a2 lt s_a1
+    let s_start = s_a2
+  end
+  let s_stop = s_b1 + ${tail}
+  if s_b2 gt s_b1
+    let s_stop = s_b2 + ${tail}
+  end
+  let s_end = s_stop - 2 * ${step}
+
+  * RUN AND VERDICT
+${run}
+  set s_text_pass = "$$&m_pass"
+  set s_text_delay = "$$&m_delay"
+  destroy all
+  let s_pass = $$s_text_pass
+  let s_delay = $$s_text_delay
+  let s_runs = s_runs + 1
+
+  * NEXT OFFSET
+  if s_phase eq 0
+    if s_pass eq 0
+      let s_status = 1
+      let s_phase = 9
+    else
+      let s_reference = s_delay
+      let s_offset = ${reference} + ${confirm}
+      let s_phase = 1
+    end
+  else
+    if s_phase eq 1
+      if (s_pass eq 0) or (abs(s_delay - s_reference) gt ${agree} * abs(s_reference))
+        let s_status = 2
+        let s_phase = 9
+      else
+        let s_limit = ${pushout} * s_reference
+        let s_lo = s_centre - s_width
+        if s_lo lt s_floor
+          let s_lo = s_floor
+        end
+        let s_offset = s_lo
+        let s_phase = 2
+      end
+    else
+      if s_phase eq 2
+        let s_lo_pass = s_pass
+        if (s_pass eq 1) and (s_lo eq s_floor)
+          let s_hi = s_lo
+          let s_phase = 9
+        else
+          let s_hi = s_centre + s_width
+          let s_offset = s_hi
+          let s_phase = 3
+        end
+      else
+        if s_phase eq 3
+          let s_hi_pass = s_pass
+        end
+        if s_phase eq 4
+          let s_lo_pass = s_pass
+        end
+        if s_phase eq 5
+          if s_pass eq 1
+            let s_hi = s_offset
+          else
+            let s_lo = s_offset
+          end
+        end
+
+        * ENDS AND BISECTION
+        if s_phase lt 5
+          if (s_phase eq 4) and (s_lo_pass eq 1) and (s_lo eq s_floor)
+            let s_hi = s_lo
+            let s_phase = 9
+          else
+            if s_lo_pass ne s_hi_pass
+              if s_lo_pass eq 1
+                let s_status = 3
+                let s_phase = 9
+              else
+                let s_phase = 5
+              end
+            else
+              if s_doublings ge ${doublings}
+                let s_status = 4
+                let s_phase = 9
+              else
+                let s_doublings = s_doublings + 1
+                let s_width = 2 * s_width
+                if s_lo_pass eq 1
+                  let s_hi = s_lo
+                  let s_hi_pass = 1
+                  let s_lo = s_centre - s_width
+                  if s_lo lt s_floor
+                    let s_lo = s_floor
+                  end
+                  let s_offset = s_lo
+                  let s_phase = 4
+                else
+                  let s_lo = s_hi
+                  let s_lo_pass = 0
+                  let s_hi = s_centre + s_width
+                  let s_offset = s_hi
+                  let s_phase = 3
+                end
+              end
+            end
+          end
+        end
+        if s_phase eq 5
+          if s_hi - s_lo le ${resolution}
+            let s_phase = 9
+          else
+            let s_offset = (s_lo + s_hi) / 2
+          end
+        end
+      end
+    end
+  end
+  if (s_phase lt 9) and (s_runs ge ${runs})
+    let s_status = 5
+    let s_phase = 9
+  end
+end
+if s_status eq 0
+  let s_neighbour = s_hi
+end
+echo "${key}_value = $$&s_hi" >> {results}
+echo "${key}_reference = $$&s_reference" >> {results}
+echo "${key}_status = $$&s_status" >> {results}
+echo "${key}_runs = $$&s_runs" >> {results}
+echo "${key}_doublings = $$&s_doublings" >> {results}

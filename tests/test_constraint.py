@@ -1,0 +1,53 @@
+import pytest
+
+from jetlvf import constraint, tables
+
+
+def probe(probed_ns, error_ns):
+    return tables.Probe("rise_constraint", 0.1, 0.1, probed_ns + error_ns, probed_ns, abs(error_ns), True)
+
+
+@pytest.mark.parametrize("probed_ns, error_ps, inside", [
+    (0.02, 1.999, True), (0.02, 2.001, False),        # the 2 ps floor
+    (0.3, 14.99, True), (0.3, 15.01, False),          # 5 % of 300 ps
+    (-0.3, 15.01, False), (-0.3, 14.99, True),
+])
+def test_keep_bound_just_inside_and_past(probed_ns, error_ps, inside):
+    assert constraint.within_bound(probe(probed_ns, error_ps * 1e-3)) is inside
+
+
+def test_worst_probe_in_both_orders():
+    small, large = probe(0.1, 0.5e-3), probe(0.1, 1.5e-3)
+    assert tables.worst([small, large]) is large
+    assert tables.worst([large, small]) is large
+
+
+@pytest.mark.parametrize("values, reason", [
+    ({}, "no status"),
+    ({"k_status": None}, "no status"),
+    ({"k_status": 4.0, "k_value": 1e-10, "k_reference": 3e-10, "k_runs": 20.0}, "never disagree"),
+    ({"k_status": 9.0}, "unknown search status 9"),
+    ({"k_status": 0.0, "k_value": None, "k_reference": 3e-10, "k_runs": 20.0}, "no value"),
+])
+def test_a_failed_or_garbled_search_never_gives_a_value(values, reason):
+    got, why = constraint.read_search("k", values)
+    assert got is None and reason in why
+
+
+def test_a_search_result_in_ns():
+    got, why = constraint.read_search("k", {"k_status": 0.0, "k_value": 7.15e-11, "k_reference": 3.7e-10,
+                                            "k_runs": 18.0})
+    assert why is None and got == (pytest.approx(0.0715), pytest.approx(0.37), 18)
+
+
+def test_linear_interpolation_off_the_grid_and_in_the_last_interval():
+    index, values = [0.01, 0.5, 1.5], [0.2, 0.9, 2.4]
+    assert constraint.linear(index, values, 0.255) == pytest.approx(0.2 + 0.7 * 0.245 / 0.49)
+    assert constraint.linear(index, values, 1.0) == pytest.approx(0.9 + 1.5 * 0.5)
+    assert constraint.linear(index, values, 2.0) == pytest.approx(0.9 + 1.5 * 1.5)
+
+
+def test_chunks_keep_every_search_once():
+    items = list(range(19))
+    parts = constraint.chunks(items, 8)
+    assert [len(part) for part in parts] == [8, 8, 3] and sum(parts, []) == items

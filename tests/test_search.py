@@ -1,0 +1,193 @@
+import subprocess
+
+import pytest
+
+from jetlvf import catalogue, char, constraint, corners, kitlib
+from jetlvf.deck import template
+
+CELL = "sky130_fd_sc_hd__dfrtp_4"
+WIDTH_NS = 1.0
+REFERENCE_NS = 100.0
+CONFIRM_NS = 2.0
+
+pytestmark = pytest.mark.slow
+
+
+# SEARCH LOOP ON MADE-UP VERDICTS
+def search_deck(verdict, centre=0.0, floor_ns=None, delay=None):
+    """The product's search loop with its run replaced by a verdict on s_offset (s) and no circuit."""
+    fields = {
+        "label": "made-up verdict", "key": "x", "centre": repr(centre * 1e-9),
+        "halfwidth": repr(WIDTH_NS * 1e-9), "floor": repr(-1.0 if floor_ns is None else floor_ns * 1e-9),
+        "reference": repr(REFERENCE_NS * 1e-9), "confirm": repr(CONFIRM_NS * 1e-9),
+        "base1": "1e-9", "base2": "1e-9", "lead1": "0", "lead2": "0", "ramp1": "1e-11", "ramp2": "1e-11",
+        "tail": "1e-9", "step": "1e-11", "agree": repr(constraint.AGREE), "pushout": repr(constraint.PUSH_OUT),
+        "resolution": repr(constraint.RESOLUTION_PS * 1e-12), "doublings": str(constraint.DOUBLINGS),
+        "runs": "60",
+        "run": f"  let m_pass = {verdict}\n  let m_delay = {delay or '1e-10'}\n  echo \"jetlvf run $&s_offset\"",
+    }
+    text = template("search.sp").substitute(fields).replace("{results}", "results.txt")
+    return f"* made-up verdict\nr1 a 0 1k\nv1 a 0 1\n.control\n{text}\n.endc\n.end\n"
+
+
+def run_search(tmp_path, verdict, **options):
+    (tmp_path / "deck.sp").write_text(search_deck(verdict, **options))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert not [line for line in done.stdout.splitlines() if line.startswith("Error")], done.stdout
+    values = {}
+    for line in (tmp_path / "results.txt").read_text().splitlines():
+        name, _, value = line.partition("=")
+        values[name.strip()] = float(value)
+    runs = [float(line.split()[2]) for line in done.stdout.splitlines() if line.startswith("jetlvf run")]
+    return values, runs
+
+
+def edge_verdict(edge_ns):
+    return f"s_offset ge {edge_ns * 1e-9!r}"
+
+
+@pytest.mark.parametrize("edge_ns", [0.3, -0.7, -3.0, 2.5, 15.9, -15.9])
+def test_search_finds_an_edge_the_doublings_reach(tmp_path, edge_ns):
+    values, runs = run_search(tmp_path, edge_verdict(edge_ns))
+    assert values["x_status"] == 0
+    value_ps = values["x_value"] * 1e12
+    assert edge_ns * 1e3 <= value_ps <= edge_ns * 1e3 + constraint.RESOLUTION_PS + 1e-6
+    expected = 0 if abs(edge_ns) < WIDTH_NS else 1 + int(abs(edge_ns) > 2 * WIDTH_NS) \
+        + int(abs(edge_ns) > 4 * WIDTH_NS) + int(abs(edge_ns) > 8 * WIDTH_NS)
+    assert values["x_doublings"] == expected
+    assert runs[:2] == [pytest.approx(REFERENCE_NS * 1e-9), pytest.approx((REFERENCE_NS + CONFIRM_NS) * 1e-9)]
+
+
+@pytest.mark.parametrize("edge_ns", [-16.1, 16.1])
+def test_an_edge_just_past_the_last_doubling_fails(tmp_path, edge_ns):
+    values, _ = run_search(tmp_path, edge_verdict(edge_ns))
+    assert values["x_status"] == 4
+    assert values["x_doublings"] == constraint.DOUBLINGS
+
+
+def test_a_verdict_that_never_changes_fails(tmp_path):
+    values, _ = run_search(tmp_path, "1")
+    assert values["x_status"] == 4
+    values, _ = run_search(tmp_path, "0")
+    assert values["x_status"] == 1
+
+
+def test_an_unconfirmed_reference_fails(tmp_path):
+    delay = f"1e-10 + (s_offset gt {(REFERENCE_NS + 1) * 1e-9!r}) * 1e-12"
+    values, runs = run_search(tmp_path, edge_verdict(0.3), delay=delay)
+    assert values["x_status"] == 2 and len(runs) == 2
+
+
+def test_an_inverted_bracket_fails(tmp_path):
+    values, _ = run_search(tmp_path, f"(s_offset le 0) or (s_offset ge {REFERENCE_NS * 1e-9 / 2!r})")
+    assert values["x_status"] == 3
+
+
+def test_a_pulse_that_passes_at_its_floor_takes_the_floor(tmp_path):
+    values, _ = run_search(tmp_path, edge_verdict(0.05), centre=0.4, floor_ns=0.2)
+    assert values["x_status"] == 0 and values["x_value"] == pytest.approx(0.2e-9)
+    values, _ = run_search(tmp_path, edge_verdict(0.35), centre=0.4, floor_ns=0.2)
+    assert values["x_status"] == 0 and 0.35e-9 <= values["x_value"] <= 0.35e-9 + 0.25e-12 + 1e-18
+
+
+def test_the_neighbour_result_carries_to_the_next_search(tmp_path):
+    values, runs = run_search(tmp_path, edge_verdict(0.3), centre=0.29)
+    assert values["x_status"] == 0
+    assert runs[2] == pytest.approx(-0.71e-9) and runs[3] == pytest.approx(1.29e-9)
+
+
+# CRITERIA ON SYNTHETIC WAVEFORMS
+class Use:
+    vdd = 1.8
+
+
+class Thresholds:
+    output_rise = output_fall = 50.0
+    input_rise = input_fall = 50.0
+
+
+class Bench:
+    use = Use()
+    thresholds = Thresholds()
+
+
+def criterion_deck(lines, waveform, times):
+    """A PWL output Q and the product's verdict lines, with the search's time vectors set by hand."""
+    sets = "\n".join(f"let {name} = {value!r}" for name, value in times.items())
+    body = "\n".join(lines)
+    pwl = " ".join(f"{t!r} {v!r}" for t, v in waveform)
+    return (f"* criterion\nvq Q 0 pwl({pwl})\nr1 Q 0 1k\nvn x.node 0 0\n.control\n{sets}\n"
+            f"tran 1p {times['s_stop']!r} 0 1p\n{body}\necho \"pass $&m_pass delay $&m_delay\"\n.endc\n.end\n")
+
+
+def verdict(tmp_path, table, waveform, times):
+    lines = constraint.SearchBench(Bench()).verdict(table)
+    (tmp_path / "deck.sp").write_text(criterion_deck(lines, waveform, times))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = [line.split() for line in done.stdout.splitlines() if line.startswith("pass ")]
+    assert found, done.stdout
+    return int(float(found[0][1])), float(found[0][3])
+
+
+def push_out_table(level=1):
+    return constraint.Constraint(CELL, {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising"},
+                                 "rise_constraint", "push_out", {}, [], ("D", 1), ("CLK", 1), ("Q", level), 2,
+                                 [], [0.01], [0.01])
+
+
+TIMES = {"s_a2": 1e-9, "s_t2": 1.01e-9, "s_end": 4.9e-9, "s_stop": 5e-9}
+
+
+def rising_output(delay, glitch=None):
+    """Q rises through 0.9 V 'delay' after the clock's 50 % point, with an optional later dip."""
+    cross = TIMES["s_t2"] + delay
+    points = [(0.0, 0.0), (cross - 20e-12, 0.0), (cross + 20e-12, 1.8)]
+    if glitch is not None:
+        points += [(3e-9, 1.8), (3.05e-9, glitch), (3.1e-9, 1.8)]
+    return points + [(5e-9, 1.8)]
+
+
+@pytest.mark.parametrize("push, passes", [(1.10 - 0.002, 1), (1.10 + 0.002, 0)])
+def test_push_out_just_past_ten_per_cent_fails(tmp_path, push, passes):
+    reference = 300e-12
+    got, delay = verdict(tmp_path, push_out_table(), rising_output(push * reference),
+                         dict(TIMES, s_limit=constraint.PUSH_OUT * reference))
+    assert got == passes
+    assert delay == pytest.approx(push * reference, rel=1e-3)
+
+
+@pytest.mark.parametrize("dip, passes", [(1.8 * 0.9 + 0.005, 1), (1.8 * 0.9 - 0.005, 0)])
+def test_a_later_glitch_past_the_band_fails(tmp_path, dip, passes):
+    got, _ = verdict(tmp_path, push_out_table(), rising_output(250e-12, glitch=dip),
+                     dict(TIMES, s_limit=330e-12))
+    assert got == passes
+
+
+def test_an_output_that_does_not_move_fails(tmp_path):
+    got, delay = verdict(tmp_path, push_out_table(), [(0.0, 0.0), (5e-9, 0.0)], dict(TIMES, s_limit=330e-12))
+    assert (got, delay) == (0, 0.0)
+
+
+def hold_off_table(nodes=()):
+    return constraint.Constraint(CELL, {"pin": "RESET_B", "related_pin": "CLK", "timing_type": "removal_rising"},
+                                 "rise_constraint", "hold_off", {}, [], ("CLK", 1), ("RESET_B", 1), ("Q", 0), 1,
+                                 list(nodes), [0.01], [0.01])
+
+
+@pytest.mark.parametrize("bump, passes", [(0.18 - 0.005, 1), (0.18 + 0.005, 0)])
+def test_hold_off_band_on_the_output(tmp_path, bump, passes):
+    waveform = [(0.0, 0.0), (2e-9, 0.0), (2.05e-9, bump), (2.1e-9, 0.0), (5e-9, 0.0)]
+    got, _ = verdict(tmp_path, hold_off_table(), waveform, dict(TIMES, s_start=1e-9))
+    assert got == passes
+
+
+def test_the_catalogue_constraints_name_real_pins_and_edges():
+    entry = catalogue.load(CELL)
+    found = constraint.constraints_of(entry, kitlib.for_use(corners.load("typ")))
+    assert {table.name for table in found} >= {"D_CLK_setup_rising_rise_constraint",
+                                                "D_CLK_hold_rising_fall_constraint",
+                                                "RESET_B_CLK_removal_rising_rise_constraint",
+                                                "RESET_B_RESET_B_min_pulse_width_fall_constraint"}
+    for table in found:
+        x, y = constraint.validation_points(table)[0]
+        assert x not in table.index_1 and (y is None or y not in table.index_2)

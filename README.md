@@ -49,6 +49,7 @@ bin/jetlvf extract cells.txt                   # Magic extraction into netlists/
 bin/jetlvf char cells.ci.txt --use cold-40     # writes build/lib/cold-40.lib and its report
 bin/jetlvf char cells.ci.txt --use hot150 --corners my_uses.toml   # a use of your own; outside -40..125 C it is flagged
 bin/jetlvf paths build/lib/typ.lib --use typ   # timed-path gate: OpenSTA against ngspice on a dfrtp_4 chain
+bin/jetlvf playback build/lib/typ.lib --use typ -j 3   # constraint tables against direct searches at the validation points
 bin/jetlvf map build/lib/typ.lib               # Yosys maps a shift register with reset to the library
 signoff run signoff/jetlvf.toml                # sign-off of the CI sample
 build/venv/bin/python bench/cost.py --against REV   # benchmark: CPU a table point by block kind, against REV
