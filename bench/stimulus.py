@@ -68,7 +68,7 @@ def main(argv=None):
         if new is None or old is None:
             print(f"bench: {now.edge.name} side state {now.side} failed: {reason or other}", file=sys.stderr)
             return 2
-        delay, slew = ((a - b) * 1e3 for a, b in zip(new, old))
+        delay, slew = ((a - b) * 1e3 for a, b in zip(new[:2], old[:2]))
         worst = max(worst, abs(delay), abs(slew))
         print(f"| {now.edge.name} | {now.side} | {now.slew:.4g} | {now.load:.4g} | {new[0] * 1e3:.2f} | "
               f"{new[1] * 1e3:.2f} | {delay:+.3f} | {slew:+.3f} |")

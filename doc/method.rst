@@ -8,7 +8,7 @@ Decks and blocks
 
 For every cell and use one deck is built from ``templates/common.sp`` and one ``templates/point.sp`` a point. The deck loads ``libs.tech/combined/sky130.lib.spice`` once with the use's mismatch section (``tt_mm`` or ``ss_mm``), includes one netlist, and runs with ``alterparam MC_MM_SWITCH=0`` and ``reset``, which gives the models without mismatch. Each point changes the output load with ``alter`` on its capacitor and every input edge by an ``alter`` of the source's PWL vector, so the circuit is not parsed again. ngspice runs in batch with one thread and the kit's start-up settings (``ngbehavior=hsa``, ``ng_nomodcheck``), the same as the sign-off command.
 
-A deck is made of blocks. The calibration and the timestep study run first, one block for each arc edge, and then one block for each arc edge's grid, its centre probes, the capacitance points and each refinement round. Each block writes ``name = value`` lines into its own results file, which ends with an ``end`` line so that a block cut short is never read. A block's results are cached under ``build/cache`` by the SHA-256 of
+A deck is made of blocks. The calibration and the timestep study run first, one block for each arc edge, and then one block for each arc edge's grid, its centre probes, the capacitance points, the leakage states, the input power of each pin and each refinement round. Each block writes ``name = value`` lines into its own results file, which ends with an ``end`` line so that a block cut short is never read. A block's results are cached under ``build/cache`` by the SHA-256 of
 
 - the ngspice start-up settings,
 - the deck's filled common part (model path and section, temperature, supplies, options, sources and the instance line),
@@ -86,6 +86,152 @@ Measurements
      - The charge drawn from the pin's source over each full input ramp, divided by the swing, at the middle slew of the CLK to Q index, with the output loaded by the first load index. Rise and fall are written as ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their mean.
 
 Delays and slews are measured as differences by ngspice, because ``echo`` keeps six significant digits, which is 0.1 ps on an absolute time of 80 ns.
+
+Power
+-----
+
+Leakage and internal energy are taken from the two supply sources of the deck, ``vvpwr`` (VPWR) and ``vvpb`` (the n-well, VPB). ngspice counts a source's current as positive into its + node, so a supply that delivers reads negative, and the supplied charge is the negated integral. In the leakage blocks of the runs named below, the n-well carries 92 to 99 % of dfrtp_4's leakage at typ, all of it at cold-40 and 22 to 47 % at hot125.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``leakage_power``
+     - VDD times the supply current of one static state, in the header's ``leakage_power_unit`` (1 nW). The current is the mean over the third and fourth quarters of a 10 ms window in which the state is held.
+   * - ``cell_leakage_power``
+     - The mean of ``leakage_power`` over the catalogue's states, with equal weights.
+   * - Output ``rise_power``, ``fall_power``
+     - E = VDD Q - VDD I T - C VDD dV, in pJ (``capacitive_load_unit`` times ``voltage_unit`` squared). Q is the supply charge from the start of the measured input ramp to the output's end-level measure, two time steps before the end of the point's window (T). I is the leakage current of the state that the cell is in after the edge. The last term is the load's charge, with dV the output's measured swing over the window, and applies to an output rise only, because a falling output returns its charge to ground. Where an arc has side states, the largest energy is written.
+   * - Input ``rise_power``, ``fall_power``
+     - E = VDD Q - VDD I T for each edge of the pin, with Q over the edge's ramp and the 10 ns after it (T) and I the leakage of the state after the edge.
+
+Every state of the catalogue's ``[[leakage]]`` list has a ``when`` string and a stimulus written like the capacitance entries. dfrtp_4 has twelve, over RESET_B, CLK, D and Q, because Q=1 cannot be reached with RESET_B low. Before any run the ``when`` must parse, name only pins of the cell and fix Q at the input levels that the stimulus leaves. In the leakage block each state is one transient. The prepare steps are run at the fastest slew of the index with 20 ns after each, and then the state is held for 10 ms with a largest step of 50 us. The run stops with the cell and the state named if the two quarters differ by more than 1 % (or 1 fA), if Q leaves the 10 % band of the rail that the ``when`` gives in the window's last half, or if a measure fails.
+
+Each leakage run sets ``option method=gear gmin=1e-18`` and puts back ``method=trap gmin=1e-12`` after itself, so the other blocks of a deck are not changed. ``tests/test_power.py`` checks that every leakage run ends with the reset. The reasons are as follows.
+
+- ngspice places gmin across every junction. At its default of 1e-12 S it adds about 30 pA at typ, twice the cell's own leakage. At 1e-18 S the current has converged (table below).
+- Trapezoidal integration rings after the prepare edges and does not settle in the window, so the quarters of the state held after a capture differ by 1 % at typ and 6 % at cold-40 (table below). Gear settles. Gear does not conserve charge at large steps, so energies stay with the trapezoidal runs, which conserve it.
+- Node ``a_651_413#`` (see Stimulus) floats after a capture with CLK high and settles by leakage alone, over microseconds at typ and far longer at -40 C. Its charging current is several times the cell's leakage until then. A run costs 234 to 312 time points in the run records whatever the window, because the step grows with it, so the window is long.
+
+``python3 bench/leakage.py --use USE`` runs a state that the inputs decide and one held after a capture with each option and window. Its figures below (supply current in pA, third and fourth quarter of the window) were run in this tree on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integration, gmin, window
+     - typ, ``!RESET_B&!CLK&!D&!Q``
+     - typ, ``RESET_B&CLK&D&Q``
+     - cold-40, ``!RESET_B&!CLK&!D&!Q``
+     - cold-40, ``RESET_B&CLK&D&Q``
+   * - gear, gmin 1e-12 S, 10 ms
+     - 43.169, 43.169
+     - 46.041, 46.041
+     - 28.577, 28.577
+     - 31.538, 31.538
+   * - gear, gmin 1e-15 S, 10 ms
+     - 13.599, 13.599
+     - 13.457, 13.458
+     - 2.8325, 2.8325
+     - 3.3418, 3.3405
+   * - gear, gmin 1e-18 S, 10 ms (used)
+     - 13.570, 13.570
+     - 13.425, 13.425
+     - 2.8070, 2.8070
+     - 3.3142, 3.3128
+   * - gear, gmin 1e-21 S, 10 ms
+     - 13.570, 13.570
+     - 13.425, 13.425
+     - 2.8122, 2.8104
+     - 3.3142, 3.3128
+   * - trapezoidal, gmin 1e-18 S, 10 ms
+     - 13.569, 13.569
+     - 13.642, 13.498
+     - 2.8064, 2.8064
+     - 3.1122, 3.3126
+   * - gear, gmin 1e-18 S, 2 us
+     - 13.570, 13.570
+     - 33.768, 27.583
+     - 2.8070, 2.8070
+     - 25.019, 18.205
+   * - gear, gmin 1e-18 S, 100 us
+     - 13.568, 13.568
+     - 13.684, 13.591
+     - 2.8053, 2.8052
+     - 3.6520, 3.5612
+   * - gear, gmin 1e-18 S, 1 ms
+     - 13.569, 13.569
+     - 13.426, 13.425
+     - 2.8066, 2.8066
+     - 3.3519, 3.3409
+
+The state held after a capture reads 2.5 times its settled current at typ with a 2 us window, and at cold-40 it is still 1.1 % high after 1 ms, although its quarters agree within 0.33 % there.
+
+The energy of an output arc is measured in the delay points that the grid, the probes and the refinement already run, at no extra run. The window is the point's own (see Stimulus), and the output is within 1 % of its rail at its end. The measured swing is subtracted rather than VDD, because the output may still be up to 1 % from its rail, and 1 % of C VDD squared at the last load (0.55 pF at typ) is 0.018 pJ, a third of the internal energy. The energy tables take the index of the arc's written delay tables, with the points added by refinement, and the kit's ``power_outputs_1`` template, renamed with the sizes for other sizes (``power_outputs_1_8_9``). They are not probed apart.
+
+The energy of an input pin is measured in a block of its own, one run for each slew of the kit's ``internal_power`` index of that pin. The run uses the pin's capacitance stimulus: the prepare steps at the fastest slew, each followed by 10 ns, and then the pin moves away from its prepared level and back, each edge followed by 10 ns. Every output must stay within 10 % of one rail through both edges. D therefore moves with CLK low, through the open master latch. The largest step is 10 ps. In one-off runs of the CLK stimulus at typ in this tree, which are not kept as a bench, the CLK energies with a 10 ps step agreed within 0.03 % with a 3 ps step at slew 0.12 ns, and 10 ns after the ramp start of a CLK rise at slew 1.5 ns held all but 0.25 % of the charge of 40 ns.
+
+The run records of ``jetlvf char cells.ci.txt --use USE -j 3`` in this tree on 2026-12-20 give the cost below, with another characterisation on the machine at the same time. The energy measures of the delay points add no runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Use
+     - Leakage block, 12 runs (CPU s)
+     - Input power blocks, 21 runs (CPU s)
+     - Rest of the use (CPU s)
+   * - typ
+     - 1.5
+     - 33.8
+     - 482
+   * - hot125
+     - 1.3
+     - 28.5
+     - 834
+   * - cold-40
+     - 1.8
+     - 32.9
+     - 998
+
+Nearly all of it is the input power runs, about 31 ns and 3,000 to 4,700 time points each. Halving the 10 ns after each step would halve it, and in the same one-off runs it would lose about 0.2 % of the CLK rise energy.
+
+``tests/test_power.py`` compares the written figures at one point each with a second simulation, from hand-written decks in ``tests/cases`` and its own integration of the written waveform in numpy over 20 ns after each edge, with C VDD squared subtracted for the rise. The figures below are from its run against ``build/lib/typ.lib`` of ``jetlvf char cells.ci.txt --use typ -j 3`` in this tree on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Point
+     - Written
+     - Second simulation
+     - Bound
+   * - ``leakage_power`` of ``!RESET_B&!CLK&!D&!Q`` (nW)
+     - ``op`` analysis
+     - 0.0244255
+     - 0.0244238
+     - 3 %
+   * - Q ``rise_power`` related to CLK (pJ)
+     - slew 1.5 ns, load 0.0533548 pF
+     - 0.053623
+     - 0.053818
+     - 5 %
+   * - Q ``fall_power`` related to CLK (pJ)
+     - slew 1.5 ns, load 0.0533548 pF
+     - 0.056987
+     - 0.057068
+     - 5 %
+   * - CLK ``rise_power`` (pJ)
+     - slew 0.122474 ns
+     - 0.017823
+     - 0.017881
+     - 5 %
+   * - CLK ``fall_power`` (pJ)
+     - slew 0.122474 ns
+     - 0.025460
+     - 0.025460
+     - 5 %
+
+The test point of the CLK to Q arc is where its rise and fall differ most (6 %), so the test, which also asserts that they differ by more than the bound, catches a swapped edge.
 
 Refinement
 ----------

@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures below come from the clean-clone run of ``.ci/run`` at daa358f on 2026-12-20, which characterised the CI sample (dfrtp_4) on the extracted netlist at each use with ``jetlvf char cells.ci.txt --use USE -j 3`` and the stimulus and timestep study of ``doc/method.rst``. Its libraries are committed under ``lib/``. The sign-off figures are from ``signoff run signoff/jetlvf.toml`` (signoff 1.6c) in that run, and the timed-path figures from ``jetlvf paths build/lib/USE.lib --use USE``. CI repeats all of them on every landing.
+The figures below come from the clean-clone run of ``.ci/run`` at daa358f on 2026-12-20, which characterised the CI sample (dfrtp_4) on the extracted netlist at each use with ``jetlvf char cells.ci.txt --use USE -j 3`` and the stimulus and timestep study of ``doc/method.rst``. The libraries under ``lib/`` were rebuilt with ``jetlvf char cells.ci.txt --use USE -j 3`` when leakage and internal power were added (see Power in ``doc/method.rst``). Their delay, transition and capacitance values are the same as that run's to the last digit, and the power groups are new. The sign-off figures are from ``signoff run signoff/jetlvf.toml`` (signoff 1.6c) in that run, and the timed-path figures from ``jetlvf paths build/lib/USE.lib --use USE``. CI repeats all of them on every landing.
 
 Sign-off
 --------

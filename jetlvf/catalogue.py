@@ -55,6 +55,7 @@ class Entry:
     storage: dict | None = None
     arcs: list[dict] = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)
+    leakage: list[dict] = field(default_factory=list)     # static states: when, start, prepare
     source: Path | None = None
 
     def pin(self, name):
@@ -142,7 +143,7 @@ def load(name):
         entry = Entry(name=data["name"], ports=list(data["ports"]), pins=list(data["pin"]),
                       pg_pins=list(data["pg_pin"]), storage=data.get("storage"),
                       arcs=list(data.get("arc", [])), capacitance=dict(data.get("capacitance", {})),
-                      source=path)
+                      leakage=list(data.get("leakage", [])), source=path)
     except KeyError as error:
         raise CatalogueError(f"{name}: catalogue entry lacks {error.args[0]}") from None
     if entry.name != name:

@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import catalogue, corners, kitlib, liberty, model, tables
+from . import catalogue, corners, kitlib, liberty, model, power, tables
 from .deck import OPTIONS, Deck, DeckError, Event, parse_assignment, pwl, seconds, spice_number, template
 from .errors import JetlvfError
 from .run import progress, run_decks
@@ -73,6 +73,7 @@ class Point:
     marker: object = None          # the measured Event, or the pin of a capacitance point
     side: int = 0
     share: int = 0                 # steps a calibrated output slew, where the point sets its own
+    window: float = 0.0            # ns of supply charge from the measured edge's start
 
 
 def schedule(steps):
@@ -112,6 +113,7 @@ class Bench:
         self.response = None        # (load, half sharp ramp + delay + slew ns) pairs, slowest measured edge
         self.slews = None           # (load, output slew ns) pairs from calibration
         self.steps_per_slew = None  # chosen by the timestep study
+        self.power = None           # power.PowerRun, whose leakage turns supply charge into energy
 
     # TIMING
     def ramp(self, slew, edge="rise"):
@@ -211,15 +213,19 @@ class Bench:
         step = self.step(load, steps_per_slew) * step_scale
 
         # delays and slews are measured as differences, because echo keeps six digits
+        end = stop - 2 * step
         measures = [
             f"meas tran {key}_pre find v({out}) at={td}",
             f"meas tran {key}_delay trig at={seconds(input_time)} "
             f"targ v({out}) val={spice_number(output_level)} {direction}=1 td={td}",
             f"meas tran {key}_slew trig v({out}) val={spice_number(first)} {direction}=1 td={td} "
             f"targ v({out}) val={spice_number(second)} {direction}=1 td={td}",
-            f"meas tran {key}_end find v({out}) at={seconds(stop - 2 * step)}",
+            f"meas tran {key}_end find v({out}) at={seconds(end)}",
         ]
         names = [f"{key}_{name}" for name in ("pre", "delay", "slew", "end")]
+        for supply in power.SUPPLIES:
+            measures.append(f"meas tran {key}_{supply} integ i({supply}) from={td} to={seconds(end)}")
+            names.append(f"{key}_{supply}")
         if settling:
             settle_measures, settle_names = self.settle_measures(key, events, stop, step)
             measures += settle_measures
@@ -231,7 +237,7 @@ class Bench:
             alters=self.alters(start, events, loads),
             step=seconds(step), stop=seconds(stop),
             measures="\n".join(measures + [f'echo "{name} = $&{name}" >> {{results}}' for name in names]))
-        point = Point(key, edge, slew, load, step, measured, side, steps_per_slew or 0)
+        point = Point(key, edge, slew, load, step, measured, side, steps_per_slew or 0, end - measured.start)
         return point, text
 
     def settle_measures(self, key, events, stop, step):
@@ -274,7 +280,10 @@ class Bench:
         return settled
 
     def read_edge_point(self, point, values):
-        """Delay and transition of a point in ns, or None with the reason."""
+        """Delay and transition of a point in ns and its internal energy, or None with the reason.
+
+        The energy is None until the leakage block has been read.
+        """
         key = point.key
         got = {name: values.get(f"{key}_{name}") for name in ("pre", "delay", "slew", "end")}
         missing = [name for name, value in got.items() if value is None]
@@ -289,7 +298,12 @@ class Bench:
             return None, f"output at {got['end']:.3f} V at the end, not at its rail"
         if got["slew"] <= 0:
             return None, f"output slew measured as {got['slew']:.4g} s"
-        return (got["delay"] * 1e9, got["slew"] * 1e9 / self.thresholds.slew_derate), None
+        energy = None
+        if self.power is not None and self.power.leakage:
+            energy, reason = self.power.edge_energy(point, got["pre"], got["end"], values)
+            if energy is None:
+                return None, reason
+        return (got["delay"] * 1e9, got["slew"] * 1e9 / self.thresholds.slew_derate, energy), None
 
     def capacitance_point(self, pin, spec, slew):
         start = dict(spec["start"])
@@ -396,10 +410,14 @@ def slowest_spread(measured):
 
 
 def slowest(values):
-    """Element-wise maximum over side states: the slowest delay and the slowest slew."""
+    """Element-wise maximum over side states: the slowest delay, the slowest slew and the largest energy.
+
+    A column that any state left unmeasured (energy before the leakage is read) stays None.
+    """
     if not values:
         raise CharError("no side state to pick the slowest from")
-    return tuple(max(value[column] for value in values) for column in range(len(values[0])))
+    columns = [[value[column] for value in values] for column in range(len(values[0]))]
+    return tuple(None if None in column else max(column) for column in columns)
 
 
 def block_kind(name):
@@ -444,6 +462,7 @@ class CellRun:
         self.edges = edges_of(entry, kit)
         self.bench.fastest_slew = min(min(edge.index_1) for edge in self.edges)
         self.bench.first_load = min(edge.index_2[0] for edge in self.edges)
+        self.power = power.PowerRun(entry, use, kit, self.bench)
         self.capacitance = {}
         self.study = []
         self.study_candidates = []
@@ -543,7 +562,9 @@ class CellRun:
             probe_items += probe
         capacitance_items = self.capacitance_items()
         blocks.append(("capacitance", capacitance_items))
+        blocks += self.power.blocks()
         values = run_blocks(self.bench, blocks, self.jobs, self.records)
+        self.power.read(values)
         self.collect(items, values)
         self.read_capacitances(capacitance_items, values)
         probes = self.collect(probe_items, values)
@@ -703,6 +724,7 @@ class CellRun:
                     timing.tables.append(model.Table(kind, list(edge.index_1), list(edge.index_2),
                                                      self.table(edge, column)))
             by_name[pin_name].timings.append(timing)
+            by_name[pin_name].internal_power.append(self.power.output_group(related, edges, self.table))
 
         # LOAD LIMIT
         # Inputs keep the header's default_max_transition. An output's max_capacitance is the load at
@@ -720,7 +742,9 @@ class CellRun:
             attributes = {k: v for k, v in self.entry.storage.items() if k not in ("group", "names")}
             storage = model.Storage(self.entry.storage["group"], tuple(self.entry.storage["names"]), attributes)
         pg_pins = [model.PgPin(p["name"], p["pg_type"], p["name"]) for p in self.entry.pg_pins]
-        return model.Cell(self.entry.name, catalogue.cell_area(self.entry.name), pg_pins, pins, storage)
+        cell = model.Cell(self.entry.name, catalogue.cell_area(self.entry.name), pg_pins, pins, storage)
+        self.power.attach(cell)
+        return cell
 
     def report(self):
         return {
@@ -733,6 +757,7 @@ class CellRun:
             "response_ns": self.bench.response,
             "slew_ns": self.bench.slews,
             "capacitance_pf": self.capacitance,
+            "power": self.power.report(self.edges),
             "added": {edge.name: edge.added for edge in self.edges if edge.added},
             "probe_worst": {edge.name: worst_probe(edge) for edge in self.edges if edge.probes},
             "side_spread_ps": {edge.name: edge.spread * 1e3 for edge in self.edges if len(edge.sides) > 1},
@@ -869,6 +894,7 @@ def write_text_report(path, report):
         lines += ["", "| pin | rise capacitance (pF) | fall capacitance (pF) |", "| --- | --- | --- |"]
         for pin, (rise, fall) in cell["capacitance_pf"].items():
             lines.append(f"| {pin} | {rise:.6f} | {fall:.6f} |")
+        lines += power.report_lines(cell["power"])
         lines += ["", "| timestep study | step (ps) | chosen step (ns) | ten times finer (ns) | difference (ps) | agrees |",
                   "| --- | --- | --- | --- | --- | --- |"]
         for row in cell["study"]:

@@ -337,6 +337,32 @@ class KitLib:
             index_2 = list(numbers_of(single(table, "index_2", where), f"{where} index_2"))
         return index_1, index_2
 
+    def power_index(self, cell, pin, kind, related_pin=None):
+        """Index values of the kit's internal_power table of a pin; an input pin's own group has no related_pin."""
+        what = f"{cell} pin {pin} internal_power"
+        if related_pin is not None:
+            what += f" related_pin {related_pin}"
+        what += f" {kind}"
+        try:
+            pin_group = self.pin(cell, pin)
+        except KitError as error:
+            raise KitError(f"no kit table for {what}: {error}") from None
+        chosen = [table for group in pin_group.get_groups("internal_power")
+                  if text_of(group.get("related_pin")) == related_pin for table in group.get_groups(kind)]
+        if not chosen:
+            raise KitError(f"{self.path}: no kit table for {what}")
+        if len(chosen) > 1:
+            raise KitError(f"{self.path}: {len(chosen)} kit tables for {what}")
+        table = chosen[0]
+        where = f"{self.path}: {what}"
+        if "index_1" not in table:
+            raise KitError(f"{where}: table has no index_1")
+        index_1 = list(numbers_of(single(table, "index_1", where), f"{where} index_1"))
+        index_2 = None
+        if "index_2" in table:
+            index_2 = list(numbers_of(single(table, "index_2", where), f"{where} index_2"))
+        return index_1, index_2
+
     def pin_attribute(self, cell, pin, name):
         where = f"{self.path}: cell {cell} pin {pin}"
         raw = single(self.pin(cell, pin), name, where)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import corners
 from .errors import JetlvfError
+from .logic import Expression, LogicError
 
 
 class LibertyError(JetlvfError):
@@ -18,6 +19,8 @@ DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
 DELAY_AXES = ("input_net_transition", "total_output_net_capacitance")
 CONSTRAINT_AXES = ("related_pin_transition", "constrained_pin_transition")
+POWER_KINDS = ("rise_power", "fall_power")
+POWER_AXES = ("input_transition_time", "total_output_net_capacitance")
 STORAGE_FIELDS = {
     "ff": ("clocked_on", "clocked_on_also", "next_state", "clear", "preset",
            "clear_preset_var1", "clear_preset_var2"),
@@ -95,28 +98,29 @@ class Templates:
     def __init__(self, header):
         self.kit = list(header.templates)
         self.by_name = {template.name: template for template in self.kit}
-        self.added = {}            # name to (variables, sizes)
+        self.added = {}            # name to (group, variables, sizes)
 
-    def name_for(self, variables, sizes, what):
+    def name_for(self, variables, sizes, what, group="lu_table_template"):
         for template in self.kit:
-            if template.group == "lu_table_template" and template.variables == variables \
-                    and template.sizes == sizes:
+            if template.group == group and template.variables == variables and template.sizes == sizes:
                 return template.name
-        for name, (known_variables, known_sizes) in self.added.items():
-            if known_variables == variables and known_sizes == sizes:
+        for name, (known_group, known_variables, known_sizes) in self.added.items():
+            if known_group == group and known_variables == variables and known_sizes == sizes:
                 return name
 
-        patterns = [template for template in self.kit
-                    if template.group == "lu_table_template" and template.variables == variables]
+        patterns = [template for template in self.kit if template.group == group and template.variables == variables]
         if not patterns:
-            raise LibertyError(f"{what}: the kit has no lu_table_template over {', '.join(variables)}")
+            raise LibertyError(f"{what}: the kit has no {group} over {', '.join(variables)}")
         pattern = patterns[0]
         name = renamed(pattern.name, padded(pattern.sizes), padded(sizes))
+        # The kit's power templates carry no sizes in their names (power_outputs_1), so the sizes are appended.
+        if name is None and group == "power_lut_template":
+            name = "_".join([pattern.name, *(str(size) for size in sizes)])
         if name is None:
             raise LibertyError(f"{what}: kit template {pattern.name} has no size fields to rename")
         if name in self.by_name or name in self.added:
             raise LibertyError(f"{what}: template name {name} is taken by another template")
-        self.added[name] = (variables, sizes)
+        self.added[name] = (group, variables, sizes)
         return name
 
     def write(self, out):
@@ -128,8 +132,8 @@ class Templates:
                 out.add(f"index_{axis} ({number_list(index, template.name)});")
             out.close()
         # New templates carry placeholder indices in the kit's style, because every table writes its own.
-        for name, (variables, sizes) in sorted(self.added.items()):
-            out.open(f'lu_table_template ("{name}")')
+        for name, (group, variables, sizes) in sorted(self.added.items()):
+            out.open(f'{group} ("{name}")')
             for axis, variable in enumerate(variables, start=1):
                 out.add(f"variable_{axis} : {variable};")
             for axis, size in enumerate(sizes, start=1):
@@ -163,17 +167,21 @@ def table_rows(table, what):
 
 
 def write_table(out, table, templates, what):
+    group = "lu_table_template"
     if table.kind in DELAY_KINDS:
         if table.index_2 is None:
             raise LibertyError(f"{what}: a delay table needs index_2 (load)")
         variables = DELAY_AXES
     elif table.kind in CONSTRAINT_KINDS:
         variables = CONSTRAINT_AXES if table.index_2 is not None else CONSTRAINT_AXES[:1]
+    elif table.kind in POWER_KINDS:
+        variables = POWER_AXES if table.index_2 is not None else POWER_AXES[:1]
+        group = "power_lut_template"
     else:
         raise LibertyError(f"{what}: table kind {table.kind} is not written")
     rows = table_rows(table, what)
     sizes = (len(table.index_1),) if table.index_2 is None else (len(table.index_1), len(table.index_2))
-    name = templates.name_for(variables, sizes, what)
+    name = templates.name_for(variables, sizes, what, group)
 
     out.open(f'{table.kind} ("{name}")')
     out.add(f"index_1 ({number_list(table.index_1, what)});")
@@ -197,6 +205,8 @@ def write_cell(out, cell, templates, voltage_names):
     for text in cell.comments:
         out.add(comment(text, where))
     out.add(f"area : {number(cell.area, f'{where} area')};")
+    pins = {pin.name for pin in cell.pins}
+    write_leakage(out, cell, pins, where)
 
     supplies = {}
     for pg_pin in cell.pg_pins:
@@ -219,11 +229,61 @@ def write_cell(out, cell, templates, voltage_names):
     if cell.storage is not None:
         write_storage(out, cell.storage, where)
 
-    pins = {pin.name for pin in cell.pins}
     if len(pins) != len(cell.pins):
         raise LibertyError(f"{where}: a pin name is given twice")
     for pin in cell.pins:
         write_pin(out, pin, pins, power, ground, templates, where)
+    out.close()
+
+
+def checked_when(text, pins, what):
+    written = quoted(text, what)
+    try:
+        Expression(text, what).check_names(pins)
+    except LogicError as error:
+        raise LibertyError(str(error)) from None
+    return written
+
+
+def write_leakage(out, cell, pins, where):
+    if cell.cell_leakage_power is not None:
+        out.add(f"cell_leakage_power : {number(cell.cell_leakage_power, f'{where} cell_leakage_power')};")
+    seen = set()
+    for state in cell.leakage_power:
+        what = f"{where} leakage_power when {state.when}"
+        when = checked_when(state.when, pins, what)
+        if state.when in seen:
+            raise LibertyError(f"{what}: the state is given twice")
+        seen.add(state.when)
+        out.open("leakage_power ()")
+        out.add(f"when : {when};")
+        out.add(f"value : {number(state.value, what)};")
+        out.close()
+
+
+def write_internal_power(out, group, pins, templates, where):
+    what = f"{where} internal_power"
+    if group.related_pin is not None:
+        what += f" related_pin {group.related_pin}"
+        if group.related_pin not in pins:
+            raise LibertyError(f"{what}: the cell has no pin {group.related_pin}")
+    if group.when is not None:
+        what += f" when {group.when}"
+    if not group.tables:
+        raise LibertyError(f"{what}: no tables")
+    kinds = [table.kind for table in group.tables]
+    if len(set(kinds)) != len(kinds):
+        raise LibertyError(f"{what}: a table kind is given twice")
+    for kind in kinds:
+        if kind not in POWER_KINDS:
+            raise LibertyError(f"{what}: table kind {kind} is no power table")
+    out.open("internal_power ()")
+    if group.related_pin is not None:
+        out.add(f"related_pin : {quoted(group.related_pin, what)};")
+    if group.when is not None:
+        out.add(f"when : {checked_when(group.when, pins, what)};")
+    for table in group.tables:
+        write_table(out, table, templates, f"{what} {table.kind}")
     out.close()
 
 
@@ -264,6 +324,8 @@ def write_pin(out, pin, pins, power, ground, templates, where):
         value = getattr(pin, key)
         if value is not None:
             out.add(f"{key} : {number(value, f'{what} {key}')};")
+    for group in pin.internal_power:
+        write_internal_power(out, group, pins, templates, what)
 
     for timing in pin.timings:
         arc = f"{where} pin {pin.name} related_pin {timing.related_pin} timing_type {timing.timing_type}"

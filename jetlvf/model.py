@@ -3,10 +3,10 @@ from dataclasses import dataclass, field
 
 @dataclass
 class Table:
-    kind: str                      # cell_rise, fall_transition, rise_constraint, ...
+    kind: str                      # cell_rise, fall_transition, rise_constraint, rise_power, ...
     index_1: list[float]           # ns
-    index_2: list[float] | None    # pF for delays, ns for constraints; None for one-axis tables
-    values: list[list[float]]      # values[i][j] over index_1 x index_2, ns
+    index_2: list[float] | None    # pF for delays and power, ns for constraints; None for one-axis tables
+    values: list[list[float]]      # values[i][j] over index_1 x index_2, ns, or pJ for power
 
 
 @dataclass
@@ -16,6 +16,19 @@ class Timing:
     timing_sense: str | None       # non_unate, positive_unate, ...
     tables: list[Table]
     when: str | None = None
+
+
+@dataclass
+class InternalPower:
+    related_pin: str | None        # None on an input pin's own group
+    tables: list[Table]            # rise_power, fall_power
+    when: str | None = None
+
+
+@dataclass
+class LeakagePower:
+    when: str
+    value: float                   # leakage_power_unit of the header
 
 
 @dataclass
@@ -30,6 +43,7 @@ class Pin:
     max_transition: float | None = None      # ns
     max_capacitance: float | None = None     # pF
     timings: list[Timing] = field(default_factory=list)
+    internal_power: list[InternalPower] = field(default_factory=list)
 
 
 @dataclass
@@ -54,6 +68,8 @@ class Cell:
     pins: list[Pin]
     storage: Storage | None = None
     comments: list[str] = field(default_factory=list)
+    leakage_power: list[LeakagePower] = field(default_factory=list)
+    cell_leakage_power: float | None = None     # leakage_power_unit
 
 
 @dataclass

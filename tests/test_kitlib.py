@@ -125,6 +125,21 @@ def test_missing_cell_or_pin_names_the_arc(cell, pin):
     assert cell in str(error.value) and pin in str(error.value)
 
 
+def test_input_power_index_of_the_kit():
+    kit = kitlib.for_use(corners.load("typ"))
+    index_1, index_2 = kit.power_index(DFRTP, "CLK", "fall_power")
+    assert index_1[0] == 0.01 and index_1[-1] == 1.5 and len(index_1) == 7 and index_2 is None
+    index_1, index_2 = kit.power_index(DFRTP, "Q", "fall_power", "RESET_B")
+    assert index_2[-1] == pytest.approx(0.5511573)
+
+
+@pytest.mark.parametrize("pin, related_pin", [("CLK", None), ("Q", "CLK"), ("Q_N", None)])
+def test_missing_power_table_names_the_pin(pin, related_pin):
+    with pytest.raises(JetlvfError) as error:
+        kitlib.load(SMALL).power_index(DFRTP, pin, "rise_power", related_pin)
+    assert f"pin {pin}" in str(error.value) and "internal_power" in str(error.value)
+
+
 def test_when_selects_its_own_table():
     kit = kitlib.load(SMALL)
     assert kit.index_values(DFRTP, "Q", "RESET_B", "clear", "cell_fall") == ([0.01, 0.5, 1.5], [0.0005, 0.2])

@@ -9,7 +9,7 @@ from liberty.parser import parse_liberty
 
 from jetlvf import corners, kitlib, liberty
 from jetlvf.errors import JetlvfError
-from jetlvf.model import Cell, Library, PgPin, Pin, Storage, Table, Timing
+from jetlvf.model import Cell, InternalPower, LeakagePower, Library, PgPin, Pin, Storage, Table, Timing
 
 CASES = Path(__file__).parent / "cases"
 USES = ["typ", "hot125", "cold-40"]
@@ -24,23 +24,43 @@ def delay(kind, slews=(0.01, 0.5), loads=(0.0005, 0.1)):
     return Table(kind, list(slews), list(loads), grid(len(slews), len(loads)))
 
 
-def small_cell(q_tables=None, q_timings=(), reset_timings=()):
+def energy(kind, slews=(0.01, 0.5), loads=(0.0005, 0.1)):
+    return Table(kind, list(slews), list(loads), grid(len(slews), len(loads), start=0.03))
+
+
+def input_power(rise=-0.0008, fall=0.006):
+    return InternalPower(None, [Table("rise_power", [0.01, 0.5, 1.5], None, [[rise, 0.0, 0.001]]),
+                                Table("fall_power", [0.01, 0.5, 1.5], None, [[fall, 0.0061, 0.0062]])])
+
+
+LEAKAGE = [LeakagePower("RESET_B&CLK&D&Q", 0.0241), LeakagePower("!RESET_B&!CLK&!D&!Q", 0.0244)]
+
+
+def small_cell(q_tables=None, q_timings=(), reset_timings=(), q_power=None, leakage=None):
     q_tables = q_tables or [delay(kind) for kind in liberty.DELAY_KINDS]
     constraint = [Table(kind, [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], grid(3, 3)) for kind in liberty.CONSTRAINT_KINDS]
     pulse = [Table("rise_constraint", [0.01, 0.5, 1.5], None, [[0.2], [0.25], [0.3]])]
+    q_power = q_power if q_power is not None else [
+        InternalPower("CLK", [energy("rise_power"), energy("fall_power")]),
+        InternalPower("RESET_B", [energy("fall_power")])]
+    leakage = list(LEAKAGE if leakage is None else leakage)
     return Cell(
         name="jetlvf_test_dff", area=28.7776,
         pg_pins=[PgPin("VGND", "primary_ground", "VGND"), PgPin("VNB", "pwell", "VNB"),
                  PgPin("VPB", "nwell", "VPB"), PgPin("VPWR", "primary_power", "VPWR")],
         pins=[
             Pin("CLK", "input", clock=True, capacitance=0.0016, rise_capacitance=0.0017, fall_capacitance=0.0015,
-                max_transition=1.5, timings=[Timing("CLK", "min_pulse_width", None, pulse)]),
-            Pin("D", "input", capacitance=0.0017, timings=[Timing("CLK", "setup_rising", None, constraint)]),
-            Pin("RESET_B", "input", capacitance=0.0032, timings=list(reset_timings)),
+                max_transition=1.5, timings=[Timing("CLK", "min_pulse_width", None, pulse)],
+                internal_power=[input_power(0.016, 0.025)]),
+            Pin("D", "input", capacitance=0.0017, timings=[Timing("CLK", "setup_rising", None, constraint)],
+                internal_power=[input_power()]),
+            Pin("RESET_B", "input", capacitance=0.0032, timings=list(reset_timings), internal_power=[input_power()]),
             Pin("Q", "output", function="IQ", max_transition=1.5, max_capacitance=0.26,
-                timings=[Timing("CLK", "rising_edge", "non_unate", q_tables), *q_timings]),
+                timings=[Timing("CLK", "rising_edge", "non_unate", q_tables), *q_timings],
+                internal_power=list(q_power)),
         ],
-        storage=Storage("ff", ("IQ", "IQ_N"), {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}))
+        storage=Storage("ff", ("IQ", "IQ_N"), {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}),
+        leakage_power=leakage, cell_leakage_power=sum(state.value for state in leakage) / max(len(leakage), 1))
 
 
 def header_of(name):
@@ -224,6 +244,60 @@ def test_one_axis_values_in_either_layout(tmp_path):
     assert text.count('values ("0.2, 0.25, 0.3");') == 3
 
 
+# POWER
+def power_group(library, pin, related_pin):
+    cell = library.get_groups("cell")[0]
+    pin = next(group for group in cell.get_groups("pin") if text_value(group.args[0]) == pin)
+    return next(group for group in pin.get_groups("internal_power")
+                if text_value(group.get("related_pin")) == related_pin)
+
+
+def test_leakage_round_trip(tmp_path):
+    cell = parsed(written(tmp_path)).get_groups("cell")[0]
+    assert cell["cell_leakage_power"] == pytest.approx((0.0241 + 0.0244) / 2)
+    states = {text_value(group["when"]): group["value"] for group in cell.get_groups("leakage_power")}
+    assert states == {"RESET_B&CLK&D&Q": pytest.approx(0.0241), "!RESET_B&!CLK&!D&!Q": pytest.approx(0.0244)}
+
+
+def test_internal_power_round_trip(tmp_path):
+    library = parsed(written(tmp_path))
+    clock = power_group(library, "Q", "CLK")
+    rise = clock.get_group("rise_power")
+    assert text_value(rise.args[0]) == "power_outputs_1_2_2"
+    assert [float(value) for value in text_value(rise["index_2"][0]).split(",")] == [0.0005, 0.1]
+    assert rise.get_array("values")[1][1] == pytest.approx(0.041)
+    reset = power_group(library, "Q", "RESET_B")
+    assert reset.get_groups("rise_power") == [] and len(reset.get_groups("fall_power")) == 1
+    own = power_group(library, "D", None)
+    assert own.get_group("rise_power").get_array("values")[0][0] == pytest.approx(-0.0008)
+    assert text_value(own.get_group("fall_power").args[0]) == "power_inputs_1_3"
+
+
+@pytest.mark.parametrize("slews, loads, template", [
+    (7, 7, "power_outputs_1"),
+    (8, 9, "power_outputs_1_8_9"),
+    (7, None, "power_inputs_1"),
+    (5, None, "power_inputs_1_5"),
+])
+def test_power_template_per_size(tmp_path, slews, loads, template):
+    index_1 = [0.01 * (point + 1) for point in range(slews)]
+    if loads is None:
+        group = InternalPower(None, [Table("rise_power", index_1, None, [[0.01] * slews])])
+        cell = small_cell()
+        cell.pins[0].internal_power = [group]
+        pin, related_pin = "CLK", None
+    else:
+        index_2 = [0.001 * (point + 1) for point in range(loads)]
+        cell = small_cell(q_power=[InternalPower("CLK", [Table("fall_power", index_1, index_2, grid(slews, loads))])])
+        pin, related_pin = "Q", "CLK"
+    library = parsed(written(tmp_path, cell=cell))
+    table = power_group(library, pin, related_pin).get_group("rise_power" if loads is None else "fall_power")
+    assert text_value(table.args[0]) == template
+    names = [text_value(group.args[0]) for group in library.get_groups("power_lut_template")]
+    assert names.count(template) == 1
+    assert {"power_inputs_1", "power_outputs_1"} <= set(names)
+
+
 # STORAGE
 def test_latch_group(tmp_path):
     cell = small_cell()
@@ -258,6 +332,24 @@ def faulty_cells():
     remark.comments = ["ends early */"]
     direction = small_cell()
     direction.pins[1].direction = "sideways"
+    power_nan = small_cell(q_power=[InternalPower("CLK", [Table("rise_power", [0.01, 0.5], [0.0005, 0.1],
+                                                                [[0.03, math.inf], [0.04, 0.05]])])])
+    power_shape = small_cell(q_power=[InternalPower("CLK", [Table("rise_power", [0.01, 0.5], [0.0005, 0.1],
+                                                                  [[0.03, 0.04, 0.05], [0.04, 0.05, 0.06]])])])
+    power_related = small_cell(q_power=[InternalPower("SET_B", [energy("rise_power")])])
+    power_kind = small_cell(q_power=[InternalPower("CLK", [energy("cell_rise")])])
+    power_empty = small_cell(q_power=[InternalPower("CLK", [])])
+    power_twice = small_cell(q_power=[InternalPower("CLK", [energy("rise_power"), energy("rise_power")])])
+    input_shape = small_cell()
+    input_shape.pins[1].internal_power = [InternalPower(None, [Table("fall_power", [0.01, 0.5, 1.5], None,
+                                                                     [[0.006, 0.0061]])])]
+    leakage_nan = small_cell(leakage=[LeakagePower("RESET_B&Q", math.nan)])
+    leakage_nan.cell_leakage_power = 0.02
+    leakage_pin = small_cell(leakage=[LeakagePower("SET_B&!Q", 0.02)])
+    leakage_garbled = small_cell(leakage=[LeakagePower("RESET_B&&Q", 0.02)])
+    leakage_twice = small_cell(leakage=[LeakagePower("RESET_B&Q", 0.02), LeakagePower("RESET_B&Q", 0.03)])
+    cell_leakage = small_cell()
+    cell_leakage.cell_leakage_power = math.nan
     return [
         (shape, "jetlvf_test_dff pin Q related_pin CLK timing_type rising_edge cell_rise"),
         (not_a_number, "nan"),
@@ -272,6 +364,18 @@ def faulty_cells():
         (storage, "next"),
         (remark, "comment"),
         (direction, "sideways"),
+        (power_nan, "jetlvf_test_dff pin Q internal_power related_pin CLK rise_power values: inf"),
+        (power_shape, "jetlvf_test_dff pin Q internal_power related_pin CLK rise_power: values are not 2 rows of 2"),
+        (power_related, "the cell has no pin SET_B"),
+        (power_kind, "internal_power related_pin CLK: table kind cell_rise is no power table"),
+        (power_empty, "internal_power related_pin CLK: no tables"),
+        (power_twice, "internal_power related_pin CLK: a table kind is given twice"),
+        (input_shape, "jetlvf_test_dff pin D internal_power fall_power: values do not match the 3 points"),
+        (leakage_nan, "jetlvf_test_dff leakage_power when RESET_B&Q: nan"),
+        (leakage_pin, "jetlvf_test_dff leakage_power when SET_B&!Q: 'SET_B&!Q' names SET_B, which is no pin"),
+        (leakage_garbled, "jetlvf_test_dff leakage_power when RESET_B&&Q: garbled"),
+        (leakage_twice, "leakage_power when RESET_B&Q: the state is given twice"),
+        (cell_leakage, "jetlvf_test_dff cell_leakage_power: nan"),
     ]
 
 

@@ -1,0 +1,444 @@
+import dataclasses
+import os
+import subprocess
+from pathlib import Path
+from string import Template
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from jetlvf import catalogue, char, corners, deck, kitlib, model, power
+
+CELL = "sky130_fd_sc_hd__dfrtp_4"
+CASES = Path(__file__).parent / "cases"
+LIB_DIR = Path(os.environ.get("JETLVF_LIB_DIR", deck.ROOT / "build" / "lib"))
+VDD = 1.8
+
+
+def cell_run(entry=None):
+    use = corners.load("typ")
+    entry = entry or catalogue.load(CELL)
+    return char.CellRun(entry, use, kitlib.for_use(use), char.netlist_path(CELL, "extracted"), 1)
+
+
+def with_states(states):
+    return dataclasses.replace(catalogue.load(CELL), leakage=states)
+
+
+# ENERGY ARITHMETIC
+def test_energy_subtracts_leakage_and_the_load_by_hand():
+    # 0.2 pC from VPWR and 0.01 pC from the n-well, 10 pA for 5 ns, 0.1 pF charged by 1.8 V
+    charges = (-0.2e-12, -0.01e-12)
+    got = power.internal_energy(charges, VDD, 10e-12, 5e-9, 0.1e-12, 1.8)
+    assert got == pytest.approx(0.21e-12 * 1.8 - 10e-12 * 1.8 * 5e-9 - 0.1e-12 * 1.8 * 1.8, rel=1e-12)
+    assert got == pytest.approx(0.054e-12, rel=1e-3)
+
+
+def test_energy_signs():
+    assert power.supplied_energy((-1e-13, 0.0), VDD) == pytest.approx(1.8e-13)
+    assert power.supplied_energy((1e-13, 0.0), VDD) == pytest.approx(-1.8e-13)     # charge back into VPWR
+    fall = power.internal_energy((-1e-13,), VDD, 0.0, 1e-9, 0.1e-12, -1.8)
+    assert fall == pytest.approx(1.8e-13)                                              # a fall takes no load charge
+    assert power.internal_energy((-1e-13,), VDD, 1e-12, 1e-9) < power.internal_energy((-1e-13,), VDD, 0.0, 1e-9)
+
+
+def test_leakage_mean():
+    assert power.mean([1.0, 2.0, 6.0]) == pytest.approx(3.0)
+    with pytest.raises(power.PowerError):
+        power.mean([])
+
+
+def test_units_from_the_kit_header():
+    header = kitlib.for_use(corners.load("typ")).header
+    got = power.units(header)
+    assert (got.leakage_w, got.energy_j, got.load_f) == (1e-9, 1e-12, 1e-12)
+    garbled = dataclasses.replace(header, attributes={**header.attributes, "leakage_power_unit": "1nJ"})
+    with pytest.raises(power.PowerError, match="leakage_power_unit"):
+        power.units(garbled)
+
+
+# LEAKAGE STATES
+def test_the_catalogue_states_cover_every_reachable_state_once():
+    states = power.leakage_states(catalogue.load(CELL))
+    assert len(states) == 12
+    for reset in (0, 1):
+        for clock in (0, 1):
+            for data in (0, 1):
+                for stored in ((0, 1) if reset else (0,)):
+                    levels = {"RESET_B": reset, "CLK": clock, "D": data, "Q": stored}
+                    assert power.state_of(states, levels, "t").outputs == {"Q": stored}
+    with pytest.raises(power.PowerError, match="0 leakage states"):
+        power.state_of(states, {"RESET_B": 0, "CLK": 0, "D": 0, "Q": 1}, "t")
+
+
+@pytest.mark.parametrize("state, words", [
+    ({"when": "RESET_B&&Q", "start": {"CLK": 0, "D": 0, "RESET_B": 1}}, "garbled"),
+    ({"when": "SET_B&!Q", "start": {"CLK": 0, "D": 0, "RESET_B": 1}}, "SET_B"),
+    ({"when": "RESET_B&Q", "start": {"CLK": 0, "D": 0, "RESET_B": 0}}, "does not allow"),
+    ({"when": "!RESET_B&!CLK", "start": {"CLK": 0, "D": 0, "RESET_B": 0}}, "open"),
+    ({"when": "!RESET_B&!Q", "start": {"CLK": 0, "D": 0}}, "start must give every input"),
+    ({"when": "RESET_B&!Q", "start": {"CLK": 0, "D": 0, "RESET_B": 0}, "prepare": ["Q=1"]}, "no input"),
+    ({"start": {"CLK": 0, "D": 0, "RESET_B": 0}}, "no when"),
+])
+def test_bad_state_names_the_cell_and_the_state(state, words):
+    with pytest.raises(power.PowerError) as error:
+        power.leakage_states(with_states([state]))
+    assert CELL in str(error.value) and words in str(error.value)
+    if "when" in state:
+        assert state["when"] in str(error.value)
+
+
+def test_state_given_twice_or_none_fails():
+    state = {"when": "!RESET_B&!Q", "start": {"CLK": 0, "D": 0, "RESET_B": 0}}
+    with pytest.raises(power.PowerError, match="twice"):
+        power.leakage_states(with_states([state, dict(state)]))
+    with pytest.raises(power.PowerError, match="no leakage states"):
+        power.leakage_states(with_states([]))
+
+
+# LEAKAGE READING
+def leakage_values(run, quarters=(12e-12, 12e-12), q_level=None):
+    values = {}
+    for point, _ in run.power.leakage_items:
+        for part, current in zip("ab", quarters):
+            values[f"{point.key}_vvpwr_{part}"] = -0.1 * current
+            values[f"{point.key}_vvpb_{part}"] = -0.9 * current
+        level = point.state.outputs["Q"] if q_level is None else q_level
+        values[f"{point.key}_q_max"] = level * VDD + 0.01
+        values[f"{point.key}_q_min"] = level * VDD - 0.01
+    return values
+
+
+@pytest.fixture
+def measured():
+    run = cell_run()
+    run.power.blocks()
+    return run
+
+
+def test_leakage_is_read_and_written_in_the_header_unit(measured):
+    measured.power.read_leakage(measured.power.leakage_items, leakage_values(measured, (12e-12, 12.1e-12)))
+    when = measured.power.states[0].when
+    assert measured.power.leakage[when].current_a == pytest.approx(12.05e-12)
+    assert measured.power.leakage_power(when) == pytest.approx(1.8 * 12.05e-12 / 1e-9)
+
+
+def test_cell_leakage_power_is_the_mean_of_the_states(measured):
+    values = leakage_values(measured)
+    first = measured.power.leakage_items[0][0].key
+    for part in "ab":
+        values[f"{first}_vvpb_{part}"] = -0.9 * 12e-12 - 24e-12     # one state at three times the others
+    measured.power.read_leakage(measured.power.leakage_items, values)
+    cell = model.Cell(CELL, 1.0, [], [])
+    measured.power.attach(cell)
+    assert len(cell.leakage_power) == 12
+    assert cell.cell_leakage_power == pytest.approx(1.8 * 14e-12 / 1e-9)
+
+
+@pytest.mark.parametrize("change, flat", [(0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)])
+def test_leakage_must_be_flat_over_the_window(measured, change, flat):
+    values = leakage_values(measured, (12e-12 * (1 + change / 2), 12e-12 * (1 - change / 2)))
+    if flat:
+        measured.power.read_leakage(measured.power.leakage_items, values)
+    else:
+        with pytest.raises(power.PowerError, match="still moves"):
+            measured.power.read_leakage(measured.power.leakage_items, values)
+
+
+@pytest.mark.parametrize("spread, flat", [(0.9e-15, True), (1.1e-15, False)])
+def test_small_leakage_may_move_by_a_femtoampere(measured, spread, flat):
+    values = leakage_values(measured, (20e-15 + spread / 2, 20e-15 - spread / 2))
+    if flat:
+        measured.power.read_leakage(measured.power.leakage_items, values)
+    else:
+        with pytest.raises(power.PowerError, match="still moves"):
+            measured.power.read_leakage(measured.power.leakage_items, values)
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda values, key: values.pop(f"{key}_vvpb_a"), "failed"),
+    (lambda values, key: values.update({f"{key}_vvpwr_b": None}), "failed"),
+    (lambda values, key: values.update({f"{key}_q_max": None}), "failed"),
+    (lambda values, key: values.update({f"{key}_q_max": 0.19}), "Q reaches"),          # just past 10 % of 1.8 V
+    (lambda values, key: values.update({f"{key}_vvpb_a": 1e-11, f"{key}_vvpb_b": 1e-11}), "flows back"),
+])
+def test_garbled_or_missing_leakage_measure_fails(measured, damage, words):
+    values = leakage_values(measured, q_level=0)
+    first = measured.power.leakage_items[0][0]
+    assert first.state.outputs == {"Q": 0}
+    values[f"{first.key}_q_max"] = 0.17
+    damage(values, first.key)
+    with pytest.raises(power.PowerError) as error:
+        measured.power.read_leakage(measured.power.leakage_items[:1], values)
+    assert words in str(error.value)
+    assert CELL in str(error.value) and first.state.when in str(error.value)
+
+
+def test_q_at_the_other_rail_than_the_when_fails(measured):
+    values = leakage_values(measured)
+    q_high = next(point for point, _ in measured.power.leakage_items if point.state.outputs == {"Q": 1})
+    values[f"{q_high.key}_q_min"] = 0.0
+    with pytest.raises(power.PowerError, match=f"{q_high.state.when}: Q reaches 0.000 V"):
+        measured.power.read_leakage(measured.power.leakage_items, values)
+
+
+def test_leakage_block_restores_the_options_after_every_run(measured):
+    for _, text in measured.power.leakage_items:
+        lines = text.splitlines()
+        assert lines[1] == f"option {power.LEAKAGE_OPTIONS}"
+        assert lines[-1] == f"option {power.DEFAULT_OPTIONS}"
+        assert sum(line.startswith("tran ") for line in lines) == 1
+    assert "gmin=1e-12" in power.DEFAULT_OPTIONS and "method=trap" in power.DEFAULT_OPTIONS
+    assert "gmin" not in deck.OPTIONS and "method" not in deck.OPTIONS
+
+
+# EDGE ENERGY
+def edge_values(point, charge, pre, end):
+    key = point.key
+    return {f"{key}_pre": pre, f"{key}_end": end, f"{key}_delay": 0.3e-9, f"{key}_slew": 0.05e-9,
+            f"{key}_vvpwr": charge, f"{key}_vvpb": 0.0}
+
+
+@pytest.fixture
+def leaky(measured):
+    measured.power.read_leakage(measured.power.leakage_items, leakage_values(measured, (10e-12, 10e-12)))
+    return measured
+
+
+def test_edge_energy_takes_the_load_charge_of_a_rise_only(leaky):
+    rise, fall = leaky.edges[0], leaky.edges[1]
+    load = 0.0166006
+    point, text = leaky.bench.edge_point(rise, 0.122474, load)
+    assert f"{point.key}_vvpwr integ i(vvpwr) from=" in text and f"{point.key}_vvpb integ i(vvpb)" in text
+    supply = -(0.04e-12 + load * 1e-12 * 1.79)
+    got, reason = leaky.bench.read_edge_point(point, edge_values(point, supply, 0.0, 1.79))
+    assert reason is None
+    expected = (0.04e-12 * VDD - 10e-12 * VDD * point.window * 1e-9) / 1e-12
+    assert got[2] == pytest.approx(expected, rel=1e-9)
+    point, _ = leaky.bench.edge_point(fall, 0.122474, load)
+    got, _ = leaky.bench.read_edge_point(point, edge_values(point, -0.03e-12, VDD, 0.01))
+    assert got[2] == pytest.approx((0.03e-12 * VDD - 10e-12 * VDD * point.window * 1e-9) / 1e-12, rel=1e-9)
+
+
+def test_edge_energy_with_a_failed_charge_fails_the_point(leaky):
+    point, _ = leaky.bench.edge_point(leaky.edges[0], 0.122474, 0.0166006)
+    values = edge_values(point, -1e-13, 0.0, 1.79)
+    values[f"{point.key}_vvpb"] = None
+    got, reason = leaky.bench.read_edge_point(point, values)
+    assert got is None and "vvpb" in reason
+    del values[f"{point.key}_vvpb"]
+    assert leaky.bench.read_edge_point(point, values)[0] is None
+
+
+def test_edge_energy_waits_for_the_leakage(measured):
+    point, _ = measured.bench.edge_point(measured.edges[0], 0.122474, 0.0166006)
+    got, reason = measured.bench.read_edge_point(point, edge_values(point, None, 0.0, 1.79))
+    assert reason is None and got[2] is None
+
+
+def test_edge_energy_subtracts_the_leakage_of_the_state_after_the_edge(leaky):
+    clear = leaky.edges[2]
+    after = [leaky.power.after_edge(clear, side)[0] for side in range(4)]
+    names = [power.state_of(leaky.power.states, levels, "t").when for levels in after]
+    assert names == ["!RESET_B&!CLK&D&!Q", "!RESET_B&!CLK&!D&!Q", "!RESET_B&CLK&D&!Q", "!RESET_B&CLK&!D&!Q"]
+    rise_levels, _ = leaky.power.after_edge(leaky.edges[0], 0)
+    assert power.state_of(leaky.power.states, rise_levels, "t").when == "RESET_B&CLK&D&Q"
+
+
+def test_largest_energy_over_side_states_in_both_orders():
+    low, high = (0.30, 0.05, 0.020), (0.29, 0.04, 0.025)
+    assert char.slowest([low, high]) == (0.30, 0.05, 0.025)
+    assert char.slowest([high, low]) == (0.30, 0.05, 0.025)
+    unread = (0.31, 0.04, None)
+    assert char.slowest([low, unread]) == (0.31, 0.05, None)
+    assert char.slowest([unread, low]) == (0.31, 0.05, None)
+
+
+# INPUT POWER
+def input_values(point, rise, fall, q=(0.01, 0.0)):
+    values = {f"{point.key}_q_max": q[0], f"{point.key}_q_min": q[1]}
+    for edge, charge in (("rise", rise), ("fall", fall)):
+        values[f"{point.key}_{edge}_vvpwr"] = charge
+        values[f"{point.key}_{edge}_vvpb"] = 0.0
+    return values
+
+
+def test_input_power_index_is_the_kits_own(leaky):
+    kit = kitlib.for_use(corners.load("typ"))
+    for pin in ("CLK", "D", "RESET_B"):
+        assert leaky.power.input_index[pin] == kit.power_index(CELL, pin, "rise_power")[0]
+    points = [point for point, _ in leaky.power.input_items if point.marker == "CLK"]
+    assert [point.slew for point in points] == leaky.power.input_index["CLK"]
+
+
+def test_input_energy_of_each_edge(leaky):
+    point, text = next(item for item in leaky.power.input_items if item[0].marker == "CLK")
+    assert [edge for edge, *_ in point.windows] == ["rise", "fall"]
+    got = leaky.power.read_input(point, input_values(point, -0.01e-12, -0.014e-12))
+    window = (point.windows[0][2] - point.windows[0][1]) * 1e-9
+    assert got["rise"] == pytest.approx((0.01e-12 * VDD - 10e-12 * VDD * window) / 1e-12, rel=1e-9)
+    assert got["fall"] > got["rise"]
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda values, key: values.pop(f"{key}_fall_vvpb"), "failed"),
+    (lambda values, key: values.update({f"{key}_rise_vvpwr": None}), "failed"),
+    (lambda values, key: values.update({f"{key}_q_min": None}), "level measure"),
+    (lambda values, key: values.update({f"{key}_q_max": 0.181}), "moves"),            # just past 10 % of 1.8 V
+])
+def test_input_power_with_a_garbled_measure_or_a_moving_output_fails(leaky, damage, words):
+    point, _ = leaky.power.input_items[0]
+    values = input_values(point, -0.01e-12, -0.014e-12)
+    damage(values, point.key)
+    with pytest.raises(power.PowerError) as error:
+        leaky.power.read_input(point, values)
+    assert words in str(error.value) and CELL in str(error.value) and point.marker in str(error.value)
+
+
+def test_input_power_just_inside_the_band(leaky):
+    point, _ = leaky.power.input_items[0]
+    assert leaky.power.read_input(point, input_values(point, -1e-14, -1e-14, (0.179, 0.0)))
+
+
+def test_missing_kit_input_table_names_the_pin(monkeypatch):
+    def refuse(self, cell, pin, kind, related_pin=None):
+        raise kitlib.KitError(f"no kit table for {cell} pin {pin} internal_power {kind}")
+    monkeypatch.setattr(kitlib.KitLib, "power_index", refuse)
+    with pytest.raises(kitlib.KitError, match="pin CLK internal_power"):
+        cell_run()
+
+
+# SECOND SIMULATIONS
+def written_library():
+    path = LIB_DIR / "typ.lib"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; build the library with 'jetlvf char' before the slow tests")
+    library = parse_liberty(path.read_text())
+    return [group for group in library.get_groups("cell") if group.args[0] == CELL][0]
+
+
+def text_value(value):
+    return getattr(value, "value", value)
+
+
+def floats(text):
+    return [float(item) for item in text_value(text).split(",")]
+
+
+def written_leakage(cell, when):
+    for group in cell.get_groups("leakage_power"):
+        if text_value(group["when"]) == when:
+            return float(group["value"])
+    pytest.fail(f"typ.lib has no leakage_power for {when}")
+
+
+def power_table(cell, pin, related_pin, kind):
+    pin_group = [group for group in cell.get_groups("pin") if group.args[0] == pin][0]
+    for group in pin_group.get_groups("internal_power"):
+        if text_value(group.get("related_pin")) == related_pin:
+            table = group.get_group(kind)
+            index_1 = floats(table["index_1"][0])
+            index_2 = floats(table["index_2"][0]) if "index_2" in table else None
+            return index_1, index_2, table.get_array("values")
+    pytest.fail(f"typ.lib has no {kind} on {pin} related to {related_pin}")
+
+
+def second_simulation(tmp_path, name, **fields):
+    use = corners.load("typ")
+    values = {"models": str(catalogue.kit_root() / char.MODELS), "section": use.section,
+              "netlist": str(char.netlist_path(CELL, "extracted")), "temp": use.temp, "vdd": use.vdd, **fields}
+    (tmp_path / "deck.sp").write_text(Template((CASES / name).read_text()).substitute(values))
+    (tmp_path / ".spiceinit").write_text(deck.SPICEINIT)
+    try:
+        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                                 env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    except FileNotFoundError:
+        pytest.fail("ngspice is not on PATH")
+    assert process.returncode == 0, process.stderr[-2000:]
+    errors = [line for line in (process.stdout + process.stderr).splitlines() if line.startswith("Error")]
+    assert errors == []
+    return use
+
+
+def energy_in_window(wave, start_ns, end_ns, vdd):
+    """Supply energy in pJ between two times, integrated from the written waveform."""
+    time, supply = wave[:, 0], -(wave[:, 3] + wave[:, 5])
+    inside = (time >= start_ns * 1e-9) & (time <= end_ns * 1e-9)
+    assert inside.sum() > 100
+    return np.trapezoid(supply[inside], time[inside]) * vdd * 1e12
+
+
+def pwl(*points):
+    return " ".join(f"{time}n {level}" for time, level in points)
+
+
+@pytest.mark.slow
+def test_leakage_against_an_operating_point(tmp_path):
+    """RESET_B, CLK and D low decide Q alone, so an op analysis gives the same state's supply current."""
+    cell = written_library()
+    use = second_simulation(tmp_path, "leakage_op.sp")
+    results = dict(line.split(" = ") for line in (tmp_path / "op.results").read_text().splitlines())
+    assert abs(float(results["q"])) < 0.01
+    second = use.vdd * float(results["supply"]) / 1e-9
+    written = written_leakage(cell, "!RESET_B&!CLK&!D&!Q")
+    assert written == pytest.approx(second, rel=0.03)
+
+
+@pytest.mark.slow
+def test_clk_to_q_energy_against_a_second_simulation(tmp_path):
+    """One capture that moves Q up and one that moves it down, each with a 20 ns window after its edge."""
+    cell = written_library()
+    slews, loads, rise_values = power_table(cell, "Q", "CLK", "rise_power")
+    fall_slews, fall_loads, fall_values = power_table(cell, "Q", "CLK", "fall_power")
+    i, j = 6, 4                     # slowest CLK, middle load, where rise and fall differ most
+    slew, load = slews[i], loads[j]
+    assert (fall_slews[i], fall_loads[j]) == (slew, load)
+    vdd = corners.load("typ").vdd
+    ramp = slew / 0.6
+    sharp = 0.0167
+
+    # Q RISES
+    clock = pwl((0, 0), (10, 0), (10 + ramp, vdd))
+    second_simulation(tmp_path, "power_clk.sp", d_pwl=pwl((0, vdd)), clk_pwl=clock, load=load,
+                      stop=40 + ramp)
+    wave = np.loadtxt(tmp_path / "wave.txt")
+    assert wave[-1, 1] > 0.99 * vdd
+    rise = energy_in_window(wave, 10, 30 + ramp, vdd) - load * vdd * vdd
+    rise -= written_leakage(cell, "RESET_B&CLK&D&Q") * 1e-9 * (20 + ramp) * 1e-9 * 1e12
+
+    # Q FALLS
+    clock = pwl((0, 0), (5, 0), (5 + sharp, vdd), (10, vdd), (10 + sharp, 0), (20, 0), (20 + ramp, vdd))
+    data = pwl((0, vdd), (12, vdd), (12 + sharp, 0))
+    second_simulation(tmp_path, "power_clk.sp", d_pwl=data, clk_pwl=clock, load=load, stop=50 + ramp)
+    wave = np.loadtxt(tmp_path / "wave.txt")
+    assert wave[-1, 1] < 0.01 * vdd
+    fall = energy_in_window(wave, 20, 40 + ramp, vdd)
+    fall -= written_leakage(cell, "RESET_B&CLK&!D&!Q") * 1e-9 * (20 + ramp) * 1e-9 * 1e12
+
+    written_rise, written_fall = rise_values[i][j], fall_values[i][j]
+    assert abs(rise - fall) > 0.05 * max(abs(rise), abs(fall))
+    assert written_rise == pytest.approx(rise, rel=0.05)
+    assert written_fall == pytest.approx(fall, rel=0.05)
+
+
+@pytest.mark.slow
+def test_clk_input_energy_against_a_second_simulation(tmp_path):
+    """CLK up and down with D low after the reset, so Q holds; 20 ns windows after each edge."""
+    cell = written_library()
+    slews, _, rise_values = power_table(cell, "CLK", None, "rise_power")
+    _, _, fall_values = power_table(cell, "CLK", None, "fall_power")
+    i = 3
+    slew = slews[i]
+    vdd = corners.load("typ").vdd
+    ramp = slew / 0.6
+    clock = pwl((0, 0), (10, 0), (10 + ramp, vdd), (40, vdd), (40 + ramp, 0))
+    second_simulation(tmp_path, "power_clk.sp", d_pwl=pwl((0, 0)), clk_pwl=clock, load=0.0005, stop=70 + ramp)
+    wave = np.loadtxt(tmp_path / "wave.txt")
+    assert np.abs(wave[:, 1]).max() < 0.01 * vdd
+    rise = energy_in_window(wave, 10, 30 + ramp, vdd)
+    fall = energy_in_window(wave, 40, 60 + ramp, vdd)
+    written_rise, written_fall = rise_values[0][i], fall_values[0][i]
+    assert abs(rise - fall) > 0.05 * max(abs(rise), abs(fall))
+    assert written_rise == pytest.approx(rise, rel=0.05)
+    assert written_fall == pytest.approx(fall, rel=0.05)
