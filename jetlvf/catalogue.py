@@ -56,6 +56,7 @@ class Entry:
     arcs: list[dict] = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)
     constraints: list[dict] = field(default_factory=list)
+    leakage: list[dict] = field(default_factory=list)     # static states: when, start, prepare
     source: Path | None = None
 
     def pin(self, name):
@@ -143,7 +144,8 @@ def load(name):
         entry = Entry(name=data["name"], ports=list(data["ports"]), pins=list(data["pin"]),
                       pg_pins=list(data["pg_pin"]), storage=data.get("storage"),
                       arcs=list(data.get("arc", [])), capacitance=dict(data.get("capacitance", {})),
-                      constraints=list(data.get("constraint", [])), source=path)
+                      constraints=list(data.get("constraint", [])), leakage=list(data.get("leakage", [])),
+                      source=path)
     except KeyError as error:
         raise CatalogueError(f"{name}: catalogue entry lacks {error.args[0]}") from None
     if entry.name != name:
