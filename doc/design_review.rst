@@ -24,12 +24,12 @@ Findings of the first review
      - A fixed 2 ns reference and 4 ns bracket fail dfrtp_4 setup at cold-40, and one failed point dropped the cell.
      - high
      - Reference after both ramps plus 2 ns, confirmed 2 ns earlier; outward doubling search; a failed point drops its arc only.
-     - Not built yet: ``plan:arc:sky130_fd_sc_hd__dfrtp_4/D/setup_rising`` and the other constraint rows (issue 3). A failed delay point already drops its arc only (``char.CellRun.cell``).
+     - ``tests/test_search.py`` runs the search loop of ``templates/search.sp`` in ngspice on made-up verdicts: an edge inside the first bracket, edges that one to four doublings reach, an edge just past the last doubling and a verdict that never changes (both fail), an unconfirmed reference and an inverted bracket (both fail). The CI run characterises every dfrtp_4 constraint table at cold-40 on the kit's own index, whose constrained slews reach 5 ns; a failed table leaves only its own arc out and stands in ``signoff/pending`` as a ``left:arc`` row.
    * - 3
      - Push-out has no edge to measure where the passing case keeps the output still (removal, ICG gating-off, latch setup).
      - high
      - A criterion per constraint kind.
-     - Not built yet: the constraint rows of ``signoff/pending`` (issue 3).
+     - The criterion table in ``doc/method.rst`` (push-out, and hold-off for removal with the slave node ``a_1283_21#``). ``tests/test_search.py`` runs the product's verdict lines on synthetic waveforms: a push-out 0.2 % past 10 % fails and 0.2 % inside passes, a later dip 5 mV past the 10 % band fails, an output that does not move fails, and a hold-off bump past the band fails. ``tests/test_disturb.py`` is the second simulation, a hand-written deck at the first grid point: at the written setup Q captures within 10 % of a long-setup reference and at 30 % short it is more than 10 % late, and at the written removal Q stays low while 30 % short it rises.
    * - 4
      - Sensitivity sigma read without the kit's size factors comes out 3 to 4 times low.
      - high
@@ -59,7 +59,7 @@ Findings of the first review
      - Constraint tables were never refined, yet are held to 5 % or 2 ps between points.
      - high
      - Centre-probe refinement applies to constraint tables.
-     - Not built yet: ``plan:gate:playback`` and the constraint rows (issue 3). The refinement itself is built for delay and transition tables.
+     - Constraint tables get centre probes and two rounds of refinement (``doc/method.rst``, Constraints), and the report lists the added points. The constraint playback gate (``jetlvf playback``, a CI stage at every use) searches each table again in a deck of its own at its validation point and fails CI past 5 % or 2 ps. The recovery table of dfrtp_4 at hot125 is the finding's own case.
    * - 10
      - The dlclkp_2 clock-inverter fault cannot be caught by CLK to GCLK.
      - high

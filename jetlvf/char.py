@@ -804,7 +804,10 @@ class CellRun:
             _, fine, fine_reason = got[(name, "study reference")]
             table = point.constraint
             if result is None or fine is None:
-                table.failed.append(f"constraint step study could not be judged ({reason or fine_reason})")
+                for other in self.constraints:
+                    if other.arc["timing_type"] == table.arc["timing_type"]:
+                        other.failed.append(f"the constraint step study of {name} could not be judged "
+                                            f"({reason or fine_reason})")
                 continue
             error = abs(result[0] - fine[0])
             limit = max(STUDY_AGREE_PCT / 100 * abs(fine[0]), STUDY_AGREE_PS * 1e-3)

@@ -28,7 +28,7 @@ STATUS = {
     1: "the reference run is disturbed",
     2: "the reference is not confirmed by a run 2 ns earlier within 0.5 %",
     3: "the bracket's early end passes and its late end fails",
-    4: "the bracket's ends never disagree after 4 doublings",
+    4: "the bracket's ends never disagree after its last doubling",
     5: "the run limit was reached before the bracket closed",
 }
 
@@ -178,16 +178,22 @@ class SearchBench:
         return events, time_ns, searched
 
     def text(self, constraint, x, y, centre, key, label, step=STEP_NS, resolution=RESOLUTION_PS, halfwidth=None):
-        """Control lines of one search; 'centre' is a number in ns or the name of a vector in s."""
+        """Control lines of one search; 'centre' is a number in ns or the name of a vector in s.
+
+        A search with a narrower first half-width than the architecture's gets the doublings that
+        take it as far out as the architecture's last one.
+        """
         events, base, searched = self.layout(constraint, x, y)
         (pin_1, level_1, ramp_1, lead_1), (pin_2, level_2, ramp_2, lead_2) = searched
         floor = -1.0
         if pin_1 == pin_2:
             floor = seconds_value(ramp_1 - lead_1 + lead_2)
-        width = ramp_1 + ramp_2 + MARGIN_NS if halfwidth is None else halfwidth
+        widest = ramp_1 + ramp_2 + MARGIN_NS
+        width = widest if halfwidth is None else halfwidth
+        doublings = DOUBLINGS + max(0, math.ceil(math.log2(widest / width)))
         reference = ramp_1 + ramp_2 + REFERENCE_GAP_NS
-        span = 2 * width * 2 ** DOUBLINGS * 1e3 / resolution
-        runs = 2 + 2 + DOUBLINGS + math.ceil(math.log2(span)) + 2
+        span = 2 * width * 2 ** doublings * 1e3 / resolution
+        runs = 2 + 2 + doublings + math.ceil(math.log2(span)) + 2
         step_text = seconds(step)
         fields = {
             "label": label, "key": key,
@@ -199,7 +205,7 @@ class SearchBench:
             "ramp1": repr(seconds_value(ramp_1)), "ramp2": repr(seconds_value(ramp_2)),
             "tail": repr(seconds_value(self.tail())), "step": step_text,
             "agree": repr(AGREE), "pushout": repr(PUSH_OUT), "resolution": repr(resolution * 1e-12),
-            "doublings": str(DOUBLINGS), "runs": str(runs),
+            "doublings": str(doublings), "runs": str(runs),
             "run": self.run_text(constraint, events, searched, key, step_text),
         }
         return template("search.sp").substitute(fields)

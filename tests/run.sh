@@ -79,7 +79,7 @@ stage paths paths
 stage mapping mapping
 stage slow-tests python3 -m pytest -q -m slow
 stage signoff signoff_run
-stage pending python3 -m jetlvf.pending signoff/pending
+stage pending python3 -m jetlvf.pending signoff/pending --reports build/lib/typ.report.json build/lib/hot125.report.json build/lib/cold-40.report.json
 
 if [ ${#failed[@]} -gt 0 ]; then
     echo "CI failed stages: ${failed[*]}"

@@ -51,3 +51,52 @@ def test_chunks_keep_every_search_once():
     items = list(range(19))
     parts = constraint.chunks(items, 8)
     assert [len(part) for part in parts] == [8, 8, 3] and sum(parts, []) == items
+
+
+class FakeBench:
+    class use:
+        vdd = 1.8
+
+    class thresholds:
+        input_rise = input_fall = output_rise = output_fall = 50.0
+
+    class entry:
+        inputs = ["CLK", "D", "RESET_B"]
+        outputs = ["Q"]
+
+    quiet = 0.6
+    first_load = 0.0005
+
+    def dwell(self, load):
+        return 1.3
+
+    def sharp(self):
+        return 0.0167
+
+    def ramp(self, slew, edge="rise"):
+        return slew / 0.6
+
+
+def setup_table():
+    return constraint.Constraint("cell", {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising"},
+                                 "rise_constraint", "push_out", {"CLK": 0, "D": 0, "RESET_B": 0}, ["RESET_B=1"],
+                                 ("D", 1), ("CLK", 1), ("Q", 1), 2, [], [0.01, 0.5, 1.5], [0.01, 0.5, 1.5])
+
+
+def field(text, name):
+    for line in text.splitlines():
+        if line.startswith(f"let {name} = "):
+            return line.split("= ", 1)[1]
+    raise AssertionError(f"no {name} in the search text")
+
+
+@pytest.mark.parametrize("halfwidth", [None, 0.02, 0.002])
+def test_a_narrow_start_reaches_the_architectures_last_doubling(halfwidth):
+    search = constraint.SearchBench(FakeBench())
+    text = search.text(setup_table(), 1.5, 0.5, 0.1, "k", "test", halfwidth=halfwidth)
+    widest = 1.5 / 0.6 + 0.5 / 0.6 + constraint.MARGIN_NS
+    width = float(field(text, "s_width")) * 1e9
+    doublings = int(text.split("if s_doublings ge ", 1)[1].split()[0])
+    assert width == pytest.approx(widest if halfwidth is None else halfwidth)
+    assert width * 2 ** doublings >= widest * 2 ** constraint.DOUBLINGS * (1 - 1e-5)   # six digits in the text
+    assert width * 2 ** (doublings - 1) < widest * 2 ** constraint.DOUBLINGS
