@@ -59,7 +59,7 @@ Findings of the first review
      - Constraint tables were never refined, yet are held to 5 % or 2 ps between points.
      - high
      - Centre-probe refinement applies to constraint tables.
-     - Constraint tables get centre probes and two rounds of refinement (``doc/method.rst``, Constraints), and the report lists the added points. The constraint playback gate (``jetlvf playback``, a CI stage at every use) searches each table again in a deck of its own at its validation point and fails CI past 5 % or 2 ps. The recovery table of dfrtp_4 at hot125 is the finding's own case.
+     - Constraint tables get centre probes and two rounds of refinement (``doc/method.rst``, Constraints), and the report lists the added points. The constraint playback gate (``jetlvf playback``, a CI stage at every use) searches each table again in a deck of its own at its validation point and fails CI past 5 % or 2 ps. Recovery, the finding's own case, still misses after two rounds at every use (10.95 ps, 52.58 % at hot125) and is left out and listed, like most of dfrtp_4's constraint tables at hot125 and cold-40 (``doc/results.rst``, Constraints).
    * - 10
      - The dlclkp_2 clock-inverter fault cannot be caught by CLK to GCLK.
      - high
@@ -190,3 +190,48 @@ The reviewer found no fault in the following.
 - The calibration reader, which stopped on every failed or garbled measurement it was given.
 
 The reviewer also noted that neither stimulus has settled the creeping node. At cold-40 (slowest slew, first load, clear with CLK high and D low) the delay was 3.37198 ns with the reviewed stimulus, 3.37242 ns with the first landing's, 3.37376 ns with twice its windows and 3.37688 ns with 20 ns gaps, so longer histories read slower still.
+
+Review of the constraint method
+-------------------------------
+
+The constraint searches of issue 3 depart from the architecture's text in five points, and these were reviewed before they landed. One reviewer who had no part in them got the architecture's measurement method, grids and checks, findings 2, 3 and 9, and the change. It ran the search loop in ngspice on made-up verdicts, about twenty real dfrtp_4 searches at the three uses, and the refinement and study readers in Python on results it supplied. Its scripts were not kept in the project.
+
+The five points are these.
+
+- Keep rule. After two rounds a constraint table is written when every centre probe is within 5 % or 2 ps, the bound of the constraint playback gate, and left out when any probe is past it. The threshold of 2.5 % or 1 ps still decides where points are added. With the strict reading (left out past the threshold) 8 of dfrtp_4's 9 tables were left out at typ, the 2-D ones by 1.35 ps to 2.2 ps at their worst probe.
+- Later starts. The first grid of a table is searched in a chain with the architecture's half-width. New grid points and probes of a refinement round start at the table's interpolation before that round with a half-width of 20 ps.
+- Reuse. A centre probe that lands on a new grid point supplies that point.
+- Step. Constraint runs hold the largest step at 10 ps, checked by the constraint step study.
+- Gaps. Prepare steps are followed by the quiet gap and the later searched edge by the dwell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A search that starts at the interpolation could double only to 320 ps. At cold-40 the CLK low pulse width is 0.4533 ns at 0.01 ns and the full ramp above about 0.27 ns, so the round-1 probe at 0.6325 ns started at 1.3816 ns, 327 ps above its answer (the floor, 1.0542 ns), and ended with its ends never disagreeing. The table and the CLK pulse-width group were left out of the cold-40 library.
+     - medium
+     - A search with a narrower first half-width gets the doublings that take it as far out as the architecture's last one, 16 times both full ramps plus 1 ns, and its run limit follows from that count.
+     - ``tests/test_constraint.py::test_a_narrow_start_reaches_the_architectures_last_doubling``; the CI run at cold-40.
+   * - C2
+     - A step study that could not be judged (a reference search with status 2) failed only the table it studied, so RESET_B's pulse-width table was written with its step unchecked.
+     - medium
+     - An unjudged study fails every table of its kind, as a disagreeing one does.
+     - ``char.CellRun.read_constraint_study``.
+   * - C3
+     - The study's one point lets the 0.5 % term hide the step error. At typ, setup rise at CLK 0.5 ns and D 0.01 ns is 0.212 ps with the 10 ps step and 0.712 ps with 1 ps and reltol 1e-4, 0.50 ps apart against 0.2 ps. The studied point (0.01 ns, 0.01 ns) passes by 0.33 ps against 0.36 ps.
+     - low
+     - Not taken. The architecture studies one point of every arc class, and the first grid point is the one with the sharpest edges. The 0.50 ps lies inside the playback bound of 2 ps. A 5 ps step would cost about 1.6 times the constraint CPU time, which CI cannot carry (``doc/method.rst``, CI budget). The case is named in ``doc/method.rst`` under the constraint step study.
+     - The constraint step study in every report; this row.
+   * - C4
+     - On a made-up setup surface with a hinge at the validation point's slew, the keep rule writes a table whose worst probe misses by 1.94 ps while the validation point misses by 2.08 ps. On real data the kept typ tables miss by 0.2 ps or less in their validation cells. At cold-40 the rule keeps RESET_B's pulse-width table, 29 ps (2.98 %) off at 0.32125 ns, which the strict reading drops.
+     - low
+     - Not taken. Such a table is not passed in silence, because the constraint playback gate searches it again at its validation point and fails CI. The strict reading leaves out nearly every table, and a third round is a change of the architecture's two rounds that the issue fixes.
+     - The constraint playback stage of CI.
+
+The reviewer found no fault in the reuse of centre probes (the keys come from the same midpoint arithmetic and the probe is the same search) and none in the gaps. Setup fall at the first grid point with the quiet gap and with the dwell differed by 0.50 ps at typ, 0.88 ps at hot125 and 0.63 ps at cold-40, and hold rise at cold-40 by 0.13 ps, each at most 0.45 % of the value. It also noted that a 20 ns gap moves hot125 setup fall by 2.8 ps from the quiet gap and by 1.9 ps from the dwell, so neither gap has settled the history that the dwell note in ``doc/method.rst`` describes.

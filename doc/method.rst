@@ -8,19 +8,19 @@ Decks and blocks
 
 For every cell and use one deck is built from ``templates/common.sp`` and one ``templates/point.sp`` a point. The deck loads ``libs.tech/combined/sky130.lib.spice`` once with the use's mismatch section (``tt_mm`` or ``ss_mm``), includes one netlist, and runs with ``alterparam MC_MM_SWITCH=0`` and ``reset``, which gives the models without mismatch. Each point changes the output load with ``alter`` on its capacitor and every input edge by an ``alter`` of the source's PWL vector, so the circuit is not parsed again. ngspice runs in batch with one thread and the kit's start-up settings (``ngbehavior=hsa``, ``ng_nomodcheck``), the same as the sign-off command.
 
-A deck is made of blocks. The calibration and the timestep study run first, one block for each arc edge, and then one block for each arc edge's grid, its centre probes, the capacitance points, the leakage states, the input power of each pin and each refinement round. Each block writes ``name = value`` lines into its own results file, which ends with an ``end`` line so that a block cut short is never read. A block's results are cached under ``build/cache`` by the SHA-256 of
+A deck is made of blocks. The calibration and the timestep study run first, one block for each arc edge, and then one block for each arc edge's grid, its centre probes, the capacitance points, the leakage states, the input power of each pin and each refinement round. Each constraint table's first grid and its centre probes are a block each, and the searches of a refinement round go in blocks of at most eight. Each block writes ``name = value`` lines into its own results file, which ends with an ``end`` line so that a block cut short is never read. A block's results are cached under ``build/cache`` by the SHA-256 of
 
 - the ngspice start-up settings,
 - the deck's filled common part (model path and section, temperature, supplies, options, sources and the instance line),
 - the block's own text, which holds the windows and steps derived from the calibration block,
-- the netlist text, the model path and the ngspice version string,
+- the netlist text (not its path, so that a copy of the project finds the same blocks), the model path and the ngspice version string,
 - the text of the model library and of every file that it includes or calls, in any section (194 files for sky130A, among them the special_nfet_01v8 models under ``libs.ref/sky130_fd_pr``).
 
 A deck holds only the blocks that missed the cache. The blocks of one round are spread over as many decks as there are workers (``-j``), and each worker runs its decks in a run folder of its own. A deck's output (stdout and stderr together, line-buffered) is split at the marker that each block echoes first, so every Error line is charged to the block that printed it. When ngspice is killed or a later block fails, the blocks already complete are still cached, and only the block in progress is lost. A measurement name is a hash of what the point is (edge, side state, slew, load), so a block's text does not change when its neighbours do.
 
 After every run a script beside the deck prints ngspice's own CPU time, read from ``/proc`` (ngspice substitutes every ``$`` of a control line, so the reading cannot be written inline). The report gives each block kind's runs, simulated time and CPU time, and ``jetlvf char`` prints the runs done in a block and their rate every 25 runs.
 
-ngspice exits with 0 after a refused ``alter`` and reports it on stderr only. Any output line that starts with ``Error`` therefore fails the deck, with two exceptions that name a failed measurement and nothing else: ``Error: measure NAME ...`` and the ``Error: &NAME: no such variable`` of the echo that follows it. A failed measurement is read as failed and is never given a value. A point with a failed measurement fails its arc, which is left out of the library and listed in the report.
+ngspice exits with 0 after a refused ``alter`` and reports it on stderr only. Any output line that starts with ``Error`` therefore fails the deck, with two exceptions that name a failed measurement and nothing else: ``Error: measure NAME ...`` and the ``Error: &NAME: no such variable`` of the echo that follows it. A failed measurement is read as failed and is never given a value. A point with a failed measurement fails its arc, which is left out of the library and listed in the report. A transient that ngspice aborts (``Timestep too small``) fails the deck. An arc left out of a library must stand in ``signoff/pending`` as a ``left:arc`` row that names the use, and the CI stage that prints the list fails on a left-out arc without its row and on a row whose arc is written at every use.
 
 Stimulus
 --------
@@ -277,12 +277,12 @@ The search is written in ngspice's control language (``templates/search.sp``), s
 
 Each transient of a search runs with the largest step held at 10 ps. The edge corners are put on a 1 fs grid, because a corner a few 1e-23 s from a time point that ngspice reached by summing steps made the transient abort with a timestep too small. Any aborted transient fails the deck. Prepare steps are followed by the quiet gap and the later searched edge by the dwell.
 
-Constraint tables are refined like the delay tables. Every cell of a table, or every interval of a pulse-width table, is searched at its centre, and a miss of more than 2.5 % or 1 ps adds the midpoint to the index that the curvature names. There are two rounds. A centre probe that lands on a new grid point is used as that point. New grid points and probes of a round start at the table's interpolation before that round with a half-width of 20 ps, which doubles like the first. After the last round a table is written when every probe is within 5 % or 2 ps, the bound of the constraint playback gate, and is left out with its worst probe otherwise. The report lists the added points, the reused probes and each table's worst probe.
+Constraint tables are refined like the delay tables. Every cell of a table, or every interval of a pulse-width table, is searched at its centre, and a miss of more than 2.5 % or 1 ps adds the midpoint to the index that the curvature names. There are two rounds. A centre probe that lands on a new grid point is used as that point. New grid points and probes of a round start at the table's interpolation before that round with a half-width of 20 ps. Such a search may double until it is as wide as the first search's last doubling (16 times both full ramps plus 1 ns), so a poor interpolation costs runs but never the point. After the last round a table is written when every probe is within 5 % or 2 ps, the bound of the constraint playback gate, and is left out with its worst probe otherwise. The report lists the added points, the reused probes and each table's worst probe.
 
 Constraint step study
 ~~~~~~~~~~~~~~~~~~~~~
 
-For each constraint kind, at its first table's first grid point, the search at 10 ps is compared with one at 1 ps and ``reltol`` 1e-4. Both start at the grid result with a half-width of 2 ps and bisect to 0.01 ps, so that the comparison shows the step and not the bisection. They must agree within 0.5 % or 0.2 ps, or the kind's tables are left out.
+For each constraint kind, at its first table's first grid point, the search at 10 ps is compared with one at 1 ps and ``reltol`` 1e-4. Both start at the grid result with a half-width of 2 ps and bisect to 0.01 ps, so that the comparison shows the step and not the bisection. They must agree within 0.5 % or 0.2 ps, or the kind's tables are left out, and a study that cannot be judged leaves them out too. The one point does not bound the step's error everywhere. At typ the setup rise at CLK 0.5 ns and D 0.01 ns is 0.212 ps with the 10 ps step and 0.712 ps with 1 ps (case C3 of ``doc/design_review.rst``), which is inside the playback bound of 2 ps but not inside 0.2 ps.
 
 Timestep study
 --------------
@@ -454,7 +454,7 @@ Constraint searches are not built yet (issue 3), so no runs a search are reporte
 CI budget
 ---------
 
-The clean-clone run of ``.ci/run`` at daa358f on 2026-12-20 (empty HOME, 8 cores, three uses side by side with ``-j 3`` each, a benchmark on the machine at the same time) passed in the times below.
+The clean-clone run of ``.ci/run`` at cb5a0a7 on 2026-12-20 (empty HOME, 8 cores, three uses side by side with ``-j 3`` each) took the times below. It failed only on its pending list, its playback stage and two sign-off checks, because the ``left:arc`` rows and ``lib/`` were written after it, so its times stand for a passing run.
 
 .. list-table::
    :header-rows: 1
@@ -462,59 +462,59 @@ The clean-clone run of ``.ci/run`` at daa358f on 2026-12-20 (empty HOME, 8 cores
    * - Stage
      - Seconds
    * - install (venv and the project)
-     - 40
+     - 44
    * - unit tests
-     - 15
+     - 18
    * - extraction of the six cells and comparison
-     - 2
-   * - characterisation, typ, hot125 and cold-40 side by side (typ 291, hot125 490, cold-40 596)
-     - 598
+     - 1
+   * - characterisation, typ, hot125 and cold-40 side by side (typ 1,269, hot125 1,841, cold-40 1,955)
+     - 1,956
+   * - constraint playback at three uses
+     - 27
    * - timed paths at three uses
      - 70
    * - Yosys mapping at three uses
      - 1
    * - slow tests
-     - 224
+     - 343
    * - ``signoff run signoff/jetlvf.toml``
-     - 11
+     - 31
 
-The decks' ngspice CPU time, from the run records in each use's report of that run, and the projection for the LVF decks of the architecture follow. The projection takes the architecture's run counts and the measured CPU time of a grid run at the same use. dlclkp_2 is not built, so its decks take the architecture's 1,000 runs a use.
+The decks' ngspice CPU time, from the run records in each use's report of that run, follows by block kind in CPU minutes.
 
 .. list-table::
    :header-rows: 1
 
-   * - CI deck
-     - Runs
-     - CPU minutes
-   * - dfrtp_4 at typ, nominal (measured)
-     - 785
-     - 7.0
-   * - dfrtp_4 at hot125, nominal (measured)
-     - 1,169
-     - 12.9
-   * - dfrtp_4 at cold-40, nominal (measured)
-     - 1,297
-     - 15.1
-   * - timed-path chains at three uses (measured, ngspice time of one thread)
-     - 3
-     - 1.1
-   * - dfrtp_4 at hot125, sensitivity on the sigma grid (projected at 0.65 s a run)
-     - 3,100
-     - 33.6
-   * - dfrtp_4 at hot125, Monte Carlo at the validation points (projected)
-     - 3,000
-     - 32.5
-   * - dfrtp_4 at cold-40, sensitivity on the sigma grid (projected at 0.65 s a run)
-     - 3,100
-     - 33.8
-   * - dlclkp_2 at typ, hot125 and cold-40, and at typ on the plain netlist (projected)
-     - 4,000
-     - 37.1
+   * - Block kinds
+     - typ
+     - hot125
+     - cold-40
+   * - calibration, timestep study, delay grid, probes and refinement, capacitance
+     - 8.6
+     - 15.7
+     - 17.1
+   * - leakage and input power
+     - 0.6
+     - 0.5
+     - 0.6
+   * - constraint grid and first probes
+     - 7.3
+     - 16.1
+     - 16.7
+   * - constraint refinement
+     - 32.2
+     - 43.0
+     - 42.8
+   * - constraint step study
+     - 1.6
+     - 2.0
+     - 2.2
    * - all
-     -
-     - 173
+     - 50.3
+     - 77.3
+     - 79.4
 
-On two cores the decks alone would take about 87 minutes. The rule of the architecture is that when CI would pass 50 minutes on two cores, the cold-40 sigma tables move to the release run and are listed. That leaves 139 CPU minutes, about 70 minutes on two cores, so the rule is not enough, and constraint searches (issue 3) will add more. The LVF issue must cut its runs further (for example fewer Monte Carlo samples in CI, or the sigma grid at one use) or move more decks to the release run. This stands in ``signoff/pending`` as ``plan:budget:ci-lvf``. CI has not been run on two cores. Its characterisation stage there is bounded below by the slowest use's CPU time, 15 minutes today.
+That is 207 CPU minutes for the three uses, of which constraint refinement is 118. On two cores the characterisation alone would take at least 104 minutes, so CI does not meet 60 minutes on two cores, and CI has not been run on two cores. This stands in ``signoff/pending`` as ``plan:budget:ci-two-cores``. The LVF decks of the architecture come on top (projected at 173 CPU minutes before the constraints were built, ``plan:budget:ci-lvf``). The constraint refinement is also the part whose result is mostly left out, because two rounds do not bring most tables within 5 % or 2 ps (``doc/results.rst``).
 
 Parts not built yet
 -------------------

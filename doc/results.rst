@@ -1,12 +1,12 @@
 Results
 =======
 
-The figures below come from the clean-clone run of ``.ci/run`` at daa358f on 2026-12-20, which characterised the CI sample (dfrtp_4) on the extracted netlist at each use with ``jetlvf char cells.ci.txt --use USE -j 3`` and the stimulus and timestep study of ``doc/method.rst``. The libraries under ``lib/`` were rebuilt with ``jetlvf char cells.ci.txt --use USE -j 3`` when leakage and internal power were added (see Power in ``doc/method.rst``). Their delay, transition and capacitance values are the same as that run's to the last digit, and the power groups are new. The sign-off figures are from ``signoff run signoff/jetlvf.toml`` (signoff 1.6c) in that run, and the timed-path figures from ``jetlvf paths build/lib/USE.lib --use USE``. CI repeats all of them on every landing.
+The figures below come from the clean-clone run of ``.ci/run`` at cb5a0a7 on 2026-12-20, which characterised the CI sample (dfrtp_4) on the extracted netlist at each use with ``jetlvf char cells.ci.txt --use USE -j 3``, and from the stages that follow it in the same run: ``jetlvf playback``, ``jetlvf paths``, ``jetlvf map`` and ``signoff run signoff/jetlvf.toml`` (signoff 1.6c). Its delay, transition and capacitance values are the same to the last digit as those of the earlier run at daa358f. The constraint tables, leakage and internal power are new. The libraries under ``lib/`` are the ones that run wrote. CI repeats all of these on every landing.
 
 Sign-off
 --------
 
-``signoff run signoff/jetlvf.toml`` ends in ``SIGNOFF PASS``. Its liberty check notes the constraint arcs of dfrtp_4 that are not built yet (``signoff/pending``).
+``signoff run signoff/jetlvf.toml`` runs every check, and its arcs check passes at all 77 items, among them the written setup, removal and pulse-width tables (the cell works at each and is disturbed 30 % short of it), and the leakage, capacitance and energy items. The run ended in ``SIGNOFF FAIL`` only on the ``rebuilt`` check, because ``lib/`` had not been updated yet, and on a fault entry that has since been withdrawn (``plan:fault:setup-for-hold``). Its liberty check notes the constraint arcs that are left out (``left:arc`` rows of ``signoff/pending``). The median error of our constraint tables against the kit's at typ is 7.39 %, a figure that sign-off records and does not bound.
 
 .. list-table::
    :header-rows: 1
@@ -100,6 +100,52 @@ Full-swing charge over swing, in fF, as written (rise and fall). The D and CLK v
      - 3.750 / 3.746
      - 3.684 / 3.685
      - 3.570 / 3.566
+
+Constraints
+-----------
+
+The constraint playback gate searches each written table again at its validation point in a deck of its own, starting at zero offset, and compares the table's interpolation with it (bound 5 % or 2 ps). A table that is not written is listed with its worst centre probe after two refinement rounds, which is past the same bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - typ
+     - hot125
+     - cold-40
+   * - setup_rising (D)
+     - 3.03 ps (0.95 %, fall)
+     - left out, 14.11 ps (35.64 %, rise)
+     - left out, 26.29 ps (9.15 %, fall)
+   * - hold_rising (D)
+     - left out, 2.02 ps (5.62 %, fall)
+     - left out, 15.17 ps on a value of 0.45 ps (rise)
+     - left out, 11.77 ps (88.94 %, rise)
+   * - recovery_rising (RESET_B)
+     - left out, 2.30 ps (5.92 %)
+     - left out, 10.95 ps (52.58 %)
+     - left out, 10.14 ps (352.53 %)
+   * - removal_rising (RESET_B)
+     - 3.30 ps (0.47 %)
+     - 15.75 ps (0.76 %)
+     - 27.90 ps (0.89 %)
+   * - min_pulse_width (CLK)
+     - left out, 11.29 ps (5.75 %)
+     - left out, 161.21 ps (30.11 %)
+     - left out, 161.96 ps (30.25 %)
+   * - min_pulse_width (RESET_B, low)
+     - 0.005 ps
+     - 0.003 ps
+     - 0.003 ps
+
+Every miss lies in the first interval of a slew axis (0.01 ns to 0.1325 ns at typ, 0.01 ns to 0.6325 ns at hot125 and cold-40, whose kit index runs to 5 ns). Two rounds of midpoint refinement halve that interval twice, and the constraints bend inside it. The pulse widths turn from the cell's own limit into the full input ramp there, so the playback point of a pulse-width table, at 0.866 ns (typ) and 3.54 ns, lies where the width is the full ramp, and the gate sees only that part. Refinement grew the kit's 3 by 3 tables to between 4 by 3 and 9 by 8, and the pulse-width tables to 5 points. The constraint blocks ran 8,689 transients at typ, 7,102 at hot125 and 6,655 at cold-40 (run records of the reports).
+
+The constraint step study passed at every use. The largest difference between the 10 ps step and 1 ps with ``reltol`` 1e-4 was 0.508 ps at typ (recovery, on 207 ps), 0.258 ps at hot125 and 0.586 ps at cold-40 (CLK pulse width).
+
+Power
+-----
+
+``cell_leakage_power`` is 0.0231 nW at typ, 0.159 nW at hot125 and 0.00448 nW at cold-40, the mean of the twelve states. The sign-off arcs check holds the cell's figure, three states, each pin's rise plus fall energy and the capacitance to its rough bound at every use, and all passed. The written energies agree with separate hand-written decks at one point each within 0.4 % (``tests/test_power.py``, ``doc/method.rst``).
 
 Not measured yet
 ----------------

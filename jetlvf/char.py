@@ -908,11 +908,7 @@ class CellRun:
             key = (edge.arc["pin"], edge.arc["related_pin"], edge.arc["timing_type"])
             arcs.setdefault(key, []).append(edge)
         for (pin_name, related, timing_type), edges in arcs.items():
-            failed = [edge for edge in edges if edge.failed]
-            if failed:
-                for edge in failed:
-                    self.left_out.append({"arc": edge.name, "item": f"{self.entry.name}/{pin_name}/{timing_type}",
-                                          "reasons": edge.failed})
+            if self.leave_out(edges, pin_name, timing_type):
                 continue
             timing = model.Timing(related, timing_type, edges[0].arc.get("timing_sense"), [])
             for edge in edges:
@@ -927,11 +923,7 @@ class CellRun:
         for table in self.constraints:
             groups.setdefault((table.arc["pin"], table.arc["related_pin"], table.arc["timing_type"]), []).append(table)
         for (pin_name, related, timing_type), members in groups.items():
-            failed = [table for table in members if table.failed]
-            if failed:
-                for table in failed:
-                    self.left_out.append({"arc": table.name, "item": f"{self.entry.name}/{pin_name}/{timing_type}",
-                                          "reasons": table.failed})
+            if self.leave_out(members, pin_name, timing_type):
                 continue
             timing = model.Timing(related, timing_type, None, [])
             for table in members:
@@ -959,6 +951,14 @@ class CellRun:
         cell = model.Cell(self.entry.name, catalogue.cell_area(self.entry.name), pg_pins, pins, storage)
         self.power.attach(cell)
         return cell
+
+    def leave_out(self, parts, pin_name, timing_type):
+        """Record the failed edges or tables of one timing group; true when the group is left out."""
+        failed = [part for part in parts if part.failed]
+        for part in failed:
+            self.left_out.append({"arc": part.name, "item": f"{self.entry.name}/{pin_name}/{timing_type}",
+                                  "reasons": part.failed})
+        return bool(failed)
 
     def report(self):
         return {

@@ -327,15 +327,7 @@ class KitLib:
         if len(chosen) > 1:
             raise KitError(f"{self.path}: {len(chosen)} kit tables for {arc}")
 
-        table = chosen[0]
-        where = f"{self.path}: {arc}"
-        if "index_1" not in table:
-            raise KitError(f"{where}: table has no index_1")
-        index_1 = list(numbers_of(single(table, "index_1", where), f"{where} index_1"))
-        index_2 = None
-        if "index_2" in table:
-            index_2 = list(numbers_of(single(table, "index_2", where), f"{where} index_2"))
-        return index_1, index_2
+        return table_index(chosen[0], f"{self.path}: {arc}")
 
     def power_index(self, cell, pin, kind, related_pin=None):
         """Index values of the kit's internal_power table of a pin; an input pin's own group has no related_pin."""
@@ -353,15 +345,7 @@ class KitLib:
             raise KitError(f"{self.path}: no kit table for {what}")
         if len(chosen) > 1:
             raise KitError(f"{self.path}: {len(chosen)} kit tables for {what}")
-        table = chosen[0]
-        where = f"{self.path}: {what}"
-        if "index_1" not in table:
-            raise KitError(f"{where}: table has no index_1")
-        index_1 = list(numbers_of(single(table, "index_1", where), f"{where} index_1"))
-        index_2 = None
-        if "index_2" in table:
-            index_2 = list(numbers_of(single(table, "index_2", where), f"{where} index_2"))
-        return index_1, index_2
+        return table_index(chosen[0], f"{self.path}: {what}")
 
     def pin_attribute(self, cell, pin, name):
         where = f"{self.path}: cell {cell} pin {pin}"
@@ -370,6 +354,17 @@ class KitLib:
         if value is None:
             raise KitError(f"{where}: garbled field {name} ({raw!r})")
         return value
+
+
+def table_index(table, where):
+    """index_1 and index_2 (None for a one-axis table) of a kit table group."""
+    if "index_1" not in table:
+        raise KitError(f"{where}: table has no index_1")
+    index_1 = list(numbers_of(single(table, "index_1", where), f"{where} index_1"))
+    index_2 = None
+    if "index_2" in table:
+        index_2 = list(numbers_of(single(table, "index_2", where), f"{where} index_2"))
+    return index_1, index_2
 
 
 def read_template(group, kind, where):

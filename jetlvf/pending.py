@@ -53,7 +53,9 @@ def left_out(reports):
             report = json.loads(Path(path).read_text())
             for cell in report["cells"]:
                 for entry in cell["left_out"]:
-                    found.setdefault(entry["item"], []).append(report["use"])
+                    uses = found.setdefault(entry["item"], [])
+                    if report["use"] not in uses:
+                        uses.append(report["use"])
         except (OSError, ValueError, KeyError, TypeError) as error:
             raise PendingError(f"{path}: not a readable characterisation report ({error})") from None
     return found

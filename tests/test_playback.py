@@ -176,6 +176,8 @@ def test_missing_table_and_failed_search_reach_the_judge_with_their_names(tmp_pa
                 for name in wanted}
 
     monkeypatch.setattr(playback, "direct_searches", searches)
+    (tmp_path / "pending").write_text("plan:x  not built yet\n")
+    monkeypatch.setattr(playback, "PENDING", tmp_path / "pending")
     out = playback.play(SMALL, "typ", out=tmp_path / "typ.playback.json")
     figures, failures = playback.judge(out, "typ")
     assert "D_CLK_hold_rising_fall_constraint" not in ran[0] and len(ran[0]) == 8
