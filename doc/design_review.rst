@@ -194,7 +194,7 @@ The reviewer also noted that neither stimulus has settled the creeping node. At 
 Review of the constraint method
 -------------------------------
 
-The constraint searches of issue 3 depart from the architecture's text in five points, and these were reviewed before they landed. One reviewer who had no part in them got the architecture's measurement method, grids and checks, findings 2, 3 and 9, and the change. It ran the search loop in ngspice on made-up verdicts, about twenty real dfrtp_4 searches at the three uses, and the refinement and study readers in Python on results it supplied. Its scripts were not kept in the project.
+The constraint searches of issue 3 depart from the architecture's text in five points. These were reviewed after they were written and before their first CI run. One reviewer who had no part in them got the architecture's measurement method, grids and checks, findings 2, 3 and 9, and the change. It ran the search loop in ngspice on made-up verdicts, about twenty real dfrtp_4 searches at the three uses, and the refinement and study readers in Python on results it supplied. Its scripts were not kept in the project.
 
 The five points are these.
 

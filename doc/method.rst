@@ -514,7 +514,33 @@ The decks' ngspice CPU time, from the run records in each use's report of that r
      - 77.3
      - 79.4
 
-That is 207 CPU minutes for the three uses, of which constraint refinement is 118. On two cores the characterisation alone would take at least 104 minutes, so CI does not meet 60 minutes on two cores, and CI has not been run on two cores. This stands in ``signoff/pending`` as ``plan:budget:ci-two-cores``. The LVF decks of the architecture come on top (projected at 173 CPU minutes before the constraints were built, ``plan:budget:ci-lvf``). The constraint refinement is also the part whose result is mostly left out, because two rounds do not bring most tables within 5 % or 2 ps (``doc/results.rst``).
+That is 207 CPU minutes for the three uses, of which constraint refinement is 118. A constraint point costs more than a delay point because it is a search. In the CI run at 049614d (same libraries, 212 CPU minutes, characterisation stage 2,002 s, whole run about 40 minutes) the costs a table point were as follows, from the run records (``points`` counts each searched point once).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block kind, runs a point
+     - typ (CPU s a point)
+     - hot125
+     - cold-40
+   * - delay grid, 2 runs (both edges of a point)
+     - 1.28
+     - 1.66
+     - 1.70
+   * - constraint grid, 17.3 to 18.7 runs
+     - 5.36
+     - 11.83
+     - 12.16
+   * - constraint centre probes, 16.3 to 17.2 runs
+     - 4.94
+     - 10.25
+     - 10.32
+   * - constraint refinement, 12.0 to 12.5 runs (narrow start)
+     - 3.28
+     - 6.19
+     - 6.57
+
+ On two cores the characterisation alone would take at least 104 minutes, so CI does not meet 60 minutes on two cores, and CI has not been run on two cores. This stands in ``signoff/pending`` as ``plan:budget:ci-two-cores``. The LVF decks of the architecture come on top (projected at 173 CPU minutes before the constraints were built, ``plan:budget:ci-lvf``). The constraint refinement is also the part whose result is mostly left out, because two rounds do not bring most tables within 5 % or 2 ps (``doc/results.rst``).
 
 Parts not built yet
 -------------------

@@ -1,12 +1,12 @@
 Results
 =======
 
-The figures below come from the clean-clone run of ``.ci/run`` at cb5a0a7 on 2026-12-20, which characterised the CI sample (dfrtp_4) on the extracted netlist at each use with ``jetlvf char cells.ci.txt --use USE -j 3``, and from the stages that follow it in the same run: ``jetlvf playback``, ``jetlvf paths``, ``jetlvf map`` and ``signoff run signoff/jetlvf.toml`` (signoff 1.6c). Its delay, transition and capacitance values are the same to the last digit as those of the earlier run at daa358f. The constraint tables, leakage and internal power are new. The libraries under ``lib/`` are the ones that run wrote. CI repeats all of these on every landing.
+The figures below come from the clean-clone run of ``.ci/run`` at cb5a0a7 on 2026-12-20, which characterised the CI sample (dfrtp_4) on the extracted netlist at each use with ``jetlvf char cells.ci.txt --use USE -j 3``, and from the stages that follow it in the same run: ``jetlvf playback``, ``jetlvf paths``, ``jetlvf map`` and ``signoff run signoff/jetlvf.toml`` (signoff 1.6c). Its delay, transition and capacitance values are the same to the last digit as those of the earlier run at daa358f. The constraint tables, leakage and internal power are new. The libraries under ``lib/`` are the ones that run wrote. The clean-clone run at 049614d wrote the same libraries, passed every stage and ended in ``SIGNOFF PASS``. CI repeats all of these on every landing.
 
 Sign-off
 --------
 
-``signoff run signoff/jetlvf.toml`` runs every check, and its arcs check passes at all 77 items, among them the written setup, removal and pulse-width tables (the cell works at each and is disturbed 30 % short of it), and the leakage, capacitance and energy items. The run ended in ``SIGNOFF FAIL`` only on the ``rebuilt`` check, because ``lib/`` had not been updated yet, and on a fault entry that has since been withdrawn (``plan:fault:setup-for-hold``). Its liberty check notes the constraint arcs that are left out (``left:arc`` rows of ``signoff/pending``). The median error of our constraint tables against the kit's at typ is 7.39 %, a figure that sign-off records and does not bound.
+``signoff run signoff/jetlvf.toml`` runs every check, and its arcs check passes at all 77 items, among them the written setup, removal and pulse-width tables (the cell works at each and is disturbed 30 % short of it), and the leakage, capacitance and energy items. The run at cb5a0a7 ended in ``SIGNOFF FAIL`` only on the ``rebuilt`` check, because ``lib/`` had not been updated yet, and on a fault entry that has since been withdrawn (``plan:fault:setup-for-hold``). The run at 049614d ended in ``SIGNOFF PASS``. Its liberty check notes the constraint arcs that are left out (``left:arc`` rows of ``signoff/pending``). The median error of our constraint tables against the kit's at typ is 7.39 %, a figure that sign-off records and does not bound.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ The constraint playback gate searches each written table again at its validation
      - 0.003 ps
      - 0.003 ps
 
-Every miss lies in the first interval of a slew axis (0.01 ns to 0.1325 ns at typ, 0.01 ns to 0.6325 ns at hot125 and cold-40, whose kit index runs to 5 ns). Two rounds of midpoint refinement halve that interval twice, and the constraints bend inside it. The pulse widths turn from the cell's own limit into the full input ramp there, so the playback point of a pulse-width table, at 0.866 ns (typ) and 3.54 ns, lies where the width is the full ramp, and the gate sees only that part. Refinement grew the kit's 3 by 3 tables to between 4 by 3 and 9 by 8, and the pulse-width tables to 5 points. The constraint blocks ran 8,689 transients at typ, 7,102 at hot125 and 6,655 at cold-40 (run records of the reports).
+We also tried splitting slew intervals wider than a factor of 4 at their geometric mean instead of the midpoint, in a characterisation at typ from a branch that was not kept. Seven of the nine tables then missed instead of four, so the midpoint stays. Every miss of the midpoint rule lies in the first interval of a slew axis (0.01 ns to 0.1325 ns at typ, 0.01 ns to 0.6325 ns at hot125 and cold-40, whose kit index runs to 5 ns). Two rounds of midpoint refinement halve that interval twice, and the constraints bend inside it. The pulse widths turn from the cell's own limit into the full input ramp there, so the playback point of a pulse-width table, at 0.866 ns (typ) and 3.54 ns, lies where the width is the full ramp, and the gate sees only that part. Refinement grew the kit's 3 by 3 tables to between 4 by 3 and 9 by 8, and the pulse-width tables to 5 points. The constraint blocks ran 8,689 transients at typ, 7,102 at hot125 and 6,655 at cold-40 (run records of the reports).
 
 The constraint step study passed at every use. The largest difference between the 10 ps step and 1 ps with ``reltol`` 1e-4 was 0.508 ps at typ (recovery, on 207 ps), 0.258 ps at hot125 and 0.586 ps at cold-40 (CLK pulse width).
 
