@@ -217,12 +217,12 @@ The five points are these.
      - A search that starts at the interpolation could double only to 320 ps. At cold-40 the CLK low pulse width is 0.4533 ns at 0.01 ns and the full ramp above about 0.27 ns, so the round-1 probe at 0.6325 ns started at 1.3816 ns, 327 ps above its answer (the floor, 1.0542 ns), and ended with its ends never disagreeing. The table and the CLK pulse-width group were left out of the cold-40 library.
      - medium
      - A search with a narrower first half-width gets the doublings that take it as far out as the architecture's last one, 16 times both full ramps plus 1 ns, and its run limit follows from that count.
-     - ``tests/test_constraint.py::test_a_narrow_start_reaches_the_architectures_last_doubling``; the CI run at cold-40.
+     - ``tests/test_constraint.py::test_a_narrow_start_reaches_the_architectures_last_doubling``; the CI run at 47606b8, whose cold-40 report has no search of the CLK pulse-width tables that ended with its ends never disagreeing (the table is left out on its centre probe instead, 78.04 ps on the low pulse).
    * - C2
      - A step study that could not be judged (a reference search with status 2) failed only the table it studied, so RESET_B's pulse-width table was written with its step unchecked.
      - medium
      - An unjudged study fails every table of its kind, as a disagreeing one does.
-     - ``char.CellRun.read_constraint_study``.
+     - ``tests/test_constraint.py::test_a_step_study_that_misses_or_cannot_be_judged_fails_every_table_of_its_kind`` (either search unjudged, a miss just past 0.5 % and just past 0.2 ps, each failing both pulse-width tables).
    * - C3
      - The study's one point lets the 0.5 % term hide the step error. At typ, setup rise at CLK 0.5 ns and D 0.01 ns is 0.212 ps with the 10 ps step and 0.712 ps with 1 ps and reltol 1e-4, 0.50 ps apart against 0.2 ps. The studied point (0.01 ns, 0.01 ns) passes by 0.33 ps against 0.36 ps.
      - low

@@ -8,14 +8,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import catalogue, constraint, corners, kitlib, liberty, model, power, tables
-from .deck import OPTIONS, Deck, DeckError, Event, parse_assignment, pwl, seconds, spice_number, template
+from .deck import OPTIONS, Deck, DeckError, parse_assignment, pwl, schedule, seconds, spice_number, template
 from .errors import JetlvfError
 from .run import progress, run_decks
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = "libs.tech/combined/sky130.lib.spice"
 NETLISTS = ROOT / "netlists"
-START_NS = 0.2                  # first prepare edge
 CALIBRATION_GAP_NS = 20.0
 SETTLE_BAND = 0.01              # an output has settled within 1 % of the supply of its rail
 GAP_FACTOR = 1.25               # gap after a step, as a multiple of its calibrated settle time
@@ -75,16 +74,6 @@ class Point:
     side: int = 0
     share: int = 0                 # steps a calibrated output slew, where the point sets its own
     window: float = 0.0            # ns of supply charge from the measured edge's start
-
-
-def schedule(steps):
-    """Events one after another from (pin, level, ramp, gap after it) steps, and the time after the last gap."""
-    events = []
-    time_ns = START_NS
-    for pin, level, ramp, gap in steps:
-        events.append(Event(pin, level, time_ns, ramp))
-        time_ns += ramp + gap
-    return events, time_ns
 
 
 def interpolate(pairs, load):

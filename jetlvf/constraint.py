@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass, field
 
 from . import tables
-from .deck import Event, parse_assignment, pwl, seconds, spice_number, template
+from .deck import parse_assignment, pwl, schedule, seconds, spice_number, template
 from .errors import JetlvfError
 
 RESOLUTION_PS = 0.25            # bisection stops when the bracket is this narrow
@@ -162,12 +162,8 @@ class SearchBench:
         """Prepare events, the end of the prepare, and each searched event's (ramp, lead to 50 %)."""
         sharp = self.bench.sharp()
         gap = self.gap()
-        timed = [(*parse_assignment(step, constraint.cell), sharp, gap) for step in constraint.prepare]
-        time_ns = 0.2
-        events = []
-        for pin, level, ramp, after in timed:
-            events.append(Event(pin, level, time_ns, ramp))
-            time_ns += ramp + after
+        events, time_ns = schedule([(*parse_assignment(step, constraint.cell), sharp, gap)
+                                    for step in constraint.prepare])
         searched = []
         for (pin, level), slew in zip((constraint.first, constraint.second), constraint.slews(x, y)):
             edge = "rise" if level else "fall"

@@ -71,6 +71,19 @@ class Event:
     ramp: float          # ns, full 0 to 100 % ramp
 
 
+START_NS = 0.2                  # first prepare edge
+
+
+def schedule(steps):
+    """Events one after another from (pin, level, ramp, gap after it) steps, and the time after the last gap."""
+    events = []
+    time_ns = START_NS
+    for pin, level, ramp, gap in steps:
+        events.append(Event(pin, level, time_ns, ramp))
+        time_ns += ramp + gap
+    return events, time_ns
+
+
 def pwl(start_level, events, vdd):
     """PWL vector of one source as 'time value' pairs in seconds and volts."""
     points = [(0.0, start_level * vdd)]

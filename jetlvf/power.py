@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 
 from . import model
-from .deck import Event, parse_assignment, seconds, template
+from .deck import parse_assignment, schedule, seconds, template
 from .errors import JetlvfError
 from .logic import Expression, LogicError
 
@@ -14,7 +14,6 @@ class PowerError(JetlvfError):
 
 
 SUPPLIES = ("vvpwr", "vvpb")    # VPWR and the n-well, the sources of templates/common.sp
-START_NS = 0.2
 OUTPUT_BAND = 0.10              # an output that holds stays within 10 % of the supply of its rail
 
 # LEAKAGE
@@ -222,11 +221,8 @@ class PowerRun:
     # LEAKAGE BLOCK
     def leakage_point(self, state, prefix="l"):
         bench = self.bench
-        events, time = [], START_NS
-        for step in state.prepare:
-            pin, level = parse_assignment(step, self.entry.name)
-            events.append(Event(pin, level, time, bench.sharp()))
-            time += bench.sharp() + PREPARE_GAP_NS
+        events, time = schedule([(*parse_assignment(step, self.entry.name), bench.sharp(), PREPARE_GAP_NS)
+                                 for step in state.prepare])
         stop = time + LEAKAGE_WINDOW_NS
         half, last = time + LEAKAGE_WINDOW_NS / 2, time + 3 * LEAKAGE_WINDOW_NS / 4
         key = bench.key(prefix, state.when, LEAKAGE_OPTIONS, LEAKAGE_WINDOW_NS)
@@ -236,12 +232,7 @@ class PowerRun:
                 name = f"{key}_{supply}_{part}"
                 measures.append(f"meas tran {name} avg i({supply}) from={seconds(begin)} to={seconds(end)}")
                 names.append(name)
-        for output in self.entry.outputs:
-            for kind in ("max", "min"):
-                name = f"{key}_{output.lower()}_{kind}"
-                measures.append(f"meas tran {name} {kind} v({output}) from={seconds(half)} to={seconds(stop)}")
-                names.append(name)
-        measures += [f'echo "{name} = $&{name}" >> {{results}}' for name in names]
+        measures, names = self.output_range(key, half, stop, measures, names)
         loads = {output: bench.first_load for output in self.entry.outputs}
         text = template("leakage.sp").substitute(
             label=f"leakage {state.when}", options=LEAKAGE_OPTIONS, restore=DEFAULT_OPTIONS,
@@ -249,6 +240,17 @@ class PowerRun:
             stop=seconds(stop), largest=seconds(LEAKAGE_WINDOW_NS / LEAKAGE_STEPS), key=key,
             measures="\n".join(measures))
         return PowerPoint(key, state.when, load=bench.first_load, state=state), text
+
+    def output_range(self, key, begin, end, measures, names):
+        """Each output's highest and lowest level from begin to end, then the echo of every measure."""
+        measures, names = list(measures), list(names)
+        for output in self.entry.outputs:
+            for kind in ("max", "min"):
+                name = f"{key}_{output.lower()}_{kind}"
+                measures.append(f"meas tran {name} {kind} v({output}) from={seconds(begin)} to={seconds(end)}")
+                names.append(name)
+        measures += [f'echo "{name} = $&{name}" >> {{results}}' for name in names]
+        return measures, names
 
     def read_leakage(self, items, values):
         vdd = self.use.vdd
@@ -295,20 +297,18 @@ class PowerRun:
         bench = self.bench
         start = dict(spec["start"])
         levels = dict(start)
-        events, time = [], START_NS
-        for step in spec.get("prepare", []):
-            prepared, level = parse_assignment(step, self.entry.name)
-            events.append(Event(prepared, level, time, bench.sharp()))
-            time += bench.sharp() + INPUT_GAP_NS
+        steps = [(*parse_assignment(step, self.entry.name), bench.sharp(), INPUT_GAP_NS)
+                 for step in spec.get("prepare", [])]
+        for prepared, level, _, _ in steps:
             levels[prepared] = level
         level = levels[pin]
+        steps += [(pin, new, bench.ramp(slew, "rise" if new else "fall"), INPUT_GAP_NS) for new in (1 - level, level)]
+        events, time = schedule(steps)
         windows = []
-        for new in (1 - level, level):
-            ramp = bench.ramp(slew, "rise" if new else "fall")
-            events.append(Event(pin, new, time, ramp))
-            levels[pin] = new
-            windows.append(("rise" if new else "fall", time, time + ramp + INPUT_GAP_NS, dict(levels)))
-            time += ramp + INPUT_GAP_NS
+        for event in events[-2:]:
+            levels[pin] = event.level
+            windows.append(("rise" if event.level else "fall", event.start, event.start + event.ramp + INPUT_GAP_NS,
+                            dict(levels)))
         stop = time + 2 * INPUT_STEP_NS
         span = (windows[0][1], time)
         key = bench.key("e", pin, slew)
@@ -318,12 +318,7 @@ class PowerRun:
                 name = f"{key}_{edge}_{supply}"
                 measures.append(f"meas tran {name} integ i({supply}) from={seconds(begin)} to={seconds(end)}")
                 names.append(name)
-        for output in self.entry.outputs:
-            for kind in ("max", "min"):
-                name = f"{key}_{output.lower()}_{kind}"
-                measures.append(f"meas tran {name} {kind} v({output}) from={seconds(span[0])} to={seconds(span[1])}")
-                names.append(name)
-        measures += [f'echo "{name} = $&{name}" >> {{results}}' for name in names]
+        measures, names = self.output_range(key, *span, measures, names)
         loads = {output: bench.first_load for output in self.entry.outputs}
         text = template("point.sp").substitute(
             label=f"input power {pin} slew {slew}", key=key, alters=bench.alters(start, events, loads),

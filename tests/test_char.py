@@ -1,6 +1,7 @@
 import pytest
 
 from jetlvf import catalogue, char, corners, kitlib
+from jetlvf import deck as decks
 
 CELL = "sky130_fd_sc_hd__dfrtp_4"
 CASES = catalogue.ROOT / "tests" / "cases"
@@ -76,8 +77,8 @@ def test_sequence_places_each_step_its_gap_after_the_last():
     events, stop = bench.sequence(run.edges[0], 0, 0.122474, 0.0005)
     sharp = bench.sharp()
     assert [(event.pin, event.level) for event in events] == [("RESET_B", 1), ("CLK", 1)]
-    assert events[0].start == pytest.approx(char.START_NS)
-    assert events[1].start == pytest.approx(char.START_NS + sharp + 2 * 0.3 + 0.3)    # the dwell, not 0.5
+    assert events[0].start == pytest.approx(decks.START_NS)
+    assert events[1].start == pytest.approx(decks.START_NS + sharp + 2 * 0.3 + 0.3)    # the dwell, not 0.5
     assert stop == pytest.approx(events[1].start + bench.ramp(0.122474) + 1.25 * 0.4)
     events, _ = bench.sequence(run.edges[1], 0, 0.122474, 0.551157)
     starts = [event.start for event in events]

@@ -1,6 +1,6 @@
 import pytest
 
-from jetlvf import constraint, tables
+from jetlvf import char, constraint, tables
 
 
 def probe(probed_ns, error_ns):
@@ -100,3 +100,43 @@ def test_a_narrow_start_reaches_the_architectures_last_doubling(halfwidth):
     assert width == pytest.approx(widest if halfwidth is None else halfwidth)
     assert width * 2 ** doublings >= widest * 2 ** constraint.DOUBLINGS * (1 - 1e-5)   # six digits in the text
     assert width * 2 ** (doublings - 1) < widest * 2 ** constraint.DOUBLINGS
+
+
+def pulse_table(pin, table_kind):
+    return constraint.Constraint("cell", {"pin": pin, "related_pin": pin, "timing_type": "min_pulse_width"},
+                                 table_kind, "push_out", {}, [], (pin, 1), (pin, 0), ("Q", 1), 1, [],
+                                 [0.01, 0.5, 1.5], None)
+
+
+class StudyRun:
+    read_constraint_study = char.CellRun.read_constraint_study
+
+    def __init__(self, tables):
+        self.constraints = tables
+
+
+def study_values(coarse, fine):
+    values = {}
+    for key, value in (("u", coarse), ("r", fine)):
+        if value is None:
+            values[f"{key}_status"] = 2.0
+        else:
+            values.update({f"{key}_status": 0.0, f"{key}_value": value * 1e-9, f"{key}_reference": 3e-10,
+                           f"{key}_runs": 20.0})
+    return values
+
+
+@pytest.mark.parametrize("coarse, fine, fails", [
+    (0.2000, None, True),                   # the reference search cannot be judged
+    (None, 0.2000, True),
+    (0.2000, 0.2011, True),                 # 1.1 ps against 1.0 ps (0.5 %)
+    (0.2000, 0.2009, False),
+    (0.0100, 0.01019, False), (0.0100, 0.01021, True),  # the 0.2 ps floor
+])
+def test_a_step_study_that_misses_or_cannot_be_judged_fails_every_table_of_its_kind(coarse, fine, fails):
+    studied, other = pulse_table("CLK", "rise_constraint"), pulse_table("RESET_B", "fall_constraint")
+    run = StudyRun([studied, other])
+    items = [(constraint.SearchPoint("u", studied, 0.01, None, "study"), ""),
+             (constraint.SearchPoint("r", studied, 0.01, None, "study reference"), "")]
+    run.read_constraint_study(items, study_values(coarse, fine))
+    assert bool(studied.failed) is fails and bool(other.failed) is fails
