@@ -59,7 +59,7 @@ Findings of the first review
      - Constraint tables were never refined, yet are held to 5 % or 2 ps between points.
      - high
      - Centre-probe refinement applies to constraint tables.
-     - Constraint tables get centre probes and two rounds of refinement (``doc/method.rst``, Constraints), and the report lists the added points. The constraint playback gate (``jetlvf playback``, a CI stage at every use) searches each table again in a deck of its own at its validation point and fails CI past 5 % or 2 ps. Recovery, the finding's own case, still misses after two rounds at every use (10.95 ps, 52.58 % at hot125) and is left out and listed, like most of dfrtp_4's constraint tables at hot125 and cold-40 (``doc/results.rst``, Constraints).
+     - Constraint tables get centre probes and three rounds of refinement, and pulse-width tables a knee point and knee checks (``doc/method.rst``, Constraints, reviewed as K1 to K6 below), and the report lists the added points. The constraint playback gate (``jetlvf playback``, a CI stage at every use) searches each table again in a deck of its own at its validation point and fails CI past 5 % or 2 ps. Recovery, the finding's own case, is written at typ (playback 0.27 ps) and still misses after three rounds at hot125 and cold-40 (6.16 ps, 11.79 % at hot125), where it is left out and listed with setup and hold (``doc/results.rst``, Constraints).
    * - 10
      - The dlclkp_2 clock-inverter fault cannot be caught by CLK to GCLK.
      - high
@@ -235,3 +235,81 @@ The five points are these.
      - The constraint playback stage of CI.
 
 The reviewer found no fault in the reuse of centre probes (the keys come from the same midpoint arithmetic and the probe is the same search) and none in the gaps. Setup fall at the first grid point with the quiet gap and with the dwell differed by 0.50 ps at typ, 0.88 ps at hot125 and 0.63 ps at cold-40, and hold rise at cold-40 by 0.13 ps, each at most 0.45 % of the value. It also noted that a 20 ns gap moves hot125 setup fall by 2.8 ps from the quiet gap and by 1.9 ps from the dwell, so neither gap has settled the history that the dwell note in ``doc/method.rst`` describes.
+
+Review of the constraint refinement and search changes
+------------------------------------------------------
+
+Two rules of issue 3 left most constraint tables out. Two rounds of midpoints do not follow the bend of the constraints in their first slew interval, and no midpoint follows the knee of a pulse-width table. Two proposals were each given, before they landed, to a reviewer who had no part in them, with the architecture's measurement method and grids and the issue's refinement item.
+
+The first proposal kept two rounds. It divided a missed interval into two or three equal parts by the square law of linear interpolation, and it put a flat-limit knee into pulse-width tables. The reviewer replayed the rule on the measured tables and ran real searches between the points it wrote. Its three faults led to the second proposal, and the square-law split was dropped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Where the cell's own pulse-width limit rises with slew, the knee taken from a flat limit lies below the real one. The long interval above it is judged at its centre, which is on the floor, so tables were kept that are 6.6 % to 15.5 % high between their points (typ CLK low 299.5 ps written against 280.9 ps searched at 0.168 ns, hot125 CLK low 558.1 ps against 483.3 ps at 0.29 ns). The validation points lie on the floor too.
+     - high
+     - The knee follows the line through the lower end and the centre probe, and every knee interval gets a knee check, an estimated miss at the knee, that refines and decides like a probe.
+     - ``tests/test_constraint.py`` (REFINEMENT SPLIT: knee from a flat and from a rising limit, fall-backs just past the 5 % margin, knee check and its threshold both sides); the second review below.
+   * - R2
+     - The flat knee leaves out RESET_B pulse-width tables that the midpoints wrote, because each round moves the knee by only about the ratio of the limit's slope to the floor's (0.55 for RESET_B). At typ the last probe at 0.3983 ns missed by 35.9 ps (5.38 %).
+     - medium
+     - As R1. The sloped knee lands at 0.384 ns in the first round at typ, against a real knee near 0.40 ns.
+     - ``tests/test_constraint.py::test_a_knee_follows_a_centre_probe_above_its_floor``.
+   * - R3
+     - A split in three puts the middle part's centre on the old probe, which is searched again and cannot supply a grid point. In the first round of the measured tables, 29 probes repeated an old one and reuse fell from 42 to 14. An axis could grow 3, 7, 19 points, against 3, 5, 9.
+     - medium
+     - Not taken in this form. The square-law split is dropped, and three rounds of midpoints are used instead, which keep the reuse.
+     - The characterisation at typ with the split (3 of 9 tables still left out) and with three rounds of midpoints (all 9 written), both on 2026-12-20.
+
+The reviewer found no fault in the placement of points (none on a validation point, none duplicated, every knee at least 5 % inside its interval), in the floor test of 0.25 ps, in the later starts at the old interpolation or in the report of added points.
+
+The second proposal has three rounds of midpoints, a knee that follows the slope of the limit with a knee check, and false position inside the search's bracket. The second reviewer had the proposal as written code in a worktree, before it landed. It ran the search loop on 108 made-up verdict and margin shapes, real searches at typ, hot125 and cold-40, and the refinement code on made-up pulse-width limits. Its scripts were not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - With its centre probe on the floor, the knee was taken from a flat limit and fell short of the real one, and a knee within 5 % of the interval from its lower end fell back to the midpoint, which lies on the floor. At typ the CLK low table was left out on its knee check (19.4 ps), and at hot125 and cold-40 the RESET_B tables that two rounds had written were left out (136 ps and 183 ps). A search at 0.7 ns at hot125 read 1.17497 ns against 1.2863 ns written.
+     - high
+     - With the centre probe on its floor, the slope comes from the segment below the lower end when that point is above its own floor. Only a knee nearer than 1 ps of slew to an end falls back to the midpoint.
+     - ``tests/test_constraint.py::test_a_knee_on_a_floor_probe_follows_the_slope_below_its_lower_end`` and the fall-back cases at 0.86 ps and 1.1 ps of slew; the characterisation of 2026-12-20 in ``doc/results.rst``.
+   * - K2
+     - The knee rule saw a centre probe only when that probe missed. Where the probe passed and the knee check missed, the added point came from a flat limit (0.607 ns against a knee at 2.239 ns), and three rounds left a table 89.7 ps off.
+     - medium
+     - The rule gets the round's centre probe of every interval.
+     - ``tests/test_constraint.py::test_a_passing_centre_probe_still_sets_the_knee``.
+   * - K3
+     - Where the knee estimate lay at or past the upper end, the knee check charged the lower end's whole excess at the lower end, a grid point where the table is exact (163.4 ps on a table whose worst error is 0.03 ps).
+     - medium
+     - No knee check where the knee lies at or past the upper end, which is then the knee.
+     - ``tests/test_constraint.py::test_no_knee_check_where_the_knee_lies_past_the_upper_end``.
+   * - K4
+     - The knee check assumes a straight limit. On a made-up concave limit (0.225 + 1.4x - 0.75x² ns) the check estimates the knee at 0.4878 ns and a 5.5 ps miss, while the real knee is at 0.3983 ns and the written line is 46 ps (6.9 %) off there.
+     - low
+     - Not taken. Every pulse-width limit measured (CLK and RESET_B at the three uses) is flat or convex below its knee, where the check is conservative. A search at each knee would cost one more search per interval and round.
+     - This row.
+   * - K5
+     - A table left out on a knee check was reported as missing its centre probe.
+     - low
+     - Knee checks are their own records, named as knee checks in the reason and marked in the report's worst probe.
+     - ``tests/test_constraint.py::test_a_knee_check_is_named_as_such_when_it_leaves_a_table_out``.
+   * - K6
+     - False position cost runs on hold-off searches, whose excursion jumps from 0 to nearly the full swing across the edge: hot125 removal took 445 runs against 365, and a made-up step margin 41 runs against 23.
+     - low
+     - False position is used for push-out searches only. A hold-off run reports its excursion but no margin, so its bracket is bisected.
+     - ``tests/test_search.py::test_a_hold_off_margin_is_the_excursion_past_the_band_and_is_not_used``.
+
+The reviewer found no fault in the search loop on its 108 cases (every value within 0.25 ps above the edge, status 0, within the run limit of three times the bisection count), in the sign of the margins, in the reuse of centre probes under three rounds, in the later starts or in the report of added points. False position and bisection agreed within 0.13 ps on real removal searches and within 0.17 ps on 16 hot125 setup searches.

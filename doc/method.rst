@@ -273,16 +273,20 @@ The criteria are these.
 - Push-out. At the timed edge's ramp start the output is within 10 % of the supply of its old rail, and at the end of the window within 10 % of its new rail. Its 50 % crossing comes at most 10 % later after the timed edge's 50 % point than in the reference run. From the time it first comes within 10 % of its new rail to the end of the window it never leaves that band, so a later glitch fails.
 - Hold-off. From the start of the earlier searched ramp to the end of the window, the output and every storage node the catalogue names stay within 10 % of the supply of the rail they held at that start. dfrtp_4's removal names ``a_1283_21#``, the node that the clear holds high and that Q follows. The slave node ``a_1108_47#`` cannot serve, because it takes the master's level for a moment at the CLK edge even when the clear holds.
 
-The search is written in ngspice's control language (``templates/search.sp``), so one deck runs every search of a block without Python in the loop. The reference run places the edges both full ramps plus 2 ns apart, and a second run 2 ns further apart must give the same delay within 0.5 %, or the point fails. The first grid of a table is searched in a chain, each point starting at the previous point's result (the first at zero offset) with a half-width of both full ramps plus 1 ns. The bracket doubles outward at most 4 times until its ends disagree and is then bisected to 0.25 ps. The passing end is written. A point whose ends never disagree, whose early end passes while its late end fails, or which needs more runs than the bracket allows fails its table, and no value is given. A pulse whose two edges share a pin cannot be shorter than one full ramp, so the search's early end stops there, and a pulse that works at that width is written at it.
+The search is written in ngspice's control language (``templates/search.sp``), so one deck runs every search of a block without Python in the loop. The reference run places the edges both full ramps plus 2 ns apart, and a second run 2 ns further apart must give the same delay within 0.5 %, or the point fails. The first grid of a table is searched in a chain, each point starting at the previous point's result (the first at zero offset) with a half-width of both full ramps plus 1 ns. The bracket doubles outward at most 4 times until its ends disagree and is then narrowed to 0.25 ps. The passing end is written. A point whose ends never disagree, whose early end passes while its late end fails, or which needs more runs than the bracket allows fails its table, and no value is given. A pulse whose two edges share a pin cannot be shorter than one full ramp, so the search's early end stops there, and a pulse that works at that width is written at it.
+
+The bracket is narrowed by false position where it can be and by bisection otherwise. Each run reports a margin with the sign of its verdict, at most 0 on a pass and above 0 on a fail. For push-out it is the delay's excess over the limit, relative to the limit. A run has no margin where none of its verdict's sign exists, which is when the output never arrives or when a later glitch fails a run whose delay is short enough. A hold-off run has none either, because its excursion past the band jumps from 0 to nearly the full swing across the edge, and false position there took more runs than bisection (case K6 of ``doc/design_review.rst``). When both ends of the bracket have a margin, the next offset is where the straight line between them crosses zero, and an end that is kept twice running has its margin halved (the Illinois rule), so that both ends close in. An estimate within half the resolution of an end is moved to 0.45 of the resolution inside it, so that the next run can close the bracket. Two such steps that together do not halve the bracket are followed by a bisection, so the bracket halves at least every third run, and the run limit allows for that. The stop is the bisection's: the ends disagree and lie at most 0.25 ps apart. The margins only choose where to run next.
 
 Each transient of a search runs with the largest step held at 10 ps. The edge corners are put on a 1 fs grid, because a corner a few 1e-23 s from a time point that ngspice reached by summing steps made the transient abort with a timestep too small. Any aborted transient fails the deck. Prepare steps are followed by the quiet gap and the later searched edge by the dwell.
 
-Constraint tables are refined like the delay tables. Every cell of a table, or every interval of a pulse-width table, is searched at its centre, and a miss of more than 2.5 % or 1 ps adds the midpoint to the index that the curvature names. There are two rounds. A centre probe that lands on a new grid point is used as that point. New grid points and probes of a round start at the table's interpolation before that round with a half-width of 20 ps. Such a search may double until it is as wide as the first search's last doubling (16 times both full ramps plus 1 ns), so a poor interpolation costs runs but never the point. After the last round a table is written when every probe is within 5 % or 2 ps, the bound of the constraint playback gate, and is left out with its worst probe otherwise. The report lists the added points, the reused probes and each table's worst probe.
+Constraint tables are refined like the delay tables. Every cell of a table, or every interval of a pulse-width table, is searched at its centre, and a miss of more than 2.5 % or 1 ps adds the midpoint to the index that the curvature names. There are three rounds, as for the delay tables. With two, the architecture's count, 4 of the 9 tables at typ were left out, each by 2.0 ps to 11.3 ps in the first slew interval (0.01 ns to 0.1325 ns), where the constraints bend most. A centre probe that lands on a new grid point is used as that point. New grid points and probes of a round start at the table's interpolation before that round with a half-width of 20 ps. Such a search may double until it is as wide as the first search's last doubling (16 times both full ramps plus 1 ns), so a poor interpolation costs runs but never the point. After the last round a table is written when every probe is within 5 % or 2 ps, the bound of the constraint playback gate, and is left out with its worst probe otherwise. The report lists the added points, the reused probes and each table's worst probe.
+
+A pulse-width table has a knee. Below it the value is the cell's own limit, and above it the search's floor, the narrowest pulse that one pin's two full ramps can make, which is a straight line in slew. A midpoint cannot follow the knee, so an interval whose upper end is on its floor (within 0.25 ps) and whose lower end is above its own floor gets the knee instead. The knee is where the floor meets the limit's line through the lower end. The line's slope comes from the interval's centre probe when that probe is above its floor, else from the segment below the lower end when that point is above its own floor, and is flat otherwise. A knee nearer than 1 ps of slew to either end falls back to the midpoint. The written line across such an interval lies above both the limit and the floor and is furthest off at the knee, where no probe lies. Every such interval is therefore also judged by a knee check, an estimated miss equal to the lower end's excess over its floor times the share of the interval above the knee, which refines and decides like a probe. An interval whose knee lies at or past its upper end gets no check, because the upper end is then the knee. The check assumes a straight limit, and on a concave one it reads low (case K4). The report names knee checks as such.
 
 Constraint step study
 ~~~~~~~~~~~~~~~~~~~~~
 
-For each constraint kind, at its first table's first grid point, the search at 10 ps is compared with one at 1 ps and ``reltol`` 1e-4. Both start at the grid result with a half-width of 2 ps and bisect to 0.01 ps, so that the comparison shows the step and not the bisection. They must agree within 0.5 % or 0.2 ps, or the kind's tables are left out, and a study that cannot be judged leaves them out too. The one point does not bound the step's error everywhere. At typ the setup rise at CLK 0.5 ns and D 0.01 ns is 0.212 ps with the 10 ps step and 0.712 ps with 1 ps (case C3 of ``doc/design_review.rst``), which is inside the playback bound of 2 ps but not inside 0.2 ps.
+For each constraint kind, at its first table's first grid point, the search at 10 ps is compared with one at 1 ps and ``reltol`` 1e-4. Both start at the grid result with a half-width of 2 ps and close to 0.01 ps, so that the comparison shows the step and not the search's resolution. They must agree within 0.5 % or 0.2 ps, or the kind's tables are left out, and a study that cannot be judged leaves them out too. The one point does not bound the step's error everywhere. At typ the setup rise at CLK 0.5 ns and D 0.01 ns is 0.212 ps with the 10 ps step and 0.712 ps with 1 ps (case C3 of ``doc/design_review.rst``), which is inside the playback bound of 2 ps but not inside 0.2 ps.
 
 Timestep study
 --------------

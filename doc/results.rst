@@ -104,7 +104,7 @@ Full-swing charge over swing, in fF, as written (rise and fall). The D and CLK v
 Constraints
 -----------
 
-The constraint playback gate searches each written table again at its validation point in a deck of its own, starting at zero offset, and compares the table's interpolation with it (bound 5 % or 2 ps). A table that is not written is listed with its worst centre probe after two refinement rounds, which is past the same bound.
+The constraint playback gate searches each written table again at its validation point in a deck of its own, starting at zero offset, and compares the table's interpolation with it (bound 5 % or 2 ps). A table that is not written is listed with its worst centre probe after three refinement rounds, which is past the same bound. The figures below come from the characterisation and playback of 2026-12-20 on the branch that brought in three rounds, the pulse-width knee and false position, before it landed (the same blocks as the CI run named in the CI budget of ``doc/method.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -114,33 +114,37 @@ The constraint playback gate searches each written table again at its validation
      - hot125
      - cold-40
    * - setup_rising (D)
-     - 3.03 ps (0.95 %, fall)
-     - left out, 14.11 ps (35.64 %, rise)
-     - left out, 26.29 ps (9.15 %, fall)
+     - 2.96 ps (0.93 %, fall)
+     - left out, 4.63 ps (21.06 %, rise)
+     - left out, 4.25 ps (8.43 %, rise)
    * - hold_rising (D)
-     - left out, 2.02 ps (5.62 %, fall)
-     - left out, 15.17 ps on a value of 0.45 ps (rise)
-     - left out, 11.77 ps (88.94 %, rise)
+     - 2.64 ps (1.26 %, fall)
+     - left out, 4.79 ps (27.70 %, rise)
+     - left out, 4.69 ps (10.20 %, rise)
    * - recovery_rising (RESET_B)
-     - left out, 2.30 ps (5.92 %)
-     - left out, 10.95 ps (52.58 %)
-     - left out, 10.14 ps (352.53 %)
+     - 0.27 ps (0.20 %)
+     - left out, 6.16 ps (11.79 %)
+     - left out, 5.58 ps (11.64 %)
    * - removal_rising (RESET_B)
      - 3.30 ps (0.47 %)
      - 15.75 ps (0.76 %)
      - 27.90 ps (0.89 %)
    * - min_pulse_width (CLK)
-     - left out, 11.29 ps (5.75 %)
-     - left out, 161.21 ps (30.11 %)
-     - left out, 161.96 ps (30.25 %)
+     - 0.005 ps
+     - 0.003 ps
+     - 0.003 ps
    * - min_pulse_width (RESET_B, low)
      - 0.005 ps
      - 0.003 ps
      - 0.003 ps
 
-We also tried splitting slew intervals wider than a factor of 4 at their geometric mean instead of the midpoint, in a characterisation at typ from a branch that was not kept. Seven of the nine tables then missed instead of four, so the midpoint stays. Every miss of the midpoint rule lies in the first interval of a slew axis (0.01 ns to 0.1325 ns at typ, 0.01 ns to 0.6325 ns at hot125 and cold-40, whose kit index runs to 5 ns). Two rounds of midpoint refinement halve that interval twice, and the constraints bend inside it. The pulse widths turn from the cell's own limit into the full input ramp there, so the playback point of a pulse-width table, at 0.866 ns (typ) and 3.54 ns, lies where the width is the full ramp, and the gate sees only that part. Refinement grew the kit's 3 by 3 tables to between 4 by 3 and 9 by 8, and the pulse-width tables to 5 points. The constraint blocks ran 8,689 transients at typ, 7,102 at hot125 and 6,655 at cold-40 (run records of the reports).
+Every table is written at typ. At hot125 and cold-40, whose kit index runs to 5 ns, setup, hold and recovery are still left out, each on a probe in the first interval of a slew axis after three halvings of it (0.01 ns to 0.1656 ns on D), where the constraints bend most. A line of direct searches of hot125 setup rise at CLK slew 0.01 ns shows the bend: 143.0, 151.7, 164.1, 180.3, 202.9, 230.7, 257.1 and 305.1 ps at D slews of 0.01, 0.03, 0.06, 0.1, 0.16, 0.24, 0.32 and 0.48 ns, a smooth curve whose slope falls from 0.43 to 0.26. Along CLK slew the slope falls from -0.49 to -0.13 over the same range, and the 1 ps floor of the threshold applies wherever a constraint crosses zero.
 
-The constraint step study passed at every use. The largest difference between the 10 ps step and 1 ps with ``reltol`` 1e-4 was 0.508 ps at typ (recovery, on 207 ps), 0.258 ps at hot125 and 0.586 ps at cold-40 (CLK pulse width).
+Refinement grew the kit's 3 by 3 tables to between 4 by 3 (cold-40 removal) and 15 by 10 (typ recovery). The pulse-width tables have 5 to 8 points, and their worst knee check is 12.5 ps (1.85 %, typ RESET_B). The playback point of a pulse-width table, at 0.866 ns (typ) and 3.54 ns, lies where the width is the full ramp, so the gate sees only that part, and the knee checks and centre probes judge the knee.
+
+Two rules were tried and not kept, both in characterisations at typ from branches that were not kept. Splitting slew intervals wider than a factor of 4 at their geometric mean left seven of the nine tables out instead of four. Dividing a missed interval into two or three parts by the square law of linear interpolation, within two rounds, left three out (``doc/design_review.rst``, R3).
+
+The constraint step study passed at every use. The largest difference between the 10 ps step and 1 ps with ``reltol`` 1e-4 was 0.509 ps at typ (recovery, on 207 ps), 0.262 ps at hot125 (recovery) and 0.583 ps at cold-40 (CLK pulse width).
 
 Power
 -----

@@ -674,6 +674,9 @@ class CellRun:
                 probes.append((point, value))
         return probes
 
+    def floor_of(self, table):
+        return lambda x: self.search.floor(table, x, None)
+
     def refine_constraints(self, round_number, probes):
         """Judge each constraint table's probes; the next round's searches and their blocks."""
         items, probe_items, blocks = [], [], []
@@ -687,6 +690,10 @@ class CellRun:
                 interpolated = table.interpolate(point.slew, point.load)
                 error, refine = tables.miss(interpolated, value)
                 records.append(tables.Probe(table.table, point.slew, point.load, interpolated, value, error, refine))
+            centre = {}
+            if table.one_axis and records:
+                centre = {tables.interval(table.index_1, record.x): (record.x, record.probed) for record in records}
+                records += constraint.knee_checks(table, self.floor_of(table), centre)
             if records:
                 table.probes.append(records)
             misses = [record for record in records if record.refine]
@@ -697,8 +704,9 @@ class CellRun:
                 record = tables.worst(outside or misses)
                 where = (f"at related {record.x:.5g} ns" + ("" if record.y is None else f", constrained {record.y:.5g} ns")
                          + f" by {record.error * 1e3:.2f} ps ({100 * record.error / max(abs(record.probed), 1e-12):.2f} %)")
+                checked = "knee check" if isinstance(record, constraint.KneeCheck) else "centre probe"
                 if outside:
-                    table.failed.append(f"misses its centre probe {where} after {constraint.ROUNDS} refinements, "
+                    table.failed.append(f"misses its {checked} {where} after {constraint.ROUNDS} refinements, "
                                         f"past {constraint.BOUND_PCT:g} % or {constraint.BOUND_PS:g} ps")
                 else:
                     table.kept.append(f"misses the refinement threshold {where} after {constraint.ROUNDS} "
@@ -713,18 +721,8 @@ class CellRun:
                     return constraint.linear(old_1, [old_values[(v, None)] for v in old_1], x)
                 return tables.bilinear(old_1, old_2, [[old_values[(a, b)] for b in old_2] for a in old_1], x, y)
 
-            add_1, add_2 = set(), set()
-            for record in misses:
-                i = tables.interval(old_1, record.x)
-                if table.one_axis:
-                    add_1.add((old_1[i] + old_1[i + 1]) / 2)
-                    continue
-                j = tables.interval(old_2, record.y)
-                along_1, along_2 = tables.axes_to_refine(old_1, old_2, table.table_values(), i, j)
-                if along_1:
-                    add_1.add((old_1[i] + old_1[i + 1]) / 2)
-                if along_2:
-                    add_2.add((old_2[j] + old_2[j + 1]) / 2)
+            add_1, add_2 = constraint.split_points(table, misses, self.floor_of(table) if table.one_axis else None,
+                                                   centre)
             table.index_1 = tables.insert(old_1, add_1)
             if not table.one_axis:
                 table.index_2 = tables.insert(old_2, add_2)
@@ -998,6 +996,7 @@ def constraint_report(table):
     if table.probes and table.probes[-1]:
         record = tables.worst(table.probes[-1])
         worst = {"related": record.x, "constrained": record.y, "error_ps": record.error * 1e3,
+                 "check": "knee" if isinstance(record, constraint.KneeCheck) else "probe",
                  "error_pct": 100 * record.error / max(abs(record.probed), 1e-12)}
     return {"table": table.name, "criterion": table.criterion, "index_1": table.index_1, "index_2": table.index_2,
             "values": [[table.values.get((x, y)) for y in (table.index_2 or [None])] for x in table.index_1],

@@ -12,10 +12,11 @@ MARGIN_NS = 1.0                 # first half-width past both full ramps
 AGREE = 0.005                   # reference and confirming run agree within 0.5 %
 PUSH_OUT = 1.10                 # passing delay at most 10 % above the reference
 BAND = 0.10                     # output and storage nodes within 10 % of the supply of their rail
-ROUNDS = 2                      # refinement rounds of a constraint table
+ROUNDS = 3                      # refinement rounds of a constraint table, as for the delay tables
 BOUND_PCT = 5.0                 # a table is kept after its last round when every probe is within
 BOUND_PS = 2.0                  # this bound, which the playback gate holds at the validation points
 NARROW_NS = 0.02                # first half-width of a search that starts at the table's interpolation
+KNEE_MARGIN_NS = 0.001          # a knee nearer than this to either end of its interval is not used
 CHUNK = 8                       # searches a block, so that a refinement round spreads over the workers
 STUDY_RESOLUTION_PS = 0.01      # the step study's searches, fine enough to judge 0.2 ps
 STUDY_HALFWIDTH_NS = 0.002      # the step study's first half-width around the grid result
@@ -173,6 +174,14 @@ class SearchBench:
             searched.append((pin, level, ramp, lead))
         return events, time_ns, searched
 
+    def floor(self, constraint, x, y):
+        """Narrowest offset a pulse on one pin can have, one full ramp pair's overlap, in ns; None for two pins."""
+        _, _, searched = self.layout(constraint, x, y)
+        (pin_1, _, ramp_1, lead_1), (pin_2, _, _, lead_2) = searched
+        if pin_1 != pin_2:
+            return None
+        return ramp_1 - lead_1 + lead_2
+
     def text(self, constraint, x, y, centre, key, label, step=STEP_NS, resolution=RESOLUTION_PS, halfwidth=None):
         """Control lines of one search; 'centre' is a number in ns or the name of a vector in s.
 
@@ -182,14 +191,15 @@ class SearchBench:
         events, base, searched = self.layout(constraint, x, y)
         (pin_1, level_1, ramp_1, lead_1), (pin_2, level_2, ramp_2, lead_2) = searched
         floor = -1.0
-        if pin_1 == pin_2:
-            floor = seconds_value(ramp_1 - lead_1 + lead_2)
+        narrowest = self.floor(constraint, x, y)
+        if narrowest is not None:
+            floor = seconds_value(narrowest)
         widest = ramp_1 + ramp_2 + MARGIN_NS
         width = widest if halfwidth is None else halfwidth
         doublings = DOUBLINGS + max(0, math.ceil(math.log2(widest / width)))
         reference = ramp_1 + ramp_2 + REFERENCE_GAP_NS
         span = 2 * width * 2 ** doublings * 1e3 / resolution
-        runs = 2 + 2 + doublings + math.ceil(math.log2(span)) + 2
+        runs = 2 + 2 + doublings + 3 * math.ceil(math.log2(span)) + 2
         step_text = seconds(step)
         fields = {
             "label": label, "key": key,
@@ -240,15 +250,24 @@ class SearchBench:
         return "\n".join("  " + line for line in lines)
 
     def verdict(self, constraint):
-        """Lines that leave m_pass (1 or 0) and m_delay (s) in the run's plot."""
+        """Lines that leave m_pass (1 or 0), m_delay (s) and the margin in the run's plot.
+
+        The margin is at most 0 on a pass and above 0 on a fail. m_known is 0 where no margin of
+        the verdict's own sign exists (the output never arrives, or a glitch fails a run whose
+        delay is short enough) and for hold-off, whose excursion jumps from 0 to nearly the full
+        swing across the edge, so that false position there cost more runs than bisection.
+        """
         out = f"v({constraint.output[0]})"
         band = BAND * self.vdd
         if constraint.criterion == "hold_off":
             rail = constraint.output[1] * self.vdd
-            lines = ["let m_delay = 0", "let m_pass = 1",
+            lines = ["let m_delay = 0", "let m_pass = 1", "let m_known = 0",
                      f"meas tran m_high max {out} from=$&s_start to=$&s_end",
                      f"meas tran m_low min {out} from=$&s_start to=$&s_end",
-                     f"if (m_high gt {spice_number(rail + band)}) or (m_low lt {spice_number(rail - band)})",
+                     f"let m_margin = m_high - {spice_number(rail + band)}",
+                     f"if {spice_number(rail - band)} - m_low gt m_margin",
+                     f"  let m_margin = {spice_number(rail - band)} - m_low", "end",
+                     "if m_margin gt 0",
                      "  let m_pass = 0", "end"]
             for number, node in enumerate(constraint.nodes):
                 probe = f"v(xdut.{node})"
@@ -258,8 +277,11 @@ class SearchBench:
                           f"let m_rail{number} = 0",
                           f"if m_node{number} gt {spice_number(self.vdd / 2)}",
                           f"  let m_rail{number} = {spice_number(self.vdd)}", "end",
-                          f"if (m_high{number} gt m_rail{number} + {spice_number(band)}) or "
-                          f"(m_low{number} lt m_rail{number} - {spice_number(band)})",
+                          f"if m_high{number} - m_rail{number} - {spice_number(band)} gt m_margin",
+                          f"  let m_margin = m_high{number} - m_rail{number} - {spice_number(band)}", "end",
+                          f"if m_rail{number} - {spice_number(band)} - m_low{number} gt m_margin",
+                          f"  let m_margin = m_rail{number} - {spice_number(band)} - m_low{number}", "end",
+                          "if m_margin gt 0",
                           "  let m_pass = 0", "end"]
             return lines
 
@@ -277,7 +299,7 @@ class SearchBench:
             worst = "let m_worst = vecmax(" + out + " - 10 * (1 - m_mask))"
             settled = f"m_worst le {spice_number(near)}"
         return [
-            "let m_delay = 0", "let m_pass = 0",
+            "let m_delay = 0", "let m_pass = 0", "let m_margin = 1", "let m_known = 0",
             f"meas tran m_before find {out} at=$&s_a{timed}",
             f"meas tran m_after find {out} at=$&s_end",
             f"if (abs(m_before - {spice_number(before)}) le {spice_number(band)}) and "
@@ -287,8 +309,12 @@ class SearchBench:
             "  let m_mask = time gt m_near",
             f"  {worst}",
             f"  let m_delay = m_cross - s_t{timed}",
+            "  let m_margin = (m_delay - s_limit) / s_limit",
             f"  if ({settled}) and (m_delay le s_limit)",
             "    let m_pass = 1",
+            "  end",
+            "  if (m_pass eq 1) or (m_margin gt 0)",
+            "    let m_known = 1",
             "  end",
             "end",
         ]
@@ -370,6 +396,122 @@ def chunks(items, size=CHUNK):
 
 def within_bound(record):
     return record.error <= max(BOUND_PCT / 100 * abs(record.probed), BOUND_PS * 1e-3)
+
+
+# REFINEMENT
+def trend_knee(low, value_low, floor, probe=None, neighbour=None):
+    """Slew where a pulse-width table's own limit meets the floor, from its lower end, or None.
+
+    The limit is the line through the lower end and the centre probe when that probe lies above
+    its floor, else the line from the lower end's left neighbour when that point lies above its
+    own floor, and flat otherwise. The floor is a straight line in slew.
+    """
+    trend = 0.0
+    for point in (probe, neighbour):
+        if point is None:
+            continue
+        x, value = point
+        if x != low and not on_floor(value, floor(x)) and value > floor(x):
+            trend = (value - value_low) / (x - low)
+            break
+    step = 1.0 if low == 0 else abs(low)
+    slope = (floor(low + step) - floor(low)) / step
+    if slope <= trend:
+        return None
+    return low + (value_low - floor(low)) / (slope - trend)
+
+
+def on_floor(value, floor_value):
+    return abs(value - floor_value) <= RESOLUTION_PS * 1e-3 + 1e-9
+
+
+def knee(low, high, value_low, value_high, floor, probe=None, neighbour=None):
+    """Added point of a pulse-width interval whose upper end is on its floor and lower end above, or None.
+
+    A knee within KNEE_MARGIN_NS of either end of the interval is not used.
+    """
+    if floor(low) is None or not on_floor(value_high, floor(high)) or on_floor(value_low, floor(low)) \
+            or value_low < floor(low):
+        return None
+    point = trend_knee(low, value_low, floor, probe, neighbour)
+    if point is None or not low + KNEE_MARGIN_NS <= point <= high - KNEE_MARGIN_NS:
+        return None
+    return point
+
+
+def left_neighbour(table, i):
+    """The point left of interval i's lower end, as (slew, value), or None."""
+    if i == 0:
+        return None
+    x = table.index_1[i - 1]
+    return x, table.values[(x, None)]
+
+
+@dataclass
+class KneeCheck(tables.Probe):
+    """An estimated miss at a pulse-width knee, judged like a centre probe but not searched."""
+
+
+def knee_checks(table, floor, probes):
+    """Estimated misses at the knee of each pulse-width interval that leaves its limit for the floor.
+
+    The written line from the lower end (above its floor) to the upper end (on it) lies above the
+    cell's limit and above the floor, and is furthest from them at the knee, where no probe needs to
+    lie. That miss is the lower end's excess over the floor scaled by the knee's distance from the
+    upper end. An interval whose knee estimate lies at or past its upper end gets no check, because
+    the upper end is then the knee. Returns KneeCheck records, with the knee as x.
+    """
+    records = []
+    index = table.index_1
+    for i in range(len(index) - 1):
+        low, high = index[i], index[i + 1]
+        value_low, value_high = table.values[(low, None)], table.values[(high, None)]
+        if floor(low) is None or not on_floor(value_high, floor(high)) or on_floor(value_low, floor(low)) \
+                or value_low < floor(low):
+            continue
+        point = trend_knee(low, value_low, floor, probes.get(i), left_neighbour(table, i))
+        if point is None or not low < point < high:
+            continue
+        excess = value_low - floor(low)
+        written = linear(index, [table.values[(x, None)] for x in index], point)
+        error = excess * (high - point) / (high - low)
+        error, refine = tables.miss(written, written - error)
+        records.append(KneeCheck(table.table, point, None, written, written - error, error, refine))
+    return records
+
+
+def split_points(table, misses, floor=None, centre_probes=None):
+    """Index values a round adds to each axis of a table for its missed probes, as two sets.
+
+    The midpoint of each missed interval, on the axes that the curvature names, or a pulse-width
+    interval's knee ('floor' gives the narrowest offset at a slew, ns, and 'centre_probes' the
+    round's centre probe of each interval, missed or not, as (slew, value)).
+    """
+    values = table.table_values()
+    add_1, add_2 = set(), set()
+    probes = dict(centre_probes or {})
+    for record in misses:
+        i = tables.interval(table.index_1, record.x)
+        if table.one_axis:
+            if not isinstance(record, KneeCheck):
+                probes.setdefault(i, (record.x, record.probed))
+            continue
+        j = tables.interval(table.index_2, record.y)
+        along_1, along_2 = tables.axes_to_refine(table.index_1, table.index_2, values, i, j)
+        if along_1:
+            add_1.add((table.index_1[i] + table.index_1[i + 1]) / 2)
+        if along_2:
+            add_2.add((table.index_2[j] + table.index_2[j + 1]) / 2)
+    if table.one_axis:
+        for record in misses:
+            i = tables.interval(table.index_1, record.x)
+            low, high = table.index_1[i], table.index_1[i + 1]
+            point = None
+            if floor is not None:
+                point = knee(low, high, values[i][0], values[i + 1][0], floor, probes.get(i),
+                             left_neighbour(table, i))
+            add_1.add(point if point is not None else (low + high) / 2)
+    return add_1, add_2
 
 
 def centres(constraint, only=None):

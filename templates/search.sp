@@ -11,6 +11,13 @@ let s_lo = 0
 let s_hi = 0
 let s_lo_pass = 0
 let s_hi_pass = 0
+let s_lo_margin = 0
+let s_hi_margin = 0
+let s_lo_known = 0
+let s_hi_known = 0
+let s_moved = 0
+let s_last = 0
+let s_width_before = 0
 let s_reference = 0
 let s_limit = 1
 let s_offset = ${reference}
@@ -46,9 +53,13 @@ while s_phase lt 9
 ${run}
   set s_text_pass = "$$&m_pass"
   set s_text_delay = "$$&m_delay"
+  set s_text_margin = "$$&m_margin"
+  set s_text_known = "$$&m_known"
   destroy all
   let s_pass = $$s_text_pass
   let s_delay = $$s_text_delay
+  let s_margin = $$s_text_margin
+  let s_known = $$s_text_known
   let s_runs = s_runs + 1
 
   * NEXT OFFSET
@@ -78,6 +89,8 @@ ${run}
     else
       if s_phase eq 2
         let s_lo_pass = s_pass
+        let s_lo_margin = s_margin
+        let s_lo_known = s_known
         if (s_pass eq 1) and (s_lo eq s_floor)
           let s_hi = s_lo
           let s_phase = 9
@@ -89,15 +102,32 @@ ${run}
       else
         if s_phase eq 3
           let s_hi_pass = s_pass
+          let s_hi_margin = s_margin
+          let s_hi_known = s_known
         end
         if s_phase eq 4
           let s_lo_pass = s_pass
+          let s_lo_margin = s_margin
+          let s_lo_known = s_known
         end
         if s_phase eq 5
+          * Illinois step: an end kept twice running has its margin halved
           if s_pass eq 1
             let s_hi = s_offset
+            let s_hi_margin = s_margin
+            let s_hi_known = s_known
+            if s_last eq 2
+              let s_lo_margin = s_lo_margin / 2
+            end
+            let s_last = 2
           else
             let s_lo = s_offset
+            let s_lo_margin = s_margin
+            let s_lo_known = s_known
+            if s_last eq 1
+              let s_hi_margin = s_hi_margin / 2
+            end
+            let s_last = 1
           end
         end
 
@@ -124,6 +154,8 @@ ${run}
                 if s_lo_pass eq 1
                   let s_hi = s_lo
                   let s_hi_pass = 1
+                  let s_hi_margin = s_lo_margin
+                  let s_hi_known = s_lo_known
                   let s_lo = s_centre - s_width
                   if s_lo lt s_floor
                     let s_lo = s_floor
@@ -133,6 +165,8 @@ ${run}
                 else
                   let s_lo = s_hi
                   let s_lo_pass = 0
+                  let s_lo_margin = s_hi_margin
+                  let s_lo_known = s_hi_known
                   let s_hi = s_centre + s_width
                   let s_offset = s_hi
                   let s_phase = 3
@@ -141,11 +175,39 @@ ${run}
             end
           end
         end
+        * NEXT POINT IN THE BRACKET
+        * False position on the margins when both ends have one of the right sign. An estimate
+        * within half the resolution of an end is moved 0.45 of the resolution inside it, so the
+        * next run can close the bracket. Two steps that together do not halve the bracket are
+        * followed by a bisection, so the bracket halves at least every third run.
         if s_phase eq 5
-          if s_hi - s_lo le ${resolution}
+          let s_width_now = s_hi - s_lo
+          if s_width_now le ${resolution}
             let s_phase = 9
           else
             let s_offset = (s_lo + s_hi) / 2
+            if s_moved ge 1
+              if s_width_now gt s_width_before / 2
+                let s_moved = s_moved + 1
+              else
+                let s_moved = 0
+              end
+            end
+            if (s_moved lt 3) and (s_lo_known eq 1) and (s_hi_known eq 1) and (s_width_now gt 2 * ${resolution})
+              if (s_lo_margin gt 0) and (s_hi_margin le 0)
+                let s_offset = s_lo + s_width_now * s_lo_margin / (s_lo_margin - s_hi_margin)
+                if s_offset lt s_lo + ${resolution} / 2
+                  let s_offset = s_lo + 0.45 * ${resolution}
+                end
+                if s_offset gt s_hi - ${resolution} / 2
+                  let s_offset = s_hi - 0.45 * ${resolution}
+                end
+                if s_moved eq 0
+                  let s_moved = 1
+                  let s_width_before = s_width_now
+                end
+              end
+            end
           end
         end
       end

@@ -140,3 +140,133 @@ def test_a_step_study_that_misses_or_cannot_be_judged_fails_every_table_of_its_k
              (constraint.SearchPoint("r", studied, 0.01, None, "study reference"), "")]
     run.read_constraint_study(items, study_values(coarse, fine))
     assert bool(studied.failed) is fails and bool(other.failed) is fails
+
+
+# REFINEMENT SPLIT
+def missed(x, y, probed_ns, error_ns):
+    return tables.Probe("rise_constraint", x, y, probed_ns + error_ns, probed_ns, abs(error_ns), True)
+
+
+def grid_table(values):
+    table = setup_table()
+    table.values = {(x, y): values[i][j] for i, x in enumerate(table.index_1) for j, y in enumerate(table.index_2)}
+    return table
+
+
+def test_a_two_axis_miss_adds_the_midpoint_of_the_bent_axis_only():
+    table = grid_table([[0.100, 0.400, 0.45], [0.110, 0.410, 0.46], [0.120, 0.420, 0.47]])
+    add_1, add_2 = constraint.split_points(table, [missed(0.255, 0.255, 0.30, 0.04)])
+    assert add_1 == set() and add_2 == {(0.01 + 0.5) / 2}
+
+
+def pulse(values):
+    table = pulse_table("CLK", "rise_constraint")
+    table.values = {(x, None): value for x, value in zip(table.index_1, values)}
+    return table
+
+
+def ramp_floor(x):
+    return x / 0.6
+
+
+def test_a_pulse_width_knee_is_where_the_floor_meets_the_lower_value():
+    table = pulse([0.195, 0.5 / 0.6, 1.5 / 0.6])
+    add_1, _ = constraint.split_points(table, [missed(0.255, None, 0.425, 0.089)], ramp_floor)
+    assert sorted(add_1) == pytest.approx([0.195 * 0.6])
+
+
+def test_a_knee_follows_a_centre_probe_above_its_floor():
+    # the cell's limit rises from 343 ps through 537.7 ps at the centre, 793 ps/ns, and meets x / 0.6
+    table = pulse([0.3433, 0.5 / 0.6, 1.5 / 0.6])
+    add_1, _ = constraint.split_points(table, [missed(0.255, None, 0.5377, 0.050)], ramp_floor)
+    trend = (0.5377 - 0.3433) / 0.245
+    assert sorted(add_1) == pytest.approx([0.01 + (0.3433 - 0.01 / 0.6) / (1 / 0.6 - trend)])
+
+
+@pytest.mark.parametrize("values", [
+    [0.195, 0.5 / 0.6 + 0.0003, 1.5 / 0.6],       # upper end 0.3 ps off its floor
+    [0.01 / 0.6 + 0.0002, 0.5 / 0.6, 1.5 / 0.6],  # lower end on its own floor
+    [0.0181, 0.5 / 0.6, 1.5 / 0.6],                # knee 0.86 ps of slew from its lower end
+    [0.8319, 0.5 / 0.6, 1.5 / 0.6],                # knee 0.86 ps of slew from its upper end
+])
+def test_no_knee_falls_back_to_the_midpoint(values):
+    table = pulse(values)
+    add_1, _ = constraint.split_points(table, [missed(0.255, None, 0.425, 0.089)], ramp_floor)
+    assert add_1 == {(0.01 + 0.5) / 2}
+
+
+def test_a_knee_just_inside_its_margin_is_used():
+    table = pulse([0.0185, 0.5 / 0.6, 1.5 / 0.6])  # knee at 0.0111 ns, 1.1 ps of slew from its lower end
+    add_1, _ = constraint.split_points(table, [missed(0.255, None, 0.425, 0.089)], ramp_floor)
+    assert sorted(add_1) == pytest.approx([0.0185 * 0.6])
+
+
+def test_a_knee_on_a_floor_probe_follows_the_slope_below_its_lower_end():
+    # typ CLK low: 242.6 ps at 0.1171 ns and 263.5 ps at 0.1456 ns, both above the floor, so the
+    # limit climbs 733 ps/ns into an interval whose centre probe lies on the floor
+    table = pulse_table("CLK", "fall_constraint")
+    table.index_1 = [0.01, 0.1171, 0.1456, 0.5, 1.5]
+    table.values = {(0.01, None): 0.1952, (0.1171, None): 0.2426, (0.1456, None): 0.2635,
+                    (0.5, None): 0.5 / 0.6, (1.5, None): 1.5 / 0.6}
+    add_1, _ = constraint.split_points(table, [missed(0.3228, None, 0.3228 / 0.6, 0.05)], ramp_floor)
+    trend = (0.2426 - 0.2635) / (0.1171 - 0.1456)
+    assert sorted(add_1) == pytest.approx([0.1456 + (0.2635 - 0.1456 / 0.6) / (1 / 0.6 - trend)])
+
+
+def test_a_passing_centre_probe_still_sets_the_knee():
+    # the knee check misses while the centre probe passes, and the probe's slope places the knee
+    table = pulse_table("CLK", "rise_constraint")
+    table.index_1 = [0.01, 2.5, 5.0]
+    table.values = {(0.01, None): 1.0117, (2.5, None): 2.5 / 0.6, (5.0, None): 5.0 / 0.6}
+    centre = {0: (1.255, 2.5309)}
+    [check] = constraint.knee_checks(table, ramp_floor, centre)
+    assert check.refine
+    add_1, _ = constraint.split_points(table, [check], ramp_floor, centre)
+    assert sorted(add_1) == pytest.approx([check.x])
+    assert check.x == pytest.approx(2.2389, abs=1e-3)
+
+
+def test_a_knee_check_gives_the_lower_ends_excess_scaled_to_the_knee():
+    # the limit, 197.5 ps and rising slowly, leaves the floor (x / 0.6, 194.7 ps at 0.1168 ns) near 0.1185 ns
+    table = pulse_table("CLK", "rise_constraint")
+    table.index_1 = [0.01, 0.1168, 0.5, 1.5]
+    table.values = {(0.01, None): 0.1950, (0.1168, None): 0.1975, (0.5, None): 0.5 / 0.6, (1.5, None): 1.5 / 0.6}
+    [record] = constraint.knee_checks(table, ramp_floor, {})
+    trend = (0.1950 - 0.1975) / (0.01 - 0.1168)       # from the point below, 23 ps/ns
+    knee = 0.1168 + (0.1975 - 0.1168 / 0.6) / (1 / 0.6 - trend)
+    assert record.x == pytest.approx(knee)
+    assert record.error == pytest.approx((0.1975 - 0.1168 / 0.6) * (0.5 - knee) / (0.5 - 0.1168))
+    assert record.probed == pytest.approx(0.1975 + trend * (knee - 0.1168), abs=1e-6)   # the limit at the knee
+    assert not record.refine                   # 2.8 ps against 2.5 % of 197.5 ps
+
+
+@pytest.mark.parametrize("excess_ps, refine", [(4.9, False), (5.2, True)])
+def test_a_knee_check_just_past_its_threshold_refines(excess_ps, refine):
+    # flat limit, knee close to the lower end, so the miss is about the excess
+    value = 0.200
+    low = (value - excess_ps * 1e-3) * 0.6
+    table = pulse_table("CLK", "rise_constraint")
+    table.index_1 = [0.01, low, 0.5, 1.5]
+    table.values = {(0.01, None): 0.195, (low, None): value, (0.5, None): 0.5 / 0.6, (1.5, None): 1.5 / 0.6}
+    [record] = constraint.knee_checks(table, ramp_floor, {})
+    assert record.refine is refine
+
+
+def test_no_knee_check_where_both_ends_are_on_the_floor_or_neither_is():
+    assert constraint.knee_checks(pulse([0.01 / 0.6, 0.5 / 0.6, 1.5 / 0.6]), ramp_floor, {}) == []
+    assert constraint.knee_checks(pulse([0.3, 0.9, 2.6]), ramp_floor, {}) == []
+    assert constraint.knee_checks(pulse([0.3, 0.9, 2.6]), lambda x: None, {}) == []
+
+
+def test_no_knee_check_where_the_knee_lies_past_the_upper_end():
+    # a flat limit of 180.1 ps meets the floor exactly at the upper end, where the table is exact
+    table = pulse_table("CLK", "rise_constraint")
+    table.index_1 = [0.01, 0.10806, 0.5, 1.5]
+    table.values = {(0.01, None): 0.1801, (0.10806, None): 0.10806 / 0.6, (0.5, None): 0.5 / 0.6,
+                    (1.5, None): 1.5 / 0.6}
+    assert constraint.knee_checks(table, ramp_floor, {0: (0.05903, 0.1801)}) == []
+
+
+def test_a_knee_check_is_named_as_such_when_it_leaves_a_table_out():
+    record = constraint.KneeCheck("fall_constraint", 0.1581, None, 0.2826, 0.2632, 0.0194, True)
+    assert isinstance(record, tables.Probe) and not constraint.within_bound(record)

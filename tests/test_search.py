@@ -14,8 +14,11 @@ pytestmark = pytest.mark.slow
 
 
 # SEARCH LOOP ON MADE-UP VERDICTS
-def search_deck(verdict, centre=0.0, floor_ns=None, delay=None):
-    """The product's search loop with its run replaced by a verdict on s_offset (s) and no circuit."""
+def search_deck(verdict, centre=0.0, floor_ns=None, delay=None, margin=None):
+    """The product's search loop with its run replaced by a verdict on s_offset (s) and no circuit.
+
+    Without a margin expression every run reports no margin, so the loop bisects.
+    """
     fields = {
         "label": "made-up verdict", "key": "x", "centre": repr(centre * 1e-9),
         "halfwidth": repr(WIDTH_NS * 1e-9), "floor": repr(-1.0 if floor_ns is None else floor_ns * 1e-9),
@@ -24,7 +27,9 @@ def search_deck(verdict, centre=0.0, floor_ns=None, delay=None):
         "tail": "1e-9", "step": "1e-11", "agree": repr(constraint.AGREE), "pushout": repr(constraint.PUSH_OUT),
         "resolution": repr(constraint.RESOLUTION_PS * 1e-12), "doublings": str(constraint.DOUBLINGS),
         "runs": "60",
-        "run": f"  let m_pass = {verdict}\n  let m_delay = {delay or '1e-10'}\n  echo \"jetlvf run $&s_offset\"",
+        "run": f"  let m_pass = {verdict}\n  let m_delay = {delay or '1e-10'}\n"
+               f"  let m_margin = {margin or '0'}\n  let m_known = {0 if margin is None else 1}\n"
+               f"  echo \"jetlvf run $&s_offset\"",
     }
     text = template("search.sp").substitute(fields).replace("{results}", "results.txt")
     return f"* made-up verdict\nr1 a 0 1k\nv1 a 0 1\n.control\n{text}\n.endc\n.end\n"
@@ -63,6 +68,34 @@ def test_an_edge_just_past_the_last_doubling_fails(tmp_path, edge_ns):
     values, _ = run_search(tmp_path, edge_verdict(edge_ns))
     assert values["x_status"] == 4
     assert values["x_doublings"] == constraint.DOUBLINGS
+
+
+def margin_of(edge_ns, shape):
+    """A margin that is 0 at the edge, positive before it (fail) and negative after it (pass)."""
+    distance = f"({edge_ns * 1e-9!r} - s_offset) * 1e9"
+    if shape == "line":
+        return distance
+    return f"exp(4 * {distance}) - 1"        # steep on the failing side, as a push-out near its edge
+
+
+@pytest.mark.parametrize("shape", ["line", "steep"])
+@pytest.mark.parametrize("edge_ns", [0.3, -0.7, 2.5, -15.9])
+def test_false_position_closes_on_the_same_edge_in_fewer_runs(tmp_path, edge_ns, shape):
+    bisected, bisection_runs = run_search(tmp_path, edge_verdict(edge_ns))
+    values, runs = run_search(tmp_path, edge_verdict(edge_ns), margin=margin_of(edge_ns, shape))
+    assert values["x_status"] == 0
+    assert edge_ns * 1e3 <= values["x_value"] * 1e12 <= edge_ns * 1e3 + constraint.RESOLUTION_PS + 1e-6
+    assert values["x_doublings"] == bisected["x_doublings"]
+    if shape == "line":
+        assert len(runs) <= len(bisection_runs) / 2
+
+
+def test_a_margin_of_the_wrong_sign_is_not_used(tmp_path):
+    # every run reports a failing margin, so the loop must bisect and still find the edge
+    values, runs = run_search(tmp_path, edge_verdict(0.3), margin="1")
+    bisected, bisection_runs = run_search(tmp_path, edge_verdict(0.3))
+    assert values["x_status"] == 0 and 300 <= values["x_value"] * 1e12 <= 300.25 + 1e-6
+    assert len(runs) <= 2 * len(bisection_runs)
 
 
 def test_a_verdict_that_never_changes_fails(tmp_path):
@@ -117,7 +150,8 @@ def criterion_deck(lines, waveform, times):
     body = "\n".join(lines)
     pwl = " ".join(f"{t!r} {v!r}" for t, v in waveform)
     return (f"* criterion\nvq Q 0 pwl({pwl})\nr1 Q 0 1k\nvn x.node 0 0\n.control\n{sets}\n"
-            f"tran 1p {times['s_stop']!r} 0 1p\n{body}\necho \"pass $&m_pass delay $&m_delay\"\n.endc\n.end\n")
+            f"tran 1p {times['s_stop']!r} 0 1p\n{body}\n"
+            f"echo \"pass $&m_pass delay $&m_delay margin $&m_margin known $&m_known\"\n.endc\n.end\n")
 
 
 def verdict(tmp_path, table, waveform, times):
@@ -126,7 +160,20 @@ def verdict(tmp_path, table, waveform, times):
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
     found = [line.split() for line in done.stdout.splitlines() if line.startswith("pass ")]
     assert found, done.stdout
-    return int(float(found[0][1])), float(found[0][3])
+    passed, margin, known = int(float(found[0][1])), float(found[0][5]), int(float(found[0][7]))
+    # a margin that is known has the verdict's own sign
+    if known:
+        assert (margin <= 0) == bool(passed)
+    return passed, float(found[0][3])
+
+
+def margin_known(tmp_path, table, waveform, times):
+    lines = constraint.SearchBench(Bench()).verdict(table)
+    (tmp_path / "deck.sp").write_text(criterion_deck(lines, waveform, times))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = [line.split() for line in done.stdout.splitlines() if line.startswith("pass ")]
+    assert found, done.stdout
+    return float(found[0][5]), int(float(found[0][7]))
 
 
 def push_out_table(level=1):
@@ -191,3 +238,24 @@ def test_the_catalogue_constraints_name_real_pins_and_edges():
     for table in found:
         x, y = constraint.validation_points(table)[0]
         assert x not in table.index_1 and (y is None or y not in table.index_2)
+
+
+@pytest.mark.parametrize("push", [1.05, 1.15])
+def test_a_push_out_margin_is_the_relative_excess_over_the_limit(tmp_path, push):
+    reference = 300e-12
+    limit = constraint.PUSH_OUT * reference
+    margin, known = margin_known(tmp_path, push_out_table(), rising_output(push * reference), dict(TIMES, s_limit=limit))
+    assert known == 1 and margin == pytest.approx((push * reference - limit) / limit, abs=2e-3)
+
+
+def test_no_margin_where_a_glitch_fails_a_short_delay_or_the_output_stays(tmp_path):
+    times = dict(TIMES, s_limit=330e-12)
+    assert margin_known(tmp_path, push_out_table(), rising_output(250e-12, glitch=1.0), times)[1] == 0
+    assert margin_known(tmp_path, push_out_table(), [(0.0, 0.0), (5e-9, 0.0)], times)[1] == 0
+
+
+@pytest.mark.parametrize("bump", [0.10, 0.30])
+def test_a_hold_off_margin_is_the_excursion_past_the_band_and_is_not_used(tmp_path, bump):
+    waveform = [(0.0, 0.0), (2e-9, 0.0), (2.05e-9, bump), (2.1e-9, 0.0), (5e-9, 0.0)]
+    margin, known = margin_known(tmp_path, hold_off_table(), waveform, dict(TIMES, s_start=1e-9))
+    assert known == 0 and margin == pytest.approx(bump - 0.18, abs=2e-3)
