@@ -14,7 +14,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "sky130_fd_sc_hd__dfrtp_4"
-KINDS = ("calibration", "grid", "probe", "refinement", "study", "capacitance", "search")
+KINDS = ("calibration", "study", "grid", "probe", "refinement", "capacitance", "leakage", "power",
+         "constraint", "constraint probe", "constraint refinement", "constraint study")
 SAMPLE = 8
 
 

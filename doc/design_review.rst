@@ -24,12 +24,12 @@ Findings of the first review
      - A fixed 2 ns reference and 4 ns bracket fail dfrtp_4 setup at cold-40, and one failed point dropped the cell.
      - high
      - Reference after both ramps plus 2 ns, confirmed 2 ns earlier; outward doubling search; a failed point drops its arc only.
-     - ``tests/test_search.py`` runs the search loop of ``templates/search.sp`` in ngspice on made-up verdicts: an edge inside the first bracket, edges that one to four doublings reach, an edge just past the last doubling and a verdict that never changes (both fail), an unconfirmed reference and an inverted bracket (both fail). The CI run characterises every dfrtp_4 constraint table at cold-40 on the kit's own index, whose constrained slews reach 5 ns; a failed table leaves only its own arc out and stands in ``signoff/pending`` as a ``left:arc`` row.
+     - ``tests/test_search.py`` runs the search loop of ``templates/search.sp`` in ngspice on made-up verdicts: an edge inside the first bracket, edges that one to four doublings reach, an edge just past the last doubling and a verdict that never changes (both fail), an unconfirmed reference and an inverted bracket (both fail), and the false-position step on straight and steep made-up margins and on margins of the wrong sign, each of which must close on the same edge. The CI run characterises every dfrtp_4 constraint table at cold-40 on the kit's own index, whose constrained slews reach 5 ns; a failed table leaves only its own arc out and stands in ``signoff/pending`` as a ``left:arc`` row.
    * - 3
      - Push-out has no edge to measure where the passing case keeps the output still (removal, ICG gating-off, latch setup).
      - high
      - A criterion per constraint kind.
-     - The criterion table in ``doc/method.rst`` (push-out, and hold-off for removal with the slave node ``a_1283_21#``). ``tests/test_search.py`` runs the product's verdict lines on synthetic waveforms: a push-out 0.2 % past 10 % fails and 0.2 % inside passes, a later dip 5 mV past the 10 % band fails, an output that does not move fails, and a hold-off bump past the band fails. ``tests/test_disturb.py`` is the second simulation, a hand-written deck at the first grid point: at the written setup Q captures within 10 % of a long-setup reference and at 30 % short it is more than 10 % late, and at the written removal Q stays low while 30 % short it rises.
+     - The criterion table in ``doc/method.rst`` (push-out, and hold-off for removal with the slave node ``a_1283_21#``). ``tests/test_search.py`` runs the product's verdict lines on synthetic waveforms: a push-out 0.2 % past 10 % fails and 0.2 % inside passes, a later dip 5 mV past the 10 % band fails, an output that does not move fails, and a hold-off bump past the band fails. Every margin that the verdict reports for false position has the verdict's own sign. ``tests/test_disturb.py`` is the second simulation, a hand-written deck at the first grid point: at the written setup Q captures within 10 % of a long-setup reference and at 30 % short it is more than 10 % late, and at the written removal Q stays low while 30 % short it rises.
    * - 4
      - Sensitivity sigma read without the kit's size factors comes out 3 to 4 times low.
      - high

@@ -453,12 +453,38 @@ We measured the parts of the change one at a time, with the same benchmark on in
 
 Two candidates were not built. Measuring several edges in one transient saves the operating point and the start of each run, about 0.01 s and 0.2 ns a run, and the rise of CLK to Q is the shortest run of a point, so putting it inside the fall's run would save about a seventh of a point's simulated time. Side states cannot share their prepare steps, because each needs its own capture and its own dwell after it. The aim of a quarter of the first landing's cost was not reached. It needs a shorter dwell, which moves the CLK-high clear states.
 
-Constraint searches are not built yet (issue 3), so no runs a search are reported.
+The constraint searches were measured the same way. ``python3 bench/cost.py --use typ -j 2 --against ef966e4`` ran on 2026-12-20 at dfcb6fc, its first 12 minutes beside the CI run, with this change (three rounds, the pulse-width knee and false position) against the tree before it. The change leaves the delay blocks as they were (CPU ratios 0.97 to 1.07, the same time points).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block kind
+     - Runs a point, before and after
+     - CPU s a table point, before and after
+     - Ratio of CPU, of time points
+   * - constraint grid
+     - 17.3, 15.9
+     - 4.89, 4.68
+     - 0.96, 0.94
+   * - constraint centre probes
+     - 16.3, 15.0
+     - 3.54, 3.56
+     - 1.01, 0.94
+   * - constraint refinement
+     - 12.0, 9.6
+     - 2.81, 2.34
+     - 0.83, 0.83
+   * - constraint step study
+     - 26.0, 20.4
+     - 18.8, 15.3
+     - 0.82, 0.83
+
+False position saves most in the narrow refinement searches, where both ends of the bracket have a margin from the start. The grid and the first probes start wide, where the failing end often has no margin, so they save less. The whole use took 3,659 CPU s against 2,672, because the third round doubled the refinement searches (584 to 1,134).
 
 CI budget
 ---------
 
-The clean-clone run of ``.ci/run`` at cb5a0a7 on 2026-12-20 (empty HOME, 8 cores, three uses side by side with ``-j 3`` each) took the times below. It failed only on its pending list, its playback stage and two sign-off checks, because the ``left:arc`` rows and ``lib/`` were written after it, so its times stand for a passing run.
+The clean-clone run of ``.ci/run`` at dfcb6fc on 2026-12-20 (empty HOME, 8 cores, three uses side by side with ``-j 3`` each) passed in 47 minutes with the stage times below. A benchmark ran at low priority (``nice 19``) beside its last 12 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -466,25 +492,25 @@ The clean-clone run of ``.ci/run`` at cb5a0a7 on 2026-12-20 (empty HOME, 8 cores
    * - Stage
      - Seconds
    * - install (venv and the project)
-     - 44
+     - 36
    * - unit tests
-     - 18
+     - 16
    * - extraction of the six cells and comparison
      - 1
-   * - characterisation, typ, hot125 and cold-40 side by side (typ 1,269, hot125 1,841, cold-40 1,955)
-     - 1,956
+   * - characterisation, typ, hot125 and cold-40 side by side (typ 1,427, hot125 2,258, cold-40 2,411)
+     - 2,413
    * - constraint playback at three uses
-     - 27
+     - 26
    * - timed paths at three uses
-     - 70
+     - 54
    * - Yosys mapping at three uses
-     - 1
+     - 2
    * - slow tests
-     - 343
-   * - ``signoff run signoff/jetlvf.toml``
-     - 31
+     - 261
+   * - ``signoff run signoff/jetlvf.toml``, with the setup-for-hold fault
+     - 33
 
-The decks' ngspice CPU time, from the run records in each use's report of that run, follows by block kind in CPU minutes.
+Typ finished 16 minutes before cold-40, and its three cores then stood idle. The test command now gives every use all the cores, so that they stay busy until the last use ends. The decks' ngspice CPU time, from the run records in each use's report of that run, follows by block kind in CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -494,31 +520,31 @@ The decks' ngspice CPU time, from the run records in each use's report of that r
      - hot125
      - cold-40
    * - calibration, timestep study, delay grid, probes and refinement, capacitance
-     - 8.6
-     - 15.7
-     - 17.1
+     - 7.2
+     - 13.2
+     - 15.9
    * - leakage and input power
-     - 0.6
      - 0.5
-     - 0.6
+     - 0.4
+     - 0.5
    * - constraint grid and first probes
-     - 7.3
-     - 16.1
-     - 16.7
-   * - constraint refinement
-     - 32.2
-     - 43.0
-     - 42.8
+     - 5.9
+     - 12.2
+     - 12.9
+   * - constraint refinement, three rounds
+     - 42.5
+     - 65.7
+     - 66.6
    * - constraint step study
-     - 1.6
-     - 2.0
-     - 2.2
+     - 1.1
+     - 1.7
+     - 1.8
    * - all
-     - 50.3
-     - 77.3
-     - 79.4
+     - 57.2
+     - 93.2
+     - 97.8
 
-That is 207 CPU minutes for the three uses, of which constraint refinement is 118. A constraint point costs more than a delay point because it is a search. In the CI run at 049614d (same libraries, 212 CPU minutes, characterisation stage 2,002 s, whole run about 40 minutes) the costs a table point were as follows, from the run records (``points`` counts each searched point once).
+That is 248 CPU minutes for the three uses, of which constraint refinement is 175. The third round doubled the refinement searches (584 to 1,134 at typ), and false position cut a refinement search from 12.0 to 12.5 runs to 9.6 to 9.9. The costs a table point were as follows, from the run records (``points`` counts each searched point once).
 
 .. list-table::
    :header-rows: 1
@@ -528,23 +554,23 @@ That is 207 CPU minutes for the three uses, of which constraint refinement is 11
      - hot125
      - cold-40
    * - delay grid, 2 runs (both edges of a point)
-     - 1.28
-     - 1.66
-     - 1.70
-   * - constraint grid, 17.3 to 18.7 runs
-     - 5.36
-     - 11.83
-     - 12.16
-   * - constraint centre probes, 16.3 to 17.2 runs
-     - 4.94
-     - 10.25
-     - 10.32
-   * - constraint refinement, 12.0 to 12.5 runs (narrow start)
-     - 3.28
-     - 6.19
-     - 6.57
+     - 1.02
+     - 1.38
+     - 1.41
+   * - constraint grid, 15.9 to 16.4 runs
+     - 4.01
+     - 8.01
+     - 8.51
+   * - constraint centre probes, 15.0 to 15.1 runs
+     - 3.35
+     - 7.60
+     - 7.90
+   * - constraint refinement, 9.6 to 9.9 runs (narrow start)
+     - 2.25
+     - 4.34
+     - 4.77
 
- On two cores the characterisation alone would take at least 104 minutes, so CI does not meet 60 minutes on two cores, and CI has not been run on two cores. This stands in ``signoff/pending`` as ``plan:budget:ci-two-cores``. The LVF decks of the architecture come on top (projected at 173 CPU minutes before the constraints were built, ``plan:budget:ci-lvf``). The constraint refinement is also the part whose result is mostly left out, because two rounds do not bring most tables within 5 % or 2 ps (``doc/results.rst``).
+On two cores the characterisation alone would take at least 124 minutes, so CI does not meet 60 minutes on two cores, and CI has not been run on two cores. This stands in ``signoff/pending`` as ``plan:budget:ci-two-cores``. The LVF decks of the architecture come on top (projected at 173 CPU minutes before the constraints were built, ``plan:budget:ci-lvf``). Most of the refinement CPU time at hot125 and cold-40 goes into setup, hold and recovery tables that three rounds still leave out (``doc/results.rst``).
 
 Parts not built yet
 -------------------

@@ -1,12 +1,12 @@
 Results
 =======
 
-The figures below come from the clean-clone run of ``.ci/run`` at cb5a0a7 on 2026-12-20, which characterised the CI sample (dfrtp_4) on the extracted netlist at each use with ``jetlvf char cells.ci.txt --use USE -j 3``, and from the stages that follow it in the same run: ``jetlvf playback``, ``jetlvf paths``, ``jetlvf map`` and ``signoff run signoff/jetlvf.toml`` (signoff 1.6c). Its delay, transition and capacitance values are the same to the last digit as those of the earlier run at daa358f. The constraint tables, leakage and internal power are new. The libraries under ``lib/`` are the ones that run wrote. The clean-clone run at 049614d wrote the same libraries, passed every stage and ended in ``SIGNOFF PASS``. CI repeats all of these on every landing.
+The figures below come from the clean-clone run of ``.ci/run`` at dfcb6fc on 2026-12-20, which characterised the CI sample (dfrtp_4) on the extracted netlist at each use with ``jetlvf char cells.ci.txt --use USE -j 3``, and from the stages that follow it in the same run: ``jetlvf playback``, ``jetlvf paths``, ``jetlvf map`` and ``signoff run signoff/jetlvf.toml`` (signoff 1.6c). Its delay, transition, capacitance, leakage and power values are the same as those of the run at 049614d. The constraint tables are new, from three refinement rounds, the pulse-width knee and false position. The libraries under ``lib/`` are byte for byte the ones that run wrote. CI repeats all of these on every landing.
 
 Sign-off
 --------
 
-``signoff run signoff/jetlvf.toml`` runs every check, and its arcs check passes at all 77 items, among them the written setup, removal and pulse-width tables (the cell works at each and is disturbed 30 % short of it), and the leakage, capacitance and energy items. The run at cb5a0a7 ended in ``SIGNOFF FAIL`` only on the ``rebuilt`` check, because ``lib/`` had not been updated yet, and on a fault entry that has since been withdrawn (``plan:fault:setup-for-hold``). The run at 049614d ended in ``SIGNOFF PASS``. Its liberty check notes the constraint arcs that are left out (``left:arc`` rows of ``signoff/pending``). The median error of our constraint tables against the kit's at typ is 7.39 %, a figure that sign-off records and does not bound.
+``signoff run signoff/jetlvf.toml`` runs every check and ended in ``SIGNOFF PASS``. Its arcs check passes at all 86 items, among them every written constraint table (the cell works at each and is disturbed 30 % short of it), and the leakage, capacitance and energy items. Its faults check plants the setup-for-hold patch, writes the typ library again from the block cache and runs the constraint playback at typ, which fails on the hold arc as it must. Its liberty check notes the arcs that are left out at hot125 and cold-40 (``left:arc`` rows of ``signoff/pending``). The median error of our constraint tables against the kit's at typ is 8.78 %, a figure that sign-off records and does not bound.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ Full-swing charge over swing, in fF, as written (rise and fall). The D and CLK v
 Constraints
 -----------
 
-The constraint playback gate searches each written table again at its validation point in a deck of its own, starting at zero offset, and compares the table's interpolation with it (bound 5 % or 2 ps). A table that is not written is listed with its worst centre probe after three refinement rounds, which is past the same bound. The figures below come from the characterisation and playback of 2026-12-20 on the branch that brought in three rounds, the pulse-width knee and false position, before it landed (the same blocks as the CI run named in the CI budget of ``doc/method.rst``).
+The constraint playback gate searches each written table again at its validation point in a deck of its own, starting at zero offset, and compares the table's interpolation with it (bound 5 % or 2 ps). A table that is not written is listed with its worst centre probe after three refinement rounds, which is past the same bound. The figures below come from the playback stage of the CI run at dfcb6fc. The same figures came from a characterisation and playback of the branch before it landed.
 
 .. list-table::
    :header-rows: 1

@@ -14,9 +14,10 @@ stage() {
     echo "CI stage $name: $status in $(( $(date +%s) - started )) s"
 }
 
-# The three uses run side by side, so each is given a third of the cores, rounded up.
+# The three uses run side by side, each with every core, so that no core idles once the
+# quickest use (typ) has finished and the other two are still refining.
 jobs_per_use() {
-    echo $(( ($(nproc) + 2) / 3 ))
+    nproc
 }
 
 characterise() {

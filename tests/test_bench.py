@@ -33,6 +33,15 @@ def test_figures_by_block_kind(fixture):
     assert rows["calibration"]["cpu_s_point"] == pytest.approx(4.0)
 
 
+def test_constraint_and_power_blocks_are_kinds_of_their_own(fixture):
+    records = copy.deepcopy(fixture["records"])
+    for name, kind in (("crefine1_0_0", "constraint refinement"), ("leakage0", "leakage"), ("power1", "power")):
+        records.append(dict(copy.deepcopy(records[1]), block=name, kind=kind))
+    rows = by_kind(records)
+    assert {"constraint refinement", "leakage", "power"} <= set(rows)
+    assert rows["constraint refinement"]["runs"] == len(records[1]["runs"])
+
+
 def test_slowest_block_in_both_orders(fixture):
     records = fixture["records"]
     assert cost.slowest_block(records) == ("refine1_0", 9.0)

@@ -154,7 +154,8 @@ def criterion_deck(lines, waveform, times):
             f"echo \"pass $&m_pass delay $&m_delay margin $&m_margin known $&m_known\"\n.endc\n.end\n")
 
 
-def verdict(tmp_path, table, waveform, times):
+def judged(tmp_path, table, waveform, times):
+    """(pass, delay s, margin, known) of the product's verdict lines on a made-up output."""
     lines = constraint.SearchBench(Bench()).verdict(table)
     (tmp_path / "deck.sp").write_text(criterion_deck(lines, waveform, times))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
@@ -164,16 +165,15 @@ def verdict(tmp_path, table, waveform, times):
     # a margin that is known has the verdict's own sign
     if known:
         assert (margin <= 0) == bool(passed)
-    return passed, float(found[0][3])
+    return passed, float(found[0][3]), margin, known
+
+
+def verdict(tmp_path, table, waveform, times):
+    return judged(tmp_path, table, waveform, times)[:2]
 
 
 def margin_known(tmp_path, table, waveform, times):
-    lines = constraint.SearchBench(Bench()).verdict(table)
-    (tmp_path / "deck.sp").write_text(criterion_deck(lines, waveform, times))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
-    found = [line.split() for line in done.stdout.splitlines() if line.startswith("pass ")]
-    assert found, done.stdout
-    return float(found[0][5]), int(float(found[0][7]))
+    return judged(tmp_path, table, waveform, times)[2:]
 
 
 def push_out_table(level=1):

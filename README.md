@@ -36,7 +36,7 @@ The main job characterises the default cell list (the CI sample, dfrtp_4) at the
 bin/jetlvf char
 ```
 
-The test command runs the unit tests, the extraction check, the CI sample at every use, the project's gates and `signoff run signoff/jetlvf.toml`, printing the time of each stage. The three uses are characterised side by side, each with a third of the cores (rounded up). `.ci/run` checks for the machine's tools, installs the Debian packages it lacks and then calls the test command.
+The test command runs the unit tests, the extraction check, the CI sample at every use, the project's gates and `signoff run signoff/jetlvf.toml`, printing the time of each stage. The three uses are characterised side by side, each with every core, so that no core idles once the quickest use has finished. `.ci/run` checks for the machine's tools, installs the Debian packages it lacks and then calls the test command.
 
 ```
 bash tests/run.sh
