@@ -510,7 +510,7 @@ The clean-clone run of ``.ci/run`` at dfcb6fc on 2026-12-20 (empty HOME, 8 cores
    * - ``signoff run signoff/jetlvf.toml``, with the setup-for-hold fault
      - 33
 
-Typ finished 16 minutes before cold-40, and its three cores then stood idle. The test command now gives every use all the cores, so that they stay busy until the last use ends. The decks' ngspice CPU time, from the run records in each use's report of that run, follows by block kind in CPU minutes.
+Typ finished 16 minutes before cold-40, and its three cores then stood idle. The test command now gives every use all the cores. In the next CI run, at a1cfe31, that cut the characterisation only from 2,413 s to 2,313 s (typ 1,691 s, hot125 2,261 s, cold-40 2,312 s), and the whole run took 45 minutes. We have not measured where the rest of the time goes. A use's rounds run one after another, so the last blocks of a round can leave cores idle. The decks' ngspice CPU time, from the run records in each use's report of that run, follows by block kind in CPU minutes.
 
 .. list-table::
    :header-rows: 1
