@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import catalogue, constraint, corners, kitlib, liberty, model, power, tables
+from . import catalogue, constraint, corners, kitlib, liberty, model, power, rows, tables
 from .deck import OPTIONS, Deck, DeckError, parse_assignment, pwl, schedule, seconds, spice_number, template
 from .errors import JetlvfError
 from .run import progress, run_decks
@@ -425,6 +425,22 @@ def table_points(items):
     return len({(point.edge.name if point.edge else point.marker, point.slew, point.load) for point, _ in items})
 
 
+def block_row(name, items):
+    """The sample row that a block is charged to: its kind and arc, or shared for the blocks every use runs."""
+    if block_kind(name) in ("calibration", "study", "capacitance"):
+        return "shared"
+    point = items[0][0]
+    if isinstance(point, constraint.SearchPoint):
+        return f"constraint {arc_item(point.constraint.arc)}"
+    if isinstance(point, power.PowerPoint):
+        return "power *"
+    return "shared" if point.edge is None else f"delay {arc_item(point.edge.arc)}"
+
+
+def arc_item(arc):
+    return f"{arc['pin']}/{arc['timing_type']}"
+
+
 def block_weight(items):
     """Expected runs of a block: a constraint search takes about twenty."""
     return sum(SEARCH_RUNS if isinstance(point, constraint.SearchPoint) else 1 for point, _ in items)
@@ -441,7 +457,7 @@ def run_blocks(bench, blocks, jobs, records=None):
     for name, items in sorted(blocks, key=lambda block: -block_weight(block[1])):
         lightest = loads.index(min(loads))
         decks[lightest].add(name, "\n".join(text for _, text in items), kind=block_kind(name),
-                            points=table_points(items))
+                            points=table_points(items), row=block_row(name, items))
         loads[lightest] += block_weight(items)
     merged = {}
     for results in run_decks(workers, decks, log=progress, records=records):
@@ -451,36 +467,47 @@ def run_blocks(bench, blocks, jobs, records=None):
 
 
 class CellRun:
-    def __init__(self, entry, use, kit, netlist, jobs):
+    """One cell at one use. Calibration, the timestep study and the capacitance always cover every
+    arc edge, so that a table comes out the same whichever rows select it."""
+
+    def __init__(self, entry, use, kit, netlist, jobs, selection=None):
         self.entry = entry
         self.use = use
         self.kit = kit
         self.bench = Bench(entry, use, kit, netlist)
         self.jobs = jobs
-        self.edges = edges_of(entry, kit)
-        self.bench.fastest_slew = min(min(edge.index_1) for edge in self.edges)
-        self.bench.first_load = min(edge.index_2[0] for edge in self.edges)
-        self.power = power.PowerRun(entry, use, kit, self.bench)
+        self.selection = selection or rows.Selection.every(entry)
+        self.all_edges = edges_of(entry, kit)
+        self.edges = [edge for edge in self.all_edges if self.selection.wants("delay", arc_item(edge.arc))]
+        self.bench.fastest_slew = min(min(edge.index_1) for edge in self.all_edges)
+        self.bench.first_load = min(edge.index_2[0] for edge in self.all_edges)
+        self.power = power.PowerRun(entry, use, kit, self.bench) if self.selection.power else None
         self.capacitance = {}
         self.study = []
         self.study_candidates = []
         self.left_out = []
         self.records = []
-        self.constraints = constraint.constraints_of(entry, kit)
+        self.constraints = [table for table in constraint.constraints_of(entry, kit)
+                            if self.selection.wants("constraint", arc_item(table.arc))]
         self.constraint_study = []
         self.search = None
+
+    def numbered_edges(self):
+        """The sampled edges with their place among all the cell's edges, which names their blocks."""
+        sampled = {id(edge) for edge in self.edges}
+        return [(number, edge) for number, edge in enumerate(self.all_edges) if id(edge) in sampled]
 
     # CALIBRATION
     def calibrate(self):
         """Settle time of every output after every step of every side state, at the first and last load."""
         items = []
-        for edge in self.edges:
+        for edge in self.all_edges:
             for side in range(len(edge.sides)):
                 for load in (edge.index_2[0], edge.index_2[-1]):
                     items.append(self.bench.edge_point(edge, self.bench.fastest_slew, load, prefix="k", side=side,
                                                        settling=True))
         blocks = [(f"calibration{number}", [item for item in items if item[0].edge is edge])
-                  for number, edge in enumerate(self.edges)]
+                  for number, edge in enumerate(self.all_edges)]
         values = run_blocks(self.bench, blocks, self.jobs, self.records)
         settle, slews, responses = {}, [], []
         for point, _ in items:
@@ -556,7 +583,7 @@ class CellRun:
         progress(f"{name}: grid, constraint searches, capacitance and first probes")
         blocks = []
         items, probe_items = [], []
-        for number, edge in enumerate(self.edges):
+        for number, edge in self.numbered_edges():
             grid = self.grid_items(edge, edge.index_1, edge.index_2)
             probe = self.probe_items(edge)
             blocks += [(f"grid{number}", grid), (f"probe{number}", probe)]
@@ -571,9 +598,11 @@ class CellRun:
             search_probes += probe
         capacitance_items = self.capacitance_items()
         blocks.append(("capacitance", capacitance_items))
-        blocks += self.power.blocks()
+        if self.power:
+            blocks += self.power.blocks()
         values = run_blocks(self.bench, blocks, self.jobs, self.records)
-        self.power.read(values)
+        if self.power:
+            self.power.read(values)
         self.collect(items, values)
         self.read_capacitances(capacitance_items, values)
         probes = self.collect(probe_items, values)
@@ -624,7 +653,7 @@ class CellRun:
                                    f"({100 * record.error / abs(record.probed):.2f} %) after "
                                    f"{tables.ROUNDS} refinements")
         items, probe_items, blocks = [], [], []
-        for number, edge in enumerate(self.edges):
+        for number, edge in self.numbered_edges():
             misses = refine.get(edge.name)
             if not misses:
                 continue
@@ -820,7 +849,7 @@ class CellRun:
         return items
 
     def capacitance_slew(self):
-        index = self.edges[0].index_1
+        index = self.all_edges[0].index_1
         return index[len(index) // 2]
 
     def read_capacitances(self, items, values):
@@ -837,7 +866,7 @@ class CellRun:
         The first grid point has the smallest step and the last the largest, which is held at 10 ps.
         """
         items = []
-        for edge in self.edges:
+        for edge in self.all_edges:
             for slew, load in ((edge.index_1[0], edge.index_2[0]), (edge.index_1[-1], edge.index_2[-1])):
                 fine, text = self.bench.edge_point(edge, slew, load, prefix="s", step_scale=0.1,
                                                    steps_per_slew=STEPS_PER_SLEW[0])
@@ -848,7 +877,7 @@ class CellRun:
 
     def study_blocks(self, items):
         return [(f"study{number}", [item for item in items if item[0].edge is edge])
-                for number, edge in enumerate(self.edges)]
+                for number, edge in enumerate(self.all_edges)]
 
     def read_study(self, items, values):
         """Pick the coarsest candidate step that agrees with the reference at every study point."""
@@ -903,7 +932,8 @@ class CellRun:
                     timing.tables.append(model.Table(kind, list(edge.index_1), list(edge.index_2),
                                                      self.table(edge, column)))
             by_name[pin_name].timings.append(timing)
-            by_name[pin_name].internal_power.append(self.power.output_group(related, edges, self.table))
+            if self.power:
+                by_name[pin_name].internal_power.append(self.power.output_group(related, edges, self.table))
 
         # CONSTRAINTS
         groups = {}
@@ -936,7 +966,8 @@ class CellRun:
             storage = model.Storage(self.entry.storage["group"], tuple(self.entry.storage["names"]), attributes)
         pg_pins = [model.PgPin(p["name"], p["pg_type"], p["name"]) for p in self.entry.pg_pins]
         cell = model.Cell(self.entry.name, catalogue.cell_area(self.entry.name), pg_pins, pins, storage)
-        self.power.attach(cell)
+        if self.power:
+            self.power.attach(cell)
         return cell
 
     def leave_out(self, parts, pin_name, timing_type):
@@ -958,7 +989,9 @@ class CellRun:
             "response_ns": self.bench.response,
             "slew_ns": self.bench.slews,
             "capacitance_pf": self.capacitance,
-            "power": self.power.report(self.edges),
+            "power": self.power.report(self.edges) if self.power else None,
+            "sampled": {"delay": sorted(self.selection.delay), "constraint": sorted(self.selection.constraint),
+                        "power": self.selection.power},
             "added": {edge.name: edge.added for edge in self.edges if edge.added},
             "probe_worst": {edge.name: worst_probe(edge) for edge in self.edges if edge.probes},
             "side_spread_ps": {edge.name: edge.spread * 1e3 for edge in self.edges if len(edge.sides) > 1},
@@ -1055,15 +1088,17 @@ def plain_netlist(cell):
 
 
 def characterise(cells, use, netlist="extracted", out="build/lib", jobs=None, corners_file=None):
+    """Characterise a list of cells, every arc, or {cell: rows.Selection} of a sample, at one use."""
     started = time.monotonic()
     use = corners.load(use, corners_file)
     if use.outside_models:
         progress(f"warning: {corners.flag_message(use)}")
     kit = kitlib.for_use(use)
+    chosen = cells if isinstance(cells, dict) else {cell: None for cell in cells}
     runs = []
-    for cell in cells:
+    for cell, selection in chosen.items():
         entry = catalogue.load(cell)
-        runs.append(CellRun(entry, use, kit, netlist_path(cell, netlist), jobs))
+        runs.append(CellRun(entry, use, kit, netlist_path(cell, netlist), jobs, selection))
     library_cells = [run.characterise() for run in runs]
     comments = [f"Generated by jetlvf char (jetlvf/char.py, jetlvf/liberty.py) from ngspice runs on the {netlist} "
                 f"netlists at {use.name}; do not edit by hand."]
@@ -1088,6 +1123,16 @@ def characterise(cells, use, netlist="extracted", out="build/lib", jobs=None, co
     liberty.write_library(library, use, kit.header, out / f"{use.name}.lib")
     progress(f"wrote {out / (use.name + '.lib')} in {report['seconds']} s")
     return report
+
+
+def row_costs(records):
+    """{row: (runs, CPU s)} of the blocks that ran, by the sample row each is charged to."""
+    costs = {}
+    for record in records:
+        row = record.get("row") or "shared"
+        runs, cpu = costs.get(row, (0, 0.0))
+        costs[row] = (runs + len(record["runs"]), cpu + sum(run["cpu_s"] for run in record["runs"]))
+    return costs
 
 
 def block_costs(records):
@@ -1122,7 +1167,8 @@ def write_text_report(path, report):
         lines += ["", "| pin | rise capacitance (pF) | fall capacitance (pF) |", "| --- | --- | --- |"]
         for pin, (rise, fall) in cell["capacitance_pf"].items():
             lines.append(f"| {pin} | {rise:.6f} | {fall:.6f} |")
-        lines += power.report_lines(cell["power"])
+        if cell["power"]:
+            lines += power.report_lines(cell["power"])
         lines += ["", "| timestep study | step (ps) | chosen step (ns) | ten times finer (ns) | difference (ps) | agrees |",
                   "| --- | --- | --- | --- | --- | --- |"]
         for row in cell["study"]:
@@ -1140,6 +1186,9 @@ def write_text_report(path, report):
         lines += ["", "| block kind | blocks run | runs | simulated ns a run | ngspice CPU s |", "| --- | --- | --- | --- | --- |"]
         for kind, (blocks, runs, simulated, cpu) in block_costs(cell["blocks"]).items():
             lines.append(f"| {kind} | {blocks} | {runs} | {simulated / runs:.2f} | {cpu:.1f} |")
+        lines += ["", "| sample row (kind and arc) | runs | ngspice CPU min |", "| --- | --- | --- |"]
+        for row, (runs, cpu) in row_costs(cell["blocks"]).items():
+            lines.append(f"| {row} | {runs} | {cpu / 60:.2f} |")
         if cell["left_out"]:
             lines += ["", "Left out of the library:"]
             lines += [f"- {item['arc']}: {'; '.join(item['reasons'])}" for item in cell["left_out"]]

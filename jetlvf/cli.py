@@ -14,8 +14,13 @@ def cmd_extract(args):
 
 def cmd_char(args):
     refuse_lvf(args)
-    from . import char
-    cells = catalogue.read_cell_list(args.cells)
+    from . import char, rows
+    if args.cells and args.rows:
+        raise JetlvfError("give a cell list or --rows, not both")
+    if args.cells:
+        cells = catalogue.read_cell_list(args.cells)
+    else:
+        cells = rows.selections(rows.read(args.rows or rows.CI_ROWS, args.corners), args.use)
     char.characterise(cells, use=args.use, netlist=args.netlist, out=args.out, jobs=args.jobs,
                       corners_file=args.corners)
     return 0
@@ -40,6 +45,7 @@ def cmd_paths(args):
 def cmd_playback(args):
     from . import playback
     return playback.main([args.library, "--use", args.use, "--netlist", args.netlist,
+                          *(["--rows", args.rows] if args.rows else []),
                           *(["-j", str(args.jobs)] if args.jobs else []), *(["-o", args.out] if args.out else [])])
 
 
@@ -60,8 +66,9 @@ def main(argv=None):
     extract.set_defaults(func=cmd_extract)
 
     char = commands.add_parser("char", help="characterise the listed cells at one use and write USE.lib")
-    char.add_argument("cells", nargs="?", default=str(catalogue.ROOT / "cells.ci.txt"),
-                      help="cell list (default: the CI sample, dfrtp_4)")
+    char.add_argument("cells", nargs="?", default=None, help="cell list, every arc of every cell")
+    char.add_argument("--rows", default=None, help="sample rows (cell, use, kind, arc, method) to characterise "
+                                                   "at the use (default, without a cell list: ci.rows)")
     char.add_argument("--use", default="typ")
     char.add_argument("--corners", default=None, help="TOML file of further uses, beside corners.toml")
     char.add_argument("--netlist", choices=["extracted", "plain"], default="extracted")
@@ -85,6 +92,7 @@ def main(argv=None):
     playback.add_argument("--netlist", choices=["extracted", "plain"], default="extracted")
     playback.add_argument("-j", "--jobs", type=int, default=None)
     playback.add_argument("-o", "--out", default=None)
+    playback.add_argument("--rows", default=None, help="sample rows; tables no row selects are not expected")
     playback.set_defaults(func=cmd_playback)
 
     mapping = commands.add_parser("map", help="map a small design to a written library with Yosys")

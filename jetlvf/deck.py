@@ -114,6 +114,7 @@ class Block:
     key: str = ""
     kind: str = ""                  # calibration, grid, probe, refinement, study or capacitance
     points: int = 0                 # table points that the block measures
+    row: str = ""                   # sample row that its CPU time is charged to
 
     @property
     def runs(self):
@@ -141,8 +142,8 @@ class Deck:
     def common_text(self):
         return self.common.safe_substitute(self.fields, control="{control}", blocks="{blocks}")
 
-    def add(self, name, text, kind="", points=0):
-        block = Block(name, text, kind=kind, points=points)
+    def add(self, name, text, kind="", points=0, row=""):
+        block = Block(name, text, kind=kind, points=points, row=row)
         block.key = block_key(self, block)
         self.blocks.append(block)
         return block

@@ -46,8 +46,9 @@ def accuracy_rows(rows):
 
 
 def left_out(reports):
-    """{item: [use, ...]} of the arcs that the characterisation reports left out of their libraries."""
-    found = {}
+    """{item: [use, ...]} of the arcs that the characterisation reports left out of their libraries,
+    and the set of (item, use) that the reports' rows sampled."""
+    found, sampled = {}, set()
     for path in reports:
         try:
             report = json.loads(Path(path).read_text())
@@ -56,25 +57,33 @@ def left_out(reports):
                     uses = found.setdefault(entry["item"], [])
                     if report["use"] not in uses:
                         uses.append(report["use"])
+                for kind in ("delay", "constraint"):
+                    sampled |= {(f"{cell['cell']}/{arc}", report["use"]) for arc in cell["sampled"][kind]}
         except (OSError, ValueError, KeyError, TypeError) as error:
             raise PendingError(f"{path}: not a readable characterisation report ({error})") from None
-    return found
+    return found, sampled
 
 
-def unlisted(rows, found):
-    """Faults between the left:arc rows and the arcs that the reports left out."""
+def unlisted(rows, found, sampled=None, uses=()):
+    """Faults between the left:arc rows and the arcs that the reports left out.
+
+    A row stands while its arc is left out somewhere, or while a reported use did not sample it,
+    because the release run judges that use.
+    """
     faults = []
     listed = {key.split(":", 2)[2]: (number, reason) for number, key, reason in rows
               if key.startswith("left:arc:") and key.count(":") >= 2}
-    for item, uses in sorted(found.items()):
+    for item, leaving in sorted(found.items()):
         if item not in listed:
-            faults.append(f"{item} is left out at {', '.join(uses)} and has no row left:arc:{item}")
+            faults.append(f"{item} is left out at {', '.join(leaving)} and has no row left:arc:{item}")
             continue
         number, reason = listed[item]
-        missing = [use for use in uses if use not in reason]
+        missing = [use for use in leaving if use not in reason]
         if missing:
             faults.append(f"line {number}: left:arc:{item} does not name {', '.join(missing)}, where it is left out")
     for item, (number, _) in sorted(listed.items()):
+        if sampled is not None and any((item, use) not in sampled for use in uses):
+            continue
         if item not in found:
             faults.append(f"line {number}: left:arc:{item} is written at every use reported, so the row must go")
     return faults
@@ -89,7 +98,8 @@ def main(argv=None):
     path = args.path
     try:
         rows = read(path)
-        found = left_out(args.reports) if args.reports else None
+        found, sampled = left_out(args.reports) if args.reports else (None, None)
+        uses = [json.loads(Path(path).read_text())["use"] for path in args.reports]
     except PendingError as error:
         print(f"jetlvf: {error}", file=sys.stderr)
         return 2
@@ -99,7 +109,7 @@ def main(argv=None):
     bad = accuracy_rows(rows)
     for number, key, _ in bad:
         print(f"{path}:{number}: {key} is an accuracy gate, which cannot stand on the pending list", file=sys.stderr)
-    faults = [] if found is None else unlisted(rows, found)
+    faults = [] if found is None else unlisted(rows, found, sampled, uses)
     for fault in faults:
         print(f"{path}: {fault}", file=sys.stderr)
     return 1 if bad or faults else 0

@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import catalogue, char, constraint, corners, kitlib, pending, tables
+from . import catalogue, char, constraint, corners, kitlib, pending, rows, tables
 from .errors import JetlvfError
 from .run import progress
 
@@ -190,8 +190,12 @@ def direct_searches(entry, use, kit, netlist, jobs, wanted, records):
 
 
 # PLAYBACK
-def play(lib_path, use_name, jobs=None, netlist="extracted", out=None):
-    """Run the playback of a written library and write its results file; return the file's path."""
+def play(lib_path, use_name, jobs=None, netlist="extracted", out=None, sample=None):
+    """Run the playback of a written library and write its results file; return the file's path.
+
+    With the rows of a sample, a table that no row selects at this use is listed as not sampled
+    and is not expected in the library.
+    """
     started = time.monotonic()
     lib_path = Path(lib_path)
     out = Path(out) if out else lib_path.parent / f"{use_name}.playback.json"
@@ -205,7 +209,8 @@ def play(lib_path, use_name, jobs=None, netlist="extracted", out=None):
     if not cells:
         raise PlaybackError(f"{lib_path}: no cell of the library is described by the catalogue")
 
-    expected, points, problems, records, left_out = [], [], [], [], []
+    chosen = None if sample is None else rows.selections(sample, use.name, empty=True)
+    expected, points, problems, records, left_out, not_sampled = [], [], [], [], [], []
     listed = {key.split(":", 2)[2]: reason for _, key, reason in pending.read(PENDING)
               if key.startswith("left:arc:") and key.count(":") >= 2}
     for cell in cells:
@@ -213,6 +218,10 @@ def play(lib_path, use_name, jobs=None, netlist="extracted", out=None):
         written = {}
         for table in constraint.constraints_of(entry, kit):
             item = f"{cell}/{table.arc['pin']}/{table.arc['timing_type']}"
+            if chosen is not None and (cell not in chosen or
+                                       not chosen[cell].wants("constraint", item.split("/", 1)[1])):
+                not_sampled.append({"cell": cell, "table": table.name})
+                continue
             try:
                 written_table(library, scale, table)
             except MissingTable as error:
@@ -258,7 +267,7 @@ def play(lib_path, use_name, jobs=None, netlist="extracted", out=None):
              for kind, (blocks, runs, simulated, cpu) in char.block_costs(records).items()]
     report = {"use": use.name, "library": str(lib_path), "netlist": netlist, "bound_pct": BOUND_PCT,
               "floor_ps": FLOOR_PS, "tables": expected, "points": points, "problems": problems, "left_out": left_out,
-              "cost": costs, "seconds": round(time.monotonic() - started, 1)}
+              "not_sampled": not_sampled, "cost": costs, "seconds": round(time.monotonic() - started, 1)}
     temporary = out.with_name(out.name + ".tmp")
     temporary.write_text(json.dumps(report, indent=1) + "\n")
     temporary.replace(out)
@@ -301,7 +310,10 @@ def judge(path, use_name):
     for name in ("tables", "points", "problems", "left_out"):
         if not isinstance(report.get(name), list):
             return [], [f"{where}: no list of {name}"]
-    if not report["tables"]:
+    not_sampled = report.get("not_sampled", [])
+    if not isinstance(not_sampled, list):
+        return [], [f"{where}: garbled list of tables not sampled"]
+    if not report["tables"] and not not_sampled:
         return [], [f"{where}: no constraint table was played back"]
     for number, record in enumerate(report["left_out"]):
         if not isinstance(record, dict) or not all(isinstance(record.get(name), str) for name in ("cell", "table", "row")):
@@ -403,11 +415,14 @@ def main(argv=None):
     parser.add_argument("--netlist", choices=["extracted", "plain"], default="extracted")
     parser.add_argument("-j", "--jobs", type=int, default=None)
     parser.add_argument("-o", "--out", default=None, help="results file (default: USE.playback.json beside the library)")
+    parser.add_argument("--rows", default=None, help="sample rows; tables that no row selects at the use are "
+                                                     "not expected")
     args = parser.parse_args(argv)
 
     out = Path(args.out) if args.out else Path(args.library).parent / f"{args.use}.playback.json"
     try:
-        play(args.library, args.use, args.jobs, args.netlist, out)
+        sample = None if args.rows is None else rows.read(args.rows)
+        play(args.library, args.use, args.jobs, args.netlist, out, sample)
     except JetlvfError as error:
         print(f"jetlvf playback: {args.use}: {error}", file=sys.stderr)
     figures, failures = judge(out, args.use)
@@ -419,6 +434,8 @@ def main(argv=None):
     try:
         for entry in json.loads(out.read_text()).get("left_out", []):
             print(f"left out of the library and listed: {entry['cell']} {entry['table']} ({entry['row']})")
+        for entry in json.loads(out.read_text()).get("not_sampled", []):
+            print(f"not in the sample at {args.use}, played back by the release run: {entry['cell']} {entry['table']}")
     except (OSError, ValueError, AttributeError, KeyError, TypeError):
         pass
     for message in failures:

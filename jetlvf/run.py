@@ -208,7 +208,7 @@ def block_record(deck, block, text, origin):
     if len(runs) < block.runs or (len(runs) != block.runs and not block.loops):
         raise DeckError(f"{origin}: block {block.name} has {block.runs} runs but printed {len(runs)} CPU readings")
     return {"cell": deck.cell, "use": deck.use, "block": block.name, "kind": block.kind, "points": block.points,
-            "runs": runs}
+            "row": block.row, "runs": runs}
 
 
 def split_log(text):

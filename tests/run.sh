@@ -26,7 +26,7 @@ characterise() {
     echo "characterise: typ, hot125 and cold-40 side by side with -j $jobs each on $(nproc) cores"
     mkdir -p build/lib
     for use in typ hot125 cold-40; do
-        ( set -o pipefail; jetlvf char cells.ci.txt --use "$use" -o build/lib -j "$jobs" 2>&1 | sed -u "s/^/$use: /" ) &
+        ( set -o pipefail; jetlvf char --rows ci.rows --use "$use" -o build/lib -j "$jobs" 2>&1 | sed -u "s/^/$use: /" ) &
         pids+=($!)
     done
     for pid in "${pids[@]}"; do wait "$pid" || status=1; done
@@ -42,7 +42,7 @@ playback() {
     echo "playback: typ, hot125 and cold-40 side by side with -j $jobs each"
     mkdir -p build/lib
     for use in typ hot125 cold-40; do
-        jetlvf playback "build/lib/$use.lib" --use "$use" -j "$jobs" > "build/lib/$use.playback.txt" 2>&1 &
+        jetlvf playback "build/lib/$use.lib" --use "$use" --rows ci.rows -j "$jobs" > "build/lib/$use.playback.txt" 2>&1 &
         pids+=($!)
     done
     for pid in "${pids[@]}"; do wait "$pid" || status=1; done
@@ -75,6 +75,7 @@ signoff_run() {
 stage unit python3 -m pytest -q -m "not slow"
 stage extract jetlvf extract cells.txt --check
 stage characterise characterise
+stage rows python3 -m jetlvf.rows ci.rows --libs build/lib --config signoff/jetlvf.toml
 stage playback playback
 stage paths paths
 stage mapping mapping

@@ -2,7 +2,7 @@ import subprocess
 
 import pytest
 
-from jetlvf import catalogue, char, cli
+from jetlvf import catalogue, char, cli, rows
 
 CASES = catalogue.ROOT / "tests" / "cases"
 
@@ -50,10 +50,17 @@ def test_garbled_lvf_value_is_a_usage_error(no_simulation, capsys):
 
 
 # PLAIN RUNS
-def test_default_char_reaches_characterise(calls):
+def test_default_char_reaches_characterise_with_the_ci_rows_at_typ(calls):
     assert cli.main(["char"]) == 0
-    assert calls == [((["sky130_fd_sc_hd__dfrtp_4"],),
-                      {"use": "typ", "netlist": "extracted", "out": "build/lib", "jobs": None, "corners_file": None})]
+    (selections,), options = calls[0]
+    assert options == {"use": "typ", "netlist": "extracted", "out": "build/lib", "jobs": None, "corners_file": None}
+    sample = rows.selections(rows.read(rows.CI_ROWS), "typ")
+    assert selections == sample and list(selections) == ["sky130_fd_sc_hd__dfrtp_4"]
+
+
+def test_cell_list_and_rows_together_are_refused(no_simulation, capsys):
+    assert cli.main(["char", str(CASES / "cells_dfrtp_4.txt"), "--rows", str(rows.CI_ROWS)]) == 2
+    assert "give a cell list or --rows, not both" in capsys.readouterr().err
 
 
 def test_char_options_reach_characterise(calls, tmp_path):

@@ -11,7 +11,7 @@ from jetlvf import catalogue, corners
 CELL = "sky130_fd_sc_hd__dfrtp_4"
 ROOT = catalogue.ROOT
 LIBRARY = Path(os.environ.get("JETLVF_LIB_DIR", ROOT / "build" / "lib")) / "typ.lib"
-MAKE = "bin/jetlvf char cells.ci.txt --use typ -o build/lib -j 3"
+MAKE = "bin/jetlvf char --rows ci.rows --use typ -o build/lib -j 3"
 DECK = ROOT / "tests" / "cases" / "dfrtp_4_disturb.sp"
 NETLIST = ROOT / "netlists" / "extracted" / f"{CELL}.spice"
 SLEW_NS = 0.01                  # CLK and the constrained pin, the first grid point of both axes

@@ -41,14 +41,16 @@ def test_missing_list_fails(tmp_path):
     assert pending.main([str(tmp_path / "absent")]) == 2
 
 
-def report(tmp_path, use, items):
+CELL = "sky130_fd_sc_hd__dfrtp_4"
+ITEM = f"{CELL}/CLK/min_pulse_width"
+
+
+def report(tmp_path, use, items, sampled=("CLK/min_pulse_width",)):
     path = tmp_path / f"{use}.report.json"
-    cells = [{"left_out": [{"arc": item, "item": item, "reasons": ["misses"]} for item in items]}]
+    cells = [{"cell": CELL, "left_out": [{"arc": item, "item": item, "reasons": ["misses"]} for item in items],
+              "sampled": {"delay": [], "constraint": list(sampled), "power": True}}]
     path.write_text(json.dumps({"use": use, "cells": cells}))
     return str(path)
-
-
-ITEM = "sky130_fd_sc_hd__dfrtp_4/CLK/min_pulse_width"
 
 
 def test_a_left_out_arc_needs_its_row(tmp_path):
@@ -68,6 +70,21 @@ def test_a_row_must_name_every_use_that_leaves_the_arc_out(tmp_path):
 def test_a_row_whose_arc_is_written_must_go(tmp_path):
     reports = [report(tmp_path, "typ", [])]
     path = write(tmp_path, f"left:arc:{ITEM}  left out at typ\n")
+    assert pending.main([str(path), "--reports", *reports]) == 1
+
+
+def test_a_row_stands_while_a_reported_use_does_not_sample_its_arc(tmp_path):
+    path = write(tmp_path, f"left:arc:{ITEM}  left out at hot125\n")
+    reports = [report(tmp_path, "typ", []), report(tmp_path, "hot125", [], sampled=())]
+    assert pending.main([str(path), "--reports", *reports]) == 0
+    reports = [report(tmp_path, "typ", []), report(tmp_path, "hot125", [])]
+    assert pending.main([str(path), "--reports", *reports]) == 1
+
+
+def test_a_row_sampled_only_at_a_use_that_writes_it_must_go_whatever_else_is_left_out(tmp_path):
+    setup = f"{CELL}/D/setup_rising"
+    path = write(tmp_path, f"left:arc:{setup}  left out at hot125\nleft:arc:{ITEM}  left out at typ\n")
+    reports = [report(tmp_path, "typ", [ITEM], sampled=("D/setup_rising", "CLK/min_pulse_width"))]
     assert pending.main([str(path), "--reports", *reports]) == 1
 
 

@@ -5,5 +5,5 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 for use in "$@"; do
-    build/venv/bin/python -m jetlvf.cli char cells.ci.txt --use "$use" -o build/lib
+    build/venv/bin/python -m jetlvf.cli char --rows ci.rows --use "$use" -o build/lib
 done

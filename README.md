@@ -30,13 +30,13 @@ The plan names liberty-parser for reading the kit's Liberty, and PyPI serves it 
 
 A fresh clone needs no set-up step. Both commands below create `build/venv` from `pyproject.toml` with `python3 -m venv` and pip when it is missing or older than `pyproject.toml` (`tools/venv.sh`), and then run from it.
 
-The main job characterises the default cell list (the CI sample, dfrtp_4) at the default use (typ) and writes `build/lib/typ.lib` with its report:
+The main job characterises the CI sample's rows at the default use (typ) and writes `build/lib/typ.lib` with its report:
 
 ```
 bin/jetlvf char
 ```
 
-The test command runs the unit tests, the extraction check, the CI sample at every use, the project's gates and `signoff run signoff/jetlvf.toml`, printing the time of each stage. The three uses are characterised side by side, each with every core, so that no core idles once the quickest use has finished. `.ci/run` checks for the machine's tools, installs the Debian packages it lacks and then calls the test command.
+The test command runs the unit tests, the extraction check, the CI sample at every use, the project's gates and `signoff run signoff/jetlvf.toml`, printing the time of each stage. The CI sample is `ci.rows`, one row a cell, use, table kind (delay, constraint, power or sigma), arc (the timing group as PIN/timing_type, or `*`) and method, chosen so that CI ends within 50 minutes on two cores (`doc/method.rst`, CI budget). A row whose tables are not written fails CI. Every other row is characterised by the release run, `tools/release.sh`, over `release.rows`, which is not part of CI and ends with `signoff run signoff/release.toml`. The libraries under `lib/` are the release run's, and those under `lib/ci/` are CI's. The three uses are characterised side by side, each with every core, so that no core idles once the quickest use has finished. `.ci/run` checks for the machine's tools, installs the Debian packages it lacks and then calls the test command.
 
 ```
 bash tests/run.sh
@@ -46,12 +46,15 @@ The individual commands:
 
 ```
 bin/jetlvf extract cells.txt                   # Magic extraction into netlists/extracted (--check compares)
-bin/jetlvf char cells.ci.txt --use cold-40     # writes build/lib/cold-40.lib and its report
-bin/jetlvf char cells.ci.txt --use hot150 --corners my_uses.toml   # a use of your own; outside -40..125 C it is flagged
+bin/jetlvf char --rows ci.rows --use cold-40   # the CI sample's rows at cold-40 into build/lib/cold-40.lib
+bin/jetlvf char my_cells.txt --use typ         # every arc of the cells in a list of your own, instead of rows
+bin/jetlvf char my_cells.txt --use hot150 --corners my_uses.toml   # a use of your own; outside -40..125 C it is flagged
+bash tools/release.sh                          # release run: release.rows at every use into build/release
 bin/jetlvf paths build/lib/typ.lib --use typ   # timed-path gate: OpenSTA against ngspice on a dfrtp_4 chain
-bin/jetlvf playback build/lib/typ.lib --use typ -j 3   # constraint tables against direct searches at the validation points
+bin/jetlvf playback build/lib/typ.lib --use typ --rows ci.rows -j 3   # constraint tables against direct searches at the validation points
 bin/jetlvf map build/lib/typ.lib               # Yosys maps a shift register with reset to the library
 signoff run signoff/jetlvf.toml                # sign-off of the CI sample
+signoff run signoff/release.toml               # sign-off of the release run
 build/venv/bin/python bench/cost.py --against REV   # benchmark: CPU a table point by block kind, against REV
 build/venv/bin/python bench/stimulus.py             # today's stimulus against the first landing's, every side state
 build/venv/bin/python bench/dwell.py                # clear delay of dfrtp_4 against the time CLK has been high
