@@ -484,7 +484,50 @@ False position saves most in the narrow refinement searches, where both ends of 
 CI budget
 ---------
 
-The clean-clone run of ``.ci/run`` at dfcb6fc on 2026-12-20 (empty HOME, 8 cores, three uses side by side with ``-j 3`` each) passed in 47 minutes with the stage times below. A benchmark ran at low priority (``nice 19``) beside its last 12 minutes.
+A machine of this project's kind has two cores, and CI must end within 60 minutes there, so the sample that CI characterises is chosen to end within 50. The sample is ``ci.rows``. Each row names a cell, a use, a table kind (delay, constraint, power or sigma), an arc (the timing group as PIN/timing_type) and a method. Rows are taken in the architecture's order until the budget is spent: the arc on which each fault must fail, the delay arcs at typ and the clock-to-output arc at every use, every table kind at one use, and then the other arcs at hot125 and cold-40. The calibration, the timestep study and the pin capacitance of a cell always cover all of its arcs, so that a table comes out the same whichever rows select it (they are the shared row below). A row whose tables are not written fails CI's ``rows`` stage, and that stage also fails when ``signoff/jetlvf.toml`` judges other cells than the rows.
+
+The ngspice CPU minutes of each row below come from the run records of the clean-clone run of ``.ci/run`` at dceaca8 on 2026-12-20, pinned to two cores (``taskset -c 0,1``, empty HOME). The model load of each deck, about 9 s, is not in the run records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (use, kind, arc)
+     - CPU minutes
+     - Why it is in the sample
+   * - typ, constraint, D/hold_rising
+     - 21.3
+     - the setup-for-hold fault fails on it
+   * - typ, constraint, D/setup_rising
+     - 11.1
+     - the fault writes its tables into the hold group
+   * - typ, constraint, RESET_B/removal_rising
+     - 3.7
+     - the hold-off criterion, whose written value ``tests/test_disturb.py`` simulates again
+   * - typ, delay, Q/rising_edge and Q/clear
+     - 1.1 and 3.5
+     - the kit median at typ
+   * - hot125 and cold-40, delay, Q/rising_edge
+     - 1.4 and 1.4
+     - the timed paths and sign-off's arc playback at every use
+   * - typ, power
+     - 0.4
+     - every table kind at one use
+   * - hot125 and cold-40, delay, Q/clear
+     - 7.9 and 9.0
+     - the other arcs at hot125 and cold-40
+   * - hot125 and cold-40, power
+     - 0.3 and 0.4
+     - the other arcs at hot125 and cold-40
+   * - shared: calibration, timestep study and capacitance at typ, hot125 and cold-40
+     - 1.9, 2.4 and 2.5
+     - every use
+   * - all
+     - 68.2
+     -
+
+The rows that moved to the release run (``release.rows``, ``tools/release.sh`` and ``signoff/release.toml``) are dfrtp_4's recovery_rising and the three min_pulse_width tables at typ, and every constraint table at hot125 and cold-40. In the characterisation of the tree before this change (5e9bf4e) they cost 8 CPU minutes at typ and 71 and 72 at hot125 and cold-40, and at those two uses setup, hold and recovery are still left out after three refinement rounds. The release run of this tree, from the block cache of a full characterisation of 5e9bf4e, wrote the same libraries as ``lib/`` and ended in ``SIGNOFF PASS`` on ``signoff/release.toml``.
+
+The stages of the two-core run took the times below, 44 minutes in all.
 
 .. list-table::
    :header-rows: 1
@@ -492,85 +535,27 @@ The clean-clone run of ``.ci/run`` at dfcb6fc on 2026-12-20 (empty HOME, 8 cores
    * - Stage
      - Seconds
    * - install (venv and the project)
-     - 36
+     - 38
    * - unit tests
-     - 16
+     - 17
    * - extraction of the six cells and comparison
-     - 1
-   * - characterisation, typ, hot125 and cold-40 side by side (typ 1,427, hot125 2,258, cold-40 2,411)
-     - 2,413
-   * - constraint playback at three uses
-     - 26
-   * - timed paths at three uses
-     - 54
-   * - Yosys mapping at three uses
      - 2
+   * - characterisation, typ, hot125 and cold-40 side by side (typ 2,231, hot125 1,271, cold-40 1,355)
+     - 2,233
+   * - rows written and judged
+     - 1
+   * - constraint playback at typ
+     - 24
+   * - timed paths at three uses
+     - 62
+   * - Yosys mapping at three uses
+     - 1
    * - slow tests
-     - 261
+     - 225
    * - ``signoff run signoff/jetlvf.toml``, with the setup-for-hold fault
-     - 33
+     - 40
 
-Typ finished 16 minutes before cold-40, and its three cores then stood idle. The test command now gives every use all the cores. In the next CI run, at a1cfe31, that cut the characterisation only from 2,413 s to 2,313 s (typ 1,691 s, hot125 2,261 s, cold-40 2,312 s), and the whole run took 45 minutes. We have not measured where the rest of the time goes. A use's rounds run one after another, so the last blocks of a round can leave cores idle. The decks' ngspice CPU time, from the run records in each use's report of that run, follows by block kind in CPU minutes.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block kinds
-     - typ
-     - hot125
-     - cold-40
-   * - calibration, timestep study, delay grid, probes and refinement, capacitance
-     - 7.2
-     - 13.2
-     - 15.9
-   * - leakage and input power
-     - 0.5
-     - 0.4
-     - 0.5
-   * - constraint grid and first probes
-     - 5.9
-     - 12.2
-     - 12.9
-   * - constraint refinement, three rounds
-     - 42.5
-     - 65.7
-     - 66.6
-   * - constraint step study
-     - 1.1
-     - 1.7
-     - 1.8
-   * - all
-     - 57.2
-     - 93.2
-     - 97.8
-
-That is 248 CPU minutes for the three uses, of which constraint refinement is 175. The third round doubled the refinement searches (584 to 1,134 at typ), and false position cut a refinement search from 12.0 to 12.5 runs to 9.6 to 9.9. The costs a table point were as follows, from the run records (``points`` counts each searched point once).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block kind, runs a point
-     - typ (CPU s a point)
-     - hot125
-     - cold-40
-   * - delay grid, 2 runs (both edges of a point)
-     - 1.02
-     - 1.38
-     - 1.41
-   * - constraint grid, 15.9 to 16.4 runs
-     - 4.01
-     - 8.01
-     - 8.51
-   * - constraint centre probes, 15.0 to 15.1 runs
-     - 3.35
-     - 7.60
-     - 7.90
-   * - constraint refinement, 9.6 to 9.9 runs (narrow start)
-     - 2.25
-     - 4.34
-     - 4.77
-
-On two cores the characterisation alone would take at least 124 minutes, so CI does not meet 60 minutes on two cores, and CI has not been run on two cores. This stands in ``signoff/pending`` as ``plan:budget:ci-two-cores``. The LVF decks of the architecture come on top (projected at 173 CPU minutes before the constraints were built, ``plan:budget:ci-lvf``). Most of the refinement CPU time at hot125 and cold-40 goes into setup, hold and recovery tables that three rounds still leave out (``doc/results.rst``).
+The typ constraint tables are the longest pole: their three refinement rounds run after hot125 and cold-40 have finished. The LVF decks of the architecture come on top (projected at 173 CPU minutes before the constraints were built, ``plan:budget:ci-lvf``).
 
 Parts not built yet
 -------------------
