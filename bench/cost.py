@@ -1,6 +1,6 @@
 """Cost of characterising dfrtp_4 from an empty cache, by block kind, against the same points run alone.
 
-Run from the project's root: python3 bench/cost.py [--use typ] [-j 2] [--against REV]
+Run from the project's root: python3 bench/cost.py [--use typ[,hot125,cold-40]] [-j 2] [--against REV]
 """
 import argparse
 import json
@@ -15,7 +15,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "sky130_fd_sc_hd__dfrtp_4"
 KINDS = ("calibration", "study", "grid", "probe", "refinement", "capacitance", "leakage", "power",
-         "constraint", "constraint probe", "constraint refinement", "constraint study")
+         "constraint lines", "constraint grid", "constraint probe", "constraint refinement",
+         "constraint reference study", "constraint step study", "constraint noise study",
+         "constraint", "constraint study")        # the last two are the kinds of trees before issue 17
 SAMPLE = 8
 
 
@@ -170,7 +172,7 @@ def child(tree, use, jobs, sample, output):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--use", default="typ")
+    parser.add_argument("--use", default="typ", help="a use, or several separated by commas")
     parser.add_argument("-j", "--jobs", type=int, default=1)
     parser.add_argument("--sample", type=int, default=SAMPLE)
     parser.add_argument("--against", metavar="REV", help="measure REV too, side by side, and print the ratio")
@@ -181,6 +183,7 @@ def main(argv=None):
         result = measure(args.use, args.jobs, args.sample)
         Path(args.json).write_text(json.dumps(result))
         return 0
+    uses = args.use.split(",")
 
     with tempfile.TemporaryDirectory() as folder:
         trees = {"this tree": ROOT}
@@ -190,20 +193,41 @@ def main(argv=None):
                            check=True, capture_output=True)
             trees[args.against] = tree
         try:
-            outputs = {label: Path(folder) / f"{number}.json" for number, label in enumerate(trees)}
-            processes = {label: child(tree, args.use, args.jobs, args.sample, outputs[label])
-                         for label, tree in trees.items()}
-            failed = [label for label, process in processes.items() if process.wait() != 0]
+            runs = [(label, use) for label in trees for use in uses]
+            outputs = {run: Path(folder) / f"{number}.json" for number, run in enumerate(runs)}
+            processes = {(label, use): child(trees[label], use, args.jobs, args.sample, outputs[(label, use)])
+                         for label, use in runs}
+            failed = [f"{label} at {use}" for (label, use), process in processes.items() if process.wait() != 0]
             if failed:
                 raise BenchError(f"the measurement of {', '.join(failed)} failed")
-            figures = {label: print_report(label, json.loads(outputs[label].read_text())) for label in trees}
+            figures = {run: print_report(run[0], json.loads(outputs[run].read_text())) for run in runs}
         finally:
             if args.against:
                 subprocess.run(["git", "-C", str(ROOT), "worktree", "remove", "--force", str(trees[args.against])],
                                capture_output=True)
     if args.against:
-        print_ratio(figures["this tree"], figures[args.against], args.against)
+        for use in uses:
+            print_ratio(figures[("this tree", use)], figures[(args.against, use)], f"{args.against} at {use}")
+        print_constraint_cost({use: figures[("this tree", use)] for use in uses},
+                              {use: figures[(args.against, use)] for use in uses}, args.against)
     return 0
+
+
+def constraint_minutes(figures):
+    return sum(row["cpu_s"] for row in figures if row["kind"].startswith("constraint")) / 60
+
+
+def print_constraint_cost(this, against, label):
+    """CPU minutes of every constraint block kind by use, both trees, from the one run."""
+    print(f"constraint blocks, ngspice CPU minutes, this tree against {label}")
+    print("| use | this tree | against | ratio |")
+    print("| --- | --- | --- | --- |")
+    for use in this:
+        new, old = constraint_minutes(this[use]), constraint_minutes(against[use])
+        print(f"| {use} | {new:.1f} | {old:.1f} | {new / old:.2f} |")
+    new = sum(constraint_minutes(figures) for figures in this.values())
+    old = sum(constraint_minutes(figures) for figures in against.values())
+    print(f"| all | {new:.1f} | {old:.1f} | {new / old:.2f} |")
 
 
 def print_ratio(this, against, label):

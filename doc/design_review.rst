@@ -313,3 +313,100 @@ The second proposal has three rounds of midpoints, a knee that follows the slope
      - ``tests/test_search.py::test_a_hold_off_margin_is_the_excursion_past_the_band_and_is_not_used``.
 
 The reviewer found no fault in the search loop on its 108 cases (every value within 0.25 ps above the edge, status 0, within the run limit of three times the bisection count), in the sign of the margins, in the reuse of centre probes under three rounds, in the later starts or in the report of added points. False position and bisection agreed within 0.13 ps on real removal searches and within 0.17 ps on 16 hot125 setup searches.
+
+Findings of the review of the constraint-placement and two-core CI change
+--------------------------------------------------------------------------
+
+The architecture's own review of this change (issue 17) found five faults, numbered 13 to 17 after the first twelve. The architecture was fixed for each, and the table gives the test or run that covers each fix as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Placement judged against each edge line's own values keeps intervals that miss where the table crosses zero inside, and a centre probe of a cell that bends oppositely along its axes reads the difference of the two misses.
+     - high
+     - The placement bound is taken where the table comes nearest zero (as built: in each interval's band across the table, case G2 below), and such cells are probed at their edge midpoints too (as built: where a miss could hide, case G3).
+     - ``tests/test_placement.py``: a table that crosses zero only inside is placed against 0.5 ps in the band through the crossing, a band far from zero keeps its own bound, and a saddle cell gets its edge midpoints where the grid's curvature could hide a miss and not where it cannot. The constraint playback of the release run at hot125 and cold-40 with every table written (``doc/results.rst``).
+   * - 14
+     - The CI sample as first written summed to 135 to 167 CPU-minutes against about 85 on two cores.
+     - high
+     - The sample is one file of rows with measured CPU-minutes and their sum, kept in the architecture's order; the rest moves to the release run.
+     - ``ci.rows`` and the CI budget of ``doc/method.rst``, which gives each row's CPU-minutes and the stage times of ``.ci/run`` on a clean clone pinned to two cores.
+   * - 15
+     - Nine log-spaced line searches of 9.6 runs each cost 307 runs a table, and extrapolated predictions missed by up to 12.8 ps.
+     - medium
+     - Five slews a line in the first interval, more only where a line bends; the first bracket sized from the curvature; the line searches counted in the budget.
+     - ``tests/test_placement.py`` (the forecasts) and ``tests/test_search.py`` (a forecast inside its first bracket, one the doublings reach and one past the last doubling); the runs a search by block kind in the report and in ``doc/method.rst``.
+   * - 16
+     - Pulse-width validation points lie on the two-ramp floor, where every Monte Carlo sample gives zero sigma, and a sampled arc that is left out writes no sigma table, so its gate judges nothing.
+     - medium
+     - Pulse-width validation points below the knee; a sample row whose table is not written fails CI.
+     - The second part: the ``rows`` stage of ``tests/run.sh`` and ``tests/test_rows.py`` (a row whose table is not written fails the stage). The first part belongs to the sigma tables, which are not built yet (``plan:lvf:validation``).
+   * - 17
+     - A CI configuration for one plain cell at one use cannot be judged by the locked plain limits, which fix three uses.
+     - medium
+     - Plain libraries are judged in the release run only; every sampled cell has all three uses, and CI checks that the configuration names exactly the sample's cells.
+     - ``tests/test_rows.py`` (the configuration against the rows, and every sampled cell at all three uses); the ``rows`` stage of ``tests/run.sh``. ``signoff/plain.toml`` is not built yet (``plan:config:plain``).
+
+Review of the constraint flow of issue 17
+-----------------------------------------
+
+The change that builds the findings above (sample rows, line searches and placement, forecasts, shared references, guard corners and the noise study) was written down before it was built and given to one reviewer who had no part in it, with the issue, the architecture and the earlier reviews. The reviewer read the change, a copy of the code as it was being written, and ran its own ngspice cases on a copy of the block cache. Its scripts were not kept in the project. Eight faults came out, and each was fixed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A shared reference moves the constraint. At cold-40 the recovery reference at RESET_B slew 5 ns is 0.648 % off the one at 0.01 ns, and recovery at (0.01, 5.0) ns is 2081.6 ps with the shared reference against 2128.1 ps with its own. At hot125 recovery the references differ by only 0.41 % and the point still moves by 36.4 ps. The change measured the references of one table a use only.
+     - high
+     - Every two-axis push-out table measures, before its lines, each kit point's own reference and the move of the last constrained slew's search at the first and last related slew; past 0.5 % or 0.25 ps the table runs every search with its own reference.
+     - ``tests/test_constraint.py`` (the 0.5 % judge just inside and past, in both orders); the reference and sharing tables of each use's report, in which hot125 recovery and setup rise run their own references (``doc/results.rst``).
+   * - G2
+     - The placement bound at the table's smallest magnitude places hot125 setup rise, which crosses zero at one corner, against 0.5 ps everywhere, also where it holds 400 to 840 ps, and gives a 21 by 19 grid.
+     - high
+     - Each interval is placed against a quarter of the bound at the smallest magnitude in its band across the table, read from the edge lines and their Coons interpolation inside. The fewest samples that keep every interval within its bound are placed.
+     - ``tests/test_placement.py`` (a table crossing zero only inside, a band far from zero, the fewest points on a parabola, by hand).
+   * - G3
+     - hot125 setup is convex along CLK and concave along D, so every one of its 360 cells bends oppositely and got its edge midpoints: 1,118 probes instead of 360.
+     - medium
+     - Edge midpoints only where the larger of the two misses that the grid's curvature estimates reaches half the refinement threshold.
+     - ``tests/test_placement.py::test_the_probes_of_a_saddle_hold_the_edge_midpoints_where_a_miss_could_hide``.
+   * - G4
+     - With the CI sample, ``lib/hot125.lib`` and ``lib/cold-40.lib`` would lose every constraint group, because ``[[rebuilt]]`` ties ``lib/`` to CI's build.
+     - high
+     - ``lib/`` holds the release run's libraries, tied to its build by ``[[rebuilt]]`` in ``signoff/release.toml``; CI's libraries are ``lib/ci``.
+     - The sign-off runs of ``signoff/jetlvf.toml`` (CI) and ``signoff/release.toml`` (release run).
+   * - G5
+     - ``tests/test_disturb.py`` reads the typ removal value, which the first sample did not select.
+     - medium
+     - Removal at typ is a row of ``ci.rows``.
+     - The slow tests of every CI run.
+   * - G6
+     - The release run's rows stage checked only the configuration, so a release library could lose a table unnoticed.
+     - medium
+     - The stage reads the release libraries, and an arc that is not written passes only where ``signoff/pending`` lists it at that use.
+     - ``tests/test_rows.py::test_a_left_out_arc_passes_only_where_pending_lists_it_at_that_use``.
+   * - G7
+     - In the pending check, a loop variable overwrote the reported uses, so a row sampled at one use only was told to go.
+     - low
+     - The loop variable is renamed.
+     - ``tests/test_pending.py::test_a_row_sampled_only_at_a_use_that_writes_it_must_go_whatever_else_is_left_out``.
+   * - G8
+     - A narrow start stopped doubling short of the wide start's reach: from 3 ps an edge at 13 ns failed, while the wide start found it.
+     - low
+     - The last doubling is clamped to the cap instead of being refused.
+     - ``tests/test_search.py::test_a_narrow_start_reaches_as_far_as_the_wide_one``.
+
+The reviewer found no fault in the guard corners (no corner before an earlier one and no time going back, over 324 pulse-width cases at their floor at three uses and three shifts), in the noise of pulse-width searches (0.004 ps and 0.008 ps over the three shifts at typ), in the line forecasts (6.1 runs a search at hot125 setup rise, the worst miss of 64.6 ps reached in two doublings, a failed slot falling back to the wide start), in the Coons forecasts of the grid (4 to 7 runs a search), and in the sample rows. It did not check CI on two cores, the refinement rounds after the first probes, the hot125 removal point of the issue under the new placement, or the cost of the whole flow.

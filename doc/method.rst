@@ -273,20 +273,32 @@ The criteria are these.
 - Push-out. At the timed edge's ramp start the output is within 10 % of the supply of its old rail, and at the end of the window within 10 % of its new rail. Its 50 % crossing comes at most 10 % later after the timed edge's 50 % point than in the reference run. From the time it first comes within 10 % of its new rail to the end of the window it never leaves that band, so a later glitch fails.
 - Hold-off. From the start of the earlier searched ramp to the end of the window, the output and every storage node the catalogue names stay within 10 % of the supply of the rail they held at that start. dfrtp_4's removal names ``a_1283_21#``, the node that the clear holds high and that Q follows. The slave node ``a_1108_47#`` cannot serve, because it takes the master's level for a moment at the CLK edge even when the clear holds.
 
-The search is written in ngspice's control language (``templates/search.sp``), so one deck runs every search of a block without Python in the loop. The reference run places the edges both full ramps plus 2 ns apart, and a second run 2 ns further apart must give the same delay within 0.5 %, or the point fails. The first grid of a table is searched in a chain, each point starting at the previous point's result (the first at zero offset) with a half-width of both full ramps plus 1 ns. The bracket doubles outward at most 4 times until its ends disagree and is then narrowed to 0.25 ps. The passing end is written. A point whose ends never disagree, whose early end passes while its late end fails, or which needs more runs than the bracket allows fails its table, and no value is given. A pulse whose two edges share a pin cannot be shorter than one full ramp, so the search's early end stops there, and a pulse that works at that width is written at it.
+The search is written in ngspice's control language (``templates/search.sp``), so one deck runs every search of a block without Python in the loop. The reference run places the edges both full ramps plus 2 ns apart, and a second run 2 ns further apart must give the same delay within 0.5 %, or the point fails. A search starts from a forecast of its value with a first half-width (below), and its bracket doubles outward until its ends disagree, the last doubling stopping at a half-width of 16 times both full ramps plus 1 ns, whatever the first half-width was. It is then narrowed to 0.25 ps. The passing end is written. A point whose ends never disagree, whose early end passes while its late end fails, or which needs more runs than the bracket allows fails its table, and no value is given. A pulse whose two edges share a pin cannot be shorter than one full ramp, so the search's early end stops there, and a pulse that works at that width is written at it.
 
 The bracket is narrowed by false position where it can be and by bisection otherwise. Each run reports a margin with the sign of its verdict, at most 0 on a pass and above 0 on a fail. For push-out it is the delay's excess over the limit, relative to the limit. A run has no margin where none of its verdict's sign exists, which is when the output never arrives or when a later glitch fails a run whose delay is short enough. A hold-off run has none either, because its excursion past the band jumps from 0 to nearly the full swing across the edge, and false position there took more runs than bisection (case K6 of ``doc/design_review.rst``). When both ends of the bracket have a margin, the next offset is where the straight line between them crosses zero, and an end that is kept twice running has its margin halved (the Illinois rule), so that both ends close in. An estimate within half the resolution of an end is moved to 0.45 of the resolution inside it, so that the next run can close the bracket. Two such steps that together do not halve the bracket are followed by a bisection, so the bracket halves at least every third run, and the run limit allows for that. The stop is the bisection's: the ends disagree and lie at most 0.25 ps apart. The margins only choose where to run next.
 
-Each transient of a search runs with the largest step held at 10 ps. The edge corners are put on a 1 fs grid, because a corner a few 1e-23 s from a time point that ngspice reached by summing steps made the transient abort with a timestep too small. Any aborted transient fails the deck. Prepare steps are followed by the quiet gap and the later searched edge by the dwell.
+Each transient of a search runs with the largest step held at 10 ps. The edge corners are put on a 1 fs grid, because a corner a few 1e-23 s from a time point that ngspice reached by summing steps made the transient abort with a timestep too small. Any aborted transient fails the deck. Prepare steps are followed by the quiet gap and the later searched edge by the dwell. Every searched edge also gets two guard corners on its source: a flat one 0.13 of the step before its start, on the first searched edge of a pin, and one on the ramp as far before its end. ngspice cuts the step after a breakpoint to a tenth of the step that reached it, so without the guards the step into an edge's first corner was the full 10 ps when the corner happened to fall on the solver's time grid and a fraction of it otherwise, and the constraint moved with the edges' place on that grid (below).
 
-Constraint tables are refined like the delay tables. Every cell of a table, or every interval of a pulse-width table, is searched at its centre, and a miss of more than 2.5 % or 1 ps adds the midpoint to the index that the curvature names. There are three rounds, as for the delay tables. With two, the architecture's count, 4 of the 9 tables at typ were left out, each by 2.0 ps to 11.3 ps in the first slew interval (0.01 ns to 0.1325 ns), where the constraints bend most. A centre probe that lands on a new grid point is used as that point. New grid points and probes of a round start at the table's interpolation before that round with a half-width of 20 ps. Such a search may double until it is as wide as the first search's last doubling (16 times both full ramps plus 1 ns), so a poor interpolation costs runs but never the point. After the last round a table is written when every probe is within 5 % or 2 ps, the bound of the constraint playback gate, and is left out with its worst probe otherwise. The report lists the added points, the reused probes and each table's worst probe.
+Shared references
+~~~~~~~~~~~~~~~~~
 
-A pulse-width table has a knee. Below it the value is the cell's own limit, and above it the search's floor, the narrowest pulse that one pin's two full ramps can make, which is a straight line in slew. A midpoint cannot follow the knee, so an interval whose upper end is on its floor (within 0.25 ps) and whose lower end is above its own floor gets the knee instead. The knee is where the floor meets the limit's line through the lower end. The line's slope comes from the interval's centre probe when that probe is above its floor, else from the segment below the lower end when that point is above its own floor, and is flat otherwise. A knee nearer than 1 ps of slew to either end falls back to the midpoint. The written line across such an interval lies above both the limit and the floor and is furthest off at the knee, where no probe lies. Every such interval is therefore also judged by a knee check, an estimated miss equal to the lower end's excess over its floor times the share of the interval above the knee, which refines and decides like a probe. An interval whose knee lies at or past its upper end gets no check, because the upper end is then the knee. The check assumes a straight limit, and on a concave one it reads low (case K4). The report names knee checks as such.
+A push-out reference depends on the timed edge's slew and on the load, which is always the first load index, so the points of a table at one timed slew can share one reference and its confirmation, run once in the first block that needs it and carried into later blocks as a number (and so into their cache keys). Whether a table may share is measured at each use before its line searches, because the reference also moves a little with the other edge's slew. Every kit grid point's own reference is run, and at the first and last kit related slew the last constrained slew is searched to 0.01 ps with its own reference and again with the one found at the first constrained slew. A table shares only where every own reference is within 0.5 % of the shared one at its slew and neither search moves by more than 0.25 ps; otherwise every search of the table runs its own reference. The 0.5 % alone does not protect the table: at hot125 recovery the references differ by 0.41 % and the search moves by 36 ps, because the push-out delay hardly changes with the offset there (case G1 of ``doc/design_review.rst``). Hold-off tables need no reference delay and share theirs.
 
-Constraint step study
-~~~~~~~~~~~~~~~~~~~~~
+Lines, placement and refinement
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-For each constraint kind, at its first table's first grid point, the search at 10 ps is compared with one at 1 ps and ``reltol`` 1e-4. Both start at the grid result with a half-width of 2 ps and close to 0.01 ps, so that the comparison shows the step and not the search's resolution. They must agree within 0.5 % or 0.2 ps, or the kind's tables are left out, and a study that cannot be judged leaves them out too. The one point does not bound the step's error everywhere. At typ the setup rise at CLK 0.5 ns and D 0.01 ns is 0.212 ps with the 10 ps step and 0.712 ps with 1 ps (case C3 of ``doc/design_review.rst``), which is inside the playback bound of 2 ps but not inside 0.2 ps.
+A table's index values start from the kit's own and are placed from line searches along its edges. Each axis is sampled at the kit's values and at five log-spaced slews strictly inside the first kit interval, where the constraints bend most. The four edge lines (each axis at the other's first and last kit value) are searched at those samples in one block a table, in the order related slew at the first constrained slew, constrained slew at the first related slew, and then the two far lines, so that every line but the first starts at a corner that an earlier line found. Each search starts at a forecast that ngspice works out from results found earlier in the same block: the polynomial, up to a quadratic, through the nearest finished points of the line, added to the parallel line's value where that line is done. The first half-width is 1.5 times the difference between the quadratic and the straight forecast, and at least 1.5 ps. With one finished point the start is flat with a half-width of 0.5 ns a ns of slew, and with none (the first corner, or a forecast whose point failed) it is the wide start of both full ramps plus 1 ns.
+
+Index values are then placed on each axis. The bound of an interval is a quarter of the playback bound (5 % or 2 ps) at the smallest magnitude that the table reaches in the interval's band across the whole table, read from the edge lines and, inside, from their transfinite (Coons) interpolation. A band in which the table changes sign is placed against 0.5 ps. The estimated miss of linear interpolation over an interval is the largest deviation from its chord of the samples inside it and, at the middle of each pair of neighbouring samples, of a parabola through three neighbouring samples. The placement takes the fewest samples, the kit's values among them, that keep every interval within its bound on both lines of the axis, and of those the set whose worst interval misses least. Where two neighbouring samples already miss, their midpoint is searched on both lines in a further line round, for at most two rounds. The report lists every added value with its reason.
+
+The placed grid's inner points are then searched, each starting at the Coons interpolation with a half-width of 5 % of its difference from the bilinear interpolation of the table's corners, at least 1.5 ps. In the same round every cell is probed at its centre, from the same forecast. Where a cell bends one way along one axis and the other way along the other, its centre probe reads the difference of the two misses, so it is also probed at the midpoints of its four edges when the larger of the two misses that the grid's curvature estimates reaches half the refinement threshold. A probe misses when bilinear interpolation differs from it by more than 2.5 % or 1 ps, whichever is larger. A missed centre adds the midpoint of its interval to the axis that the curvature names, and a missed edge midpoint adds the midpoint on its own axis. Refinement runs for at most two rounds, and its new points and probes start at the Coons forecast corrected by the bilinear interpolation of its misses on the grid before the round. After the last round a table is written when every probe is within 5 % or 2 ps, the bound of the constraint playback gate, and is left out with its worst probe otherwise.
+
+A pulse-width table has one axis, so it has one line, placed as above, and every point of its grid is a line sample. Its intervals are probed at their centres and refined for at most two rounds. A pulse-width table also has a knee. Below it the value is the cell's own limit, and above it the search's floor, the narrowest pulse that one pin's two full ramps can make, which is a straight line in slew. A midpoint cannot follow the knee, so an interval whose upper end is on its floor (within 0.25 ps) and whose lower end is above its own floor gets the knee instead. The knee is where the floor meets the limit's line through the lower end. The line's slope comes from the interval's centre probe when that probe is above its floor, else from the segment below the lower end when that point is above its own floor, and is flat otherwise. A knee nearer than 1 ps of slew to either end falls back to the midpoint. The written line across such an interval lies above both the limit and the floor and is furthest off at the knee, where no probe lies. Every such interval is therefore also judged by a knee check, an estimated miss equal to the lower end's excess over its floor times the share of the interval above the knee, which refines and decides like a probe. An interval whose knee lies at or past its upper end gets no check, because the upper end is then the knee. The check assumes a straight limit, and on a concave one it reads low (case K4). The report names knee checks as such.
+
+Constraint step and noise study
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For each constraint kind, at its first table's first kit point, the search at 10 ps is compared with one at 1 ps and ``reltol`` 1e-4. Both start at the line result with a half-width of 2 ps and close to 0.01 ps, so that the comparison shows the step and not the search's resolution. They must agree within 0.5 % or 0.2 ps, or the kind's tables are left out, and a study that cannot be judged leaves them out too. The same point is searched with both edges moved by 0, 1/3 and 2/3 of the 10 ps step, and the three results must lie within 0.25 ps of one another, or the kind's tables are left out. One point does not bound the step's error everywhere.
 
 Timestep study
 --------------

@@ -410,14 +410,21 @@ def slowest(values):
     return tuple(None if None in column else max(column) for column in columns)
 
 
+BLOCK_KINDS = {
+    "calibration": "calibration", "study": "study", "grid": "grid", "probe": "probe", "refine": "refinement",
+    "capacitance": "capacitance", "leakage": "leakage", "power": "power",
+    "cline": "constraint lines", "cgrid": "constraint grid", "cprobe": "constraint probe",
+    "crefine": "constraint refinement", "cstudy": "constraint step study", "cnoise": "constraint noise study",
+    "creference": "constraint reference study", "playback": "playback",
+}
+
+
 def block_kind(name):
-    """calibration, grid, probe, refinement, study, capacitance or a constraint kind, from a block's name."""
-    if name.startswith(("refine", "probe")) and "_" in name:
+    """The kind of a block from its name: its leading letters, and a delay probe of a refinement round."""
+    prefix = re.match(r"[a-z]*", name).group(0)
+    if prefix == "probe" and "_" in name:
         return "refinement"
-    if name.startswith(("crefine", "cprobe")) and "_" in name:
-        return "constraint refinement"
-    kind = name.rstrip("0123456789")
-    return {"cprobe": "constraint probe", "cstudy": "constraint study"}.get(kind, kind)
+    return BLOCK_KINDS.get(prefix, prefix)
 
 
 def table_points(items):
@@ -489,8 +496,8 @@ class CellRun:
         self.records = []
         self.constraints = [table for table in constraint.constraints_of(entry, kit)
                             if self.selection.wants("constraint", arc_item(table.arc))]
-        self.constraint_study = []
         self.search = None
+        self.constraint_run = None
 
     def numbered_edges(self):
         """The sampled edges with their place among all the cell's edges, which names their blocks."""
@@ -579,8 +586,9 @@ class CellRun:
         study_items = self.study_items()
         self.read_study(study_items, run_blocks(self.bench, self.study_blocks(study_items), self.jobs, self.records))
         self.search = constraint.SearchBench(self.bench)
+        self.constraint_run = constraint.ConstraintRun(self.search, self.constraints, name)
 
-        progress(f"{name}: grid, constraint searches, capacitance and first probes")
+        progress(f"{name}: grid, constraint line searches, capacitance and first probes")
         blocks = []
         items, probe_items = [], []
         for number, edge in self.numbered_edges():
@@ -589,13 +597,7 @@ class CellRun:
             blocks += [(f"grid{number}", grid), (f"probe{number}", probe)]
             items += grid
             probe_items += probe
-        search_items, search_probes = [], []
-        for number, table in enumerate(self.constraints):
-            grid = self.search_block(table, table.points(), "g", "grid")
-            probe = self.search_block(table, constraint.centres(table), "h", "probe")
-            blocks += [(f"constraint{number}", grid), (f"cprobe{number}", probe)]
-            search_items += grid
-            search_probes += probe
+        blocks += self.constraint_run.blocks()
         capacitance_items = self.capacitance_items()
         blocks.append(("capacitance", capacitance_items))
         if self.power:
@@ -606,32 +608,26 @@ class CellRun:
         self.collect(items, values)
         self.read_capacitances(capacitance_items, values)
         probes = self.collect(probe_items, values)
-        self.read_searches(search_items, values)
-        search_probes = self.read_searches(search_probes, values)
+        self.constraint_run.read(values)
 
-        study_pending = bool(self.constraints)
-        for round_number in range(1, max(tables.ROUNDS, constraint.ROUNDS) + 2):
+        for round_number in range(1, tables.ROUNDS + 2):
             items, probe_items, blocks = self.refine_delays(round_number, probes)
-            search_items, search_probe_items, search_blocks = self.refine_constraints(round_number, search_probes)
-            blocks += search_blocks
-            study_items = []
-            if study_pending:
-                study_items = self.constraint_study_items()
-                kinds = {}
-                for item in study_items:
-                    kinds.setdefault(item[0].constraint.arc["timing_type"], []).append(item)
-                blocks += [(f"cstudy{number}", group) for number, group in enumerate(kinds.values())]
-                study_pending = False
+            blocks += self.constraint_run.blocks()
             if not blocks:
                 break
-            progress(f"{name}: refinement round {round_number}")
+            progress(f"{name}: round {round_number + 1} (delay refinement, constraint tables)")
             values = run_blocks(self.bench, blocks, self.jobs, self.records)
             self.collect(items, values)
             probes = self.collect(probe_items, values)
-            self.read_searches(search_items, values)
-            search_probes = self.read_searches(search_probe_items, values)
-            if study_items:
-                self.read_constraint_study(study_items, values)
+            self.constraint_run.read(values)
+        for round_number in range(tables.ROUNDS + 2, tables.ROUNDS + 12):
+            blocks = self.constraint_run.blocks()
+            if not blocks:
+                break
+            progress(f"{name}: round {round_number + 1} (constraint tables)")
+            self.constraint_run.read(run_blocks(self.bench, blocks, self.jobs, self.records))
+        if not self.constraint_run.done:
+            raise CharError(f"{name}: the constraint tables did not finish within their rounds")
         return self.cell()
 
     def refine_delays(self, round_number, probes):
@@ -673,167 +669,10 @@ class CellRun:
             edge.added.append({"round": round_number, "index_1": sorted(add_1), "index_2": sorted(add_2)})
             grid = self.grid_items(edge, edge.index_1, edge.index_2)
             items += grid
-            probe = self.probe_items(edge, new_cells(old_1, old_2, edge.index_1, edge.index_2))
+            probe = self.probe_items(edge, tables.new_cells(old_1, old_2, edge.index_1, edge.index_2))
             probe_items += probe
             blocks += [(f"refine{round_number}_{number}", grid), (f"probe{round_number}_{number}", probe)]
         return items, probe_items, blocks
-
-    # CONSTRAINTS
-    def search_block(self, table, points, prefix, kind):
-        items, text = constraint.chain(self.search, table, points, prefix, kind)
-        return [(item, text if number == 0 else "") for number, item in enumerate(items)]
-
-    def read_searches(self, items, values):
-        """Store grid results in their tables and return probe results as (point, value); failures fail the table."""
-        probes = []
-        for point, _ in items:
-            table = point.constraint
-            got, reason = constraint.read_search(point.key, values)
-            where = f"{point.kind} at related {point.slew:.5g} ns" + \
-                ("" if point.load is None else f", constrained {point.load:.5g} ns")
-            if got is None:
-                table.failed.append(f"{where}: {reason}")
-                continue
-            value, reference, runs = got
-            if point.kind == "grid":
-                table.values[(point.slew, point.load)] = value
-                table.reference[(point.slew, point.load)] = reference
-                table.runs[(point.slew, point.load)] = runs
-            else:
-                probes.append((point, value))
-        return probes
-
-    def floor_of(self, table):
-        return lambda x: self.search.floor(table, x, None)
-
-    def refine_constraints(self, round_number, probes):
-        """Judge each constraint table's probes; the next round's searches and their blocks."""
-        items, probe_items, blocks = [], [], []
-        for number, table in enumerate(self.constraints):
-            if table.failed:
-                continue
-            records = []
-            for point, value in probes:
-                if point.constraint is not table:
-                    continue
-                interpolated = table.interpolate(point.slew, point.load)
-                error, refine = tables.miss(interpolated, value)
-                records.append(tables.Probe(table.table, point.slew, point.load, interpolated, value, error, refine))
-            centre = {}
-            if table.one_axis and records:
-                centre = {tables.interval(table.index_1, record.x): (record.x, record.probed) for record in records}
-                records += constraint.knee_checks(table, self.floor_of(table), centre)
-            if records:
-                table.probes.append(records)
-            misses = [record for record in records if record.refine]
-            if not misses:
-                continue
-            if round_number > constraint.ROUNDS:
-                outside = [record for record in records if not constraint.within_bound(record)]
-                record = tables.worst(outside or misses)
-                where = (f"at related {record.x:.5g} ns" + ("" if record.y is None else f", constrained {record.y:.5g} ns")
-                         + f" by {record.error * 1e3:.2f} ps ({100 * record.error / max(abs(record.probed), 1e-12):.2f} %)")
-                checked = "knee check" if isinstance(record, constraint.KneeCheck) else "centre probe"
-                if outside:
-                    table.failed.append(f"misses its {checked} {where} after {constraint.ROUNDS} refinements, "
-                                        f"past {constraint.BOUND_PCT:g} % or {constraint.BOUND_PS:g} ps")
-                else:
-                    table.kept.append(f"misses the refinement threshold {where} after {constraint.ROUNDS} "
-                                      f"refinements, within {constraint.BOUND_PCT:g} % or {constraint.BOUND_PS:g} ps")
-                continue
-            old_1 = list(table.index_1)
-            old_2 = None if table.one_axis else list(table.index_2)
-            old_values = dict(table.values)
-
-            def estimate(x, y, old_1=old_1, old_2=old_2, old_values=old_values, one_axis=table.one_axis):
-                if one_axis:
-                    return constraint.linear(old_1, [old_values[(v, None)] for v in old_1], x)
-                return tables.bilinear(old_1, old_2, [[old_values[(a, b)] for b in old_2] for a in old_1], x, y)
-
-            add_1, add_2 = constraint.split_points(table, misses, self.floor_of(table) if table.one_axis else None,
-                                                   centre)
-            table.index_1 = tables.insert(old_1, add_1)
-            if not table.one_axis:
-                table.index_2 = tables.insert(old_2, add_2)
-            for x, y in constraint.validation_points(table):
-                if x in table.index_1 or (y is not None and y in table.index_2):
-                    raise CharError(f"{self.entry.name} {table.name}: refinement put a grid point on the "
-                                    f"validation point")
-            table.added.append({"round": round_number, "index_1": sorted(add_1), "index_2": sorted(add_2)})
-
-            # a centre probe that falls on a new grid point is that point's search
-            probed = {(point.slew, point.load): value for point, value in probes if point.constraint is table}
-            for point in table.points():
-                if point in probed and point not in table.values:
-                    table.values[point] = probed[point]
-                    table.reused.append(point)
-            new_points = [point for point in table.points() if point not in table.values]
-            grid = constraint.started(self.search, table, new_points, "g", "grid", estimate)
-            if table.one_axis:
-                fresh = lambda i, j, table=table, old_1=old_1: (table.index_1[i], table.index_1[i + 1]) \
-                    not in set(zip(old_1, old_1[1:]))
-            else:
-                fresh = new_cells(old_1, old_2, table.index_1, table.index_2)
-            probe = constraint.started(self.search, table, constraint.centres(table, fresh), "h", "probe", estimate)
-            items += grid
-            probe_items += probe
-            for part, chunk in enumerate(constraint.chunks(grid)):
-                blocks.append((f"crefine{round_number}_{number}_{part}", chunk))
-            for part, chunk in enumerate(constraint.chunks(probe)):
-                blocks.append((f"cprobe{round_number}_{number}_{part}", chunk))
-        return items, probe_items, blocks
-
-    def constraint_study_items(self):
-        """One point a constraint kind, at its table's first grid point: the search at the chosen step
-        and at a tenth of it with reltol 1e-4, both to a finer resolution around the grid result."""
-        items = []
-        seen = set()
-        for table in self.constraints:
-            kind = table.arc["timing_type"]
-            if kind in seen or table.failed:
-                continue
-            seen.add(kind)
-            x, y = table.points()[0]
-            if (x, y) not in table.values:
-                continue
-            centre = table.values[(x, y)]
-            for label, step, prefix in (("study", constraint.STEP_NS, "u"),
-                                        ("study reference", constraint.STEP_NS / 10, "r")):
-                key = constraint.point_key(prefix, table.name, x, y)
-                text = self.search.text(table, x, y, centre, key, f"{table.name} {label}", step=step,
-                                        resolution=constraint.STUDY_RESOLUTION_PS,
-                                        halfwidth=constraint.STUDY_HALFWIDTH_NS)
-                if prefix == "r":
-                    text = "option reltol=1e-4\n" + text + "\noption reltol=1e-3"
-                items.append((constraint.SearchPoint(key, table, x, y, label), text))
-        return items
-
-    def read_constraint_study(self, items, values):
-        got = {}
-        for point, _ in items:
-            result, reason = constraint.read_search(point.key, values)
-            got[(point.constraint.name, point.kind)] = (point, result, reason)
-        self.constraint_study = []
-        for (name, kind), (point, result, reason) in got.items():
-            if kind != "study":
-                continue
-            _, fine, fine_reason = got[(name, "study reference")]
-            table = point.constraint
-            if result is None or fine is None:
-                for other in self.constraints:
-                    if other.arc["timing_type"] == table.arc["timing_type"]:
-                        other.failed.append(f"the constraint step study of {name} could not be judged "
-                                            f"({reason or fine_reason})")
-                continue
-            error = abs(result[0] - fine[0])
-            limit = max(STUDY_AGREE_PCT / 100 * abs(fine[0]), STUDY_AGREE_PS * 1e-3)
-            row = {"table": name, "slew": point.slew, "constrained": point.load, "step_ps": constraint.STEP_NS * 1e3,
-                   "coarse_ns": result[0], "fine_ns": fine[0], "error_ps": error * 1e3, "pass": error <= limit}
-            self.constraint_study.append(row)
-            if not row["pass"]:
-                for other in self.constraints:
-                    if other.arc["timing_type"] == table.arc["timing_type"]:
-                        other.failed.append(f"the constraint step study disagrees by {error * 1e3:.3f} ps")
 
     # CAPACITANCE
     def capacitance_items(self):
@@ -1000,7 +839,10 @@ class CellRun:
             "steps_per_slew": self.bench.steps_per_slew,
             "study_candidates": self.study_candidates,
             "constraints": [constraint_report(table) for table in self.constraints],
-            "constraint_study": self.constraint_study,
+            "constraint_study": self.constraint_run.step_study if self.constraint_run else [],
+            "noise_study": self.constraint_run.noise_study if self.constraint_run else [],
+            "reference_study": self.constraint_run.reference_study if self.constraint_run else [],
+            "sharing_study": self.constraint_run.sharing_study if self.constraint_run else [],
             "blocks": self.records,
         }
 
@@ -1026,27 +868,27 @@ def pin_load_limit(transition_tables, limit):
 
 def constraint_report(table):
     worst = None
-    if table.probes and table.probes[-1]:
-        record = tables.worst(table.probes[-1])
+    standing = constraint.standing_probes(table)
+    if standing:
+        record = tables.worst(standing)
         worst = {"related": record.x, "constrained": record.y, "error_ps": record.error * 1e3,
                  "check": "knee" if isinstance(record, constraint.KneeCheck) else "probe",
                  "error_pct": 100 * record.error / max(abs(record.probed), 1e-12)}
+    forecasts = [row for row in table.forecasts if row[1] is not None]
     return {"table": table.name, "criterion": table.criterion, "index_1": table.index_1, "index_2": table.index_2,
+            "kit_index_1": table.kit_index_1, "kit_index_2": table.kit_index_2,
             "values": [[table.values.get((x, y)) for y in (table.index_2 or [None])] for x in table.index_1],
+            "lines": [[x, y, value] for (x, y), value in sorted(table.found.items(), key=lambda item: (item[0][0], item[0][1] or 0))],
             "reference_ns": [[x, y, value] for (x, y), value in table.reference.items()],
+            "shared_reference_ns": sorted(table.references.items()),
             "runs": sum(table.runs.values()), "searches": len(table.runs),
+            "placement_bound_ps": None if table.placement_bound is None else table.placement_bound * 1e3,
+            "placed": table.placed,
+            "forecasts": {"searches": len(forecasts),
+                          "outside_first_bracket": sum(abs(value - centre) > width for _, centre, width, value in forecasts),
+                          "mean_error_ps": 1e3 * sum(abs(value - centre) for _, centre, _, value in forecasts) / max(1, len(forecasts))},
             "added": table.added, "reused": table.reused, "probe_worst": worst, "kept": table.kept,
-            "failed": table.failed}
-
-
-def new_cells(old_1, old_2, index_1, index_2):
-    """A test for the cells of a refined grid that were not cells of the old one."""
-    old_cells_1 = set(zip(old_1, old_1[1:]))
-    old_cells_2 = set(zip(old_2, old_2[1:]))
-
-    def fresh(i, j):
-        return (index_1[i], index_1[i + 1]) not in old_cells_1 or (index_2[j], index_2[j + 1]) not in old_cells_2
-    return fresh
+            "shared": table.shared, "failed": table.failed}
 
 
 def worst_probe(edge):
@@ -1129,9 +971,8 @@ def row_costs(records):
     """{row: (runs, CPU s)} of the blocks that ran, by the sample row each is charged to."""
     costs = {}
     for record in records:
-        row = record.get("row") or "shared"
-        runs, cpu = costs.get(row, (0, 0.0))
-        costs[row] = (runs + len(record["runs"]), cpu + sum(run["cpu_s"] for run in record["runs"]))
+        runs, cpu = costs.get(record.get("row") or "shared", (0, 0.0))
+        costs[record.get("row") or "shared"] = (runs + len(record["runs"]), cpu + sum(run["cpu_s"] for run in record["runs"]))
     return costs
 
 
@@ -1180,12 +1021,42 @@ def write_text_report(path, report):
             chosen = " (chosen)" if row["steps_per_slew"] == cell["steps_per_slew"] else ""
             lines.append(f"| 1/{row['steps_per_slew']}{chosen} | {'yes' if row['pass'] else 'no'} | "
                          f"{row['worst_ps']:.3f} |")
+        if cell["constraints"]:
+            lines += ["", "| constraint table | index (kit) | placed, added by refinement | searches | runs a search | "
+                          "reference | worst probe (ps) | (%) | written |",
+                      "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+            for table in cell["constraints"]:
+                size = f"{len(table['index_1'])}" + ("" if table["index_2"] is None else f" by {len(table['index_2'])}")
+                kit = f"{len(table['kit_index_1'])}" + ("" if table["kit_index_2"] is None else f" by {len(table['kit_index_2'])}")
+                added = sum(len(item["index_1"]) + len(item["index_2"]) for item in table["added"])
+                worst = table["probe_worst"]
+                lines.append(f"| {table['table']} | {size} ({kit}) | {len(table['placed'])}, {added} | {table['searches']} | "
+                             f"{table['runs'] / max(1, table['searches']):.1f} | {'shared' if table['shared'] else 'own'} | "
+                             f"{'-' if worst is None else format(worst['error_ps'], '.2f')} | "
+                             f"{'-' if worst is None else format(worst['error_pct'], '.2f')} | {'no' if table['failed'] else 'yes'} |")
+            for title, key, columns in (
+                    ("constraint step study (10 ps against 1 ps)", "constraint_study", ("table", "error_ps", "pass")),
+                    ("constraint noise study (edges moved by 0, 1/3, 2/3 of the step)", "noise_study", ("table", "spread_ps", "pass")),
+                    ("shared reference, own against shared at each kit point", "reference_study", ("table", "related", "constrained", "own_ns", "shared_ns", "pass")),
+                    ("constraint with its own reference and with the shared one", "sharing_study", ("table", "related", "constrained", "moved_ps", "pass"))):
+                rows_ = cell.get(key) or []
+                if not rows_:
+                    continue
+                lines += ["", f"| {title}: {' | '.join(columns[1:])} |".replace(": ", " | ", 1), "| " + " | ".join("---" for _ in columns) + " |"]
+                for row in rows_:
+                    lines.append("| " + " | ".join(format(row[c], ".4g") if isinstance(row[c], float) else str(row[c])
+                                                   for c in columns) + " |")
         if cell.get("side_spread_ps"):
             lines += ["", "| arc edge | largest delay spread between side states (ps) |", "| --- | --- |"]
             lines += [f"| {edge} | {spread:.2f} |" for edge, spread in cell["side_spread_ps"].items()]
-        lines += ["", "| block kind | blocks run | runs | simulated ns a run | ngspice CPU s |", "| --- | --- | --- | --- | --- |"]
+        lines += ["", "| block kind | blocks run | runs | table points | runs a point | simulated ns a run | ngspice CPU s |",
+                  "| --- | --- | --- | --- | --- | --- | --- |"]
+        points = {}
+        for record in cell["blocks"]:
+            points[record["kind"]] = points.get(record["kind"], 0) + record.get("points", 0)
         for kind, (blocks, runs, simulated, cpu) in block_costs(cell["blocks"]).items():
-            lines.append(f"| {kind} | {blocks} | {runs} | {simulated / runs:.2f} | {cpu:.1f} |")
+            lines.append(f"| {kind} | {blocks} | {runs} | {points[kind]} | {runs / max(1, points[kind]):.1f} | "
+                         f"{simulated / runs:.2f} | {cpu:.1f} |")
         lines += ["", "| sample row (kind and arc) | runs | ngspice CPU min |", "| --- | --- | --- |"]
         for row, (runs, cpu) in row_costs(cell["blocks"]).items():
             lines.append(f"| {row} | {runs} | {cpu / 60:.2f} |")

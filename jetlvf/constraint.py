@@ -1,3 +1,4 @@
+import hashlib
 import math
 from dataclasses import dataclass, field
 
@@ -12,7 +13,7 @@ MARGIN_NS = 1.0                 # first half-width past both full ramps
 AGREE = 0.005                   # reference and confirming run agree within 0.5 %
 PUSH_OUT = 1.10                 # passing delay at most 10 % above the reference
 BAND = 0.10                     # output and storage nodes within 10 % of the supply of their rail
-ROUNDS = 3                      # refinement rounds of a constraint table, as for the delay tables
+ROUNDS = 2                      # refinement rounds after placement from the line searches
 BOUND_PCT = 5.0                 # a table is kept after its last round when every probe is within
 BOUND_PS = 2.0                  # this bound, which the playback gate holds at the validation points
 NARROW_NS = 0.02                # first half-width of a search that starts at the table's interpolation
@@ -20,7 +21,19 @@ KNEE_MARGIN_NS = 0.001          # a knee nearer than this to either end of its i
 CHUNK = 8                       # searches a block, so that a refinement round spreads over the workers
 STUDY_RESOLUTION_PS = 0.01      # the step study's searches, fine enough to judge 0.2 ps
 STUDY_HALFWIDTH_NS = 0.002      # the step study's first half-width around the grid result
+LOG_SAMPLES = 5                 # line samples inside the first kit interval of each axis
+LINE_ROUNDS = 2                 # further line rounds where a line bends between its samples
+FORECAST_MIN_NS = 0.0015        # least first half-width of a forecast search
+FORECAST_SAFETY = 1.5           # first half-width as a multiple of the forecast's own spread
+SLOPE_GUESS = 0.5               # ns of constraint a ns of slew, where one finished point is all a forecast has
+COONS_SPREAD = 0.05             # grid and probe half-width as a share of |Coons - bilinear of the corners|
+NOISE_SHIFTS = (0.0, 1 / 3, 2 / 3)  # shares of the largest step by which the noise study moves both edges
+NOISE_PS = 0.25                 # a constraint may move this much as its edges move on the time grid
+SHARE_PS = 0.25                 # and this much when it takes the reference of another constrained slew
+STEP_AGREE_PCT = 0.5            # the step study's 10 ps search agrees with 1 ps within this
+STEP_AGREE_PS = 0.2
 STEP_NS = 0.01                  # largest time step of a search run; see the constraint study in doc/method.rst
+GUARD = 0.13                    # share of the largest step by which a guard corner leads each searched corner
 CRITERIA = ("push_out", "hold_off")
 TABLES = ("rise_constraint", "fall_constraint")
 
@@ -62,10 +75,36 @@ class Constraint:
     added: list = field(default_factory=list)
     reused: list = field(default_factory=list)      # grid points taken from centre probes
     kept: list = field(default_factory=list)        # why a table past the threshold stays in
+    found: dict = field(default_factory=dict)       # (x, y) -> every searched value, ns: lines, grid, probes
+    references: dict = field(default_factory=dict)  # timed edge's slew -> shared reference delay, ns
+    placed: list = field(default_factory=list)      # index values added by placement, with the reason
+    forecasts: list = field(default_factory=list)   # (block kind, forecast ns, half-width ns, result ns)
+    placement_bound: float | None = None            # least quarter bound the index was placed against, ns
+    shared: bool = True                             # the points at one timed slew share its reference
+    fresh: object = None                            # test for the cells that a refinement round made
+    previous: tuple = (None, None)                  # index values before the latest refinement round
 
     def __post_init__(self):
         self.kit_index_1 = list(self.index_1)
         self.kit_index_2 = None if self.index_2 is None else list(self.index_2)
+        self.samples_1 = line_samples(self.kit_index_1)
+        self.samples_2 = None if self.index_2 is None else line_samples(self.kit_index_2)
+
+    def timed_slew(self, x, y):
+        """Slew of the edge that a push-out delay is timed from, which fixes the reference run."""
+        return self.slews(x, y)[self.timed - 1]
+
+    def lines(self):
+        """Edge lines as (axis, other coordinate, points): each axis at the other's first and last kit value."""
+        if self.one_axis:
+            return [(1, None, [(x, None) for x in self.samples_1])]
+        first_2, last_2 = self.kit_index_2[0], self.kit_index_2[-1]
+        first_1, last_1 = self.kit_index_1[0], self.kit_index_1[-1]
+        # in this order every line but the first starts at a corner that an earlier line has found
+        return [(1, first_2, [(x, first_2) for x in self.samples_1]),
+                (2, first_1, [(first_1, y) for y in self.samples_2]),
+                (1, last_2, [(x, last_2) for x in self.samples_1]),
+                (2, last_1, [(last_1, y) for y in self.samples_2])]
 
     @property
     def name(self):
@@ -96,6 +135,16 @@ class Constraint:
         if self.one_axis:
             return linear(self.index_1, [self.values[(v, None)] for v in self.index_1], x)
         return tables.bilinear(self.index_1, self.index_2, self.table_values(), x, y)
+
+
+def line_samples(kit_index, count=None):
+    """Kit values and LOG_SAMPLES log-spaced slews strictly inside the first kit interval."""
+    count = LOG_SAMPLES if count is None else count
+    if len(kit_index) < 2:
+        return sorted(kit_index)
+    low, high = kit_index[0], kit_index[1]
+    inside = [low * (high / low) ** (number / (count + 1)) for number in range(1, count + 1)]
+    return sorted(set(kit_index) | {float(f"{value:.6g}") for value in inside})
 
 
 def linear(index, values, x):
@@ -174,6 +223,11 @@ class SearchBench:
             searched.append((pin, level, ramp, lead))
         return events, time_ns, searched
 
+    def widest(self, constraint, x, y):
+        """The architecture's wide start: both full ramps plus MARGIN_NS, in ns."""
+        _, _, searched = self.layout(constraint, x, y)
+        return searched[0][2] + searched[1][2] + MARGIN_NS
+
     def floor(self, constraint, x, y):
         """Narrowest offset a pulse on one pin can have, one full ramp pair's overlap, in ns; None for two pins."""
         _, _, searched = self.layout(constraint, x, y)
@@ -182,13 +236,19 @@ class SearchBench:
             return None
         return ramp_1 - lead_1 + lead_2
 
-    def text(self, constraint, x, y, centre, key, label, step=STEP_NS, resolution=RESOLUTION_PS, halfwidth=None):
-        """Control lines of one search; 'centre' is a number in ns or the name of a vector in s.
+    def text(self, constraint, x, y, centre, key, label, step=STEP_NS, resolution=RESOLUTION_PS, halfwidth=None,
+             shift=0.0, reference=None, reference_only=False):
+        """Control lines of one search.
 
-        A search with a narrower first half-width than the architecture's gets the doublings that
-        take it as far out as the architecture's last one.
+        'centre' and 'halfwidth' are numbers in ns or names of vectors in s that the block set before
+        (a halfwidth of None is the architecture's wide start). 'reference' is None for a search that
+        runs its own reference and confirmation, a reference delay in ns found earlier, or the tag of a
+        reference-only search earlier in the same block. 'shift' (ns) moves both searched edges.
+        The bracket doubles outward until its ends disagree, and its last doubling stops at a half-width
+        of 16 times the wide start.
         """
         events, base, searched = self.layout(constraint, x, y)
+        base += shift
         (pin_1, level_1, ramp_1, lead_1), (pin_2, level_2, ramp_2, lead_2) = searched
         floor = -1.0
         narrowest = self.floor(constraint, x, y)
@@ -196,27 +256,31 @@ class SearchBench:
             floor = seconds_value(narrowest)
         widest = ramp_1 + ramp_2 + MARGIN_NS
         width = widest if halfwidth is None else halfwidth
-        doublings = DOUBLINGS + max(0, math.ceil(math.log2(widest / width)))
-        reference = ramp_1 + ramp_2 + REFERENCE_GAP_NS
-        span = 2 * width * 2 ** doublings * 1e3 / resolution
+        smallest = width if isinstance(width, float | int) else FORECAST_MIN_NS
+        doublings = DOUBLINGS + max(0, math.ceil(math.log2(widest / min(smallest, widest))))
+        cap = 2 ** DOUBLINGS * widest
+        reference_offset = ramp_1 + ramp_2 + REFERENCE_GAP_NS
+        span = 2 * cap * 1e3 / resolution
         runs = 2 + 2 + doublings + 3 * math.ceil(math.log2(span)) + 2
         step_text = seconds(step)
         fields = {
             "label": label, "key": key,
             "centre": centre if isinstance(centre, str) else spice_number(centre * 1e-9),
-            "halfwidth": spice_number(width * 1e-9), "floor": repr(floor),
-            "reference": spice_number(reference * 1e-9), "confirm": spice_number(REFERENCE_GAP_NS * 1e-9),
+            "halfwidth": width if isinstance(width, str) else spice_number(width * 1e-9), "floor": repr(floor),
+            "reference": spice_number(reference_offset * 1e-9), "confirm": spice_number(REFERENCE_GAP_NS * 1e-9),
             "base1": repr(seconds_value(base + lead_1)), "base2": repr(seconds_value(base + lead_2)),
             "lead1": repr(seconds_value(lead_1)), "lead2": repr(seconds_value(lead_2)),
             "ramp1": repr(seconds_value(ramp_1)), "ramp2": repr(seconds_value(ramp_2)),
-            "tail": repr(seconds_value(self.tail())), "step": step_text,
+            "tail": repr(seconds_value(self.tail())), "step": step_text, "guard": repr(seconds_value(GUARD * step)),
             "agree": repr(AGREE), "pushout": repr(PUSH_OUT), "resolution": repr(resolution * 1e-12),
-            "doublings": str(doublings), "runs": str(runs),
-            "run": self.run_text(constraint, events, searched, key, step_text),
+            "doublings": str(doublings), "widest": repr(seconds_value(cap) * (1 - 1e-9)), "runs": str(runs),
+            "after_reference": "9" if reference_only else "2",
+            "shared": shared_reference(reference),
+            "run": self.run_text(constraint, events, searched, key, step_text, step),
         }
         return template("search.sp").substitute(fields)
 
-    def run_text(self, constraint, events, searched, key, step):
+    def run_text(self, constraint, events, searched, key, step, step_ns):
         lines = []
         for pin in self.bench.entry.inputs:
             if pin not in constraint.start:
@@ -231,11 +295,18 @@ class SearchBench:
             pairs = [(seconds_value(float(time[:-1])), volts) for time, volts in pairs_of(vector)]
             name = f"s_pwl_{pin.lower()}"
             elements = [repr(value) for pair in pairs for value in pair]
-            for number, (_, new_level, _, _) in moving:
+            for place, (number, (_, new_level, ramp, _)) in enumerate(moving):
                 if new_level == level:
                     raise ConstraintError(f"{constraint.cell}: {constraint.name} drives {pin} to {new_level}, "
                                           f"which it already holds")
+                # A flat corner a share of the step before a pin's first searched edge, and a corner on
+                # each ramp as far before its end, fix the solver's steps into both breakpoints, which
+                # otherwise depend on where the edges fall on the time grid.
+                inside = level + (new_level - level) * (1 - GUARD * step_ns / ramp)
+                if place == 0:
+                    elements += [f"s_g{number}", spice_number(level * self.vdd)]
                 elements += [f"s_a{number}", spice_number(level * self.vdd),
+                             f"s_h{number}", spice_number(inside * self.vdd),
                              f"s_b{number}", spice_number(new_level * self.vdd)]
                 level = new_level
             lines.append(f"let {name} = vector({len(elements)})")
@@ -320,6 +391,22 @@ class SearchBench:
         ]
 
 
+def shared_reference(reference):
+    """Lines that start a search at its bracket with a reference found before, or nothing."""
+    if reference is None:
+        return ""
+    if isinstance(reference, str):
+        value, status = f"s_ref_{reference}", f"s_refstatus_{reference}"
+    else:
+        value, status = spice_number(reference * 1e-9), "0"
+    return "\n".join([
+        f"let s_reference = {value}", f"let s_status = {status}",
+        "if s_status ne 0", "  let s_phase = 9", "else",
+        f"  let s_limit = {PUSH_OUT!r} * s_reference", "  let s_lo = s_centre - s_width",
+        "  if s_lo lt s_floor", "    let s_lo = s_floor", "  end",
+        "  let s_offset = s_lo", "  let s_phase = 2", "end"])
+
+
 def seconds_value(value_ns):
     return float(f"{value_ns * 1e-9:.12g}")
 
@@ -353,8 +440,11 @@ class SearchPoint:
     constraint: Constraint
     slew: float                     # related pin transition, ns
     load: float | None              # constrained pin transition, ns (named for the block records)
-    kind: str = "grid"              # grid, probe, study or study reference
+    kind: str = "grid"              # line, grid, probe, reference, study, noise or validation
     edge = None
+    forecast: object = None         # the Forecast it started from
+    shift: float = 0.0              # ns both searched edges are moved by (noise study)
+    slots: dict = field(default_factory=dict)       # slot -> (x, y) of the block's earlier results
 
     @property
     def marker(self):
@@ -362,32 +452,7 @@ class SearchPoint:
 
 
 def point_key(prefix, *parts):
-    import hashlib
     return prefix + hashlib.sha1(repr(parts).encode()).hexdigest()[:12]
-
-
-def chain(search, constraint, points, prefix, kind):
-    """Searches of one block in order, each starting at the result of the one before."""
-    items = []
-    texts = ["let s_neighbour = 0"]
-    for number, (x, y) in enumerate(points):
-        key = point_key(prefix, constraint.name, x, y)
-        label = f"{constraint.name} {kind} related {x} constrained {y}"
-        texts.append(search.text(constraint, x, y, 0.0 if number == 0 else "s_neighbour", key, label))
-        items.append(SearchPoint(key, constraint, x, y, kind))
-    return items, "\n".join(texts)
-
-
-def started(search, constraint, points, prefix, kind, estimate):
-    """Searches that each start at an estimate of their own point with the narrow half-width."""
-    items, texts = [], []
-    for x, y in points:
-        centre = estimate(x, y)
-        key = point_key(prefix, constraint.name, x, y)
-        label = f"{constraint.name} {kind} related {x} constrained {y} from {centre:.6g} ns"
-        texts.append(search.text(constraint, x, y, centre, key, label, halfwidth=NARROW_NS))
-        items.append(SearchPoint(key, constraint, x, y, kind))
-    return list(zip(items, texts))
 
 
 def chunks(items, size=CHUNK):
@@ -396,6 +461,892 @@ def chunks(items, size=CHUNK):
 
 def within_bound(record):
     return record.error <= max(BOUND_PCT / 100 * abs(record.probed), BOUND_PS * 1e-3)
+
+
+# FORECASTS
+@dataclass
+class Forecast:
+    """Where a search starts. The centre is a constant plus weighted results found earlier in the same
+    block (slots), and the half-width FORECAST_SAFETY times |spread| but at least FORECAST_MIN_NS.
+    With no slots and no spread it is fixed; 'wide' is the architecture's wide start at zero."""
+    centre: float = 0.0                              # ns
+    terms: tuple = ()                                # (weight, slot)
+    spread: float = 0.0                              # ns, constant part
+    spread_terms: tuple = ()                         # (weight, slot)
+    wide: bool = False
+
+    def halfwidth(self):
+        return max(FORECAST_MIN_NS, FORECAST_SAFETY * abs(self.spread))
+
+    def slots(self):
+        return sorted({slot for _, slot in self.terms + self.spread_terms})
+
+    def lines(self, default_ns):
+        """Control lines that set s_pc and s_pw (s) in the deck; with a failed slot, the wide start."""
+        def total(constant, terms):
+            parts = [spice_number(constant * 1e-9)] + [f"{weight!r} * s_v{slot}" for weight, slot in terms]
+            return " + ".join(parts).replace("+ -", "- ")
+        slots = self.slots()
+        known = " * ".join(f"s_ok{slot}" for slot in slots) or "1"
+        least = spice_number(FORECAST_MIN_NS * 1e-9)
+        return [f"let s_pok = {known}",
+                "if s_pok eq 1",
+                f"  let s_pc = {total(self.centre, self.terms)}",
+                f"  let s_pw = {FORECAST_SAFETY!r} * abs({total(self.spread, self.spread_terms)})",
+                f"  if s_pw lt {least}", f"    let s_pw = {least}", "  end",
+                "else",
+                "  let s_pc = 0",
+                f"  let s_pw = {spice_number(default_ns * 1e-9)}",
+                "end"]
+
+
+def lagrange(points, x):
+    """Weights of the polynomial through 'points' evaluated at x."""
+    return [math.prod((x - points[b]) / (points[a] - points[b]) for b in range(len(points)) if b != a)
+            for a in range(len(points))]
+
+
+def nearest(known, x, count):
+    """The 'count' known coordinates nearest to x, taking one from each side first where there are both."""
+    below = sorted((c for c in known if c < x), reverse=True)
+    above = sorted(c for c in known if c > x)
+    chosen = []
+    if below and above:
+        chosen = [below.pop(0), above.pop(0)]
+    rest = sorted(below + above, key=lambda c: abs(c - x))
+    return sorted(chosen + rest[:max(0, count - len(chosen))])[:count]
+
+
+def line_forecast(x, known, companion=None):
+    """Forecast at x on a line from its known points, {coordinate: ref}, where a ref is ('slot', n) or
+    ('value', ns). With a companion line ({coordinate: ref}, known at x and at every point used), the
+    line's difference from it is forecast instead and added to the companion's value at x.
+
+    Three points give a quadratic whose difference from the line through the two nearest is the spread;
+    two give that line, spread by half the change it predicts from the nearest; one gives a flat start
+    spread by SLOPE_GUESS times the distance; none gives the wide start.
+    """
+    usable = {c: ref for c, ref in known.items() if companion is None or c in companion}
+    if not usable:
+        return Forecast(wide=True)
+    chosen = nearest(list(usable), x, 3)
+    base = {}
+
+    def add(weight, ref, into):
+        kind, value = ref
+        if kind == "value":
+            into["constant"] = into.get("constant", 0.0) + weight * value
+        else:
+            into[value] = into.get(value, 0.0) + weight
+
+    def point(c, weight, into):
+        add(weight, usable[c], into)
+        if companion is not None:
+            add(-weight, companion[c], into)
+
+    centre, spread = {}, {}
+    if companion is not None:
+        add(1.0, companion[x], centre)
+    if len(chosen) == 1:
+        point(chosen[0], 1.0, centre)
+        spread["constant"] = SLOPE_GUESS * abs(x - chosen[0])
+    elif len(chosen) == 2:
+        for c, weight in zip(chosen, lagrange(chosen, x)):
+            point(c, weight, centre)
+            point(c, 0.5 * weight, spread)
+        point(min(chosen, key=lambda c: abs(c - x)), -0.5, spread)
+    else:
+        two = nearest(chosen, x, 2)
+        for c, weight in zip(chosen, lagrange(chosen, x)):
+            point(c, weight, centre)
+            point(c, weight, spread)
+        for c, weight in zip(two, lagrange(two, x)):
+            point(c, -weight, spread)
+    return Forecast(centre.pop("constant", 0.0), tuple((w, slot) for slot, w in centre.items() if w),
+                    spread.pop("constant", 0.0), tuple((w, slot) for slot, w in spread.items() if w))
+
+
+def resolved(forecast, values):
+    """A forecast with its slots replaced by results, {slot: ns}; None where a slot failed."""
+    if forecast.wide or any(values.get(slot) is None for slot in forecast.slots()):
+        return None
+    centre = forecast.centre + sum(weight * values[slot] for weight, slot in forecast.terms)
+    spread = forecast.spread + sum(weight * values[slot] for weight, slot in forecast.spread_terms)
+    return centre, max(FORECAST_MIN_NS, FORECAST_SAFETY * abs(spread))
+
+
+def on_line(points, x):
+    """Value at x of a line known at sorted (coordinate, value) points: the quadratic through the nearest three."""
+    coordinates = [c for c, _ in points]
+    values = dict(points)
+    if x in values:
+        return values[x]
+    chosen = nearest(coordinates, x, 3)
+    return sum(weight * values[c] for c, weight in zip(chosen, lagrange(chosen, x)))
+
+
+def coons(table, x, y):
+    """Transfinite interpolation of the four edge lines of a 2D table at (x, y), from its line samples."""
+    found = table.found
+    x0, x1 = table.kit_index_1[0], table.kit_index_1[-1]
+    y0, y1 = table.kit_index_2[0], table.kit_index_2[-1]
+    along_1 = {y_: sorted((c, found[(c, y_)]) for c in table.samples_1 if (c, y_) in found) for y_ in (y0, y1)}
+    along_2 = {x_: sorted((c, found[(x_, c)]) for c in table.samples_2 if (x_, c) in found) for x_ in (x0, x1)}
+    u = (x - x0) / (x1 - x0)
+    v = (y - y0) / (y1 - y0)
+    corners = found[(x0, y0)], found[(x1, y0)], found[(x0, y1)], found[(x1, y1)]
+    return ((1 - v) * on_line(along_1[y0], x) + v * on_line(along_1[y1], x)
+            + (1 - u) * on_line(along_2[x0], y) + u * on_line(along_2[x1], y)
+            - ((1 - u) * (1 - v) * corners[0] + u * (1 - v) * corners[1]
+               + (1 - u) * v * corners[2] + u * v * corners[3]))
+
+
+# PLACEMENT
+def placement_bound(values):
+    """A quarter of the playback bound at the smallest magnitude among 'values' (ns). Values of both
+    signs mean that the table reaches zero there, which puts the bound at its 2 ps floor."""
+    values = list(values)
+    if not values:
+        raise ConstraintError("no values to place a table's index values against")
+    least = min(abs(value) for value in values)
+    if min(values) < 0 < max(values):
+        least = 0.0
+    return max(BOUND_PCT / 100 * least, BOUND_PS * 1e-3) / 4
+
+
+def band_bounds(table):
+    """For each axis, a function giving the placement bound of an interval (a, b) of that axis: a quarter
+    of the playback bound at the smallest magnitude in the interval's band across the whole table. Inside
+    the table the band is read from the Coons interpolation of the edge lines on the grid of samples."""
+    if table.one_axis:
+        line = {x: table.found[(x, None)] for x in table.samples_1}
+        return {1: lambda a, b: placement_bound(v for x, v in line.items() if a <= x <= b)}
+    grid = {(x, y): table.found[(x, y)] if (x, y) in table.found else coons(table, x, y)
+            for x in table.samples_1 for y in table.samples_2}
+    return {1: lambda a, b: placement_bound(v for (x, _), v in grid.items() if a <= x <= b),
+            2: lambda a, b: placement_bound(v for (_, y), v in grid.items() if a <= y <= b)}
+
+
+def between(line, k):
+    """Estimated value at the midpoint of samples k and k + 1: the larger deviation from their chord of the
+    parabolas through a neighbour on either side, or the chord where there is no neighbour."""
+    xs = [x for x, _ in line]
+    fs = [f for _, f in line]
+    middle = (xs[k] + xs[k + 1]) / 2
+    chord = (fs[k] + fs[k + 1]) / 2
+    best = chord
+    for first in (k - 1, k):
+        if first < 0 or first + 2 >= len(xs):
+            continue
+        estimate = sum(w * fs[first + a] for a, w in enumerate(lagrange(xs[first:first + 3], middle)))
+        if abs(estimate - chord) > abs(best - chord):
+            best = estimate
+    return middle, best
+
+
+def interval_error(line, a, b):
+    """Estimated worst miss of linear interpolation between the samples at slews a and b of a line,
+    and the sample inside with the largest miss (None when there is none)."""
+    xs = [x for x, _ in line]
+    i, j = xs.index(a), xs.index(b)
+    fa, fb = line[i][1], line[j][1]
+
+    def chord(x):
+        return fa + (fb - fa) * (x - a) / (b - a)
+    worst, worst_sample = 0.0, None
+    for k in range(i + 1, j):
+        miss = abs(line[k][1] - chord(xs[k]))
+        if miss > worst:
+            worst, worst_sample = miss, xs[k]
+    for k in range(i, j):
+        middle, value = between(line, k)
+        worst = max(worst, abs(value - chord(middle)))
+    return worst, worst_sample
+
+
+def place(lines, kit_index, bound):
+    """Index values for one axis from the sample lines of that axis: the fewest samples, the kit's values
+    among them, between which linear interpolation misses on no line by more than the interval's bound
+    ('bound' is a number in ns or a function of the interval's ends).
+
+    Returns the sorted index, the added values with their reasons, and the midpoints of neighbouring
+    samples whose own interval already misses the bound, which the lines need as further samples.
+    """
+    limit = bound if callable(bound) else (lambda a, b: bound)
+    xs = sorted({x for _, line in lines for x, _ in line})
+    kit = set(kit_index)
+    if not kit <= set(xs):
+        raise ConstraintError(f"the line samples {xs} do not hold the kit index {sorted(kit)}")
+
+    def error(a, b):
+        return max(interval_error(line, xs[a], xs[b])[0] for _, line in lines)
+
+    more = sorted({float(f"{(xs[k] + xs[k + 1]) / 2:.6g}") for k in range(len(xs) - 1)
+                   if error(k, k + 1) > limit(xs[k], xs[k + 1])})
+
+    # fewest points, and of those the path whose worst interval misses least; no interval steps over
+    # a kit value, and a neighbour pair that misses is taken anyway
+    best = {0: (0, 0.0, None)}
+    for k in range(1, len(xs)):
+        choices = []
+        for j in range(k - 1, -1, -1):
+            miss = error(j, k)
+            if j == k - 1 or miss <= limit(xs[j], xs[k]):
+                choices.append((best[j][0] + 1, max(best[j][1], miss), j))
+            if xs[j] in kit:
+                break
+        best[k] = min(choices)
+    chosen, k = [], len(xs) - 1
+    while k is not None:
+        chosen.append(xs[k])
+        k = best[k][2]
+    chosen.reverse()
+    reasons = []
+    for a, b in zip(sorted(kit), sorted(kit)[1:]):
+        inside = [x for x in chosen if a < x < b]
+        if inside:
+            where = max(((other, interval_error(line, a, b)[0]) for other, line in lines), key=lambda item: item[1])
+            on = "" if where[0] is None else f" on the line at {where[0]:g} ns"
+            for value in inside:
+                reasons.append({"value": value, "reason": f"linear interpolation between the kit values {a:g} and "
+                                                          f"{b:g} ns{on} misses by an estimated {where[1] * 1e3:.2f} "
+                                                          f"ps, past {limit(a, b) * 1e3:.2f} ps; {len(inside)} values "
+                                                          f"bring every interval within its band's bound"})
+    return chosen, reasons, more
+
+
+def bend(index, values, k):
+    """Signed second divided difference of a row or column around interval k, or None with too few points."""
+    for first in (k - 1, k):
+        if first >= 0 and first + 2 < len(index):
+            x, f = index[first:first + 3], values[first:first + 3]
+            return ((f[2] - f[1]) / (x[2] - x[1]) - (f[1] - f[0]) / (x[1] - x[0])) / (x[2] - x[0])
+    return None
+
+
+def opposite_bends(index_1, index_2, values, i, j):
+    """True where cell (i, j) bends one way along one axis and the other way along the other, or where
+    either cannot be told, so that its centre probe alone may read the difference of two misses."""
+    along_1 = [bend(index_1, [row[column] for row in values], i) for column in (j, j + 1)]
+    along_2 = [bend(index_2, values[row], j) for row in (i, i + 1)]
+    if None in along_1 or None in along_2:
+        return True
+    return any(a * b < 0 for a in along_1 for b in along_2)
+
+
+def hidden_miss(index_1, index_2, values, i, j):
+    """Whether a miss along one axis of cell (i, j) could hide in its centre probe: the larger of the two
+    misses that the grid's curvature estimates reaches half the refinement threshold, or cannot be told."""
+    along_1 = [tables.quadratic_residual(index_1, [row[column] for row in values], i) for column in (j, j + 1)]
+    along_2 = [tables.quadratic_residual(index_2, values[row], j) for row in (i, i + 1)]
+    if None in along_1 or None in along_2:
+        return True
+    centre = (values[i][j] + values[i + 1][j] + values[i][j + 1] + values[i + 1][j + 1]) / 4
+    threshold = max(tables.REFINE_PCT / 100 * abs(centre), tables.REFINE_PS * 1e-3)
+    return max(along_1 + along_2) > threshold / 2
+
+
+# BLOCK TEXT
+class Block:
+    """Searches of one table that run as one block, with forecasts that use results found earlier in it
+    and references shared by the searches at one timed slew."""
+
+    def __init__(self, search, table, prefix, kind):
+        self.search = search
+        self.table = table
+        self.prefix = prefix
+        self.kind = kind
+        self.texts = []
+        self.points = []
+        self.slots = {}             # (x, y) -> slot of its result in this block
+        self.tags = {}              # timed slew -> tag of a reference-only search in this block
+
+    def reference(self, x, y):
+        """The reference of a point: a value found before, or a reference-only search placed here first."""
+        if not self.table.shared:
+            return None
+        slew = self.table.timed_slew(x, y)
+        if slew in self.table.references:
+            return self.table.references[slew]
+        if slew not in self.tags:
+            tag = f"{len(self.tags)}"
+            key = point_key(self.prefix + "r", self.table.name, x, y, "reference")
+            self.texts.append(self.search.text(self.table, x, y, 0.0, key, f"{self.table.name} reference related "
+                                               f"{x} constrained {y}", reference_only=True))
+            self.texts.append(f"let s_ref_{tag} = s_reference\nlet s_refstatus_{tag} = s_status")
+            self.points.append(SearchPoint(key, self.table, x, y, "reference"))
+            self.tags[slew] = tag
+        return self.tags[slew]
+
+    def add(self, x, y, forecast, kind=None, **options):
+        """A search of (x, y) from a forecast; returns the slot that holds its result in the deck."""
+        kind = kind or self.kind
+        key = point_key(self.prefix, self.table.name, x, y, options.get("shift", 0.0), options.get("step", STEP_NS),
+                        options.pop("tag", None))
+        label = f"{self.table.name} {kind} related {x} constrained {y}"
+        reference = options.pop("reference", "shared")
+        reference = self.reference(x, y) if reference == "shared" else reference
+        if forecast.wide:
+            centre, width = 0.0, None
+        elif forecast.slots():
+            self.texts += forecast.lines(self.search.widest(self.table, x, y))
+            centre, width = "s_pc", "s_pw"
+        else:
+            centre, width = forecast.centre, forecast.halfwidth()
+        self.texts.append(self.search.text(self.table, x, y, centre, key, label, halfwidth=width,
+                                           reference=reference, **options))
+        slot = len(self.slots)
+        self.texts.append(f"let s_v{slot} = 0\nlet s_ok{slot} = 0\nif s_status eq 0\n  let s_v{slot} = s_hi\n"
+                          f"  let s_ok{slot} = 1\nend")
+        self.slots[(x, y)] = slot
+        point = SearchPoint(key, self.table, x, y, kind, forecast, options.get("shift", 0.0))
+        point.slots = {number: where for where, number in self.slots.items()}
+        self.points.append(point)
+        return slot
+
+    def items(self):
+        text = "\n".join(self.texts)
+        return [(point, text if number == 0 else "") for number, point in enumerate(self.points)]
+
+
+def timed_groups(table, points):
+    """Points grouped by the slew of their timed edge, so that a chunk shares one reference."""
+    groups = {}
+    for x, y in points:
+        groups.setdefault(table.timed_slew(x, y), []).append((x, y))
+    return [group for _, group in sorted(groups.items())]
+
+
+# FLOW
+class ConstraintRun:
+    """Every constraint table of one cell at one use, round by round: line searches, placement, the grid
+    with its probes, refinement, and the step, noise and reference studies."""
+
+    def __init__(self, search, tables_, where):
+        self.search = search
+        self.tables = list(tables_)
+        self.where = where
+        self.state = {table.name: "references" if shares(table) else "lines" for table in self.tables}
+        self.line_rounds = {table.name: 0 for table in self.tables}
+        self.refinements = {table.name: 0 for table in self.tables}
+        self.new_lines = {table.name: None for table in self.tables}
+        self.items = []
+        self.studied = False
+        self.step_study = []
+        self.noise_study = []
+        self.reference_study = []
+        self.sharing_study = []
+
+    @property
+    def done(self):
+        return all(state == "done" for state in self.state.values())
+
+    def live(self):
+        return [(number, table) for number, table in enumerate(self.tables)
+                if self.state[table.name] != "done" and not table.failed]
+
+    # BLOCKS OF A ROUND
+    def blocks(self):
+        """The blocks of the next round; none when every table is done."""
+        blocks = []
+        for number, table in self.live():
+            state = self.state[table.name]
+            if state == "references":
+                blocks += self.reference_blocks(number, table)
+            elif state == "lines":
+                blocks += self.line_blocks(number, table)
+            elif state == "grid":
+                blocks += self.grid_blocks(number, table)
+            elif state == "probes":
+                blocks += self.probe_blocks(number, table)
+            elif state == "refine":
+                blocks += self.refine_blocks(number, table)
+        if not self.studied and all(self.state[t.name] not in ("references", "lines") or t.failed
+                                    for t in self.tables) and self.tables:
+            blocks += self.study_blocks()
+            self.studied = True
+        for number, table in enumerate(self.tables):
+            if table.failed:
+                self.state[table.name] = "done"
+        self.items = [item for _, items in blocks for item in items]
+        return blocks
+
+    def reference_blocks(self, number, table):
+        """Whether a table may share one reference a timed slew: each kit point's own reference, and at the
+        first and last kit related slew, the last constrained slew searched with its own reference and
+        again with the one at the first constrained slew."""
+        block = Block(self.search, table, "e", "reference study")
+        tags = {}
+        for x, y in table.points(table.kit_index_1, table.kit_index_2):
+            key = point_key("e", table.name, x, y, "own reference")
+            block.texts.append(self.search.text(table, x, y, 0.0, key, f"{table.name} own reference related {x} "
+                                                f"constrained {y}", reference_only=True))
+            tag = f"k{len(tags)}"
+            block.texts.append(f"let s_ref_{tag} = s_reference\nlet s_refstatus_{tag} = s_status")
+            block.points.append(SearchPoint(key, table, x, y, "reference study"))
+            tags[(x, y)] = tag
+        first_2, last_2 = table.kit_index_2[0], table.kit_index_2[-1]
+        for x in (table.kit_index_1[0], table.kit_index_1[-1]):
+            slot = block.add(x, last_2, Forecast(wide=True), "sharing", reference=None,
+                             resolution=STUDY_RESOLUTION_PS)
+            block.add(x, last_2, Forecast(terms=((1.0, slot),), spread=STUDY_HALFWIDTH_NS / FORECAST_SAFETY),
+                      "sharing", reference=tags[(x, first_2)], resolution=STUDY_RESOLUTION_PS, shift=0.0, tag="shared")
+        return [(f"creference{number}", block.items())]
+
+    def line_blocks(self, number, table):
+        block = Block(self.search, table, "l", "line")
+        lines = table.lines()
+        fresh = self.new_lines[table.name]
+        refs = {}                       # (x, y) -> ('slot', n) or ('value', ns)
+        for point, value in table.found.items():
+            refs[point] = ("value", value)
+        done_lines = []
+        for axis, other, points in lines:
+            coordinate = (lambda p: p[0]) if axis == 1 else (lambda p: p[1])
+            companion = None
+            for earlier_axis, earlier_points in done_lines:
+                if earlier_axis == axis:
+                    companion = {coordinate(p): refs[p] for p in earlier_points if p in refs}
+            for point in points:
+                if point in refs or (fresh is not None and coordinate(point) not in fresh[axis]):
+                    continue
+                known = {coordinate(p): refs[p] for p in points if p in refs}
+                usable = companion if companion and coordinate(point) in companion else None
+                forecast = line_forecast(coordinate(point), known, usable)
+                refs[point] = ("slot", block.add(*point, forecast))
+            done_lines.append((axis, points))
+        suffix = "" if self.line_rounds[table.name] == 0 else f"_{self.line_rounds[table.name]}"
+        return [(f"cline{number}{suffix}", block.items())] if block.points else []
+
+    def grid_blocks(self, number, table):
+        """The placed grid's inner points, one block a timed slew, each forecast in the deck from the Coons
+        interpolation plus the Coons miss of the point before it in the block."""
+        blocks = []
+        interior = [point for point in table.points() if point not in table.found]
+        for part, group in enumerate(timed_groups(table, interior)):
+            block = Block(self.search, table, "g", "grid")
+            along = 2 if table.timed_slew(*group[0]) == group[0][0] else 1
+            for x, y in sorted(group, key=lambda point: point[along - 1]):
+                block.add(x, y, self.carried_forecast(table, x, y, along, block))
+            blocks.append((f"cgrid{number}_{part}", block.items()))
+        return blocks
+
+    def probe_blocks(self, number, table):
+        return self.forecast_blocks(table, self.probe_points(table), "probe", f"cprobe{number}", self.cell_forecast)
+
+    def carried_forecast(self, table, x, y, along, block):
+        """Coons at (x, y) plus the Coons miss of the nearest point below it along 'along', found before or
+        earlier in the block, and spread by how much that miss changed from the point below that."""
+        index = table.index_2 if along == 2 else table.index_1
+        place = (lambda c: (x, c)) if along == 2 else (lambda c: (c, y))
+        own = y if along == 2 else x
+        below = [c for c in index if c < own]
+        centre, terms, spread, spread_terms = coons(table, x, y), [], 0.0, []
+        misses = []
+        for c in reversed(below[-2:]):
+            point = place(c)
+            if point in table.found:
+                misses.append(("value", table.found[point] - coons(table, *point)))
+            elif point in block.slots:
+                misses.append(("slot", block.slots[point], coons(table, *point)))
+            else:
+                break
+        if not misses:
+            return Forecast(centre, spread=COONS_SPREAD * abs(centre - self.flat(table, x, y)))
+        for weight, miss in ((1.0, misses[0]),) + (((-1.0, misses[1]),) if len(misses) > 1 else ()):
+            if miss[0] == "value":
+                if weight > 0:
+                    centre += miss[1]
+                spread += weight * miss[1]
+            else:
+                if weight > 0:
+                    centre -= miss[2]
+                    terms.append((1.0, miss[1]))
+                spread -= weight * miss[2]
+                spread_terms.append((weight, miss[1]))
+        if len(misses) == 1:
+            spread, spread_terms = 0.0, []
+        return Forecast(centre, tuple(terms), spread, tuple(spread_terms))
+
+    def flat(self, table, x, y):
+        x0, x1 = table.kit_index_1[0], table.kit_index_1[-1]
+        y0, y1 = table.kit_index_2[0], table.kit_index_2[-1]
+        corners = [[table.found[(x0, y0)], table.found[(x0, y1)]], [table.found[(x1, y0)], table.found[(x1, y1)]]]
+        return tables.bilinear([x0, x1], [y0, y1], corners, x, y)
+
+    def cell_forecast(self, table, x, y):
+        """A probe from the finished grid: its bilinear value plus the bend that the Coons interpolation
+        adds there, spread by half that bend."""
+        if table.one_axis:
+            return self.coons_forecast(table, x, y)
+        grid = [[table.found[(a, b)] for b in table.index_2] for a in table.index_1]
+        modelled = [[coons(table, a, b) for b in table.index_2] for a in table.index_1]
+        bend_ = coons(table, x, y) - tables.bilinear(table.index_1, table.index_2, modelled, x, y)
+        return Forecast(tables.bilinear(table.index_1, table.index_2, grid, x, y) + bend_, spread=0.5 * bend_)
+
+    def refine_blocks(self, number, table):
+        points = [point for point in table.points() if point not in table.found]
+        probes = self.probe_points(table, table.fresh)
+        round_number = self.refinements[table.name]
+        return (self.forecast_blocks(table, points, "grid", f"crefine{round_number}_{number}_g", self.residual_forecast)
+                + self.forecast_blocks(table, probes, "probe", f"crefine{round_number}_{number}_p",
+                                       self.residual_forecast))
+
+    def forecast_blocks(self, table, points, kind, name, forecaster):
+        blocks = []
+        groups = timed_groups(table, [point for point in points if point not in table.found])
+        chunked = [chunk for group in groups for chunk in chunks(group)]
+        for part, chunk in enumerate(chunked):
+            block = Block(self.search, table, kind[0], kind)
+            for x, y in chunk:
+                block.add(x, y, forecaster(table, x, y))
+            blocks.append((f"{name}_{part}", block.items()))
+        return blocks
+
+    def probe_points(self, table, only=None):
+        """Cell centres and, where a cell bends oppositely along its axes, its edge midpoints."""
+        if table.one_axis:
+            return centres(table, only)
+        index_1, index_2 = table.index_1, table.index_2
+        grid = [[table.found.get((x, y)) if (x, y) in table.found else self.coons_forecast(table, x, y).centre
+                 for y in index_2] for x in index_1]
+        points = []
+        for i in range(len(index_1) - 1):
+            for j in range(len(index_2) - 1):
+                if only is not None and not only(i, j):
+                    continue
+                xm, ym = (index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2
+                points.append((xm, ym))
+                if opposite_bends(index_1, index_2, grid, i, j) and hidden_miss(index_1, index_2, grid, i, j):
+                    points += [(xm, index_2[j]), (xm, index_2[j + 1]), (index_1[i], ym), (index_1[i + 1], ym)]
+        return list(dict.fromkeys(points))
+
+    def coons_forecast(self, table, x, y):
+        if table.one_axis:
+            line = sorted((c, v) for (c, _), v in table.found.items())
+            estimate = on_line(line, x)
+            chord = linear([c for c, _ in line], [v for _, v in line], x)
+            return Forecast(estimate, spread=COONS_SPREAD * abs(estimate - chord))
+        estimate = coons(table, x, y)
+        x0, x1 = table.kit_index_1[0], table.kit_index_1[-1]
+        y0, y1 = table.kit_index_2[0], table.kit_index_2[-1]
+        corners = [[table.found[(x0, y0)], table.found[(x0, y1)]], [table.found[(x1, y0)], table.found[(x1, y1)]]]
+        flat = tables.bilinear([x0, x1], [y0, y1], corners, x, y)
+        return Forecast(estimate, spread=COONS_SPREAD * abs(estimate - flat))
+
+    def residual_forecast(self, table, x, y):
+        """Coons forecast corrected by the bilinear interpolation of its misses at the grid points."""
+        if table.one_axis:
+            return self.coons_forecast(table, x, y)
+        index_1, index_2 = table.previous
+        residual = [[table.found[(a, b)] - coons(table, a, b) for b in index_2] for a in index_1]
+        correction = tables.bilinear(index_1, index_2, residual, x, y)
+        return Forecast(coons(table, x, y) + correction, spread=0.5 * correction)
+
+    # STUDIES
+    def study_blocks(self):
+        """Step and noise study at each kind's first table's first kit point, and the reference study."""
+        blocks = []
+        kinds = {}
+        for table in self.tables:
+            kinds.setdefault(table.arc["timing_type"], table)
+        for number, (kind, table) in enumerate(kinds.items()):
+            point = (table.kit_index_1[0], None if table.one_axis else table.kit_index_2[0])
+            if table.failed or point not in table.found:
+                continue
+            centre = table.found[point]
+            block = Block(self.search, table, "n", "noise")
+            for share in NOISE_SHIFTS:
+                block.add(*point, Forecast(centre, spread=STUDY_HALFWIDTH_NS / FORECAST_SAFETY), "noise",
+                          reference=None, shift=share * STEP_NS, resolution=STUDY_RESOLUTION_PS)
+            blocks.append((f"cnoise{number}", block.items()))
+            fine = Block(self.search, table, "u", "study")
+            fine.add(*point, Forecast(centre, spread=STUDY_HALFWIDTH_NS / FORECAST_SAFETY), "study",
+                     reference=None, step=STEP_NS / 10, resolution=STUDY_RESOLUTION_PS)
+            items = fine.items()
+            point_item, text = items[0]
+            blocks.append((f"cstudy{number}", [(point_item, "option reltol=1e-4\n" + text + "\noption reltol=1e-3")]))
+        return blocks
+
+    # RESULTS OF A ROUND
+    def read(self, values):
+        """Take a round's results, then place, judge or refine each table for the next round."""
+        probed = {table.name: [] for table in self.tables}
+        studies = []
+        for point in [item[0] for item in self.items]:
+            table = point.constraint
+            if point.kind in ("noise", "study", "reference study", "sharing"):
+                studies.append(point)
+                continue
+            got, reason = read_search(point.key, values)
+            where = f"{point.kind} at related {point.slew:.5g} ns" + \
+                ("" if point.load is None else f", constrained {point.load:.5g} ns")
+            if got is None:
+                table.failed.append(f"{where}: {reason}")
+                continue
+            value, reference, runs = got
+            table.references.setdefault(table.timed_slew(point.slew, point.load), reference)
+            if point.kind == "reference":
+                continue
+            table.found[(point.slew, point.load)] = value
+            table.runs[(point.slew, point.load)] = runs
+            table.reference[(point.slew, point.load)] = reference
+            if point.kind == "probe":
+                probed[table.name].append((point.slew, point.load))
+        for point in [item[0] for item in self.items]:
+            if point.forecast is not None and (point.slew, point.load) in point.constraint.found:
+                point.constraint.forecasts.append((point.kind, *self.started_at(point),
+                                                   point.constraint.found[(point.slew, point.load)]))
+        if studies:
+            self.read_studies(studies, values)
+        for _, table in self.live():
+            state = self.state[table.name]
+            if state == "references":
+                self.state[table.name] = "lines"
+            elif state == "lines":
+                self.after_lines(table)
+            elif state == "grid":
+                self.state[table.name] = "probes"
+            elif state in ("probes", "refine"):
+                for point in table.points():
+                    table.values[point] = table.found[point]
+                self.judge(table, probed[table.name])
+        for table in self.tables:
+            if table.failed:
+                self.state[table.name] = "done"
+
+    def started_at(self, point):
+        """Centre and half-width in ns that a search started from, or None for the wide start."""
+        found = point.constraint.found
+        values = {slot: found.get(where) for slot, where in point.slots.items()}
+        return resolved(point.forecast, values) or (None, None)
+
+    def after_lines(self, table):
+        """Place a table's index values from its line searches, or ask its lines for more samples."""
+        axes = {1: [], 2: []}
+        for axis, other, points in table.lines():
+            axes[axis].append((other, sorted(((p[0] if axis == 1 else p[1]), table.found[p]) for p in points)))
+        bounds = band_bounds(table)
+        placed, more = {}, {}
+        for axis, kit in ((1, table.kit_index_1), (2, table.kit_index_2)):
+            if kit is None:
+                continue
+            placed[axis] = place(axes[axis], kit, bounds[axis])
+            more[axis] = placed[axis][2]
+        bound = min(bounds[axis](kit[0], kit[-1]) for axis, kit in ((1, table.kit_index_1), (2, table.kit_index_2))
+                    if kit is not None)
+        self.line_rounds[table.name] += 1
+        if any(more.values()) and self.line_rounds[table.name] <= LINE_ROUNDS:
+            table.samples_1 = sorted(set(table.samples_1) | set(more.get(1, [])))
+            if table.samples_2 is not None:
+                table.samples_2 = sorted(set(table.samples_2) | set(more.get(2, [])))
+            self.new_lines[table.name] = {1: set(more.get(1, [])), 2: set(more.get(2, []))}
+            return
+        table.index_1 = placed[1][0]
+        if not table.one_axis:
+            table.index_2 = placed[2][0]
+        table.placed = [{"axis": axis, **reason} for axis, got in placed.items() for reason in got[1]]
+        table.placement_bound = bound
+        unsampled = [value for axis in more.values() for value in axis]
+        if unsampled:
+            table.placed.append({"axis": None, "value": None, "reason": f"the lines still bend between samples "
+                                 f"near {', '.join(f'{v:g}' for v in unsampled)} ns after {LINE_ROUNDS} further "
+                                 f"line rounds; the probes judge those intervals"})
+        self.check_validation(table)
+        self.state[table.name] = "probes" if table.one_axis else "grid"
+
+    def check_validation(self, table):
+        """A grid line through the validation point would leave the playback nothing to judge, so it fails
+        the table."""
+        for x, y in validation_points(table):
+            if x in table.index_1 or (y is not None and y in table.index_2):
+                table.failed.append(f"a grid line lies on the validation point ({x:g}, {y if y is None else f'{y:g}'})")
+
+    def judge(self, table, probed):
+        """Judge a round's probes; refine the missed cells, or give the table its verdict."""
+        records = []
+        for x, y in probed:
+            interpolated = table.interpolate(x, y)
+            error, refine = tables.miss(interpolated, table.found[(x, y)])
+            records.append(tables.Probe(table.table, x, y, interpolated, table.found[(x, y)], error, refine))
+        centre = {}
+        if table.one_axis and records:
+            centre = {tables.interval(table.index_1, record.x): (record.x, record.probed) for record in records}
+            records += knee_checks(table, lambda x: self.search.floor(table, x, None), centre)
+        if records:
+            table.probes.append(records)
+        # every probe that still judges a cell counts, so that one whose cell was split along the other
+        # axis is judged again against the new grid
+        records = standing_probes(table)
+        misses = [record for record in records if record.refine]
+        if not misses:
+            self.state[table.name] = "done"
+            return
+        if self.refinements[table.name] >= ROUNDS:
+            self.verdict(table, records, misses)
+            self.state[table.name] = "done"
+            return
+        self.refinements[table.name] += 1
+        old_1 = list(table.index_1)
+        old_2 = None if table.one_axis else list(table.index_2)
+        add_1, add_2 = self.split(table, misses, centre)
+        table.previous = (old_1, old_2)
+        table.index_1 = tables.insert(old_1, add_1)
+        if not table.one_axis:
+            table.index_2 = tables.insert(old_2, add_2)
+        self.check_validation(table)
+        table.added.append({"round": self.refinements[table.name], "index_1": sorted(add_1),
+                            "index_2": sorted(add_2)})
+        for point in table.points():
+            if point in table.found and point not in table.values and point not in table.reused:
+                table.reused.append(point)
+        if table.one_axis:
+            table.fresh = lambda i, j, old=set(zip(old_1, old_1[1:])): \
+                (table.index_1[i], table.index_1[i + 1]) not in old
+        else:
+            table.fresh = tables.new_cells(old_1, old_2, table.index_1, table.index_2)
+        self.state[table.name] = "refine"
+
+    def split(self, table, misses, centre):
+        """Index values a round adds for its missed probes: the curvature's axis at a missed centre, the
+        edge's own axis at a missed edge midpoint, and a pulse-width interval's knee."""
+        if table.one_axis:
+            return split_points(table, misses, lambda x: self.search.floor(table, x, None), centre)
+        add_1, add_2 = set(), set()
+        values = [[table.values[(x, y)] for y in table.index_2] for x in table.index_1]
+        for record in misses:
+            on_1, on_2 = record.x in table.index_1, record.y in table.index_2
+            i = tables.interval(table.index_1, record.x)
+            j = tables.interval(table.index_2, record.y)
+            if on_2 and not on_1:
+                add_1.add(record.x)
+            elif on_1 and not on_2:
+                add_2.add(record.y)
+            else:
+                along_1, along_2 = tables.axes_to_refine(table.index_1, table.index_2, values, i, j)
+                if along_1:
+                    add_1.add((table.index_1[i] + table.index_1[i + 1]) / 2)
+                if along_2:
+                    add_2.add((table.index_2[j] + table.index_2[j + 1]) / 2)
+        return add_1, add_2
+
+    def verdict(self, table, records, misses):
+        outside = [record for record in records if not within_bound(record)]
+        record = tables.worst(outside or misses)
+        where = (f"at related {record.x:.5g} ns" + ("" if record.y is None else f", constrained {record.y:.5g} ns")
+                 + f" by {record.error * 1e3:.2f} ps ({100 * record.error / max(abs(record.probed), 1e-12):.2f} %)")
+        checked = "knee check" if isinstance(record, KneeCheck) else "probe"
+        if outside:
+            table.failed.append(f"misses its {checked} {where} after {ROUNDS} refinements, "
+                                f"past {BOUND_PCT:g} % or {BOUND_PS:g} ps")
+        else:
+            table.kept.append(f"misses the refinement threshold {where} after {ROUNDS} refinements, "
+                              f"within {BOUND_PCT:g} % or {BOUND_PS:g} ps")
+
+    # STUDY VERDICTS
+    def read_studies(self, points, values):
+        by_kind = {}
+        for point in points:
+            got, reason = read_search(point.key, values)
+            by_kind.setdefault((point.constraint.name, point.kind), []).append((point, got, reason))
+        for (name, kind), results in by_kind.items():
+            table = results[0][0].constraint
+            timing_type = table.arc["timing_type"]
+            kin = [other for other in self.tables if other.arc["timing_type"] == timing_type]
+            if kind == "reference study":
+                self.read_reference_study(table, results, by_kind.get((name, "sharing"), []))
+                continue
+            if kind in ("study", "sharing"):
+                continue
+            fine = by_kind.get((name, "study"), [(None, None, "the fine search did not run")])[0]
+            failures = [reason for _, got, reason in results + [fine] if got is None]
+            if failures:
+                for other in kin:
+                    other.failed.append(f"the constraint step and noise study of {name} could not be judged "
+                                        f"({failures[0]})")
+                continue
+            shifted = [got[0] for _, got, _ in results]
+            spread, quiet = noise_agrees(shifted)
+            coarse = results[0][1][0]
+            error, passes = step_agrees(coarse, fine[1][0])
+            point = results[0][0]
+            self.noise_study.append({"table": name, "related": point.slew, "constrained": point.load,
+                                     "values_ns": shifted, "spread_ps": spread * 1e3, "pass": quiet})
+            self.step_study.append({"table": name, "slew": point.slew, "constrained": point.load,
+                                    "step_ps": STEP_NS * 1e3, "coarse_ns": coarse, "fine_ns": fine[1][0],
+                                    "error_ps": error * 1e3, "pass": passes})
+            if not quiet:
+                for other in kin:
+                    other.failed.append(f"the constraint moves by {spread * 1e3:.3f} ps as its edges move on the "
+                                        f"time grid, past {NOISE_PS} ps")
+            if not passes:
+                for other in kin:
+                    other.failed.append(f"the constraint step study disagrees by {error * 1e3:.3f} ps")
+
+    def read_reference_study(self, table, references, sharing):
+        """Let a table share one reference a timed slew only where every kit point's own reference is within
+        0.5 % of the shared one and the shared reference moves no searched constraint by more than SHARE_PS."""
+        own = {}
+        for point, got, reason in references:
+            if got is None:
+                table.failed.append(f"the reference study at related {point.slew:g} ns, constrained "
+                                    f"{point.load:g} ns could not be judged ({reason})")
+                return
+            own[(point.slew, point.load)] = got[1]
+        first_2 = table.kit_index_2[0]
+        worst = 0.0
+        for (x, y), value in own.items():
+            shared = own[(x, first_2)]
+            agrees = reference_agrees(shared, value)
+            self.reference_study.append({"table": table.name, "related": x, "constrained": y, "own_ns": value,
+                                         "shared_ns": shared, "pass": agrees})
+            worst = max(worst, abs(shared - value) / abs(value) if value else 0.0)
+            if not agrees:
+                table.shared = False
+        pairs = {}
+        for point, got, reason in sharing:
+            if got is None:
+                table.failed.append(f"the shared-reference search at related {point.slew:g} ns, constrained "
+                                    f"{point.load:g} ns could not be judged ({reason})")
+                return
+            pairs.setdefault((point.slew, point.load), []).append(got[0])
+        for (x, y), found in pairs.items():
+            moved = abs(found[1] - found[0])
+            self.sharing_study.append({"table": table.name, "related": x, "constrained": y, "own_ns": found[0],
+                                       "shared_ns": found[1], "moved_ps": moved * 1e3, "pass": moved <= SHARE_PS * 1e-3})
+            if moved > SHARE_PS * 1e-3:
+                table.shared = False
+        if table.shared:
+            for x in table.kit_index_1:
+                table.references[table.timed_slew(x, first_2)] = own[(x, first_2)]
+
+
+def shares(table):
+    """Whether a table's searches can share references: a push-out table with two axes, whose points at
+    one timed slew differ in their other slew."""
+    return table.criterion == "push_out" and not table.one_axis
+
+
+def noise_agrees(values):
+    """Largest difference between the constraints found with the edges at different places on the time grid,
+    and whether it is within NOISE_PS."""
+    if len(values) < 2:
+        raise ConstraintError("a noise study needs two shifts or more")
+    spread = max(values) - min(values)
+    return spread, spread <= NOISE_PS * 1e-3
+
+
+def step_agrees(coarse, fine):
+    """Difference of the chosen step's search from the fine one, and whether it is within 0.5 % or 0.2 ps."""
+    error = abs(coarse - fine)
+    return error, error <= max(STEP_AGREE_PCT / 100 * abs(fine), STEP_AGREE_PS * 1e-3)
+
+
+def reference_agrees(shared, own):
+    """Whether a shared reference delay is within 0.5 % of a point's own."""
+    if own == 0:
+        return shared == 0
+    return abs(shared - own) <= AGREE * abs(own)
 
 
 # REFINEMENT
@@ -481,37 +1432,46 @@ def knee_checks(table, floor, probes):
 
 
 def split_points(table, misses, floor=None, centre_probes=None):
-    """Index values a round adds to each axis of a table for its missed probes, as two sets.
+    """Index values a round adds to a pulse-width table for its missed probes, as two sets (the second empty).
 
-    The midpoint of each missed interval, on the axes that the curvature names, or a pulse-width
-    interval's knee ('floor' gives the narrowest offset at a slew, ns, and 'centre_probes' the
-    round's centre probe of each interval, missed or not, as (slew, value)).
+    The midpoint of each missed interval, or its knee ('floor' gives the narrowest offset at a slew, ns,
+    and 'centre_probes' the round's centre probe of each interval, missed or not, as (slew, value)).
     """
     values = table.table_values()
-    add_1, add_2 = set(), set()
     probes = dict(centre_probes or {})
     for record in misses:
+        if not isinstance(record, KneeCheck):
+            probes.setdefault(tables.interval(table.index_1, record.x), (record.x, record.probed))
+    add_1 = set()
+    for record in misses:
         i = tables.interval(table.index_1, record.x)
-        if table.one_axis:
-            if not isinstance(record, KneeCheck):
-                probes.setdefault(i, (record.x, record.probed))
-            continue
-        j = tables.interval(table.index_2, record.y)
-        along_1, along_2 = tables.axes_to_refine(table.index_1, table.index_2, values, i, j)
-        if along_1:
-            add_1.add((table.index_1[i] + table.index_1[i + 1]) / 2)
-        if along_2:
-            add_2.add((table.index_2[j] + table.index_2[j + 1]) / 2)
-    if table.one_axis:
-        for record in misses:
-            i = tables.interval(table.index_1, record.x)
-            low, high = table.index_1[i], table.index_1[i + 1]
-            point = None
-            if floor is not None:
-                point = knee(low, high, values[i][0], values[i + 1][0], floor, probes.get(i),
-                             left_neighbour(table, i))
-            add_1.add(point if point is not None else (low + high) / 2)
-    return add_1, add_2
+        low, high = table.index_1[i], table.index_1[i + 1]
+        point = None
+        if floor is not None:
+            point = knee(low, high, values[i][0], values[i + 1][0], floor, probes.get(i), left_neighbour(table, i))
+        add_1.add(point if point is not None else (low + high) / 2)
+    return add_1, set()
+
+
+def standing_probes(table):
+    """Probes of every round that still lie at a cell's centre or edge midpoint, judged again against the
+    written table, and the last round's knee checks."""
+    standing = []
+    for number, records in enumerate(table.probes):
+        for record in records:
+            if isinstance(record, KneeCheck):
+                if number == len(table.probes) - 1:
+                    standing.append(record)
+                continue
+            axes = [(table.index_1, record.x)] + ([] if table.one_axis else [(table.index_2, record.y)])
+            if all(value in index or math.isclose(value, (index[tables.interval(index, value)]
+                                                          + index[tables.interval(index, value) + 1]) / 2)
+                   for index, value in axes):
+                interpolated = table.interpolate(record.x, record.y)
+                error, refine = tables.miss(interpolated, record.probed)
+                standing.append(tables.Probe(record.table, record.x, record.y, interpolated, record.probed, error,
+                                             refine))
+    return standing
 
 
 def centres(constraint, only=None):

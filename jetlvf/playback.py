@@ -153,8 +153,9 @@ def check_point(written, table, x, y):
 
 
 # DIRECT SEARCH
-def direct_searches(entry, use, kit, netlist, jobs, wanted, records):
-    """{table name: [(x, y, (value ns, reference delay ns, runs) or None, reason)]}, one search a validation point."""
+def direct_searches(entry, use, kit, netlist, jobs, wanted, records, at=None):
+    """{table name: [(x, y, (value ns, reference delay ns, runs) or None, reason)]}, one search a validation point,
+    or at the points that 'at' gives a table by name."""
     run = char.CellRun(entry, use, kit, char.netlist_path(entry.name, netlist), jobs)
     run.records = records
     name = f"{entry.name} at {use.name}"
@@ -171,7 +172,7 @@ def direct_searches(entry, use, kit, netlist, jobs, wanted, records):
         if table.name not in wanted:
             continue
         items = []
-        for x, y in constraint.validation_points(table):
+        for x, y in (at or {}).get(table.name, constraint.validation_points(table)):
             key = constraint.point_key("v", table.name, x, y)
             label = f"{table.name} validation related {x} constrained {y}"
             text = search.text(table, x, y, 0.0, key, label)

@@ -109,3 +109,13 @@ def axes_to_refine(index_1, index_2, values, i, j):
         return True, True
     error_1, error_2 = max(along_1), max(along_2)
     return error_1 >= error_2 / 2, error_2 >= error_1 / 2
+
+
+def new_cells(old_1, old_2, index_1, index_2):
+    """A test for the cells of a refined grid that were not cells of the old one."""
+    old_cells_1 = set(zip(old_1, old_1[1:]))
+    old_cells_2 = set(zip(old_2, old_2[1:]))
+
+    def fresh(i, j):
+        return (index_1[i], index_1[i + 1]) not in old_cells_1 or (index_2[j], index_2[j + 1]) not in old_cells_2
+    return fresh

@@ -21,6 +21,7 @@ let s_width_before = 0
 let s_reference = 0
 let s_limit = 1
 let s_offset = ${reference}
+${shared}
 while s_phase lt 9
   * EVENT TIMES
   let s_t1 = ${base1}
@@ -39,6 +40,10 @@ while s_phase lt 9
   let s_a2 = floor(s_a2 * 1e15 + 0.5) / 1e15
   let s_b1 = floor(s_b1 * 1e15 + 0.5) / 1e15
   let s_b2 = floor(s_b2 * 1e15 + 0.5) / 1e15
+  let s_g1 = floor((s_a1 - ${guard}) * 1e15 + 0.5) / 1e15
+  let s_g2 = floor((s_a2 - ${guard}) * 1e15 + 0.5) / 1e15
+  let s_h1 = floor((s_b1 - ${guard}) * 1e15 + 0.5) / 1e15
+  let s_h2 = floor((s_b2 - ${guard}) * 1e15 + 0.5) / 1e15
   let s_start = s_a1
   if s_a2 lt s_a1
     let s_start = s_a2
@@ -84,7 +89,7 @@ ${run}
           let s_lo = s_floor
         end
         let s_offset = s_lo
-        let s_phase = 2
+        let s_phase = ${after_reference}
       end
     else
       if s_phase eq 2
@@ -145,12 +150,15 @@ ${run}
                 let s_phase = 5
               end
             else
-              if s_doublings ge ${doublings}
+              if (s_doublings ge ${doublings}) or (s_width ge ${widest})
                 let s_status = 4
                 let s_phase = 9
               else
                 let s_doublings = s_doublings + 1
                 let s_width = 2 * s_width
+                if s_width gt ${widest}
+                  let s_width = ${widest}
+                end
                 if s_lo_pass eq 1
                   let s_hi = s_lo
                   let s_hi_pass = 1

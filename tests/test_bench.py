@@ -95,3 +95,18 @@ def test_time_points_counted_by_block():
 def test_no_records_fails():
     with pytest.raises(cost.BenchError):
         cost.slowest_block([])
+
+
+def test_constraint_minutes_add_every_constraint_kind_and_nothing_else():
+    figures = [{"kind": "grid", "cpu_s": 600.0}, {"kind": "constraint lines", "cpu_s": 120.0},
+               {"kind": "constraint refinement", "cpu_s": 60.0}, {"kind": "constraint", "cpu_s": 30.0}]
+    assert cost.constraint_minutes(figures) == pytest.approx(3.5)
+    assert cost.constraint_minutes([]) == 0
+
+
+def test_the_constraint_cost_table_gives_each_use_and_the_ratio_of_all(capsys):
+    this = {"typ": [{"kind": "constraint lines", "cpu_s": 600.0}], "hot125": [{"kind": "constraint grid", "cpu_s": 1200.0}]}
+    against = {"typ": [{"kind": "constraint", "cpu_s": 3000.0}], "hot125": [{"kind": "constraint", "cpu_s": 6000.0}]}
+    cost.print_constraint_cost(this, against, "5e9bf4e")
+    out = capsys.readouterr().out
+    assert "| typ | 10.0 | 50.0 | 0.20 |" in out and "| all | 30.0 | 150.0 | 0.20 |" in out

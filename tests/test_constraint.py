@@ -90,16 +90,17 @@ def field(text, name):
     raise AssertionError(f"no {name} in the search text")
 
 
-@pytest.mark.parametrize("halfwidth", [None, 0.02, 0.002])
-def test_a_narrow_start_reaches_the_architectures_last_doubling(halfwidth):
+@pytest.mark.parametrize("halfwidth", [None, 0.02, 0.002, "s_pw"])
+def test_a_narrow_start_reaches_the_architectures_last_doubling_and_no_further(halfwidth):
     search = constraint.SearchBench(FakeBench())
     text = search.text(setup_table(), 1.5, 0.5, 0.1, "k", "test", halfwidth=halfwidth)
     widest = 1.5 / 0.6 + 0.5 / 0.6 + constraint.MARGIN_NS
-    width = float(field(text, "s_width")) * 1e9
-    doublings = int(text.split("if s_doublings ge ", 1)[1].split()[0])
-    assert width == pytest.approx(widest if halfwidth is None else halfwidth)
-    assert width * 2 ** doublings >= widest * 2 ** constraint.DOUBLINGS * (1 - 1e-5)   # six digits in the text
-    assert width * 2 ** (doublings - 1) < widest * 2 ** constraint.DOUBLINGS
+    smallest = constraint.FORECAST_MIN_NS if halfwidth == "s_pw" else widest if halfwidth is None else halfwidth
+    doublings = int(text.split("if (s_doublings ge ", 1)[1].split(")")[0])
+    cap = float(text.split("(s_width ge ", 1)[1].split(")")[0]) * 1e9
+    assert smallest * 2 ** doublings >= widest * 2 ** constraint.DOUBLINGS * (1 - 1e-5)   # six digits in the text
+    assert smallest * 2 ** (doublings - 1) < widest * 2 ** constraint.DOUBLINGS
+    assert cap == pytest.approx(widest * 2 ** constraint.DOUBLINGS, rel=1e-6)
 
 
 def pulse_table(pin, table_kind):
@@ -108,38 +109,37 @@ def pulse_table(pin, table_kind):
                                  [0.01, 0.5, 1.5], None)
 
 
-class StudyRun:
-    read_constraint_study = char.CellRun.read_constraint_study
-
-    def __init__(self, tables):
-        self.constraints = tables
-
-
-def study_values(coarse, fine):
-    values = {}
-    for key, value in (("u", coarse), ("r", fine)):
-        if value is None:
-            values[f"{key}_status"] = 2.0
-        else:
-            values.update({f"{key}_status": 0.0, f"{key}_value": value * 1e-9, f"{key}_reference": 3e-10,
-                           f"{key}_runs": 20.0})
-    return values
-
-
-@pytest.mark.parametrize("coarse, fine, fails", [
-    (0.2000, None, True),                   # the reference search cannot be judged
-    (None, 0.2000, True),
-    (0.2000, 0.2011, True),                 # 1.1 ps against 1.0 ps (0.5 %)
-    (0.2000, 0.2009, False),
-    (0.0100, 0.01019, False), (0.0100, 0.01021, True),  # the 0.2 ps floor
+@pytest.mark.parametrize("coarse, fine, agrees", [
+    (0.2000, 0.2011, False),                # 1.1 ps against 1.0 ps (0.5 %)
+    (0.2000, 0.2009, True),
+    (0.0100, 0.01019, True), (0.0100, 0.01021, False),  # the 0.2 ps floor
+    (0.01019, 0.0100, True), (0.01021, 0.0100, False),
 ])
-def test_a_step_study_that_misses_or_cannot_be_judged_fails_every_table_of_its_kind(coarse, fine, fails):
-    studied, other = pulse_table("CLK", "rise_constraint"), pulse_table("RESET_B", "fall_constraint")
-    run = StudyRun([studied, other])
-    items = [(constraint.SearchPoint("u", studied, 0.01, None, "study"), ""),
-             (constraint.SearchPoint("r", studied, 0.01, None, "study reference"), "")]
-    run.read_constraint_study(items, study_values(coarse, fine))
-    assert bool(studied.failed) is fails and bool(other.failed) is fails
+def test_the_step_study_just_inside_and_past_its_bound(coarse, fine, agrees):
+    assert constraint.step_agrees(coarse, fine)[1] is agrees
+
+
+@pytest.mark.parametrize("values, passes", [
+    ((0.1000, 0.10024, 0.1001), True), ((0.1000, 0.10026, 0.1001), False),
+    ((0.10026, 0.1000, 0.1001), False), ((0.1001, 0.10024, 0.1000), True),
+])
+def test_the_noise_judge_just_under_and_just_past_a_quarter_ps(values, passes):
+    spread, agrees = constraint.noise_agrees(values)
+    assert agrees is passes and spread == pytest.approx(max(values) - min(values))
+
+
+def test_a_noise_study_needs_two_shifts():
+    with pytest.raises(constraint.ConstraintError):
+        constraint.noise_agrees([0.1])
+
+
+@pytest.mark.parametrize("shared, own, agrees", [
+    (0.3715, 0.3700, True), (0.3719, 0.3700, False),       # 0.41 % and 0.51 %
+    (0.3700, 0.3719, False), (0.3700, 0.3715, True),
+    (0.0, 0.0, True), (0.0001, 0.0, False),                 # hold-off references are zero
+])
+def test_a_shared_reference_just_inside_and_past_half_a_percent(shared, own, agrees):
+    assert constraint.reference_agrees(shared, own) is agrees
 
 
 # REFINEMENT SPLIT
@@ -153,10 +153,21 @@ def grid_table(values):
     return table
 
 
-def test_a_two_axis_miss_adds_the_midpoint_of_the_bent_axis_only():
+def split(table, misses):
+    run = constraint.ConstraintRun(None, [table], "test")
+    return run.split(table, misses, {})
+
+
+def test_a_missed_centre_adds_the_midpoint_of_the_bent_axis_only():
     table = grid_table([[0.100, 0.400, 0.45], [0.110, 0.410, 0.46], [0.120, 0.420, 0.47]])
-    add_1, add_2 = constraint.split_points(table, [missed(0.255, 0.255, 0.30, 0.04)])
+    add_1, add_2 = split(table, [missed(0.255, 0.255, 0.30, 0.04)])
     assert add_1 == set() and add_2 == {(0.01 + 0.5) / 2}
+
+
+def test_a_missed_edge_midpoint_adds_its_own_axis():
+    table = grid_table([[0.100, 0.400, 0.45], [0.110, 0.410, 0.46], [0.120, 0.420, 0.47]])
+    assert split(table, [missed(0.255, 0.5, 0.30, 0.04)]) == ({0.255}, set())
+    assert split(table, [missed(1.5, 1.0, 0.30, 0.04)]) == (set(), {1.0})
 
 
 def pulse(values):

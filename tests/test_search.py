@@ -1,3 +1,4 @@
+import math
 import subprocess
 
 import pytest
@@ -14,25 +15,30 @@ pytestmark = pytest.mark.slow
 
 
 # SEARCH LOOP ON MADE-UP VERDICTS
-def search_deck(verdict, centre=0.0, floor_ns=None, delay=None, margin=None):
+def search_deck(verdict, centre=0.0, floor_ns=None, delay=None, margin=None, halfwidth_ns=WIDTH_NS, shared=None,
+                reference_only=False, prelude=""):
     """The product's search loop with its run replaced by a verdict on s_offset (s) and no circuit.
 
-    Without a margin expression every run reports no margin, so the loop bisects.
+    Without a margin expression every run reports no margin, so the loop bisects. The bracket may
+    double until its half-width is 16 times WIDTH_NS, the wide start.
     """
+    doublings = constraint.DOUBLINGS + max(0, math.ceil(math.log2(WIDTH_NS / halfwidth_ns)))
     fields = {
         "label": "made-up verdict", "key": "x", "centre": repr(centre * 1e-9),
-        "halfwidth": repr(WIDTH_NS * 1e-9), "floor": repr(-1.0 if floor_ns is None else floor_ns * 1e-9),
+        "halfwidth": repr(halfwidth_ns * 1e-9), "floor": repr(-1.0 if floor_ns is None else floor_ns * 1e-9),
         "reference": repr(REFERENCE_NS * 1e-9), "confirm": repr(CONFIRM_NS * 1e-9),
         "base1": "1e-9", "base2": "1e-9", "lead1": "0", "lead2": "0", "ramp1": "1e-11", "ramp2": "1e-11",
-        "tail": "1e-9", "step": "1e-11", "agree": repr(constraint.AGREE), "pushout": repr(constraint.PUSH_OUT),
-        "resolution": repr(constraint.RESOLUTION_PS * 1e-12), "doublings": str(constraint.DOUBLINGS),
-        "runs": "60",
+        "tail": "1e-9", "step": "1e-11", "guard": "1e-12", "agree": repr(constraint.AGREE),
+        "pushout": repr(constraint.PUSH_OUT), "resolution": repr(constraint.RESOLUTION_PS * 1e-12),
+        "doublings": str(doublings), "widest": repr(2 ** constraint.DOUBLINGS * WIDTH_NS * 1e-9 * (1 - 1e-9)),
+        "runs": "80", "after_reference": "9" if reference_only else "2",
+        "shared": constraint.shared_reference(shared),
         "run": f"  let m_pass = {verdict}\n  let m_delay = {delay or '1e-10'}\n"
                f"  let m_margin = {margin or '0'}\n  let m_known = {0 if margin is None else 1}\n"
                f"  echo \"jetlvf run $&s_offset\"",
     }
     text = template("search.sp").substitute(fields).replace("{results}", "results.txt")
-    return f"* made-up verdict\nr1 a 0 1k\nv1 a 0 1\n.control\n{text}\n.endc\n.end\n"
+    return f"* made-up verdict\nr1 a 0 1k\nv1 a 0 1\n.control\n{prelude}\n{text}\n.endc\n.end\n"
 
 
 def run_search(tmp_path, verdict, **options):
@@ -123,10 +129,53 @@ def test_a_pulse_that_passes_at_its_floor_takes_the_floor(tmp_path):
     assert values["x_status"] == 0 and 0.35e-9 <= values["x_value"] <= 0.35e-9 + 0.25e-12 + 1e-18
 
 
-def test_the_neighbour_result_carries_to_the_next_search(tmp_path):
+def test_the_first_bracket_lies_around_the_centre(tmp_path):
     values, runs = run_search(tmp_path, edge_verdict(0.3), centre=0.29)
     assert values["x_status"] == 0
     assert runs[2] == pytest.approx(-0.71e-9) and runs[3] == pytest.approx(1.29e-9)
+
+
+# PREDICTED SEARCHES
+@pytest.mark.parametrize("edge_ns, doublings", [(0.3012, 0), (0.3300, 4), (-0.3, 8)])
+def test_a_prediction_inside_its_first_bracket_or_reached_by_doublings(tmp_path, edge_ns, doublings):
+    values, runs = run_search(tmp_path, edge_verdict(edge_ns), centre=0.300, halfwidth_ns=0.003)
+    assert values["x_status"] == 0 and values["x_doublings"] == doublings
+    assert edge_ns * 1e3 <= values["x_value"] * 1e12 <= edge_ns * 1e3 + constraint.RESOLUTION_PS + 1e-6
+    assert runs[2:4] == [pytest.approx(0.297e-9), pytest.approx(0.303e-9)]
+
+
+def test_a_narrow_start_reaches_as_far_as_the_wide_one(tmp_path):
+    # from 3 ps the doublings give 12.3 ns and then stop at the 16 ns of the wide start's last one
+    wide, _ = run_search(tmp_path, edge_verdict(13.0), centre=0.300)
+    narrow, runs = run_search(tmp_path, edge_verdict(13.0), centre=0.300, halfwidth_ns=0.003)
+    assert wide["x_status"] == 0 and narrow["x_status"] == 0
+    assert narrow["x_value"] == pytest.approx(wide["x_value"], abs=0.25e-12)
+    assert max(runs[2:]) == pytest.approx(16.3e-9, rel=1e-6)
+
+
+def test_a_prediction_past_the_last_doubling_fails_with_no_value(tmp_path):
+    # the bracket may grow to a half-width of 16 ns around 0.3 ns, so an edge at 16.4 ns is out of reach
+    values, runs = run_search(tmp_path, edge_verdict(16.4), centre=0.300, halfwidth_ns=0.003)
+    assert values["x_status"] == 4 and max(runs[2:]) <= (0.3 + 16.0) * 1e-9 * (1 + 1e-6)
+    got, reason = constraint.read_search("x", values)
+    assert got is None and "never disagree" in reason
+
+
+def test_a_shared_reference_skips_the_reference_runs(tmp_path):
+    values, runs = run_search(tmp_path, edge_verdict(0.3012), centre=0.300, halfwidth_ns=0.003, shared=0.1)
+    assert values["x_status"] == 0 and values["x_reference"] == pytest.approx(1e-10)
+    assert runs[:2] == [pytest.approx(0.297e-9), pytest.approx(0.303e-9)]
+
+
+def test_a_failed_reference_in_the_block_fails_the_search_that_shares_it(tmp_path):
+    prelude = "let s_ref_0 = 1e-10\nlet s_refstatus_0 = 2"
+    values, runs = run_search(tmp_path, edge_verdict(0.3), shared="0", prelude=prelude)
+    assert values["x_status"] == 2 and runs == []
+
+
+def test_a_reference_only_search_stops_after_its_confirmation(tmp_path):
+    values, runs = run_search(tmp_path, edge_verdict(0.3), reference_only=True)
+    assert values["x_status"] == 0 and len(runs) == 2 and values["x_reference"] == pytest.approx(1e-10)
 
 
 # CRITERIA ON SYNTHETIC WAVEFORMS

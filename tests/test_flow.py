@@ -1,0 +1,84 @@
+import math
+
+import pytest
+
+from jetlvf import constraint
+
+
+class FakeBench:
+    class use:
+        vdd = 1.8
+
+    class thresholds:
+        input_rise = input_fall = output_rise = output_fall = 50.0
+
+    class entry:
+        inputs = ["CLK", "D", "RESET_B"]
+        outputs = ["Q"]
+
+    quiet = 0.6
+    first_load = 0.0005
+
+    def dwell(self, load):
+        return 1.3
+
+    def sharp(self):
+        return 0.0167
+
+    def ramp(self, slew, edge="rise"):
+        return slew / 0.6
+
+
+def setup_like(x, y):
+    """A made-up setup time (ns) that bends hard at small slews and crosses zero at large related slew."""
+    return 0.15 - 0.12 * math.log1p(4 * x) + 0.10 * math.log1p(3 * y) + 0.004 * x * y
+
+
+def table(kit):
+    return constraint.Constraint("cell", {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising"},
+                                 "rise_constraint", "push_out", {"CLK": 0, "D": 0, "RESET_B": 0}, ["RESET_B=1"],
+                                 ("D", 1), ("CLK", 1), ("Q", 1), 2, [], list(kit), list(kit))
+
+
+def results(items, function):
+    """What ngspice would write for each search of a round, on a made-up constraint function."""
+    values = {}
+    for point, _ in items:
+        value = 0.0 if point.kind in ("reference", "reference study") else function(point.slew, point.load)
+        values.update({f"{point.key}_status": 0.0, f"{point.key}_value": value * 1e-9,
+                       f"{point.key}_reference": 3e-10, f"{point.key}_runs": 5.0})
+    return values
+
+
+def run_flow(tables, function, rounds=12):
+    run = constraint.ConstraintRun(constraint.SearchBench(FakeBench()), tables, "test")
+    for _ in range(rounds):
+        blocks = run.blocks()
+        if not blocks:
+            break
+        run.read(results([item for _, items in blocks for item in items], function))
+    return run
+
+
+def test_the_flow_places_probes_and_writes_a_table_within_the_bound_everywhere():
+    written = table([0.01, 2.5, 5.0])
+    run = run_flow([written], setup_like)
+    assert run.done and not written.failed
+    assert len(written.index_1) > 3 and len(written.index_2) > 3
+    assert written.placed and written.shared
+    for x in [0.013, 0.05, 0.2, 0.9, 3.1, 4.9]:           # off the grid, and in the last interval
+        for y in [0.02, 0.3, 1.7, 4.4]:
+            error = abs(written.interpolate(x, y) - setup_like(x, y))
+            assert error <= max(0.05 * abs(setup_like(x, y)), 0.002), (x, y, error)
+
+
+def test_a_search_that_fails_leaves_its_table_out_with_the_reason():
+    written = table([0.01, 2.5, 5.0])
+    run = constraint.ConstraintRun(constraint.SearchBench(FakeBench()), [written], "test")
+    blocks = run.blocks()
+    values = results([item for _, items in blocks for item in items], setup_like)
+    failed = next(point for _, items in blocks for point, _ in items if point.kind == "reference study")
+    values[f"{failed.key}_status"] = 2.0
+    run.read(values)
+    assert written.failed and "not confirmed" in written.failed[0]
+    assert run.blocks() == [] and run.done
