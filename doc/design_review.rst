@@ -377,7 +377,7 @@ The change that builds the findings above (sample rows, line searches and placem
      - The placement bound at the table's smallest magnitude places hot125 setup rise, which crosses zero at one corner, against 0.5 ps everywhere, also where it holds 400 to 840 ps, and gives a 21 by 19 grid.
      - high
      - Each interval is placed against a quarter of the bound at the smallest magnitude in its band across the table, read from the edge lines and their Coons interpolation inside. The fewest samples that keep every interval within its bound are placed.
-     - ``tests/test_placement.py`` (a table crossing zero only inside, a band far from zero, the fewest points on a parabola, by hand).
+     - ``tests/test_placement.py`` (a table crossing zero only inside, a band far from zero, the fewest points on a parabola, by hand). The band rule helps less than the reviewer expected: a band runs across the whole table, and in setup, hold and recovery most bands reach the zero crossing, so hot125 setup rise was still placed at 20 by 18 and typ hold rise at 14 by 14 (``doc/method.rst``, constraint cost).
    * - G3
      - hot125 setup is convex along CLK and concave along D, so every one of its 360 cells bends oppositely and got its edge midpoints: 1,118 probes instead of 360.
      - medium
@@ -410,3 +410,37 @@ The change that builds the findings above (sample rows, line searches and placem
      - ``tests/test_search.py::test_a_narrow_start_reaches_as_far_as_the_wide_one``.
 
 The reviewer found no fault in the guard corners (no corner before an earlier one and no time going back, over 324 pulse-width cases at their floor at three uses and three shifts), in the noise of pulse-width searches (0.004 ps and 0.008 ps over the three shifts at typ), in the line forecasts (6.1 runs a search at hot125 setup rise, the worst miss of 64.6 ps reached in two doublings, a failed slot falling back to the wide start), in the Coons forecasts of the grid (4 to 7 runs a search), and in the sample rows. It did not check CI on two cores, the refinement rounds after the first probes, the hot125 removal point of the issue under the new placement, or the cost of the whole flow.
+
+The fixes above and what was built after the review (the fewest-points placement, the per-table reference study, the edge-midpoint rule, probes judged again after refinement, and the separate grid and probe rounds with their forecasts) went to a second reviewer who had no part in them. It drove the flow in Python on made-up constraint functions, with no ngspice, and its scripts were not kept in the project. Four faults came out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - When the first table of a kind fails, the kind's step and noise study was skipped, and its other tables were written unstudied.
+     - medium
+     - The study runs on the first table of the kind that has found its first kit point; a kind with none fails its tables.
+     - ``tests/test_flow.py::test_a_kind_whose_first_table_fails_is_studied_on_its_next_table``.
+   * - H2
+     - A failed search of the sharing study left the table out instead of giving it its own references.
+     - low
+     - The table runs its own references, and the report keeps the reason.
+     - ``tests/test_flow.py::test_a_sharing_search_that_fails_leaves_the_table_on_its_own_references``; the 0.25 ps judge just inside and past, in both signs, in ``tests/test_flow.py``.
+   * - H3
+     - Probe and refinement blocks hold at most eight searches, and each block without a known reference at its slew runs one, so a slew split over blocks runs its reference more than once: 56 reference searches for 18 slews in one made-up probe round, about 3 % of the round.
+     - low
+     - Not taken in this change, because the probe blocks and with them the written tables would change. The cost is named in ``doc/method.rst``.
+     - This row.
+   * - H4
+     - ``doc/method.rst`` described the grid and probes as one round started from the Coons forecast, while the code runs them in two rounds from the carried and the cell forecast.
+     - low
+     - The paragraph describes the code.
+     - ``doc/method.rst``, lines, placement and refinement.
+
+The second reviewer found no fault in the placement (kit values kept, every value a sample, the fewest points), in the bounds at a zero crossing and far from it, in the probes judged again, in the count of refinement rounds, in the half-widths (never below 1.5 ps), in the end of the flow (at most eight rounds) or in the clamped doubling. On made-up tables it found no written table that missed the bound between points: 28 setup-like saddles with cross terms (worst 0.45 of the bound), 86 removal-like tables with a dip (0.75 of the bound) and about 5,000 pulse-width tables with a smooth knee. A narrow crease that touches no edge line and no probe can still pass, which any finite set of probes allows.

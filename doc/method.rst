@@ -279,6 +279,29 @@ The bracket is narrowed by false position where it can be and by bisection other
 
 Each transient of a search runs with the largest step held at 10 ps. The edge corners are put on a 1 fs grid, because a corner a few 1e-23 s from a time point that ngspice reached by summing steps made the transient abort with a timestep too small. Any aborted transient fails the deck. Prepare steps are followed by the quiet gap and the later searched edge by the dwell. Every searched edge also gets two guard corners on its source: a flat one 0.13 of the step before its start, on the first searched edge of a pin, and one on the ramp as far before its end. ngspice cuts the step after a breakpoint to a tenth of the step that reached it, so without the guards the step into an edge's first corner was the full 10 ps when the corner happened to fall on the solver's time grid and a fraction of it otherwise, and the constraint moved with the edges' place on that grid (below).
 
+The guards were measured with one-off searches to 0.01 ps at typ, related and constrained slew 0.01 ns, with both edges moved by 0 to 5/6 of the 10 ps step in steps of 1/6, on this tree without the guards and with them (2026-12-20, scripts not kept). The noise is the largest difference over the six shifts, and the step error the difference from the same search at 1 ps with ``reltol`` 1e-4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Noise without guards
+     - Noise with guards
+     - Step error without guards
+     - Step error with guards
+   * - setup_rising, rise_constraint
+     - 0.021 ps
+     - 0.007 ps
+     - 0.31 ps
+     - 0.10 ps
+   * - hold_rising, fall_constraint
+     - 0.731 ps (the shift of 0 alone)
+     - 0.007 ps
+     - 0.87 ps
+     - 0.02 ps
+
+At hot125 the same comparison of the guarded search at 50, 20 and 10 ps against 2 ps with ``reltol`` 1e-4, at the first and last kit point of every table, gave up to 5.2 ps at 50 ps, 1.34 ps at 20 ps and 0.58 ps at 10 ps, so the step stays at 10 ps. The noise study of the flow (below) repeats the noise measurement at one point of every kind at every use.
+
 Shared references
 ~~~~~~~~~~~~~~~~~
 
@@ -291,7 +314,7 @@ A table's index values start from the kit's own and are placed from line searche
 
 Index values are then placed on each axis. The bound of an interval is a quarter of the playback bound (5 % or 2 ps) at the smallest magnitude that the table reaches in the interval's band across the whole table, read from the edge lines and, inside, from their transfinite (Coons) interpolation. A band in which the table changes sign is placed against 0.5 ps. The estimated miss of linear interpolation over an interval is the largest deviation from its chord of the samples inside it and, at the middle of each pair of neighbouring samples, of a parabola through three neighbouring samples. The placement takes the fewest samples, the kit's values among them, that keep every interval within its bound on both lines of the axis, and of those the set whose worst interval misses least. Where two neighbouring samples already miss, their midpoint is searched on both lines in a further line round, for at most two rounds. The report lists every added value with its reason.
 
-The placed grid's inner points are then searched, each starting at the Coons interpolation with a half-width of 5 % of its difference from the bilinear interpolation of the table's corners, at least 1.5 ps. In the same round every cell is probed at its centre, from the same forecast. Where a cell bends one way along one axis and the other way along the other, its centre probe reads the difference of the two misses, so it is also probed at the midpoints of its four edges when the larger of the two misses that the grid's curvature estimates reaches half the refinement threshold. A probe misses when bilinear interpolation differs from it by more than 2.5 % or 1 ps, whichever is larger. A missed centre adds the midpoint of its interval to the axis that the curvature names, and a missed edge midpoint adds the midpoint on its own axis. Refinement runs for at most two rounds, and its new points and probes start at the Coons forecast corrected by the bilinear interpolation of its misses on the grid before the round. After the last round a table is written when every probe is within 5 % or 2 ps, the bound of the constraint playback gate, and is left out with its worst probe otherwise.
+The placed grid's inner points are then searched, one block a timed slew, each starting at the Coons interpolation plus the Coons miss of the point before it in that block, with a half-width of 1.5 times the change of that miss from the point before, at least 1.5 ps. In the next round every cell is probed at its centre, each probe starting at the bilinear interpolation of the finished grid plus the bend that the Coons interpolation adds there, with a half-width of half that bend, at least 1.5 ps. Where a cell bends one way along one axis and the other way along the other, its centre probe reads the difference of the two misses, so it is also probed at the midpoints of its four edges when the larger of the two misses that the grid's curvature estimates reaches half the refinement threshold. Probes run in blocks of at most eight at one timed slew, and a block whose slew has no reference yet runs its own, so a slew split over two blocks has its reference run twice (about 3 % of a probe round, case H3 of ``doc/design_review.rst``). A probe misses when bilinear interpolation differs from it by more than 2.5 % or 1 ps, whichever is larger. A missed centre adds the midpoint of its interval to the axis that the curvature names, and a missed edge midpoint adds the midpoint on its own axis. Refinement runs for at most two rounds, and its new points and probes start at the Coons forecast corrected by the bilinear interpolation of its misses on the grid before the round. Every probe of an earlier round that still lies at a cell's centre or edge midpoint is judged again against the refined grid. After the last round a table is written when every such probe is within 5 % or 2 ps, the bound of the constraint playback gate, and is left out with its worst probe otherwise.
 
 A pulse-width table has one axis, so it has one line, placed as above, and every point of its grid is a line sample. Its intervals are probed at their centres and refined for at most two rounds. A pulse-width table also has a knee. Below it the value is the cell's own limit, and above it the search's floor, the narrowest pulse that one pin's two full ramps can make, which is a straight line in slew. A midpoint cannot follow the knee, so an interval whose upper end is on its floor (within 0.25 ps) and whose lower end is above its own floor gets the knee instead. The knee is where the floor meets the limit's line through the lower end. The line's slope comes from the interval's centre probe when that probe is above its floor, else from the segment below the lower end when that point is above its own floor, and is flat otherwise. A knee nearer than 1 ps of slew to either end falls back to the midpoint. The written line across such an interval lies above both the limit and the floor and is furthest off at the knee, where no probe lies. Every such interval is therefore also judged by a knee check, an estimated miss equal to the lower end's excess over its floor times the share of the interval above the knee, which refines and decides like a probe. An interval whose knee lies at or past its upper end gets no check, because the upper end is then the knee. The check assumes a straight limit, and on a concave one it reads low (case K4). The report names knee checks as such.
 

@@ -838,7 +838,7 @@ class CellRun:
             "study": self.study,
             "steps_per_slew": self.bench.steps_per_slew,
             "study_candidates": self.study_candidates,
-            "constraints": [constraint_report(table) for table in self.constraints],
+            "constraints": [constraint.report(table) for table in self.constraints],
             "constraint_study": self.constraint_run.step_study if self.constraint_run else [],
             "noise_study": self.constraint_run.noise_study if self.constraint_run else [],
             "reference_study": self.constraint_run.reference_study if self.constraint_run else [],
@@ -864,31 +864,6 @@ def pin_load_limit(transition_tables, limit):
     if not transition_tables:
         raise CharError("no transition table to take a load limit from")
     return min(load_limit(table, limit) for table in transition_tables)
-
-
-def constraint_report(table):
-    worst = None
-    standing = constraint.standing_probes(table)
-    if standing:
-        record = tables.worst(standing)
-        worst = {"related": record.x, "constrained": record.y, "error_ps": record.error * 1e3,
-                 "check": "knee" if isinstance(record, constraint.KneeCheck) else "probe",
-                 "error_pct": 100 * record.error / max(abs(record.probed), 1e-12)}
-    forecasts = [row for row in table.forecasts if row[1] is not None]
-    return {"table": table.name, "criterion": table.criterion, "index_1": table.index_1, "index_2": table.index_2,
-            "kit_index_1": table.kit_index_1, "kit_index_2": table.kit_index_2,
-            "values": [[table.values.get((x, y)) for y in (table.index_2 or [None])] for x in table.index_1],
-            "lines": [[x, y, value] for (x, y), value in sorted(table.found.items(), key=lambda item: (item[0][0], item[0][1] or 0))],
-            "reference_ns": [[x, y, value] for (x, y), value in table.reference.items()],
-            "shared_reference_ns": sorted(table.references.items()),
-            "runs": sum(table.runs.values()), "searches": len(table.runs),
-            "placement_bound_ps": None if table.placement_bound is None else table.placement_bound * 1e3,
-            "placed": table.placed,
-            "forecasts": {"searches": len(forecasts),
-                          "outside_first_bracket": sum(abs(value - centre) > width for _, centre, width, value in forecasts),
-                          "mean_error_ps": 1e3 * sum(abs(value - centre) for _, centre, _, value in forecasts) / max(1, len(forecasts))},
-            "added": table.added, "reused": table.reused, "probe_worst": worst, "kept": table.kept,
-            "shared": table.shared, "failed": table.failed}
 
 
 def worst_probe(edge):

@@ -1045,15 +1045,23 @@ class ConstraintRun:
 
     # STUDIES
     def study_blocks(self):
-        """Step and noise study at each kind's first table's first kit point, and the reference study."""
+        """Step and noise study at the first kit point of each kind's first table that has found it. A kind
+        with no such table cannot be studied, so its tables fail."""
         blocks = []
         kinds = {}
         for table in self.tables:
-            kinds.setdefault(table.arc["timing_type"], table)
-        for number, (kind, table) in enumerate(kinds.items()):
             point = (table.kit_index_1[0], None if table.one_axis else table.kit_index_2[0])
-            if table.failed or point not in table.found:
+            usable = not table.failed and point in table.found
+            kinds.setdefault(table.arc["timing_type"], None)
+            if usable and kinds[table.arc["timing_type"]] is None:
+                kinds[table.arc["timing_type"]] = table
+        for number, (kind, table) in enumerate(kinds.items()):
+            if table is None:
+                for other in self.tables:
+                    if other.arc["timing_type"] == kind and not other.failed:
+                        other.failed.append("the constraint step and noise study has no table of its kind to run on")
                 continue
+            point = (table.kit_index_1[0], None if table.one_axis else table.kit_index_2[0])
             centre = table.found[point]
             block = Block(self.search, table, "n", "noise")
             for share in NOISE_SHIFTS:
@@ -1294,20 +1302,21 @@ class ConstraintRun:
                 return
             own[(point.slew, point.load)] = got[1]
         first_2 = table.kit_index_2[0]
-        worst = 0.0
         for (x, y), value in own.items():
             shared = own[(x, first_2)]
             agrees = reference_agrees(shared, value)
             self.reference_study.append({"table": table.name, "related": x, "constrained": y, "own_ns": value,
                                          "shared_ns": shared, "pass": agrees})
-            worst = max(worst, abs(shared - value) / abs(value) if value else 0.0)
             if not agrees:
                 table.shared = False
         pairs = {}
         for point, got, reason in sharing:
             if got is None:
-                table.failed.append(f"the shared-reference search at related {point.slew:g} ns, constrained "
-                                    f"{point.load:g} ns could not be judged ({reason})")
+                # sharing is not shown, so the table runs its own references
+                table.shared = False
+                self.sharing_study.append({"table": table.name, "related": point.slew, "constrained": point.load,
+                                           "own_ns": None, "shared_ns": None, "moved_ps": None, "pass": False,
+                                           "reason": reason})
                 return
             pairs.setdefault((point.slew, point.load), []).append(got[0])
         for (x, y), found in pairs.items():
@@ -1472,6 +1481,32 @@ def standing_probes(table):
                 standing.append(tables.Probe(record.table, record.x, record.y, interpolated, record.probed, error,
                                              refine))
     return standing
+
+
+def report(table):
+    """A table's entry in the characterisation report."""
+    worst = None
+    standing = standing_probes(table)
+    if standing:
+        record = tables.worst(standing)
+        worst = {"related": record.x, "constrained": record.y, "error_ps": record.error * 1e3,
+                 "check": "knee" if isinstance(record, KneeCheck) else "probe",
+                 "error_pct": 100 * record.error / max(abs(record.probed), 1e-12)}
+    forecasts = [row for row in table.forecasts if row[1] is not None]
+    return {"table": table.name, "criterion": table.criterion, "index_1": table.index_1, "index_2": table.index_2,
+            "kit_index_1": table.kit_index_1, "kit_index_2": table.kit_index_2,
+            "values": [[table.values.get((x, y)) for y in (table.index_2 or [None])] for x in table.index_1],
+            "lines": [[x, y, value] for (x, y), value in sorted(table.found.items(), key=lambda item: (item[0][0], item[0][1] or 0))],
+            "reference_ns": [[x, y, value] for (x, y), value in table.reference.items()],
+            "shared_reference_ns": sorted(table.references.items()),
+            "runs": sum(table.runs.values()), "searches": len(table.runs),
+            "placement_bound_ps": None if table.placement_bound is None else table.placement_bound * 1e3,
+            "placed": table.placed,
+            "forecasts": {"searches": len(forecasts),
+                          "outside_first_bracket": sum(abs(value - centre) > width for _, centre, width, value in forecasts),
+                          "mean_error_ps": 1e3 * sum(abs(value - centre) for _, centre, _, value in forecasts) / max(1, len(forecasts))},
+            "added": table.added, "reused": table.reused, "probe_worst": worst, "kept": table.kept,
+            "shared": table.shared, "failed": table.failed}
 
 
 def centres(constraint, only=None):

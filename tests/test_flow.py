@@ -3,30 +3,7 @@ import math
 import pytest
 
 from jetlvf import constraint
-
-
-class FakeBench:
-    class use:
-        vdd = 1.8
-
-    class thresholds:
-        input_rise = input_fall = output_rise = output_fall = 50.0
-
-    class entry:
-        inputs = ["CLK", "D", "RESET_B"]
-        outputs = ["Q"]
-
-    quiet = 0.6
-    first_load = 0.0005
-
-    def dwell(self, load):
-        return 1.3
-
-    def sharp(self):
-        return 0.0167
-
-    def ramp(self, slew, edge="rise"):
-        return slew / 0.6
+from test_constraint import FakeBench
 
 
 def setup_like(x, y):
@@ -82,3 +59,58 @@ def test_a_search_that_fails_leaves_its_table_out_with_the_reason():
     run.read(values)
     assert written.failed and "not confirmed" in written.failed[0]
     assert run.blocks() == [] and run.done
+
+
+def fall_table(kit):
+    written = table(kit)
+    written.table = "fall_constraint"
+    written.first, written.output = ("D", 0), ("Q", 0)
+    written.start = {"CLK": 0, "D": 1, "RESET_B": 0}
+    return written
+
+
+def test_a_kind_whose_first_table_fails_is_studied_on_its_next_table():
+    rise, fall = table([0.01, 0.5, 1.5]), fall_table([0.01, 0.5, 1.5])
+    run = constraint.ConstraintRun(constraint.SearchBench(FakeBench()), [rise, fall], "test")
+    for _ in range(12):
+        blocks = run.blocks()
+        if not blocks:
+            break
+        items = [item for _, items in blocks for item in items]
+        values = results(items, setup_like)
+        for point, _ in items:
+            if point.constraint is rise and point.kind == "line":
+                values[f"{point.key}_status"] = 4.0
+        run.read(values)
+    assert rise.failed and not fall.failed
+    assert [row["table"] for row in run.noise_study] == [fall.name]
+    assert [row["table"] for row in run.step_study] == [fall.name]
+
+
+def sharing_run(moved_ps, failed=False):
+    written = table([0.01, 0.5, 1.5])
+    run = constraint.ConstraintRun(constraint.SearchBench(FakeBench()), [written], "test")
+    blocks = run.blocks()
+    items = [item for _, items in blocks for item in items]
+    values = results(items, setup_like)
+    sharing = [point for point, _ in items if point.kind == "sharing"]
+    # each pair is searched with its own reference first and with the shared one second
+    for own, shared in zip(sharing[0::2], sharing[1::2]):
+        value = setup_like(own.slew, own.load) + moved_ps * 1e-3
+        values[f"{shared.key}_value"] = value * 1e-9
+        if failed:
+            values[f"{shared.key}_status"] = 4.0
+    run.read(values)
+    return written, run
+
+
+@pytest.mark.parametrize("moved_ps, shared", [(0.24, True), (0.26, False), (-0.26, False), (-0.24, True)])
+def test_a_table_shares_its_references_only_where_the_constraint_moves_by_a_quarter_ps_or_less(moved_ps, shared):
+    written, run = sharing_run(moved_ps)
+    assert written.shared is shared and not written.failed
+    assert len(run.sharing_study) == 2
+
+
+def test_a_sharing_search_that_fails_leaves_the_table_on_its_own_references():
+    written, run = sharing_run(0.0, failed=True)
+    assert not written.shared and not written.failed
