@@ -521,7 +521,7 @@ CI budget
 
 A machine of this project's kind has two cores, and CI must end within 60 minutes there, so the sample that CI characterises is chosen to end within 50. The sample is ``ci.rows``. Each row names a cell, a use, a table kind (delay, constraint, power or sigma), an arc (the timing group as PIN/timing_type) and a method. Rows are taken in the architecture's order until the budget is spent: the arc on which each fault must fail, the delay arcs at typ and the clock-to-output arc at every use, every table kind at one use, and then the other arcs at hot125 and cold-40. The calibration, the timestep study and the pin capacitance of a cell always cover all of its arcs, so that a table comes out the same whichever rows select it (they are the shared row below). A row whose tables are not written fails CI's ``rows`` stage, and that stage also fails when ``signoff/jetlvf.toml`` judges other cells than the rows.
 
-The ngspice CPU minutes of each row below come from the run records of the clean-clone run of ``.ci/run`` at dceaca8 on 2026-12-20, pinned to two cores (``taskset -c 0,1``, empty HOME). The model load of each deck, about 9 s, is not in the run records.
+The ngspice CPU minutes of each row below come from the run records of the clean-clone run of ``.ci/run`` at 1730574 on 2026-12-20, pinned to two cores (``taskset -c 0,1``, empty HOME). The model load of each deck, about 9 s, is not in the run records.
 
 .. list-table::
    :header-rows: 1
@@ -530,39 +530,39 @@ The ngspice CPU minutes of each row below come from the run records of the clean
      - CPU minutes
      - Why it is in the sample
    * - typ, constraint, D/hold_rising
-     - 21.3
+     - 15.9
      - the setup-for-hold fault fails on it
    * - typ, constraint, D/setup_rising
-     - 11.1
+     - 12.4
      - the fault writes its tables into the hold group
    * - typ, constraint, RESET_B/removal_rising
-     - 3.7
+     - 1.7
      - the hold-off criterion, whose written value ``tests/test_disturb.py`` simulates again
    * - typ, delay, Q/rising_edge and Q/clear
-     - 1.1 and 3.5
+     - 1.2 and 3.7
      - the kit median at typ
    * - hot125 and cold-40, delay, Q/rising_edge
-     - 1.4 and 1.4
+     - 1.5 and 1.5
      - the timed paths and sign-off's arc playback at every use
    * - typ, power
      - 0.4
      - every table kind at one use
    * - hot125 and cold-40, delay, Q/clear
-     - 7.9 and 9.0
+     - 8.1 and 9.1
      - the other arcs at hot125 and cold-40
    * - hot125 and cold-40, power
-     - 0.3 and 0.4
+     - 0.4 and 0.4
      - the other arcs at hot125 and cold-40
    * - shared: calibration, timestep study and capacitance at typ, hot125 and cold-40
-     - 1.9, 2.4 and 2.5
+     - 1.3, 1.8 and 2.0
      - every use
    * - all
-     - 68.2
+     - 61.3
      -
 
-The rows that moved to the release run (``release.rows``, ``tools/release.sh`` and ``signoff/release.toml``) are dfrtp_4's recovery_rising and the three min_pulse_width tables at typ, and every constraint table at hot125 and cold-40. In the characterisation of the tree before this change (5e9bf4e) they cost 8 CPU minutes at typ and 71 and 72 at hot125 and cold-40, and at those two uses setup, hold and recovery are still left out after three refinement rounds. The release run of this tree, from the block cache of a full characterisation of 5e9bf4e, wrote the same libraries as ``lib/`` and ended in ``SIGNOFF PASS`` on ``signoff/release.toml``.
+The rows that the release run covers and CI does not (``release.rows``, ``tools/release.sh`` and ``signoff/release.toml``) are dfrtp_4's recovery_rising and the three min_pulse_width tables at typ, and every constraint table at hot125 and cold-40. The next rows by the architecture's order are the constraint tables at hot125 and cold-40. Removal and the pulse widths there took about 2,500 runs in the release run, about 13 CPU-minutes, which the 10 minutes that this run leaves on two cores could hold. They have not been measured in a two-core run, so they stay in the release run for now.
 
-The stages of the two-core run took the times below, 44 minutes in all.
+The stages of the two-core run took the times below, 40 minutes in all. The first two-core run, at dceaca8 with the constraint method before this change and the same rows, took 44 minutes (characterisation 2,233 s).
 
 .. list-table::
    :header-rows: 1
@@ -570,27 +570,27 @@ The stages of the two-core run took the times below, 44 minutes in all.
    * - Stage
      - Seconds
    * - install (venv and the project)
-     - 38
+     - 33
    * - unit tests
-     - 17
+     - 29
    * - extraction of the six cells and comparison
      - 2
-   * - characterisation, typ, hot125 and cold-40 side by side (typ 2,231, hot125 1,271, cold-40 1,355)
-     - 2,233
+   * - characterisation, typ, hot125 and cold-40 side by side (typ 2,071, hot125 1,120, cold-40 1,183)
+     - 2,072
    * - rows written and judged
      - 1
    * - constraint playback at typ
-     - 24
+     - 17
    * - timed paths at three uses
-     - 62
+     - 38
    * - Yosys mapping at three uses
      - 1
    * - slow tests
-     - 225
+     - 183
    * - ``signoff run signoff/jetlvf.toml``, with the setup-for-hold fault
-     - 40
+     - 39
 
-The typ constraint tables are the longest pole: their three refinement rounds run after hot125 and cold-40 have finished. The LVF decks of the architecture come on top (projected at 173 CPU minutes before the constraints were built, ``plan:budget:ci-lvf``).
+The typ constraint tables are the longest pole, because their rounds run after hot125 and cold-40 have finished. A constraint search of CI's sample took 5.9 runs on average at typ, the reference and confirmation runs included. The LVF decks of the architecture come on top (projected at 173 CPU minutes before the constraints were built, ``plan:budget:ci-lvf``).
 
 Parts not built yet
 -------------------

@@ -1,12 +1,12 @@
 Results
 =======
 
-The figures below come from the clean-clone run of ``.ci/run`` at dfcb6fc on 2026-12-20, which characterised the CI sample (dfrtp_4) on the extracted netlist at each use with ``jetlvf char cells.ci.txt --use USE -j 3``, and from the stages that follow it in the same run: ``jetlvf playback``, ``jetlvf paths``, ``jetlvf map`` and ``signoff run signoff/jetlvf.toml`` (signoff 1.6c). Its delay, transition, capacitance, leakage and power values are the same as those of the run at 049614d. The constraint tables are new, from three refinement rounds, the pulse-width knee and false position. The libraries under ``lib/`` are byte for byte the ones that run wrote. CI repeats all of these on every landing.
+Two runs of 2026-12-20 give the figures below. The delay, capacitance, power and path figures come from the clean-clone run of ``.ci/run`` at dfcb6fc, which characterised dfrtp_4 on the extracted netlist at each use, and from the stages that follow it in the same run: ``jetlvf playback``, ``jetlvf paths``, ``jetlvf map`` and ``signoff run signoff/jetlvf.toml`` (signoff 1.6c). The delay and transition tables, pin capacitance and power of every later run are the same, because their blocks have not changed. The constraint figures come from the release run of this tree (``bash tools/release.sh`` at 1730574), which wrote the libraries under ``lib/`` with every row of ``release.rows``. CI repeats the sample of ``ci.rows`` on every landing.
 
 Sign-off
 --------
 
-``signoff run signoff/jetlvf.toml`` runs every check and ended in ``SIGNOFF PASS``. Its arcs check passes at all 86 items, among them every written constraint table (the cell works at each and is disturbed 30 % short of it), and the leakage, capacitance and energy items. Its faults check plants the setup-for-hold patch, writes the typ library again from the block cache and runs the constraint playback at typ, which fails on the hold arc as it must. Its liberty check notes the arcs that are left out at hot125 and cold-40 (``left:arc`` rows of ``signoff/pending``). The median error of our constraint tables against the kit's at typ is 8.78 %, a figure that sign-off records and does not bound.
+``signoff run signoff/release.toml`` on the release libraries runs every check and ended in ``SIGNOFF PASS``. Its arcs check passes at all 96 items, among them every constraint table at every use (the cell works at each and is disturbed 30 % short of it), and the leakage, capacitance and energy items. The same command on CI's sample (``signoff/jetlvf.toml``) also plants the setup-for-hold patch, writes the typ library again from the block cache and runs the constraint playback at typ, which fails on the hold arc as it must. The median error of our constraint tables against the kit's at typ is 9.00 %, a figure that sign-off records and does not bound.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ Full-swing charge over swing, in fF, as written (rise and fall). The D and CLK v
 Constraints
 -----------
 
-The constraint playback gate searches each written table again at its validation point in a deck of its own, starting at zero offset, and compares the table's interpolation with it (bound 5 % or 2 ps). A table that is not written is listed with its worst centre probe after three refinement rounds, which is past the same bound. The figures below come from the playback stage of the CI run at dfcb6fc. The same figures came from a characterisation and playback of the branch before it landed.
+Every constraint table of dfrtp_4 is written at every use. The figures below come from the release run of this tree on 2026-12-20 (``bash tools/release.sh`` at 1730574, from the block cache of ``jetlvf char --rows release.rows --use USE -j 4`` to ``-j 6`` of the same code), whose libraries are the ones under ``lib/``. It ended in ``SIGNOFF PASS`` on ``signoff/release.toml``. The constraint playback gate searches each table again at its validation point in a deck of its own, starting at zero offset, and compares the table's interpolation with it (bound 5 % or 2 ps). The CI run repeats the playback for the tables of its sample (setup, hold and removal at typ).
 
 .. list-table::
    :header-rows: 1
@@ -113,38 +113,76 @@ The constraint playback gate searches each written table again at its validation
      - typ
      - hot125
      - cold-40
-   * - setup_rising (D)
-     - 2.96 ps (0.93 %, fall)
-     - left out, 4.63 ps (21.06 %, rise)
-     - left out, 4.25 ps (8.43 %, rise)
-   * - hold_rising (D)
-     - 2.64 ps (1.26 %, fall)
-     - left out, 4.79 ps (27.70 %, rise)
-     - left out, 4.69 ps (10.20 %, rise)
+   * - setup_rising (D), rise and fall
+     - 0.12 ps, 0.20 ps
+     - 0.32 ps, 0.28 ps
+     - 0.14 ps, 1.67 ps
+   * - hold_rising (D), rise and fall
+     - 0.15 ps, 0.27 ps
+     - 0.32 ps, 0.37 ps
+     - 0.14 ps, 0.18 ps
    * - recovery_rising (RESET_B)
-     - 0.27 ps (0.20 %)
-     - left out, 6.16 ps (11.79 %)
-     - left out, 5.58 ps (11.64 %)
+     - 0.10 ps (0.08 %)
+     - 1.65 ps (1.15 %)
+     - 1.53 ps (3.00 %)
    * - removal_rising (RESET_B)
-     - 3.30 ps (0.47 %)
-     - 15.75 ps (0.76 %)
-     - 27.90 ps (0.89 %)
-   * - min_pulse_width (CLK)
-     - 0.005 ps
-     - 0.003 ps
-     - 0.003 ps
+     - 5.48 ps (0.78 %)
+     - 4.60 ps (0.22 %)
+     - 27.89 ps (0.89 %)
+   * - min_pulse_width (CLK), rise and fall
+     - 0.005 ps, 0.005 ps
+     - 0.003 ps, 0.003 ps
+     - 0.003 ps, 0.003 ps
    * - min_pulse_width (RESET_B, low)
      - 0.005 ps
      - 0.003 ps
      - 0.003 ps
 
-Every table is written at typ. At hot125 and cold-40, whose kit index runs to 5 ns, setup, hold and recovery are still left out, each on a probe in the first interval of a slew axis after three halvings of it (0.01 ns to 0.1656 ns on D), where the constraints bend most. A line of direct searches of hot125 setup rise at CLK slew 0.01 ns shows the bend: 143.0, 151.7, 164.1, 180.3, 202.9, 230.7, 257.1 and 305.1 ps at D slews of 0.01, 0.03, 0.06, 0.1, 0.16, 0.24, 0.32 and 0.48 ns, a smooth curve whose slope falls from 0.43 to 0.26. Along CLK slew the slope falls from -0.49 to -0.13 over the same range, and the 1 ps floor of the threshold applies wherever a constraint crosses zero.
+The placed tables are these (related by constrained slew points, and whether the points at one related slew share a reference), with the worst probe after refinement. The kit's grids are 3 by 3, and 3 points for a pulse width.
 
-Refinement grew the kit's 3 by 3 tables to between 4 by 3 (cold-40 removal) and 15 by 10 (typ recovery). The pulse-width tables have 5 to 8 points, and their worst knee check is 12.5 ps (1.85 %, typ RESET_B). The playback point of a pulse-width table, at 0.866 ns (typ) and 3.54 ns, lies where the width is the full ramp, so the gate sees only that part, and the knee checks and centre probes judge the knee.
+.. list-table::
+   :header-rows: 1
 
-Two rules were tried and not kept, both in characterisations at typ from branches that were not kept. Splitting slew intervals wider than a factor of 4 at their geometric mean left seven of the nine tables out instead of four. Dividing a missed interval into two or three parts by the square law of linear interpolation, within two rounds, left three out (``doc/design_review.rst``, R3).
+   * - Table
+     - typ
+     - hot125
+     - cold-40
+   * - setup_rising, rise
+     - 15 by 12, own, 0.80 ps
+     - 20 by 18, own, 0.82 ps
+     - 20 by 18, own, 0.99 ps
+   * - setup_rising, fall
+     - 13 by 10, shared, 0.88 ps
+     - 21 by 18, shared, 0.95 ps
+     - 19 by 15, shared, 0.88 ps
+   * - hold_rising, rise
+     - 14 by 14, shared, 0.91 ps
+     - 21 by 19, shared, 1.55 ps
+     - 20 by 20, shared, 0.95 ps
+   * - hold_rising, fall
+     - 14 by 14, shared, 0.77 ps
+     - 22 by 19, shared, 0.93 ps
+     - 21 by 22, shared, 0.94 ps
+   * - recovery_rising
+     - 15 by 8, own, 0.91 ps
+     - 25 by 14, own, 1.20 ps
+     - 24 by 14, own, 0.87 ps
+   * - removal_rising
+     - 6 by 7, shared, 7.46 ps
+     - 8 by 9, shared, 8.99 ps
+     - 6 by 7, shared, 17.09 ps
+   * - min_pulse_width, CLK rise and fall
+     - 6 and 8, 2.57 and 1.60 ps
+     - 6 and 8, 7.77 and 8.07 ps
+     - 8 and 10, 2.34 and 14.16 ps
+   * - min_pulse_width, RESET_B low
+     - 7, 10.81 ps
+     - 7, 6.54 ps
+     - 8, 41.84 ps
 
-The constraint step study passed at every use. The largest difference between the 10 ps step and 1 ps with ``reltol`` 1e-4 was 0.509 ps at typ (recovery, on 207 ps), 0.262 ps at hot125 (recovery) and 0.583 ps at cold-40 (CLK pulse width).
+Every worst probe lies inside the refinement threshold (2.5 % or 1 ps) except hot125 hold rise, hot125 recovery and a few pulse-width knee checks, all inside the playback bound. Removal and the pulse widths are large values (500 ps to 2.5 ns), so their probes in ps are inside 2.5 %. The hot125 removal point that once missed by 35.4 ps (CLK 0.436 ns, RESET_B 0.279 ns, 705.0 ps in ngspice) now reads 707.6 ps in the table against 705.0 ps in a direct search, 2.66 ps against a bound of 35.25 ps (``tests/test_cases.py``).
+
+The step study (10 ps against 1 ps with ``reltol`` 1e-4) differed by at most 0.558 ps at typ, 0.404 ps at hot125 and 0.799 ps at cold-40, each a pulse width of 400 ps or more and inside 0.5 %. The noise study moved no point by more than 0.016 ps (typ hold rise). The placement of setup, hold and recovery is against 0.5 ps in nearly every band, because each of these tables crosses zero or comes within 40 ps of it, so they have 13 to 25 points a side (``doc/method.rst``, constraint cost).
 
 Power
 -----

@@ -586,7 +586,7 @@ class CellRun:
         study_items = self.study_items()
         self.read_study(study_items, run_blocks(self.bench, self.study_blocks(study_items), self.jobs, self.records))
         self.search = constraint.SearchBench(self.bench)
-        self.constraint_run = constraint.ConstraintRun(self.search, self.constraints, name)
+        self.constraint_run = constraint.ConstraintRun(self.search, self.constraints)
 
         progress(f"{name}: grid, constraint line searches, capacitance and first probes")
         blocks = []

@@ -822,10 +822,9 @@ class ConstraintRun:
     """Every constraint table of one cell at one use, round by round: line searches, placement, the grid
     with its probes, refinement, and the step, noise and reference studies."""
 
-    def __init__(self, search, tables_, where):
+    def __init__(self, search, constraints):
         self.search = search
-        self.tables = list(tables_)
-        self.where = where
+        self.tables = list(constraints)
         self.state = {table.name: "references" if shares(table) else "lines" for table in self.tables}
         self.line_rounds = {table.name: 0 for table in self.tables}
         self.refinements = {table.name: 0 for table in self.tables}

@@ -154,7 +154,7 @@ def grid_table(values):
 
 
 def split(table, misses):
-    run = constraint.ConstraintRun(None, [table], "test")
+    run = constraint.ConstraintRun(None, [table])
     return run.split(table, misses, {})
 
 

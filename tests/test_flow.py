@@ -28,7 +28,7 @@ def results(items, function):
 
 
 def run_flow(tables, function, rounds=12):
-    run = constraint.ConstraintRun(constraint.SearchBench(FakeBench()), tables, "test")
+    run = constraint.ConstraintRun(constraint.SearchBench(FakeBench()), tables)
     for _ in range(rounds):
         blocks = run.blocks()
         if not blocks:
@@ -51,7 +51,7 @@ def test_the_flow_places_probes_and_writes_a_table_within_the_bound_everywhere()
 
 def test_a_search_that_fails_leaves_its_table_out_with_the_reason():
     written = table([0.01, 2.5, 5.0])
-    run = constraint.ConstraintRun(constraint.SearchBench(FakeBench()), [written], "test")
+    run = constraint.ConstraintRun(constraint.SearchBench(FakeBench()), [written])
     blocks = run.blocks()
     values = results([item for _, items in blocks for item in items], setup_like)
     failed = next(point for _, items in blocks for point, _ in items if point.kind == "reference study")
@@ -71,7 +71,7 @@ def fall_table(kit):
 
 def test_a_kind_whose_first_table_fails_is_studied_on_its_next_table():
     rise, fall = table([0.01, 0.5, 1.5]), fall_table([0.01, 0.5, 1.5])
-    run = constraint.ConstraintRun(constraint.SearchBench(FakeBench()), [rise, fall], "test")
+    run = constraint.ConstraintRun(constraint.SearchBench(FakeBench()), [rise, fall])
     for _ in range(12):
         blocks = run.blocks()
         if not blocks:
@@ -89,7 +89,7 @@ def test_a_kind_whose_first_table_fails_is_studied_on_its_next_table():
 
 def sharing_run(moved_ps, failed=False):
     written = table([0.01, 0.5, 1.5])
-    run = constraint.ConstraintRun(constraint.SearchBench(FakeBench()), [written], "test")
+    run = constraint.ConstraintRun(constraint.SearchBench(FakeBench()), [written])
     blocks = run.blocks()
     items = [item for _, items in blocks for item in items]
     values = results(items, setup_like)

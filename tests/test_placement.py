@@ -133,7 +133,7 @@ def test_the_probes_of_a_saddle_hold_the_edge_midpoints_where_a_miss_could_hide(
                             (lambda x, y: 0.02 + 0.005 * x * x - 0.005 * y * y, False),
                             (lambda x, y: 0.02 + 0.01 * x * x + 0.01 * y * y, False)):
         table.found = {(x, y): function(x, y) for x in table.index_1 for y in table.index_2}
-        points = constraint.ConstraintRun(None, [table], "test").probe_points(table, lambda i, j: (i, j) == (1, 1))
+        points = constraint.ConstraintRun(None, [table]).probe_points(table, lambda i, j: (i, j) == (1, 1))
         assert (0.75, 0.75) in points
         assert ((0.75, 0.5) in points and (0.5, 0.75) in points) is edges
 
@@ -212,7 +212,7 @@ def test_a_refinement_forecast_reads_the_grid_before_the_round():
     table.found.update({(x, y): f(x, y) for x in table.kit_index_1 for y in table.kit_index_2})
     table.previous = (list(table.kit_index_1), list(table.kit_index_2))
     table.index_1 = [0.01, 0.255, 0.5, 1.5]
-    forecast = constraint.ConstraintRun(None, [table], "test").residual_forecast(table, 0.255, 1.0)
+    forecast = constraint.ConstraintRun(None, [table]).residual_forecast(table, 0.255, 1.0)
     assert forecast.centre == pytest.approx(f(0.255, 1.0))
 
 
@@ -223,7 +223,7 @@ def test_a_probe_forecast_from_the_finished_grid_is_exact_where_the_axes_add():
     table.index_1 = table.index_2 = [0.01, 0.2, 0.5, 1.5]
     table.found = {point: f(*point) for _, _, points in table.lines() for point in points}
     table.found.update({(x, y): f(x, y) for x in table.index_1 for y in table.index_2})
-    run = constraint.ConstraintRun(None, [table], "test")
+    run = constraint.ConstraintRun(None, [table])
     for x, y in [(0.105, 0.35), (1.0, 1.0), (0.35, 0.105)]:      # off the grid, and in the last interval
         assert run.cell_forecast(table, x, y).centre == pytest.approx(f(x, y))
 
@@ -238,7 +238,7 @@ def test_a_grid_forecast_carries_the_coons_miss_of_the_point_below():
     table.found = {point: f(*point) for _, _, points in table.lines() for point in points}
     table.found[(0.2, 0.01)] = f(0.2, 0.01)
     table.found[(0.2, 0.2)] = f(0.2, 0.2)
-    run = constraint.ConstraintRun(None, [table], "test")
+    run = constraint.ConstraintRun(None, [table])
     block = constraint.Block(None, table, "g", "grid")
     forecast = run.carried_forecast(table, 0.2, 0.5, 2, block)
 
@@ -251,7 +251,7 @@ def test_a_grid_forecast_carries_the_coons_miss_of_the_point_below():
 
 def test_a_grid_line_on_the_validation_point_fails_the_table():
     table = sum_table(lambda x: 0.1 + x, lambda y: y, [0.01, 0.5, 1.5])
-    run = constraint.ConstraintRun(None, [table], "test")
+    run = constraint.ConstraintRun(None, [table])
     run.check_validation(table)
     assert not table.failed
     table.index_2 = [0.01, 0.5, (0.5 * 1.5) ** 0.5, 1.5]
@@ -265,5 +265,5 @@ def test_a_pulse_width_forecast_reads_only_the_points_found_so_far():
                                   [0.01, 2.5, 5.0], None)
     table.found = {(x, None): 0.2 + 0.1 * x for x in table.samples_1}
     table.index_1 = sorted(table.samples_1 + [0.2337])         # a knee added, not searched yet
-    forecast = constraint.ConstraintRun(None, [table], "test").residual_forecast(table, 0.2337, None)
+    forecast = constraint.ConstraintRun(None, [table]).residual_forecast(table, 0.2337, None)
     assert forecast.centre == pytest.approx(0.2 + 0.02337)
