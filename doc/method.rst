@@ -516,6 +516,76 @@ The constraint searches were measured the same way. ``python3 bench/cost.py --us
 
 False position saves most in the narrow refinement searches, where both ends of the bracket have a margin from the start. The grid and the first probes start wide, where the failing end often has no margin, so they save less. The whole use took 3,659 CPU s against 2,672, because the third round doubled the refinement searches (584 to 1,134).
 
+Constraint cost
+~~~~~~~~~~~~~~~
+
+``python3 bench/cost.py --use typ,hot125,cold-40 -j 2 --against 5e9bf4e`` characterised dfrtp_4 at the three uses from an empty cache with this tree (aa37c62, whose decks are those of every later commit of this change) and with 5e9bf4e, the tree before it, six processes side by side, on 2026-12-20 on the 8-core development machine. A release run and CI runs shared the machine with it for most of its 2.6 hours, so the CPU seconds a run are higher than in a quiet run (0.44 s a constraint probe run at hot125 against 0.31 s in the release run). The time points do not depend on the load. The constraint blocks (lines, reference and sharing study, grid, probes, refinement, step and noise study) took these ngspice CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Use
+     - This tree
+     - 5e9bf4e
+     - Ratio of CPU
+     - Ratio of time points
+   * - typ
+     - 40.6
+     - 40.9
+     - 0.99
+     - 0.97
+   * - hot125
+     - 161.8
+     - 61.0
+     - 2.65
+     - 2.13
+   * - cold-40
+     - 166.4
+     - 63.4
+     - 2.63
+     - 2.08
+   * - all
+     - 368.8
+     - 165.3
+     - 2.23
+     -
+
+The aim of a third of the old cost is not met, and the cost at hot125 and cold-40 is twice the old one in time points. The old tree left setup, hold and recovery out at those two uses after three rounds, and this tree writes every table there. The cost follows from the placement rule. Setup, hold and recovery come within 40 ps of zero in every band that crosses the table, so they are placed against 0.5 ps, and their bend in the first slew interval then asks for 13 to 25 index values a side (``doc/results.rst``): 1,335 grid points and 1,892 probes at hot125 against 63 and 30 (plus 908 refinement searches) before. A search costs fewer runs than before, so the extra cost is the count of searches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block kind, runs a searched point
+     - typ
+     - hot125
+     - cold-40
+   * - constraint lines (with the wide start of each table's first point)
+     - 7.2
+     - 7.6
+     - 7.7
+   * - constraint grid
+     - 5.5
+     - 5.2
+     - 5.5
+   * - constraint probes
+     - 5.8
+     - 5.3
+     - 5.6
+   * - constraint refinement
+     - 5.3
+     - 5.8
+     - 5.7
+   * - 5e9bf4e, first grid and probes
+     - 15.9, 15.0
+     - 16.1, 15.1
+     - 16.4, 15.0
+   * - 5e9bf4e, refinement
+     - 9.6
+     - 9.6
+     - 9.9
+
+Over the lines, grid, probes and refinement a search took 5.9 runs on average at typ, 5.6 at hot125 and 5.8 at cold-40, the runs of its reference and confirmation included, against the aim of 6. Tables whose searches run their own reference (setup rise and recovery at every use) take two runs more a search. The CI run of 2026-12-20 at dfcb6fc, whose run records gave the 206 CPU-minutes of the old constraint blocks, was quieter than this benchmark, so the two old figures differ. The miss stands in ``signoff/pending`` as ``plan:budget:constraint-cost``.
+
 CI budget
 ---------
 
@@ -589,6 +659,8 @@ The stages of the two-core run took the times below, 40 minutes in all. The firs
      - 183
    * - ``signoff run signoff/jetlvf.toml``, with the setup-for-hold fault
      - 39
+
+The same tree at 3d26ba8 (which adds documents only) passed on a clean clone with an empty HOME on all eight cores in 28 minutes, with the benchmark below running beside it: install 54 s, unit tests 43 s, extraction 1 s, characterisation 1,245 s (typ 1,243, hot125 868, cold-40 1,024), rows 2 s, playback 15 s, paths 39 s, mapping 0 s, slow tests 255 s and sign-off 39 s, ending in ``SIGNOFF PASS``.
 
 The typ constraint tables are the longest pole, because their rounds run after hot125 and cold-40 have finished. A constraint search of CI's sample took 5.9 runs on average at typ, the reference and confirmation runs included. The LVF decks of the architecture come on top (projected at 173 CPU minutes before the constraints were built, ``plan:budget:ci-lvf``).
 

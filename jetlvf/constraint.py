@@ -16,7 +16,6 @@ BAND = 0.10                     # output and storage nodes within 10 % of the su
 ROUNDS = 2                      # refinement rounds after placement from the line searches
 BOUND_PCT = 5.0                 # a table is kept after its last round when every probe is within
 BOUND_PS = 2.0                  # this bound, which the playback gate holds at the validation points
-NARROW_NS = 0.02                # first half-width of a search that starts at the table's interpolation
 KNEE_MARGIN_NS = 0.001          # a knee nearer than this to either end of its interval is not used
 CHUNK = 8                       # searches a block, so that a refinement round spreads over the workers
 STUDY_RESOLUTION_PS = 0.01      # the step study's searches, fine enough to judge 0.2 ps
@@ -937,35 +936,29 @@ class ConstraintRun:
         """Coons at (x, y) plus the Coons miss of the nearest point below it along 'along', found before or
         earlier in the block, and spread by how much that miss changed from the point below that."""
         index = table.index_2 if along == 2 else table.index_1
-        place = (lambda c: (x, c)) if along == 2 else (lambda c: (c, y))
         own = y if along == 2 else x
-        below = [c for c in index if c < own]
-        centre, terms, spread, spread_terms = coons(table, x, y), [], 0.0, []
+        centre = coons(table, x, y)
+
+        # misses of the two points below, each a constant in ns and the slot of a result in the block
         misses = []
-        for c in reversed(below[-2:]):
-            point = place(c)
+        for c in reversed([c for c in index if c < own][-2:]):
+            point = (x, c) if along == 2 else (c, y)
             if point in table.found:
-                misses.append(("value", table.found[point] - coons(table, *point)))
+                misses.append((table.found[point] - coons(table, *point), None))
             elif point in block.slots:
-                misses.append(("slot", block.slots[point], coons(table, *point)))
+                misses.append((-coons(table, *point), block.slots[point]))
             else:
                 break
         if not misses:
             return Forecast(centre, spread=COONS_SPREAD * abs(centre - self.flat(table, x, y)))
-        for weight, miss in ((1.0, misses[0]),) + (((-1.0, misses[1]),) if len(misses) > 1 else ()):
-            if miss[0] == "value":
-                if weight > 0:
-                    centre += miss[1]
-                spread += weight * miss[1]
-            else:
-                if weight > 0:
-                    centre -= miss[2]
-                    terms.append((1.0, miss[1]))
-                spread -= weight * miss[2]
-                spread_terms.append((weight, miss[1]))
+        constant, slot = misses[0]
+        terms = () if slot is None else ((1.0, slot),)
         if len(misses) == 1:
-            spread, spread_terms = 0.0, []
-        return Forecast(centre, tuple(terms), spread, tuple(spread_terms))
+            return Forecast(centre + constant, terms)
+        below, below_slot = misses[1]
+        spread_terms = tuple((weight, number) for weight, number in ((1.0, slot), (-1.0, below_slot))
+                             if number is not None)
+        return Forecast(centre + constant, terms, constant - below, spread_terms)
 
     def flat(self, table, x, y):
         x0, x1 = table.kit_index_1[0], table.kit_index_1[-1]
@@ -977,7 +970,7 @@ class ConstraintRun:
         """A probe from the finished grid: its bilinear value plus the bend that the Coons interpolation
         adds there, spread by half that bend."""
         if table.one_axis:
-            return self.coons_forecast(table, x, y)
+            return self.pulse_forecast(table, x)
         grid = [[table.found[(a, b)] for b in table.index_2] for a in table.index_1]
         modelled = [[coons(table, a, b) for b in table.index_2] for a in table.index_1]
         bend_ = coons(table, x, y) - tables.bilinear(table.index_1, table.index_2, modelled, x, y)
@@ -1007,8 +1000,8 @@ class ConstraintRun:
         if table.one_axis:
             return centres(table, only)
         index_1, index_2 = table.index_1, table.index_2
-        grid = [[table.found.get((x, y)) if (x, y) in table.found else self.coons_forecast(table, x, y).centre
-                 for y in index_2] for x in index_1]
+        grid = [[table.found[(x, y)] if (x, y) in table.found else coons(table, x, y) for y in index_2]
+                for x in index_1]
         points = []
         for i in range(len(index_1) - 1):
             for j in range(len(index_2) - 1):
@@ -1020,23 +1013,18 @@ class ConstraintRun:
                     points += [(xm, index_2[j]), (xm, index_2[j + 1]), (index_1[i], ym), (index_1[i + 1], ym)]
         return list(dict.fromkeys(points))
 
-    def coons_forecast(self, table, x, y):
-        if table.one_axis:
-            line = sorted((c, v) for (c, _), v in table.found.items())
-            estimate = on_line(line, x)
-            chord = linear([c for c, _ in line], [v for _, v in line], x)
-            return Forecast(estimate, spread=COONS_SPREAD * abs(estimate - chord))
-        estimate = coons(table, x, y)
-        x0, x1 = table.kit_index_1[0], table.kit_index_1[-1]
-        y0, y1 = table.kit_index_2[0], table.kit_index_2[-1]
-        corners = [[table.found[(x0, y0)], table.found[(x0, y1)]], [table.found[(x1, y0)], table.found[(x1, y1)]]]
-        flat = tables.bilinear([x0, x1], [y0, y1], corners, x, y)
-        return Forecast(estimate, spread=COONS_SPREAD * abs(estimate - flat))
+    def pulse_forecast(self, table, x):
+        """A pulse-width point from the points found on its one axis: the quadratic through the nearest
+        three, spread by COONS_SPREAD of its difference from the straight line between its neighbours."""
+        line = sorted((c, v) for (c, _), v in table.found.items())
+        estimate = on_line(line, x)
+        chord = linear([c for c, _ in line], [v for _, v in line], x)
+        return Forecast(estimate, spread=COONS_SPREAD * abs(estimate - chord))
 
     def residual_forecast(self, table, x, y):
         """Coons forecast corrected by the bilinear interpolation of its misses at the grid points."""
         if table.one_axis:
-            return self.coons_forecast(table, x, y)
+            return self.pulse_forecast(table, x)
         index_1, index_2 = table.previous
         residual = [[table.found[(a, b)] - coons(table, a, b) for b in index_2] for a in index_1]
         correction = tables.bilinear(index_1, index_2, residual, x, y)
