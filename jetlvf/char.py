@@ -27,6 +27,7 @@ LEVEL_BAND = 0.10               # output within 10 % of its rail before and afte
 STUDY_AGREE_PCT = 0.5
 STUDY_AGREE_PS = 0.2
 SEARCH_RUNS = 20                # runs of a typical constraint search, to balance decks
+ROUND_LIMIT = 16                # rounds after the first; the constraint flow needs at most eight
 
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
@@ -610,22 +611,17 @@ class CellRun:
         probes = self.collect(probe_items, values)
         self.constraint_run.read(values)
 
-        for round_number in range(1, tables.ROUNDS + 2):
+        # delay refinement ends after its verdict round, where it judges no probes and adds nothing
+        for round_number in range(1, ROUND_LIMIT):
             items, probe_items, blocks = self.refine_delays(round_number, probes)
             blocks += self.constraint_run.blocks()
             if not blocks:
                 break
-            progress(f"{name}: round {round_number + 1} (delay refinement, constraint tables)")
+            progress(f"{name}: round {round_number + 1}")
             values = run_blocks(self.bench, blocks, self.jobs, self.records)
             self.collect(items, values)
             probes = self.collect(probe_items, values)
             self.constraint_run.read(values)
-        for round_number in range(tables.ROUNDS + 2, tables.ROUNDS + 12):
-            blocks = self.constraint_run.blocks()
-            if not blocks:
-                break
-            progress(f"{name}: round {round_number + 1} (constraint tables)")
-            self.constraint_run.read(run_blocks(self.bench, blocks, self.jobs, self.records))
         if not self.constraint_run.done:
             raise CharError(f"{name}: the constraint tables did not finish within their rounds")
         return self.cell()

@@ -4,15 +4,8 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 export TMPDIR=/tmp
 source tools/venv.sh || exit 1
-failed=()
-
-stage() {
-    local name=$1; shift
-    local started=$(date +%s)
-    echo "=== $name"
-    if "$@"; then status=pass; else status=FAIL; failed+=("$name"); fi
-    echo "CI stage $name: $status in $(( $(date +%s) - started )) s"
-}
+stage_label="CI stage"
+source tools/stage.sh
 
 # The three uses run side by side, each with every core, so that no core idles once the
 # quickest use (typ) has finished and the other two are still refining.

@@ -9,15 +9,8 @@ out=build/release
 jobs=${JOBS:-$(nproc)}
 uses=${USES:-"typ hot125 cold-40"}
 mkdir -p "$out"
-failed=()
-
-stage() {
-    local name=$1; shift
-    local started=$(date +%s)
-    echo "=== $name"
-    if "$@"; then status=pass; else status=FAIL; failed+=("$name"); fi
-    echo "release stage $name: $status in $(( $(date +%s) - started )) s"
-}
+stage_label="release stage"
+source tools/stage.sh
 
 characterise() {
     local pids=() use status=0
