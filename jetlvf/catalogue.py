@@ -57,6 +57,7 @@ class Entry:
     capacitance: dict = field(default_factory=dict)
     constraints: list[dict] = field(default_factory=list)
     leakage: list[dict] = field(default_factory=list)     # static states: when, start, prepare
+    clock_gating: str | None = None
     source: Path | None = None
 
     def pin(self, name):
@@ -145,7 +146,7 @@ def load(name):
                       pg_pins=list(data["pg_pin"]), storage=data.get("storage"),
                       arcs=list(data.get("arc", [])), capacitance=dict(data.get("capacitance", {})),
                       constraints=list(data.get("constraint", [])), leakage=list(data.get("leakage", [])),
-                      source=path)
+                      clock_gating=data.get("clock_gating_integrated_cell"), source=path)
     except KeyError as error:
         raise CatalogueError(f"{name}: catalogue entry lacks {error.args[0]}") from None
     if entry.name != name:
@@ -171,12 +172,39 @@ def validate(entry):
             if key in entry.storage:
                 check_function(entry.storage[key], names, cell)
     for pin in entry.pins:
-        if "function" in pin:
-            check_function(pin["function"], names, cell)
+        for key in ("function", "state_function"):
+            if key in pin:
+                check_function(pin[key], names, cell)
+    check_clock_gate(entry)
     for arc in entry.arcs + entry.constraints:
         for key in ("pin", "related_pin"):
             if arc.get(key) not in pins:
                 raise CatalogueError(f"{cell}: arc names pin {arc.get(key)}, which the cell does not have")
+
+
+CLOCK_GATE_PINS = {"clock_gate_clock_pin": "input", "clock_gate_enable_pin": "input", "clock_gate_out_pin": "output"}
+CLOCK_GATING = ("latch_posedge", "latch_negedge")
+
+
+def check_clock_gate(entry):
+    """A clock gate names its kind and has exactly one pin of each clock_gate role."""
+    cell = entry.name
+    roles = {key: [pin["name"] for pin in entry.pins if pin.get(key)] for key in CLOCK_GATE_PINS}
+    if entry.clock_gating is None:
+        marked = sorted(name for names in roles.values() for name in names)
+        if marked:
+            raise CatalogueError(f"{cell}: pins {', '.join(marked)} carry a clock_gate role, "
+                                 f"but the cell gives no clock_gating_integrated_cell")
+        return
+    if entry.clock_gating not in CLOCK_GATING:
+        raise CatalogueError(f"{cell}: clock_gating_integrated_cell {entry.clock_gating!r} is none of "
+                             f"{', '.join(CLOCK_GATING)}")
+    for key, direction in CLOCK_GATE_PINS.items():
+        if len(roles[key]) != 1:
+            raise CatalogueError(f"{cell}: a clock gate needs one {direction} pin with {key}, "
+                                 f"has {len(roles[key])}")
+        if entry.pin(roles[key][0])["direction"] != direction:
+            raise CatalogueError(f"{cell}: {key} {roles[key][0]} is not an {direction}")
 
 
 # CELL LISTS

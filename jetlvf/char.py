@@ -747,7 +747,9 @@ class CellRun:
         pins = []
         for spec in self.entry.pins:
             pin = model.Pin(spec["name"], spec["direction"], clock=spec.get("clock", False),
-                            function=spec.get("function"))
+                            function=spec.get("function"), state_function=spec.get("state_function"),
+                            clock_gate=next((role for role in ("clock", "enable", "out")
+                                             if spec.get(f"clock_gate_{role}_pin")), None))
             if pin.direction == "input":
                 rise, fall = self.capacitance[pin.name]
                 pin.rise_capacitance, pin.fall_capacitance = rise, fall
@@ -800,7 +802,8 @@ class CellRun:
             attributes = {k: v for k, v in self.entry.storage.items() if k not in ("group", "names")}
             storage = model.Storage(self.entry.storage["group"], tuple(self.entry.storage["names"]), attributes)
         pg_pins = [model.PgPin(p["name"], p["pg_type"], p["name"]) for p in self.entry.pg_pins]
-        cell = model.Cell(self.entry.name, catalogue.cell_area(self.entry.name), pg_pins, pins, storage)
+        cell = model.Cell(self.entry.name, catalogue.cell_area(self.entry.name), pg_pins, pins, storage,
+                          clock_gating=self.entry.clock_gating)
         if self.power:
             self.power.attach(cell)
         return cell

@@ -27,6 +27,7 @@ STORAGE_FIELDS = {
     "latch": ("enable", "enable_also", "data_in", "clear", "preset", "clear_preset_var1", "clear_preset_var2"),
 }
 DIRECTIONS = ("input", "output")
+CLOCK_GATE_ROLES = ("clock", "enable", "out")
 PG_TYPES = ("primary_power", "primary_ground", "nwell", "pwell")
 
 
@@ -205,6 +206,8 @@ def write_cell(out, cell, templates, voltage_names):
     for text in cell.comments:
         out.add(comment(text, where))
     out.add(f"area : {number(cell.area, f'{where} area')};")
+    if cell.clock_gating is not None:
+        out.add(f"clock_gating_integrated_cell : {quoted(cell.clock_gating, f'{where} clock_gating_integrated_cell')};")
     pins = {pin.name for pin in cell.pins}
     write_leakage(out, cell, pins, where)
 
@@ -312,12 +315,18 @@ def write_pin(out, pin, pins, power, ground, templates, where):
     out.add(f"direction : {pin.direction};")
     if pin.clock:
         out.add("clock : true;")
+    if pin.clock_gate is not None:
+        if pin.clock_gate not in CLOCK_GATE_ROLES:
+            raise LibertyError(f"{what}: clock gate role {pin.clock_gate!r} is none of {', '.join(CLOCK_GATE_ROLES)}")
+        out.add(f"clock_gate_{pin.clock_gate}_pin : true;")
     for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
         value = getattr(pin, key)
         if value is not None:
             out.add(f"{key} : {number(value, f'{what} {key}')};")
     if pin.function is not None:
         out.add(f"function : {quoted(pin.function, f'{what} function')};")
+    if pin.state_function is not None:
+        out.add(f"state_function : {quoted(pin.state_function, f'{what} state_function')};")
     out.add(f'related_power_pin : "{power}";')
     out.add(f'related_ground_pin : "{ground}";')
     for key in ("max_transition", "max_capacitance"):

@@ -37,6 +37,8 @@ class Pin:
     direction: str                 # input, output
     clock: bool = False
     function: str | None = None
+    state_function: str | None = None        # an output that also reads an input, as a clock gate's
+    clock_gate: str | None = None            # clock, enable or out: the pin's clock_gate_*_pin role
     capacitance: float | None = None         # pF
     rise_capacitance: float | None = None
     fall_capacitance: float | None = None
@@ -67,6 +69,7 @@ class Cell:
     pg_pins: list[PgPin]
     pins: list[Pin]
     storage: Storage | None = None
+    clock_gating: str | None = None          # clock_gating_integrated_cell, as latch_posedge
     comments: list[str] = field(default_factory=list)
     leakage_power: list[LeakagePower] = field(default_factory=list)
     cell_leakage_power: float | None = None     # leakage_power_unit
