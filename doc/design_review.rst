@@ -64,7 +64,7 @@ Findings of the first review
      - The dlclkp_2 clock-inverter fault cannot be caught by CLK to GCLK.
      - high
      - The fault doubles the inverter transistor that times the latch, chosen by measurement.
-     - Not built yet: ``plan:fault:clock-inverter`` (issue 4).
+     - The measurement below (``python3 bench/clock_inverter.py``) picks X21, the nfet of the first clock inverter. The ``clock_inverter`` fault of ``signoff/jetlvf.toml`` doubles its length in the committed netlist, characterises dlclkp_2's GATE setup group at cold-40 again and runs the constraint playback, whose reference is extracted afresh from the layout. It fails on ``GATE_CLK_setup_rising_rise_constraint``.
    * - 11
      - Full-swing charge and the matched-delay bench differ by 16 to 23 % on the plain D pin by construction.
      - medium
@@ -444,3 +444,104 @@ The fixes above and what was built after the review (the fewest-points placement
      - ``doc/method.rst``, lines, placement and refinement.
 
 The second reviewer found no fault in the placement (kit values kept, every value a sample, the fewest points), in the bounds at a zero crossing and far from it, in the probes judged again, in the count of refinement rounds, in the half-widths (never below 1.5 ps), in the end of the flow (at most eight rounds) or in the clamped doubling. On made-up tables it found no written table that missed the bound between points: 28 setup-like saddles with cross terms (worst 0.45 of the bound), 86 removal-like tables with a dip (0.75 of the bound) and about 5,000 pulse-width tables with a smooth knee. A narrow crease that touches no edge line and no probe can still pass, which any finite set of probes allows.
+
+The clock-inverter fault of dlclkp_2
+------------------------------------
+
+dlclkp_2 has two clock inverters. X4 (pfet) and X21 (nfet) invert CLK onto ``a_27_47#``, and X14 (pfet) and X10 (nfet) invert that onto ``a_193_47#``. These two nodes clock the latch's input tristate and its feedback. CLK to GCLK goes through the NAND and the output inverter and does not pass through either inverter. ``python3 bench/clock_inverter.py --use cold-40`` and ``--use typ`` (2026-12-20) doubled the length of one transistor at a time (0.15 um to 0.3 um, nothing else changed) in the committed extracted netlist and measured CLK to GCLK at the middle point of its table, the CLK pin capacitance, and each GATE constraint by the flow's own direct search at its validation point (3.536 ns by 3.536 ns at cold-40, 0.866 ns by 0.866 ns at typ). The change from the unchanged netlist is in parentheses, and the playback bound is 5 % of the value or 2 ps.
+
+.. list-table:: cold-40, CLK to GCLK at 0.224 ns and 15.4 fF
+   :header-rows: 1
+
+   * - Variant
+     - CLK to GCLK rise, fall (ps)
+     - CLK capacitance rise, fall (fF)
+     - Setup rise (ps)
+     - Setup fall (ps)
+     - Hold rise (ps)
+     - Hold fall (ps)
+   * - unchanged
+     - 388.68, 422.51
+     - 4.14, 3.78
+     - 556.32
+     - 1209.14
+     - -446.55
+     - -1181.31
+   * - X4 (pfet, CLK to ``a_27_47#``)
+     - +0.05, +0.02
+     - +0.36, +0.24
+     - -13.38
+     - -1.37
+     - +14.63
+     - +2.50
+   * - X21 (nfet, CLK to ``a_27_47#``)
+     - +0.07, +0.00
+     - +0.33, +0.36
+     - +181.48
+     - +190.60
+     - -216.35
+     - -204.18
+   * - X14 (pfet, ``a_27_47#`` to ``a_193_47#``)
+     - +0.31, +0.01
+     - +0.00, -0.01
+     - -13.72
+     - -39.02
+     - +16.19
+     - +106.20
+   * - X10 (nfet, ``a_27_47#`` to ``a_193_47#``)
+     - +0.10, +0.01
+     - -0.00, -0.00
+     - -21.86
+     - -18.34
+     - +30.43
+     - +27.09
+
+.. list-table:: typ, CLK to GCLK at 0.122 ns and 12.2 fF
+   :header-rows: 1
+
+   * - Variant
+     - CLK to GCLK rise, fall (ps)
+     - CLK capacitance rise, fall (fF)
+     - Setup rise (ps)
+     - Setup fall (ps)
+     - Hold rise (ps)
+     - Hold fall (ps)
+   * - unchanged
+     - 197.62, 206.41
+     - 4.36, 4.08
+     - 248.89
+     - 293.21
+     - -119.33
+     - -274.24
+   * - X4
+     - +0.04, +0.00
+     - +0.42, +0.22
+     - -0.39
+     - +0.47
+     - -3.08
+     - -1.08
+   * - X21
+     - +0.12, +0.00
+     - +0.28, +0.39
+     - +0.27
+     - -1.19
+     - +11.86
+     - +22.54
+   * - X14
+     - +0.19, +0.00
+     - +0.01, -0.01
+     - +0.25
+     - -2.85
+     - +4.98
+     - +56.46
+   * - X10
+     - +0.05, +0.01
+     - -0.01, -0.01
+     - +0.11
+     - -2.61
+     - +10.20
+     - +16.37
+
+CLK to GCLK moves by 0.31 ps at most and the CLK capacitance by 0.42 fF at most (a factor of 1.10), as finding 10 says, so neither the arcs check nor the capacitance check of the sign-off can see the fault. At cold-40 X21 moves every GATE constraint by 181 to 216 ps, six to ten times the playback bound, and is the transistor that times the latch. It is the nfet that pulls ``a_27_47#`` low when CLK rises, which turns off the nfet of the input tristate. A longer X21 is relatively stronger at -40 C (a DC sweep of the first inverter put its trip point at 0.648 V against 0.691 V), so the latch closes earlier there, while at typ it closes later and moves only the hold tables past the bound. The other three transistors move GATE setup by at most 39 ps at cold-40. The finding's own figure of 46 ps for one transistor and under 7 ps for the others was not reproduced. Our searches use the criteria of ``doc/method.rst`` at the validation point, and the finding does not give its point or criterion.
+
+The fault is therefore planted on X21 and judged at cold-40 on the GATE setup group, which CI samples for it. Its build characterises that group again from the patched netlist (about five minutes on two cores), and the playback then searches the fresh extraction of the unchanged layout.

@@ -267,11 +267,28 @@ Every constraint is found by a search on the offset between two input edges, the
    * - min_pulse_width on RESET_B, low
      - the two edges of the pulse
      - push-out: Q falls at the falling edge
+   * - dlclkp_2 setup_rising on GATE, rise
+     - GATE rise, CLK rise
+     - push-out: GCLK rises with CLK
+   * - dlclkp_2 setup_rising on GATE, fall
+     - GATE fall, CLK rise
+     - hold-off: GCLK stays low
+   * - dlclkp_2 hold_rising on GATE, rise
+     - CLK rise, GATE rise
+     - hold-off: GCLK and the latch node ``a_643_307#`` stay low
+   * - dlclkp_2 hold_rising on GATE, fall
+     - CLK rise, GATE fall
+     - push-out: GCLK rises with CLK and stays high
+   * - dlclkp_2 min_pulse_width on CLK, low
+     - the two edges of the pulse, GATE risen while CLK was high
+     - push-out: GCLK rises at the rising edge
 
 The criteria are these.
 
 - Push-out. At the timed edge's ramp start the output is within 10 % of the supply of its old rail, and at the end of the window within 10 % of its new rail. Its 50 % crossing comes at most 10 % later after the timed edge's 50 % point than in the reference run. From the time it first comes within 10 % of its new rail to the end of the window it never leaves that band, so a later glitch fails.
 - Hold-off. From the start of the earlier searched ramp to the end of the window, the output and every storage node the catalogue names stay within 10 % of the supply of the rail they held at that start. dfrtp_4's removal names ``a_1283_21#``, the node that the clear holds high and that Q follows. The slave node ``a_1108_47#`` cannot serve, because it takes the master's level for a moment at the CLK edge even when the clear holds.
+
+The clock gate dlclkp_2 keeps GATE in a latch that is open while CLK is low, and GCLK is CLK and the latch's output through a NAND and an inverter. Gating off (GATE falling before CLK rises) passes when GCLK stays low through the high phase. Its hold-off names no storage node, because the latch node follows GATE while the latch is open and so moves in every passing run, and GCLK itself shows the latch through the whole high phase. A late fall of GATE after a stored 1 must let GCLK rise with CLK and stay high until the end of the window. There the output moves, so it is judged as the hold of a flip-flop, by push-out with no later glitch, and not by hold-off.
 
 The search is written in ngspice's control language (``templates/search.sp``), so one deck runs every search of a block without Python in the loop. The reference run places the edges both full ramps plus 2 ns apart, and a second run 2 ns further apart must give the same delay within 0.5 %, or the point fails. A search starts from a forecast of its value with a first half-width (below), and its bracket doubles outward until its ends disagree, the last doubling stopping at a half-width of 16 times both full ramps plus 1 ns, whatever the first half-width was. It is then narrowed to 0.25 ps. The passing end is written. A point whose ends never disagree, whose early end passes while its late end fails, or which needs more runs than the bracket allows fails its table, and no value is given. A pulse whose two edges share a pin cannot be shorter than one full ramp, so the search's early end stops there, and a pulse that works at that width is written at it.
 

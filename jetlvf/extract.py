@@ -280,9 +280,9 @@ def header_lines(cell, kit, version, tech_version):
     ]
 
 
-def run_magic(cell, ports, magic, version, kit):
+def run_magic(cell, ports, magic, version, kit, scratch=SCRATCH):
     start = time.monotonic()
-    folder = SCRATCH / cell
+    folder = scratch / cell
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -335,7 +335,7 @@ def run_magic(cell, ports, magic, version, kit):
     return Result(cell, text, devices, capacitors, total, time.monotonic() - start)
 
 
-def extract_all(cells, jobs=None):
+def extract_all(cells, jobs=None, scratch=SCRATCH):
     if not cells:
         raise ExtractError("no cells to extract")
     if len(set(cells)) != len(cells):
@@ -358,9 +358,10 @@ def extract_all(cells, jobs=None):
     if workers < 1:
         raise ExtractError(f"jobs must be at least 1, not {jobs}")
 
-    SCRATCH.mkdir(parents=True, exist_ok=True)
+    scratch.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=min(workers, len(cells))) as pool:
-        futures = [pool.submit(run_magic, entry.name, entry.ports, magic, version, kit) for entry in entries]
+        futures = [pool.submit(run_magic, entry.name, entry.ports, magic, version, kit, scratch)
+                   for entry in entries]
     results, failures = [], []
     for entry, future in zip(entries, futures):
         try:

@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import catalogue, char, constraint, corners, kitlib, pending, rows, tables
+from . import catalogue, char, constraint, corners, extract, kitlib, pending, rows, tables
 from .errors import JetlvfError
 from .run import progress
 
@@ -156,7 +156,8 @@ def check_point(written, table, x, y):
 def direct_searches(entry, use, kit, netlist, jobs, wanted, records, at=None):
     """{table name: [(x, y, (value ns, reference delay ns, runs) or None, reason)]}, one search a validation point,
     or at the points that 'at' gives a table by name."""
-    run = char.CellRun(entry, use, kit, char.netlist_path(entry.name, netlist), jobs)
+    path = netlist if isinstance(netlist, Path) else char.netlist_path(entry.name, netlist)
+    run = char.CellRun(entry, use, kit, path, jobs)
     run.records = records
     name = f"{entry.name} at {use.name}"
 
@@ -190,6 +191,28 @@ def direct_searches(entry, use, kit, netlist, jobs, wanted, records, at=None):
     return found
 
 
+# REFERENCE NETLISTS
+def fresh_netlists(cells, use_name, jobs=None):
+    """{cell: (path, equal to the committed netlist)} from a Magic extraction of the kit's layout.
+
+    The reference searches run on the layout's own netlist and not on the committed one, so that a
+    committed netlist that has drifted from the layout is caught. Each use extracts into its own
+    folder, because the uses run side by side.
+    """
+    scratch = extract.SCRATCH / f"playback-{use_name}"
+    try:
+        results = extract.extract_all(list(cells), jobs, scratch)
+    except JetlvfError as error:
+        raise PlaybackError(f"the reference netlists could not be extracted: {error}") from None
+    found = {}
+    for result in results:
+        path = scratch / result.cell / f"{result.cell}.spice"
+        committed = char.NETLISTS / "extracted" / f"{result.cell}.spice"
+        same = committed.is_file() and committed.read_text() == result.text
+        found[result.cell] = (path, same)
+    return found
+
+
 # PLAYBACK
 def play(lib_path, use_name, jobs=None, netlist="extracted", out=None, sample=None):
     """Run the playback of a written library and write its results file; return the file's path.
@@ -210,6 +233,9 @@ def play(lib_path, use_name, jobs=None, netlist="extracted", out=None, sample=No
     if not cells:
         raise PlaybackError(f"{lib_path}: no cell of the library is described by the catalogue")
 
+    references = {}
+    if netlist == "extracted":
+        references = fresh_netlists(cells, use.name, jobs)
     chosen = None if sample is None else rows.selections(sample, use.name, empty=True)
     expected, points, problems, records, left_out, not_sampled = [], [], [], [], [], []
     listed = {key.split(":", 2)[2]: reason for _, key, reason in pending.read(PENDING)
@@ -247,7 +273,8 @@ def play(lib_path, use_name, jobs=None, netlist="extracted", out=None, sample=No
                 problems.append({"cell": cell, "table": table.name, "reason": str(error)})
         if not written:
             continue
-        found = direct_searches(entry, use, kit, netlist, jobs, set(written), records)
+        reference = references[cell][0] if cell in references else netlist
+        found = direct_searches(entry, use, kit, reference, jobs, set(written), records)
         for table_name, shape in written.items():
             for x, y, got, reason in found.get(table_name, []):
                 if got is None:
@@ -266,7 +293,10 @@ def play(lib_path, use_name, jobs=None, netlist="extracted", out=None, sample=No
 
     costs = [{"kind": kind, "blocks": blocks, "runs": runs, "simulated_ns": simulated, "cpu_s": cpu}
              for kind, (blocks, runs, simulated, cpu) in char.block_costs(records).items()]
-    report = {"use": use.name, "library": str(lib_path), "netlist": netlist, "bound_pct": BOUND_PCT,
+    report = {"use": use.name, "library": str(lib_path), "netlist": netlist,
+              "reference": {cell: {"path": str(path), "equals_committed": same}
+                            for cell, (path, same) in references.items()},
+              "bound_pct": BOUND_PCT,
               "floor_ps": FLOOR_PS, "tables": expected, "points": points, "problems": problems, "left_out": left_out,
               "not_sampled": not_sampled, "cost": costs, "seconds": round(time.monotonic() - started, 1)}
     temporary = out.with_name(out.name + ".tmp")
@@ -435,6 +465,9 @@ def main(argv=None):
     try:
         for entry in json.loads(out.read_text()).get("left_out", []):
             print(f"left out of the library and listed: {entry['cell']} {entry['table']} ({entry['row']})")
+        for cell, entry in json.loads(out.read_text()).get("reference", {}).items():
+            if not entry["equals_committed"]:
+                print(f"reference netlist of {cell} extracted afresh differs from netlists/extracted/{cell}.spice")
         for entry in json.loads(out.read_text()).get("not_sampled", []):
             print(f"not in the sample at {args.use}, played back by the release run: {entry['cell']} {entry['table']}")
     except (OSError, ValueError, AttributeError, KeyError, TypeError):

@@ -55,7 +55,7 @@ def test_default_char_reaches_characterise_with_the_ci_rows_at_typ(calls):
     (selections,), options = calls[0]
     assert options == {"use": "typ", "netlist": "extracted", "out": "build/lib", "jobs": None, "corners_file": None}
     sample = rows.selections(rows.read(rows.CI_ROWS), "typ")
-    assert selections == sample and list(selections) == ["sky130_fd_sc_hd__dfrtp_4"]
+    assert selections == sample and list(selections) == ["sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dlclkp_2"]
 
 
 def test_cell_list_and_rows_together_are_refused(no_simulation, capsys):

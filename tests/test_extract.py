@@ -236,7 +236,7 @@ def test_magic_failure_names_cell_and_writes_nothing(version, body, words, scrat
 
 
 def test_one_failed_cell_stops_all_writes(scratch, monkeypatch):
-    def run_magic(cell, ports, magic, version, kit):
+    def run_magic(cell, ports, magic, version, kit, scratch):
         if cell == SMALLEST:
             raise extract.ExtractError(f"{cell}: Magic failed")
         return extract.Result(cell, "new\n", 1, 1, 1e-15, 0.1)

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from jetlvf import catalogue, char, cli, constraint, corners, kitlib, playback
+from jetlvf import catalogue, char, cli, constraint, corners, extract, kitlib, playback
 
 CELL = "sky130_fd_sc_hd__dfrtp_4"
 CASES = catalogue.ROOT / "tests" / "cases"
@@ -347,3 +347,37 @@ def test_a_missing_table_passes_only_when_pending_lists_it_at_the_use(tmp_path, 
     assert bool(missing) is not left
     report = json.loads(out.read_text())
     assert [entry["table"] for entry in report["left_out"]] == (["D_CLK_hold_rising_fall_constraint"] if left else [])
+
+
+# REFERENCE NETLISTS
+def test_reference_searches_run_on_the_fresh_extraction_and_a_drifted_netlist_is_named(tmp_path, monkeypatch):
+    committed = (char.NETLISTS / "extracted" / f"{CELL}.spice").read_text()
+    drifted = committed.replace("l=0.15", "l=0.3", 1)
+    seen = []
+
+    def extract_all(cells, jobs=None, scratch=None):
+        (scratch / CELL).mkdir(parents=True, exist_ok=True)
+        (scratch / CELL / f"{CELL}.spice").write_text(drifted)
+        return [extract.Result(CELL, drifted, 0, 0, 0.0, 0.0)]
+
+    def searches(entry, use, kit, netlist, jobs, wanted, records):
+        seen.append(netlist)
+        return {name: [(0.866, 0.866, (0.3, 0.4, 17), None)] for name in wanted}
+
+    monkeypatch.setattr(playback.extract, "extract_all", extract_all)
+    monkeypatch.setattr(playback.extract, "SCRATCH", tmp_path / "extract")
+    monkeypatch.setattr(playback, "direct_searches", searches)
+    out = playback.play(SMALL, "typ", out=tmp_path / "typ.playback.json")
+
+    assert seen == [tmp_path / "extract" / "playback-typ" / CELL / f"{CELL}.spice"]
+    report = json.loads(out.read_text())
+    assert report["reference"][CELL]["equals_committed"] is False
+
+
+def test_reference_extraction_that_fails_stops_the_playback(tmp_path, monkeypatch):
+    def extract_all(cells, jobs=None, scratch=None):
+        raise extract.ExtractError(f"{CELL}: Magic failed")
+
+    monkeypatch.setattr(playback.extract, "extract_all", extract_all)
+    with pytest.raises(playback.PlaybackError, match="reference netlists could not be extracted"):
+        playback.play(SMALL, "typ", out=tmp_path / "typ.playback.json")
