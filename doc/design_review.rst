@@ -545,3 +545,35 @@ dlclkp_2 has two clock inverters. X4 (pfet) and X21 (nfet) invert CLK onto ``a_2
 CLK to GCLK moves by 0.31 ps at most and the CLK capacitance by 0.42 fF at most (a factor of 1.10), as finding 10 says, so neither the arcs check nor the capacitance check of the sign-off can see the fault. At cold-40 X21 moves every GATE constraint by 181 to 216 ps, six to ten times the playback bound, and is the transistor that times the latch. It is the nfet that pulls ``a_27_47#`` low when CLK rises, which turns off the nfet of the input tristate. A longer X21 is relatively stronger at -40 C (a DC sweep of the first inverter put its trip point at 0.648 V against 0.691 V), so the latch closes earlier there, while at typ it closes later and moves only the hold tables past the bound. The other three transistors move GATE setup by at most 39 ps at cold-40. The finding's own figure of 46 ps for one transistor and under 7 ps for the others was not reproduced. Our searches use the criteria of ``doc/method.rst`` at the validation point, and the finding does not give its point or criterion.
 
 The fault is therefore planted on X21 and judged at cold-40 on the GATE setup group, which CI samples for it. Its build characterises that group again from the patched netlist (about five minutes on two cores), and the playback then searches the fresh extraction of the unchanged layout.
+
+Review of the clock gate criteria
+---------------------------------
+
+The catalogue entry of dlclkp_2 reads two rows of the architecture's criterion table in its own way (gating-off setup as a hold-off on GCLK alone, and the hold with GATE falling after a stored 1 as a push-out), and the constraint playback gained a reference extracted afresh. These went to one reviewer who had no part in them, with the architecture's criterion table, the clock-inverter fault and the planned criteria of dlxtn_1 and dfsbp_1. It ran its own ngspice decks on the extracted netlists at typ (0.5 fF load, 2 ps step) and worked against the typ library that the entry had written. Its scripts were not kept in the project. Four faults came out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 46
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+   * - L1
+     - The CLK pulse width tested only a latch taking a 1. With a 1 stored, GATE falling while CLK is high and a low pulse of the written width (0.227 ns at a CLK slew of 0.01 ns, 0.249 ns at 0.136 ns, 0.278 ns at 0.167 ns), the latch kept its 1 and GCLK rose again after the pulse. The pulse that keeps GCLK low was about 0.257, 0.29 and 0.31 ns.
+     - high
+     - The pulse width is now judged on the latch taking a 0, with GCLK falling at the pulse and staying low. Taking a 1 needed the shorter pulse at the three points above, and it is not searched. A table judged on both cases needs two searches a point, which the flow does not have yet.
+   * - L2
+     - The hold with GATE falling after a stored 1 was a push-out on GCLK alone. At 0.01 ns by 0.01 ns it passed at the written -132.4 ps with GCLK 120.06 ps late against a limit of 120.5 ps, while the latch node ``a_643_307#`` fell to 1.016 V. At -140 ps the latch took the 0. By the architecture's hold-off rule on the node, the hold is about -92.5 ps.
+     - high
+     - The push-out now also holds the latch node ``a_477_413#`` within 10 % of its rail through the window (``held_nodes`` in ``jetlvf/constraint.py``, tested in ``tests/test_search.py`` with a node 5 mV inside and outside the band at either rail).
+   * - L3
+     - The hold with GATE rising named ``a_643_307#``, the output of the latch's forward inverter. At 0.01 ns by 0.01 ns and the written -44 ps, GCLK stayed below 9 mV and ``a_643_307#`` peaked at 0.176 V, while ``a_477_413#``, the node that the clocked inverters drive, fell from 1.8 V to 0.616 V. The latch took the 1 at -60 ps.
+     - medium
+     - The hold-off names ``a_477_413#``.
+   * - L4
+     - The playback records whether the fresh extraction equals the committed netlist but does not fail when it differs. A library built from the X21 variant passes the playback at typ, where X21 moves GATE setup by 0.37 and -0.73 ps against bounds of 12.5 and 14.7 ps.
+     - low
+     - Not taken. The playback judges the constraints, and CI's extraction stage (``jetlvf extract --check``) fails on any committed netlist that differs from the layout's. The fault is planted where the constraint playback must see it, at cold-40.
+
+The reviewer found no fault in the gating-off setup (at 0.01 ns by 0.01 ns the boundary lay between 150 and 160 ps against the written 153 ps, GCLK stayed low at the end of every run and a GCLK bump past the band came before the latch neared mid-rail), in the gating-on setup (249.6 ps at the validation point against 248.89 ps, and a single boundary over 0 to 4 ns at cold-40 on both netlists), in the fresh extraction (byte-identical to the committed netlists of dlclkp_2, dlxtn_1 and dfsbp_1), in the monotonicity of the hold and pulse-width verdicts it scanned, in the stimulus of dlclkp_2, or in the planned dlxtn_1 pulse width, where taking a 1 is the binding case at typ.

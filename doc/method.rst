@@ -275,20 +275,20 @@ Every constraint is found by a search on the offset between two input edges, the
      - hold-off: GCLK stays low
    * - dlclkp_2 hold_rising on GATE, rise
      - CLK rise, GATE rise
-     - hold-off: GCLK and the latch node ``a_643_307#`` stay low
+     - hold-off: GCLK stays low and the latch node ``a_477_413#`` high
    * - dlclkp_2 hold_rising on GATE, fall
      - CLK rise, GATE fall
-     - push-out: GCLK rises with CLK and stays high
+     - push-out: GCLK rises with CLK and stays high, and ``a_477_413#`` holds its rail
    * - dlclkp_2 min_pulse_width on CLK, low
-     - the two edges of the pulse, GATE risen while CLK was high
-     - push-out: GCLK rises at the rising edge
+     - the two edges of the pulse, GATE fallen while CLK was high
+     - push-out: GCLK falls at the falling edge and stays low
 
 The criteria are these.
 
 - Push-out. At the timed edge's ramp start the output is within 10 % of the supply of its old rail, and at the end of the window within 10 % of its new rail. Its 50 % crossing comes at most 10 % later after the timed edge's 50 % point than in the reference run. From the time it first comes within 10 % of its new rail to the end of the window it never leaves that band, so a later glitch fails.
 - Hold-off. From the start of the earlier searched ramp to the end of the window, the output and every storage node the catalogue names stay within 10 % of the supply of the rail they held at that start. dfrtp_4's removal names ``a_1283_21#``, the node that the clear holds high and that Q follows. The slave node ``a_1108_47#`` cannot serve, because it takes the master's level for a moment at the CLK edge even when the clear holds.
 
-The clock gate dlclkp_2 keeps GATE in a latch that is open while CLK is low, and GCLK is CLK and the latch's output through a NAND and an inverter. Gating off (GATE falling before CLK rises) passes when GCLK stays low through the high phase. Its hold-off names no storage node, because the latch node follows GATE while the latch is open and so moves in every passing run, and GCLK itself shows the latch through the whole high phase. A late fall of GATE after a stored 1 must let GCLK rise with CLK and stay high until the end of the window. There the output moves, so it is judged as the hold of a flip-flop, by push-out with no later glitch, and not by hold-off.
+The clock gate dlclkp_2 keeps GATE in a latch that is open while CLK is low, and GCLK is CLK and the latch's output through a NAND and an inverter. Gating off (GATE falling before CLK rises) passes when GCLK stays low through the high phase. Its hold-off names no storage node, because the latch node follows GATE while the latch is open and so moves in every passing run, and GCLK itself shows the latch through the whole high phase. A late fall of GATE after a stored 1 must let GCLK rise with CLK and stay high until the end of the window. There the output moves, so it is judged by push-out with no later glitch, and the latch node ``a_477_413#`` must also stay within 10 % of its rail through the window, as in a hold-off. Without the node the test passed runs in which that node swung to mid-rail a few ps before the latch took the new GATE (case L2 of ``doc/design_review.rst``). A push-out run whose node leaves its band fails with no margin. The CLK pulse width is judged where the open latch must take a 0, so that GCLK stays low after the pulse, because that needs a longer pulse than taking a 1.
 
 The search is written in ngspice's control language (``templates/search.sp``), so one deck runs every search of a block without Python in the loop. The reference run places the edges both full ramps plus 2 ns apart, and a second run 2 ns further apart must give the same delay within 0.5 %, or the point fails. A search starts from a forecast of its value with a first half-width (below), and its bracket doubles outward until its ends disagree, the last doubling stopping at a half-width of 16 times both full ramps plus 1 ns, whatever the first half-width was. It is then narrowed to 0.25 ps. The passing end is written. A point whose ends never disagree, whose early end passes while its late end fails, or which needs more runs than the bracket allows fails its table, and no value is given. A pulse whose two edges share a pin cannot be shorter than one full ramp, so the search's early end stops there, and a pulse that works at that width is written at it.
 
@@ -339,6 +339,8 @@ Constraint step and noise study
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 For each constraint kind, at its first table's first kit point, the search at 10 ps is compared with one at 1 ps and ``reltol`` 1e-4. Both start at the line result with a half-width of 2 ps and close to 0.01 ps, so that the comparison shows the step and not the search's resolution. They must agree within 0.5 % or 0.2 ps, or the kind's tables are left out, and a study that cannot be judged leaves them out too. The same point is searched with both edges moved by 0, 1/3 and 2/3 of the 10 ps step, and the three results must lie within 0.25 ps of one another, or the kind's tables are left out. One point does not bound the step's error everywhere.
+
+The constraint playback gate (``jetlvf playback``) searches each written table again at its validation point, in a deck of its own and starting at zero offset, and compares the table's interpolation there within 5 % or 2 ps. Its searches run on a netlist that Magic extracts afresh from the kit's layout into ``build/extract/playback-USE``, and not on the committed netlist that built the library, so that a committed netlist that has drifted from the layout moves the table and not its reference. The clock-inverter fault of dlclkp_2 is such a drift. When the two texts are equal, the blocks are the same and come from the cache, and the playback prints any cell whose fresh netlist differs.
 
 Timestep study
 --------------
@@ -688,5 +690,4 @@ The rules below are part of the method and wait for the parts that use them (row
 
 - Constraint sigma, both methods. One Newton step at the nominal constraint cannot give a sample's constraint where the criterion saturates (removal reads about 100 % for every sample that flips) or where a slow sample does not capture at all. Each Monte Carlo sample and each perturbed parameter therefore gets its own short bracketed bisection around the nominal constraint, with that sample's own reference delay, and the budget counts those runs.
 - Monte Carlo budget. A full search for every sample at the validation points is 17 runs times 100 samples for each constraint table, over 40 minutes for dfrtp_4's six tables alone. CI runs the per-sample search for one fixed constraint arc (dfrtp_4 D setup_rising), and the release run does the others in decks split by sample range.
-- Constraint playback reference. The playback's direct search runs on a netlist extracted again from the kit layout by ``jetlvf extract`` into the build folder, not on the committed file that built the library, so that a wrong committed netlist (the dlclkp_2 clock-inverter fault) moves the table and not its reference. CI runs that validation block for dlclkp_2 too.
 - Every block that uses a nominal result (a sigma block using the nominal constraint, for example) carries that value in its text, so that the value is part of its cache key.

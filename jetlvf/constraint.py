@@ -63,7 +63,7 @@ class Constraint:
     second: tuple
     output: tuple                   # (pin, level) the output reaches, or holds for hold_off
     timed: int                      # 1 or 2, the event that a push-out delay is timed from
-    nodes: list                     # storage nodes held by a hold-off test
+    nodes: list                     # storage nodes that must hold their rail through the window
     index_1: list                   # related pin transition, ns
     index_2: list | None            # constrained pin transition, ns; None for pulse widths
     values: dict = field(default_factory=dict)      # (x, y) -> constraint, ns
@@ -355,6 +355,33 @@ class SearchBench:
                           "  let m_pass = 0", "end"]
             return lines
 
+        return self.push_out(constraint) + self.held_nodes(constraint)
+
+    def held_nodes(self, constraint):
+        """Lines that fail a push-out run in which a named storage node leaves the band of the rail it held
+        at the window's start. Such a run has no margin, because the node's excursion is not the delay's."""
+        if not constraint.nodes:
+            return []
+        band = spice_number(BAND * self.vdd)
+        lines = ["let m_excursion = -1"]
+        for number, node in enumerate(constraint.nodes):
+            probe = f"v(xdut.{node})"
+            lines += [f"meas tran m_node{number} find {probe} at=$&s_start",
+                      f"meas tran m_high{number} max {probe} from=$&s_start to=$&s_end",
+                      f"meas tran m_low{number} min {probe} from=$&s_start to=$&s_end",
+                      f"let m_rail{number} = 0",
+                      f"if m_node{number} gt {spice_number(self.vdd / 2)}",
+                      f"  let m_rail{number} = {spice_number(self.vdd)}", "end",
+                      f"if m_high{number} - m_rail{number} - {band} gt m_excursion",
+                      f"  let m_excursion = m_high{number} - m_rail{number} - {band}", "end",
+                      f"if m_rail{number} - {band} - m_low{number} gt m_excursion",
+                      f"  let m_excursion = m_rail{number} - {band} - m_low{number}", "end"]
+        return lines + ["if m_excursion gt 0", "  let m_pass = 0", "  let m_known = 0",
+                        "  let m_margin = m_excursion", "end"]
+
+    def push_out(self, constraint):
+        out = f"v({constraint.output[0]})"
+        band = BAND * self.vdd
         level = constraint.output[1]
         before, after = (1 - level) * self.vdd, level * self.vdd
         direction = "rise" if level else "fall"

@@ -193,20 +193,22 @@ class Bench:
     thresholds = Thresholds()
 
 
-def criterion_deck(lines, waveform, times):
-    """A PWL output Q and the product's verdict lines, with the search's time vectors set by hand."""
+def criterion_deck(lines, waveform, times, node=((0.0, 0.0),)):
+    """A PWL output Q, a PWL storage node and the product's verdict lines, with the search's time
+    vectors set by hand."""
     sets = "\n".join(f"let {name} = {value!r}" for name, value in times.items())
     body = "\n".join(lines)
     pwl = " ".join(f"{t!r} {v!r}" for t, v in waveform)
-    return (f"* criterion\nvq Q 0 pwl({pwl})\nr1 Q 0 1k\nvn x.node 0 0\n.control\n{sets}\n"
+    held = " ".join(f"{t!r} {v!r}" for t, v in node)
+    return (f"* criterion\nvq Q 0 pwl({pwl})\nr1 Q 0 1k\nvn xdut.n1 0 pwl({held})\n.control\n{sets}\n"
             f"tran 1p {times['s_stop']!r} 0 1p\n{body}\n"
             f"echo \"pass $&m_pass delay $&m_delay margin $&m_margin known $&m_known\"\n.endc\n.end\n")
 
 
-def judged(tmp_path, table, waveform, times):
+def judged(tmp_path, table, waveform, times, node=((0.0, 0.0),)):
     """(pass, delay s, margin, known) of the product's verdict lines on a made-up output."""
     lines = constraint.SearchBench(Bench()).verdict(table)
-    (tmp_path / "deck.sp").write_text(criterion_deck(lines, waveform, times))
+    (tmp_path / "deck.sp").write_text(criterion_deck(lines, waveform, times, node))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
     found = [line.split() for line in done.stdout.splitlines() if line.startswith("pass ")]
     assert found, done.stdout
@@ -225,10 +227,10 @@ def margin_known(tmp_path, table, waveform, times):
     return judged(tmp_path, table, waveform, times)[2:]
 
 
-def push_out_table(level=1):
+def push_out_table(level=1, nodes=()):
     return constraint.Constraint(CELL, {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising"},
                                  "rise_constraint", "push_out", {}, [], ("D", 1), ("CLK", 1), ("Q", level), 2,
-                                 [], [0.01], [0.01])
+                                 list(nodes), [0.01], [0.01])
 
 
 TIMES = {"s_a2": 1e-9, "s_t2": 1.01e-9, "s_end": 4.9e-9, "s_stop": 5e-9}
@@ -308,3 +310,28 @@ def test_a_hold_off_margin_is_the_excursion_past_the_band_and_is_not_used(tmp_pa
     waveform = [(0.0, 0.0), (2e-9, 0.0), (2.05e-9, bump), (2.1e-9, 0.0), (5e-9, 0.0)]
     margin, known = margin_known(tmp_path, hold_off_table(), waveform, dict(TIMES, s_start=1e-9))
     assert known == 0 and margin == pytest.approx(bump - 0.18, abs=2e-3)
+
+
+# PUSH-OUT WITH A HELD NODE
+@pytest.mark.parametrize("dip, passes", [(1.8 * 0.9 + 0.005, 1), (1.8 * 0.9 - 0.005, 0)])
+def test_a_push_out_fails_when_its_held_node_leaves_the_band(tmp_path, dip, passes):
+    node = [(0.0, 1.8), (2e-9, 1.8), (2.05e-9, dip), (2.1e-9, 1.8), (5e-9, 1.8)]
+    passed, delay, margin, known = judged(tmp_path, push_out_table(nodes=["n1"]), rising_output(250e-12),
+                                          dict(TIMES, s_limit=330e-12, s_start=1e-9), node)
+    assert passed == passes
+    assert delay == pytest.approx(250e-12, rel=1e-3)
+    if not passes:
+        assert known == 0 and margin == pytest.approx(1.8 * 0.9 - dip, abs=2e-3)
+
+
+@pytest.mark.parametrize("bump, passes", [(0.18 - 0.005, 1), (0.18 + 0.005, 0)])
+def test_a_held_node_at_its_low_rail_is_judged_too(tmp_path, bump, passes):
+    node = [(0.0, 0.0), (2e-9, 0.0), (2.05e-9, bump), (2.1e-9, 0.0), (5e-9, 0.0)]
+    passed, _, _, _ = judged(tmp_path, push_out_table(nodes=["n1"]), rising_output(250e-12),
+                             dict(TIMES, s_limit=330e-12, s_start=1e-9), node)
+    assert passed == passes
+
+
+def test_a_push_out_without_nodes_keeps_its_lines():
+    lines = constraint.SearchBench(Bench()).verdict(push_out_table())
+    assert not any("m_excursion" in line for line in lines)
