@@ -425,6 +425,39 @@ The figures are from the clean-clone CI run of daa358f on 2026-12-20 (``jetlvf c
 
 The libraries of that run differ from the first landing's by at most 0.80 ps at typ, 0.91 ps at hot125 and 1.66 ps at cold-40 (each in the clear arc's delay at the fastest slew), and by at most 0.26 %, 0.26 % and 0.41 % (each in a CLK to Q rise_transition at the first load). Most of that is the coarser step. The index values and the refinement points are the same.
 
+Timed paths
+-----------
+
+``jetlvf paths`` builds small designs from the library's cells, times them in OpenSTA with a propagated clock and runs the same designs in ngspice on the extracted subcircuits with the same stimulus. Every arrival must be within 10 % of ngspice's. The clock has a period of 4 ns and a slew of 0.1 ns, and the data input rises 2 ns before the first rising clock edge and falls one period later. RESET_B is low until 1 ns in SPICE and is held high by case analysis in OpenSTA, which also disables the clear arcs. Each deck includes the netlist of every cell that it instantiates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain
+     - Cells
+     - Held ports
+     - Endpoints
+     - Wires (fF)
+   * - dfrtp_4
+     - four dfrtp_4 in a shift register
+     - none
+     - ff2/D, ff3/D, ff4/D, q
+     - 5, 20, 50, 150
+   * - latch
+     - dfrtp_4, dlxtn_1 and dfrtp_4
+     - GATE_N low
+     - lat/D, ff2/D, q
+     - 20, 50, 150
+   * - gated_clock
+     - dlclkp_2 whose GCLK clocks a dfrtp_4
+     - GATE high
+     - ff1/CLK, q
+     - 20, 150
+
+With GATE_N held low the latch is transparent, and OpenSTA times its D to Q arc as a step of the path from ff1 to ff2. The endpoint ff1/CLK of the gated clock is the clock's arrival at that pin, counted from the clock port's edge of the same direction, so it is the CLK to GCLK delay into 20 fF and the flop's pin. A latency of zero there fails, because it means that the clock was not propagated through the gate. In ngspice GATE is high from the start, so the clock gate's latch holds 1 before the first rising edge.
+
+The default is the dfrtp_4 chain alone, and ``--chains`` takes a comma list. A chain whose cell the library does not hold fails with the cell's name before any tool runs.
+
 Run time
 --------
 

@@ -39,7 +39,8 @@ def refuse_lvf(args):
 
 def cmd_paths(args):
     from . import paths
-    return paths.main([args.library, "--use", args.use, *(["-o", args.out] if args.out else [])])
+    return paths.main([args.library, "--use", args.use, *(["--chains", args.chains] if args.chains is not None else []),
+                       *(["-o", args.out] if args.out else [])])
 
 
 def cmd_playback(args):
@@ -79,9 +80,11 @@ def main(argv=None):
     char.add_argument("-j", "--jobs", type=int, default=None)
     char.set_defaults(func=cmd_char)
 
-    paths = commands.add_parser("paths", help="time a chain of flip-flops in OpenSTA and in ngspice")
+    paths = commands.add_parser("paths", help="time chains of cells in OpenSTA and in ngspice")
     paths.add_argument("library")
     paths.add_argument("--use", required=True)
+    paths.add_argument("--chains", default=None, help="comma list of dfrtp_4, latch and gated_clock "
+                                                      "(default dfrtp_4)")
     paths.add_argument("-o", "--out", default=None)
     paths.set_defaults(func=cmd_paths)
 

@@ -18,38 +18,57 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "templates" / "chain.sp"
 STA_SCRIPT = ROOT / "sta" / "paths.tcl"
 MODELS = Path("libs.tech") / "combined" / "sky130.lib.spice"
-CELL = "sky130_fd_sc_hd__dfrtp_4"
+FLOP = "sky130_fd_sc_hd__dfrtp_4"
+LATCH = "sky130_fd_sc_hd__dlxtn_1"
+CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_2"
 BOUND_PCT = 10.0
 EDGES = ("rise", "fall")
-
-# A hung tool must fail the check instead of stalling CI. The guard is far above a normal
-# run and never shapes a result.
+SUPPLIES = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr"}
 
 
 class PathError(JetlvfError):
     pass
 
 
-# CHAIN
+# CHAINS
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    pins: tuple          # (pin, net) pairs in Verilog order
+
+
 @dataclass(frozen=True)
 class Endpoint:
     name: str            # OpenSTA pin or port
-    node: str            # SPICE node, the driving flop's Q
-    launch: str          # launching flop instance
-    wire_ff: float       # lumped wire capacitance
-    rise_edge: int       # clock rising edge that launches the rise, counted from 1
+    node: str            # SPICE node
+    launch: str | None   # flop whose Q starts the path; None on a clock pin
+    wire_ff: float       # lumped wire capacitance on the node
+    rise_edge: int       # clock edge that launches the rise, counted from 1
     fall_edge: int
+
+    @property
+    def on_clock(self):
+        return self.launch is None
+
+    def trigger(self, edge):
+        """Clock port edge and its number that the given edge of this endpoint follows."""
+        count = self.rise_edge if edge == "rise" else self.fall_edge
+        return (edge if self.on_clock else "rise"), count
 
 
 @dataclass(frozen=True)
 class Chain:
-    top: str = "chain"
+    name: str
+    top: str
+    instances: tuple
+    endpoints: tuple
+    clock_edges: int
+    ties: tuple = ()                             # (port, level) by case analysis and a constant source
     clock: str = "clk"
     reset: str = "reset_b"
     data: str = "din"
     output: str = "q"
-    flops: int = 4
-    wires_ff: tuple = (5.0, 20.0, 50.0, 150.0)   # d2, d3, d4, then the output port
     clock_slew_ns: float = 0.1                   # 20-80 %, off the kit's index points
     data_slew_ns: float = 0.1
     period_ns: float = 4.0
@@ -57,43 +76,84 @@ class Chain:
     reset_release_ns: float = 1.0
     step_ps: float = 5.0
 
-    def net(self, stage):
-        """Net on Q of flop 'stage' (1-based); the last flop drives the output port."""
-        return self.output if stage == self.flops else f"d{stage + 1}"
-
-    def d_net(self, stage):
-        return self.data if stage == 1 else self.net(stage - 1)
+    @property
+    def cells(self):
+        return list(dict.fromkeys(instance.cell for instance in self.instances))
 
     @property
-    def endpoints(self):
-        points = []
-        for stage in range(1, self.flops + 1):
-            net = self.net(stage)
-            name = self.output if stage == self.flops else f"ff{stage + 1}/D"
-            points.append(Endpoint(name, net, f"ff{stage}", self.wires_ff[stage - 1], stage, stage + 1))
-        return points
+    def inputs(self):
+        return [self.clock, self.reset, self.data] + [port for port, _ in self.ties]
 
     @property
-    def clock_edges(self):
-        return self.flops + 1
+    def wires(self):
+        nets = [net for instance in self.instances for _, net in instance.pins]
+        return [net for net in dict.fromkeys(nets) if net not in self.inputs and net != self.output]
+
+    @property
+    def clock_pins(self):
+        """Pins on the clock port's net, which must see the port's own transition."""
+        return [f"{instance.name}/{pin}" for instance in self.instances
+                for pin, net in instance.pins if net == self.clock]
 
     @property
     def stop_ns(self):
         return self.first_edge_ns + (self.clock_edges - 1) * self.period_ns + self.period_ns / 2
 
 
-CHAIN = Chain()
+def flop(name, clock, data, output):
+    return Instance(name, FLOP, (("CLK", clock), ("D", data), ("RESET_B", "reset_b"), ("Q", output)))
+
+
+# The latch is held transparent, so its D to Q arc is timed as a combinational step between the
+# flops. The gated clock times CLK to GCLK as part of the clock network, at the flop's CLK pin.
+CHAINS = {
+    "dfrtp_4": Chain(
+        "dfrtp_4", "chain",
+        instances=(flop("ff1", "clk", "din", "d2"), flop("ff2", "clk", "d2", "d3"),
+                   flop("ff3", "clk", "d3", "d4"), flop("ff4", "clk", "d4", "q")),
+        endpoints=(Endpoint("ff2/D", "d2", "ff1", 5.0, 1, 2), Endpoint("ff3/D", "d3", "ff2", 20.0, 2, 3),
+                   Endpoint("ff4/D", "d4", "ff3", 50.0, 3, 4), Endpoint("q", "q", "ff4", 150.0, 4, 5)),
+        clock_edges=5),
+    "latch": Chain(
+        "latch", "latch_path",
+        instances=(flop("ff1", "clk", "din", "d2"),
+                   Instance("lat", LATCH, (("D", "d2"), ("GATE_N", "gate_n"), ("Q", "d3"))),
+                   flop("ff2", "clk", "d3", "q")),
+        endpoints=(Endpoint("lat/D", "d2", "ff1", 20.0, 1, 2), Endpoint("ff2/D", "d3", "ff1", 50.0, 1, 2),
+                   Endpoint("q", "q", "ff2", 150.0, 2, 3)),
+        ties=(("gate_n", 0),), clock_edges=3),
+    "gated_clock": Chain(
+        "gated_clock", "gated_clock",
+        instances=(Instance("cg", CLOCK_GATE, (("CLK", "clk"), ("GATE", "en"), ("GCLK", "gclk"))),
+                   flop("ff1", "gclk", "din", "q")),
+        endpoints=(Endpoint("ff1/CLK", "gclk", None, 20.0, 1, 1), Endpoint("q", "q", "ff1", 150.0, 1, 2)),
+        ties=(("en", 1),), clock_edges=2),
+}
+CHAIN = CHAINS["dfrtp_4"]
+DEFAULT_CHAINS = ("dfrtp_4",)
+
+
+def select_chains(names):
+    chosen = []
+    for name in names:
+        if name not in CHAINS:
+            raise PathError(f"unknown chain {name!r}; the chains are {', '.join(CHAINS)}")
+        if name in chosen:
+            raise PathError(f"chain {name} is given twice")
+        chosen.append(name)
+    if not chosen:
+        raise PathError("no chain given")
+    return [CHAINS[name] for name in chosen]
 
 
 def verilog(chain):
-    lines = [f"module {chain.top} ({chain.clock}, {chain.reset}, {chain.data}, {chain.output});",
-             f"  input {chain.clock}, {chain.reset}, {chain.data};",
-             f"  output {chain.output};"]
-    internal = [chain.net(stage) for stage in range(1, chain.flops)]
-    lines.append(f"  wire {', '.join(internal)};")
-    for stage in range(1, chain.flops + 1):
-        lines.append(f"  {CELL} ff{stage} (.CLK({chain.clock}), .D({chain.d_net(stage)}), "
-                     f".RESET_B({chain.reset}), .Q({chain.net(stage)}));")
+    lines = [f"module {chain.top} ({', '.join(chain.inputs + [chain.output])});",
+             f"  input {', '.join(chain.inputs)};",
+             f"  output {chain.output};",
+             f"  wire {', '.join(chain.wires)};"]
+    for instance in chain.instances:
+        pins = ", ".join(f".{pin}({net})" for pin, net in instance.pins)
+        lines.append(f"  {instance.cell} {instance.name} ({pins});")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -188,40 +248,53 @@ def subckt_ports(netlist, cell):
     raise PathError(f"{netlist}: no .subckt {cell}")
 
 
-def deck_text(chain, use, header, netlist, models, results):
-    ports = subckt_ports(netlist, CELL)
-    expected = catalogue.load(CELL).ports
-    if sorted(ports) != sorted(expected):
-        raise PathError(f"{netlist}: subckt {CELL} has ports {' '.join(ports)}, expected {' '.join(expected)}")
+def netlist_path(netlist_dir, cell):
+    return Path(netlist_dir) / f"{cell}.spice"
 
-    supplies = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr"}
-    instances = []
-    for stage in range(1, chain.flops + 1):
-        nets = dict(supplies, CLK=chain.clock, D=chain.d_net(stage), RESET_B=chain.reset, Q=chain.net(stage))
-        instances.append(f"xff{stage} {' '.join(nets[port] for port in ports)} {CELL}")
+
+def instance_line(instance, ports):
+    nets = dict(SUPPLIES, **dict(instance.pins))
+    loose = [port for port in ports if port not in nets]
+    if loose:
+        raise PathError(f"instance {instance.name} leaves {' '.join(loose)} of {instance.cell} unconnected")
+    return f"x{instance.name} {' '.join(nets[port] for port in ports)} {instance.cell}"
+
+
+def deck_text(chain, use, header, netlist_dir, models, results):
+    includes, ports = [], {}
+    for cell in chain.cells:
+        netlist = netlist_path(netlist_dir, cell)
+        ports[cell] = subckt_ports(netlist, cell)
+        expected = catalogue.load(cell).ports
+        if sorted(ports[cell]) != sorted(expected):
+            raise PathError(f"{netlist}: subckt {cell} has ports {' '.join(ports[cell])}, "
+                            f"expected {' '.join(expected)}")
+        includes.append(f'.include "{netlist.resolve()}"')
+    instances = [instance_line(instance, ports[instance.cell]) for instance in chain.instances]
+    ties = [f"v{port} {port} 0 {level * use.vdd:g}" for port, level in chain.ties]
     wires = [f"cwire_{point.node} {point.node} 0 {point.wire_ff:g}f" for point in chain.endpoints]
 
     measures, echoes = [], []
-    clock_level = use.vdd * header["input_threshold_pct_rise"] / 100.0
     for point in chain.endpoints:
         for edge in EDGES:
             name = f"{point.node}_{edge}"
             level = use.vdd * header[f"output_threshold_pct_{edge}"] / 100.0
-            count = point.rise_edge if edge == "rise" else point.fall_edge
-            measures.append(f"meas tran {name} trig v({chain.clock}) val={clock_level:.6g} rise={count} "
+            trigger, count = point.trigger(edge)
+            trigger_level = use.vdd * header[f"input_threshold_pct_{trigger}"] / 100.0
+            measures.append(f"meas tran {name} trig v({chain.clock}) val={trigger_level:.6g} {trigger}={count} "
                             f"targ v({point.node}) val={level:.6g} {edge}=1")
             echoes.append(f'echo "{name} = $&{name}" >> {results}')
 
     data_centre = chain.first_edge_ns - chain.period_ns / 2
     fields = {
-        "cell": CELL, "use": use.name, "models": models, "section": use.section, "netlist": Path(netlist).resolve(),
-        "temp": f"{use.temp:g}", "vdd": f"{use.vdd:g}", "options": deck.OPTIONS,
+        "chain": chain.name, "use": use.name, "models": models, "section": use.section,
+        "includes": "\n".join(includes), "temp": f"{use.temp:g}", "vdd": f"{use.vdd:g}", "options": deck.OPTIONS,
         "clock": chain.clock, "reset": chain.reset, "data": chain.data,
         "clock_pwl": pwl(clock_edges(chain), chain.clock_slew_ns, header, use.vdd),
         "reset_pwl": pwl([(chain.reset_release_ns, "rise")], chain.data_slew_ns, header, use.vdd),
         "data_pwl": pwl([(data_centre, "rise"), (data_centre + chain.period_ns, "fall")],
                         chain.data_slew_ns, header, use.vdd),
-        "instances": "\n".join(instances), "wires": "\n".join(wires),
+        "ties": "\n".join(ties), "instances": "\n".join(instances), "wires": "\n".join(wires),
         "step": f"{chain.step_ps:g}p", "stop": f"{chain.stop_ns:g}n",
         "measures": "\n".join(measures), "echoes": "\n".join(echoes), "results": results,
     }
@@ -270,29 +343,30 @@ def run_tool(command, folder, label, env=None):
     return process
 
 
-def run_spice(chain, use, header, netlist, folder):
+def run_spice(chain, use, header, netlist_dir, folder):
     kit_models = catalogue.kit_root() / MODELS
     if not kit_models.is_file():
         raise PathError(f"the model library {kit_models} is missing")
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise PathError(f"netlist {netlist} is missing")
+    for cell in chain.cells:
+        netlist = netlist_path(netlist_dir, cell)
+        if not netlist.is_file():
+            raise PathError(f"netlist {netlist} is missing")
 
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "chain.results"
     results.unlink(missing_ok=True)
-    (folder / "chain.sp").write_text(deck_text(chain, use, header, netlist, kit_models, results.name))
+    (folder / "chain.sp").write_text(deck_text(chain, use, header, netlist_dir, kit_models, results.name))
     (folder / ".spiceinit").write_text(deck.SPICEINIT)
 
     started = time.monotonic()
-    process = run_tool(["ngspice", "-b", "chain.sp"], folder, f"chain at {use.name}")
+    process = run_tool(["ngspice", "-b", "chain.sp"], folder, f"chain {chain.name} at {use.name}")
     seconds = time.monotonic() - started
     (folder / "ngspice.out").write_text(process.stdout)
     (folder / "ngspice.err").write_text(process.stderr)
     error_lines(process.stdout, folder / "ngspice.out")
     error_lines(process.stderr, folder / "ngspice.err")
     if process.returncode != 0:
-        raise PathError(f"ngspice exited with {process.returncode} on the chain; see {folder}")
+        raise PathError(f"ngspice exited with {process.returncode} on chain {chain.name}; see {folder}")
     if not results.is_file():
         raise PathError(f"ngspice wrote no results ({results})")
 
@@ -315,7 +389,11 @@ def sta_setup(chain, lib_path, verilog_path):
         target += [point.node, f"{point.wire_ff * 1e-15:.6g}"]
     endpoints = []
     for point in chain.endpoints:
-        endpoints += [point.name, point.launch]
+        if not point.on_clock:
+            endpoints += [point.name, point.launch]
+    case_values = [chain.reset, 1]
+    for port, level in chain.ties:
+        case_values += [port, level]
     return "\n".join([
         f"set liberty_file {{{Path(lib_path).resolve()}}}",
         f"set verilog_file {{{Path(verilog_path).resolve()}}}",
@@ -326,31 +404,37 @@ def sta_setup(chain, lib_path, verilog_path):
         f"set data_ports {tcl_list([chain.data])}",
         f"set data_slew {chain.data_slew_ns * 1e-9:.6g}",
         f"set output_ports {tcl_list([chain.output])}",
-        f"set tied_high {tcl_list([chain.reset])}",
+        f"set case_values {tcl_list(case_values)}",
         f"set net_loads {tcl_list(loads)}",
         f"set port_loads {tcl_list(port_loads)}",
         f"set endpoints {tcl_list(endpoints)}",
+        f"set clock_endpoints {tcl_list(point.name for point in chain.endpoints if point.on_clock)}",
+        f"set clock_pins {tcl_list(chain.clock_pins)}",
         f"source {{{STA_SCRIPT}}}",
     ]) + "\n"
 
 
 PROBLEM = re.compile(r"\b(warning|error)\b", re.IGNORECASE)
-NUMBER = r"([-+0-9.eE]+)"
+KEYWORDS = ("UNIT", "ARRIVAL", "CLOCK_ARRIVAL", "CLOCK_SLEW", "END")
 
 
 def parse_sta(text, origin, chain):
-    """Arrivals in ns from the OpenSTA log; any warning, error or missing line fails."""
+    """Arrivals in ns from the OpenSTA log; any warning, error or missing line fails.
+
+    A clock pin's arrival is given from the clock port's edge of the same direction."""
     scale = None
     arrivals = {}
+    clock_arrivals = {}
     clock_slews = {}
     complete = False
-    expected = {point.name: point for point in chain.endpoints}
+    expected = {point.name: point for point in chain.endpoints if not point.on_clock}
+    clock_expected = [point.name for point in chain.endpoints if point.on_clock]
     for number, line in enumerate(text.splitlines(), start=1):
         where = f"{origin}:{number}"
         if PROBLEM.search(line):
             raise PathError(f"{where}: OpenSTA says {line.strip()!r}")
         words = line.split()
-        if not words or words[0] not in ("UNIT", "ARRIVAL", "CLOCK_SLEW", "END"):
+        if not words or words[0] not in KEYWORDS:
             continue
         try:
             if words[0] == "UNIT":
@@ -368,6 +452,13 @@ def parse_sta(text, origin, chain):
                     raise PathError(f"{where}: the path to {words[1]} starts at {words[4]} on clock {words[5]}, "
                                     f"not at {launch}/Q on clk")
                 arrivals[key] = float(words[3])
+            elif words[0] == "CLOCK_ARRIVAL":
+                if len(words) != 4 or words[1] not in clock_expected or words[2] not in EDGES:
+                    raise ValueError
+                key = (words[1], words[2])
+                if key in clock_arrivals:
+                    raise PathError(f"{where}: clock arrival at {words[1]} {words[2]} given twice")
+                clock_arrivals[key] = float(words[3])
             elif words[0] == "CLOCK_SLEW":
                 if len(words) != 4 or words[2] not in EDGES:
                     raise ValueError
@@ -384,18 +475,27 @@ def parse_sta(text, origin, chain):
         raise PathError(f"{origin}: the OpenSTA report gives no time unit")
 
     missing = [f"{name} {edge}" for name in expected for edge in EDGES if (name, edge) not in arrivals]
+    missing += [f"{name} {edge}" for name in clock_expected for edge in EDGES if (name, edge) not in clock_arrivals]
     if missing:
         raise PathError(f"{origin}: no arrival for {', '.join(missing)}")
     # A clock pin slew other than the port's input transition means OpenSTA timed an ideal clock.
-    for point in chain.endpoints:
-        pin = f"{point.launch}/CLK"
+    for pin in chain.clock_pins:
         slew = clock_slews.get((pin, "rise"))
         if slew is None:
             raise PathError(f"{origin}: no clock slew at {pin}")
         if abs(slew * scale * 1e9 - chain.clock_slew_ns) > 1e-6:
             raise PathError(f"{origin}: clock slew at {pin} is {slew}, "
                             f"not the input transition of {chain.clock_slew_ns} ns")
-    return {key: value * scale * 1e9 for key, value in arrivals.items()}
+
+    values = {key: value * scale * 1e9 for key, value in arrivals.items()}
+    for (pin, edge), value in clock_arrivals.items():
+        latency = value * scale * 1e9 - (0.0 if edge == "rise" else chain.period_ns / 2)
+        # An ideal clock, or one stopped at the gate, reaches the pin with no latency at all.
+        if not math.isfinite(latency) or latency <= 0:
+            raise PathError(f"{origin}: clock latency at {pin} {edge} is {latency:g} ns, "
+                            f"so the clock was not propagated to it")
+        values[(pin, edge)] = latency
+    return values
 
 
 def run_sta(lib_path, folder, chain=CHAIN):
@@ -411,7 +511,8 @@ def run_sta(lib_path, folder, chain=CHAIN):
     verilog_path.write_text(verilog(chain))
     (folder / "run.tcl").write_text(sta_setup(chain, lib_path, verilog_path))
 
-    process = run_tool(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], folder, "OpenSTA on the chain")
+    process = run_tool(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], folder,
+                       f"OpenSTA on chain {chain.name}")
     log = folder / "sta.log"
     log.write_text(process.stdout + process.stderr)
     if process.returncode != 0:
@@ -439,9 +540,35 @@ def compare(sta, spice, bound_pct=BOUND_PCT):
     return rows, worst, all(row["passed"] for row in rows)
 
 
+def judge(chain, sta, spice, bound_pct=BOUND_PCT, seconds=0.0):
+    """Rows of one chain, each naming the chain and its wire, and the chain's summary."""
+    rows, worst, passed = compare(sta, spice, bound_pct)
+    wires = {point.name: point.wire_ff for point in chain.endpoints}
+    for row in rows:
+        row["chain"] = chain.name
+        row["wire_ff"] = wires[row["endpoint"]]
+    summary = {"name": chain.name, "cells": chain.cells, "worst": worst, "passed": passed,
+               "spice_seconds": round(seconds, 2)}
+    return rows, summary
+
+
+def combine(judged):
+    """All rows, the worst over every chain and the verdict."""
+    if not judged:
+        raise PathError("no chain was timed")
+    rows = [row for chain_rows, _ in judged for row in chain_rows]
+    worst = max((summary["worst"] for _, summary in judged), key=lambda row: abs(row["error_pct"]))
+    return rows, worst, all(summary["passed"] for _, summary in judged)
+
+
+def library_cells(library):
+    return {str(group.args[0]).strip('"') for group in library.get_groups("cell") if group.args}
+
+
 def check_paths(lib_path, use_name, netlist_dir="netlists/extracted", out_dir=None, bound_pct=BOUND_PCT,
-                chain=CHAIN):
+                chains=DEFAULT_CHAINS):
     use = corners.load(use_name)
+    chosen = select_chains(chains)
     lib_path = Path(lib_path)
     netlist_dir = Path(netlist_dir)
     if not netlist_dir.is_absolute():
@@ -451,21 +578,29 @@ def check_paths(lib_path, use_name, netlist_dir="netlists/extracted", out_dir=No
 
     if not lib_path.is_file():
         raise PathError(f"library {lib_path} is missing")
-    header = thresholds(parse_library(lib_path), lib_path)
-    sta = run_sta(lib_path, out_dir / "sta", chain)
-    spice, seconds = run_spice(chain, use, header, netlist_dir / f"{CELL}.spice", out_dir / "spice")
-    rows, worst, passed = compare(sta, spice, bound_pct)
+    library = parse_library(lib_path)
+    header = thresholds(library, lib_path)
+    held = library_cells(library)
+    for chain in chosen:
+        for cell in chain.cells:
+            if cell not in held:
+                raise PathError(f"{lib_path}: chain {chain.name} needs {cell}, which the library does not hold")
 
-    wires = {point.name: point.wire_ff for point in chain.endpoints}
-    for row in rows:
-        row["wire_ff"] = wires[row["endpoint"]]
+    judged = []
+    for chain in chosen:
+        folder = out_dir / chain.name
+        sta = run_sta(lib_path, folder / "sta", chain)
+        spice, seconds = run_spice(chain, use, header, netlist_dir, folder / "spice")
+        judged.append(judge(chain, sta, spice, bound_pct, seconds))
+    rows, worst, passed = combine(judged)
+
     report = {
-        "use": use.name, "library": str(lib_path), "cell": CELL, "bound_pct": bound_pct,
+        "use": use.name, "library": str(lib_path), "bound_pct": bound_pct,
         "models": use.section, "vdd": use.vdd, "temp": use.temp,
-        "clock_slew_ns": chain.clock_slew_ns, "data_slew_ns": chain.data_slew_ns,
-        "period_ns": chain.period_ns, "step_ps": chain.step_ps,
-        "rows": rows, "worst": worst, "passed": passed,
-        "spice_seconds": round(seconds, 2), "out_dir": str(out_dir),
+        "clock_slew_ns": chosen[0].clock_slew_ns, "data_slew_ns": chosen[0].data_slew_ns,
+        "period_ns": chosen[0].period_ns, "step_ps": chosen[0].step_ps,
+        "chains": [summary for _, summary in judged], "rows": rows, "worst": worst, "passed": passed,
+        "out_dir": str(out_dir),
     }
     (out_dir / "paths.json").write_text(json.dumps(report, indent=2) + "\n")
     return report
@@ -473,30 +608,44 @@ def check_paths(lib_path, use_name, netlist_dir="netlists/extracted", out_dir=No
 
 # REPORT
 def table(report):
-    lines = [f"timed paths of {report['cell']} at {report['use']} ({report['library']}), "
+    lines = [f"timed paths at {report['use']} ({report['library']}), "
              f"clock slew {report['clock_slew_ns']} ns, bound {report['bound_pct']:g} %",
-             f"{'endpoint':<10} {'wire fF':>8} {'edge':<5} {'OpenSTA ns':>11} {'ngspice ns':>11} {'error %':>8}"]
+             f"{'chain':<12} {'endpoint':<10} {'wire fF':>8} {'edge':<5} {'OpenSTA ns':>11} {'ngspice ns':>11} "
+             f"{'error %':>8}"]
     for row in report["rows"]:
         mark = "" if row["passed"] else "  MISS"
-        lines.append(f"{row['endpoint']:<10} {row['wire_ff']:>8g} {row['edge']:<5} {row['sta_ns']:>11.4f} "
-                     f"{row['spice_ns']:>11.4f} {row['error_pct']:>+8.2f}{mark}")
+        lines.append(f"{row['chain']:<12} {row['endpoint']:<10} {row['wire_ff']:>8g} {row['edge']:<5} "
+                     f"{row['sta_ns']:>11.4f} {row['spice_ns']:>11.4f} {row['error_pct']:>+8.2f}{mark}")
+    for summary in report["chains"]:
+        worst = summary["worst"]
+        verdict = "pass" if summary["passed"] else "FAIL"
+        lines.append(f"chain {summary['name']}: worst {worst['endpoint']} {worst['edge']} "
+                     f"{worst['error_pct']:+.2f} %, {verdict} (ngspice {summary['spice_seconds']} s)")
     worst = report["worst"]
     verdict = "pass" if report["passed"] else "FAIL"
-    lines.append(f"worst {worst['endpoint']} {worst['edge']} {worst['error_pct']:+.2f} %: {verdict} "
-                 f"(ngspice {report['spice_seconds']} s)")
+    lines.append(f"worst {worst['chain']} {worst['endpoint']} {worst['edge']} {worst['error_pct']:+.2f} %: {verdict}")
     return "\n".join(lines)
+
+
+def chain_names(text):
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise argparse.ArgumentTypeError(f"empty chain name in {text!r}")
+    return names
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jetlvf paths",
-                                     description="compare OpenSTA arrivals on a dfrtp_4 chain with ngspice")
+                                     description="compare OpenSTA arrivals on chains of cells with ngspice")
     parser.add_argument("library")
     parser.add_argument("--use", required=True)
+    parser.add_argument("--chains", type=chain_names, default=list(DEFAULT_CHAINS),
+                        help=f"comma list of {', '.join(CHAINS)} (default {', '.join(DEFAULT_CHAINS)})")
     parser.add_argument("--netlist-dir", default="netlists/extracted")
     parser.add_argument("-o", "--out", default=None)
     args = parser.parse_args(argv)
     try:
-        report = check_paths(args.library, args.use, args.netlist_dir, args.out)
+        report = check_paths(args.library, args.use, args.netlist_dir, args.out, chains=args.chains)
     except JetlvfError as error:
         print(f"jetlvf: {error}", file=sys.stderr)
         return 2

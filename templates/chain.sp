@@ -1,6 +1,6 @@
-* jetlvf timed path chain of ${cell} at ${use}
+* jetlvf timed path chain ${chain} at ${use}
 .lib "${models}" ${section}
-.include "${netlist}"
+${includes}
 .temp ${temp}
 .option ${options}
 
@@ -14,6 +14,7 @@ vvnb vnb 0 0
 vclk ${clock} 0 PWL(${clock_pwl})
 vreset ${reset} 0 PWL(${reset_pwl})
 vdata ${data} 0 PWL(${data_pwl})
+${ties}
 
 * CHAIN
 ${instances}

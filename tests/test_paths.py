@@ -113,9 +113,10 @@ def fake_ngspice(monkeypatch, process, results=None):
 
 
 def small_netlist(tmp_path, ports="CLK D RESET_B VGND VNB VPB VPWR Q"):
-    path = tmp_path / f"{paths.CELL}.spice"
-    path.write_text(f"* stand-in\n.subckt {paths.CELL} {ports}\nr1 D Q 1k\n.ends\n")
-    return path
+    """Folder holding a dfrtp_4 stand-in with the given port order."""
+    path = tmp_path / f"{paths.FLOP}.spice"
+    path.write_text(f"* stand-in\n.subckt {paths.FLOP} {ports}\nr1 D Q 1k\n.ends\n")
+    return tmp_path
 
 
 def typ_header():
@@ -157,7 +158,7 @@ def test_ngspice_exit_code_fails(tmp_path, monkeypatch):
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(JetlvfError, match="missing"):
-        paths.run_spice(CHAIN, corners.load("typ"), typ_header(), tmp_path / "none.spice", tmp_path / "run")
+        paths.run_spice(CHAIN, corners.load("typ"), typ_header(), tmp_path / "none", tmp_path / "run")
 
 
 # DECK
@@ -190,7 +191,7 @@ def test_deck_measures_each_endpoint_from_its_launching_edge(tmp_path):
 def test_deck_follows_the_subckt_port_order(tmp_path):
     netlist = small_netlist(tmp_path, "Q VPWR VPB VNB VGND RESET_B D CLK")
     text = paths.deck_text(CHAIN, corners.load("typ"), typ_header(), netlist, "m", "r")
-    assert f"xff2 d3 vpwr vpb vnb vgnd reset_b d2 clk {paths.CELL}" in text
+    assert f"xff2 d3 vpwr vpb vnb vgnd reset_b d2 clk {paths.FLOP}" in text
 
 
 @pytest.mark.parametrize("ports", ["CLK D RESET_B VGND VNB VPB VPWR", "CLK D SET_B VGND VNB VPB VPWR Q"])
@@ -200,10 +201,10 @@ def test_netlist_with_other_ports_fails(tmp_path, ports):
 
 
 def test_netlist_without_the_cell_fails(tmp_path):
-    netlist = tmp_path / "other.spice"
+    netlist = tmp_path / f"{paths.FLOP}.spice"
     netlist.write_text(".subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
     with pytest.raises(JetlvfError, match="no .subckt"):
-        paths.deck_text(CHAIN, corners.load("typ"), typ_header(), netlist, "m", "r")
+        paths.deck_text(CHAIN, corners.load("typ"), typ_header(), tmp_path, "m", "r")
 
 
 def test_both_sides_see_the_same_chain(tmp_path):
@@ -227,6 +228,147 @@ def test_both_sides_see_the_same_chain(tmp_path):
     sta_caps = {net: float(cap) * 1e15 for net, cap in zip(loads[::2], loads[1::2])}
     assert {net: float(cap) for net, cap in spice_caps.items()} == pytest.approx(sta_caps)
     assert sorted(sta_caps.values()) == [5.0, 20.0, 50.0, 150.0]
+
+
+# CHAINS
+EXTRACTED = paths.ROOT / "netlists" / "extracted"
+LATCH_CHAIN = paths.CHAINS["latch"]
+GATED = paths.CHAINS["gated_clock"]
+
+
+def test_default_is_the_flop_chain_alone():
+    assert paths.DEFAULT_CHAINS == ("dfrtp_4",)
+    assert [chain.name for chain in paths.select_chains(paths.DEFAULT_CHAINS)] == ["dfrtp_4"]
+    assert paths.CHAIN is paths.CHAINS["dfrtp_4"]
+
+
+@pytest.mark.parametrize("names, words", [(["dfrtp_4", "latches"], "unknown chain 'latches'"),
+                                          (["gated_clock", "gated_clock"], "twice"), ([], "no chain")])
+def test_unknown_repeated_or_no_chain_fails(names, words):
+    with pytest.raises(JetlvfError, match=words):
+        paths.select_chains(names)
+
+
+def test_flop_chain_verilog_is_unchanged():
+    assert paths.verilog(CHAIN) == (
+        "module chain (clk, reset_b, din, q);\n"
+        "  input clk, reset_b, din;\n"
+        "  output q;\n"
+        "  wire d2, d3, d4;\n"
+        f"  {paths.FLOP} ff1 (.CLK(clk), .D(din), .RESET_B(reset_b), .Q(d2));\n"
+        f"  {paths.FLOP} ff2 (.CLK(clk), .D(d2), .RESET_B(reset_b), .Q(d3));\n"
+        f"  {paths.FLOP} ff3 (.CLK(clk), .D(d3), .RESET_B(reset_b), .Q(d4));\n"
+        f"  {paths.FLOP} ff4 (.CLK(clk), .D(d4), .RESET_B(reset_b), .Q(q));\n"
+        "endmodule\n")
+
+
+def test_latch_chain_verilog():
+    assert paths.verilog(LATCH_CHAIN) == (
+        "module latch_path (clk, reset_b, din, gate_n, q);\n"
+        "  input clk, reset_b, din, gate_n;\n"
+        "  output q;\n"
+        "  wire d2, d3;\n"
+        f"  {paths.FLOP} ff1 (.CLK(clk), .D(din), .RESET_B(reset_b), .Q(d2));\n"
+        f"  {paths.LATCH} lat (.D(d2), .GATE_N(gate_n), .Q(d3));\n"
+        f"  {paths.FLOP} ff2 (.CLK(clk), .D(d3), .RESET_B(reset_b), .Q(q));\n"
+        "endmodule\n")
+
+
+def test_gated_clock_verilog():
+    assert paths.verilog(GATED) == (
+        "module gated_clock (clk, reset_b, din, en, q);\n"
+        "  input clk, reset_b, din, en;\n"
+        "  output q;\n"
+        "  wire gclk;\n"
+        f"  {paths.CLOCK_GATE} cg (.CLK(clk), .GATE(en), .GCLK(gclk));\n"
+        f"  {paths.FLOP} ff1 (.CLK(gclk), .D(din), .RESET_B(reset_b), .Q(q));\n"
+        "endmodule\n")
+
+
+def setup_values(chain, tmp_path):
+    setup = paths.sta_setup(chain, tmp_path / "x.lib", tmp_path / "x.v")
+    return {line.split()[1]: re.search(r"\{(.*)\}", line).group(1).split()
+            for line in setup.splitlines() if line.startswith("set ") and "{" in line}
+
+
+def test_sta_ties_of_each_chain(tmp_path):
+    assert setup_values(CHAIN, tmp_path)["case_values"] == ["reset_b", "1"]
+    latch = setup_values(LATCH_CHAIN, tmp_path)
+    assert latch["case_values"] == ["reset_b", "1", "gate_n", "0"]
+    assert latch["endpoints"] == ["lat/D", "ff1", "ff2/D", "ff1", "q", "ff2"]
+    assert latch["clock_pins"] == ["ff1/CLK", "ff2/CLK"]
+    assert latch["clock_endpoints"] == []
+    gated = setup_values(GATED, tmp_path)
+    assert gated["case_values"] == ["reset_b", "1", "en", "1"]
+    assert gated["endpoints"] == ["q", "ff1"]
+    assert gated["clock_pins"] == ["cg/CLK"]
+    assert gated["clock_endpoints"] == ["ff1/CLK"]
+    assert gated["net_loads"] == ["gclk", "2e-14"]
+
+
+def deck_lines(chain, use="typ", netlist_dir=EXTRACTED):
+    return paths.deck_text(chain, corners.load(use), typ_header(), netlist_dir, "m", "r").splitlines()
+
+
+@pytest.mark.parametrize("name", list(paths.CHAINS))
+def test_deck_includes_every_instantiated_subckt_once(name):
+    lines = deck_lines(paths.CHAINS[name])
+    included = [Path(line.split('"')[1]).name for line in lines if line.startswith(".include")]
+    instantiated = {line.split()[-1] for line in lines if line.startswith("x")}
+    assert sorted(included) == sorted(f"{cell}.spice" for cell in instantiated)
+    for cell in instantiated:
+        netlist = (EXTRACTED / f"{cell}.spice").read_text()
+        assert f".subckt {cell} " in netlist
+
+
+def test_latch_deck(tmp_path):
+    lines = deck_lines(LATCH_CHAIN)
+    assert f"xlat d2 gate_n vgnd vnb vpb vpwr d3 {paths.LATCH}" in lines
+    assert f"xff1 clk din reset_b vgnd vnb vpb vpwr d2 {paths.FLOP}" in lines
+    assert f"xff2 clk d3 reset_b vgnd vnb vpb vpwr q {paths.FLOP}" in lines
+    assert "vgate_n gate_n 0 0" in lines
+    assert ["cwire_d2 d2 0 20f", "cwire_d3 d3 0 50f", "cwire_q q 0 150f"] == \
+        [line for line in lines if line.startswith("cwire_")]
+    measures = {line.split()[2]: line for line in lines if line.startswith("meas tran")}
+    assert "trig v(clk) val=0.9 rise=1 targ v(d3) val=0.9 rise=1" in measures["d3_rise"]
+    assert "trig v(clk) val=0.9 rise=2 targ v(d3) val=0.9 fall=1" in measures["d3_fall"]
+    assert "trig v(clk) val=0.9 rise=3 targ v(q) val=0.9 fall=1" in measures["q_fall"]
+    assert "tran 5p 14n 0 5p" in lines
+
+
+@pytest.mark.parametrize("use", USES)
+def test_gated_clock_deck(use):
+    lines = deck_lines(GATED, use)
+    vdd = corners.load(use).vdd
+    assert f"ven en 0 {vdd:g}" in lines
+    assert f"xcg clk en vgnd vnb vpb vpwr gclk {paths.CLOCK_GATE}" in lines
+    assert f"xff1 gclk din reset_b vgnd vnb vpb vpwr q {paths.FLOP}" in lines
+    measures = {line.split()[2]: line for line in lines if line.startswith("meas tran")}
+    half = f"{vdd / 2:.6g}"
+    assert f"trig v(clk) val={half} rise=1 targ v(gclk) val={half} rise=1" in measures["gclk_rise"]
+    assert f"trig v(clk) val={half} fall=1 targ v(gclk) val={half} fall=1" in measures["gclk_fall"]
+    assert f"trig v(clk) val={half} rise=2 targ v(q) val={half} fall=1" in measures["q_fall"]
+
+
+def test_flop_chain_deck_keeps_its_stimulus():
+    lines = deck_lines(CHAIN)
+    assert "vclk clk 0 PWL(0n 0 3.91667n 0 4.08333n 1.8 5.91667n 1.8 6.08333n 0 7.91667n 0 8.08333n 1.8 " \
+           "9.91667n 1.8 10.0833n 0 11.9167n 0 12.0833n 1.8 13.9167n 1.8 14.0833n 0 15.9167n 0 16.0833n 1.8 " \
+           "17.9167n 1.8 18.0833n 0 19.9167n 0 20.0833n 1.8 21.9167n 1.8 22.0833n 0)" in lines
+    assert "vdata din 0 PWL(0n 0 1.91667n 0 2.08333n 1.8 5.91667n 1.8 6.08333n 0)" in lines
+    assert "tran 5p 22n 0 5p" in lines
+    assert not [line for line in lines if re.match(r"v(gate_n|en) ", line)]
+
+
+def test_netlist_missing_for_one_cell_of_a_chain_fails(tmp_path):
+    with pytest.raises(JetlvfError, match=f"{paths.CLOCK_GATE}.spice is missing"):
+        paths.run_spice(GATED, corners.load("typ"), typ_header(), small_netlist(tmp_path), tmp_path / "run")
+
+
+def test_instance_with_a_loose_port_fails():
+    loose = paths.Instance("lat", paths.LATCH, (("D", "d2"), ("Q", "d3")))
+    with pytest.raises(JetlvfError, match="GATE_N"):
+        paths.instance_line(loose, ["D", "GATE_N", "VGND", "VNB", "VPB", "VPWR", "Q"])
 
 
 # STIMULUS
@@ -318,6 +460,55 @@ def test_garbled_or_incomplete_sta_report_fails(change, words):
         paths.parse_sta(text, "sta.log", CHAIN)
 
 
+def gated_log(rise="0.228956", fall="2.215384", extra=""):
+    return ("UNIT time 1e-09\n"
+            "ARRIVAL q rise 0.961310 ff1/Q clk\n"
+            "ARRIVAL q fall 0.956865 ff1/Q clk\n"
+            f"CLOCK_ARRIVAL ff1/CLK rise {rise}\n"
+            f"CLOCK_ARRIVAL ff1/CLK fall {fall}\n"
+            "CLOCK_SLEW cg/CLK rise 0.100000\n" + extra + "END\n")
+
+
+def test_clock_pin_arrival_is_the_latency_from_its_own_edge():
+    arrivals = paths.parse_sta(gated_log(), "sta.log", GATED)
+    assert set(arrivals) == {("q", "rise"), ("q", "fall"), ("ff1/CLK", "rise"), ("ff1/CLK", "fall")}
+    assert arrivals[("ff1/CLK", "rise")] == pytest.approx(0.228956)
+    assert arrivals[("ff1/CLK", "fall")] == pytest.approx(0.215384)
+    assert arrivals[("q", "rise")] == pytest.approx(0.96131)
+
+
+@pytest.mark.parametrize("rise, fall, words", [
+    ("0.000000", "2.215384", "latency at ff1/CLK rise is 0 ns"),
+    ("-0.000001", "2.215384", "not propagated"),
+    ("0.228956", "2.000000", "latency at ff1/CLK fall is 0 ns"),
+    ("0.228956", "INF", "not propagated"),
+    ("0.228956", "2.2x", "unparsed"),
+])
+def test_clock_pin_without_latency_fails(rise, fall, words):
+    with pytest.raises(JetlvfError, match=words):
+        paths.parse_sta(gated_log(rise, fall), "sta.log", GATED)
+
+
+def test_clock_pin_just_past_zero_latency_is_read():
+    arrivals = paths.parse_sta(gated_log("0.000001", "2.000001"), "sta.log", GATED)
+    assert arrivals[("ff1/CLK", "rise")] == pytest.approx(1e-6)
+    assert arrivals[("ff1/CLK", "fall")] == pytest.approx(1e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("CLOCK_ARRIVAL ff1/CLK fall 2.215384\n", ""), "no arrival for ff1/CLK fall"),
+    (lambda text: text.replace("CLOCK_ARRIVAL ff1/CLK fall 2.215384\n", "CLOCK_ARRIVAL ff1/CLK fall 2.2 3\n"),
+     "unparsed"),
+    (lambda text: text.replace("CLOCK_ARRIVAL ff1/CLK fall", "CLOCK_ARRIVAL ff2/CLK fall"), "unparsed"),
+    (lambda text: re.sub(r"(CLOCK_ARRIVAL ff1/CLK rise .*\n)", r"\1\1", text), "twice"),
+    (lambda text: text.replace("CLOCK_SLEW cg/CLK rise 0.100000\n", ""), "no clock slew at cg/CLK"),
+    (lambda text: text.replace("cg/CLK rise 0.100000", "cg/CLK rise 0.000000"), "not the input transition"),
+])
+def test_garbled_or_incomplete_gated_clock_report_fails(change, words):
+    with pytest.raises(JetlvfError, match=words):
+        paths.parse_sta(change(gated_log()), "sta.log", GATED)
+
+
 # OPENSTA ON A MADE-UP LIBRARY
 SLEWS = [0.01, 0.05, 0.3]
 LOADS = [0.001, 0.01, 0.2]
@@ -331,18 +522,75 @@ MADE_UP = {"cell_rise": made_up_table(0.30, 1.1, 2.5, 0.7), "cell_fall": made_up
            "rise_transition": made_up_table(0.03, 0.2, 6.0, 0.1), "fall_transition": made_up_table(0.04, 0.2, 4.0, 0.1)}
 
 
-def made_up_library(path, time_scale=1.0, cap_scale=1.0, extra=""):
-    """A dfrtp_4 stand-in whose units are ns and pF times the scales given."""
-    time_unit, cap_unit = {1.0: "1ns", 1000.0: "1ps"}[time_scale], {1.0: "pf", 1000.0: "ff"}[cap_scale]
-
+def made_up_tables(indent, time_scale=1.0, cap_scale=1.0, factor=1.0):
+    """The four made-up tables times factor, in ns and pF times the scales given."""
     def row(values, scale):
         return ", ".join(f"{value * scale:.7f}" for value in values)
 
     tables = []
     for kind, values in MADE_UP.items():
-        rows = ", ".join(f'"{row(line, time_scale)}"' for line in values)
-        tables.append(f'        {kind} (delay) {{ index_1 ("{row(SLEWS, time_scale)}"); '
+        rows = ", ".join(f'"{row(line, time_scale * factor)}"' for line in values)
+        tables.append(f'{indent}{kind} (delay) {{ index_1 ("{row(SLEWS, time_scale)}"); '
                       f'index_2 ("{row(LOADS, cap_scale)}"); values ({rows}); }}')
+    return "\n".join(tables)
+
+
+LATCH_D_Q = 0.5           # made-up tables of each stand-in, as a share of the flop's
+LATCH_GATE_Q = 0.6
+GATE_CLK_GCLK = 0.4
+LATCH_D_CAP = 0.0017
+FLOP_CLK_CAP = 0.0018
+
+
+def stand_in_cells():
+    """dlxtn_1 and dlclkp_2 stand-ins in ns and pF, built as the written library builds them."""
+    return f"""  cell ({paths.LATCH}) {{
+    area : 15.0144;
+    latch (IQ, IQ_N) {{ enable : "!GATE_N"; data_in : "D"; }}
+    pin (D) {{ direction : input; capacitance : {LATCH_D_CAP}; }}
+    pin (GATE_N) {{ direction : input; clock : true; capacitance : 0.0018; }}
+    pin (Q) {{
+      direction : output;
+      function : "IQ";
+      timing () {{
+        related_pin : "D";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+{made_up_tables("        ", factor=LATCH_D_Q)}
+      }}
+      timing () {{
+        related_pin : "GATE_N";
+        timing_type : falling_edge;
+        timing_sense : non_unate;
+{made_up_tables("        ", factor=LATCH_GATE_Q)}
+      }}
+    }}
+  }}
+  cell ({paths.CLOCK_GATE}) {{
+    area : 18.768;
+    clock_gating_integrated_cell : "latch_posedge";
+    latch (IQ, IQ_N) {{ enable : "!CLK"; data_in : "GATE"; }}
+    pin (CLK) {{ direction : input; clock : true; clock_gate_clock_pin : true; capacitance : 0.0042; }}
+    pin (GATE) {{ direction : input; clock_gate_enable_pin : true; capacitance : 0.0018; }}
+    pin (GCLK) {{
+      direction : output;
+      clock_gate_out_pin : true;
+      state_function : "CLK&IQ";
+      timing () {{
+        related_pin : "CLK";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+{made_up_tables("        ", factor=GATE_CLK_GCLK)}
+      }}
+    }}
+  }}
+"""
+
+
+def made_up_library(path, time_scale=1.0, cap_scale=1.0, extra="", more_cells=""):
+    """A dfrtp_4 stand-in whose units are ns and pF times the scales given, and any further cells."""
+    time_unit, cap_unit = {1.0: "1ns", 1000.0: "1ps"}[time_scale], {1.0: "pf", 1000.0: "ff"}[cap_scale]
+    tables = made_up_tables("        ", time_scale, cap_scale)
     text = f"""library (jetlvf_paths_case) {{
   delay_model : table_lookup;
   time_unit : "{time_unit}";
@@ -369,10 +617,10 @@ def made_up_library(path, time_scale=1.0, cap_scale=1.0, extra=""):
     index_1 ("1, 2, 3");
     index_2 ("1, 2, 3");
   }}
-  cell ({paths.CELL}) {{
+  cell ({paths.FLOP}) {{
     area : 28.7776;
     ff (IQ, IQ_N) {{ clocked_on : "CLK"; next_state : "D"; clear : "!RESET_B"; }}
-    pin (CLK) {{ direction : input; clock : true; capacitance : {0.0018 * cap_scale}; }}
+    pin (CLK) {{ direction : input; clock : true; capacitance : {FLOP_CLK_CAP * cap_scale}; }}
     pin (RESET_B) {{ direction : input; capacitance : {0.0035 * cap_scale}; }}
     pin (D) {{
       direction : input;
@@ -393,19 +641,19 @@ def made_up_library(path, time_scale=1.0, cap_scale=1.0, extra=""):
         related_pin : "CLK";
         timing_type : rising_edge;
         timing_sense : non_unate;
-{chr(10).join(tables)}
+{tables}
       }}
     }}
   }}
-}}
+{more_cells}}}
 """
     path.write_text(text)
     return path
 
 
-def by_hand(kind, slew, load):
+def by_hand(kind, slew, load, factor=1.0):
     """Bilinear interpolation on the made-up grid, worked without the project's own code."""
-    values = MADE_UP[kind]
+    values = [[value * factor for value in line] for line in MADE_UP[kind]]
     i = 0 if slew < SLEWS[1] else 1
     j = 0 if load < LOADS[1] else 1
     u = (slew - SLEWS[i]) / (SLEWS[i + 1] - SLEWS[i])
@@ -438,7 +686,7 @@ def test_sta_warning_fails(tmp_path):
 @pytest.mark.slow
 def test_sta_on_a_library_without_the_cell_fails(tmp_path):
     library = made_up_library(tmp_path / "case.lib")
-    library.write_text(library.read_text().replace(paths.CELL, "sky130_fd_sc_hd__dfrtp_1"))
+    library.write_text(library.read_text().replace(paths.FLOP, "sky130_fd_sc_hd__dfrtp_1"))
     with pytest.raises(JetlvfError):
         paths.run_sta(library, tmp_path / "sta")
 
@@ -449,6 +697,43 @@ def test_sta_on_a_truncated_library_fails(tmp_path):
     library.write_text(library.read_text()[:2000])
     with pytest.raises(JetlvfError):
         paths.run_sta(library, tmp_path / "sta")
+
+
+@pytest.mark.slow
+def test_sta_times_through_the_transparent_latch(tmp_path):
+    library = made_up_library(tmp_path / "case.lib", more_cells=stand_in_cells())
+    arrivals = paths.run_sta(library, tmp_path / "sta", LATCH_CHAIN)
+    assert set(arrivals) == {(point.name, edge) for point in LATCH_CHAIN.endpoints for edge in paths.EDGES}
+    d_cap = {"rise": 0.0024, "fall": 0.0016}
+    for edge in paths.EDGES:
+        d2_load = 0.020 + LATCH_D_CAP
+        launch = by_hand(f"cell_{edge}", CHAIN.clock_slew_ns, d2_load)
+        slew = by_hand(f"{edge}_transition", CHAIN.clock_slew_ns, d2_load)
+        through = by_hand(f"cell_{edge}", slew, 0.050 + d_cap[edge], LATCH_D_Q)
+        assert arrivals[("lat/D", edge)] == pytest.approx(launch, abs=2e-6), edge
+        assert arrivals[("ff2/D", edge)] == pytest.approx(launch + through, abs=2e-6), edge
+        assert arrivals[("q", edge)] == pytest.approx(by_hand(f"cell_{edge}", CHAIN.clock_slew_ns, 0.150), abs=2e-6)
+
+
+@pytest.mark.slow
+def test_sta_times_the_clock_through_the_gate(tmp_path):
+    library = made_up_library(tmp_path / "case.lib", more_cells=stand_in_cells())
+    arrivals = paths.run_sta(library, tmp_path / "sta", GATED)
+    gclk_load = 0.020 + FLOP_CLK_CAP
+    latency = {edge: by_hand(f"cell_{edge}", CHAIN.clock_slew_ns, gclk_load, GATE_CLK_GCLK) for edge in paths.EDGES}
+    gclk_slew = by_hand("rise_transition", CHAIN.clock_slew_ns, gclk_load, GATE_CLK_GCLK)
+    for edge in paths.EDGES:
+        assert arrivals[("ff1/CLK", edge)] == pytest.approx(latency[edge], abs=2e-6), edge
+        expected = latency["rise"] + by_hand(f"cell_{edge}", gclk_slew, 0.150)
+        assert arrivals[("q", edge)] == pytest.approx(expected, abs=2e-6), edge
+
+
+@pytest.mark.slow
+def test_sta_with_the_gate_held_off_fails(tmp_path):
+    library = made_up_library(tmp_path / "case.lib", more_cells=stand_in_cells())
+    held_off = paths.Chain(**{**GATED.__dict__, "ties": (("en", 0),)})
+    with pytest.raises(JetlvfError, match="starts at ff1/Q on clock none"):
+        paths.run_sta(library, tmp_path / "sta", held_off)
 
 
 # WRITTEN LIBRARY
@@ -479,14 +764,14 @@ def test_first_stage_against_a_hand_calculation(tmp_path):
     path = written_library("typ")
     library = parse_liberty(path.read_text())
     time_ns, cap_pf = unit_scales(library)
-    cell = library.get_group("cell", paths.CELL)
+    cell = library.get_group("cell", paths.FLOP)
     d_pin = cell.get_group("pin", "D")
     timings = [timing for timing in cell.get_group("pin", "Q").get_groups("timing")
                if str(timing["related_pin"]).strip('"') == "CLK"
                and str(timing["timing_type"]).strip('"') == "rising_edge" and timing["when"] is None]
     assert len(timings) == 1
     slew = CHAIN.clock_slew_ns / time_ns
-    wire = CHAIN.wires_ff[0] * 1e-3 / cap_pf
+    wire = CHAIN.endpoints[0].wire_ff * 1e-3 / cap_pf
 
     expected = {}
     for edge in paths.EDGES:
@@ -515,11 +800,97 @@ def test_timed_paths_agree_with_ngspice(tmp_path, use):
     assert report["passed"], paths.table(report)
 
 
+def made_up_report(judged):
+    rows, worst, passed = paths.combine(judged)
+    return {"use": "typ", "library": "x.lib", "bound_pct": 10.0, "clock_slew_ns": 0.1,
+            "chains": [summary for _, summary in judged], "rows": rows, "worst": worst, "passed": passed}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_over_chains_in_either_order(order):
+    flops = paths.judge(CHAIN, {("ff2/D", "rise"): 1.04}, {("ff2/D", "rise"): 1.0})
+    gated = paths.judge(GATED, {("ff1/CLK", "fall"): 0.93}, {("ff1/CLK", "fall"): 1.0})
+    judged = [flops, gated] if order == 0 else [gated, flops]
+    rows, worst, passed = paths.combine(judged)
+    assert (worst["chain"], worst["endpoint"], worst["edge"]) == ("gated_clock", "ff1/CLK", "fall")
+    assert worst["error_pct"] == pytest.approx(-7.0)
+    assert passed
+    assert {row["chain"] for row in rows} == {"dfrtp_4", "gated_clock"}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_one_chain_past_the_bound_fails_all(order):
+    flops = paths.judge(CHAIN, {("q", "rise"): 1.1001}, {("q", "rise"): 1.0})
+    gated = paths.judge(GATED, {("q", "rise"): 1.0999}, {("q", "rise"): 1.0})
+    rows, worst, passed = paths.combine([flops, gated] if order == 0 else [gated, flops])
+    assert not passed
+    assert worst["chain"] == "dfrtp_4"
+    with pytest.raises(JetlvfError, match="no chain"):
+        paths.combine([])
+
+
+def test_table_names_the_chain_of_every_row():
+    report = made_up_report([paths.judge(CHAIN, {("ff2/D", "rise"): 1.0}, {("ff2/D", "rise"): 1.0}),
+                             paths.judge(GATED, {("ff1/CLK", "rise"): 0.25, ("q", "fall"): 0.9},
+                                         {("ff1/CLK", "rise"): 0.24, ("q", "fall"): 0.92})])
+    lines = paths.table(report).splitlines()
+    rows = lines[2:5]
+    assert [line.split()[:2] for line in rows] == [["dfrtp_4", "ff2/D"], ["gated_clock", "ff1/CLK"],
+                                                   ["gated_clock", "q"]]
+    assert rows[1].split()[2:4] == ["20", "rise"]
+    assert lines[5].startswith("chain dfrtp_4: worst ff2/D rise +0.00 %, pass")
+    assert lines[6].startswith("chain gated_clock: worst ff1/CLK rise +4.17 %, pass")
+    assert lines[7] == "worst gated_clock ff1/CLK rise +4.17 %: pass"
+
+
+@pytest.mark.parametrize("chain, cell", [("latch", paths.LATCH), ("gated_clock", paths.CLOCK_GATE)])
+def test_chain_whose_cell_the_library_lacks_fails_naming_it(tmp_path, monkeypatch, chain, cell):
+    def no_tool(*args, **kwargs):
+        raise AssertionError("no tool may run before every cell is found")
+    monkeypatch.setattr(paths, "run_tool", no_tool)
+    library = made_up_library(tmp_path / "case.lib")
+    with pytest.raises(JetlvfError, match=f"chain {chain} needs {cell}, which the library does not hold"):
+        paths.check_paths(library, "typ", out_dir=tmp_path / "out", chains=["dfrtp_4", chain])
+
+
+def test_unknown_chain_fails_before_the_library_is_read(tmp_path, capsys):
+    assert paths.main([str(tmp_path / "none.lib"), "--use", "typ", "--chains", "dfrtp_4,latchh"]) == 2
+    error = capsys.readouterr().err
+    assert "unknown chain 'latchh'" in error
+    assert "dfrtp_4, latch, gated_clock" in error
+
+
+@pytest.mark.parametrize("given, chains", [(None, ["dfrtp_4"]), ("dfrtp_4,gated_clock", ["dfrtp_4", "gated_clock"]),
+                                           ("latch", ["latch"]), (" latch , dfrtp_4", ["latch", "dfrtp_4"])])
+def test_chains_option(monkeypatch, given, chains):
+    seen = {}
+
+    def check(*args, **kwargs):
+        seen["chains"] = kwargs["chains"]
+        raise JetlvfError("stop")
+    monkeypatch.setattr(paths, "check_paths", check)
+    assert paths.main(["x.lib", "--use", "typ", *(["--chains", given] if given is not None else [])]) == 2
+    assert seen["chains"] == chains
+
+
+@pytest.mark.parametrize("given", ["", "dfrtp_4,", ",latch"])
+def test_empty_chain_name_is_refused(given):
+    with pytest.raises(SystemExit) as stop:
+        paths.main(["x.lib", "--use", "typ", "--chains", given])
+    assert stop.value.code == 2
+
+
+def test_jetlvf_command_passes_the_chains_on(monkeypatch):
+    from jetlvf import cli
+    seen = []
+    monkeypatch.setattr(paths, "main", lambda argv: seen.append(argv) or 0)
+    assert cli.main(["paths", "x.lib", "--use", "typ", "--chains", "latch,gated_clock"]) == 0
+    assert cli.main(["paths", "x.lib", "--use", "typ"]) == 0
+    assert seen == [["x.lib", "--use", "typ", "--chains", "latch,gated_clock"], ["x.lib", "--use", "typ"]]
+
+
 def test_command_returns_nonzero_on_a_failed_gate(tmp_path, monkeypatch, capsys):
-    report = {"use": "typ", "library": "x.lib", "cell": paths.CELL, "bound_pct": 10.0, "clock_slew_ns": 0.1,
-              "spice_seconds": 1.0, "passed": False}
-    rows, worst, passed = paths.compare({("ff2/D", "rise"): 1.2}, {("ff2/D", "rise"): 1.0})
-    report |= {"rows": [row | {"wire_ff": 5.0} for row in rows], "worst": worst, "passed": passed}
+    report = made_up_report([paths.judge(CHAIN, {("ff2/D", "rise"): 1.2}, {("ff2/D", "rise"): 1.0})])
     monkeypatch.setattr(paths, "check_paths", lambda *args, **kwargs: report)
     assert paths.main(["x.lib", "--use", "typ"]) == 1
     assert "MISS" in capsys.readouterr().out

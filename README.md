@@ -51,6 +51,7 @@ bin/jetlvf char my_cells.txt --use typ         # every arc of the cells in a lis
 bin/jetlvf char my_cells.txt --use hot150 --corners my_uses.toml   # a use of your own; outside -40..125 C it is flagged
 bash tools/release.sh                          # release run: release.rows at every use into build/release
 bin/jetlvf paths build/lib/typ.lib --use typ   # timed-path gate: OpenSTA against ngspice on a dfrtp_4 chain
+bin/jetlvf paths LIB --use typ --chains dfrtp_4,latch,gated_clock   # also through a transparent dlxtn_1 and a dlclkp_2 clock gate
 bin/jetlvf playback build/lib/typ.lib --use typ --rows ci.rows -j 3   # constraint tables against direct searches at the validation points
 bin/jetlvf map build/lib/typ.lib               # Yosys maps a shift register with reset to the library
 signoff run signoff/jetlvf.toml                # sign-off of the CI sample
