@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 from pathlib import Path
@@ -731,7 +732,7 @@ def test_sta_times_the_clock_through_the_gate(tmp_path):
 @pytest.mark.slow
 def test_sta_with_the_gate_held_off_fails(tmp_path):
     library = made_up_library(tmp_path / "case.lib", more_cells=stand_in_cells())
-    held_off = paths.Chain(**{**GATED.__dict__, "ties": (("en", 0),)})
+    held_off = dataclasses.replace(GATED, ties=(("en", 0),))
     with pytest.raises(JetlvfError, match="starts at ff1/Q on clock none"):
         paths.run_sta(library, tmp_path / "sta", held_off)
 
