@@ -339,45 +339,45 @@ class SearchBench:
                      f"  let m_margin = {spice_number(rail - band)} - m_low", "end",
                      "if m_margin gt 0",
                      "  let m_pass = 0", "end"]
-            for number, node in enumerate(constraint.nodes):
-                probe = f"v(xdut.{node})"
-                lines += [f"meas tran m_node{number} find {probe} at=$&s_start",
-                          f"meas tran m_high{number} max {probe} from=$&s_start to=$&s_end",
-                          f"meas tran m_low{number} min {probe} from=$&s_start to=$&s_end",
-                          f"let m_rail{number} = 0",
-                          f"if m_node{number} gt {spice_number(self.vdd / 2)}",
-                          f"  let m_rail{number} = {spice_number(self.vdd)}", "end",
-                          f"if m_high{number} - m_rail{number} - {spice_number(band)} gt m_margin",
-                          f"  let m_margin = m_high{number} - m_rail{number} - {spice_number(band)}", "end",
-                          f"if m_rail{number} - {spice_number(band)} - m_low{number} gt m_margin",
-                          f"  let m_margin = m_rail{number} - {spice_number(band)} - m_low{number}", "end",
-                          "if m_margin gt 0",
-                          "  let m_pass = 0", "end"]
+            if constraint.nodes:
+                lines += self.node_excursion(constraint) + [
+                    "if m_excursion gt m_margin", "  let m_margin = m_excursion", "end",
+                    "if m_margin gt 0", "  let m_pass = 0", "end"]
             return lines
 
         return self.push_out(constraint) + self.held_nodes(constraint)
 
-    def held_nodes(self, constraint):
-        """Lines that fail a push-out run in which a named storage node leaves the band of the rail it held
-        at the window's start. Such a run has no margin, because the node's excursion is not the delay's."""
-        if not constraint.nodes:
-            return []
+    def node_excursion(self, constraint):
+        """Lines that leave in m_excursion how far the named storage nodes came past the band of the rail
+        each held at the window's start, towards the other rail; at most 0 when every node held.
+
+        Only the side towards the other rail counts. A node that holds a 0 is coupled below ground by
+        fast edges on its neighbours (dlxtn_1's latch node reaches -0.26 V while it holds), which
+        upsets nothing and would make the verdict depend on the edges' slew rather than the offset.
+        """
         band = spice_number(BAND * self.vdd)
         lines = ["let m_excursion = -1"]
         for number, node in enumerate(constraint.nodes):
             probe = f"v(xdut.{node})"
             lines += [f"meas tran m_node{number} find {probe} at=$&s_start",
-                      f"meas tran m_high{number} max {probe} from=$&s_start to=$&s_end",
-                      f"meas tran m_low{number} min {probe} from=$&s_start to=$&s_end",
-                      f"let m_rail{number} = 0",
                       f"if m_node{number} gt {spice_number(self.vdd / 2)}",
-                      f"  let m_rail{number} = {spice_number(self.vdd)}", "end",
-                      f"if m_high{number} - m_rail{number} - {band} gt m_excursion",
-                      f"  let m_excursion = m_high{number} - m_rail{number} - {band}", "end",
-                      f"if m_rail{number} - {band} - m_low{number} gt m_excursion",
-                      f"  let m_excursion = m_rail{number} - {band} - m_low{number}", "end"]
-        return lines + ["if m_excursion gt 0", "  let m_pass = 0", "  let m_known = 0",
-                        "  let m_margin = m_excursion", "end"]
+                      f"  meas tran m_low{number} min {probe} from=$&s_start to=$&s_end",
+                      f"  let m_away{number} = {spice_number(self.vdd)} - {band} - m_low{number}",
+                      "else",
+                      f"  meas tran m_high{number} max {probe} from=$&s_start to=$&s_end",
+                      f"  let m_away{number} = m_high{number} - {band}",
+                      "end",
+                      f"if m_away{number} gt m_excursion",
+                      f"  let m_excursion = m_away{number}", "end"]
+        return lines
+
+    def held_nodes(self, constraint):
+        """Lines that fail a push-out run in which a named storage node leaves its band. Such a run has
+        no margin, because the node's excursion is not the delay's."""
+        if not constraint.nodes:
+            return []
+        return self.node_excursion(constraint) + ["if m_excursion gt 0", "  let m_pass = 0", "  let m_known = 0",
+                                                  "  let m_margin = m_excursion", "end"]
 
     def push_out(self, constraint):
         out = f"v({constraint.output[0]})"

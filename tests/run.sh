@@ -48,7 +48,10 @@ playback() {
 
 paths() {
     local status=0
-    for use in typ hot125 cold-40; do jetlvf paths "build/lib/$use.lib" --use "$use" || status=1; done
+    # dlxtn_1 is not in the sample, so its latch chain is timed by the release run only
+    for use in typ hot125 cold-40; do
+        jetlvf paths "build/lib/$use.lib" --use "$use" --chains dfrtp_4,gated_clock || status=1
+    done
     return $status
 }
 

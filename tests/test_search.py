@@ -335,3 +335,21 @@ def test_a_held_node_at_its_low_rail_is_judged_too(tmp_path, bump, passes):
 def test_a_push_out_without_nodes_keeps_its_lines():
     lines = constraint.SearchBench(Bench()).verdict(push_out_table())
     assert not any("m_excursion" in line for line in lines)
+
+
+@pytest.mark.parametrize("rail, swing", [(0.0, -0.3), (1.8, 2.1)])
+def test_a_node_coupled_past_its_own_rail_is_no_upset(tmp_path, rail, swing):
+    node = [(0.0, rail), (2e-9, rail), (2.05e-9, swing), (2.1e-9, rail), (5e-9, rail)]
+    times = dict(TIMES, s_limit=330e-12, s_start=1e-9)
+    assert judged(tmp_path, push_out_table(nodes=["n1"]), rising_output(250e-12), times, node)[0] == 1
+    held = [(0.0, 0.0), (5e-9, 0.0)]
+    assert judged(tmp_path, hold_off_table(nodes=["n1"]), held, times, node)[0] == 1
+
+
+@pytest.mark.parametrize("dip, passes", [(1.8 * 0.9 + 0.005, 1), (1.8 * 0.9 - 0.005, 0)])
+def test_a_hold_off_node_that_leaves_the_band_fails_with_its_excursion(tmp_path, dip, passes):
+    node = [(0.0, 1.8), (2e-9, 1.8), (2.05e-9, dip), (2.1e-9, 1.8), (5e-9, 1.8)]
+    held = [(0.0, 0.0), (5e-9, 0.0)]
+    passed, _, margin, known = judged(tmp_path, hold_off_table(nodes=["n1"]), held, dict(TIMES, s_start=1e-9), node)
+    assert passed == passes and known == 0
+    assert margin == pytest.approx(1.8 * 0.9 - dip, abs=2e-3) if not passes else margin <= 0

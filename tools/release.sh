@@ -56,7 +56,7 @@ for use in $uses; do reports+=("$out/$use.report.json"); done
 stage characterise characterise
 stage rows python3 -m jetlvf.rows release.rows --libs "$out" --listed signoff/pending --config signoff/release.toml
 stage playback playback
-stage paths each_use jetlvf paths
+stage paths each_use jetlvf paths --chains dfrtp_4,latch,gated_clock
 stage mapping mapping
 stage signoff signoff_run
 stage pending python3 -m jetlvf.pending signoff/pending --reports "${reports[@]}"
