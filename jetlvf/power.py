@@ -163,9 +163,13 @@ def leakage_states(entry):
 
 
 def state_of(states, levels, where):
-    """The leakage state whose when holds at these pin levels."""
+    """The leakage state whose when holds at these pin levels.
+
+    An output that the levels do not give takes the state's own level, because the point of an arc
+    edge knows its own output only (Q_N of a cell with Q and Q_N).
+    """
     try:
-        found = [state for state in states if state.condition.value(levels)]
+        found = [state for state in states if state.condition.value({**state.outputs, **levels})]
     except LogicError as error:
         raise PowerError(f"{where}: {error}") from None
     if len(found) != 1:

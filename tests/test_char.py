@@ -115,7 +115,7 @@ def test_stimulus_step_must_be_pin_and_level():
 
 def test_cell_without_arcs_is_refused():
     use = corners.load("typ")
-    entry = catalogue.load("sky130_fd_sc_hd__dlxtn_1")
+    entry = catalogue.load("sky130_fd_sc_hd__sdfxtp_1")
     with pytest.raises(char.CharError, match="no arcs"):
         char.edges_of(entry, kitlib.for_use(use))
 

@@ -72,6 +72,14 @@ def test_the_catalogue_states_cover_every_reachable_state_once():
         power.state_of(states, {"RESET_B": 0, "CLK": 0, "D": 0, "Q": 1}, "t")
 
 
+def test_an_output_that_the_levels_leave_out_takes_the_states_own():
+    states = power.leakage_states(catalogue.load("sky130_fd_sc_hd__dfsbp_1"))
+    assert power.state_of(states, {"CLK": 1, "D": 0, "SET_B": 0, "Q": 1}, "t").when == "CLK&!D&!SET_B&Q&!Q_N"
+    assert power.state_of(states, {"CLK": 0, "D": 1, "SET_B": 1, "Q_N": 1}, "t").when == "!CLK&D&SET_B&!Q&Q_N"
+    with pytest.raises(power.PowerError, match="0 leakage states"):
+        power.state_of(states, {"CLK": 0, "D": 0, "SET_B": 0, "Q": 0}, "t")
+
+
 @pytest.mark.parametrize("state, words", [
     ({"when": "RESET_B&&Q", "start": {"CLK": 0, "D": 0, "RESET_B": 1}}, "garbled"),
     ({"when": "SET_B&!Q", "start": {"CLK": 0, "D": 0, "RESET_B": 1}}, "SET_B"),

@@ -24,7 +24,7 @@ def test_rows_are_read_in_order_with_their_lines():
     ("garbled_commas.rows", ":1: garbled row"),
     ("duplicate.rows", ":2: the row is listed twice (first on line 1)"),
     ("sigma.rows", ":1: sigma tables are not built yet"),
-    ("undescribed.rows", ":1: sky130_fd_sc_hd__dlxtn_1 has no delay arc Q/rising_edge; it has none"),
+    ("undescribed.rows", ":1: sky130_fd_sc_hd__sdfxtp_1 has no delay arc Q/rising_edge; it has none"),
     ("empty.rows", "no rows"),
 ])
 def test_a_bad_row_stops_the_read_and_is_named(case, message):
