@@ -267,6 +267,24 @@ Every constraint is found by a search on the offset between two input edges, the
    * - min_pulse_width on RESET_B, low
      - the two edges of the pulse
      - push-out: Q falls at the falling edge
+   * - dlxtn_1 setup_rising on D (to the closing GATE_N rise)
+     - D, GATE_N rise
+     - push-out of the D to Q delay, timed from D
+   * - dlxtn_1 hold_rising on D
+     - GATE_N rise, D
+     - hold-off: Q and the latch node ``a_560_47#`` hold the stored value
+   * - dlxtn_1 min_pulse_width on GATE_N, low
+     - the two edges of the pulse
+     - push-out: Q takes D at the falling edge and keeps it
+   * - dfsbp_1 setup_rising and hold_rising on D, recovery_rising on SET_B
+     - as for dfrtp_4, with SET_B in place of RESET_B and Q falling at recovery
+     - push-out
+   * - dfsbp_1 removal_rising on SET_B
+     - CLK rise, SET_B rise, D low
+     - hold-off: Q and the master node ``a_652_21#`` stay high
+   * - dfsbp_1 min_pulse_width on CLK, high and low, and on SET_B, low
+     - the two edges of the pulse
+     - push-out
    * - dlclkp_2 setup_rising on GATE, rise
      - GATE rise, CLK rise
      - push-out: GCLK rises with CLK
@@ -286,7 +304,7 @@ Every constraint is found by a search on the offset between two input edges, the
 The criteria are these.
 
 - Push-out. At the timed edge's ramp start the output is within 10 % of the supply of its old rail, and at the end of the window within 10 % of its new rail. Its 50 % crossing comes at most 10 % later after the timed edge's 50 % point than in the reference run. From the time it first comes within 10 % of its new rail to the end of the window it never leaves that band, so a later glitch fails.
-- Hold-off. From the start of the earlier searched ramp to the end of the window, the output and every storage node the catalogue names stay within 10 % of the supply of the rail they held at that start. dfrtp_4's removal names ``a_1283_21#``, the node that the clear holds high and that Q follows. The slave node ``a_1108_47#`` cannot serve, because it takes the master's level for a moment at the CLK edge even when the clear holds.
+- Hold-off. From the start of the earlier searched ramp to the end of the window, the output and every storage node the catalogue names stay within 10 % of the supply of the rail they held at that start. A storage node is judged on the side towards the other rail only. Fast edges on its neighbours couple a node that holds a 0 below ground (dlxtn_1's ``a_560_47#`` reaches -0.26 V with GATE_N and D at 0.01 ns), which upsets nothing, and a two-sided band made the verdict depend on the edges' slew, so that one search found two boundaries. dfrtp_4's removal names ``a_1283_21#``, the node that the clear holds high and that Q follows. The slave node ``a_1108_47#`` cannot serve, because it takes the master's level for a moment at the CLK edge even when the clear holds. For the same reason dfsbp_1's removal names the master's NAND output ``a_652_21#``, which SET_B holds high, and not the slave node ``a_1028_413#``, which the slave's clocked inverter drags to 1.52 V at the CLK edge while the preset still holds. dlxtn_1's hold names ``a_560_47#``, the node that the input and feedback clocked inverters drive and that Q follows. Its output node ``a_715_21#`` was tried and made both hold tables fail the step study (0.953 ps between the 10 ps and the 1 ps step at 0.01 ns by 0.01 ns), and it reads a hold about 100 ps looser than the node that is upset.
 
 The clock gate dlclkp_2 keeps GATE in a latch that is open while CLK is low, and GCLK is CLK and the latch's output through a NAND and an inverter. Gating off (GATE falling before CLK rises) passes when GCLK stays low through the high phase. Its hold-off names no storage node, because the latch node follows GATE while the latch is open and so moves in every passing run, and GCLK itself shows the latch through the whole high phase. A late fall of GATE after a stored 1 must let GCLK rise with CLK and stay high until the end of the window. There the output moves, so it is judged by push-out with no later glitch, and the latch node ``a_477_413#`` must also stay within 10 % of its rail through the window, as in a hold-off. Without the node the test passed runs in which that node swung to mid-rail a few ps before the latch took the new GATE (case L2 of ``doc/design_review.rst``). A push-out run whose node leaves its band fails with no margin. The CLK pulse width is judged where the open latch must take a 0, so that GCLK stays low after the pulse, because that needs a longer pulse than taking a 1.
 

@@ -814,6 +814,11 @@ class CellRun:
         for part in failed:
             self.left_out.append({"arc": part.name, "item": f"{self.entry.name}/{pin_name}/{timing_type}",
                                   "reasons": part.failed})
+        for part in parts:
+            if failed and not part.failed and isinstance(part, constraint.Constraint):
+                part.dropped = True
+                self.left_out.append({"arc": part.name, "item": f"{self.entry.name}/{pin_name}/{timing_type}",
+                                      "reasons": [f"passed, left out with {failed[0].name} of its timing group"]})
         return bool(failed)
 
     def report(self):
@@ -1007,7 +1012,8 @@ def write_text_report(path, report):
                 lines.append(f"| {table['table']} | {size} ({kit}) | {len(table['placed'])}, {added} | {table['searches']} | "
                              f"{table['runs'] / max(1, table['searches']):.1f} | {'shared' if table['shared'] else 'own'} | "
                              f"{'-' if worst is None else format(worst['error_ps'], '.2f')} | "
-                             f"{'-' if worst is None else format(worst['error_pct'], '.2f')} | {'no' if table['failed'] else 'yes'} |")
+                             f"{'-' if worst is None else format(worst['error_pct'], '.2f')} | "
+                             f"{'no' if table['failed'] or table.get('dropped') else 'yes'} |")
             for title, key, columns in (
                     ("constraint step study (10 ps against 1 ps)", "constraint_study", ("table", "error_ps", "pass")),
                     ("constraint noise study (edges moved by 0, 1/3, 2/3 of the step)", "noise_study", ("table", "spread_ps", "pass")),

@@ -82,6 +82,7 @@ class Constraint:
     shared: bool = True                             # the points at one timed slew share its reference
     fresh: object = None                            # test for the cells that a refinement round made
     previous: tuple = (None, None)                  # index values before the latest refinement round
+    dropped: bool = False                           # passed, but another table of its timing group failed
 
     def __post_init__(self):
         self.kit_index_1 = list(self.index_1)
@@ -1520,7 +1521,7 @@ def report(table):
                           "outside_first_bracket": sum(abs(value - centre) > width for _, centre, width, value in forecasts),
                           "mean_error_ps": 1e3 * sum(abs(value - centre) for _, centre, _, value in forecasts) / max(1, len(forecasts))},
             "added": table.added, "reused": table.reused, "probe_worst": worst, "kept": table.kept,
-            "shared": table.shared, "failed": table.failed}
+            "shared": table.shared, "failed": table.failed, "dropped": table.dropped}
 
 
 def centres(constraint, only=None):

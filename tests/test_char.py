@@ -1,6 +1,6 @@
 import pytest
 
-from jetlvf import catalogue, char, corners, kitlib
+from jetlvf import catalogue, char, constraint, corners, kitlib
 from jetlvf import deck as decks
 
 CELL = "sky130_fd_sc_hd__dfrtp_4"
@@ -285,3 +285,14 @@ def test_settling_with_a_failed_or_garbled_measure_stops(damage, message):
     damage(values, point.key)
     with pytest.raises(char.CharError, match=message):
         run.bench.read_settling(point, values, "t")
+
+
+def test_a_passing_table_left_out_with_its_group_is_reported_so():
+    use = corners.load("typ")
+    run = char.CellRun(catalogue.load(CELL), use, kitlib.for_use(use), char.netlist_path(CELL, "extracted"), 1)
+    rise, fall = [table for table in run.constraints if table.arc["timing_type"] == "hold_rising"]
+    rise.failed.append("misses")
+    assert run.leave_out([rise, fall], "D", "hold_rising")
+    assert fall.dropped and not rise.dropped
+    assert [entry["arc"] for entry in run.left_out] == [rise.name, fall.name]
+    assert constraint.report(fall)["dropped"] and "passed, left out with" in run.left_out[1]["reasons"][0]
