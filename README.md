@@ -52,12 +52,13 @@ bin/jetlvf char my_cells.txt --use hot150 --corners my_uses.toml   # a use of yo
 bash tools/release.sh                          # release run: release.rows at every use into build/release
 bin/jetlvf paths build/lib/typ.lib --use typ   # timed-path gate: OpenSTA against ngspice on a dfrtp_4 chain
 bin/jetlvf paths LIB --use typ --chains dfrtp_4,latch,gated_clock   # also through a transparent dlxtn_1 and a dlclkp_2 clock gate
-bin/jetlvf playback build/lib/typ.lib --use typ --rows ci.rows -j 3   # constraint tables against direct searches at the validation points
+bin/jetlvf playback build/lib/typ.lib --use typ --rows ci.rows -j 3   # constraint tables against direct searches at the validation points, on a fresh Magic extraction
 bin/jetlvf map build/lib/typ.lib               # Yosys maps a shift register with reset to the library
 signoff run signoff/jetlvf.toml                # sign-off of the CI sample
 signoff run signoff/release.toml               # sign-off of the release run
 build/venv/bin/python bench/cost.py --against REV   # benchmark: CPU a table point by block kind, against REV
 build/venv/bin/python bench/stimulus.py             # today's stimulus against the first landing's, every side state
+build/venv/bin/python bench/clock_inverter.py --use cold-40   # dlclkp_2 with each clock-inverter transistor twice as long
 build/venv/bin/python bench/dwell.py                # clear delay of dfrtp_4 against the time CLK has been high
 ```
 
