@@ -312,36 +312,7 @@ The search is written in ngspice's control language (``templates/search.sp``), s
 
 The bracket is narrowed by false position where it can be and by bisection otherwise. Each run reports a margin with the sign of its verdict, at most 0 on a pass and above 0 on a fail. For push-out it is the delay's excess over the limit, relative to the limit. A run has no margin where none of its verdict's sign exists, which is when the output never arrives or when a later glitch fails a run whose delay is short enough. A hold-off run has none either, because its excursion past the band jumps from 0 to nearly the full swing across the edge, and false position there took more runs than bisection (case K6 of ``doc/design_review.rst``). When both ends of the bracket have a margin, the next offset is where the straight line between them crosses zero, and an end that is kept twice running has its margin halved (the Illinois rule), so that both ends close in. An estimate within half the resolution of an end is moved to 0.45 of the resolution inside it, so that the next run can close the bracket. Two such steps that together do not halve the bracket are followed by a bisection, so the bracket halves at least every third run, and the run limit allows for that. The stop is the bisection's: the ends disagree and lie at most 0.25 ps apart. The margins only choose where to run next.
 
-Each transient of a search runs with the largest step held at 10 ps, unless the catalogue gives the timing group a smaller one (``step_ps``). The edge corners are put on a 1 fs grid, because a corner a few 1e-23 s from a time point that ngspice reached by summing steps made the transient abort with a timestep too small. Any aborted transient fails the deck. Prepare steps are followed by the quiet gap and the later searched edge by the dwell. Every searched edge also gets two guard corners on its source: a flat one 0.13 of the step before its start, on the first searched edge of a pin, and one on the ramp as far before its end. ngspice cuts the step after a breakpoint to a tenth of the step that reached it, so without the guards the step into an edge's first corner was the full 10 ps when the corner happened to fall on the solver's time grid and a fraction of it otherwise, and the constraint moved with the edges' place on that grid (below).
-
-dlclkp_2's GATE holds run at 2.5 ps. Their criteria watch the latch node ``a_477_413#``, whose dip near the boundary depends on the step, and at 10 ps the step study of hold rise disagreed by 0.328 ps with the 1 ps search, which left the group out. One-off searches at typ, 0.01 ns by 0.01 ns, to 0.01 ps, on this tree (2026-12-20, ``reltol`` 1e-4 for the fine steps, script not kept) gave the values below. The flow's own step study then compares the 2.5 ps search with one at 0.25 ps.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Largest step (ps)
-     - Hold rise (ps)
-     - Hold fall (ps)
-   * - 10
-     - 1.758
-     - 6.417
-   * - 5
-     - 1.482
-     - 6.851
-   * - 2.5
-     - 1.419
-     - 7.103
-   * - 1 (fine)
-     - 1.427
-     - 7.151
-   * - 0.5 (fine)
-     - 1.435
-     - 7.151
-   * - 0.25 (fine)
-     - 1.435
-     - 7.151
-
-Note that the step study runs on the first table of each kind only. Hold fall at 10 ps is 0.73 ps from the fine value, more than hold rise, so a study of hold rise alone can pass a step that hold fall does not meet.
+Each transient of a search runs with the largest step held at 10 ps. The edge corners are put on a 1 fs grid, because a corner a few 1e-23 s from a time point that ngspice reached by summing steps made the transient abort with a timestep too small. Any aborted transient fails the deck. Prepare steps are followed by the quiet gap and the later searched edge by the dwell. Every searched edge also gets two guard corners on its source: a flat one 0.13 of the step before its start, on the first searched edge of a pin, and one on the ramp as far before its end. ngspice cuts the step after a breakpoint to a tenth of the step that reached it, so without the guards the step into an edge's first corner was the full 10 ps when the corner happened to fall on the solver's time grid and a fraction of it otherwise, and the constraint moved with the edges' place on that grid (below).
 
 The guards were measured with one-off searches to 0.01 ps at typ, related and constrained slew 0.01 ns, with both edges moved by 0 to 5/6 of the 10 ps step in steps of 1/6, on this tree without the guards and with them (2026-12-20, scripts not kept). The noise is the largest difference over the six shifts, and the step error the difference from the same search at 1 ps with ``reltol`` 1e-4.
 

@@ -83,7 +83,6 @@ class Constraint:
     fresh: object = None                            # test for the cells that a refinement round made
     previous: tuple = (None, None)                  # index values before the latest refinement round
     dropped: bool = False                           # passed, but another table of its timing group failed
-    step: float = STEP_NS                           # largest time step of its searches, ns
 
     def __post_init__(self):
         self.kit_index_1 = list(self.index_1)
@@ -162,10 +161,6 @@ def constraints_of(entry, kit):
         where = f"{entry.name} {arc.get('pin')} {arc.get('timing_type')}"
         if arc.get("pin") not in pins or arc.get("related_pin") not in pins:
             raise ConstraintError(f"{where}: constraint names a pin that is not an input of the cell")
-        step = arc.get("step_ps", STEP_NS * 1e3)
-        if isinstance(step, bool) or not isinstance(step, (int, float)) or not 0.1 <= step <= STEP_NS * 1e3:
-            raise ConstraintError(f"{where}: step_ps {step!r} is not a step from 0.1 ps to {STEP_NS * 1e3:g} ps")
-        step = STEP_NS if "step_ps" not in arc else step * 1e-3
         for spec in arc.get("edge", []):
             table = spec.get("table")
             if table not in TABLES:
@@ -190,7 +185,7 @@ def constraints_of(entry, kit):
             found.append(Constraint(entry.name, arc, table, criterion, dict(spec["start"]),
                                     list(spec.get("prepare", [])), first, second, output, timed,
                                     list(spec.get("nodes", [])), list(index_1),
-                                    None if index_2 is None else list(index_2), step=step))
+                                    None if index_2 is None else list(index_2)))
     return found
 
 
@@ -241,7 +236,7 @@ class SearchBench:
             return None
         return ramp_1 - lead_1 + lead_2
 
-    def text(self, constraint, x, y, centre, key, label, step=None, resolution=RESOLUTION_PS, halfwidth=None,
+    def text(self, constraint, x, y, centre, key, label, step=STEP_NS, resolution=RESOLUTION_PS, halfwidth=None,
              shift=0.0, reference=None, reference_only=False):
         """Control lines of one search.
 
@@ -252,7 +247,6 @@ class SearchBench:
         The bracket doubles outward until its ends disagree, and its last doubling stops at a half-width
         of 16 times the wide start.
         """
-        step = constraint.step if step is None else step
         events, base, searched = self.layout(constraint, x, y)
         base += shift
         (pin_1, level_1, ramp_1, lead_1), (pin_2, level_2, ramp_2, lead_2) = searched
@@ -814,7 +808,7 @@ class Block:
     def add(self, x, y, forecast, kind=None, **options):
         """A search of (x, y) from a forecast; returns the slot that holds its result in the deck."""
         kind = kind or self.kind
-        key = point_key(self.prefix, self.table.name, x, y, options.get("shift", 0.0), options.get("step", self.table.step),
+        key = point_key(self.prefix, self.table.name, x, y, options.get("shift", 0.0), options.get("step", STEP_NS),
                         options.pop("tag", None))
         label = f"{self.table.name} {kind} related {x} constrained {y}"
         reference = options.pop("reference", "shared")
@@ -1087,11 +1081,11 @@ class ConstraintRun:
             block = Block(self.search, table, "n", "noise")
             for share in NOISE_SHIFTS:
                 block.add(*point, Forecast(centre, spread=STUDY_HALFWIDTH_NS / FORECAST_SAFETY), "noise",
-                          reference=None, shift=share * table.step, resolution=STUDY_RESOLUTION_PS)
+                          reference=None, shift=share * STEP_NS, resolution=STUDY_RESOLUTION_PS)
             blocks.append((f"cnoise{number}", block.items()))
             fine = Block(self.search, table, "u", "study")
             fine.add(*point, Forecast(centre, spread=STUDY_HALFWIDTH_NS / FORECAST_SAFETY), "study",
-                     reference=None, step=table.step / 10, resolution=STUDY_RESOLUTION_PS)
+                     reference=None, step=STEP_NS / 10, resolution=STUDY_RESOLUTION_PS)
             items = fine.items()
             point_item, text = items[0]
             blocks.append((f"cstudy{number}", [(point_item, "option reltol=1e-4\n" + text + "\noption reltol=1e-3")]))
@@ -1302,7 +1296,7 @@ class ConstraintRun:
             self.noise_study.append({"table": name, "related": point.slew, "constrained": point.load,
                                      "values_ns": shifted, "spread_ps": spread * 1e3, "pass": quiet})
             self.step_study.append({"table": name, "slew": point.slew, "constrained": point.load,
-                                    "step_ps": table.step * 1e3, "coarse_ns": coarse, "fine_ns": fine[1][0],
+                                    "step_ps": STEP_NS * 1e3, "coarse_ns": coarse, "fine_ns": fine[1][0],
                                     "error_ps": error * 1e3, "pass": passes})
             if not quiet:
                 for other in kin:

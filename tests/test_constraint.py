@@ -1,6 +1,6 @@
 import pytest
 
-from jetlvf import catalogue, char, constraint, corners, kitlib, tables
+from jetlvf import char, constraint, tables
 
 
 def probe(probed_ns, error_ns):
@@ -281,31 +281,3 @@ def test_no_knee_check_where_the_knee_lies_past_the_upper_end():
 def test_a_knee_check_is_named_as_such_when_it_leaves_a_table_out():
     record = constraint.KneeCheck("fall_constraint", 0.1581, None, 0.2826, 0.2632, 0.0194, True)
     assert isinstance(record, tables.Probe) and not constraint.within_bound(record)
-
-
-# STEP OF A TIMING GROUP
-def clock_gate_tables(step="catalogue"):
-    """dlclkp_2's tables with the hold group's step_ps as the catalogue gives it, left out (None) or set."""
-    entry = catalogue.load("sky130_fd_sc_hd__dlclkp_2")
-    for arc in entry.constraints:
-        if arc["timing_type"] == "hold_rising" and step != "catalogue":
-            if step is None:
-                arc.pop("step_ps", None)
-            else:
-                arc["step_ps"] = step
-    return constraint.constraints_of(entry, kitlib.for_use(corners.load("typ")))
-
-
-def test_a_group_step_reaches_its_tables_and_only_them():
-    found = clock_gate_tables()
-    hold = [table for table in found if table.arc["timing_type"] == "hold_rising"]
-    assert len(hold) == 2 and all(table.step == 0.0025 for table in hold)
-    assert all(table.step == constraint.STEP_NS for table in found if table not in hold)
-    assert [table.step for table in clock_gate_tables(step=None) if table.arc["timing_type"] == "hold_rising"] \
-        == [constraint.STEP_NS, constraint.STEP_NS]
-
-
-@pytest.mark.parametrize("step", [0.09, 10.01, "5", True])
-def test_a_group_step_outside_its_range_fails_naming_the_group(step):
-    with pytest.raises(constraint.ConstraintError, match="sky130_fd_sc_hd__dlclkp_2 GATE hold_rising: step_ps"):
-        clock_gate_tables(step)
