@@ -64,7 +64,7 @@ Findings of the first review
      - The dlclkp_2 clock-inverter fault cannot be caught by CLK to GCLK.
      - high
      - The fault doubles the inverter transistor that times the latch, chosen by measurement.
-     - The measurement below (``python3 bench/clock_inverter.py``) picks X21, the nfet of the first clock inverter. The ``clock_inverter`` fault of ``signoff/jetlvf.toml`` doubles its length in the committed netlist, characterises dlclkp_2's GATE hold group at typ again and runs the constraint playback, whose reference is extracted afresh from the layout. It fails on ``GATE_CLK_hold_rising_rise_constraint``.
+     - The measurement below (``python3 bench/clock_inverter.py``) picks X21, the nfet of the first clock inverter, and ``tests/faults/clock_inverter.patch`` doubles its length in the committed netlist. In a trial on a copy of the project, dlclkp_2's GATE setup group characterised again at cold-40 from the patched netlist missed the constraint playback, whose reference is now extracted afresh from the layout, by 180.02 ps against 27.82 ps. The fault is not a ``[[fault]]`` entry yet, because that group costs more than CI's two cores hold (below), and stands as ``plan:fault:clock-inverter``.
    * - 11
      - Full-swing charge and the matched-delay bench differ by 16 to 23 % on the plain D pin by construction.
      - medium
@@ -544,7 +544,9 @@ dlclkp_2 has two clock inverters. X4 (pfet) and X21 (nfet) invert CLK onto ``a_2
 
 CLK to GCLK moves by 0.31 ps at most and the CLK capacitance by 0.42 fF at most (a factor of 1.10), as finding 10 says, so neither the arcs check nor the capacitance check of the sign-off can see the fault. At cold-40 X21 moves every GATE constraint by 181 to 216 ps, six to ten times the playback bound, and is the transistor that times the latch. It is the nfet that pulls ``a_27_47#`` low when CLK rises, which turns off the nfet of the input tristate. A longer X21 is relatively stronger at -40 C (a DC sweep of the first inverter put its trip point at 0.648 V against 0.691 V), so the latch closes earlier there, while at typ it closes later and moves only the hold tables past the bound. The other three transistors move GATE setup by at most 39 ps at cold-40. The finding's own figure of 46 ps for one transistor and under 7 ps for the others was not reproduced. Our searches use the criteria of ``doc/method.rst`` at the validation point, and the finding does not give its point or criterion.
 
-The fault is therefore planted on X21. It was first judged at cold-40 on the GATE setup group, where the playback missed by 180.02 ps against a bound of 27.82 ps (a trial on a copy of the project). That group costs 32 ngspice CPU minutes at cold-40, once in CI's sample and once more in the fault's build, which two cores cannot hold. The same study was repeated at typ after the hold criteria of the review below (the latch node held, judged towards the other rail only), and there X21 moves the holds far past their bounds, so the fault is judged at typ on the GATE hold group.
+The fault is therefore planted on X21 and must be judged at cold-40 on the GATE setup group. A trial on a copy of the project (the patch applied, the group characterised again at cold-40 from the patched netlist, then the constraint playback) failed on ``GATE_CLK_setup_rising_rise_constraint`` by 180.02 ps (table 736.33 ps, direct search 556.32 ps, bound 27.82 ps) and on the fall table by 188.59 ps. That group cost 32 ngspice CPU minutes (9,114 runs) in the trial, and CI would pay it twice, once in its sample and once in the fault's build, which two cores cannot hold beside the rest of the sample.
+
+The same study was repeated at typ after the hold criteria of the review below (the latch node held, judged towards the other rail only). There X21 moves the holds far past their bounds, but those tables are left out, because their latch-node criterion needs a smaller step (``doc/method.rst``, Constraints).
 
 .. list-table:: typ after the review, GATE holds at 0.866 ns by 0.866 ns
    :header-rows: 1
@@ -568,7 +570,7 @@ The fault is therefore planted on X21. It was first judged at cold-40 on the GAT
      - +11.62
      - +18.27
 
-The bound at both points is 2 ps (5 % of the value is less). Setup and CLK to GCLK did not change from the table above. The build characterises the hold group again from the patched netlist, and the playback then searches the fresh extraction of the unchanged layout.
+The bound at both points is 2 ps (5 % of the value is less). Setup and CLK to GCLK did not change from the table above.
 
 Review of the clock gate criteria
 ---------------------------------

@@ -314,6 +314,35 @@ The bracket is narrowed by false position where it can be and by bisection other
 
 Each transient of a search runs with the largest step held at 10 ps. The edge corners are put on a 1 fs grid, because a corner a few 1e-23 s from a time point that ngspice reached by summing steps made the transient abort with a timestep too small. Any aborted transient fails the deck. Prepare steps are followed by the quiet gap and the later searched edge by the dwell. Every searched edge also gets two guard corners on its source: a flat one 0.13 of the step before its start, on the first searched edge of a pin, and one on the ramp as far before its end. ngspice cuts the step after a breakpoint to a tenth of the step that reached it, so without the guards the step into an edge's first corner was the full 10 ps when the corner happened to fall on the solver's time grid and a fraction of it otherwise, and the constraint moved with the edges' place on that grid (below).
 
+dlclkp_2's GATE holds watch the latch node ``a_477_413#``, whose dip near the boundary depends on the step. At 10 ps the step study of hold rise disagrees with the 1 ps search by 0.328 ps, past its 0.2 ps, so the group is left out and listed. One-off searches at typ, 0.01 ns by 0.01 ns, to 0.01 ps, on this tree (2026-12-20, ``reltol`` 1e-4 for the fine steps, script not kept) gave the values below. A largest step of 2.5 ps agrees with the fine searches, but a line search at 2.5 ps ran at about a tenth of the runs a second of one at 10 ps, so the group at three uses would take several hundred CPU minutes. A smaller step only around the searched edges would cost far less and is not built yet. Tightening ``reltol`` to 1e-4 at 10 ps gave 1.616 ps and 6.362 ps, which does not help hold fall.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step (ps)
+     - Hold rise (ps)
+     - Hold fall (ps)
+   * - 10
+     - 1.758
+     - 6.417
+   * - 5
+     - 1.482
+     - 6.851
+   * - 2.5
+     - 1.419
+     - 7.103
+   * - 1 (fine)
+     - 1.427
+     - 7.151
+   * - 0.5 (fine)
+     - 1.435
+     - 7.151
+   * - 0.25 (fine)
+     - 1.435
+     - 7.151
+
+Note that the step study runs on the first table of each kind only. Hold fall at 10 ps is 0.73 ps from the fine value, more than hold rise, so a study of hold rise alone could pass a step that hold fall does not meet.
+
 The guards were measured with one-off searches to 0.01 ps at typ, related and constrained slew 0.01 ns, with both edges moved by 0 to 5/6 of the 10 ps step in steps of 1/6, on this tree without the guards and with them (2026-12-20, scripts not kept). The noise is the largest difference over the six shifts, and the step error the difference from the same search at 1 ps with ``reltol`` 1e-4.
 
 .. list-table::
