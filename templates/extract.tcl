@@ -1,5 +1,8 @@
 if {[catch {
     # LAYOUT
+    # The playbacks of the three uses extract the same cells side by side. With file locking on, a
+    # second Magic opens a layout that the first holds read-only and names no cell, so it is off.
+    locking disable
     if {![file readable "@LAYOUT@"]} {
         error "no layout @LAYOUT@"
     }

@@ -381,3 +381,15 @@ def test_reference_extraction_that_fails_stops_the_playback(tmp_path, monkeypatc
     monkeypatch.setattr(playback.extract, "extract_all", extract_all)
     with pytest.raises(playback.PlaybackError, match="reference netlists could not be extracted"):
         playback.play(SMALL, "typ", out=tmp_path / "typ.playback.json")
+
+
+def fresh_in_process(use):
+    found = playback.fresh_netlists([CELL], use)
+    return found[CELL][1]
+
+
+@pytest.mark.slow
+def test_three_uses_extract_the_same_layout_side_by_side():
+    from concurrent.futures import ProcessPoolExecutor
+    with ProcessPoolExecutor(3) as pool:
+        assert list(pool.map(fresh_in_process, ["typ", "hot125", "cold-40"])) == [True, True, True]
