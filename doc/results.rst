@@ -189,6 +189,116 @@ Power
 
 ``cell_leakage_power`` is 0.0231 nW at typ, 0.159 nW at hot125 and 0.00448 nW at cold-40, the mean of the twelve states. The sign-off arcs check holds the cell's figure, three states, each pin's rise plus fall energy and the capacitance to its rough bound at every use, and all passed. The written energies agree with separate hand-written decks at one point each within 0.4 % (``tests/test_power.py``, ``doc/method.rst``).
 
+The clock gate, the latch and the preset flip-flop
+--------------------------------------------------
+
+dlclkp_2, dlxtn_1 and dfsbp_1 were characterised by the release run of 2026-12-21 on the extracted netlists (``bash tools/release.sh`` at 29f7d8a with ``JOBS=3``, from the block cache of earlier runs of the same catalogue entries), whose libraries are the ones under ``lib/``. ``signoff run signoff/release.toml`` on them ended in ``SIGNOFF OPEN`` (at 108ad70, whose libraries and pending list are the run's), with every open item listed in ``signoff/pending``: dfsbp_1 missing at hot125, and four arcs items that the command's hold and removal checks cannot judge (``tool:`` rows). CI characterises dlclkp_2's CLK to GCLK and power at every use and its GATE setup at typ.
+
+.. list-table:: What each library holds
+   :header-rows: 1
+
+   * - Cell
+     - typ
+     - hot125
+     - cold-40
+   * - dlclkp_2
+     - every arc but the GATE hold (step study, ``left:arc`` row)
+     - every arc
+     - every arc
+   * - dlxtn_1
+     - every arc but the D hold (step study)
+     - every arc but the D hold (step study)
+     - every arc but the D hold (step study)
+   * - dfsbp_1
+     - every arc
+     - left out (an aborted transient of its timestep study)
+     - delays and power, no constraint tables (not run)
+
+The median error of the delay and transition tables against the kit's at typ is 4.54 % over the four cells (bound 10 %, 1,558 entries, the sign-off's reference check), and per cell as below. The constraint medians are recorded by the sign-off and not bounded.
+
+.. list-table:: Kit median at typ, extracted netlists
+   :header-rows: 1
+
+   * - Cell
+     - Delay and transition
+     - Constraints
+   * - dfrtp_4
+     - 2.60 % (340 entries)
+     - 9.00 %
+   * - dlclkp_2
+     - 1.70 % (210 entries)
+     - 20.79 %
+   * - dlxtn_1
+     - 7.85 % (392 entries)
+     - 12.81 %
+   * - dfsbp_1
+     - 5.87 % (616 entries)
+     - 17.14 %
+
+The constraint playback of the same run passed at every use. Its worst point per table class of the three new cells is below (error and bound).
+
+.. list-table:: Constraint playback, worst point, release run
+   :header-rows: 1
+
+   * - Class
+     - typ
+     - hot125
+     - cold-40
+   * - dlclkp_2 setup_rising (GATE), rise and fall
+     - 0.16 ps, 0.21 ps
+     - 1.95 ps, 0.08 ps
+     - 0.12 ps, 2.00 ps
+   * - dlclkp_2 hold_rising (GATE), rise and fall
+     - left out
+     - 0.04 ps, 1.44 ps (bound 8.90 ps)
+     - 0.20 ps (bound 2.00 ps), 0.47 ps
+   * - dlclkp_2 min_pulse_width (CLK, low)
+     - 0.005 ps
+     - 0.003 ps
+     - 0.003 ps
+   * - dlxtn_1 setup_rising (D), rise and fall
+     - 0.08 ps, 0.25 ps
+     - 0.36 ps, 0.62 ps
+     - 0.37 ps, 2.21 ps (bound 73.69 ps)
+   * - dlxtn_1 min_pulse_width (GATE_N, low)
+     - 0.005 ps
+     - 0.003 ps
+     - 0.003 ps
+   * - dfsbp_1 setup_rising and hold_rising (D)
+     - 0.16 ps, 0.05 ps, 0.13 ps, 0.06 ps
+     - not run
+     - not run
+   * - dfsbp_1 recovery_rising and removal_rising (SET_B)
+     - 0.30 ps, 0.52 ps
+     - not run
+     - not run
+   * - dfsbp_1 min_pulse_width (CLK, SET_B)
+     - 0.005 ps
+     - not run
+     - not run
+
+The timed paths of the same run, OpenSTA against ngspice with a clock slew of 0.1 ns, passed at every use. The latch chain times a dfrtp_4 through a transparent dlxtn_1 into a second dfrtp_4, and the gated-clock chain clocks a dfrtp_4 through dlclkp_2 with GATE high.
+
+.. list-table:: Timed paths, worst endpoint of each chain (bound 10 %)
+   :header-rows: 1
+
+   * - Chain
+     - typ
+     - hot125
+     - cold-40
+   * - dfrtp_4
+     - -0.43 %
+     - -0.90 %
+     - -0.80 %
+   * - latch (worst of lat/D, ff2/D and q)
+     - -0.39 %
+     - -0.90 %
+     - -0.80 %
+   * - gated_clock (ff1/CLK and q)
+     - -0.93 %
+     - -1.48 %
+     - -1.40 %
+
 Not measured yet
 ----------------
 
