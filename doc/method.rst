@@ -690,46 +690,46 @@ CI budget
 
 A machine of this project's kind has two cores, and CI must end within 60 minutes there, so the sample that CI characterises is chosen to end within 50. The sample is ``ci.rows``. Each row names a cell, a use, a table kind (delay, constraint, power or sigma), an arc (the timing group as PIN/timing_type) and a method. Rows are taken in the architecture's order until the budget is spent: the arc on which each fault must fail, the delay arcs at typ and the clock-to-output arc at every use, every table kind at one use, and then the other arcs at hot125 and cold-40. The calibration, the timestep study and the pin capacitance of a cell always cover all of its arcs, so that a table comes out the same whichever rows select it (they are the shared row below). A row whose tables are not written fails CI's ``rows`` stage, and that stage also fails when ``signoff/jetlvf.toml`` judges other cells than the rows.
 
-The ngspice CPU minutes of each row below come from the run records of the clean-clone run of ``.ci/run`` at 1730574 on 2026-12-20, pinned to two cores (``taskset -c 0,1``, empty HOME). The model load of each deck, about 9 s, is not in the run records.
+The ngspice CPU minutes of each row below come from the run records of the clean-clone run of ``.ci/run`` at a2eeb4c on 2026-12-20, pinned to two cores (``taskset -c 0,1``, empty HOME). The release run was going on the other six cores at the same time, which made every CPU figure about 1.65 times its value on a quiet machine (dfrtp_4's typ hold took 26.15 CPU minutes there against 15.9 in the quiet run at 1730574 with the same blocks). The model load of each deck, about 9 s, is not in the run records.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row (use, kind, arc)
-     - CPU minutes
+   * - Row (cell, use, kind, arc)
+     - CPU minutes (a2eeb4c, loaded)
      - Why it is in the sample
-   * - typ, constraint, D/hold_rising
-     - 15.9
+   * - dfrtp_4, typ, constraint, D/hold_rising
+     - 26.15
      - the setup-for-hold fault fails on it
-   * - typ, constraint, D/setup_rising
-     - 12.4
+   * - dfrtp_4, typ, constraint, D/setup_rising
+     - 20.80
      - the fault writes its tables into the hold group
-   * - typ, constraint, RESET_B/removal_rising
-     - 1.7
+   * - dfrtp_4, typ, constraint, RESET_B/removal_rising
+     - 2.45
      - the hold-off criterion, whose written value ``tests/test_disturb.py`` simulates again
-   * - typ, delay, Q/rising_edge and Q/clear
-     - 1.2 and 3.7
+   * - dlclkp_2, typ, constraint, GATE/setup_rising
+     - 5.69
+     - the clock gate's constraints, searched again by the playback on a fresh extraction
+   * - dfrtp_4, typ, delay, Q/rising_edge and Q/clear
+     - 1.98 and 5.49
      - the kit median at typ
-   * - hot125 and cold-40, delay, Q/rising_edge
-     - 1.5 and 1.5
+   * - dlclkp_2, typ, delay, GCLK/combinational
+     - 0.88
+     - the kit median at typ
+   * - dfrtp_4 and dlclkp_2, hot125 and cold-40, delay, clock to output
+     - 2.86, 2.57, 2.65 and 2.57
      - the timed paths and sign-off's arc playback at every use
-   * - typ, power
-     - 0.4
-     - every table kind at one use
-   * - hot125 and cold-40, delay, Q/clear
-     - 8.1 and 9.1
-     - the other arcs at hot125 and cold-40
-   * - hot125 and cold-40, power
-     - 0.4 and 0.4
-     - the other arcs at hot125 and cold-40
-   * - shared: calibration, timestep study and capacitance at typ, hot125 and cold-40
-     - 1.3, 1.8 and 2.0
+   * - power, both cells at every use
+     - 2.29
+     - every table kind at one use, and the other arcs
+   * - shared: calibration, timestep study and capacitance, both cells at every use
+     - 10.79
      - every use
    * - all
-     - 61.3
+     - 87.2
      -
 
-The rows that the release run covers and CI does not (``release.rows``, ``tools/release.sh`` and ``signoff/release.toml``) are dfrtp_4's recovery_rising and the three min_pulse_width tables at typ, and every constraint table at hot125 and cold-40. The next rows by the architecture's order are the constraint tables at hot125 and cold-40. Removal and the pulse widths there took about 2,500 runs in the release run, about 13 CPU-minutes, which the 10 minutes that this run leaves on two cores could hold. They have not been measured in a two-core run, so they stay in the release run for now.
+dfrtp_4's clear arc at hot125 and cold-40 (8.1 and 9.1 CPU minutes in the quiet run) moved to the release run to make room for dlclkp_2. The rows that the release run covers and CI does not (``release.rows``, ``tools/release.sh`` and ``signoff/release.toml``) are every other arc of dfrtp_4 and dlclkp_2 and every arc of dlxtn_1 and dfsbp_1. The clock-inverter fault is not in CI (``plan:fault:clock-inverter``): its GATE setup group at cold-40 took 32 CPU minutes in a trial, which CI would pay twice.
 
 The stages of the two-core run took the times below, 40 minutes in all. The first two-core run, at dceaca8 with the constraint method before this change and the same rows, took 44 minutes (characterisation 2,233 s).
 
