@@ -729,6 +729,8 @@ The ngspice CPU minutes of each row below come from the run records of the clean
      - 87.2
      -
 
+The clean-clone run of ``.ci/run`` at 3a7f166, pinned to two cores with nothing else running, passed with ``SIGNOFF PASS`` in 65 min 41 s, over the 60 minutes allowed (``plan:budget:ci-two-cores``). Its characterisation took 3,212 s (hot125 1,305 s, cold-40 1,278 s, typ 3,208 s), and its rows took 88.7 CPU minutes, about the same as the loaded run above. dfrtp_4's typ hold and setup ran exactly the runs of the quiet run at 1730574 (5,023 and 4,163) but took 26.96 and 20.95 CPU minutes against 15.88 and 12.43 there, and two runs at 8af2ef1 and 3d26ba8 took 25 to 29 for the hold. The same blocks thus cost 1.7 times as much CPU from one run to the next, and a sample sized on the fast run does not fit the slow one. The time points of each run, which the benchmark compares, do not change that way.
+
 dfrtp_4's clear arc at hot125 and cold-40 (8.1 and 9.1 CPU minutes in the quiet run) moved to the release run to make room for dlclkp_2. The rows that the release run covers and CI does not (``release.rows``, ``tools/release.sh`` and ``signoff/release.toml``) are every other arc of dfrtp_4 and dlclkp_2 and every arc of dlxtn_1 and dfsbp_1. The clock-inverter fault is not in CI (``plan:fault:clock-inverter``): its GATE setup group at cold-40 took 32 CPU minutes in a trial, which CI would pay twice.
 
 The stages of the two-core run took the times below, 40 minutes in all. The first two-core run, at dceaca8 with the constraint method before this change and the same rows, took 44 minutes (characterisation 2,233 s).
