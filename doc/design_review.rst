@@ -607,4 +607,4 @@ The reviewer found no fault in the gating-off setup (at 0.01 ns by 0.01 ns the b
 The one-sided band for storage nodes
 ------------------------------------
 
-dlxtn_1's hold left its group out of the first typ library, because a search at 0.136 ns by 0.136 ns found two boundaries (-14.2 ps from a narrow start, +11.3 ps from the wide one). Its latch node ``a_560_47#`` holds a 0 and is coupled to -0.145 V by the GATE_N edge alone and to -0.259 V with D switching at about the same time, which the two-sided band of the hold-off read as an upset. Storage nodes are now judged on the side towards the other rail only (``node_excursion`` in ``jetlvf/constraint.py``), in hold-off and in push-out. Outputs keep the two-sided band. The change went, before the release run used it, to one reviewer who had no part in it, with the architecture's criterion table. It swept fixed offsets with decks made by the project's own ``SearchBench.text`` on dlxtn_1's and dlclkp_2's holds at typ and cold-40, at slews of 0.01 to 0.5 ns, and its scripts were not kept in the project. It found no fault. Every sweep had one boundary (the case above now lies between -16 and -14 ps), a node past its own rail always came back to it with the output steady (-0.24 V on a held 0, 1.92 V on a held 1), and every run that failed also crossed the band towards the other rail. The closest margin it saw was dlxtn_1's hold fall at cold-40, where coupling pulls a held 1 down to 1.471 V against the limit of 1.44 V.
+dlxtn_1's hold left its group out of the first typ library, because a search at 0.136 ns by 0.136 ns found two boundaries (-14.2 ps from a narrow start, +11.3 ps from the wide one). Its latch node ``a_560_47#`` holds a 0 and is coupled to -0.145 V by the GATE_N edge alone and to -0.259 V with D switching at about the same time, which the two-sided band of the hold-off read as an upset. Storage nodes are now judged on the side towards the other rail only (``node_excursion`` in ``jetlvf/constraint.py``), in hold-off and in push-out. Outputs keep the two-sided band. The change went to one reviewer who had no part in it, with the architecture's criterion table, while the release run that used it had already started; its report came before any of that run's libraries were written. It swept fixed offsets with decks made by the project's own ``SearchBench.text`` on dlxtn_1's and dlclkp_2's holds at typ and cold-40, at slews of 0.01 to 0.5 ns, and its scripts were not kept in the project. It found no fault. Every sweep had one boundary (the case above now lies between -16 and -14 ps), a node past its own rail always came back to it with the output steady (-0.24 V on a held 0, 1.92 V on a held 1), and every run that failed also crossed the band towards the other rail. The closest margin it saw was dlxtn_1's hold fall at cold-40, where coupling pulls a held 1 down to 1.471 V against the limit of 1.44 V.
