@@ -56,12 +56,15 @@ def measure(entry, use, kit, netlist, jobs, records):
     run.records = records
     progress(f"{name}: calibration")
     run.calibrate()
-    progress(f"{name}: timestep study")
+    progress(f"{name}: timestep study and constraint start states")
     study = run.study_items()
-    run.read_study(study, char.run_blocks(run.bench, run.study_blocks(study), jobs, records))
-    unconverged = [f"{row['edge']} {row['table']} ({row['error_ps']:.3f} ps)" for row in run.study if not row["pass"]]
     bench = run.bench
     search = constraint.SearchBench(bench)
+    tables = [table for table in run.constraints if table.name in TABLES]
+    values = char.run_blocks(bench, run.study_blocks(study) + constraint.state_blocks(search, tables), jobs, records)
+    run.read_study(study, values)
+    constraint.read_states(search, tables, values)
+    unconverged = [f"{row['edge']} {row['table']} ({row['error_ps']:.3f} ps)" for row in run.study if not row["pass"]]
 
     # POINTS
     blocks, delays, searches = [], {}, []

@@ -608,3 +608,45 @@ The one-sided band for storage nodes
 ------------------------------------
 
 dlxtn_1's hold left its group out of the first typ library, because a search at 0.136 ns by 0.136 ns found two boundaries (-14.2 ps from a narrow start, +11.3 ps from the wide one). Its latch node ``a_560_47#`` holds a 0 and is coupled to -0.145 V by the GATE_N edge alone and to -0.259 V with D switching at about the same time, which the two-sided band of the hold-off read as an upset. Storage nodes are now judged on the side towards the other rail only (``node_excursion`` in ``jetlvf/constraint.py``), in hold-off and in push-out. Outputs keep the two-sided band. The change went to one reviewer who had no part in it, with the architecture's criterion table, while the release run that used it had already started; its report came before any of that run's libraries were written. It swept fixed offsets with decks made by the project's own ``SearchBench.text`` on dlxtn_1's and dlclkp_2's holds at typ and cold-40, at slews of 0.01 to 0.5 ns, and its scripts were not kept in the project. It found no fault. Every sweep had one boundary (the case above now lies between -16 and -14 ps), a node past its own rail always came back to it with the output steady (-0.24 V on a held 0, 1.92 V on a held 1), and every run that failed also crossed the band towards the other rail. The closest margin it saw was dlxtn_1's hold fall at cold-40, where coupling pulls a held 1 down to 1.471 V against the limit of 1.44 V.
+
+The held start of constraint searches
+-------------------------------------
+
+Every run of a search used to play its table's prepare steps again, which filled about 60 % of a dfrtp_4 hold run's time points at typ, and the two-core CI did not fit. A search run now starts from the table's state, read once by a state run and held by holders that let go 60 ps before the earliest searched edge (``doc/method.rst``, Constraints). The change was written down and given to one reviewer who had no part in it, with the architecture's criteria, the noise and step-study rules and the one-off decks that first compared the two starts. The code was drafted while the review ran, and no library was written with it before the report came. The reviewer wrote its own decks (a reference run and a bisection to 0.01 ps with the push-out or hold-off criterion, not the project's search template) and its scripts were not kept in the project.
+
+It found no fault. No constraint moved by more than 0.25 ps between the prepared and the held start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Uses
+     - Largest difference, prepared to held
+   * - dfrtp_4 hold rise, 9 to 11 slew pairs a use
+     - typ, cold-40, hot125
+     - 0.109, 0.046 and 0.107 ps
+   * - dfrtp_4 setup rise and fall, hold fall, CLK and RESET_B pulse widths, 2 points a table
+     - typ, hot125 (CLK low pulse also cold-40)
+     - 0.080 ps
+   * - dfsbp_1 setup, hold and pulse widths, 2 points a table
+     - typ, hot125 (setup rise and hold fall also cold-40)
+     - 0.074 ps
+   * - dlclkp_2 CLK and dlxtn_1 GATE_N pulse widths
+     - typ, hot125, cold-40
+     - 0.006 ps
+   * - holders in the deck but off, dfrtp_4 removal and dlclkp_2 GATE hold, and a prepared hold rise
+     - typ, cold-40
+     - 0
+   * - held start moved by 0, 1/3 and 2/3 of the 10 ps step, hold rise
+     - typ, cold-40
+     - spread 0.0076 ps
+   * - step study (1 ps against 10 ps) from the held start
+     - typ, cold-40
+     - 0.099 and 0.168 ps, against 0.107 and 0.160 ps for the prepared start
+   * - every held node over the first 100 ps, 11 tables and uses
+     - three uses
+     - 5.0 mV at most (dfsbp_1 ``a_1136_413#`` at hot125), where the prepared run drifts 7.2 mV
+
+Every hold-off table of the catalogue (the removals, dlclkp_2's GATE hold rise and setup fall, dlxtn_1's hold) has no prepare steps, so the held start never applies to a hold-off verdict, and only the idle holders could be checked there.
+
+The reviewer traced the held values, about 0.1 ps below the prepared ones at fast slews, to the slow drift of the storage nodes. The nodes were then let go about 65 ps before the searched edges, so they drifted that much longer than after the prepare. Delaying the prepared run's edges by 65 ps gave the held values, and holding until 95 ps brought typ within 0.019 ps of the prepared value. The state run therefore reads the nodes 60 ps before the end of the last gap, the time between the release and the earliest edge. ``tests/test_held.py`` compares dfrtp_4's CLK to Q delay at typ with D rising 100 ps after CLK after the four prepare steps and from the held state, within 0.1 ps (0.046 ps in its first run).

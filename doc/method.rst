@@ -312,7 +312,9 @@ The search is written in ngspice's control language (``templates/search.sp``), s
 
 The bracket is narrowed by false position where it can be and by bisection otherwise. Each run reports a margin with the sign of its verdict, at most 0 on a pass and above 0 on a fail. For push-out it is the delay's excess over the limit, relative to the limit. A run has no margin where none of its verdict's sign exists, which is when the output never arrives or when a later glitch fails a run whose delay is short enough. A hold-off run has none either, because its excursion past the band jumps from 0 to nearly the full swing across the edge, and false position there took more runs than bisection (case K6 of ``doc/design_review.rst``). When both ends of the bracket have a margin, the next offset is where the straight line between them crosses zero, and an end that is kept twice running has its margin halved (the Illinois rule), so that both ends close in. An estimate within half the resolution of an end is moved to 0.45 of the resolution inside it, so that the next run can close the bracket. Two such steps that together do not halve the bracket are followed by a bisection, so the bracket halves at least every third run, and the run limit allows for that. The stop is the bisection's: the ends disagree and lie at most 0.25 ps apart. The margins only choose where to run next.
 
-Each transient of a search runs with the largest step held at 10 ps. The edge corners are put on a 1 fs grid, because a corner a few 1e-23 s from a time point that ngspice reached by summing steps made the transient abort with a timestep too small. Any aborted transient fails the deck. Prepare steps are followed by the quiet gap and the later searched edge by the dwell. Every searched edge also gets two guard corners on its source: a flat one 0.13 of the step before its start, on the first searched edge of a pin, and one on the ramp as far before its end. ngspice cuts the step after a breakpoint to a tenth of the step that reached it, so without the guards the step into an edge's first corner was the full 10 ps when the corner happened to fall on the solver's time grid and a fraction of it otherwise, and the constraint moved with the edges' place on that grid (below).
+A search run does not play the table's prepare steps. Each table with prepare steps has one state run per use, which plays them from the start levels, each step followed by the quiet gap, and reads the voltage of every state node (the netlist's internal nodes and the outputs) 60 ps before the end of the last gap. Every run of the table's searches then starts with the inputs at their prepared levels and each state node held at its read voltage by a holder, a behavioural current source of 10 S towards that voltage. The holders set the operating point and let go along a ramp from 20 to 40 ps, after which they carry exactly no current, and the searched edges start at 0.1 ns or later. The 60 ps between the release and the earliest edge is the time by which the state is read early, so that nodes that still creep have crept as far as after the prepare when the edges come. Outside a search the holders are off, so delay and power runs in the same deck are not held. A table without prepare steps starts from the operating point of its start levels. The state holds nodes that are still creeping or float off their rails (dfrtp_4's ``a_639_47#`` at -0.18 V after D falls), which the runs take over as the prepare left them. A prepare of four steps filled about 60 % of a hold run's time points at typ, and a held run of dfrtp_4's hold rise at typ gave the same CLK to Q delay as the prepared run within 0.01 ps (one-off decks on 2026-12-21, 182 time points against 482).
+
+Each transient of a search runs with the largest step held at 10 ps. The edge corners are put on a 1 fs grid, because a corner a few 1e-23 s from a time point that ngspice reached by summing steps made the transient abort with a timestep too small. Any aborted transient fails the deck. The later searched edge is followed by the dwell. Every searched edge also gets two guard corners on its source: a flat one 0.13 of the step before its start, on the first searched edge of a pin, and one on the ramp as far before its end. ngspice cuts the step after a breakpoint to a tenth of the step that reached it, so without the guards the step into an edge's first corner was the full 10 ps when the corner happened to fall on the solver's time grid and a fraction of it otherwise, and the constraint moved with the edges' place on that grid (below).
 
 dlclkp_2's GATE holds watch the latch node ``a_477_413#``, whose dip near the boundary depends on the step. At 10 ps the step study of hold rise disagrees with the 1 ps search by 0.328 ps, past its 0.2 ps, so the group is left out and listed. One-off searches at typ, 0.01 ns by 0.01 ns, to 0.01 ps, on this tree (2026-12-20, ``reltol`` 1e-4 for the fine steps, script not kept) gave the values below. A largest step of 2.5 ps agrees with the fine searches, but a line search at 2.5 ps ran at about a tenth of the runs a second of one at 10 ps, so the group at three uses would take several hundred CPU minutes. A smaller step only around the searched edges would cost far less and is not built yet. Tightening ``reltol`` to 1e-4 at 10 ps gave 1.616 ps and 6.362 ps, which does not help hold fall.
 

@@ -192,7 +192,7 @@ Power
 The clock gate, the latch and the preset flip-flop
 --------------------------------------------------
 
-dlclkp_2, dlxtn_1 and dfsbp_1 were characterised by the release run of 2026-12-21 on the extracted netlists (``bash tools/release.sh`` at 29f7d8a with ``JOBS=3``, from the block cache of earlier runs of the same catalogue entries), whose libraries are the ones under ``lib/``. ``signoff run signoff/release.toml`` on them ended in ``SIGNOFF OPEN`` (at 108ad70, whose libraries and pending list are the run's), with every open item listed in ``signoff/pending``: dfsbp_1 missing at hot125, and four arcs items that the command's hold and removal checks cannot judge (``tool:`` rows). CI characterises dlclkp_2's CLK to GCLK and power at every use and its GATE setup at typ.
+dlclkp_2, dlxtn_1 and dfsbp_1 were characterised by the release run of 2026-12-21 on the extracted netlists (``bash tools/release.sh`` at 29f7d8a with ``JOBS=3``, from the block cache of earlier runs of the same catalogue entries), whose libraries are the ones under ``lib/``. ``signoff run signoff/release.toml`` on them ended in ``SIGNOFF OPEN`` (at 108ad70, whose libraries and pending list are the run's), with every open item listed in ``signoff/pending``: dfsbp_1 missing at hot125, and four arcs items that the command's hold and removal checks cannot judge (``tool:`` rows). CI characterises dlclkp_2's CLK to GCLK and power at every use, and its GATE setup runs in the release run only. The libraries under ``lib/`` were made before constraint searches started from a held state (``doc/method.rst``, Constraints), with every run playing its table's prepare steps, and have not been made again since.
 
 .. list-table:: What each library holds
    :header-rows: 1

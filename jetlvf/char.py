@@ -105,6 +105,7 @@ class Bench:
         self.slews = None           # (load, output slew ns) pairs from calibration
         self.steps_per_slew = None  # chosen by the timestep study
         self.power = None           # power.PowerRun, whose leakage turns supply charge into energy
+        self.state_nodes = constraint.state_nodes(entry, Path(netlist).read_text(), str(netlist))
 
     # TIMING
     def ramp(self, slew, edge="rise"):
@@ -338,6 +339,7 @@ class Bench:
     # DECK
     def deck(self):
         sources = "\n".join(f"v{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in self.entry.inputs)
+        sources += "\n" + constraint.holder_lines(self.state_nodes, self.entry)
         loads = "\n".join(f"cl{pin.lower()} {pin} 0 1f" for pin in self.entry.outputs)
         fields = {
             "cell": self.entry.name, "use": self.use.name, "models": str(catalogue.kit_root() / MODELS),
@@ -416,7 +418,7 @@ BLOCK_KINDS = {
     "capacitance": "capacitance", "leakage": "leakage", "power": "power",
     "cline": "constraint lines", "cgrid": "constraint grid", "cprobe": "constraint probe",
     "crefine": "constraint refinement", "cstudy": "constraint step study", "cnoise": "constraint noise study",
-    "creference": "constraint reference study", "playback": "playback",
+    "creference": "constraint reference study", "cstate": "constraint start state", "playback": "playback",
 }
 
 
@@ -583,10 +585,13 @@ class CellRun:
         progress(f"{name}: calibration")
         self.calibrate()
 
-        progress(f"{name}: timestep study")
+        progress(f"{name}: timestep study and constraint start states")
         study_items = self.study_items()
-        self.read_study(study_items, run_blocks(self.bench, self.study_blocks(study_items), self.jobs, self.records))
         self.search = constraint.SearchBench(self.bench)
+        blocks = self.study_blocks(study_items) + constraint.state_blocks(self.search, self.constraints)
+        values = run_blocks(self.bench, blocks, self.jobs, self.records)
+        self.read_study(study_items, values)
+        constraint.read_states(self.search, self.constraints, values)
         self.constraint_run = constraint.ConstraintRun(self.search, self.constraints)
 
         progress(f"{name}: grid, constraint line searches, capacitance and first probes")

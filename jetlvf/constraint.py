@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from . import tables
 from .deck import parse_assignment, pwl, schedule, seconds, spice_number, template
 from .errors import JetlvfError
+from .extract import spice_lines
 
 RESOLUTION_PS = 0.25            # bisection stops when the bracket is this narrow
 DOUBLINGS = 4
@@ -33,6 +34,9 @@ STEP_AGREE_PCT = 0.5            # the step study's 10 ps search agrees with 1 ps
 STEP_AGREE_PS = 0.2
 STEP_NS = 0.01                  # largest time step of a search run; see the constraint study in doc/method.rst
 GUARD = 0.13                    # share of the largest step by which a guard corner leads each searched corner
+HELD_START_NS = 0.1             # earliest searched edge of a run that starts from a held state
+HOLD_RELEASE_NS = (0.02, 0.04)  # the holders let go along this ramp, before any searched edge
+HOLD_SIEMENS = 10.0             # conductance of each holder while it holds
 CRITERIA = ("push_out", "hold_off")
 TABLES = ("rise_constraint", "fall_constraint")
 
@@ -83,12 +87,26 @@ class Constraint:
     fresh: object = None                            # test for the cells that a refinement round made
     previous: tuple = (None, None)                  # index values before the latest refinement round
     dropped: bool = False                           # passed, but another table of its timing group failed
+    state: dict = field(default_factory=dict)       # node -> volts after the prepare, where the searches start
 
     def __post_init__(self):
         self.kit_index_1 = list(self.index_1)
         self.kit_index_2 = None if self.index_2 is None else list(self.index_2)
         self.samples_1 = line_samples(self.kit_index_1)
         self.samples_2 = None if self.index_2 is None else line_samples(self.kit_index_2)
+
+    @property
+    def held(self):
+        """Whether the searches start from a held state: only a table with prepare steps needs one."""
+        return bool(self.prepare)
+
+    def levels(self):
+        """Level of every input after the prepare steps, where the searched edges find them."""
+        levels = dict(self.start)
+        for step in self.prepare:
+            pin, level = parse_assignment(step, self.cell)
+            levels[pin] = level
+        return levels
 
     def timed_slew(self, x, y):
         """Slew of the edge that a push-out delay is timed from, which fixes the reference run."""
@@ -208,12 +226,19 @@ class SearchBench:
     def step(self):
         return STEP_NS
 
-    def layout(self, constraint, x, y):
-        """Prepare events, the end of the prepare, and each searched event's (ramp, lead to 50 %)."""
+    def prepare(self, constraint):
+        """Prepare events of a table from its start levels, and the time after the last gap, ns."""
         sharp = self.bench.sharp()
         gap = self.gap()
-        events, time_ns = schedule([(*parse_assignment(step, constraint.cell), sharp, gap)
-                                    for step in constraint.prepare])
+        return schedule([(*parse_assignment(step, constraint.cell), sharp, gap) for step in constraint.prepare])
+
+    def layout(self, constraint, x, y):
+        """Each searched event's (pin, level, ramp, lead to 50 %) and the earliest time it may start, ns.
+
+        A search run has no prepare events. A table with prepare steps starts from the state that its
+        state run left (see state_text), held until HOLD_RELEASE_NS, and a table without starts from the
+        operating point of its start levels.
+        """
         searched = []
         for (pin, level), slew in zip((constraint.first, constraint.second), constraint.slews(x, y)):
             edge = "rise" if level else "fall"
@@ -221,7 +246,7 @@ class SearchBench:
             fraction = getattr(self.bench.thresholds, f"input_{edge}") / 100
             lead = fraction * ramp if level else (1 - fraction) * ramp
             searched.append((pin, level, ramp, lead))
-        return events, time_ns, searched
+        return [], HELD_START_NS, searched
 
     def widest(self, constraint, x, y):
         """The architecture's wide start: both full ramps plus MARGIN_NS, in ns."""
@@ -276,22 +301,24 @@ class SearchBench:
             "doublings": str(doublings), "widest": repr(seconds_value(cap) * (1 - 1e-9)), "runs": str(runs),
             "after_reference": "9" if reference_only else "2",
             "shared": shared_reference(reference),
+            "hold": self.hold_text(constraint), "release": self.release_text(constraint),
             "run": self.run_text(constraint, events, searched, key, step_text, step),
         }
         return template("search.sp").substitute(fields)
 
     def run_text(self, constraint, events, searched, key, step, step_ns):
         lines = []
+        levels = constraint.levels()
         for pin in self.bench.entry.inputs:
-            if pin not in constraint.start:
+            if pin not in levels:
                 raise ConstraintError(f"{constraint.cell}: {constraint.name} gives no start level for {pin}")
             fixed = [event for event in events if event.pin == pin]
             moving = [(number, item) for number, item in enumerate(searched, start=1) if item[0] == pin]
-            vector = pwl(constraint.start[pin], fixed, self.vdd)
+            vector = pwl(levels[pin], fixed, self.vdd)
             if not moving:
                 lines.append(f"alter v{pin.lower()} pwl = [ {vector} ]")
                 continue
-            level = fixed[-1].level if fixed else constraint.start[pin]
+            level = fixed[-1].level if fixed else levels[pin]
             pairs = [(seconds_value(float(time[:-1])), volts) for time, volts in pairs_of(vector)]
             name = f"s_pwl_{pin.lower()}"
             elements = [repr(value) for pair in pairs for value in pair]
@@ -319,6 +346,48 @@ class SearchBench:
         lines += self.verdict(constraint)
         lines.append(f"shell exec sh cpu.sh run {key} $&s_stop_ns")
         return "\n".join("  " + line for line in lines)
+
+    # HELD START
+    def hold_text(self, constraint):
+        """Lines that set the holders to the table's state and switch them on for the runs of one search."""
+        if not constraint.held:
+            return ""
+        missing = [node for node in self.bench.state_nodes if node not in constraint.state]
+        if missing:
+            raise ConstraintError(f"{constraint.cell}: {constraint.name} has no start state for {', '.join(missing)}")
+        on, off = (seconds_value(value) for value in HOLD_RELEASE_NS)
+        lines = [f"alter vhs{number} dc = {constraint.state[node]!r}"
+                 for number, node in enumerate(self.bench.state_nodes)]
+        lines.append(f"alter @vhon[pwl] = [ 0 1 {on!r} 1 {off!r} 0 ]")
+        return "\n".join(lines)
+
+    def release_text(self, constraint):
+        """Holders off again, so that the next block of the deck starts free."""
+        return "alter @vhon[pwl] = [ 0 0 1e-09 0 ]" if constraint.held else ""
+
+    def state_text(self, constraint, key):
+        """One transient of the table's prepare steps from its start levels, which writes the voltage of every
+        state node near the end of the last gap."""
+        events, base = self.prepare(constraint)
+
+        # read as long before the end of the gap as a search run is free before its first edge, so that
+        # creeping nodes have crept exactly as far when the searched edges start
+        read = base - (HELD_START_NS - HOLD_RELEASE_NS[1])
+        lines = [f"* {constraint.name} start state"]
+        for pin in self.bench.entry.inputs:
+            if pin not in constraint.start:
+                raise ConstraintError(f"{constraint.cell}: {constraint.name} gives no start level for {pin}")
+            vector = pwl(constraint.start[pin], [event for event in events if event.pin == pin], self.vdd)
+            lines.append(f"alter v{pin.lower()} pwl = [ {vector} ]")
+        for pin in self.bench.entry.outputs:
+            lines.append(f"alter cl{pin.lower()} = {spice_number(self.bench.first_load * 1e-12)}")
+        step, stop = seconds(STEP_NS), base + 2 * STEP_NS
+        lines += [f"tran {step} {seconds(stop)} 0 {step}", f"shell exec sh cpu.sh run {key} {stop!r}"]
+        for number, node in enumerate(self.bench.state_nodes):
+            lines += [f"meas tran m_state{number} find v({probe_name(node, self.bench.entry)}) at={seconds(read)}",
+                      f'echo "{key}_node{number} = $&m_state{number}" >> {{results}}']
+        lines.append("destroy all")
+        return "\n".join(lines)
 
     def verdict(self, constraint):
         """Lines that leave m_pass (1 or 0), m_delay (s) and the margin in the run's plot.
@@ -416,6 +485,67 @@ class SearchBench:
             "  end",
             "end",
         ]
+
+
+# STATE NODES
+def state_nodes(entry, text, origin="netlist"):
+    """Nodes that a held start sets: the cell's internal nodes and its outputs, in the order the netlist
+    first names them. Inputs and supplies are driven and need no holder."""
+    driven = set(entry.ports) - set(entry.outputs)
+    nodes = []
+    inside = False
+    for line in spice_lines(text):
+        fields = line.split()
+        card = fields[0].lower()
+        if card == ".subckt":
+            inside = len(fields) > 1 and fields[1] == entry.name
+            continue
+        if not inside:
+            continue
+        if card == ".ends":
+            break
+        if card[0] == "x":
+            named = [word for word in fields[1:] if "=" not in word][:-1]
+        elif card[0] in "crm":
+            named = fields[1:5 if card[0] == "m" else 3]
+        else:
+            raise ConstraintError(f"{origin}: no start-state nodes can be read from the card: {line}")
+        if len(named) < 2:
+            raise ConstraintError(f"{origin}: garbled card: {line}")
+        nodes += [node for node in named if node not in driven and node not in nodes]
+    else:
+        raise ConstraintError(f"{origin}: no complete .subckt {entry.name}")
+    missing = [pin for pin in entry.outputs if pin not in nodes]
+    if missing:
+        raise ConstraintError(f"{origin}: output {', '.join(missing)} is on no device of .subckt {entry.name}")
+    return nodes
+
+
+def probe_name(node, entry):
+    """A state node as the deck names it: an output is a top-level net, an internal node lies in xdut."""
+    return node if node in entry.outputs else f"xdut.{node}"
+
+
+def holder_lines(nodes, entry):
+    """Netlist lines of the holders. Each pulls its node to vhsK through HOLD_SIEMENS while vhon is 1,
+    and carries exactly no current while vhon is 0, which it is outside the held start of a search."""
+    lines = ["vhon hon 0 pwl(0 0 1 0)"]
+    for number, node in enumerate(nodes):
+        name = probe_name(node, entry)
+        lines += [f"vhs{number} hs{number} 0 0",
+                  f"bhold{number} {name} 0 i = v(hon) * {HOLD_SIEMENS!r} * (v({name}) - v(hs{number}))"]
+    return "\n".join(lines)
+
+
+def read_state(constraint, nodes, key, values):
+    """The table's start state from its state run; a node the run did not measure fails the table."""
+    state = {}
+    for number, node in enumerate(nodes):
+        value = values.get(f"{key}_node{number}")
+        if value is None:
+            raise ConstraintError(f"{constraint.cell}: the start state of {constraint.name} has no voltage for {node}")
+        state[node] = value
+    return state
 
 
 def shared_reference(reference):
@@ -834,6 +964,23 @@ class Block:
     def items(self):
         text = "\n".join(self.texts)
         return [(point, text if number == 0 else "") for number, point in enumerate(self.points)]
+
+
+def state_blocks(search, tables):
+    """One state run a table that has prepare steps, each a block of its own."""
+    blocks = []
+    for number, table in enumerate(tables):
+        if table.held:
+            key = point_key("s", table.name, "state")
+            blocks.append((f"cstate{number}", [(SearchPoint(key, table, None, None, "state"),
+                                                search.state_text(table, key))]))
+    return blocks
+
+
+def read_states(search, tables, values):
+    for table in tables:
+        if table.held:
+            table.state = read_state(table, search.bench.state_nodes, point_key("s", table.name, "state"), values)
 
 
 def timed_groups(table, points):

@@ -21,6 +21,7 @@ let s_width_before = 0
 let s_reference = 0
 let s_limit = 1
 let s_offset = ${reference}
+${hold}
 ${shared}
 while s_phase lt 9
   * EVENT TIMES
@@ -226,6 +227,7 @@ ${run}
     let s_phase = 9
   end
 end
+${release}
 if s_status eq 0
   let s_neighbour = s_hi
 end

@@ -47,11 +47,36 @@ playback() {
 }
 
 paths() {
-    local status=0
+    local pids=() use status=0
     # dlxtn_1 is not in the sample, so its latch chain is timed by the release run only
     for use in typ hot125 cold-40; do
-        jetlvf paths "build/lib/$use.lib" --use "$use" --chains dfrtp_4,gated_clock || status=1
+        jetlvf paths "build/lib/$use.lib" --use "$use" --chains dfrtp_4,gated_clock > "build/paths-$use.txt" 2>&1 &
+        pids+=($!)
     done
+    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+    for use in typ hot125 cold-40; do
+        echo "--- $use"
+        cat "build/paths-$use.txt" || status=1
+    done
+    return $status
+}
+
+# Each slow test runs one ngspice deck at a time, so the slow tests run as two pytest processes
+# side by side. The first takes the files named here and the second every other test file.
+SLOW_FIRST="tests/test_extract.py tests/test_disturb.py tests/test_capacitance.py tests/test_mapping.py tests/test_power.py"
+
+slow_tests() {
+    local rest=() file status=0
+    for file in tests/test_*.py; do
+        [[ " $SLOW_FIRST " == *" $file "* ]] || rest+=("$file")
+    done
+    python3 -m pytest -q -m slow $SLOW_FIRST > build/slow-first.txt 2>&1 &
+    local first=$!
+    python3 -m pytest -q -m slow "${rest[@]}" > build/slow-rest.txt 2>&1 &
+    local second=$!
+    wait $first || status=1
+    wait $second || status=1
+    cat build/slow-first.txt build/slow-rest.txt
     return $status
 }
 
@@ -75,7 +100,7 @@ stage rows python3 -m jetlvf.rows ci.rows --libs build/lib --config signoff/jetl
 stage playback playback
 stage paths paths
 stage mapping mapping
-stage slow-tests python3 -m pytest -q -m slow
+stage slow-tests slow_tests
 stage signoff signoff_run
 stage pending python3 -m jetlvf.pending signoff/pending --reports build/lib/typ.report.json build/lib/hot125.report.json build/lib/cold-40.report.json
 

@@ -66,6 +66,7 @@ class FakeBench:
 
     quiet = 0.6
     first_load = 0.0005
+    state_nodes = []
 
     def dwell(self, load):
         return 1.3

@@ -197,10 +197,13 @@ def test_direct_searches_start_at_zero_in_playback_blocks(monkeypatch):
     blocks = []
 
     def run_blocks(bench, named, jobs, records=None):
-        blocks.extend(block for block in named if block[1])
+        blocks.extend(block for block in named if block[1] and not block[0].startswith("cstate"))
         values = {}
         for _, items in named:
             for item, _ in items:
+                if item.kind == "state":
+                    values.update({f"{item.key}_node{number}": 0.9 for number in range(len(bench.state_nodes))})
+                    continue
                 failed = "hold" in item.constraint.name
                 values.update({f"{item.key}_status": 4.0 if failed else 0.0, f"{item.key}_value": 1.25e-10,
                                f"{item.key}_reference": 3.7e-10, f"{item.key}_runs": 17.0})

@@ -32,7 +32,7 @@ def search_deck(verdict, centre=0.0, floor_ns=None, delay=None, margin=None, hal
         "pushout": repr(constraint.PUSH_OUT), "resolution": repr(constraint.RESOLUTION_PS * 1e-12),
         "doublings": str(doublings), "widest": repr(2 ** constraint.DOUBLINGS * WIDTH_NS * 1e-9 * (1 - 1e-9)),
         "runs": "80", "after_reference": "9" if reference_only else "2",
-        "shared": constraint.shared_reference(shared),
+        "shared": constraint.shared_reference(shared), "hold": "", "release": "",
         "run": f"  let m_pass = {verdict}\n  let m_delay = {delay or '1e-10'}\n"
                f"  let m_margin = {margin or '0'}\n  let m_known = {0 if margin is None else 1}\n"
                f"  echo \"jetlvf run $&s_offset\"",
