@@ -34,6 +34,8 @@ The time after each step comes from a calibration block. Every side state of eve
 - From the last prepare step that moves an output (the capture) on, every prepare step is followed by at least the dwell, which is the window of the first landing (twice the cell's slowest response, half the sharp ramp plus delay plus output slew, plus 0.3 ns). Where no prepare step moves an output, the last one is followed by the dwell.
 - The window after the measured edge is its own output's gap.
 
+Every corner of a source lies on a 1 fs grid, and every transient stops on a whole ps at or after the end of its window. dfsbp_1's timestep study at hot125 aborted with a timestep too small at the stop of its SET_B arc (57.69921833 ns, SET_B falling in 5 ns), in three runs that followed the deck's earlier runs. The same runs in a deck of their own ended normally, and with the corners on the 1 fs grid and the stop at 57.699218 ns the study deck still aborted. Stopping at 57.7 ns, the whole deck of 48 runs ended normally (one-off decks on 2026-12-21). The cause inside ngspice was not found.
+
 A step that moves an output at one calibrated load and not at the other stops the run, and so does an output that is not within 10 % of a rail before or after a step, or that has not settled 20 ns after it.
 
 The dwell is kept because some internal nodes creep for tens of ns after a capture. With CLK high after a 1 has been captured, node ``a_651_413#`` of dfrtp_4 is reached by the master latch's feedback only through a PMOS that passes a low, and it falls from 0.92 V to 0.72 V between 0.6 ns and 20 ns after the CLK edge. The clear arc's delay and slew with CLK high grow with it, as ``python3 bench/dwell.py`` shows at typ (RESET_B slew 1.5 ns, load 0.5 fF, clear with CLK and D high).
@@ -314,7 +316,7 @@ The bracket is narrowed by false position where it can be and by bisection other
 
 A search run does not play the table's prepare steps. Each table with prepare steps has one state run per use, which plays them from the start levels, each step followed by the quiet gap, and reads the voltage of every state node (the netlist's internal nodes and the outputs) 60 ps before the end of the last gap. Every run of the table's searches then starts with the inputs at their prepared levels and each state node held at its read voltage by a holder, a behavioural current source of 10 S towards that voltage. The holders set the operating point and let go along a ramp from 20 to 40 ps, after which they carry exactly no current, and the searched edges start at 0.1 ns or later. The 60 ps between the release and the earliest edge is the time by which the state is read early, so that nodes that still creep have crept as far as after the prepare when the edges come. Outside a search the holders are off, so delay and power runs in the same deck are not held. A table without prepare steps starts from the operating point of its start levels. The state holds nodes that are still creeping or float off their rails (dfrtp_4's ``a_639_47#`` at -0.18 V after D falls), which the runs take over as the prepare left them. A prepare of four steps filled about 60 % of a hold run's time points at typ, and a held run of dfrtp_4's hold rise at typ gave the same CLK to Q delay as the prepared run within 0.01 ps (one-off decks on 2026-12-21, 182 time points against 482).
 
-Each transient of a search runs with the largest step held at 10 ps. The edge corners are put on a 1 fs grid, because a corner a few 1e-23 s from a time point that ngspice reached by summing steps made the transient abort with a timestep too small. Any aborted transient fails the deck. The later searched edge is followed by the dwell. Every searched edge also gets two guard corners on its source: a flat one 0.13 of the step before its start, on the first searched edge of a pin, and one on the ramp as far before its end. ngspice cuts the step after a breakpoint to a tenth of the step that reached it, so without the guards the step into an edge's first corner was the full 10 ps when the corner happened to fall on the solver's time grid and a fraction of it otherwise, and the constraint moved with the edges' place on that grid (below).
+Each transient of a search runs with the largest step held at 10 ps. The edge corners are put on a 1 fs grid, because a corner a few 1e-23 s from a time point that ngspice reached by summing steps made the transient abort with a timestep too small, and the stop on a whole ps (see Stimulus). Any aborted transient fails the deck. The later searched edge is followed by the dwell. Every searched edge also gets two guard corners on its source: a flat one 0.13 of the step before its start, on the first searched edge of a pin, and one on the ramp as far before its end. ngspice cuts the step after a breakpoint to a tenth of the step that reached it, so without the guards the step into an edge's first corner was the full 10 ps when the corner happened to fall on the solver's time grid and a fraction of it otherwise, and the constraint moved with the edges' place on that grid (below).
 
 dlclkp_2's GATE holds watch the latch node ``a_477_413#``, whose dip near the boundary depends on the step. At 10 ps the step study of hold rise disagrees with the 1 ps search by 0.328 ps, past its 0.2 ps, so the group is left out and listed. One-off searches at typ, 0.01 ns by 0.01 ns, to 0.01 ps, on this tree (2026-12-20, ``reltol`` 1e-4 for the fine steps, script not kept) gave the values below. A largest step of 2.5 ps agrees with the fine searches, but a line search at 2.5 ps ran at about a tenth of the runs a second of one at 10 ps, so the group at three uses would take several hundred CPU minutes. A smaller step only around the searched edges would cost far less and is not built yet. Tightening ``reltol`` to 1e-4 at 10 ps gave 1.616 ps and 6.362 ps, which does not help hold fall.
 
@@ -687,85 +689,82 @@ The aim of a third of the old cost is not met, and the cost at hot125 and cold-4
 
 Over the lines, grid, probes and refinement a search took 5.9 runs on average at typ, 5.6 at hot125 and 5.8 at cold-40, the runs of its reference and confirmation included, against the aim of 6. Tables whose searches run their own reference (setup rise and recovery at every use) take two runs more a search. The CI run of 2026-12-20 at dfcb6fc, whose run records gave the 206 CPU-minutes of the old constraint blocks, was quieter than this benchmark, so the two old figures differ. The miss stands in ``signoff/pending`` as ``plan:budget:constraint-cost``.
 
+The held start of the searches (Constraints) came after this benchmark, and the benchmark has not been run again. In CI's typ sample it took dfrtp_4's hold to 0.57 of the time points of the tree before it and the setup to 0.76, for about the same runs. Hold rise has four prepare steps and setup rise one. The ss uses have longer quiet gaps (1.113 ns at hot125 and 1.257 ns at cold-40 against 0.665 ns at typ), so the prepare took a larger share of their runs, and the saving there has not been measured.
+
 CI budget
 ---------
 
 A machine of this project's kind has two cores, and CI must end within 60 minutes there, so the sample that CI characterises is chosen to end within 50. The sample is ``ci.rows``. Each row names a cell, a use, a table kind (delay, constraint, power or sigma), an arc (the timing group as PIN/timing_type) and a method. Rows are taken in the architecture's order until the budget is spent: the arc on which each fault must fail, the delay arcs at typ and the clock-to-output arc at every use, every table kind at one use, and then the other arcs at hot125 and cold-40. The calibration, the timestep study and the pin capacitance of a cell always cover all of its arcs, so that a table comes out the same whichever rows select it (they are the shared row below). A row whose tables are not written fails CI's ``rows`` stage, and that stage also fails when ``signoff/jetlvf.toml`` judges other cells than the rows.
 
-The ngspice CPU minutes of each row below come from the run records of the clean-clone run of ``.ci/run`` at a2eeb4c on 2026-12-20, pinned to two cores (``taskset -c 0,1``, empty HOME). The release run was going on the other six cores at the same time, which made every CPU figure about 1.65 times its value on a quiet machine (dfrtp_4's typ hold took 26.15 CPU minutes there against 15.9 in the quiet run at 1730574 with the same blocks). The model load of each deck, about 9 s, is not in the run records.
+The ngspice CPU minutes of each row below come from the run records of the clean-clone run of ``.ci/run`` at 735defa on 2026-12-21, pinned to two cores (``taskset -c 0,1``, empty HOME), while one or two single-core ngspice runs went on other cores. The model load of each deck, about 9 s, is not in the run records.
 
 .. list-table::
    :header-rows: 1
 
    * - Row (cell, use, kind, arc)
-     - CPU minutes (a2eeb4c, loaded)
+     - CPU minutes (735defa)
      - Why it is in the sample
    * - dfrtp_4, typ, constraint, D/hold_rising
-     - 26.15
+     - 15.20
      - the setup-for-hold fault fails on it
    * - dfrtp_4, typ, constraint, D/setup_rising
-     - 20.80
+     - 15.14
      - the fault writes its tables into the hold group
    * - dfrtp_4, typ, constraint, RESET_B/removal_rising
-     - 2.45
+     - 2.59
      - the hold-off criterion, whose written value ``tests/test_disturb.py`` simulates again
-   * - dlclkp_2, typ, constraint, GATE/setup_rising
-     - 5.69
-     - the clock gate's constraints, searched again by the playback on a fresh extraction
    * - dfrtp_4, typ, delay, Q/rising_edge and Q/clear
-     - 1.98 and 5.49
+     - 1.79 and 5.85
      - the kit median at typ
    * - dlclkp_2, typ, delay, GCLK/combinational
-     - 0.88
+     - 0.83
      - the kit median at typ
    * - dfrtp_4 and dlclkp_2, hot125 and cold-40, delay, clock to output
-     - 2.86, 2.57, 2.65 and 2.57
+     - 2.79, 2.75, 2.52 and 2.80
      - the timed paths and sign-off's arc playback at every use
    * - power, both cells at every use
-     - 2.29
+     - 2.42
      - every table kind at one use, and the other arcs
-   * - shared: calibration, timestep study and capacitance, both cells at every use
-     - 10.79
+   * - shared: calibration, timestep study, constraint start states and capacitance, both cells at every use
+     - 9.24
      - every use
    * - all
-     - 87.2
+     - 63.93
      -
 
-The clean-clone run of ``.ci/run`` at 3a7f166, pinned to two cores with nothing else running, passed with ``SIGNOFF PASS`` in 65 min 41 s, over the 60 minutes allowed (``plan:budget:ci-two-cores``). Its characterisation took 3,212 s (hot125 1,305 s, cold-40 1,278 s, typ 3,208 s), and its rows took 88.7 CPU minutes, about the same as the loaded run above. dfrtp_4's typ hold and setup ran exactly the runs of the quiet run at 1730574 (5,023 and 4,163) but took 26.96 and 20.95 CPU minutes against 15.88 and 12.43 there, and two runs at 8af2ef1 and 3d26ba8 took 25 to 29 for the hold. The same blocks thus cost 1.7 times as much CPU from one run to the next, and a sample sized on the fast run does not fit the slow one. The time points of each run, which the benchmark compares, do not change that way.
-
-dfrtp_4's clear arc at hot125 and cold-40 (8.1 and 9.1 CPU minutes in the quiet run) moved to the release run to make room for dlclkp_2. The rows that the release run covers and CI does not (``release.rows``, ``tools/release.sh`` and ``signoff/release.toml``) are every other arc of dfrtp_4 and dlclkp_2 and every arc of dlxtn_1 and dfsbp_1. The clock-inverter fault is not in CI (``plan:fault:clock-inverter``): its GATE setup group at cold-40 took 32 CPU minutes in a trial, which CI would pay twice.
-
-The stages of the two-core run took the times below, 40 minutes in all. The first two-core run, at dceaca8 with the constraint method before this change and the same rows, took 44 minutes (characterisation 2,233 s).
+That run passed with ``SIGNOFF PASS`` in 47 min 36 s. Its stages took the times below. The run before it, at 3a7f166 with every search playing its prepare steps and dlclkp_2's GATE setup in the sample, took 65 min 41 s, and its rows took 88.7 CPU minutes. The held start of the searches (Constraints) took dfrtp_4's typ hold from 26.96 to 15.20 CPU minutes and its setup from 20.95 to 15.14, for about the same runs (4,950 and 4,160). The CPU that the same blocks take varies by up to 1.7 times from one run to the next on this machine (dfrtp_4's typ hold took 15.88 CPU minutes at 1730574 and 26.96 at 3a7f166 for the same 5,023 runs). The hold at 735defa took 0.57 of the time points of 3a7f166 and the setup 0.76, so the run above was made at about the slow speed of 3a7f166, and a fast run ends earlier.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - Seconds
+     - Two cores, 735defa (s)
    * - install (venv and the project)
-     - 33
+     - 44
    * - unit tests
-     - 29
+     - 47
    * - extraction of the six cells and comparison
-     - 2
-   * - characterisation, typ, hot125 and cold-40 side by side (typ 2,071, hot125 1,120, cold-40 1,183)
-     - 2,072
+     - 4
+   * - characterisation, typ, hot125 and cold-40 side by side (typ 2,353, hot125 1,102, cold-40 1,094)
+     - 2,355
    * - rows written and judged
-     - 1
-   * - constraint playback at typ
-     - 17
-   * - timed paths at three uses
-     - 38
+     - 2
+   * - constraint playback at three uses
+     - 28
+   * - timed paths at three uses, side by side
+     - 53
    * - Yosys mapping at three uses
      - 1
-   * - slow tests
-     - 183
+   * - slow tests, two pytest processes side by side
+     - 256
    * - ``signoff run signoff/jetlvf.toml``, with the setup-for-hold fault
-     - 39
+     - 66
+   * - all
+     - 2,856
 
-The same tree at 3d26ba8 (which adds documents only) passed on a clean clone with an empty HOME on all eight cores in 28 minutes, with the benchmark below running beside it: install 54 s, unit tests 43 s, extraction 1 s, characterisation 1,245 s (typ 1,243, hot125 868, cold-40 1,024), rows 2 s, playback 15 s, paths 39 s, mapping 0 s, slow tests 255 s and sign-off 39 s, ending in ``SIGNOFF PASS``.
+dlclkp_2's GATE setup at typ (5.69 CPU minutes at a2eeb4c) moved to the release run, and dfrtp_4's clear arc at hot125 and cold-40 (8.1 and 9.1) had moved there before to make room for dlclkp_2. The rows that the release run covers and CI does not (``release.rows``, ``tools/release.sh`` and ``signoff/release.toml``) are every other arc of dfrtp_4 and dlclkp_2 and every arc of dlxtn_1 and dfsbp_1. The clock-inverter fault is not in CI (``plan:fault:clock-inverter``): its GATE setup group at cold-40 took 32 CPU minutes in a trial, which CI would pay twice.
 
-The typ constraint tables are the longest pole, because their rounds run after hot125 and cold-40 have finished. A constraint search of CI's sample took 5.9 runs on average at typ, the reference and confirmation runs included. The LVF decks of the architecture come on top (projected at 173 CPU minutes before the constraints were built, ``plan:budget:ci-lvf``).
+The typ constraint tables are the longest pole, because their rounds run after hot125 and cold-40 have finished. The LVF decks of the architecture come on top (projected at 173 CPU minutes before the constraints were built, ``plan:budget:ci-lvf``).
 
 Parts not built yet
 -------------------

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import catalogue, constraint, corners, kitlib, liberty, model, power, rows, tables
-from .deck import OPTIONS, Deck, DeckError, parse_assignment, pwl, schedule, seconds, spice_number, template
+from .deck import OPTIONS, Deck, DeckError, parse_assignment, pwl, schedule, seconds, spice_number, stop_time, template
 from .errors import JetlvfError
 from .run import progress, run_decks
 
@@ -227,7 +227,7 @@ class Bench:
         text = template("point.sp").substitute(
             label=f"{edge.name} side {side} slew {slew} load {load}", key=key,
             alters=self.alters(start, events, loads),
-            step=seconds(step), stop=seconds(stop),
+            step=seconds(step), stop=seconds(stop_time(stop)),
             measures="\n".join(measures + [f'echo "{name} = $&{name}" >> {{results}}' for name in names]))
         point = Point(key, edge, slew, load, step, measured, side, steps_per_slew or 0, end - measured.start)
         return point, text
@@ -321,7 +321,7 @@ class Bench:
         loads = {name: self.first_load for name in self.entry.outputs}
         text = template("point.sp").substitute(
             label=f"capacitance {pin}", key=key, alters=self.alters(start, events, loads),
-            step=seconds(self.step(self.first_load)), stop=seconds(stop), measures="\n".join(measures))
+            step=seconds(self.step(self.first_load)), stop=seconds(stop_time(stop)), measures="\n".join(measures))
         return Point(key, None, slew, self.first_load), text
 
     def read_capacitance(self, point, values):

@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass, field
 
 from . import tables
-from .deck import parse_assignment, pwl, schedule, seconds, spice_number, template
+from .deck import parse_assignment, pwl, schedule, seconds, spice_number, stop_time, template
 from .errors import JetlvfError
 from .extract import spice_lines
 
@@ -381,7 +381,7 @@ class SearchBench:
             lines.append(f"alter v{pin.lower()} pwl = [ {vector} ]")
         for pin in self.bench.entry.outputs:
             lines.append(f"alter cl{pin.lower()} = {spice_number(self.bench.first_load * 1e-12)}")
-        step, stop = seconds(STEP_NS), base + 2 * STEP_NS
+        step, stop = seconds(STEP_NS), stop_time(base + 2 * STEP_NS)
         lines += [f"tran {step} {seconds(stop)} 0 {step}", f"shell exec sh cpu.sh run {key} {stop!r}"]
         for number, node in enumerate(self.bench.state_nodes):
             lines += [f"meas tran m_state{number} find v({probe_name(node, self.bench.entry)}) at={seconds(read)}",

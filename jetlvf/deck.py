@@ -1,5 +1,6 @@
 import functools
 import hashlib
+import math
 import re
 import subprocess
 from dataclasses import dataclass, field
@@ -52,6 +53,20 @@ def seconds(value_ns):
     return f"{value_ns:.10g}n"
 
 
+def on_grid(time_ns):
+    """A corner time put on a 1 fs grid."""
+    return round(time_ns * 1e6) / 1e6
+
+
+def stop_time(time_ns):
+    """A transient's stop rounded up to a whole ps.
+
+    dfsbp_1's timestep study at hot125 aborted with a timestep too small at its stop of 57.69921833 ns
+    (and at 57.699218 ns), but only after the deck's earlier runs, and ended normally stopping at 57.7 ns.
+    """
+    return math.ceil(time_ns * 1e3 - 1e-6) / 1e3
+
+
 def nanoseconds(text):
     """A time written by seconds() back in ns."""
     if not text.endswith("n"):
@@ -93,8 +108,8 @@ def pwl(start_level, events, vdd):
             raise DeckError(f"event drives {event.pin} to {event.level}, which it already holds")
         if event.start <= points[-1][0]:
             raise DeckError(f"events on {event.pin} overlap at {event.start} ns")
-        points.append((event.start, level * vdd))
-        points.append((event.start + event.ramp, event.level * vdd))
+        points.append((on_grid(event.start), level * vdd))
+        points.append((on_grid(event.start + event.ramp), event.level * vdd))
         level = event.level
     return " ".join(f"{seconds(time)} {spice_number(volts)}" for time, volts in points)
 

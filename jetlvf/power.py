@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 
 from . import model
-from .deck import parse_assignment, schedule, seconds, template
+from .deck import parse_assignment, schedule, seconds, stop_time, template
 from .errors import JetlvfError
 from .logic import Expression, LogicError
 
@@ -241,7 +241,7 @@ class PowerRun:
         text = template("leakage.sp").substitute(
             label=f"leakage {state.when}", options=LEAKAGE_OPTIONS, restore=DEFAULT_OPTIONS,
             alters=bench.alters(state.start, events, loads), step=seconds(LEAKAGE_FIRST_STEP_NS),
-            stop=seconds(stop), largest=seconds(LEAKAGE_WINDOW_NS / LEAKAGE_STEPS), key=key,
+            stop=seconds(stop_time(stop)), largest=seconds(LEAKAGE_WINDOW_NS / LEAKAGE_STEPS), key=key,
             measures="\n".join(measures))
         return PowerPoint(key, state.when, load=bench.first_load, state=state), text
 
@@ -326,7 +326,7 @@ class PowerRun:
         loads = {output: bench.first_load for output in self.entry.outputs}
         text = template("point.sp").substitute(
             label=f"input power {pin} slew {slew}", key=key, alters=bench.alters(start, events, loads),
-            step=seconds(INPUT_STEP_NS), stop=seconds(stop), measures="\n".join(measures))
+            step=seconds(INPUT_STEP_NS), stop=seconds(stop_time(stop)), measures="\n".join(measures))
         return PowerPoint(key, pin, slew, bench.first_load, windows=windows), text
 
     def read_input(self, point, values):

@@ -36,7 +36,8 @@ while s_phase lt 9
   let s_b2 = s_a2 + ${ramp2}
 
   * Edge corners go on a 1 fs grid. A corner a few 1e-23 s from a time point that ngspice reached
-  * by summing steps made the transient abort with a timestep too small.
+  * by summing steps made the transient abort with a timestep too small. The stop is rounded up to
+  * a whole ps, as in every other deck.
   let s_a1 = floor(s_a1 * 1e15 + 0.5) / 1e15
   let s_a2 = floor(s_a2 * 1e15 + 0.5) / 1e15
   let s_b1 = floor(s_b1 * 1e15 + 0.5) / 1e15
@@ -53,6 +54,7 @@ while s_phase lt 9
   if s_b2 gt s_b1
     let s_stop = s_b2 + ${tail}
   end
+  let s_stop = floor(s_stop * 1e12 + 0.999999) / 1e12
   let s_end = s_stop - 2 * ${step}
 
   * RUN AND VERDICT

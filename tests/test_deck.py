@@ -137,6 +137,19 @@ def test_pwl_rejects_no_change():
     assert decks.pwl(0, events[:1], 1.8) == "0n 0 1n 0 1.1n 1.8"
 
 
+def test_pwl_corners_lie_on_a_one_femtosecond_grid():
+    """dfsbp_1's SET_B fall at hot125 (slew 5 ns) from the study deck whose stop at 57.69921833 ns aborted."""
+    events = [decks.Event("SET_B", 1, 0.2, 0.0166666667), decks.Event("SET_B", 0, 40.750885, 8.33333333)]
+    assert decks.pwl(0, events, 1.6) == "0n 0 0.2n 0 0.216667n 1.6 40.750885n 1.6 49.084218n 0"
+    assert decks.on_grid(57.6992186) == 57.699219
+
+
+def test_a_transient_stops_on_a_whole_picosecond_at_or_after_its_window():
+    assert decks.stop_time(57.69921833) == 57.7
+    assert decks.stop_time(57.7) == 57.7
+    assert decks.stop_time(57.7000001) == 57.701
+
+
 def test_model_files_follow_includes_and_calls(tmp_path):
     top = tmp_path / "lib" / "sky130.lib.spice"
     (tmp_path / "lib" / "corners").mkdir(parents=True)
