@@ -314,7 +314,7 @@ The search is written in ngspice's control language (``templates/search.sp``), s
 
 The bracket is narrowed by false position where it can be and by bisection otherwise. Each run reports a margin with the sign of its verdict, at most 0 on a pass and above 0 on a fail. For push-out it is the delay's excess over the limit, relative to the limit. A run has no margin where none of its verdict's sign exists, which is when the output never arrives or when a later glitch fails a run whose delay is short enough. A hold-off run has none either, because its excursion past the band jumps from 0 to nearly the full swing across the edge, and false position there took more runs than bisection (case K6 of ``doc/design_review.rst``). When both ends of the bracket have a margin, the next offset is where the straight line between them crosses zero, and an end that is kept twice running has its margin halved (the Illinois rule), so that both ends close in. An estimate within half the resolution of an end is moved to 0.45 of the resolution inside it, so that the next run can close the bracket. Two such steps that together do not halve the bracket are followed by a bisection, so the bracket halves at least every third run, and the run limit allows for that. The stop is the bisection's: the ends disagree and lie at most 0.25 ps apart. The margins only choose where to run next.
 
-A search run does not play the table's prepare steps. Each table with prepare steps has one state run per use, which plays them from the start levels, each step followed by the quiet gap, and reads the voltage of every state node (the netlist's internal nodes and the outputs) 60 ps before the end of the last gap. Every run of the table's searches then starts with the inputs at their prepared levels and each state node held at its read voltage by a holder, a behavioural current source of 10 S towards that voltage. The holders set the operating point and let go along a ramp from 20 to 40 ps, after which they carry exactly no current, and the searched edges start at 0.1 ns or later. The 60 ps between the release and the earliest edge is the time by which the state is read early, so that nodes that still creep have crept as far as after the prepare when the edges come. Outside a search the holders are off, so delay and power runs in the same deck are not held. A table without prepare steps starts from the operating point of its start levels. The state holds nodes that are still creeping or float off their rails (dfrtp_4's ``a_639_47#`` at -0.18 V after D falls), which the runs take over as the prepare left them. A prepare of four steps filled about 60 % of a hold run's time points at typ, and a held run of dfrtp_4's hold rise at typ gave the same CLK to Q delay as the prepared run within 0.01 ps (one-off decks on 2026-12-21, 182 time points against 482).
+A search run does not play the table's prepare steps. Each table with prepare steps has one state run per use, which plays them from the start levels, each step followed by the quiet gap, and reads the voltage of every state node (the netlist's internal nodes and the outputs) 60 ps before the end of the last gap. Every run of the table's searches then starts with the inputs at their prepared levels and each state node held at its read voltage by a holder, a behavioural current source of 10 S towards that voltage. The holders set the operating point and let go along a ramp from 20 to 40 ps, after which they carry exactly no current, and the searched edges start at 0.1 ns or later. The 60 ps between the release and the earliest edge is the time by which the state is read early, so that nodes that still creep have crept as far as after the prepare when the edges come. Outside a search the holders are off, so delay and power runs in the same deck are not held. A table without prepare steps starts from the operating point of its start levels. The state holds nodes that are still creeping or float off their rails (dfrtp_4's ``a_639_47#`` at -0.18 V after D falls), which the runs take over as the prepare left them. A prepare of four steps filled about 60 % of a hold run's time points at typ, and a held run of dfrtp_4's hold rise at typ gave the same CLK to Q delay as the prepared run within 0.01 ps (one-off decks on 2026-12-21, not kept, 182 time points against 482). ``tests/test_held.py`` repeats the comparison with the flow's own state run and holders, within 0.1 ps.
 
 Each transient of a search runs with the largest step held at 10 ps. The edge corners are put on a 1 fs grid, because a corner a few 1e-23 s from a time point that ngspice reached by summing steps made the transient abort with a timestep too small, and the stop on a whole ps (see Stimulus). Any aborted transient fails the deck. The later searched edge is followed by the dwell. Every searched edge also gets two guard corners on its source: a flat one 0.13 of the step before its start, on the first searched edge of a pin, and one on the ramp as far before its end. ngspice cuts the step after a breakpoint to a tenth of the step that reached it, so without the guards the step into an edge's first corner was the full 10 ps when the corner happened to fall on the solver's time grid and a fraction of it otherwise, and the constraint moved with the edges' place on that grid (below).
 
@@ -761,6 +761,8 @@ That run passed with ``SIGNOFF PASS`` in 47 min 36 s. Its stages took the times 
      - 66
    * - all
      - 2,856
+
+The tree at bfe0f27, which adds the whole-ps stop of every transient to the run above and changes no cost, passed on a clean clone with an empty HOME on all eight cores in 26 min 6 s, with a release run at hot125 going beside it: install 48 s, unit tests 47 s, extraction 2 s, characterisation 1,095 s, rows 1 s, playback 21 s, paths 37 s, mapping 1 s, slow tests 259 s and sign-off 55 s, ending in ``SIGNOFF PASS``.
 
 dlclkp_2's GATE setup at typ (5.69 CPU minutes at a2eeb4c) moved to the release run, and dfrtp_4's clear arc at hot125 and cold-40 (8.1 and 9.1) had moved there before to make room for dlclkp_2. The rows that the release run covers and CI does not (``release.rows``, ``tools/release.sh`` and ``signoff/release.toml``) are every other arc of dfrtp_4 and dlclkp_2 and every arc of dlxtn_1 and dfsbp_1. The clock-inverter fault is not in CI (``plan:fault:clock-inverter``): its GATE setup group at cold-40 took 32 CPU minutes in a trial, which CI would pay twice.
 
