@@ -612,7 +612,7 @@ dlxtn_1's hold left its group out of the first typ library, because a search at 
 The held start of constraint searches
 -------------------------------------
 
-Every run of a search used to play its table's prepare steps again, which filled about 60 % of a dfrtp_4 hold run's time points at typ, and the two-core CI did not fit. A search run now starts from the table's state, read once by a state run and held by holders that let go 60 ps before the earliest searched edge (``doc/method.rst``, Constraints). The change was written down and given to one reviewer who had no part in it, with the architecture's criteria, the noise and step-study rules and the one-off decks that first compared the two starts. The code was drafted while the review ran, and no library was written with it before the report came. The reviewer wrote its own decks (a reference run and a bisection to 0.01 ps with the push-out or hold-off criterion, not the project's search template) and its scripts were not kept in the project.
+Every run of a search used to play its table's prepare steps again, which filled about 60 % of a dfrtp_4 hold run's time points at typ, and the two-core CI did not fit. A search run now starts from the table's state, read once by a state run and held by holders that let go 60 ps before the earliest searched edge (``doc/method.rst``, Constraints). The change was written down and given to one reviewer who had no part in it, with the architecture's criteria, the noise and step-study rules and the one-off decks that first compared the two starts. The code was drafted while the review ran, and a trial characterisation of CI's typ constraint rows with it had started before the report came. That trial wrote its library after the report, and only its cost and its tables' agreement with the tree before it were read from it. The reviewer wrote its own decks (a reference run and a bisection to 0.01 ps with the push-out or hold-off criterion, not the project's search template) and its scripts were not kept in the project.
 
 It found no fault. No constraint moved by more than 0.25 ps between the prepared and the held start.
 
