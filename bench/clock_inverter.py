@@ -57,13 +57,8 @@ def measure(entry, use, kit, netlist, jobs, records):
     progress(f"{name}: calibration")
     run.calibrate()
     progress(f"{name}: timestep study and constraint start states")
-    study = run.study_items()
     bench = run.bench
-    search = constraint.SearchBench(bench)
-    tables = [table for table in run.constraints if table.name in TABLES]
-    values = char.run_blocks(bench, run.study_blocks(study) + constraint.state_blocks(search, tables), jobs, records)
-    run.read_study(study, values)
-    constraint.read_states(search, tables, values)
+    search = run.study_and_states([table for table in run.constraints if table.name in TABLES])
     unconverged = [f"{row['edge']} {row['table']} ({row['error_ps']:.3f} ps)" for row in run.study if not row["pass"]]
 
     # POINTS

@@ -586,12 +586,7 @@ class CellRun:
         self.calibrate()
 
         progress(f"{name}: timestep study and constraint start states")
-        study_items = self.study_items()
-        self.search = constraint.SearchBench(self.bench)
-        blocks = self.study_blocks(study_items) + constraint.state_blocks(self.search, self.constraints)
-        values = run_blocks(self.bench, blocks, self.jobs, self.records)
-        self.read_study(study_items, values)
-        constraint.read_states(self.search, self.constraints, values)
+        self.study_and_states(self.constraints)
         self.constraint_run = constraint.ConstraintRun(self.search, self.constraints)
 
         progress(f"{name}: grid, constraint line searches, capacitance and first probes")
@@ -700,6 +695,16 @@ class CellRun:
             self.capacitance[point.marker] = got
 
     # TIMESTEP STUDY
+    def study_and_states(self, tables):
+        """The timestep study and the start state of each given constraint table, in one round."""
+        self.search = constraint.SearchBench(self.bench)
+        study_items = self.study_items()
+        blocks = self.study_blocks(study_items) + constraint.state_blocks(self.search, tables)
+        values = run_blocks(self.bench, blocks, self.jobs, self.records)
+        self.read_study(study_items, values)
+        constraint.read_states(self.search, tables, values)
+        return self.search
+
     def study_items(self):
         """At both grid ends of every edge, each candidate step and a reference ten times finer than the finest.
 

@@ -164,13 +164,7 @@ def direct_searches(entry, use, kit, netlist, jobs, wanted, records, at=None):
     progress(f"{name}: calibration for the playback")
     run.calibrate()
     progress(f"{name}: timestep study and constraint start states for the playback")
-    study = run.study_items()
-    search = constraint.SearchBench(run.bench)
-    tables = [table for table in run.constraints if table.name in wanted]
-    blocks = run.study_blocks(study) + constraint.state_blocks(search, tables)
-    values = char.run_blocks(run.bench, blocks, jobs, records)
-    run.read_study(study, values)
-    constraint.read_states(search, tables, values)
+    search = run.study_and_states([table for table in run.constraints if table.name in wanted])
 
     blocks, points = [], []
     for number, table in enumerate(run.constraints):
