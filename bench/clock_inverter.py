@@ -78,7 +78,7 @@ def measure(entry, use, kit, netlist, jobs, records):
             key = constraint.point_key("v", table.name, x, y)
             label = f"{table.name} validation related {x} constrained {y}"
             items.append((constraint.SearchPoint(key, table, x, y, "validation"),
-                          search.text(table, x, y, 0.0, key, label)))
+                          search.point_text(table, x, y, 0.0, key, label)))
         blocks.append((f"playback{number}", items))
         searches += [(TABLES[table.name], point) for point, _ in items]
     progress(f"{name}: delays, capacitance and direct searches")

@@ -453,7 +453,8 @@ def arc_item(arc):
 
 def block_weight(items):
     """Expected runs of a block: a constraint search takes about twenty."""
-    return sum(SEARCH_RUNS if isinstance(point, constraint.SearchPoint) else 1 for point, _ in items)
+    return sum(SEARCH_RUNS * len(point.constraint.captures) if isinstance(point, constraint.SearchPoint) else 1
+               for point, _ in items)
 
 
 def run_blocks(bench, blocks, jobs, records=None):
@@ -1024,6 +1025,14 @@ def write_text_report(path, report):
                              f"{'-' if worst is None else format(worst['error_ps'], '.2f')} | "
                              f"{'-' if worst is None else format(worst['error_pct'], '.2f')} | "
                              f"{'no' if table['failed'] or table.get('dropped') else 'yes'} |")
+            bound = [table for table in cell["constraints"] if table.get("binds")]
+            if bound:
+                lines += ["", "| clock pulse width | related (ns) | taking a 1 (ps) | taking a 0 (ps) | written, taking a |",
+                          "| --- | --- | --- | --- | --- |"]
+                for table in bound:
+                    for x, binds, found in table["binds"]:
+                        lines.append(f"| {table['table']} | {x:.5g} | {found['1'] * 1e3:.2f} | {found['0'] * 1e3:.2f} | "
+                                     f"{binds} |")
             for title, key, columns in (
                     ("constraint step study (10 ps against 1 ps)", "constraint_study", ("table", "error_ps", "pass")),
                     ("constraint noise study (edges moved by 0, 1/3, 2/3 of the step)", "noise_study", ("table", "spread_ps", "pass")),

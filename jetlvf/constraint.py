@@ -67,7 +67,7 @@ class Constraint:
     second: tuple
     output: tuple                   # (pin, level) the output reaches, or holds for hold_off
     timed: int                      # 1 or 2, the event that a push-out delay is timed from
-    nodes: list                     # storage nodes that must hold their rail through the window
+    nodes: list                     # storage nodes that must keep the value they held through the window
     index_1: list                   # related pin transition, ns
     index_2: list | None            # constrained pin transition, ns; None for pulse widths
     values: dict = field(default_factory=dict)      # (x, y) -> constraint, ns
@@ -88,12 +88,21 @@ class Constraint:
     previous: tuple = (None, None)                  # index values before the latest refinement round
     dropped: bool = False                           # passed, but another table of its timing group failed
     state: dict = field(default_factory=dict)       # node -> volts after the prepare, where the searches start
+    capture: str = ""                               # value the latch takes through a clock pulse, "1" or "0"
+    others: list = field(default_factory=list)      # the pulse's searches for the other values the latch can take
+    binds: dict = field(default_factory=dict)       # (x, y) -> capture whose search gave the written value
+    by_capture: dict = field(default_factory=dict)  # (x, y) -> {capture: value ns}
 
     def __post_init__(self):
         self.kit_index_1 = list(self.index_1)
         self.kit_index_2 = None if self.index_2 is None else list(self.index_2)
         self.samples_1 = line_samples(self.kit_index_1)
         self.samples_2 = None if self.index_2 is None else line_samples(self.kit_index_2)
+
+    @property
+    def captures(self):
+        """Every search of a point: the table's own and, for a clock pulse, one for each other value taken."""
+        return [self] + self.others
 
     @property
     def held(self):
@@ -179,32 +188,61 @@ def constraints_of(entry, kit):
         where = f"{entry.name} {arc.get('pin')} {arc.get('timing_type')}"
         if arc.get("pin") not in pins or arc.get("related_pin") not in pins:
             raise ConstraintError(f"{where}: constraint names a pin that is not an input of the cell")
+        by_table = {}
         for spec in arc.get("edge", []):
             table = spec.get("table")
             if table not in TABLES:
                 raise ConstraintError(f"{where}: table {table!r} is neither rise_constraint nor fall_constraint")
-            criterion = spec.get("criterion")
-            if criterion not in CRITERIA:
-                raise ConstraintError(f"{where} {table}: criterion {criterion!r} is none of {', '.join(CRITERIA)}")
-            first = parse_assignment(spec["first"], entry.name)
-            second = parse_assignment(spec["second"], entry.name)
-            output = parse_assignment(spec["output"], entry.name)
-            if output[0] not in entry.outputs:
-                raise ConstraintError(f"{where} {table}: {output[0]} is not an output of the cell")
-            timed = {"first": 1, "second": 2}.get(spec.get("timed", "second"))
-            if timed is None:
-                raise ConstraintError(f"{where} {table}: timed must be first or second")
-            constrained_edge = "rise" if table == "rise_constraint" else "fall"
-            moved = [event for event in (first, second) if event[0] == arc["pin"]]
-            if arc["timing_type"] != "min_pulse_width" and \
-                    (len(moved) != 1 or ("rise" if moved[0][1] else "fall") != constrained_edge):
-                raise ConstraintError(f"{where} {table}: the {arc['pin']} event must be one {constrained_edge}")
-            index_1, index_2 = kit.index_values(entry.name, arc["pin"], arc["related_pin"], arc["timing_type"], table)
-            found.append(Constraint(entry.name, arc, table, criterion, dict(spec["start"]),
-                                    list(spec.get("prepare", [])), first, second, output, timed,
-                                    list(spec.get("nodes", [])), list(index_1),
-                                    None if index_2 is None else list(index_2)))
+            by_table.setdefault(table, []).append(edge_of(entry, kit, arc, spec, where))
+        for table, edges in by_table.items():
+            found.append(captures_of(entry, arc, table, edges, where))
     return found
+
+
+def edge_of(entry, kit, arc, spec, where):
+    table = spec["table"]
+    criterion = spec.get("criterion")
+    if criterion not in CRITERIA:
+        raise ConstraintError(f"{where} {table}: criterion {criterion!r} is none of {', '.join(CRITERIA)}")
+    first = parse_assignment(spec["first"], entry.name)
+    second = parse_assignment(spec["second"], entry.name)
+    output = parse_assignment(spec["output"], entry.name)
+    if output[0] not in entry.outputs:
+        raise ConstraintError(f"{where} {table}: {output[0]} is not an output of the cell")
+    timed = {"first": 1, "second": 2}.get(spec.get("timed", "second"))
+    if timed is None:
+        raise ConstraintError(f"{where} {table}: timed must be first or second")
+    constrained_edge = "rise" if table == "rise_constraint" else "fall"
+    moved = [event for event in (first, second) if event[0] == arc["pin"]]
+    if arc["timing_type"] != "min_pulse_width" and \
+            (len(moved) != 1 or ("rise" if moved[0][1] else "fall") != constrained_edge):
+        raise ConstraintError(f"{where} {table}: the {arc['pin']} event must be one {constrained_edge}")
+    index_1, index_2 = kit.index_values(entry.name, arc["pin"], arc["related_pin"], arc["timing_type"], table)
+    return Constraint(entry.name, arc, table, criterion, dict(spec["start"]), list(spec.get("prepare", [])),
+                      first, second, output, timed, list(spec.get("nodes", [])), list(index_1),
+                      None if index_2 is None else list(index_2))
+
+
+def captures_of(entry, arc, table, edges, where):
+    """One table from its catalogue edges. A clock pin's pulse width has one edge for each value that the
+    latch can take through the pulse, and every other table exactly one edge."""
+    clock = entry.pin(arc["pin"]).get("clock", False)
+    if arc["timing_type"] != "min_pulse_width" or not clock:
+        if len(edges) != 1:
+            raise ConstraintError(f"{where} {table}: {len(edges)} edges, where the table takes one")
+        return edges[0]
+    taken = sorted(str(edge.output[1]) for edge in edges)
+    if taken != ["0", "1"]:
+        raise ConstraintError(f"{where} {table}: a clock pulse width needs one edge for each value the latch "
+                              f"can take through the pulse (outputs at 0 and at 1), the catalogue gives "
+                              f"{', '.join(taken) or 'none'}")
+    for edge in edges:
+        edge.capture = str(edge.output[1])
+        if edge.criterion != "push_out":
+            raise ConstraintError(f"{where} {table}: the pulse that takes a {edge.capture} must be a push_out")
+    main, *others = edges
+    main.others = others
+    return main
 
 
 # DECK TEXT
@@ -305,6 +343,21 @@ class SearchBench:
             "run": self.run_text(constraint, events, searched, key, step_text, step),
         }
         return template("search.sp").substitute(fields)
+
+    def point_text(self, table, x, y, centre, key, label, **options):
+        """Search text of one point. A clock pulse is searched once for each value the latch can take
+        through it, and the longer pulse stands, under the point's own key with the capture that binds."""
+        if not table.others:
+            return self.text(table, x, y, centre, key, label, **options)
+        if isinstance(options.get("reference"), str):
+            raise ConstraintError(f"{table.cell}: {table.name} searches each capture with its own reference")
+        parts = []
+        for number, capture in enumerate(table.captures):
+            parts += [self.text(capture, x, y, centre, f"{key}c{capture.capture}",
+                                f"{label} taking a {capture.capture}", **options),
+                      f"let s_cstatus{number} = s_status", f"let s_chi{number} = s_hi",
+                      f"let s_cref{number} = s_reference", f"let s_cruns{number} = s_runs"]
+        return "\n".join(parts + longer_pulse(table, key))
 
     def run_text(self, constraint, events, searched, key, step, step_ns):
         lines = []
@@ -418,32 +471,39 @@ class SearchBench:
         return self.push_out(constraint) + self.held_nodes(constraint)
 
     def node_excursion(self, constraint):
-        """Lines that leave in m_excursion how far the named storage nodes came past the band of the rail
-        each held at the window's start, towards the other rail; at most 0 when every node held.
+        """Lines that leave in m_excursion how far the named storage nodes came from holding the rail each
+        held at the window's start; at most 0 when every node held.
 
-        Only the side towards the other rail counts. A node that holds a 0 is coupled below ground by
-        fast edges on its neighbours (dlxtn_1's latch node reaches -0.26 V while it holds), which
-        upsets nothing and would make the verdict depend on the edges' slew rather than the offset.
+        A node must stay on its own side of mid-rail through the window and end it within the band of its
+        rail. A node coupled past its own rail by fast edges on its neighbours (dlxtn_1's latch node
+        reaches -0.26 V while it holds a 0) or pulled towards mid-rail and back upsets nothing, and a
+        band through the window would make the verdict follow the time step that samples the node's peak.
         """
         band = spice_number(BAND * self.vdd)
+        middle = spice_number(self.vdd / 2)
         lines = ["let m_excursion = -1"]
         for number, node in enumerate(constraint.nodes):
             probe = f"v(xdut.{node})"
             lines += [f"meas tran m_node{number} find {probe} at=$&s_start",
-                      f"if m_node{number} gt {spice_number(self.vdd / 2)}",
+                      f"meas tran m_end{number} find {probe} at=$&s_end",
+                      f"if m_node{number} gt {middle}",
                       f"  meas tran m_low{number} min {probe} from=$&s_start to=$&s_end",
-                      f"  let m_away{number} = {spice_number(self.vdd)} - {band} - m_low{number}",
+                      f"  let m_away{number} = {middle} - m_low{number}",
+                      f"  let m_left{number} = abs(m_end{number} - {spice_number(self.vdd)}) - {band}",
                       "else",
                       f"  meas tran m_high{number} max {probe} from=$&s_start to=$&s_end",
-                      f"  let m_away{number} = m_high{number} - {band}",
+                      f"  let m_away{number} = m_high{number} - {middle}",
+                      f"  let m_left{number} = abs(m_end{number}) - {band}",
                       "end",
+                      f"if m_left{number} gt m_away{number}",
+                      f"  let m_away{number} = m_left{number}", "end",
                       f"if m_away{number} gt m_excursion",
                       f"  let m_excursion = m_away{number}", "end"]
         return lines
 
     def held_nodes(self, constraint):
-        """Lines that fail a push-out run in which a named storage node leaves its band. Such a run has
-        no margin, because the node's excursion is not the delay's."""
+        """Lines that fail a push-out run in which a named storage node crosses mid-rail or ends the window
+        outside its band. Such a run has no margin, because the node's excursion is not the delay's."""
         if not constraint.nodes:
             return []
         return self.node_excursion(constraint) + ["if m_excursion gt 0", "  let m_pass = 0", "  let m_known = 0",
@@ -485,6 +545,25 @@ class SearchBench:
             "  end",
             "end",
         ]
+
+
+def longer_pulse(table, key):
+    """Lines that put the longest of a clock pulse's capture searches (s_chiN, with s_cstatusN, s_crefN and
+    s_crunsN) in s_hi and write it under the point's key with the capture that binds. A failed capture
+    fails the point."""
+    lines = ["let s_status = 0", "let s_runs = 0", "let s_hi = s_chi0", "let s_reference = s_cref0",
+             f"let s_binds = {table.capture}"]
+    for number, capture in enumerate(table.captures):
+        lines += [f"let s_runs = s_runs + s_cruns{number}",
+                  "if s_status eq 0", f"  let s_status = s_cstatus{number}", "end"]
+        if number:
+            lines += [f"if s_chi{number} gt s_hi", f"  let s_hi = s_chi{number}",
+                      f"  let s_reference = s_cref{number}", f"  let s_binds = {capture.capture}", "end"]
+    return lines + [f'echo "{key}_value = $&s_hi" >> {{results}}',
+                    f'echo "{key}_reference = $&s_reference" >> {{results}}',
+                    f'echo "{key}_status = $&s_status" >> {{results}}',
+                    f'echo "{key}_runs = $&s_runs" >> {{results}}',
+                    f'echo "{key}_binds = $&s_binds" >> {{results}}']
 
 
 # STATE NODES
@@ -588,6 +667,20 @@ def read_search(key, values):
     if value is None or reference is None or runs is None:
         return None, "the search wrote no value"
     return (value * 1e9, reference * 1e9, int(runs)), None
+
+
+def read_captures(table, key, values):
+    """The capture that bound a clock pulse's point, and the value each capture found, ns."""
+    found = {}
+    for capture in table.captures:
+        value = values.get(f"{key}c{capture.capture}_value")
+        if value is None:
+            raise ConstraintError(f"{table.cell}: {table.name} wrote no value for the pulse taking a {capture.capture}")
+        found[capture.capture] = value * 1e9
+    binds = values.get(f"{key}_binds")
+    if binds is None or str(int(binds)) not in found:
+        raise ConstraintError(f"{table.cell}: {table.name} wrote no capture that binds ({binds!r})")
+    return str(int(binds)), found
 
 
 # POINTS AND BLOCKS
@@ -950,8 +1043,8 @@ class Block:
             centre, width = "s_pc", "s_pw"
         else:
             centre, width = forecast.centre, forecast.halfwidth()
-        self.texts.append(self.search.text(self.table, x, y, centre, key, label, halfwidth=width,
-                                           reference=reference, **options))
+        self.texts.append(self.search.point_text(self.table, x, y, centre, key, label, halfwidth=width,
+                                                 reference=reference, **options))
         slot = len(self.slots)
         self.texts.append(f"let s_v{slot} = 0\nlet s_ok{slot} = 0\nif s_status eq 0\n  let s_v{slot} = s_hi\n"
                           f"  let s_ok{slot} = 1\nend")
@@ -966,21 +1059,29 @@ class Block:
         return [(point, text if number == 0 else "") for number, point in enumerate(self.points)]
 
 
+def state_key(table):
+    return point_key("s", table.name, "state") if not table.capture else \
+        point_key("s", table.name, table.capture, "state")
+
+
 def state_blocks(search, tables):
-    """One state run a table that has prepare steps, each a block of its own."""
+    """One state run for each search of a table that has prepare steps, each a block of its own."""
     blocks = []
     for number, table in enumerate(tables):
-        if table.held:
-            key = point_key("s", table.name, "state")
-            blocks.append((f"cstate{number}", [(SearchPoint(key, table, None, None, "state"),
-                                                search.state_text(table, key))]))
+        for capture in table.captures:
+            if capture.held:
+                key = state_key(capture)
+                suffix = f"c{capture.capture}" if capture.capture and capture is not table else ""
+                blocks.append((f"cstate{number}{suffix}",
+                               [(SearchPoint(key, capture, None, None, "state"), search.state_text(capture, key))]))
     return blocks
 
 
 def read_states(search, tables, values):
     for table in tables:
-        if table.held:
-            table.state = read_state(table, search.bench.state_nodes, point_key("s", table.name, "state"), values)
+        for capture in table.captures:
+            if capture.held:
+                capture.state = read_state(capture, search.bench.state_nodes, state_key(capture), values)
 
 
 def timed_groups(table, points):
@@ -1258,6 +1359,9 @@ class ConstraintRun:
             table.references.setdefault(table.timed_slew(point.slew, point.load), reference)
             if point.kind == "reference":
                 continue
+            if table.others:
+                table.binds[(point.slew, point.load)], table.by_capture[(point.slew, point.load)] = \
+                    read_captures(table, point.key, values)
             table.found[(point.slew, point.load)] = value
             table.runs[(point.slew, point.load)] = runs
             table.reference[(point.slew, point.load)] = reference
@@ -1667,6 +1771,8 @@ def report(table):
             "forecasts": {"searches": len(forecasts),
                           "outside_first_bracket": sum(abs(value - centre) > width for _, centre, width, value in forecasts),
                           "mean_error_ps": 1e3 * sum(abs(value - centre) for _, centre, _, value in forecasts) / max(1, len(forecasts))},
+            "binds": [[x, table.binds[(x, y)], table.by_capture[(x, y)]]
+                      for (x, y) in sorted(table.binds, key=lambda point: point[0])],
             "added": table.added, "reused": table.reused, "probe_worst": worst, "kept": table.kept,
             "shared": table.shared, "failed": table.failed, "dropped": table.dropped}
 

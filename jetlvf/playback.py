@@ -154,8 +154,9 @@ def check_point(written, table, x, y):
 
 # DIRECT SEARCH
 def direct_searches(entry, use, kit, netlist, jobs, wanted, records, at=None):
-    """{table name: [(x, y, (value ns, reference delay ns, runs) or None, reason)]}, one search a validation point,
-    or at the points that 'at' gives a table by name."""
+    """{table name: [(x, y, (value ns, reference delay ns, runs) or None, reason, captures)]}, one search a
+    validation point, or at the points that 'at' gives a table by name. 'captures' is None, or for a clock
+    pulse the capture that binds and {capture: value ns}."""
     path = netlist if isinstance(netlist, Path) else char.netlist_path(entry.name, netlist)
     run = char.CellRun(entry, use, kit, path, jobs)
     run.records = records
@@ -174,7 +175,7 @@ def direct_searches(entry, use, kit, netlist, jobs, wanted, records, at=None):
         for x, y in (at or {}).get(table.name, constraint.validation_points(table)):
             key = constraint.point_key("v", table.name, x, y)
             label = f"{table.name} validation related {x} constrained {y}"
-            text = search.text(table, x, y, 0.0, key, label)
+            text = search.point_text(table, x, y, 0.0, key, label)
             items.append((constraint.SearchPoint(key, table, x, y, "validation"), text))
         blocks.append((f"playback{number}", items))
         points += [point for point, _ in items]
@@ -184,8 +185,13 @@ def direct_searches(entry, use, kit, netlist, jobs, wanted, records, at=None):
     found = {}
     for point in points:
         got, reason = constraint.read_search(point.key, values)
-        found.setdefault(point.constraint.name, []).append(
-            (point.slew, point.load, got, reason))
+        captures = None
+        if got is not None and point.constraint.others:
+            try:
+                captures = constraint.read_captures(point.constraint, point.key, values)
+            except constraint.ConstraintError as error:
+                got, reason = None, str(error)
+        found.setdefault(point.constraint.name, []).append((point.slew, point.load, got, reason, captures))
     return found
 
 
@@ -274,7 +280,7 @@ def play(lib_path, use_name, jobs=None, netlist="extracted", out=None, sample=No
         reference = references[cell][0] if cell in references else netlist
         found = direct_searches(entry, use, kit, reference, jobs, set(written), records)
         for table_name, shape in written.items():
-            for x, y, got, reason in found.get(table_name, []):
+            for x, y, got, reason, captures in found.get(table_name, []):
                 if got is None:
                     problems.append({"cell": cell, "table": table_name,
                                      "reason": f"{cell} {table_name}: the direct search at related {x:.6g} ns"
@@ -285,7 +291,8 @@ def play(lib_path, use_name, jobs=None, netlist="extracted", out=None, sample=No
                 interpolated = shape.interpolate(x, y)
                 points.append({"cell": cell, "table": table_name, "related_ns": x, "constrained_ns": y,
                                "direct_ns": direct, "table_ns": interpolated, **compare(interpolated, direct),
-                               "reference_ns": reference, "search_runs": runs})
+                               "reference_ns": reference, "search_runs": runs,
+                               **({} if captures is None else {"binds": captures[0], "captures_ns": captures[1]})})
             if table_name not in found:
                 problems.append({"cell": cell, "table": table_name, "reason": "no direct search was run"})
 

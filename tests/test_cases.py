@@ -28,7 +28,7 @@ def test_a_point_that_once_missed_is_within_the_bound_or_its_arc_is_left_out_and
         assert use_name in rows.get(f"left:arc:{item}", ""), f"{item} is not written and not listed at {use_name}"
         return
     found = playback.direct_searches(entry, use, kit, "extracted", None, {table_name}, [], {table_name: [(x, y)]})
-    [(_, _, got, reason)] = found[table_name]
+    [(_, _, got, reason, _)] = found[table_name]
     assert got is not None, reason
     verdict = playback.compare(written.interpolate(x, y), got[0])
     print(f"{use_name} {table_name} at ({x}, {y}): table {written.interpolate(x, y):.5f} ns, "

@@ -1,6 +1,8 @@
+import dataclasses
+
 import pytest
 
-from jetlvf import char, constraint, tables
+from jetlvf import catalogue, char, constraint, tables
 
 
 def probe(probed_ns, error_ns):
@@ -282,3 +284,108 @@ def test_no_knee_check_where_the_knee_lies_past_the_upper_end():
 def test_a_knee_check_is_named_as_such_when_it_leaves_a_table_out():
     record = constraint.KneeCheck("fall_constraint", 0.1581, None, 0.2826, 0.2632, 0.0194, True)
     assert isinstance(record, tables.Probe) and not constraint.within_bound(record)
+
+
+# CLOCK PULSE CAPTURES
+class FakeKit:
+    def index_values(self, cell, pin, related_pin, timing_type, table):
+        return [0.01, 0.5, 1.5], None
+
+
+def pulse_entry(edges, pin="CLK"):
+    entry = catalogue.load("sky130_fd_sc_hd__dfrtp_4")
+    arc = {"pin": pin, "related_pin": pin, "timing_type": "min_pulse_width", "edge": edges}
+    return dataclasses.replace(entry, constraints=[arc])
+
+
+def pulse_edge(level, table="rise_constraint", criterion="push_out"):
+    return {"table": table, "criterion": criterion, "start": {"CLK": 0, "D": 1, "RESET_B": 0},
+            "prepare": ["RESET_B=1"], "first": "CLK=1", "second": "CLK=0", "output": f"Q={level}",
+            "timed": "first"}
+
+
+@pytest.mark.parametrize("levels", [(1, 0), (0, 1)])
+def test_a_clock_pulse_takes_both_values_with_the_first_edge_as_its_own(levels):
+    found = constraint.constraints_of(pulse_entry([pulse_edge(level) for level in levels]), FakeKit())
+    assert len(found) == 1
+    table = found[0]
+    assert [capture.capture for capture in table.captures] == [str(level) for level in levels]
+    assert table.captures[0] is table and not table.others[0].others
+
+
+@pytest.mark.parametrize("levels", [(1,), (0, 0), (1, 0, 1)])
+def test_a_clock_pulse_without_one_edge_for_each_value_fails_with_the_cell(levels):
+    with pytest.raises(constraint.ConstraintError, match="sky130_fd_sc_hd__dfrtp_4 CLK min_pulse_width"):
+        constraint.constraints_of(pulse_entry([pulse_edge(level) for level in levels]), FakeKit())
+
+
+def test_a_capture_that_is_no_push_out_fails():
+    with pytest.raises(constraint.ConstraintError, match="taking a 0|takes a 0"):
+        constraint.constraints_of(pulse_entry([pulse_edge(1), pulse_edge(0, criterion="hold_off")]), FakeKit())
+
+
+def test_a_set_or_clear_pulse_and_every_other_table_take_one_edge():
+    edge = dict(pulse_edge(0), first="RESET_B=0", second="RESET_B=1", table="fall_constraint")
+    assert len(constraint.constraints_of(pulse_entry([edge], pin="RESET_B"), FakeKit())[0].captures) == 1
+    with pytest.raises(constraint.ConstraintError, match="2 edges"):
+        constraint.constraints_of(pulse_entry([edge, dict(edge, output="Q=1")], pin="RESET_B"), FakeKit())
+
+
+def test_the_catalogue_clock_pulses_take_both_values():
+    kit = FakeKit()
+    for cell in ("sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dfsbp_1", "sky130_fd_sc_hd__dlclkp_2",
+                 "sky130_fd_sc_hd__dlxtn_1"):
+        entry = catalogue.load(cell)
+        for table in constraint.constraints_of(entry, kit):
+            if table.arc["timing_type"] == "min_pulse_width" and entry.pin(table.arc["pin"]).get("clock"):
+                assert sorted(capture.output[1] for capture in table.captures) == [0, 1], (cell, table.name)
+
+
+def test_a_point_of_a_clock_pulse_searches_each_capture_and_keeps_the_longer():
+    table = constraint.constraints_of(pulse_entry([pulse_edge(1), pulse_edge(0)]), FakeKit())[0]
+    search = constraint.SearchBench(FakeBench())
+    text = search.point_text(table, 0.5, None, 0.2, "k", "test")
+    assert text.count("while s_phase lt 9") == 2
+    assert 'echo "kc1_value' in text and 'echo "kc0_value' in text and 'echo "k_binds' in text
+    assert text.index('"kc0_value') < text.index("if s_chi1 gt s_hi") < text.index('"k_value')
+    with pytest.raises(constraint.ConstraintError):
+        search.point_text(table, 0.5, None, 0.2, "k", "test", reference="0")
+
+
+def test_the_window_ends_a_settled_tail_after_the_later_searched_edge_with_no_event_after_it():
+    bench = FakeBench()
+    search = constraint.SearchBench(bench)
+    table = setup_table()
+    events, _, searched = search.layout(table, 0.5, 0.5)
+    assert events == [] and len(searched) == 2
+    assert search.tail() == max(bench.quiet, bench.dwell(bench.first_load))
+    text = search.text(table, 0.5, 0.5, 0.1, "k", "test")
+    assert "let s_stop = s_b1 + " in text and "let s_end = s_stop - 2 * " in text
+
+
+def test_the_clock_gate_names_its_latch_node_on_the_holds_and_none_on_gating_off():
+    found = {table.name: table for table in constraint.constraints_of(catalogue.load("sky130_fd_sc_hd__dlclkp_2"),
+                                                                      FakeKit())}
+    assert found["GATE_CLK_setup_rising_fall_constraint"].nodes == []
+    assert found["GATE_CLK_setup_rising_fall_constraint"].criterion == "hold_off"
+    assert found["GATE_CLK_hold_rising_rise_constraint"].nodes == ["a_477_413#"]
+    assert found["GATE_CLK_hold_rising_fall_constraint"].nodes == ["a_477_413#"]
+    assert found["GATE_CLK_hold_rising_fall_constraint"].criterion == "push_out"
+
+
+@pytest.mark.parametrize("binds", ["1", "0"])
+def test_the_report_gives_each_capture_and_the_one_that_binds(tmp_path, binds):
+    table = constraint.constraints_of(pulse_entry([pulse_edge(1), pulse_edge(0)]), FakeKit())[0]
+    found = {"1": 0.195, "0": 0.234} if binds == "0" else {"1": 0.234, "0": 0.195}
+    table.binds[(0.01, None)], table.by_capture[(0.01, None)] = binds, found
+    entry = constraint.report(table)
+    assert entry["binds"] == [[0.01, binds, found]]
+    cell = {"cell": "cell", "probe_worst": {}, "added": {}, "capacitance_pf": {}, "power": None, "study": [],
+            "study_candidates": [], "steps_per_slew": 12, "constraints": [entry], "blocks": [], "left_out": []}
+    path = tmp_path / "report.txt"
+    char.write_text_report(path, {"use": "typ", "temp": 25, "vdd": 1.8, "section": "tt_mm", "outside_models": False,
+                                  "cells": [cell]})
+    line = next(line for line in path.read_text().splitlines() if line.startswith("| CLK_CLK_min_pulse_width"
+                                                                                 "_rise_constraint | 0.01 |"))
+    taking_1, taking_0 = (found["1"] * 1e3, found["0"] * 1e3)
+    assert line == f"| CLK_CLK_min_pulse_width_rise_constraint | 0.01 | {taking_1:.2f} | {taking_0:.2f} | {binds} |"

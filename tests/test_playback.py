@@ -172,7 +172,7 @@ def test_missing_table_and_failed_search_reach_the_judge_with_their_names(tmp_pa
     def searches(entry, use, kit, netlist, jobs, wanted, records):
         ran.append(wanted)
         return {name: [(0.866, None if "pulse" in name else 0.866,
-                        None if "recovery" in name else (0.3, 0.4, 17), constraint.STATUS[4])]
+                        None if "recovery" in name else (0.3, 0.4, 17), constraint.STATUS[4], None)]
                 for name in wanted}
 
     monkeypatch.setattr(playback, "direct_searches", searches)
@@ -226,7 +226,7 @@ def test_direct_searches_start_at_zero_in_playback_blocks(monkeypatch):
         assert point.key == constraint.point_key("v", point.constraint.name, x, y)
         assert "let s_centre = 0\n" in text and "s_neighbour" not in text.split("let s_centre")[0]
     assert found["D_CLK_setup_rising_rise_constraint"][0][2] == (pytest.approx(0.125), pytest.approx(0.37), 17)
-    assert found["D_CLK_hold_rising_rise_constraint"][0][2:] == (None, constraint.STATUS[4])
+    assert found["D_CLK_hold_rising_rise_constraint"][0][2:] == (None, constraint.STATUS[4], None)
     assert found["CLK_CLK_min_pulse_width_fall_constraint"][0][1] is None
 
 
@@ -343,7 +343,7 @@ def test_a_missing_table_passes_only_when_pending_lists_it_at_the_use(tmp_path, 
     listed.write_text(row + "\n")
     monkeypatch.setattr(playback, "PENDING", listed)
     monkeypatch.setattr(playback, "direct_searches", lambda entry, use, kit, netlist, jobs, wanted, records: {
-        name: [(0.866, None if "pulse" in name else 0.866, (0.3, 0.4, 17), None)] for name in wanted})
+        name: [(0.866, None if "pulse" in name else 0.866, (0.3, 0.4, 17), None, None)] for name in wanted})
     out = playback.play(SMALL, "typ", out=tmp_path / "typ.playback.json")
     figures, failures = playback.judge(out, "typ")
     missing = [message for message in failures if "D_CLK_hold_rising_fall_constraint" in message]
@@ -365,7 +365,7 @@ def test_reference_searches_run_on_the_fresh_extraction_and_a_drifted_netlist_is
 
     def searches(entry, use, kit, netlist, jobs, wanted, records):
         seen.append(netlist)
-        return {name: [(0.866, 0.866, (0.3, 0.4, 17), None)] for name in wanted}
+        return {name: [(0.866, 0.866, (0.3, 0.4, 17), None, None)] for name in wanted}
 
     monkeypatch.setattr(playback.extract, "extract_all", extract_all)
     monkeypatch.setattr(playback.extract, "SCRATCH", tmp_path / "extract")

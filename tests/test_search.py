@@ -41,15 +41,21 @@ def search_deck(verdict, centre=0.0, floor_ns=None, delay=None, margin=None, hal
     return f"* made-up verdict\nr1 a 0 1k\nv1 a 0 1\n.control\n{prelude}\n{text}\n.endc\n.end\n"
 
 
-def run_search(tmp_path, verdict, **options):
-    (tmp_path / "deck.sp").write_text(search_deck(verdict, **options))
+def run_control(tmp_path, text):
+    """ngspice's output and the results file's values of a deck with no circuit to speak of."""
+    (tmp_path / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert not [line for line in done.stdout.splitlines() if line.startswith("Error")], done.stdout
     values = {}
     for line in (tmp_path / "results.txt").read_text().splitlines():
         name, _, value = line.partition("=")
         values[name.strip()] = float(value)
-    runs = [float(line.split()[2]) for line in done.stdout.splitlines() if line.startswith("jetlvf run")]
+    return done.stdout, values
+
+
+def run_search(tmp_path, verdict, **options):
+    output, values = run_control(tmp_path, search_deck(verdict, **options))
+    runs = [float(line.split()[2]) for line in output.splitlines() if line.startswith("jetlvf run")]
     return values, runs
 
 
@@ -176,6 +182,64 @@ def test_a_failed_reference_in_the_block_fails_the_search_that_shares_it(tmp_pat
 def test_a_reference_only_search_stops_after_its_confirmation(tmp_path):
     values, runs = run_search(tmp_path, edge_verdict(0.3), reference_only=True)
     assert values["x_status"] == 0 and len(runs) == 2 and values["x_reference"] == pytest.approx(1e-10)
+
+
+# CLOCK PULSE ON BOTH CAPTURES
+def pulse_captures():
+    """A clock pulse-width table searched for taking a 1 (its own edge) and taking a 0."""
+    def edge(level):
+        table = constraint.Constraint(CELL, {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width"},
+                                      "rise_constraint", "push_out", {}, [], ("CLK", 1), ("CLK", 0), ("Q", level),
+                                      1, [], [0.01, 0.5, 1.5], None)
+        table.capture = str(level)
+        return table
+    table = edge(1)
+    table.others = [edge(0)]
+    return table
+
+
+def run_captures(tmp_path, edges_ns, failed=None):
+    """Made-up searches of one point for each capture, edge at edges_ns[capture], and the product's longer
+    pulse; 'failed' names a capture whose every run fails."""
+    table = pulse_captures()
+    parts = []
+    for number, capture in enumerate(table.captures):
+        verdict = "0" if capture.capture == failed else edge_verdict(edges_ns[capture.capture])
+        deck = search_deck(verdict, floor_ns=0.0)
+        body = deck.split(".control\n", 1)[1].rsplit(".endc", 1)[0]
+        parts += [body.replace('"x_', f'"xc{capture.capture}_'),
+                  f"let s_cstatus{number} = s_status", f"let s_chi{number} = s_hi",
+                  f"let s_cref{number} = s_reference", f"let s_cruns{number} = s_runs"]
+    text = "\n".join(parts + constraint.longer_pulse(table, "x")).replace("{results}", "results.txt")
+    _, values = run_control(tmp_path, f"* two captures\nr1 a 0 1k\nv1 a 0 1\n.control\n{text}\n.endc\n.end\n")
+    return table, values
+
+
+@pytest.mark.parametrize("edges_ns, binds", [({"1": 0.30, "0": 0.42}, "0"), ({"1": 0.42, "0": 0.30}, "1")])
+def test_a_clock_pulse_writes_the_longer_of_its_two_captures(tmp_path, edges_ns, binds):
+    table, values = run_captures(tmp_path, edges_ns)
+    got, reason = constraint.read_search("x", values)
+    assert reason is None
+    assert 420 <= got[0] * 1e3 <= 420 + constraint.RESOLUTION_PS + 1e-6
+    assert got[2] == values["xc1_runs"] + values["xc0_runs"]
+    which, found = constraint.read_captures(table, "x", values)
+    assert which == binds
+    assert found["1"] == pytest.approx(edges_ns["1"], abs=1e-3) and found["0"] == pytest.approx(edges_ns["0"], abs=1e-3)
+
+
+@pytest.mark.parametrize("failed", ["1", "0"])
+def test_a_clock_pulse_whose_other_capture_fails_has_no_value(tmp_path, failed):
+    _, values = run_captures(tmp_path, {"1": 0.30, "0": 0.42}, failed=failed)
+    got, reason = constraint.read_search("x", values)
+    assert got is None and "reference run is disturbed" in reason
+
+
+def test_a_capture_that_wrote_nothing_fails_the_table():
+    table = pulse_captures()
+    with pytest.raises(constraint.ConstraintError, match="taking a 0"):
+        constraint.read_captures(table, "x", {"x_binds": 1.0, "xc1_value": 3e-10})
+    with pytest.raises(constraint.ConstraintError, match="binds"):
+        constraint.read_captures(table, "x", {"xc1_value": 3e-10, "xc0_value": 4e-10})
 
 
 # CRITERIA ON SYNTHETIC WAVEFORMS
@@ -312,44 +376,83 @@ def test_a_hold_off_margin_is_the_excursion_past_the_band_and_is_not_used(tmp_pa
     assert known == 0 and margin == pytest.approx(bump - 0.18, abs=2e-3)
 
 
-# PUSH-OUT WITH A HELD NODE
-@pytest.mark.parametrize("dip, passes", [(1.8 * 0.9 + 0.005, 1), (1.8 * 0.9 - 0.005, 0)])
-def test_a_push_out_fails_when_its_held_node_leaves_the_band(tmp_path, dip, passes):
-    node = [(0.0, 1.8), (2e-9, 1.8), (2.05e-9, dip), (2.1e-9, 1.8), (5e-9, 1.8)]
-    passed, delay, margin, known = judged(tmp_path, push_out_table(nodes=["n1"]), rising_output(250e-12),
-                                          dict(TIMES, s_limit=330e-12, s_start=1e-9), node)
+# STORAGE NODES
+# A node must stay on its own side of mid-rail through the window and end it within the band of its
+# rail. TIMES puts the window end at 4.9 ns.
+MIDDLE = 0.9
+BAND_V = 0.18
+NODE_TIMES = dict(TIMES, s_limit=330e-12, s_start=1e-9)
+
+
+def pulled(rail, to, at=2e-9):
+    """A node that holds 'rail', is pulled to 'to' at 'at' s and comes back at once."""
+    return [(0.0, rail), (at, rail), (at + 0.05e-9, to), (at + 0.1e-9, rail), (5e-9, rail)]
+
+
+def settling(rail, end):
+    """A node that holds 'rail' and moves slowly to 'end', where it sits from 4.5 ns on."""
+    return [(0.0, rail), (4e-9, rail), (4.5e-9, end), (5e-9, end)]
+
+
+def node_verdict(tmp_path, criterion, node):
+    """(pass, margin, known) of a push-out or a hold-off whose output behaves and whose node is made up."""
+    if criterion == "push_out":
+        passed, _, margin, known = judged(tmp_path, push_out_table(nodes=["n1"]), rising_output(250e-12),
+                                          NODE_TIMES, node)
+    else:
+        passed, _, margin, known = judged(tmp_path, hold_off_table(nodes=["n1"]), [(0.0, 0.0), (5e-9, 0.0)],
+                                          NODE_TIMES, node)
+    return passed, margin, known
+
+
+@pytest.mark.parametrize("criterion", ["push_out", "hold_off"])
+@pytest.mark.parametrize("rail, to, passes", [
+    (1.8, MIDDLE + 0.005, 1), (1.8, MIDDLE - 0.005, 0),
+    (0.0, MIDDLE - 0.005, 1), (0.0, MIDDLE + 0.005, 0),
+])
+def test_a_node_that_crosses_mid_rail_and_comes_back_fails(tmp_path, criterion, rail, to, passes):
+    passed, margin, known = node_verdict(tmp_path, criterion, pulled(rail, to))
     assert passed == passes
-    assert delay == pytest.approx(250e-12, rel=1e-3)
     if not passes:
-        assert known == 0 and margin == pytest.approx(1.8 * 0.9 - dip, abs=2e-3)
+        assert known == 0 and margin == pytest.approx(abs(to - MIDDLE), abs=2e-3)
 
 
-@pytest.mark.parametrize("bump, passes", [(0.18 - 0.005, 1), (0.18 + 0.005, 0)])
-def test_a_held_node_at_its_low_rail_is_judged_too(tmp_path, bump, passes):
-    node = [(0.0, 0.0), (2e-9, 0.0), (2.05e-9, bump), (2.1e-9, 0.0), (5e-9, 0.0)]
-    passed, _, _, _ = judged(tmp_path, push_out_table(nodes=["n1"]), rising_output(250e-12),
-                             dict(TIMES, s_limit=330e-12, s_start=1e-9), node)
+@pytest.mark.parametrize("criterion", ["push_out", "hold_off"])
+@pytest.mark.parametrize("rail, to", [(1.8, 1.2), (0.0, 0.6)])
+def test_a_node_that_leaves_the_band_inside_the_window_and_ends_inside_passes(tmp_path, criterion, rail, to):
+    assert node_verdict(tmp_path, criterion, pulled(rail, to))[0] == 1
+
+
+@pytest.mark.parametrize("criterion", ["push_out", "hold_off"])
+@pytest.mark.parametrize("rail, end, passes", [
+    (1.8, 1.8 - BAND_V + 0.005, 1), (1.8, 1.8 - BAND_V - 0.005, 0),
+    (1.8, 1.8 + BAND_V - 0.005, 1), (1.8, 1.8 + BAND_V + 0.005, 0),
+    (0.0, BAND_V - 0.005, 1), (0.0, BAND_V + 0.005, 0),
+    (0.0, -BAND_V + 0.005, 1), (0.0, -BAND_V - 0.005, 0),
+])
+def test_a_node_must_end_the_window_inside_the_band_of_its_rail(tmp_path, criterion, rail, end, passes):
+    passed, margin, _ = node_verdict(tmp_path, criterion, settling(rail, end))
     assert passed == passes
+    assert margin == pytest.approx(abs(end - rail) - BAND_V, abs=2e-3) if not passes else margin <= 0
+
+
+@pytest.mark.parametrize("criterion", ["push_out", "hold_off"])
+@pytest.mark.parametrize("rail", [1.8, 0.0])
+def test_a_late_flip_that_has_not_reached_mid_rail_by_the_window_end_fails(tmp_path, criterion, rail):
+    # the node starts to flip 50 ps before the window end and is 40 % of the way at the end
+    other = 1.8 - rail
+    node = [(0.0, rail), (4.85e-9, rail), (4.975e-9, other), (5e-9, other)]
+    passed, margin, _ = node_verdict(tmp_path, criterion, node)
+    assert passed == 0
+    assert margin == pytest.approx(0.4 * 1.8 - BAND_V, abs=5e-3)
+
+
+@pytest.mark.parametrize("rail, swing", [(0.0, -0.3), (1.8, 2.1)])
+def test_a_node_coupled_past_its_own_rail_is_no_upset(tmp_path, rail, swing):
+    for criterion in ("push_out", "hold_off"):
+        assert node_verdict(tmp_path, criterion, pulled(rail, swing))[0] == 1
 
 
 def test_a_push_out_without_nodes_keeps_its_lines():
     lines = constraint.SearchBench(Bench()).verdict(push_out_table())
     assert not any("m_excursion" in line for line in lines)
-
-
-@pytest.mark.parametrize("rail, swing", [(0.0, -0.3), (1.8, 2.1)])
-def test_a_node_coupled_past_its_own_rail_is_no_upset(tmp_path, rail, swing):
-    node = [(0.0, rail), (2e-9, rail), (2.05e-9, swing), (2.1e-9, rail), (5e-9, rail)]
-    times = dict(TIMES, s_limit=330e-12, s_start=1e-9)
-    assert judged(tmp_path, push_out_table(nodes=["n1"]), rising_output(250e-12), times, node)[0] == 1
-    held = [(0.0, 0.0), (5e-9, 0.0)]
-    assert judged(tmp_path, hold_off_table(nodes=["n1"]), held, times, node)[0] == 1
-
-
-@pytest.mark.parametrize("dip, passes", [(1.8 * 0.9 + 0.005, 1), (1.8 * 0.9 - 0.005, 0)])
-def test_a_hold_off_node_that_leaves_the_band_fails_with_its_excursion(tmp_path, dip, passes):
-    node = [(0.0, 1.8), (2e-9, 1.8), (2.05e-9, dip), (2.1e-9, 1.8), (5e-9, 1.8)]
-    held = [(0.0, 0.0), (5e-9, 0.0)]
-    passed, _, margin, known = judged(tmp_path, hold_off_table(nodes=["n1"]), held, dict(TIMES, s_start=1e-9), node)
-    assert passed == passes and known == 0
-    assert margin == pytest.approx(1.8 * 0.9 - dip, abs=2e-3) if not passes else margin <= 0
