@@ -60,6 +60,7 @@ build/venv/bin/python bench/cost.py --against REV   # benchmark: CPU a table poi
 build/venv/bin/python bench/stimulus.py             # today's stimulus against the first landing's, every side state
 build/venv/bin/python bench/clock_inverter.py --use cold-40   # dlclkp_2 with each clock-inverter transistor twice as long
 build/venv/bin/python bench/dwell.py                # clear delay of dfrtp_4 against the time CLK has been high
+build/venv/bin/python bench/criteria.py -j 8        # one-off searches with today's criteria beside the release tables and the kit's
 ```
 
 `bin/jetlvf` runs the venv's own `jetlvf`, which is also on PATH in a shell that has run `source tools/venv.sh`. The LVF options of `jetlvf char` (`--method`, `--mc` and `--seed`) stop with an error until LVF is built, because the library would have no sigma tables (`plan:lvf:monte-carlo` and `plan:lvf:sensitivity` in `signoff/pending`).
