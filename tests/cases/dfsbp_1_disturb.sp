@@ -1,4 +1,4 @@
-* dfsbp_1: one CLK rise with D low, SET_B held low or released after it, offsets from the written library
+* dfsbp_1: one CLK rise with D low, SET_B held low or released after it, offsets from the written library or the criteria record
 .lib "${models}" ${section}
 .include "${netlist}"
 .temp ${temp}

@@ -1,4 +1,4 @@
-* dlxtn_1: D edges through the open latch, or a D rise before GATE_N closes it, offsets from the written library
+* dlxtn_1: D edges through the open latch, or a D rise before GATE_N closes it, offsets from the written library or the criteria record
 .lib "${models}" ${section}
 .include "${netlist}"
 .temp ${temp}
