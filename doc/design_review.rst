@@ -604,10 +604,12 @@ The catalogue entry of dlclkp_2 reads two rows of the architecture's criterion t
 
 The reviewer found no fault in the gating-off setup (at 0.01 ns by 0.01 ns the boundary lay between 150 and 160 ps against the written 153 ps, GCLK stayed low at the end of every run and a GCLK bump past the band came before the latch neared mid-rail), in the gating-on setup (249.6 ps at the validation point against 248.89 ps, and a single boundary over 0 to 4 ns at cold-40 on both netlists), in the fresh extraction (byte-identical to the committed netlists of dlclkp_2, dlxtn_1 and dfsbp_1), in the monotonicity of the hold and pulse-width verdicts it scanned, in the stimulus of dlclkp_2, or in the planned dlxtn_1 pulse width, where taking a 1 is the binding case at typ.
 
+Cases L1 and L2 were taken up again by the review of the storage-node and pulse-width criteria below. The CLK low pulse of L1 is now searched for taking a 1 as well, and the longer of the two pulses is written (finding 19). The fix of L2 is superseded (finding 22). The latch node is no longer held within 10 % of its rail through the window. It must stay on its own side of mid-rail and end the window within 10 % of its rail, and the band tests that the L2 row cites gave way to those of finding 18. Finding 22 expected the GATE-falling hold at typ, 0.01 ns by 0.01 ns, to go back to about -132.4 ps under this rule, with the push-out failing at -134 ps and the latch flipping between -140 and -138 ps, about 6 ps of margin. Our own search with the rule gave -101.67 ps there (``doc/method.rst``, Constraint criteria). A sweep at fixed offsets showed why. ``a_477_413#`` holds 0 V while the latch holds its 1, and it crosses mid-rail and comes back from -105 ps down to -135 ps while GCLK rises and stays high, and the latch flips between -135 and -140 ps. So the node rule keeps about 34 ps of margin before the flip, not 6 ps.
+
 The one-sided band for storage nodes
 ------------------------------------
 
-dlxtn_1's hold left its group out of the first typ library, because a search at 0.136 ns by 0.136 ns found two boundaries (-14.2 ps from a narrow start, +11.3 ps from the wide one). Its latch node ``a_560_47#`` holds a 0 and is coupled to -0.145 V by the GATE_N edge alone and to -0.259 V with D switching at about the same time, which the two-sided band of the hold-off read as an upset. Storage nodes are now judged on the side towards the other rail only (``node_excursion`` in ``jetlvf/constraint.py``), in hold-off and in push-out. Outputs keep the two-sided band. The change went to one reviewer who had no part in it, with the architecture's criterion table, while the release run that used it had already started; its report came before any of that run's libraries were written. It swept fixed offsets with decks made by the project's own ``SearchBench.text`` on dlxtn_1's and dlclkp_2's holds at typ and cold-40, at slews of 0.01 to 0.5 ns, and its scripts were not kept in the project. It found no fault. Every sweep had one boundary (the case above now lies between -16 and -14 ps), a node past its own rail always came back to it with the output steady (-0.24 V on a held 0, 1.92 V on a held 1), and every run that failed also crossed the band towards the other rail. The closest margin it saw was dlxtn_1's hold fall at cold-40, where coupling pulls a held 1 down to 1.471 V against the limit of 1.44 V.
+dlxtn_1's hold left its group out of the first typ library, because a search at 0.136 ns by 0.136 ns found two boundaries (-14.2 ps from a narrow start, +11.3 ps from the wide one). Its latch node ``a_560_47#`` holds a 0 and is coupled to -0.145 V by the GATE_N edge alone and to -0.259 V with D switching at about the same time, which the two-sided band of the hold-off read as an upset. Storage nodes are now judged on the side towards the other rail only (``node_excursion`` in ``jetlvf/constraint.py``), in hold-off and in push-out. Outputs keep the two-sided band. The change went to one reviewer who had no part in it, with the architecture's criterion table, while the release run that used it had already started; its report came before any of that run's libraries were written. It swept fixed offsets with decks made by the project's own ``SearchBench.text`` on dlxtn_1's and dlclkp_2's holds at typ and cold-40, at slews of 0.01 to 0.5 ns, and its scripts were not kept in the project. It found no fault. Every sweep had one boundary (the case above now lies between -16 and -14 ps), a node past its own rail always came back to it with the output steady (-0.24 V on a held 0, 1.92 V on a held 1), and every run that failed also crossed the band towards the other rail. The closest margin it saw was dlxtn_1's hold fall at cold-40, where coupling pulls a held 1 down to 1.471 V against the limit of 1.44 V. The one-sided band was later replaced by the mid-rail rule of the review of the storage-node and pulse-width criteria (finding 18), because a band through the window made the tables longer than the cell needs and made the latch holds depend on the time step that samples the node's peak.
 
 The held start of constraint searches
 -------------------------------------
@@ -650,3 +652,47 @@ It found no fault. No constraint moved by more than 0.25 ps between the prepared
 Every hold-off table of the catalogue (the removals, dlclkp_2's GATE hold rise and setup fall, dlxtn_1's hold) has no prepare steps, so the held start never applies to a hold-off verdict, and only the idle holders could be checked there.
 
 The reviewer traced the held values, about 0.1 ps below the prepared ones at fast slews, to the slow drift of the storage nodes. The nodes were then let go about 65 ps before the searched edges, so they drifted that much longer than after the prepare. Delaying the prepared run's edges by 65 ps gave the held values, and holding until 95 ps brought typ within 0.019 ps of the prepared value. The state run therefore reads the nodes 60 ps before the end of the last gap, the time between the release and the earliest edge. ``tests/test_held.py`` compares dfrtp_4's CLK to Q delay at typ with D rising 100 ps after CLK after the four prepare steps and from the held state, within 0.1 ps (0.046 ps in its first run).
+
+Findings of the review of the storage-node and pulse-width criteria
+-------------------------------------------------------------------
+
+The architecture's design review (Review of the storage-node and pulse-width criteria) found that the release run's ``tool:`` rows came from the architecture's own node criterion and not from the sign-off command (finding 18), and that clock pulse widths were searched for one stored value only (finding 19). The criterion table of the architecture (Measurement method) was changed for both. One reviewer who had no part in the change then read the requirements and the changed plan and ran its own ngspice decks on the extracted netlists, which matched the built tables within 3 ps at three points under the old rule. Its three faults are findings 20 to 22. The rows number on from findings 13 to 17 above, and each gives the test or run that covers the fix as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - A storage node was held within 10 % of its rail through the whole window. dlclkp_2's GATE hold rise at hot125 reads 82.6 ps at CLK 0.996 ns, GATE 0.337 ns, where sign-off saw GCLK undisturbed down to -0.377 ps and the kit's ss_100C_1v60 table gives about -85 ps. At CLK 0.01 ns, GATE 5 ns it reads +22 ps against the kit's -1,150 ps. dfsbp_1's SET_B removal at typ reads 363.3 ps, where Q stays put down to 254.3 ps. The band reads the node's peak as the time steps sample it, so the latch holds moved by 0.33 to 0.78 ps between 10 ps and 1 ps steps and were left out.
+     - high
+     - A named storage node must stay on its own side of mid-rail through the window and end it within 10 % of VDD of the rail it held at the window's start (``SearchBench.node_excursion`` in ``jetlvf/constraint.py``, used by the hold-off verdict and by ``held_nodes`` in push-out). Outputs keep their 10 % band through the window, and push-out keeps its 10 % limit. The window ends two steps before the run stops, at least the quiet gap after the later searched edge, and a search run has no event after its two searched edges, so a clock gate's latch cannot open again inside the window.
+     - ``tests/test_search.py`` (STORAGE NODES), each in push-out and hold-off: ``test_a_node_that_leaves_the_band_inside_the_window_and_ends_inside_passes``, ``test_a_node_must_end_the_window_inside_the_band_of_its_rail`` (5 mV inside and outside the band at both rails, on both sides) and ``test_a_node_coupled_past_its_own_rail_is_no_upset``. ``tests/test_constraint.py::test_the_window_ends_a_settled_tail_after_the_later_searched_edge_with_no_event_after_it``. The one-off searches in ``doc/method.rst`` (Constraint criteria) at dlclkp_2's GATE hold rise at hot125 (CLK 0.996 ns, GATE 0.337 ns), dfsbp_1's SET_B removal at typ (CLK 0.5 ns, SET_B 1 ns) and the latch holds' first points at typ. Not run in this change: the release libraries with the new criterion, sign-off's arcs check on them without the ``tool:`` rows, the step study of the latch holds and the comparison of every constraint table with the kit's at typ and cold-40 (see below).
+   * - 19
+     - A clock pulse width was searched for one stored value. Sign-off found dfsbp_1's CLK low pulse at typ (181.7 ps) too short for the value that was not searched. On dlclkp_2, taking a 0 needed 0.257 to 0.31 ns where taking a 1 needed 0.227 to 0.278 ns (case L1).
+     - high
+     - Every clock pin's pulse-width table has one catalogue edge for each value that the latch can take (CLK high and low pulses of dfrtp_4 and dfsbp_1, the CLK low pulse of dlclkp_2 and the GATE_N low pulse of dlxtn_1). Each point is searched once for each, the longer pulse is written, and the characterisation report gives the capture that binds at each point (``constraint.captures_of``, ``SearchBench.point_text``, ``longer_pulse``). A set or clear pulse keeps one edge, which starts from the opposite stored value.
+     - ``tests/test_search.py``: ``test_a_clock_pulse_writes_the_longer_of_its_two_captures`` (each capture binding in turn, unequal values in both orders), ``test_a_clock_pulse_whose_other_capture_fails_has_no_value`` and ``test_a_capture_that_wrote_nothing_fails_the_table``. ``tests/test_constraint.py``: ``test_a_clock_pulse_without_one_edge_for_each_value_fails_with_the_cell`` and ``test_the_catalogue_clock_pulses_take_both_values``. The one-off searches in ``doc/method.rst`` (Constraint criteria) at the clock pulses' first points at typ. The second simulation of dlclkp_2's CLK low pulse on both captures at typ in ``tests/test_cells.py``, which passes: at the written 259.17 ps both captures work, and 30 % short the binding capture (taking a 0) lets GCLK rise again. Sign-off's arcs check on every pulse-width table waits for the release run, and ``plan:constraint:two-captures`` stays in ``signoff/pending`` until then.
+   * - 20
+     - With nodes judged at the window end only, a hold-off is written at the flip itself. dlclkp_2's GATE hold rise at hot125 passes at -93.8 ps (GCLK at most 0.39 mV, the node down to 0.498 V and back to 1.462 V against 1.44 V) and fails at -94.0 ps with GCLK at 1.6 V. dfrtp_4's removal at typ passes at 276 ps and fails at 274 ps.
+     - medium
+     - The mid-rail rule of finding 18 through the window, besides the band at its end. Where the output does not move, mid-rail keeps a margin before the flip. A node that has started to flip but has not reached mid-rail by the window end fails on the end band, so no run is left undecided.
+     - ``tests/test_search.py``: ``test_a_node_that_crosses_mid_rail_and_comes_back_fails`` (5 mV either side of mid-rail at both rails, push-out and hold-off) and ``test_a_late_flip_that_has_not_reached_mid_rail_by_the_window_end_fails``. The second simulations at typ with the tests' own decks, in which the cell must work at the value and be disturbed 30 % short: ``tests/test_disturb.py`` for dfrtp_4's removal and ``tests/test_cells.py`` for dfsbp_1's removal, dlclkp_2's GATE holds and dlxtn_1's D holds. dfsbp_1's removal and both hold rises pass. dfrtp_4's removal, dlclkp_2's GATE hold fall and dlxtn_1's D hold fall are listed misses (``miss:test:`` rows of ``signoff/pending``): at those points the node's mid-rail crossing lies within about 1 ps of the written value, and the test's deck, which has no guard corners, reads the node or Q past it. The hold rises show the margin that mid-rail keeps: dlclkp_2's is written at -31.16 ps and its latch flips between -55 and -56.5 ps, dlxtn_1's at -120.08 ps and its latch between -160 and -170 ps.
+   * - 21
+     - The criterion row, read literally, fails every passing gating-off setup. The latch is open at the start of the window, and ``a_477_413#`` goes from 0 to 1.799 V while GCLK stays below 9.5 mV.
+     - low
+     - Only the nodes that the catalogue names are judged, and dlclkp_2's gating-off setup names none. It stays a hold-off on GCLK.
+     - ``tests/test_constraint.py::test_the_clock_gate_names_its_latch_node_on_the_holds_and_none_on_gating_off`` (no node on the gating-off setup, ``a_477_413#`` on both holds).
+   * - 22
+     - This record still gave the node band through the window as the fix of case L2, and the tests checked that band. Under the new rule the GATE-falling hold goes back to about -132.4 ps at typ, 0.01 ns by 0.01 ns. The push-out fails at -134 ps and the latch flips between -140 and -138 ps, so the push-out keeps about 6 ps of margin.
+     - low
+     - L2 is marked as superseded after the table of the clock gate review, with these figures and ours. Our search with the new rule gives -101.67 ps at this point, not -132.4 ps, because the latch node crosses mid-rail and comes back between -105 and -135 ps while GCLK passes. The band tests in ``tests/test_search.py`` gave way to the tests of findings 18 and 20.
+     - The note after the review of the clock gate criteria. ``tests/test_search.py`` (STORAGE NODES). The GATE-falling hold is among the latch holds' first points at typ of the one-off searches in ``doc/method.rst`` (Constraint criteria).
+
+The figures of the failing cases are as the architecture's design review gives them. The reviewer's runs had a single boundary in every sweep, no passing run that ended with the wrong stored value or glitched after the window, and a new boundary that did not move between a 10 ps and a 1 ps step (-56.5 to -56.25 ps at typ, -94.0 to -93.8 ps at hot125). At hot125, 0.996 ns by 0.337 ns, the boundary judged at the window's end alone lies 9 ps from the kit's table, where the old one lay 168 ps from it. With mid-rail through the window as well, our search gives -47.59 ps there, 33 ps from the kit's -80.17 ps and 46 ps before that boundary. The reviewer did not run dfsbp_1's removal, dlxtn_1's hold, cold-40, the project's own search template or the sign-off command.
+
+The release libraries under ``lib/`` were made with the old criteria and are not characterised again in this change. They are characterised again in the next issue (the constraint time step), which changes the step as well, so that the release run runs once. Until then the four ``tool:`` rows of ``signoff/pending`` (dlclkp_2's hold at hot125 and cold-40, dfsbp_1's removal at typ) and ``plan:constraint:two-captures`` stay, and sign-off's arcs check on the release libraries has not judged the new criteria. The one table of CI's sample whose criterion changes is dfrtp_4's removal at typ. CI characterises it again, and ``lib/ci/typ.lib`` follows from that run.

@@ -262,10 +262,10 @@ Every constraint is found by a search on the offset between two input edges, the
      - push-out: Q rises to D = 1
    * - removal_rising on RESET_B
      - CLK rise, RESET_B rise
-     - hold-off: Q and node ``a_1283_21#`` stay at their rails
+     - hold-off: Q stays low and node ``a_1283_21#`` high
    * - min_pulse_width on CLK, high and low
-     - the two edges of the pulse
-     - push-out: Q rises at the rising edge
+     - the two edges of the pulse, once with the latch taking a 1 and once taking a 0
+     - push-out: Q takes the new value, the longer pulse is written
    * - min_pulse_width on RESET_B, low
      - the two edges of the pulse
      - push-out: Q falls at the falling edge
@@ -276,17 +276,20 @@ Every constraint is found by a search on the offset between two input edges, the
      - GATE_N rise, D
      - hold-off: Q and the latch node ``a_560_47#`` hold the stored value
    * - dlxtn_1 min_pulse_width on GATE_N, low
-     - the two edges of the pulse
-     - push-out: Q takes D at the falling edge and keeps it
+     - the two edges of the pulse, with D at 1 and at 0
+     - push-out: Q takes D at the falling edge and keeps it, the longer pulse is written
    * - dfsbp_1 setup_rising and hold_rising on D, recovery_rising on SET_B
      - as for dfrtp_4, with SET_B in place of RESET_B and Q falling at recovery
      - push-out
    * - dfsbp_1 removal_rising on SET_B
      - CLK rise, SET_B rise, D low
      - hold-off: Q and the master node ``a_652_21#`` stay high
-   * - dfsbp_1 min_pulse_width on CLK, high and low, and on SET_B, low
-     - the two edges of the pulse
-     - push-out
+   * - dfsbp_1 min_pulse_width on CLK, high and low
+     - the two edges of the pulse, once with the latch taking a 1 and once taking a 0
+     - push-out, the longer pulse is written
+   * - dfsbp_1 min_pulse_width on SET_B, low
+     - the two edges of the pulse, Q stored low
+     - push-out: Q rises at the falling edge
    * - dlclkp_2 setup_rising on GATE, rise
      - GATE rise, CLK rise
      - push-out: GCLK rises with CLK
@@ -298,17 +301,23 @@ Every constraint is found by a search on the offset between two input edges, the
      - hold-off: GCLK stays low and the latch node ``a_477_413#`` high
    * - dlclkp_2 hold_rising on GATE, fall
      - CLK rise, GATE fall
-     - push-out: GCLK rises with CLK and stays high, and ``a_477_413#`` holds its rail
+     - push-out: GCLK rises with CLK and stays high, and ``a_477_413#`` keeps its 1
    * - dlclkp_2 min_pulse_width on CLK, low
-     - the two edges of the pulse, GATE fallen while CLK was high
-     - push-out: GCLK falls at the falling edge and stays low
+     - the two edges of the pulse, GATE changed while CLK was high, to 0 and to 1
+     - push-out: GCLK falls and stays low (taking a 0), or rises with CLK (taking a 1), the longer pulse is written
 
 The criteria are these.
 
 - Push-out. At the timed edge's ramp start the output is within 10 % of the supply of its old rail, and at the end of the window within 10 % of its new rail. Its 50 % crossing comes at most 10 % later after the timed edge's 50 % point than in the reference run. From the time it first comes within 10 % of its new rail to the end of the window it never leaves that band, so a later glitch fails.
-- Hold-off. From the start of the earlier searched ramp to the end of the window, the output and every storage node the catalogue names stay within 10 % of the supply of the rail they held at that start. A storage node is judged on the side towards the other rail only. Fast edges on its neighbours couple a node that holds a 0 below ground (dlxtn_1's ``a_560_47#`` reaches -0.26 V with GATE_N and D at 0.01 ns), which upsets nothing, and a two-sided band made the verdict depend on the edges' slew, so that one search found two boundaries. dfrtp_4's removal names ``a_1283_21#``, the node that the clear holds high and that Q follows. The slave node ``a_1108_47#`` cannot serve, because it takes the master's level for a moment at the CLK edge even when the clear holds. For the same reason dfsbp_1's removal names the master's NAND output ``a_652_21#``, which SET_B holds high, and not the slave node ``a_1028_413#``, which the slave's clocked inverter drags to 1.52 V at the CLK edge while the preset still holds. dlxtn_1's hold names ``a_560_47#``, the node that the input and feedback clocked inverters drive and that Q follows. Its output node ``a_715_21#`` was tried and made both hold tables fail the step study (0.953 ps between the 10 ps and the 1 ps step at 0.01 ns by 0.01 ns), and it reads a hold about 100 ps looser than the node that is upset.
+- Hold-off. From the start of the earlier searched ramp to the end of the window, the output stays within 10 % of the supply of the rail it held at that start.
+- Storage nodes. Every storage node that the catalogue names for a table, in hold-off and in push-out alike, must stay on the side of mid-rail that it held at the start of the earlier searched ramp through the window, and end the window within 10 % of the supply of that rail. A node pulled towards mid-rail and back, or coupled past its own rail by fast edges on its neighbours (dlxtn_1's ``a_560_47#`` reaches -0.26 V with GATE_N and D at 0.01 ns), upsets nothing. A band through the window made the tables longer than the cell needs and made the latch holds follow the time step that samples the node's dip (finding 18 of ``doc/design_review.rst``). Where the output does not move it stays within a few mV until the latch flips, so the output band alone would place a hold-off at the flip itself, and mid-rail keeps a margin before it. The band at the window's end catches a flip that has begun but not yet reached mid-rail.
+- Window. The window ends two steps before the run's stop, which is the dwell after the later searched ramp, at least the quiet gap. A search run has no event after its two searched edges, so a clock gate's latch, which the run closes, does not open again inside it, and a late flip has settled far enough to show in the end band.
 
-The clock gate dlclkp_2 keeps GATE in a latch that is open while CLK is low, and GCLK is CLK and the latch's output through a NAND and an inverter. Gating off (GATE falling before CLK rises) passes when GCLK stays low through the high phase. Its hold-off names no storage node, because the latch node follows GATE while the latch is open and so moves in every passing run, and GCLK itself shows the latch through the whole high phase. A late fall of GATE after a stored 1 must let GCLK rise with CLK and stay high until the end of the window. There the output moves, so it is judged by push-out with no later glitch, and the latch node ``a_477_413#`` must also stay within 10 % of its rail through the window, as in a hold-off. Without the node the test passed runs in which that node swung to mid-rail a few ps before the latch took the new GATE (case L2 of ``doc/design_review.rst``). A push-out run whose node leaves its band fails with no margin. The CLK pulse width is judged where the open latch must take a 0, so that GCLK stays low after the pulse, because that needs a longer pulse than taking a 1.
+dfrtp_4's removal names ``a_1283_21#``, the node that the clear holds high and that Q follows. The slave node ``a_1108_47#`` cannot serve, because it takes the master's level for a moment at the CLK edge even when the clear holds. For the same reason dfsbp_1's removal names the master's NAND output ``a_652_21#``, which SET_B holds high, and not the slave node ``a_1028_413#``, which the slave's clocked inverter drags to 1.52 V at the CLK edge while the preset still holds. dlxtn_1's hold names ``a_560_47#``, the node that the input and feedback clocked inverters drive and that Q follows. Its output node ``a_715_21#`` was tried and made both hold tables fail the step study (0.953 ps between the 10 ps and the 1 ps step at 0.01 ns by 0.01 ns), and it reads a hold about 100 ps looser than the node that is upset.
+
+The clock gate dlclkp_2 keeps GATE in a latch that is open while CLK is low, and GCLK is CLK and the latch's output through a NAND and an inverter. Gating off (GATE falling before CLK rises) passes when GCLK stays low through the high phase. Its hold-off names no storage node, because the latch node follows GATE while the latch is open and so moves in every passing run, and GCLK itself shows the latch through the whole high phase. A late fall of GATE after a stored 1 must let GCLK rise with CLK and stay high until the end of the window. There the output moves, so it is judged by push-out with no later glitch, and the latch node ``a_477_413#`` must keep its 1 by the storage-node rule. A push-out run whose node fails that rule fails with no margin. The CLK pulse width is searched for the open latch taking a 0, so that GCLK stays low after the pulse, and taking a 1, so that GCLK rises with CLK after it.
+
+Every clock pulse width is searched once for each value that the latch can take through the pulse, the slave's value through a flip-flop's high pulse and the master's through its low pulse, and the longer pulse is written (case L1 and finding 19 of ``doc/design_review.rst``). Each of the two searches has its own start state and reference, and they run one after the other in the point's block, so a point costs two searches. A capture that fails fails the point. The characterisation report gives, for each point, both values and the capture that binds. A set or clear pulse has one search, which starts from the opposite stored value.
 
 The search is written in ngspice's control language (``templates/search.sp``), so one deck runs every search of a block without Python in the loop. The reference run places the edges both full ramps plus 2 ns apart, and a second run 2 ns further apart must give the same delay within 0.5 %, or the point fails. A search starts from a forecast of its value with a first half-width (below), and its bracket doubles outward until its ends disagree, the last doubling stopping at a half-width of 16 times both full ramps plus 1 ns, whatever the first half-width was. It is then narrowed to 0.25 ps. The passing end is written. A point whose ends never disagree, whose early end passes while its late end fails, or which needs more runs than the bracket allows fails its table, and no value is given. A pulse whose two edges share a pin cannot be shorter than one full ramp, so the search's early end stops there, and a pulse that works at that width is written at it.
 
@@ -318,7 +327,7 @@ A search run does not play the table's prepare steps. Each table with prepare st
 
 Each transient of a search runs with the largest step held at 10 ps. The edge corners are put on a 1 fs grid, because a corner a few 1e-23 s from a time point that ngspice reached by summing steps made the transient abort with a timestep too small, and the stop on a whole ps (see Stimulus). Any aborted transient fails the deck. The later searched edge is followed by the dwell. Every searched edge also gets two guard corners on its source: a flat one 0.13 of the step before its start, on the first searched edge of a pin, and one on the ramp as far before its end. ngspice cuts the step after a breakpoint to a tenth of the step that reached it, so without the guards the step into an edge's first corner was the full 10 ps when the corner happened to fall on the solver's time grid and a fraction of it otherwise, and the constraint moved with the edges' place on that grid (below).
 
-dlclkp_2's GATE holds watch the latch node ``a_477_413#``, whose dip near the boundary depends on the step. At 10 ps the step study of hold rise disagrees with the 1 ps search by 0.328 ps, past its 0.2 ps, so the group is left out and listed. One-off searches at typ, 0.01 ns by 0.01 ns, to 0.01 ps, on this tree (2026-12-20, ``reltol`` 1e-4 for the fine steps, script not kept) gave the values below. A largest step of 2.5 ps agrees with the fine searches, but a line search at 2.5 ps ran at about a tenth of the runs a second of one at 10 ps, so the group at three uses would take several hundred CPU minutes. A smaller step only around the searched edges would cost far less and is not built yet. Tightening ``reltol`` to 1e-4 at 10 ps gave 1.616 ps and 6.362 ps, which does not help hold fall.
+dlclkp_2's GATE holds watch the latch node ``a_477_413#``. Under the earlier rule, which held it within its band through the window, its dip near the boundary depended on the step, and the figures of this paragraph were taken under that rule. At 10 ps the step study of hold rise disagrees with the 1 ps search by 0.328 ps, past its 0.2 ps, so the group is left out and listed. One-off searches at typ, 0.01 ns by 0.01 ns, to 0.01 ps, on this tree (2026-12-20, ``reltol`` 1e-4 for the fine steps, script not kept) gave the values below. A largest step of 2.5 ps agrees with the fine searches, but a line search at 2.5 ps ran at about a tenth of the runs a second of one at 10 ps, so the group at three uses would take several hundred CPU minutes. A smaller step only around the searched edges would cost far less and is not built yet. Tightening ``reltol`` to 1e-4 at 10 ps gave 1.616 ps and 6.362 ps, which does not help hold fall.
 
 .. list-table::
    :header-rows: 1
@@ -369,6 +378,119 @@ The guards were measured with one-off searches to 0.01 ps at typ, related and co
      - 0.02 ps
 
 At hot125 the same comparison of the guarded search at 50, 20 and 10 ps against 2 ps with ``reltol`` 1e-4, at the first and last kit point of every table, gave up to 5.2 ps at 50 ps, 1.34 ps at 20 ps and 0.58 ps at 10 ps, so the step stays at 10 ps. The noise study of the flow (below) repeats the noise measurement at one point of every kind at every use.
+
+Constraint criteria
+~~~~~~~~~~~~~~~~~~~
+
+The storage-node rule and the two captures of a clock pulse were checked by one-off searches with the flow's own search, at the points where the earlier rule and sign-off disagreed most and at the first kit point of every latch hold and clock pulse (``python3 bench/criteria.py -j 6`` on this tree, 2026-12-21, 6.8 ngspice CPU minutes beyond the blocks already cached, record in ``tests/cases/criteria_points.json``). The release library's value is interpolated from ``lib/USE.lib``, which was made with the earlier rule (the band through the window and one capture), and the kit's from its Liberty of the use (ss_100C_1v60 for hot125, 25 C cooler). The kit's tables were made with another criterion and, at the ss corners, other models, so they are a reference and not a bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Use
+     - Table
+     - Related, constrained (ns)
+     - Today's criteria (ps)
+     - Release library (ps)
+     - Kit (ps)
+   * - hot125
+     - dlclkp_2 GATE hold_rising, rise
+     - 0.996, 0.337
+     - -47.59
+     - 82.63
+     - -80.17
+   * - typ
+     - dfsbp_1 SET_B removal_rising
+     - 0.5, 1.0
+     - 249.72
+     - 363.25
+     - 248.38
+   * - typ
+     - dfrtp_4 RESET_B removal_rising
+     - 0.01, 0.01
+     - 275.87
+     - 299.07
+     - 301.07
+   * - typ
+     - dlclkp_2 GATE hold_rising, rise
+     - 0.01, 0.01
+     - -31.16
+     - not written
+     - -54.15
+   * - typ
+     - dlclkp_2 GATE hold_rising, fall
+     - 0.01, 0.01
+     - -101.67
+     - not written
+     - -112.75
+   * - typ
+     - dlxtn_1 D hold_rising, rise
+     - 0.01, 0.01
+     - -120.08
+     - not written
+     - -149.37
+   * - typ
+     - dlxtn_1 D hold_rising, fall
+     - 0.01, 0.01
+     - -85.52
+     - not written
+     - -96.88
+
+The latch holds at typ are not in the release library, because the step study left them out under the earlier rule. dfsbp_1's removal now lies within 1.4 ps of the kit, where the band held it 115 ps longer. At hot125 the clock gate's hold rise comes 130 ps down and keeps 46 ps of margin before the flip, which a judge of the window's end alone places at about -94 ps.
+
+A sweep of dlclkp_2's GATE hold fall at typ, 0.01 ns by 0.01 ns, at fixed offsets with the flow's own search text (2026-12-21, script not kept) shows where the margin of a push-out with a held node comes from. The latch node ``a_477_413#`` holds 0 V while the latch holds its 1. It peaks at 0.891 V and comes back at -100 ps, crosses mid-rail at -105 ps (0.917 V) and still comes back while GCLK rises and stays high down to -135 ps, and the latch flips between -135 and -140 ps. So the node rule places the hold 34 ps before the flip, where the push-out on GCLK alone would place it at about -135 ps.
+
+The clock pulses at typ, related slew 0.01 ns, were searched on both captures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Taking a 1 (ps)
+     - Taking a 0 (ps)
+     - Written (ps)
+     - Release library (ps)
+     - Kit (ps)
+   * - dfrtp_4 CLK high pulse
+     - 194.69
+     - 155.04
+     - 194.69
+     - 194.69
+     - 197.25
+   * - dfrtp_4 CLK low pulse
+     - 195.12
+     - 233.75
+     - 233.75
+     - 195.12
+     - 210.43
+   * - dfsbp_1 CLK high pulse
+     - 414.84
+     - 161.96
+     - 414.84
+     - 414.84
+     - 412.56
+   * - dfsbp_1 CLK low pulse
+     - 181.70
+     - 219.35
+     - 219.35
+     - 219.35
+     - 192.85
+   * - dlclkp_2 CLK low pulse
+     - 227.28
+     - 259.17
+     - 259.17
+     - 259.17
+     - 132.80
+   * - dlxtn_1 GATE_N low pulse
+     - 254.24
+     - 158.52
+     - 254.24
+     - 254.24
+     - 139.03
+
+The slow tests simulate each of these kinds again at typ with decks of their own, which play the prepare steps in real time and have no guard corners (``tests/test_disturb.py``, ``tests/test_cells.py`` and ``tests/second_simulation.py``). dfsbp_1's removal, both hold rises and dlclkp_2's CLK low pulse on both captures work at the value and are disturbed 30 % short. At dfrtp_4's removal, dlclkp_2's GATE hold fall and dlxtn_1's D hold fall the node's mid-rail crossing lies within about 1 ps of the written value, and those decks read it on the other side, so the three are listed misses in ``signoff/pending``. The node's peak near the boundary moves by 6 to 13 mV between these decks and the search's, and by as much with a 0.2 ps step, so the step still matters under the node rule. The step across each table is the subject of the time-step change that follows. Where the output does not move, mid-rail keeps its margin: dlclkp_2's hold rise is placed at -31.16 ps and its latch flips between -55 and -56.5 ps, and dlxtn_1's at -120.08 ps with the flip between -160 and -170 ps.
+
+dfrtp_4's CLK low pulse was judged on the master taking a 1, and taking a 0 needs 38.6 ps more at this point, so the release library's value is too short by that much until the release run writes it again. The other tables were already judged on the binding capture at this point.
 
 Shared references
 ~~~~~~~~~~~~~~~~~
