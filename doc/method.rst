@@ -818,71 +818,95 @@ CI budget
 
 A machine of this project's kind has two cores, and CI must end within 60 minutes there, so the sample that CI characterises is chosen to end within 50. The sample is ``ci.rows``. Each row names a cell, a use, a table kind (delay, constraint, power or sigma), an arc (the timing group as PIN/timing_type) and a method. Rows are taken in the architecture's order until the budget is spent: the arc on which each fault must fail, the delay arcs at typ and the clock-to-output arc at every use, every table kind at one use, and then the other arcs at hot125 and cold-40. The calibration, the timestep study and the pin capacitance of a cell always cover all of its arcs, so that a table comes out the same whichever rows select it (they are the shared row below). A row whose tables are not written fails CI's ``rows`` stage, and that stage also fails when ``signoff/jetlvf.toml`` judges other cells than the rows.
 
-The ngspice CPU minutes of each row below come from the run records of the clean-clone run of ``.ci/run`` at 735defa on 2026-12-21, pinned to two cores (``taskset -c 0,1``, empty HOME), while one or two single-core ngspice runs went on other cores. The model load of each deck, about 9 s, is not in the run records.
+The ngspice CPU minutes of each row below come from the run records of the clean-clone runs of ``.ci/run`` pinned to two cores (``taskset -c 0,1``, empty HOME), at 735defa while one or two single-core ngspice runs went on other cores, and at e9d481f, which judges storage nodes by mid-rail and searches clock pulses on both captures, while another clean-clone CI run went on the other six cores for its first 21 minutes. The model load of each deck, about 9 s, is not in the run records.
 
 .. list-table::
    :header-rows: 1
 
    * - Row (cell, use, kind, arc)
      - CPU minutes (735defa)
+     - CPU minutes (e9d481f)
      - Why it is in the sample
    * - dfrtp_4, typ, constraint, D/hold_rising
      - 15.20
+     - 13.54
      - the setup-for-hold fault fails on it
    * - dfrtp_4, typ, constraint, D/setup_rising
      - 15.14
+     - 14.17
      - the fault writes its tables into the hold group
    * - dfrtp_4, typ, constraint, RESET_B/removal_rising
      - 2.59
-     - the hold-off criterion, whose written value ``tests/test_disturb.py`` simulates again
+     - 2.04
+     - the hold-off criterion with a storage node, whose written value ``tests/test_disturb.py`` simulates again
    * - dfrtp_4, typ, delay, Q/rising_edge and Q/clear
      - 1.79 and 5.85
+     - 1.53 and 4.53
      - the kit median at typ
    * - dlclkp_2, typ, delay, GCLK/combinational
      - 0.83
+     - 0.79
      - the kit median at typ
    * - dfrtp_4 and dlclkp_2, hot125 and cold-40, delay, clock to output
      - 2.79, 2.75, 2.52 and 2.80
+     - 2.01, 2.03, 2.28 and 2.12
      - the timed paths and sign-off's arc playback at every use
    * - power, both cells at every use
      - 2.42
+     - 2.08
      - every table kind at one use, and the other arcs
    * - shared: calibration, timestep study, constraint start states and capacitance, both cells at every use
      - 9.24
+     - 6.78
      - every use
    * - all
      - 63.93
+     - 53.90
      -
 
-That run passed with ``SIGNOFF PASS`` in 47 min 36 s. Its stages took the times below. The run before it, at 3a7f166 with every search playing its prepare steps and dlclkp_2's GATE setup in the sample, took 65 min 41 s, and its rows took 88.7 CPU minutes. The held start of the searches (Constraints) took dfrtp_4's typ hold from 26.96 to 15.20 CPU minutes and its setup from 20.95 to 15.14, for about the same runs (4,950 and 4,160). The CPU that the same blocks take varies by up to 1.7 times from one run to the next on this machine (dfrtp_4's typ hold took 15.88 CPU minutes at 1730574 and 26.96 at 3a7f166 for the same 5,023 runs). The hold at 735defa took 0.57 of the time points of 3a7f166 and the setup 0.76, so the run above was made at about the slow speed of 3a7f166, and a fast run ends earlier.
+The run at 735defa passed with ``SIGNOFF PASS`` in 47 min 36 s, and the run at e9d481f in 42 min 23 s, with the setup-for-hold fault caught. Their stages took the times below. The removal table at typ has the same 760 runs under the new node rule and came out 6 by 6 instead of 6 by 7. The other rows ran the same blocks as at 735defa, so their smaller CPU at e9d481f is the machine's spread between runs (below), not a change of cost. The run before it, at 3a7f166 with every search playing its prepare steps and dlclkp_2's GATE setup in the sample, took 65 min 41 s, and its rows took 88.7 CPU minutes. The held start of the searches (Constraints) took dfrtp_4's typ hold from 26.96 to 15.20 CPU minutes and its setup from 20.95 to 15.14, for about the same runs (4,950 and 4,160). The CPU that the same blocks take varies by up to 1.7 times from one run to the next on this machine (dfrtp_4's typ hold took 15.88 CPU minutes at 1730574 and 26.96 at 3a7f166 for the same 5,023 runs). The hold at 735defa took 0.57 of the time points of 3a7f166 and the setup 0.76, so the run above was made at about the slow speed of 3a7f166, and a fast run ends earlier.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
      - Two cores, 735defa (s)
+     - Two cores, e9d481f (s)
    * - install (venv and the project)
      - 44
+     - 33
    * - unit tests
      - 47
+     - 39
    * - extraction of the six cells and comparison
      - 4
-   * - characterisation, typ, hot125 and cold-40 side by side (typ 2,353, hot125 1,102, cold-40 1,094)
+     - 2
+   * - characterisation, typ, hot125 and cold-40 side by side (at e9d481f typ 1,981, hot125 858, cold-40 847)
      - 2,355
+     - 1,983
    * - rows written and judged
+     - 2
      - 2
    * - constraint playback at three uses
      - 28
+     - 34
    * - timed paths at three uses, side by side
      - 53
+     - 52
    * - Yosys mapping at three uses
      - 1
+     - 2
    * - slow tests, two pytest processes side by side
      - 256
+     - 335
    * - ``signoff run signoff/jetlvf.toml``, with the setup-for-hold fault
      - 66
+     - 61
    * - all
      - 2,856
+     - 2,543
+
+The slow tests grew by 79 s with the second simulations of the changed criteria (``tests/test_cells.py``), which run one deck each at typ. The same tree at e9d481f on a clean clone with an empty HOME on the other six cores (``taskset -c 2-7``) passed in 20 min 41 s with ``SIGNOFF PASS``.
 
 The tree at bfe0f27, which adds the whole-ps stop of every transient to the run above and changes no cost, passed on a clean clone with an empty HOME on all eight cores in 26 min 6 s, with a release run at hot125 going beside it: install 48 s, unit tests 47 s, extraction 2 s, characterisation 1,095 s, rows 1 s, playback 21 s, paths 37 s, mapping 1 s, slow tests 259 s and sign-off 55 s, ending in ``SIGNOFF PASS``.
 
