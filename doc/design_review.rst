@@ -696,3 +696,45 @@ The architecture's design review (Review of the storage-node and pulse-width cri
 The figures of the failing cases are as the architecture's design review gives them. The reviewer's runs had a single boundary in every sweep, no passing run that ended with the wrong stored value or glitched after the window, and a new boundary that did not move between a 10 ps and a 1 ps step (-56.5 to -56.25 ps at typ, -94.0 to -93.8 ps at hot125). At hot125, 0.996 ns by 0.337 ns, the boundary judged at the window's end alone lies 9 ps from the kit's table, where the old one lay 168 ps from it. With mid-rail through the window as well, our search gives -47.59 ps there, 33 ps from the kit's -80.17 ps and 46 ps before that boundary. The reviewer did not run dfsbp_1's removal, dlxtn_1's hold, cold-40, the project's own search template or the sign-off command.
 
 The release libraries under ``lib/`` were made with the old criteria and are not characterised again in this change. They are characterised again in the next issue (the constraint time step), which changes the step as well, so that the release run runs once. Until then the four ``tool:`` rows of ``signoff/pending`` (dlclkp_2's hold at hot125 and cold-40, dfsbp_1's removal at typ) and ``plan:constraint:two-captures`` stay, and sign-off's arcs check on the release libraries has not judged the new criteria. The one table of CI's sample whose criterion changes is dfrtp_4's removal at typ. CI characterises it again, and ``lib/ci/typ.lib`` follows from that run.
+
+Findings of the review of the constraint time step
+--------------------------------------------------
+
+The architecture's design review (Review of the constraint time step) found grid points near a fast edge whose converged search lies away from the table written at 10 ps, where the step study had passed at one point a kind (finding 23). The plan was changed, and one reviewer who had no part in the change ran short ngspice searches against it (findings 24 to 27). The rows number on from findings 18 to 22 above, and each names the test or run that covers the fix as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The 10 ps largest step was judged at one point a constraint kind. dlclkp_2's GATE hold rise at hot125 reads 12.76 ps at CLK 0.01 ns, GATE 4.844 ns, where searches at 2, 1 and 0.5 ps give 15.81, 15.96 and 15.96 ps. dfrtp_4's setup fall at hot125 reads 0.73 ps at CLK 0.622 ns, D 0.01 ns, where 1 ps gives 2.85 ps. The playback searched at the same 10 ps.
+     - high
+     - Every constraint table has its own step and noise study at several points against a search at 1 ps with ``reltol`` 1e-4 (``ConstraintRun.step_blocks`` and ``read_step_study`` in ``jetlvf/constraint.py``), and the playback searches at 1 ps with ``reltol`` 1e-4 over the whole transient.
+     - ``tests/test_step_study.py``. The study's figures per table and use in ``doc/method.rst`` (Constraint step and noise study), from CI's run and the release run. ``tests/test_playback.py::test_direct_searches_start_at_zero_in_playback_blocks`` checks that every playback search runs at 1 ps with ``reltol`` 1e-4 and no finer window.
+   * - 24
+     - Four corners do not bound a table, and 0.5 % of a corner's own value is loose. dlclkp_2's GATE setup fall at hot125 passes at all four corners while points where it crosses zero err by 1.01 and 1.18 ps. Along GATE 5 ns the hold rise errs up to 5.70 ps inside the edge.
+     - high
+     - The study points are the kit corners, the line sample nearest each zero crossing of each edge line, and the line samples next to the fast-related, slow-constrained and slow-related, fast-constrained corners, each at three noise shifts. The tolerance is a quarter of the playback bound at the smallest magnitude of the table's edge lines (0.5 ps where they cross zero).
+     - ``tests/test_step_study.py``: ``test_the_study_points_are_the_corners_the_zero_crossings_and_the_off_diagonal_samples``, ``test_a_step_error_inside_an_edge_near_its_zero_crossing_is_caught_there`` (the corners alone pass), ``test_the_tolerance_just_inside_and_just_past_a_quarter_of_the_bound`` and ``test_the_tolerance_follows_the_tables_least_magnitude``.
+   * - 25
+     - The playback's one validation point sits where the step errs by 0.2 ps, while off-grid points at CLK 0.021 and 0.039 ns, GATE 4.92 ns miss by 5.71 and 4.54 ps.
+     - high
+     - Every two-axis table has validation points in its fast-related, slow-constrained kit cell, its slow-related, fast-constrained kit cell and the kit cell where its edge lines come nearest zero, besides the geometric-mean point (``constraint.validation_points``). The characterisation keeps grid lines off all of them, and the playback places the last from the written table's kit edge values.
+     - ``tests/test_step_study.py::test_the_playback_adds_three_points_in_the_cells_the_plan_names`` (three tables whose corners all differ, each nearest zero in another cell). ``tests/test_step_study.py::test_dlclkp_2_hold_rise_at_hot125_off_grid_agrees_with_the_converged_search`` at CLK 0.021 ns, GATE 4.92 ns. The constraint playback at every use with the added points.
+   * - 26
+     - The study and the 1 ps playback were not budgeted. A 1 ps run costs 6.2 to 8.8 times a 10 ps run, and a finer step on a dfrtp_4 hold row could add 24 CPU minutes.
+     - medium
+     - The study, the finer step and the 1 ps playback are measured on the two-core CI and in the release run, and their cost stands in the rows of ``doc/method.rst`` (CI budget).
+     - ``.ci/run`` pinned to two cores on a clean clone, its stage times in ``doc/method.rst``.
+   * - 27
+     - A step sized on the corner leaves an inner point off. At hot125 hold rise, 5 ps errs 1.20 ps at the corner (0.01, 5) and 0.60 ps at (0.044, 5), and a finer step around a slow ramp's corners changes nothing.
+     - low
+     - The finer step holds from 200 ps before to 600 ps after each searched edge's 50 % point, sized on every study point, and the line sample nearest the worst study point that is no study point itself is checked after sizing. A miss there takes the next finer step.
+     - ``tests/test_step_study.py``: ``test_the_finer_step_is_the_coarsest_that_passes`` (unequal errors in both orders), ``test_an_inner_point_that_misses_after_sizing_takes_the_next_finer_step``, ``test_a_table_that_no_step_brings_inside_stays_out_with_its_error`` and ``test_the_breakpoints_hold_the_step_near_an_edge_and_leave_it_elsewhere`` (ngspice on an RC).
+
+ngspice has no largest step that changes inside one transient, so the finer step is made with breakpoints. Two step sources (``vstep1`` and ``vstep2``, 0 V and connected to nothing else) get a corner every two finer steps across each edge's window. After each breakpoint ngspice cuts its step to a tenth and doubles it from there, so the steps run at about a fifth, two fifths and four fifths of the spacing, and the largest is about the finer step (1.03 ps for breakpoints every 2 ps, and 2.10 ps for every 4 ps, on an RC with one edge). A window costs about two time points a finer step, twice what a true largest step would cost.

@@ -339,7 +339,7 @@ class Bench:
     # DECK
     def deck(self):
         sources = "\n".join(f"v{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in self.entry.inputs)
-        sources += "\n" + constraint.holder_lines(self.state_nodes, self.entry)
+        sources += "\n" + constraint.holder_lines(self.state_nodes, self.entry) + "\n" + constraint.step_sources()
         loads = "\n".join(f"cl{pin.lower()} {pin} 0 1f" for pin in self.entry.outputs)
         fields = {
             "cell": self.entry.name, "use": self.use.name, "models": str(catalogue.kit_root() / MODELS),
@@ -1013,8 +1013,8 @@ def write_text_report(path, report):
                          f"{row['worst_ps']:.3f} |")
         if cell["constraints"]:
             lines += ["", "| constraint table | index (kit) | placed, added by refinement | searches | runs a search | "
-                          "reference | worst probe (ps) | (%) | written |",
-                      "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+                          "reference | step near the edges (ps) | worst probe (ps) | (%) | written |",
+                      "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
             for table in cell["constraints"]:
                 size = f"{len(table['index_1'])}" + ("" if table["index_2"] is None else f" by {len(table['index_2'])}")
                 kit = f"{len(table['kit_index_1'])}" + ("" if table["kit_index_2"] is None else f" by {len(table['kit_index_2'])}")
@@ -1022,6 +1022,7 @@ def write_text_report(path, report):
                 worst = table["probe_worst"]
                 lines.append(f"| {table['table']} | {size} ({kit}) | {len(table['placed'])}, {added} | {table['searches']} | "
                              f"{table['runs'] / max(1, table['searches']):.1f} | {'shared' if table['shared'] else 'own'} | "
+                             f"{'10' if table.get('edge_step_ps') is None else format(table['edge_step_ps'], 'g')} | "
                              f"{'-' if worst is None else format(worst['error_ps'], '.2f')} | "
                              f"{'-' if worst is None else format(worst['error_pct'], '.2f')} | "
                              f"{'no' if table['failed'] or table.get('dropped') else 'yes'} |")
@@ -1034,8 +1035,10 @@ def write_text_report(path, report):
                         lines.append(f"| {table['table']} | {x:.5g} | {found['1'] * 1e3:.2f} | {found['0'] * 1e3:.2f} | "
                                      f"{binds} |")
             for title, key, columns in (
-                    ("constraint step study (10 ps against 1 ps)", "constraint_study", ("table", "error_ps", "pass")),
-                    ("constraint noise study (edges moved by 0, 1/3, 2/3 of the step)", "noise_study", ("table", "spread_ps", "pass")),
+                    ("constraint step study (against 1 ps with reltol 1e-4)", "constraint_study",
+                     ("table", "role", "related", "constrained", "edge_step_ps", "error_ps", "tolerance_ps", "pass")),
+                    ("constraint noise study (edges moved by 0, 1/3, 2/3 of the step near them)", "noise_study",
+                     ("table", "role", "related", "constrained", "edge_step_ps", "spread_ps", "pass")),
                     ("shared reference, own against shared at each kit point", "reference_study", ("table", "related", "constrained", "own_ns", "shared_ns", "pass")),
                     ("constraint with its own reference and with the shared one", "sharing_study", ("table", "related", "constrained", "moved_ps", "pass"))):
                 rows_ = cell.get(key) or []

@@ -30,9 +30,15 @@ COONS_SPREAD = 0.05             # grid and probe half-width as a share of |Coons
 NOISE_SHIFTS = (0.0, 1 / 3, 2 / 3)  # shares of the largest step by which the noise study moves both edges
 NOISE_PS = 0.25                 # a constraint may move this much as its edges move on the time grid
 SHARE_PS = 0.25                 # and this much when it takes the reference of another constrained slew
-STEP_AGREE_PCT = 0.5            # the step study's 10 ps search agrees with 1 ps within this
-STEP_AGREE_PS = 0.2
 STEP_NS = 0.01                  # largest time step of a search run; see the constraint study in doc/method.rst
+FINE_STEP_NS = 0.001            # the converged search that the step study and the playback hold a table to
+FINE_RELTOL = 1e-4
+EDGE_STEPS_NS = (0.005, 0.002, 0.001)  # finer largest steps near the searched edges, tried coarsest first
+EDGE_BEFORE_NS = 0.2            # the finer step holds from this long before each searched edge's 50 % point
+EDGE_AFTER_NS = 0.6             # to this long after it
+BREAKS_A_STEP = 2.0             # breakpoint spacing in finer steps: ngspice cuts its step to a tenth after each
+                                # breakpoint and doubles it from there, which makes the largest step about half
+                                # the spacing (doc/method.rst, Constraint step and noise study)
 GUARD = 0.13                    # share of the largest step by which a guard corner leads each searched corner
 HELD_START_NS = 0.1             # earliest searched edge of a run that starts from a held state
 HOLD_RELEASE_NS = (0.02, 0.04)  # the holders let go along this ramp, before any searched edge
@@ -92,6 +98,12 @@ class Constraint:
     others: list = field(default_factory=list)      # the pulse's searches for the other values the latch can take
     binds: dict = field(default_factory=dict)       # (x, y) -> capture whose search gave the written value
     by_capture: dict = field(default_factory=dict)  # (x, y) -> {capture: value ns}
+    edge_step: float | None = None                  # finer largest step near the searched edges, ns; None for none
+    fine: dict = field(default_factory=dict)        # (x, y) -> the step study's converged search, ns
+    prior: dict = field(default_factory=dict)       # (x, y) -> line values found at the step before, ns
+    prior_spread: float = 0.0                       # half-width scale of a search that starts at a prior value, ns
+    steps_tried: list = field(default_factory=list) # finer steps the study has judged, ns
+    inner: tuple | None = None                      # the inner point checked after sizing
 
     def __post_init__(self):
         self.kit_index_1 = list(self.index_1)
@@ -300,16 +312,22 @@ class SearchBench:
         return ramp_1 - lead_1 + lead_2
 
     def text(self, constraint, x, y, centre, key, label, step=STEP_NS, resolution=RESOLUTION_PS, halfwidth=None,
-             shift=0.0, reference=None, reference_only=False):
+             shift=0.0, reference=None, reference_only=False, edge_step=None):
         """Control lines of one search.
 
         'centre' and 'halfwidth' are numbers in ns or names of vectors in s that the block set before
         (a halfwidth of None is the architecture's wide start). 'reference' is None for a search that
         runs its own reference and confirmation, a reference delay in ns found earlier, or the tag of a
         reference-only search earlier in the same block. 'shift' (ns) moves both searched edges.
+        'step' is the largest step of the whole transient and 'edge_step' a finer one from EDGE_BEFORE_NS
+        before to EDGE_AFTER_NS after each searched edge's 50 % point (None takes the table's own, and a
+        finer step no finer than 'step' is not used).
         The bracket doubles outward until its ends disagree, and its last doubling stops at a half-width
         of 16 times the wide start.
         """
+        window = constraint.edge_step if edge_step is None else edge_step
+        if window is not None and window >= step:
+            window = None
         events, base, searched = self.layout(constraint, x, y)
         base += shift
         (pin_1, level_1, ramp_1, lead_1), (pin_2, level_2, ramp_2, lead_2) = searched
@@ -334,13 +352,15 @@ class SearchBench:
             "base1": repr(seconds_value(base + lead_1)), "base2": repr(seconds_value(base + lead_2)),
             "lead1": repr(seconds_value(lead_1)), "lead2": repr(seconds_value(lead_2)),
             "ramp1": repr(seconds_value(ramp_1)), "ramp2": repr(seconds_value(ramp_2)),
-            "tail": repr(seconds_value(self.tail())), "step": step_text, "guard": repr(seconds_value(GUARD * step)),
+            "tail": repr(seconds_value(self.tail())), "step": step_text,
+            "guard": repr(seconds_value(GUARD * (step if window is None else window))),
             "agree": repr(AGREE), "pushout": repr(PUSH_OUT), "resolution": repr(resolution * 1e-12),
             "doublings": str(doublings), "widest": repr(seconds_value(cap) * (1 - 1e-9)), "runs": str(runs),
             "after_reference": "9" if reference_only else "2",
             "shared": shared_reference(reference),
-            "hold": self.hold_text(constraint), "release": self.release_text(constraint),
-            "run": self.run_text(constraint, events, searched, key, step_text, step),
+            "hold": self.hold_text(constraint), "release": self.release_text(constraint, window),
+            "run": self.run_text(constraint, events, searched, key, step_text, step if window is None else window,
+                                 window),
         }
         return template("search.sp").substitute(fields)
 
@@ -349,6 +369,8 @@ class SearchBench:
         through it, and the longer pulse stands, under the point's own key with the capture that binds."""
         if not table.others:
             return self.text(table, x, y, centre, key, label, **options)
+        if options.get("edge_step") is None:
+            options["edge_step"] = table.edge_step
         if isinstance(options.get("reference"), str):
             raise ConstraintError(f"{table.cell}: {table.name} searches each capture with its own reference")
         parts = []
@@ -359,7 +381,9 @@ class SearchBench:
                       f"let s_cref{number} = s_reference", f"let s_cruns{number} = s_runs"]
         return "\n".join(parts + longer_pulse(table, key))
 
-    def run_text(self, constraint, events, searched, key, step, step_ns):
+    def run_text(self, constraint, events, searched, key, step, step_ns, window=None):
+        """Lines of one run. 'step_ns' is the step near the searched edges, which sets the guard corners,
+        and 'window' the finer largest step there (ns), or None."""
         lines = []
         levels = constraint.levels()
         for pin in self.bench.entry.inputs:
@@ -394,7 +418,18 @@ class SearchBench:
             lines.append(f"alter @v{pin.lower()}[pwl] = {name}")
         for pin in self.bench.entry.outputs:
             lines.append(f"alter cl{pin.lower()} = {spice_number(self.bench.first_load * 1e-12)}")
+        if window is not None:
+            lines += edge_window(window)
         lines.append(f"tran {step} $&s_stop 0 {step}")
+        # ngspice-45 now and then aborts a transient with a timestep too small on a step of about 1e-23 s
+        # at its stop, after every point that the verdict reads. Every run says how far it came, and one
+        # that stops short is run once more ending 1 ps later.
+        lines += ["let s_short = s_stop - time[length(time) - 1]",
+                  'echo "jetlvf short of the stop by $&s_short s"',
+                  "if s_short gt 1e-15",
+                  '  echo "jetlvf retry 1 ps later"',
+                  "  let s_stop = s_stop + 1e-12", f"  let s_end = s_stop - 2 * {step}",
+                  f"  tran {step} $&s_stop 0 {step}", "end"]
         lines.append("let s_stop_ns = s_stop * 1e9")
         lines += self.verdict(constraint)
         lines.append(f"shell exec sh cpu.sh run {key} $&s_stop_ns")
@@ -414,9 +449,13 @@ class SearchBench:
         lines.append(f"alter @vhon[pwl] = [ 0 1 {on!r} 1 {off!r} 0 ]")
         return "\n".join(lines)
 
-    def release_text(self, constraint):
-        """Holders off again, so that the next block of the deck starts free."""
-        return "alter @vhon[pwl] = [ 0 0 1e-09 0 ]" if constraint.held else ""
+    def release_text(self, constraint, window=None):
+        """Holders off and the edge windows' breakpoints cleared again, so that the next block of the deck
+        starts free."""
+        lines = ["alter @vhon[pwl] = [ 0 0 1e-09 0 ]"] if constraint.held else []
+        if window is not None:
+            lines += [f"alter @vstep{number}[pwl] = [ 0 0 1 0 ]" for number in (1, 2)]
+        return "\n".join(lines)
 
     def state_text(self, constraint, key):
         """One transient of the table's prepare steps from its start levels, which writes the voltage of every
@@ -545,6 +584,33 @@ class SearchBench:
             "  end",
             "end",
         ]
+
+
+def edge_window(step_ns):
+    """Lines that give the step sources vstep1 and vstep2 a breakpoint every BREAKS_A_STEP finer steps from
+    EDGE_BEFORE_NS before to EDGE_AFTER_NS after the 50 % point of each searched edge (s_t1, s_t2).
+
+    Both windows' breakpoints lie on one grid that starts at the first edge's 50 % point, so that two
+    windows that overlap share them and the noise study's shift moves the grid with the edges, and on
+    the 1 fs grid of the edge corners. A source's value is 0 V throughout; only its breakpoints act,
+    by holding the solver's largest step there to about 'step_ns'.
+    """
+    spacing = spice_number(BREAKS_A_STEP * step_ns * 1e-9)
+    before, after = spice_number(EDGE_BEFORE_NS * 1e-9), spice_number(EDGE_AFTER_NS * 1e-9)
+    lines = [f"let s_kz = floor(-s_t1 / {spacing}) + 1"]
+    for number in (1, 2):
+        lines += [f"let s_k{number} = floor((s_t{number} - {before} - s_t1) / {spacing}) + 1",
+                  f"if s_k{number} lt s_kz", f"  let s_k{number} = s_kz", "end",
+                  f"let s_i{number} = vector(2 * (floor((s_t{number} + {after} - s_t1) / {spacing}) - s_k{number} + 1))",
+                  f"let s_w{number} = floor((s_t1 + (floor(s_i{number} / 2) + s_k{number}) * {spacing}) "
+                  f"* (1 - s_i{number} + 2 * floor(s_i{number} / 2)) * 1e15 + 0.5) / 1e15",
+                  f"alter @vstep{number}[pwl] = s_w{number}"]
+    return lines
+
+
+def step_sources():
+    """Netlist lines of the two step sources, which carry no breakpoint until a search gives them one."""
+    return "\n".join(f"vstep{number} hstep{number} 0 pwl(0 0 1 0)" for number in (1, 2))
 
 
 def longer_pulse(table, key):
@@ -695,6 +761,8 @@ class SearchPoint:
     forecast: object = None         # the Forecast it started from
     shift: float = 0.0              # ns both searched edges are moved by (noise study)
     slots: dict = field(default_factory=dict)       # slot -> (x, y) of the block's earlier results
+    step: float = STEP_NS           # largest step of the transient, ns
+    edge_step: float | None = None  # finer largest step near the searched edges, ns
 
     @property
     def marker(self):
@@ -1031,8 +1099,10 @@ class Block:
     def add(self, x, y, forecast, kind=None, **options):
         """A search of (x, y) from a forecast; returns the slot that holds its result in the deck."""
         kind = kind or self.kind
+        edge_step = options.get("edge_step")
+        edge_step = self.table.edge_step if edge_step is None else edge_step
         key = point_key(self.prefix, self.table.name, x, y, options.get("shift", 0.0), options.get("step", STEP_NS),
-                        options.pop("tag", None))
+                        options.pop("tag", None), *(() if edge_step is None else (edge_step,)))
         label = f"{self.table.name} {kind} related {x} constrained {y}"
         reference = options.pop("reference", "shared")
         reference = self.reference(x, y) if reference == "shared" else reference
@@ -1049,7 +1119,8 @@ class Block:
         self.texts.append(f"let s_v{slot} = 0\nlet s_ok{slot} = 0\nif s_status eq 0\n  let s_v{slot} = s_hi\n"
                           f"  let s_ok{slot} = 1\nend")
         self.slots[(x, y)] = slot
-        point = SearchPoint(key, self.table, x, y, kind, forecast, options.get("shift", 0.0))
+        point = SearchPoint(key, self.table, x, y, kind, forecast, options.get("shift", 0.0),
+                            step=options.get("step", STEP_NS), edge_step=edge_step)
         point.slots = {number: where for where, number in self.slots.items()}
         self.points.append(point)
         return slot
@@ -1105,7 +1176,8 @@ class ConstraintRun:
         self.refinements = {table.name: 0 for table in self.tables}
         self.new_lines = {table.name: None for table in self.tables}
         self.items = []
-        self.studied = False
+        self.sized = {table.name: False for table in self.tables}
+        self.inner_round = {table.name: False for table in self.tables}
         self.step_study = []
         self.noise_study = []
         self.reference_study = []
@@ -1135,10 +1207,8 @@ class ConstraintRun:
                 blocks += self.probe_blocks(number, table)
             elif state == "refine":
                 blocks += self.refine_blocks(number, table)
-        if not self.studied and all(self.state[t.name] not in ("references", "lines") or t.failed
-                                    for t in self.tables) and self.tables:
-            blocks += self.study_blocks()
-            self.studied = True
+            elif state == "study":
+                blocks += self.step_blocks(number, table)
         for number, table in enumerate(self.tables):
             if table.failed:
                 self.state[table.name] = "done"
@@ -1187,6 +1257,9 @@ class ConstraintRun:
                 known = {coordinate(p): refs[p] for p in points if p in refs}
                 usable = companion if companion and coordinate(point) in companion else None
                 forecast = line_forecast(coordinate(point), known, usable)
+                if point in table.prior:
+                    # searched again at a finer step: from the value at the step before, or the study's own
+                    forecast = Forecast(table.fine.get(point, table.prior[point]), spread=table.prior_spread)
                 refs[point] = ("slot", block.add(*point, forecast))
             done_lines.append((axis, points))
         suffix = "" if self.line_rounds[table.name] == 0 else f"_{self.line_rounds[table.name]}"
@@ -1306,43 +1379,48 @@ class ConstraintRun:
         correction = tables.bilinear(index_1, index_2, residual, x, y)
         return Forecast(coons(table, x, y) + correction, spread=0.5 * correction)
 
-    # STUDIES
-    def study_blocks(self):
-        """Step and noise study at the first kit point of each kind's first table that has found it. A kind
-        with no such table cannot be studied, so its tables fail."""
+    # STEP AND NOISE STUDY
+    def trial_step(self, table):
+        """The finer step near the searched edges that this round of the study judges, ns; None for none."""
+        return table.steps_tried[-1] if table.steps_tried else None
+
+    def step_blocks(self, number, table):
+        """One round of a table's step and noise study: at each study point, the search at the step being
+        judged with both edges at each noise shift, and once the converged search at FINE_STEP_NS and
+        FINE_RELTOL. After the steps pass at every study point, the inner point alone."""
+        trial = self.trial_step(table)
+        if self.inner_round[table.name]:
+            points = [table.inner]
+        else:
+            points = [(x, y) for x, y, _ in study_points(table)]
+            if table.inner is not None:
+                points.append(table.inner)
+        largest = STEP_NS if trial is None else trial
+        tag = "10" if trial is None else f"{trial * 1e3:g}".replace(".", "p")
         blocks = []
-        kinds = {}
-        for table in self.tables:
-            point = (table.kit_index_1[0], None if table.one_axis else table.kit_index_2[0])
-            usable = not table.failed and point in table.found
-            kinds.setdefault(table.arc["timing_type"], None)
-            if usable and kinds[table.arc["timing_type"]] is None:
-                kinds[table.arc["timing_type"]] = table
-        for number, (kind, table) in enumerate(kinds.items()):
-            if table is None:
-                for other in self.tables:
-                    if other.arc["timing_type"] == kind and not other.failed:
-                        other.failed.append("the constraint step and noise study has no table of its kind to run on")
-                continue
-            point = (table.kit_index_1[0], None if table.one_axis else table.kit_index_2[0])
-            centre = table.found[point]
+        for part, (x, y) in enumerate(points):
+            centre = table.fine.get((x, y), table.found[(x, y)])
+            forecast = Forecast(centre, spread=STUDY_HALFWIDTH_NS / FORECAST_SAFETY)
             block = Block(self.search, table, "n", "noise")
             for share in NOISE_SHIFTS:
-                block.add(*point, Forecast(centre, spread=STUDY_HALFWIDTH_NS / FORECAST_SAFETY), "noise",
-                          reference=None, shift=share * STEP_NS, resolution=STUDY_RESOLUTION_PS)
-            blocks.append((f"cnoise{number}", block.items()))
+                block.add(x, y, forecast, "noise", reference=None, shift=share * largest,
+                          resolution=STUDY_RESOLUTION_PS, edge_step=trial)
+            blocks.append((f"cnoise{number}_{tag}_{part}", block.items()))
+            if (x, y) in table.fine:
+                continue
             fine = Block(self.search, table, "u", "study")
-            fine.add(*point, Forecast(centre, spread=STUDY_HALFWIDTH_NS / FORECAST_SAFETY), "study",
-                     reference=None, step=STEP_NS / 10, resolution=STUDY_RESOLUTION_PS)
-            items = fine.items()
-            point_item, text = items[0]
-            blocks.append((f"cstudy{number}", [(point_item, "option reltol=1e-4\n" + text + "\noption reltol=1e-3")]))
+            fine.add(x, y, forecast, "study", reference=None, step=FINE_STEP_NS, resolution=STUDY_RESOLUTION_PS,
+                     edge_step=FINE_STEP_NS)
+            point_item, text = fine.items()[0]
+            blocks.append((f"cstudy{number}_{part}",
+                           [(point_item, f"option reltol={FINE_RELTOL!r}\n" + text + "\noption reltol=1e-3")]))
         return blocks
 
     # RESULTS OF A ROUND
     def read(self, values):
         """Take a round's results, then place, judge or refine each table for the next round."""
         probed = {table.name: [] for table in self.tables}
+        before = dict(self.state)
         studies = []
         for point in [item[0] for item in self.items]:
             table = point.constraint
@@ -1375,6 +1453,8 @@ class ConstraintRun:
             self.read_studies(studies, values)
         for _, table in self.live():
             state = self.state[table.name]
+            if before[table.name] == "study":
+                continue            # the study's verdict has set the table's next state
             if state == "references":
                 self.state[table.name] = "lines"
             elif state == "lines":
@@ -1427,7 +1507,9 @@ class ConstraintRun:
                                  f"near {', '.join(f'{v:g}' for v in unsampled)} ns after {LINE_ROUNDS} further "
                                  f"line rounds; the probes judge those intervals"})
         self.check_validation(table)
-        self.state[table.name] = "probes" if table.one_axis else "grid"
+        if table.failed:
+            return
+        self.state[table.name] = ("probes" if table.one_axis else "grid") if self.sized[table.name] else "study"
 
     def check_validation(self, table):
         """A grid line through the validation point would leave the playback nothing to judge, so it fails
@@ -1525,37 +1607,89 @@ class ConstraintRun:
             by_kind.setdefault((point.constraint.name, point.kind), []).append((point, got, reason))
         for (name, kind), results in by_kind.items():
             table = results[0][0].constraint
-            timing_type = table.arc["timing_type"]
-            kin = [other for other in self.tables if other.arc["timing_type"] == timing_type]
             if kind == "reference study":
                 self.read_reference_study(table, results, by_kind.get((name, "sharing"), []))
-                continue
-            if kind in ("study", "sharing"):
-                continue
-            fine = by_kind.get((name, "study"), [(None, None, "the fine search did not run")])[0]
-            failures = [reason for _, got, reason in results + [fine] if got is None]
-            if failures:
-                for other in kin:
-                    other.failed.append(f"the constraint step and noise study of {name} could not be judged "
-                                        f"({failures[0]})")
-                continue
-            shifted = [got[0] for _, got, _ in results]
-            spread, quiet = noise_agrees(shifted)
-            coarse = results[0][1][0]
-            error, passes = step_agrees(coarse, fine[1][0])
-            point = results[0][0]
-            self.noise_study.append({"table": name, "related": point.slew, "constrained": point.load,
-                                     "values_ns": shifted, "spread_ps": spread * 1e3, "pass": quiet})
-            self.step_study.append({"table": name, "slew": point.slew, "constrained": point.load,
-                                    "step_ps": STEP_NS * 1e3, "coarse_ns": coarse, "fine_ns": fine[1][0],
-                                    "error_ps": error * 1e3, "pass": passes})
-            if not quiet:
-                for other in kin:
-                    other.failed.append(f"the constraint moves by {spread * 1e3:.3f} ps as its edges move on the "
-                                        f"time grid, past {NOISE_PS} ps")
-            if not passes:
-                for other in kin:
-                    other.failed.append(f"the constraint step study disagrees by {error * 1e3:.3f} ps")
+            elif kind == "noise":
+                self.read_step_study(table, results, by_kind.get((name, "study"), []))
+
+    def read_step_study(self, table, shifted, fine):
+        """Judge one round of a table's step and noise study, and choose what the table does next: keep its
+        step, judge a finer one or the inner point, search again at the chosen step, or stay out."""
+        trial = self.trial_step(table)
+        failures = [(point, reason) for point, got, reason in shifted + fine if got is None]
+        if failures:
+            point, reason = failures[0]
+            table.failed.append(f"the constraint step and noise study at related {point.slew:.5g} ns"
+                                + ("" if point.load is None else f", constrained {point.load:.5g} ns")
+                                + f" could not be judged ({reason})")
+            return
+        for point, got, _ in fine:
+            table.fine[(point.slew, point.load)] = got[0]
+        tolerance = study_tolerance(table)
+        roles = {(x, y): role for x, y, role in study_points(table)}
+        if table.inner is not None:
+            roles.setdefault(table.inner, "inner")
+        by_point = {}
+        for point, got, _ in shifted:
+            by_point.setdefault((point.slew, point.load), []).append(got[0])
+        misses = []
+        for (x, y), values in by_point.items():
+            spread, quiet = noise_agrees(values)
+            error, passes = step_agrees(values[0], table.fine[(x, y)], tolerance)
+            row = {"table": table.name, "related": x, "constrained": y, "role": roles.get((x, y), "inner"),
+                   "step_ps": STEP_NS * 1e3, "edge_step_ps": None if trial is None else trial * 1e3}
+            self.step_study.append({**row, "coarse_ns": values[0], "fine_ns": table.fine[(x, y)],
+                                    "error_ps": error * 1e3, "tolerance_ps": tolerance * 1e3, "pass": passes})
+            self.noise_study.append({**row, "values_ns": values, "spread_ps": spread * 1e3, "pass": quiet})
+            if not (passes and quiet):
+                misses.append((max(error / tolerance, spread / (NOISE_PS * 1e-3)), x, y, error, spread))
+        if misses:
+            self.inner_round[table.name] = False
+            if trial is None:
+                table.prior_spread = max(abs(error) for _, _, _, error, _ in misses)
+            finer = [step for step in EDGE_STEPS_NS if trial is None or step < trial]
+            if finer:
+                table.steps_tried.append(finer[0])
+                return
+            _, x, y, error, spread = max(misses)
+            where = f"related {x:.5g} ns" + ("" if y is None else f", constrained {y:.5g} ns")
+            table.failed.append(f"the constraint step and noise study misses at {where} with a finer step of "
+                                f"{trial * 1e3:g} ps, the finest tried: {error * 1e3:.3f} ps from the search at "
+                                f"{FINE_STEP_NS * 1e3:g} ps against {tolerance * 1e3:.3f} ps, and "
+                                f"{spread * 1e3:.3f} ps across the noise shifts against {NOISE_PS} ps")
+            return
+        if trial is None:
+            # the table's own step passes everywhere
+            self.sized[table.name] = True
+            self.state[table.name] = "probes" if table.one_axis else "grid"
+            return
+        if table.inner is None:
+            first = [row for row in self.step_study if row["table"] == table.name and row["edge_step_ps"] is None]
+            worst = max(first, key=lambda row: row["error_ps"] / row["tolerance_ps"])
+            table.inner = inner_point(table, (worst["related"], worst["constrained"]))
+            if table.inner is not None:
+                self.inner_round[table.name] = True
+                return
+        self.inner_round[table.name] = False
+        self.adopt(table, trial)
+
+    def adopt(self, table, step):
+        """Search the table again from its lines at the chosen finer step, each line point starting at the
+        value found before."""
+        for capture in table.captures:
+            capture.edge_step = step
+        table.prior = {point: value for point, value in table.found.items()}
+        table.prior_spread = max(table.prior_spread, STUDY_HALFWIDTH_NS / FORECAST_SAFETY)
+        for record in (table.found, table.runs, table.reference, table.references, table.binds, table.by_capture):
+            record.clear()
+        table.forecasts.clear()
+        table.placed, table.placement_bound, table.shared = [], None, True
+        table.index_1 = list(table.kit_index_1)
+        table.index_2 = None if table.one_axis else list(table.kit_index_2)
+        self.line_rounds[table.name] = 0
+        self.new_lines[table.name] = None
+        self.sized[table.name] = True
+        self.state[table.name] = "references" if shares(table) else "lines"
 
     def read_reference_study(self, table, references, sharing):
         """Let a table share one reference a timed slew only where every kit point's own reference is within
@@ -1611,10 +1745,64 @@ def noise_agrees(values):
     return spread, spread <= NOISE_PS * 1e-3
 
 
-def step_agrees(coarse, fine):
-    """Difference of the chosen step's search from the fine one, and whether it is within 0.5 % or 0.2 ps."""
+def step_agrees(coarse, fine, tolerance):
+    """Difference of a search at the step being judged from the converged one, and whether it is within
+    'tolerance' (ns)."""
     error = abs(coarse - fine)
-    return error, error <= max(STEP_AGREE_PCT / 100 * abs(fine), STEP_AGREE_PS * 1e-3)
+    return error, error <= tolerance
+
+
+def study_tolerance(table):
+    """A quarter of the playback bound at the smallest magnitude that the table's edge lines reach, ns."""
+    return placement_bound(value for point, value in table.found.items() if on_edge(table, point))
+
+
+def on_edge(table, point):
+    x, y = point
+    if table.one_axis:
+        return x in table.samples_1
+    return (y in (table.kit_index_2[0], table.kit_index_2[-1]) and x in table.samples_1) or \
+        (x in (table.kit_index_1[0], table.kit_index_1[-1]) and y in table.samples_2)
+
+
+def study_points(table):
+    """The step study's points of a table, as (x, y, role): its kit corners, on each edge line the line
+    samples nearest each zero crossing, and the line sample next to the fast-related, slow-constrained
+    corner on the slow-constrained edge and next to the slow-related, fast-constrained corner on the
+    slow-related edge. A one-axis table has its two kit ends."""
+    x0, xl = table.kit_index_1[0], table.kit_index_1[-1]
+    if table.one_axis:
+        return [(x0, None, "kit corner"), (xl, None, "kit corner")]
+    y0, yl = table.kit_index_2[0], table.kit_index_2[-1]
+    points = {(x, y): "kit corner" for x in (x0, xl) for y in (y0, yl)}
+    for _, _, line in table.lines():
+        found = [(point, table.found[point]) for point in line if point in table.found]
+        for (a, fa), (b, fb) in zip(found, found[1:]):
+            if fa == 0 or fa * fb < 0:
+                points.setdefault(a if abs(fa) <= abs(fb) else b, "zero crossing")
+    inside_1 = [x for x in table.samples_1 if x0 < x < table.kit_index_1[1]]
+    inside_2 = [y for y in table.samples_2 if y0 < y < table.kit_index_2[1]]
+    if inside_1:
+        points.setdefault((inside_1[0], yl), "fast related, slow constrained")
+    if inside_2:
+        points.setdefault((xl, inside_2[0]), "slow related, fast constrained")
+    return [(x, y, role) for (x, y), role in points.items()]
+
+
+def inner_point(table, worst):
+    """The line sample nearest (in log slew) to the study point that erred most, on the edge lines through
+    it, that is no study point itself; None where there is none."""
+    chosen = {(x, y) for x, y, _ in study_points(table)}
+    candidates = []
+    for _, _, line in table.lines():
+        if worst not in line:
+            continue
+        for point in line:
+            if point in chosen or point not in table.found:
+                continue
+            distance = sum(abs(math.log(a / b)) for a, b in zip(point, worst) if a is not None)
+            candidates.append((distance, -point[0], -(point[1] or 0), point))
+    return min(candidates)[3] if candidates else None
 
 
 def reference_agrees(shared, own):
@@ -1773,6 +1961,9 @@ def report(table):
                           "mean_error_ps": 1e3 * sum(abs(value - centre) for _, centre, _, value in forecasts) / max(1, len(forecasts))},
             "binds": [[x, table.binds[(x, y)], table.by_capture[(x, y)]]
                       for (x, y) in sorted(table.binds, key=lambda point: point[0])],
+            "edge_step_ps": None if table.edge_step is None else table.edge_step * 1e3,
+            "steps_tried_ps": [step * 1e3 for step in table.steps_tried],
+            "inner": None if table.inner is None else list(table.inner),
             "added": table.added, "reused": table.reused, "probe_worst": worst, "kept": table.kept,
             "shared": table.shared, "failed": table.failed, "dropped": table.dropped}
 
@@ -1786,12 +1977,54 @@ def centres(constraint, only=None):
     return [(x, y) for _, _, x, y in tables.centres(constraint.index_1, constraint.index_2, only)]
 
 
-def validation_points(constraint):
-    """The fixed off-grid point of a table: the geometric mean of the second and third index values."""
+def validation_points(constraint, value=None):
+    """The fixed off-grid points of a table: the geometric mean of the second and third kit index values
+    and, for a two-axis table, a point in its fast-related, slow-constrained kit cell, one in its
+    slow-related, fast-constrained kit cell and one in the kit cell where its edge lines come nearest zero.
+
+    A point lies at the geometric middle of its cell on each axis, except in a first kit interval,
+    whose line samples hold that middle; there it lies at the geometric middle of the two line samples
+    around it. The last point's cell is read from the table's values at the kit points of its edges,
+    which every written table holds: 'value' gives them as a function of (x, y) in ns (the playback
+    reads the written table), and without it the table's own found values are used. Of the kit
+    segments along the edges, the one that changes sign, or else whose nearer end lies nearest zero,
+    names the cell beside it. Points that fall together count once.
+    """
     def middle(index):
         if len(index) < 3:
             raise ConstraintError(f"{constraint.cell} {constraint.name}: the kit index {index} has no third value")
         return math.sqrt(index[1] * index[2])
     x = middle(constraint.kit_index_1)
-    y = None if constraint.one_axis else middle(constraint.kit_index_2)
-    return [(x, y)]
+    if constraint.one_axis:
+        return [(x, None)]
+    index_1, index_2 = constraint.kit_index_1, constraint.kit_index_2
+    points = [(x, middle(index_2))]
+    last_1, last_2 = len(index_1) - 2, len(index_2) - 2
+    points.append((cell_middle(index_1, 0), cell_middle(index_2, last_2)))
+    points.append((cell_middle(index_1, last_1), cell_middle(index_2, 0)))
+    if value is None:
+        def value(a, b):
+            return constraint.found.get((a, b))
+    segments = []
+    for j, y in ((0, index_2[0]), (last_2, index_2[-1])):
+        for i in range(len(index_1) - 1):
+            segments.append(((i, j), value(index_1[i], y), value(index_1[i + 1], y)))
+    for i, x_ in ((0, index_1[0]), (last_1, index_1[-1])):
+        for j in range(len(index_2) - 1):
+            segments.append(((i, j), value(x_, index_2[j]), value(x_, index_2[j + 1])))
+    ranked = [(0.0 if a * b <= 0 else min(abs(a), abs(b)), abs(a) + abs(b), cell)
+              for cell, a, b in segments if a is not None and b is not None]
+    if len(ranked) == len(segments):
+        _, _, (i, j) = min(ranked)
+        points.append((cell_middle(index_1, i), cell_middle(index_2, j)))
+    return list(dict.fromkeys(points))
+
+
+def cell_middle(index, i):
+    """Geometric middle of kit interval i, off every line sample (see validation_points)."""
+    if i > 0:
+        return math.sqrt(index[i] * index[i + 1])
+    samples = line_samples(index)
+    centre = math.sqrt(index[0] * index[1])
+    below = max(value for value in samples if value < centre)
+    return math.sqrt(below * min(value for value in samples if value >= centre))

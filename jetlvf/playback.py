@@ -152,11 +152,25 @@ def check_point(written, table, x, y):
                                 f"{value:.6g} ns")
 
 
+def table_points(written, table):
+    """The validation points of a catalogue table, the cell of the last placed by the written table's
+    values at the kit points of its edges."""
+    def value(x, y):
+        return written.interpolate(x, y)
+    return constraint.validation_points(table, None if written.index_2 is None else value)
+
+
 # DIRECT SEARCH
-def direct_searches(entry, use, kit, netlist, jobs, wanted, records, at=None):
+def direct_searches(entry, use, kit, netlist, jobs, wanted, records, at=None, starts=None):
     """{table name: [(x, y, (value ns, reference delay ns, runs) or None, reason, captures)]}, one search a
     validation point, or at the points that 'at' gives a table by name. 'captures' is None, or for a clock
-    pulse the capture that binds and {capture: value ns}."""
+    pulse the capture that binds and {capture: value ns}.
+
+    Each search runs at FINE_STEP_NS with FINE_RELTOL over the whole transient, so that it does not share
+    a table's step error. 'starts' gives a table by name a function of (x, y) that returns where its
+    search starts, ns (the written table's value), with a half-width of twice the bound there; without
+    it a search starts wide at zero. The search doubles its bracket outward until it holds the edge, so
+    the start sets the cost and not the result."""
     path = netlist if isinstance(netlist, Path) else char.netlist_path(entry.name, netlist)
     run = char.CellRun(entry, use, kit, path, jobs)
     run.records = records
@@ -175,8 +189,15 @@ def direct_searches(entry, use, kit, netlist, jobs, wanted, records, at=None):
         for x, y in (at or {}).get(table.name, constraint.validation_points(table)):
             key = constraint.point_key("v", table.name, x, y)
             label = f"{table.name} validation related {x} constrained {y}"
-            text = search.point_text(table, x, y, 0.0, key, label)
-            items.append((constraint.SearchPoint(key, table, x, y, "validation"), text))
+            centre, halfwidth = 0.0, None
+            if starts and table.name in starts:
+                centre = starts[table.name](x, y)
+                halfwidth = 2 * bound_ps(centre) * 1e-3
+            text = search.point_text(table, x, y, centre, key, label, halfwidth=halfwidth,
+                                     step=constraint.FINE_STEP_NS, edge_step=constraint.FINE_STEP_NS)
+            text = f"option reltol={constraint.FINE_RELTOL!r}\n{text}\noption reltol=1e-3"
+            items.append((constraint.SearchPoint(key, table, x, y, "validation", step=constraint.FINE_STEP_NS),
+                          text))
         blocks.append((f"playback{number}", items))
         points += [point for point, _ in items]
     progress(f"{name}: direct searches at the validation points")
@@ -270,7 +291,7 @@ def play(lib_path, use_name, jobs=None, netlist="extracted", out=None, sample=No
             expected.append({"cell": cell, "table": table.name})
             try:
                 written[table.name] = written_table(library, scale, table)
-                for x, y in constraint.validation_points(table):
+                for x, y in table_points(written[table.name], table):
                     check_point(written[table.name], table, x, y)
             except PlaybackError as error:
                 written.pop(table.name, None)
@@ -278,7 +299,10 @@ def play(lib_path, use_name, jobs=None, netlist="extracted", out=None, sample=No
         if not written:
             continue
         reference = references[cell][0] if cell in references else netlist
-        found = direct_searches(entry, use, kit, reference, jobs, set(written), records)
+        tables_ = {table.name: table for table in constraint.constraints_of(entry, kit)}
+        at = {name: table_points(shape, tables_[name]) for name, shape in written.items()}
+        starts = {name: shape.interpolate for name, shape in written.items()}
+        found = direct_searches(entry, use, kit, reference, jobs, set(written), records, at, starts)
         for table_name, shape in written.items():
             for x, y, got, reason, captures in found.get(table_name, []):
                 if got is None:

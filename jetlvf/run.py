@@ -17,6 +17,9 @@ BLOCK_MARKER = re.compile(r"^jetlvf block (\S+)$")
 FAILED_MEASURE = re.compile(r"^Error: measure\s+(\S+)\s+\w+\(\w+\)\s*:\s*out of interval")
 MISSING_VECTOR = re.compile(r"^Error: &(\w+): no such variable")
 ABORTED = re.compile(r"Timestep too small|simulation\(s\) aborted")
+REACHED = re.compile(r"^jetlvf short of the stop by (\S+) s$")
+RETRY = re.compile(r"^jetlvf retry ")
+ROWS = re.compile(r"^No\. of Data Rows")
 
 
 def check_output(text, origin):
@@ -25,11 +28,33 @@ def check_output(text, origin):
     A measure whose crossing never comes reports 'out of interval' and leaves its vector undefined,
     so the echo that follows reports the missing vector too. Those two lines name a failed
     measurement; a measure on a missing node or with a bad keyword fails the deck.
+    An aborted transient passes only where the deck's next line says that it reached its stop within
+    1 fs, or that it stopped short and the line after that runs it again (a constraint search's run,
+    see SearchBench.run_text). A run again that aborts is judged the same way.
     """
     failed = set()
+    aborted, short = None, False
     for number, line in enumerate(text.splitlines(), start=1):
         if ABORTED.search(line):
-            raise DeckError(f"{origin}:{number}: a transient was aborted: {line.strip()}")
+            if aborted is None:
+                aborted, short = (number, line.strip()), False
+            continue
+        if aborted is not None and line.strip() and not ROWS.match(line):
+            reached = REACHED.match(line)
+            if reached and not short:
+                try:
+                    gap = float(reached.group(1))
+                except ValueError:
+                    raise DeckError(f"{origin}:{number}: unparsed line {line.strip()!r}") from None
+                if gap <= 1e-15:
+                    aborted = None
+                else:
+                    short = True
+                continue
+            if short and RETRY.match(line):
+                aborted = None
+                continue
+            raise DeckError(f"{origin}:{aborted[0]}: a transient was aborted: {aborted[1]}")
         if not line.startswith("Error"):
             continue
         match = FAILED_MEASURE.match(line)
@@ -40,6 +65,8 @@ def check_output(text, origin):
         if match and match.group(1).lower() in failed:
             continue
         raise DeckError(f"{origin}:{number}: {line.strip()}")
+    if aborted is not None:
+        raise DeckError(f"{origin}:{aborted[0]}: a transient was aborted: {aborted[1]}")
     return failed
 
 

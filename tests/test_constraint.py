@@ -113,13 +113,11 @@ def pulse_table(pin, table_kind):
 
 
 @pytest.mark.parametrize("coarse, fine, agrees", [
-    (0.2000, 0.2011, False),                # 1.1 ps against 1.0 ps (0.5 %)
-    (0.2000, 0.2009, True),
-    (0.0100, 0.01019, True), (0.0100, 0.01021, False),  # the 0.2 ps floor
-    (0.01019, 0.0100, True), (0.01021, 0.0100, False),
+    (0.2000, 0.20124, True), (0.2000, 0.20126, False),      # 1.24 and 1.26 ps against 1.25 ps
+    (0.20126, 0.2000, False), (0.20124, 0.2000, True),
 ])
-def test_the_step_study_just_inside_and_past_its_bound(coarse, fine, agrees):
-    assert constraint.step_agrees(coarse, fine)[1] is agrees
+def test_the_step_study_just_inside_and_past_its_tolerance(coarse, fine, agrees):
+    assert constraint.step_agrees(coarse, fine, 0.00125)[1] is agrees
 
 
 @pytest.mark.parametrize("values, passes", [

@@ -130,6 +130,30 @@ def test_output_check():
     assert run.check_output("Warning: Eta0 = -0.02 is negative.\n", "t") == set()
 
 
+ABORT = ('doAnalyses: TRAN:  Timestep too small; time = 4.582e-09, timestep = 1.25e-23: trouble with node '
+         '"vreset_b#branch"\n\n\ntran simulation(s) aborted\n\n')
+
+
+@pytest.mark.parametrize("after, passes", [
+    ("No. of Data Rows : 1045\njetlvf short of the stop by 1.25e-23 s\nm_before = 1\n", True),
+    ("jetlvf short of the stop by 1.0e-14 s\njetlvf retry 1 ps later\nNo. of Data Rows : 9\n", True),
+    ("jetlvf short of the stop by 1.0e-14 s\nm_before = 1\n", False),     # short and not run again
+    ("No. of Data Rows : 1045\nm_before = 1\n", False),                          # nothing said about the abort
+    ("", False),                                                                  # the log ends at the abort
+    ("jetlvf short of the stop by 1e-13 s\njetlvf retry 1 ps later\n" + ABORT
+     + "jetlvf short of the stop by 1e-13 s\nm_before = 1\n", False),        # the run again stops short
+    ("jetlvf short of the stop by 1.2x s\n", False),                           # garbled
+    ("jetlvf retry 1 ps later\n", False),                                         # a retry with no reason
+])
+def test_an_aborted_transient_passes_only_where_the_deck_answers_it(after, passes):
+    text = "Note: start\n" + ABORT + after
+    if passes:
+        assert run.check_output(text, "t") == set()
+    else:
+        with pytest.raises(decks.DeckError, match=r"t:\d+: (a transient was aborted: doAnalyses|unparsed)"):
+            run.check_output(text, "t")
+
+
 def test_pwl_rejects_no_change():
     events = [decks.Event("D", 1, 1.0, 0.1), decks.Event("D", 1, 2.0, 0.1)]
     with pytest.raises(decks.DeckError):

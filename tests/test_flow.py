@@ -69,7 +69,7 @@ def fall_table(kit):
     return written
 
 
-def test_a_kind_whose_first_table_fails_is_studied_on_its_next_table():
+def test_a_table_whose_lines_fail_leaves_the_others_to_their_own_studies():
     rise, fall = table([0.01, 0.5, 1.5]), fall_table([0.01, 0.5, 1.5])
     run = constraint.ConstraintRun(constraint.SearchBench(FakeBench()), [rise, fall])
     for _ in range(12):
@@ -83,8 +83,8 @@ def test_a_kind_whose_first_table_fails_is_studied_on_its_next_table():
                 values[f"{point.key}_status"] = 4.0
         run.read(values)
     assert rise.failed and not fall.failed
-    assert [row["table"] for row in run.noise_study] == [fall.name]
-    assert [row["table"] for row in run.step_study] == [fall.name]
+    assert {row["table"] for row in run.noise_study} == {fall.name}
+    assert {row["table"] for row in run.step_study} == {fall.name}
 
 
 def sharing_run(moved_ps, failed=False):

@@ -169,7 +169,7 @@ def test_table_absent_from_the_library_fails_with_its_name():
 def test_missing_table_and_failed_search_reach_the_judge_with_their_names(tmp_path, monkeypatch):
     ran = []
 
-    def searches(entry, use, kit, netlist, jobs, wanted, records):
+    def searches(entry, use, kit, netlist, jobs, wanted, records, at=None, starts=None):
         ran.append(wanted)
         return {name: [(0.866, None if "pulse" in name else 0.866,
                         None if "recovery" in name else (0.3, 0.4, 17), constraint.STATUS[4], None)]
@@ -220,11 +220,14 @@ def test_direct_searches_start_at_zero_in_playback_blocks(monkeypatch):
 
     assert [name for name, _ in blocks] == ["playback0", "playback2", "playback7"]
     for _, items in blocks:
-        (point, text), = items
-        x, y = constraint.validation_points(point.constraint)[0]
-        assert (point.slew, point.load) == (x, y)
-        assert point.key == constraint.point_key("v", point.constraint.name, x, y)
-        assert "let s_centre = 0\n" in text and "s_neighbour" not in text.split("let s_centre")[0]
+        table = items[0][0].constraint
+        assert [(point.slew, point.load) for point, _ in items] == constraint.validation_points(table)
+        for point, text in items:
+            assert point.key == constraint.point_key("v", table.name, point.slew, point.load)
+            assert "let s_centre = 0\n" in text and "s_neighbour" not in text.split("let s_centre")[0]
+            # the whole transient at 1 ps with reltol 1e-4, and no finer window
+            assert text.startswith("option reltol=0.0001\n") and text.endswith("\noption reltol=1e-3")
+            assert "tran 0.001n $&s_stop 0 0.001n" in text and "vstep1" not in text
     assert found["D_CLK_setup_rising_rise_constraint"][0][2] == (pytest.approx(0.125), pytest.approx(0.37), 17)
     assert found["D_CLK_hold_rising_rise_constraint"][0][2:] == (None, constraint.STATUS[4], None)
     assert found["CLK_CLK_min_pulse_width_fall_constraint"][0][1] is None
@@ -260,7 +263,7 @@ def test_written_table_is_interpolated_off_the_grid(x, y):
 
 def test_validation_point_lies_in_the_last_interval_of_both_axes():
     table = table_named("D_CLK_setup_rising_rise_constraint")
-    (x, y), = constraint.validation_points(table)
+    x, y = constraint.validation_points(table)[0]
     assert INDEX[1] < x < INDEX[2] and INDEX[1] < y < INDEX[2]
     written = playback.written_table(playback.open_library(SMALL), 1.0, table)
     u = (x - 0.5) / 1.0
@@ -305,7 +308,7 @@ def test_garbled_written_table_fails(tmp_path, old, new, words):
 
 def test_validation_point_on_a_written_grid_line_or_outside_fails():
     table = table_named("D_CLK_setup_rising_rise_constraint")
-    (x, y), = constraint.validation_points(table)
+    x, y = constraint.validation_points(table)[0]
     inside = playback.Written([0.01, 0.5, 1.5], [0.01, 0.5, 1.5], SETUP_RISE)
     playback.check_point(inside, table, x, y)
     with pytest.raises(playback.PlaybackError, match="holds the validation point"):
@@ -342,7 +345,7 @@ def test_a_missing_table_passes_only_when_pending_lists_it_at_the_use(tmp_path, 
     listed = tmp_path / "pending"
     listed.write_text(row + "\n")
     monkeypatch.setattr(playback, "PENDING", listed)
-    monkeypatch.setattr(playback, "direct_searches", lambda entry, use, kit, netlist, jobs, wanted, records: {
+    monkeypatch.setattr(playback, "direct_searches", lambda entry, use, kit, netlist, jobs, wanted, records, at=None, starts=None: {
         name: [(0.866, None if "pulse" in name else 0.866, (0.3, 0.4, 17), None, None)] for name in wanted})
     out = playback.play(SMALL, "typ", out=tmp_path / "typ.playback.json")
     figures, failures = playback.judge(out, "typ")
@@ -363,7 +366,7 @@ def test_reference_searches_run_on_the_fresh_extraction_and_a_drifted_netlist_is
         (scratch / CELL / f"{CELL}.spice").write_text(drifted)
         return [extract.Result(CELL, drifted, 0, 0, 0.0, 0.0)]
 
-    def searches(entry, use, kit, netlist, jobs, wanted, records):
+    def searches(entry, use, kit, netlist, jobs, wanted, records, at=None, starts=None):
         seen.append(netlist)
         return {name: [(0.866, 0.866, (0.3, 0.4, 17), None, None)] for name in wanted}
 
