@@ -511,9 +511,21 @@ A pulse-width table has one axis, so it has one line, placed as above, and every
 Constraint step and noise study
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-For each constraint kind, at its first table's first kit point, the search at 10 ps is compared with one at 1 ps and ``reltol`` 1e-4. Both start at the line result with a half-width of 2 ps and close to 0.01 ps, so that the comparison shows the step and not the search's resolution. They must agree within 0.5 % or 0.2 ps, or the kind's tables are left out, and a study that cannot be judged leaves them out too. The same point is searched with both edges moved by 0, 1/3 and 2/3 of the 10 ps step, and the three results must lie within 0.25 ps of one another, or the kind's tables are left out. One point does not bound the step's error everywhere.
+Every constraint table has its own step and noise study, once its line searches have placed its index values and before its grid is searched. The study points are:
 
-The constraint playback gate (``jetlvf playback``) searches each written table again at its validation point, in a deck of its own and starting at zero offset, and compares the table's interpolation there within 5 % or 2 ps. Its searches run on a netlist that Magic extracts afresh from the kit's layout into ``build/extract/playback-USE``, and not on the committed netlist that built the library, so that a committed netlist that has drifted from the layout moves the table and not its reference. The clock-inverter fault of dlclkp_2 is such a drift. When the two texts are equal, the blocks are the same and come from the cache, and the playback prints any cell whose fresh netlist differs.
+- the four kit corners (a pulse-width table has its two kit ends),
+- on each edge line, the line sample nearest each zero crossing,
+- the line sample next to the fast-related, slow-constrained corner on the slow-constrained edge, and the one next to the slow-related, fast-constrained corner on the slow-related edge.
+
+At each point the search at the table's step is run with both searched edges moved by 0, 1/3 and 2/3 of the step near them, and once at 1 ps with ``reltol`` 1e-4 over the whole transient. All start at the line result with a half-width of 2 ps and close to 0.01 ps. The unshifted search must lie within a quarter of the playback bound at the smallest magnitude of the table's edge lines of the 1 ps search, which is 0.5 ps where the lines cross zero and 1.25 % of their least magnitude elsewhere, because the 2 ps floor is spent as 1 ps of interpolation, 0.5 ps of step, 0.25 ps of resolution and 0.25 ps of noise. The three shifted searches must lie within 0.25 ps of one another.
+
+A table that misses at 10 ps is studied again with a finer largest step from 200 ps before to 600 ps after each searched edge's 50 % point, 5 ps first, then 2 ps and 1 ps, until one passes at every study point. The line sample nearest the worst study point at 10 ps that is no study point itself is then searched at that step and at 1 ps, and a miss there takes the next finer step. The table is then searched again from its references and lines at the chosen step, each line search starting at the value found before. A table that misses at 1 ps near its edges is left out with its worst point.
+
+ngspice takes one largest step for a whole transient, so the finer step is made with breakpoints. Two step sources (``vstep1`` and ``vstep2``, at 0 V and connected to nothing else) get a corner every two finer steps across each edge's window, on one grid that starts at the first searched edge's 50 % point and on the 1 fs grid of the edge corners. After each breakpoint ngspice cuts its step to a tenth and doubles it from there, so the largest step is about the finer step (1.03 ps for breakpoints every 2 ps and 2.10 ps for every 4 ps, on an RC with one edge, ``tests/test_step_study.py``). Such a window costs about two time points a finer step. A first version put the breakpoints on multiples of their spacing in absolute time. The edges then moved against the breakpoints with the noise shift, and dfrtp_4's setup fall and hold fall at typ spread by up to 0.37 ps across the shifts at 5 ps. Anchored at the first edge, the same points spread by at most 0.01 ps and lie within 0.18 ps of the 1 ps search (one-off searches on 2026-12-21, script not kept).
+
+ngspice-45 now and then aborts a transient with a timestep too small on a step of about 1e-23 s at its stop, after every point that the verdict reads (dfrtp_4's hold fall at typ, 1.28e-21 s short of its stop at 4.582 ns, with the 5 ps window on absolute time). Every search run therefore echoes how far short of its stop it came. ``jetlvf/run.py`` accepts an aborted transient only where that line follows it and gives at most 1 fs, and a run that stops short by more is run once more ending 1 ps later. That run again may not abort.
+
+The constraint playback gate (``jetlvf playback``) searches each written table again at its validation points, in a deck of its own at 1 ps with ``reltol`` 1e-4 over the whole transient, so that it does not share a table's step error, and compares the table's interpolation there within 5 % or 2 ps. Each search starts at the written table's value with a half-width of twice the bound and doubles outward until its bracket holds the edge, so the start sets the cost and not the result. Besides the geometric mean of the second and third kit index values, a two-axis table has a validation point in its fast-related, slow-constrained kit cell, one in its slow-related, fast-constrained kit cell and one in the kit cell where its edge lines come nearest zero, read from the table's values at the kit points of its edges (a kit segment that changes sign, or else whose nearer end lies nearest zero, names the cell beside it). A point lies at the geometric middle of its cell, except in a first kit interval, whose line samples hold that middle, where it lies at the geometric middle of the two line samples around it. The characterisation keeps every grid line off all the points. Its searches run on a netlist that Magic extracts afresh from the kit's layout into ``build/extract/playback-USE``, and not on the committed netlist that built the library, so that a committed netlist that has drifted from the layout moves the table and not its reference. The clock-inverter fault of dlclkp_2 is such a drift. When the two texts are equal, the blocks are the same and come from the cache, and the playback prints any cell whose fresh netlist differs.
 
 Timestep study
 --------------

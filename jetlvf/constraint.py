@@ -1080,8 +1080,9 @@ class Block:
         self.tags = {}              # timed slew -> tag of a reference-only search in this block
 
     def reference(self, x, y):
-        """The reference of a point: a value found before, or a reference-only search placed here first."""
-        if not self.table.shared:
+        """The reference of a point: a value found before, or a reference-only search placed here first.
+        A clock pulse's searches each run their own, because each capture has its own reference delay."""
+        if not self.table.shared or self.table.others:
             return None
         slew = self.table.timed_slew(x, y)
         if slew in self.table.references:

@@ -284,3 +284,31 @@ def test_dlclkp_2_hold_rise_at_hot125_off_grid_agrees_with_the_converged_search(
     (_, _, got, reason, _), = found[HOLD_RISE]
     assert got is not None, reason
     assert playback.compare(written.interpolate(x, y), got[0])["pass"], (written.interpolate(x, y), got[0])
+
+
+def test_a_clock_pulse_table_with_two_captures_runs_its_lines_study_and_probes():
+    """Each capture's searches run their own reference, so the flow's shared-reference tags never reach them."""
+    def edge(level):
+        pulse = constraint.Constraint("cell", {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width"},
+                                      "rise_constraint", "push_out", {"CLK": 0, "D": level, "RESET_B": 1}, [],
+                                      ("CLK", 1), ("CLK", 0), ("Q", level), 1, [], list(KIT), None)
+        pulse.capture = str(level)
+        return pulse
+    pulse = edge(1)
+    pulse.others = [edge(0)]
+    run = constraint.ConstraintRun(constraint.SearchBench(FakeBench()), [pulse])
+    for _ in range(12):
+        blocks = run.blocks()
+        if not blocks:
+            break
+        values = {}
+        for point, text in [item for _, items in blocks for item in items]:
+            assert "s_ref_" not in text
+            width = 0.2 + 0.1 * point.slew
+            values.update({f"{point.key}_status": 0.0, f"{point.key}_value": width * 1e-9,
+                           f"{point.key}_reference": 3e-10, f"{point.key}_runs": 10.0, f"{point.key}_binds": 0.0,
+                           f"{point.key}c1_value": (width - 0.01) * 1e-9, f"{point.key}c0_value": width * 1e-9})
+        run.read(values)
+    assert run.done and not pulse.failed
+    assert {(row["related"], row["role"]) for row in rows(run, None)} == {(0.01, "kit corner"), (1.5, "kit corner")}
+    assert all(value == "0" for value in pulse.binds.values())
