@@ -325,9 +325,9 @@ The bracket is narrowed by false position where it can be and by bisection other
 
 A search run does not play the table's prepare steps. Each table with prepare steps has one state run per use, which plays them from the start levels, each step followed by the quiet gap, and reads the voltage of every state node (the netlist's internal nodes and the outputs) 60 ps before the end of the last gap. Every run of the table's searches then starts with the inputs at their prepared levels and each state node held at its read voltage by a holder, a behavioural current source of 10 S towards that voltage. The holders set the operating point and let go along a ramp from 20 to 40 ps, after which they carry exactly no current, and the searched edges start at 0.1 ns or later. The 60 ps between the release and the earliest edge is the time by which the state is read early, so that nodes that still creep have crept as far as after the prepare when the edges come. Outside a search the holders are off, so delay and power runs in the same deck are not held. A table without prepare steps starts from the operating point of its start levels. The state holds nodes that are still creeping or float off their rails (dfrtp_4's ``a_639_47#`` at -0.18 V after D falls), which the runs take over as the prepare left them. A prepare of four steps filled about 60 % of a hold run's time points at typ, and a held run of dfrtp_4's hold rise at typ gave the same CLK to Q delay as the prepared run within 0.01 ps (one-off decks on 2026-12-21, not kept, 182 time points against 482). ``tests/test_held.py`` repeats the comparison with the flow's own state run and holders, within 0.1 ps.
 
-Each transient of a search runs with the largest step held at 10 ps. The edge corners are put on a 1 fs grid, because a corner a few 1e-23 s from a time point that ngspice reached by summing steps made the transient abort with a timestep too small, and the stop on a whole ps (see Stimulus). Any aborted transient fails the deck. The later searched edge is followed by the dwell. Every searched edge also gets two guard corners on its source: a flat one 0.13 of the step before its start, on the first searched edge of a pin, and one on the ramp as far before its end. ngspice cuts the step after a breakpoint to a tenth of the step that reached it, so without the guards the step into an edge's first corner was the full 10 ps when the corner happened to fall on the solver's time grid and a fraction of it otherwise, and the constraint moved with the edges' place on that grid (below).
+Each transient of a search runs with the largest step held at 10 ps, and a table that its step study sizes finer runs a finer step near its searched edges (Constraint step and noise study, below). The edge corners are put on a 1 fs grid, because a corner a few 1e-23 s from a time point that ngspice reached by summing steps made the transient abort with a timestep too small, and the stop on a whole ps (see Stimulus). An aborted transient fails the deck, unless the search's run says that it reached its stop within 1 fs. The later searched edge is followed by the dwell. Every searched edge also gets two guard corners on its source: a flat one 0.13 of the step before its start, on the first searched edge of a pin, and one on the ramp as far before its end. ngspice cuts the step after a breakpoint to a tenth of the step that reached it, so without the guards the step into an edge's first corner was the full 10 ps when the corner happened to fall on the solver's time grid and a fraction of it otherwise, and the constraint moved with the edges' place on that grid (below).
 
-dlclkp_2's GATE holds watch the latch node ``a_477_413#``. Under the earlier rule, which held it within its band through the window, its dip near the boundary depended on the step, and the figures of this paragraph were taken under that rule. At 10 ps the step study of hold rise disagrees with the 1 ps search by 0.328 ps, past its 0.2 ps, so the group is left out and listed. One-off searches at typ, 0.01 ns by 0.01 ns, to 0.01 ps, on this tree (2026-12-20, ``reltol`` 1e-4 for the fine steps, script not kept) gave the values below. A largest step of 2.5 ps agrees with the fine searches, but a line search at 2.5 ps ran at about a tenth of the runs a second of one at 10 ps, so the group at three uses would take several hundred CPU minutes. A smaller step only around the searched edges would cost far less and is not built yet. Tightening ``reltol`` to 1e-4 at 10 ps gave 1.616 ps and 6.362 ps, which does not help hold fall.
+dlclkp_2's GATE holds watch the latch node ``a_477_413#``. Under the earlier rule, which held it within its band through the window, its dip near the boundary depended on the step, and the figures of this paragraph were taken under that rule and under the earlier step study at one point a kind, against 0.5 % or 0.2 ps. At 10 ps that study of hold rise disagreed with the 1 ps search by 0.328 ps, so the group was left out and listed. One-off searches at typ, 0.01 ns by 0.01 ns, to 0.01 ps, on this tree (2026-12-20, ``reltol`` 1e-4 for the fine steps, script not kept) gave the values below. A largest step of 2.5 ps agrees with the fine searches, but a line search at 2.5 ps ran at about a tenth of the runs a second of one at 10 ps, so the group at three uses would take several hundred CPU minutes. The finer step near the searched edges of the step study below costs far less. Tightening ``reltol`` to 1e-4 at 10 ps gave 1.616 ps and 6.362 ps, which does not help hold fall.
 
 .. list-table::
    :header-rows: 1
@@ -354,7 +354,7 @@ dlclkp_2's GATE holds watch the latch node ``a_477_413#``. Under the earlier rul
      - 1.435
      - 7.151
 
-Note that the step study runs on the first table of each kind only. Hold fall at 10 ps is 0.73 ps from the fine value, more than hold rise, so a study of hold rise alone could pass a step that hold fall does not meet.
+Hold fall at 10 ps is 0.73 ps from the fine value, more than hold rise, so a study of hold rise alone could pass a step that hold fall does not meet. Each table is now studied on its own.
 
 The guards were measured with one-off searches to 0.01 ps at typ, related and constrained slew 0.01 ns, with both edges moved by 0 to 5/6 of the 10 ps step in steps of 1/6, on this tree without the guards and with them (2026-12-20, scripts not kept). The noise is the largest difference over the six shifts, and the step error the difference from the same search at 1 ps with ``reltol`` 1e-4.
 

@@ -420,16 +420,18 @@ class SearchBench:
             lines.append(f"alter cl{pin.lower()} = {spice_number(self.bench.first_load * 1e-12)}")
         if window is not None:
             lines += edge_window(window)
-        lines.append(f"tran {step} $&s_stop 0 {step}")
         # ngspice-45 now and then aborts a transient with a timestep too small on a step of about 1e-23 s
         # at its stop, after every point that the verdict reads. Every run says how far it came, and one
         # that stops short is run once more ending 1 ps later.
-        lines += ["let s_short = s_stop - time[length(time) - 1]",
-                  'echo "jetlvf short of the stop by $&s_short s"',
-                  "if s_short gt 1e-15",
-                  '  echo "jetlvf retry 1 ps later"',
-                  "  let s_stop = s_stop + 1e-12", f"  let s_end = s_stop - 2 * {step}",
-                  f"  tran {step} $&s_stop 0 {step}", "end"]
+        lines += ["let s_tries = 0", "while s_tries lt 2",
+                  f"  tran {step} $&s_stop 0 {step}",
+                  "  let s_short = s_stop - time[length(time) - 1]",
+                  '  echo "jetlvf short of the stop by $&s_short s"',
+                  "  let s_tries = s_tries + 1",
+                  "  if (s_short gt 1e-15) and (s_tries lt 2)",
+                  '    echo "jetlvf retry 1 ps later"',
+                  "    let s_stop = s_stop + 1e-12", f"    let s_end = s_stop - 2 * {step}",
+                  "  else", "    let s_tries = 2", "  end", "end"]
         lines.append("let s_stop_ns = s_stop * 1e9")
         lines += self.verdict(constraint)
         lines.append(f"shell exec sh cpu.sh run {key} $&s_stop_ns")

@@ -312,3 +312,10 @@ def test_a_clock_pulse_table_with_two_captures_runs_its_lines_study_and_probes()
     assert run.done and not pulse.failed
     assert {(row["related"], row["role"]) for row in rows(run, None)} == {(0.01, "kit corner"), (1.5, "kit corner")}
     assert all(value == "0" for value in pulse.binds.values())
+
+
+def test_a_search_run_has_one_transient_line_so_a_block_counts_its_runs_right():
+    search = constraint.SearchBench(FakeBench())
+    text = search.text(table(KIT), 0.01, 0.5, 0.0, "k", "one search")
+    assert sum(line.strip().startswith("tran ") for line in text.splitlines()) == 1
+    assert 'echo "jetlvf short of the stop by $&s_short s"' in text and "jetlvf retry 1 ps later" in text
