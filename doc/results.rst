@@ -299,6 +299,536 @@ The timed paths of the same run, OpenSTA against ngspice with a clock slew of 0.
      - -1.48 %
      - -1.40 %
 
+The constraint time step
+------------------------
+
+Every constraint table is now studied at several points against a search at 1 ps with ``reltol`` 1e-4 (``doc/method.rst``, Constraint step and noise study). At typ, dfrtp_4's setup and hold tables miss at 10 ps where they cross zero, so they are searched again with a largest step of 5 ps near their edges, and the removal keeps 10 ps. The figures below come from the clean-clone run of ``.ci/run`` at 538189d pinned to two cores on 2026-12-21, through ``python3 bench/step_study.py build/lib/typ.report.json``. The worst point is the one with the largest error against its tolerance, which is 0.5 ps for the four tables that cross zero and 1.25 % of the least magnitude for the removal. The last error column is the worst of the study points and the inner point at the step chosen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Study points
+     - Worst point at 10 ps (related, constrained ns)
+     - Error at 10 ps (ps)
+     - Tolerance (ps)
+     - Largest noise spread at 10 ps (ps)
+     - Step near the edges (ps)
+     - Worst error at that step (ps)
+   * - setup_rising rise
+     - 7
+     - 1.5, 0.0192 (zero crossing)
+     - 0.579
+     - 0.500
+     - 0.001
+     - 5
+     - 0.100
+   * - setup_rising fall
+     - 8
+     - 0.5, 0.01 (zero crossing)
+     - 0.750
+     - 0.500
+     - 0.007
+     - 5
+     - 0.133
+   * - hold_rising rise
+     - 8
+     - 1.5, 0.0192 (slow related, fast constrained)
+     - 0.615
+     - 0.500
+     - 0.014
+     - 5
+     - 0.096
+   * - hold_rising fall
+     - 8
+     - 0.1357, 0.01 (zero crossing)
+     - 0.656
+     - 0.500
+     - 0.005
+     - 5
+     - 0.427
+   * - removal_rising
+     - 6
+     - 0.0192, 1.5 (fast related, slow constrained)
+     - 0.297
+     - 3.438
+     - 0.008
+     - 10
+     - 0.297
+
+In none of them is the worst point a kit corner, so the one-point study at the first kit point, which passed every kind at typ, could not have seen them. The tables that CI writes at typ moved accordingly (``lib/ci/typ.lib``).
+
+The release run of this tree was started on 2026-12-21 and had not finished when this record was written, so the release libraries under ``lib/`` are still the ones of the earlier release runs (below). The constraint playback at 1 ps with the added points, the step study of every table at every use and ``signoff run signoff/release.toml`` on libraries made with the study are therefore not yet recorded here, and ``release:constraint:step-study`` in ``signoff/pending`` stands for them.
+
+Kit comparison of the constraint tables
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 bench/kit_constraints.py --lib lib --uses typ,cold-40`` compares every constraint table of a library with the kit's table of the same corner at the kit's own index points, our table interpolated there. A distance is ours less the kit's. The % figures leave out kit values under 1 ps. The run below, on 2026-12-21, reads the release libraries under ``lib/``, which the release runs of 2026-12-20 (dfrtp_4, at 1730574) and 2026-12-21 (dlclkp_2, dlxtn_1 and dfsbp_1, at 29f7d8a) made with the one-point step study and, for dlclkp_2's holds and dfsbp_1's removal, the former node criterion. A table that the library does not hold is marked not written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - use
+     - cell
+     - table
+     - points
+     - median ps
+     - worst ps (at related, constrained ns)
+     - median %
+     - worst %
+   * - typ
+     - sky130_fd_sc_hd__dfrtp_4
+     - D_CLK_setup_rising_rise_constraint
+     - 9
+     - 13.6
+     - 42.3 (1.5, 0.5)
+     - 17.7
+     - 102.8
+   * - typ
+     - sky130_fd_sc_hd__dfrtp_4
+     - D_CLK_setup_rising_fall_constraint
+     - 9
+     - 30.3
+     - 64.6 (1.5, 1.5)
+     - 9.2
+     - 238.3
+   * - typ
+     - sky130_fd_sc_hd__dfrtp_4
+     - D_CLK_hold_rising_rise_constraint
+     - 9
+     - 12.8
+     - -35.7 (1.5, 0.5)
+     - 20.4
+     - -108.2
+   * - typ
+     - sky130_fd_sc_hd__dfrtp_4
+     - D_CLK_hold_rising_fall_constraint
+     - 9
+     - 6.3
+     - -40.2 (1.5, 1.5)
+     - 5.1
+     - -62.3
+   * - typ
+     - sky130_fd_sc_hd__dfrtp_4
+     - RESET_B_CLK_recovery_rising_rise_constraint
+     - 9
+     - 10.5
+     - 45.5 (1.5, 0.01)
+     - 4.8
+     - 1039.2
+   * - typ
+     - sky130_fd_sc_hd__dfrtp_4
+     - RESET_B_CLK_removal_rising_rise_constraint
+     - 9
+     - 13.3
+     - -45.7 (1.5, 0.5)
+     - 3.0
+     - -6.7
+   * - typ
+     - sky130_fd_sc_hd__dfrtp_4
+     - CLK_CLK_min_pulse_width_rise_constraint
+     - 3
+     - 0.0
+     - -2.6 (0.01)
+     - 0.0
+     - -1.3
+   * - typ
+     - sky130_fd_sc_hd__dfrtp_4
+     - CLK_CLK_min_pulse_width_fall_constraint
+     - 3
+     - 0.0
+     - -15.3 (0.01)
+     - 0.0
+     - -7.3
+   * - typ
+     - sky130_fd_sc_hd__dfrtp_4
+     - RESET_B_RESET_B_min_pulse_width_fall_constraint
+     - 3
+     - 0.0
+     - 21.9 (0.01)
+     - 0.0
+     - 6.8
+   * - typ
+     - sky130_fd_sc_hd__dlclkp_2
+     - GATE_CLK_setup_rising_rise_constraint
+     - 9
+     - 32.9
+     - 82.7 (1.5, 0.01)
+     - 20.8
+     - 90.6
+   * - typ
+     - sky130_fd_sc_hd__dlclkp_2
+     - GATE_CLK_setup_rising_fall_constraint
+     - 9
+     - 58.0
+     - 105.6 (1.5, 1.5)
+     - 34.4
+     - 228.8
+   * - typ
+     - sky130_fd_sc_hd__dlclkp_2
+     - GATE_CLK_hold_rising_rise_constraint
+     - not written
+     -
+     -
+     -
+     -
+   * - typ
+     - sky130_fd_sc_hd__dlclkp_2
+     - GATE_CLK_hold_rising_fall_constraint
+     - not written
+     -
+     -
+     -
+     -
+   * - typ
+     - sky130_fd_sc_hd__dlclkp_2
+     - CLK_CLK_min_pulse_width_fall_constraint
+     - 3
+     - 0.0
+     - 126.4 (0.01)
+     - 0.0
+     - 95.2
+   * - typ
+     - sky130_fd_sc_hd__dlxtn_1
+     - D_GATE_N_setup_rising_rise_constraint
+     - 9
+     - 11.9
+     - 35.4 (1.5, 0.01)
+     - 10.0
+     - 136.7
+   * - typ
+     - sky130_fd_sc_hd__dlxtn_1
+     - D_GATE_N_setup_rising_fall_constraint
+     - 9
+     - 55.4
+     - 87.3 (1.5, 1.5)
+     - 15.4
+     - 70.5
+   * - typ
+     - sky130_fd_sc_hd__dlxtn_1
+     - D_GATE_N_hold_rising_rise_constraint
+     - not written
+     -
+     -
+     -
+     -
+   * - typ
+     - sky130_fd_sc_hd__dlxtn_1
+     - D_GATE_N_hold_rising_fall_constraint
+     - not written
+     -
+     -
+     -
+     -
+   * - typ
+     - sky130_fd_sc_hd__dlxtn_1
+     - GATE_N_GATE_N_min_pulse_width_fall_constraint
+     - 3
+     - 0.0
+     - 115.2 (0.01)
+     - 0.0
+     - 82.9
+   * - typ
+     - sky130_fd_sc_hd__dfsbp_1
+     - D_CLK_setup_rising_rise_constraint
+     - 9
+     - 16.3
+     - -48.1 (0.01, 1.5)
+     - 20.4
+     - 63.5
+   * - typ
+     - sky130_fd_sc_hd__dfsbp_1
+     - D_CLK_setup_rising_fall_constraint
+     - 9
+     - 30.1
+     - 103.6 (1.5, 1.5)
+     - 20.4
+     - 138.8
+   * - typ
+     - sky130_fd_sc_hd__dfsbp_1
+     - D_CLK_hold_rising_rise_constraint
+     - 9
+     - 14.9
+     - 44.9 (0.01, 1.5)
+     - 23.1
+     - -64.3
+   * - typ
+     - sky130_fd_sc_hd__dfsbp_1
+     - D_CLK_hold_rising_fall_constraint
+     - 9
+     - 18.5
+     - -77.1 (1.5, 1.5)
+     - 25.8
+     - -209.1
+   * - typ
+     - sky130_fd_sc_hd__dfsbp_1
+     - SET_B_CLK_recovery_rising_rise_constraint
+     - 9
+     - 7.9
+     - 13.0 (1.5, 0.01)
+     - 3.7
+     - -11.2
+   * - typ
+     - sky130_fd_sc_hd__dfsbp_1
+     - SET_B_CLK_removal_rising_rise_constraint
+     - 9
+     - 80.7
+     - 173.8 (0.01, 1.5)
+     - 34.2
+     - 134.6
+   * - typ
+     - sky130_fd_sc_hd__dfsbp_1
+     - CLK_CLK_min_pulse_width_rise_constraint
+     - 3
+     - 0.0
+     - 2.3 (0.01)
+     - 0.0
+     - 0.6
+   * - typ
+     - sky130_fd_sc_hd__dfsbp_1
+     - CLK_CLK_min_pulse_width_fall_constraint
+     - 3
+     - 0.0
+     - 26.5 (0.01)
+     - 0.0
+     - 13.7
+   * - typ
+     - sky130_fd_sc_hd__dfsbp_1
+     - SET_B_SET_B_min_pulse_width_fall_constraint
+     - 3
+     - 0.0
+     - 33.5 (0.01)
+     - 0.0
+     - 16.2
+   * - cold-40
+     - sky130_fd_sc_hd__dfrtp_4
+     - D_CLK_setup_rising_rise_constraint
+     - 9
+     - **136.7**
+     - 300.3 (5, 0.01)
+     - 24.1
+     - 221.6
+   * - cold-40
+     - sky130_fd_sc_hd__dfrtp_4
+     - D_CLK_setup_rising_fall_constraint
+     - 9
+     - 97.2
+     - 257.5 (5, 5)
+     - 13.9
+     - 74.1
+   * - cold-40
+     - sky130_fd_sc_hd__dfrtp_4
+     - D_CLK_hold_rising_rise_constraint
+     - 9
+     - **128.4**
+     - -299.5 (5, 0.01)
+     - 31.3
+     - -126.4
+   * - cold-40
+     - sky130_fd_sc_hd__dfrtp_4
+     - D_CLK_hold_rising_fall_constraint
+     - 9
+     - **106.6**
+     - -162.3 (5, 2.5)
+     - 8.1
+     - -117.1
+   * - cold-40
+     - sky130_fd_sc_hd__dfrtp_4
+     - RESET_B_CLK_recovery_rising_rise_constraint
+     - 9
+     - **203.9**
+     - 455.5 (5, 0.01)
+     - 21.9
+     - 255.9
+   * - cold-40
+     - sky130_fd_sc_hd__dfrtp_4
+     - RESET_B_CLK_removal_rising_rise_constraint
+     - 9
+     - **249.1**
+     - -407.1 (5, 0.01)
+     - 9.2
+     - -18.4
+   * - cold-40
+     - sky130_fd_sc_hd__dfrtp_4
+     - CLK_CLK_min_pulse_width_rise_constraint
+     - 3
+     - 0.0
+     - -61.0 (0.01)
+     - 0.0
+     - -15.2
+   * - cold-40
+     - sky130_fd_sc_hd__dfrtp_4
+     - CLK_CLK_min_pulse_width_fall_constraint
+     - 3
+     - 0.0
+     - -92.7 (0.01)
+     - 0.0
+     - -17.0
+   * - cold-40
+     - sky130_fd_sc_hd__dfrtp_4
+     - RESET_B_RESET_B_min_pulse_width_fall_constraint
+     - 3
+     - 0.0
+     - -95.2 (0.01)
+     - 0.0
+     - -12.3
+   * - cold-40
+     - sky130_fd_sc_hd__dlclkp_2
+     - GATE_CLK_setup_rising_rise_constraint
+     - 9
+     - **120.9**
+     - -280.3 (0.01, 5)
+     - 15.6
+     - 70.1
+   * - cold-40
+     - sky130_fd_sc_hd__dlclkp_2
+     - GATE_CLK_setup_rising_fall_constraint
+     - 9
+     - **234.6**
+     - 489.4 (5, 5)
+     - 23.4
+     - 219.3
+   * - cold-40
+     - sky130_fd_sc_hd__dlclkp_2
+     - GATE_CLK_hold_rising_rise_constraint
+     - 9
+     - **420.3**
+     - 1022.4 (0.01, 5)
+     - 78.4
+     - 376.2
+   * - cold-40
+     - sky130_fd_sc_hd__dlclkp_2
+     - GATE_CLK_hold_rising_fall_constraint
+     - 9
+     - **199.8**
+     - 469.3 (0.01, 5)
+     - 25.8
+     - 100.6
+   * - cold-40
+     - sky130_fd_sc_hd__dlclkp_2
+     - CLK_CLK_min_pulse_width_fall_constraint
+     - 3
+     - 0.0
+     - 288.6 (0.01)
+     - 0.0
+     - 106.8
+   * - cold-40
+     - sky130_fd_sc_hd__dlxtn_1
+     - D_GATE_N_setup_rising_rise_constraint
+     - 9
+     - 87.9
+     - -313.6 (0.01, 5)
+     - 19.9
+     - 29.2
+   * - cold-40
+     - sky130_fd_sc_hd__dlxtn_1
+     - D_GATE_N_setup_rising_fall_constraint
+     - 9
+     - **232.5**
+     - 468.3 (5, 5)
+     - 25.8
+     - 84.9
+   * - cold-40
+     - sky130_fd_sc_hd__dlxtn_1
+     - D_GATE_N_hold_rising_rise_constraint
+     - not written
+     -
+     -
+     -
+     -
+   * - cold-40
+     - sky130_fd_sc_hd__dlxtn_1
+     - D_GATE_N_hold_rising_fall_constraint
+     - not written
+     -
+     -
+     -
+     -
+   * - cold-40
+     - sky130_fd_sc_hd__dlxtn_1
+     - GATE_N_GATE_N_min_pulse_width_fall_constraint
+     - 3
+     - 0.0
+     - 234.7 (0.01)
+     - 0.0
+     - 77.1
+   * - cold-40
+     - sky130_fd_sc_hd__dfsbp_1
+     - D_CLK_setup_rising_rise_constraint
+     - not written
+     -
+     -
+     -
+     -
+   * - cold-40
+     - sky130_fd_sc_hd__dfsbp_1
+     - D_CLK_setup_rising_fall_constraint
+     - not written
+     -
+     -
+     -
+     -
+   * - cold-40
+     - sky130_fd_sc_hd__dfsbp_1
+     - D_CLK_hold_rising_rise_constraint
+     - not written
+     -
+     -
+     -
+     -
+   * - cold-40
+     - sky130_fd_sc_hd__dfsbp_1
+     - D_CLK_hold_rising_fall_constraint
+     - not written
+     -
+     -
+     -
+     -
+   * - cold-40
+     - sky130_fd_sc_hd__dfsbp_1
+     - SET_B_CLK_recovery_rising_rise_constraint
+     - not written
+     -
+     -
+     -
+     -
+   * - cold-40
+     - sky130_fd_sc_hd__dfsbp_1
+     - SET_B_CLK_removal_rising_rise_constraint
+     - not written
+     -
+     -
+     -
+     -
+   * - cold-40
+     - sky130_fd_sc_hd__dfsbp_1
+     - CLK_CLK_min_pulse_width_rise_constraint
+     - not written
+     -
+     -
+     -
+     -
+   * - cold-40
+     - sky130_fd_sc_hd__dfsbp_1
+     - CLK_CLK_min_pulse_width_fall_constraint
+     - not written
+     -
+     -
+     -
+     -
+   * - cold-40
+     - sky130_fd_sc_hd__dfsbp_1
+     - SET_B_SET_B_min_pulse_width_fall_constraint
+     - not written
+     -
+     -
+     -
+     -
+
+Distances are ours minus the kit's. Percentages leave out kit values under 1 ps. 10 of the 41 tables written have a median over 100 ps, shown in bold.
+
+Every table whose median lies over 100 ps is at cold-40, where the kit's tables come from the legacy ss models and ours from the combined ones (finding 12 of the architecture's design review). The difference grows with the related slew, and the worst points sit at a 5 ns clock. We looked at the waveform of dfrtp_4's clock inverter at cold-40 with CLK rising in 5 ns (20 to 80 %) on the extracted netlist, with both model sets (one-off decks on 2026-12-21, not kept). Its output ``a_27_47#`` crosses mid-rail when CLK has reached 0.988 V with the combined models and 1.029 V with the legacy ones, 0.977 ns and 1.191 ns after CLK's 50 % point. Every constraint of the cell is timed from CLK's 50 % point, so the internal clock that the legacy models give comes 214 ps later along the slow ramp, which is the size of the worst distances of dfrtp_4's tables at cold-40 (300 ps for setup rise at CLK 5 ns). dlclkp_2's hold rise (median 420 ps) was also written under the former node criterion, which the release run changes.
+
 Not measured yet
 ----------------
 
