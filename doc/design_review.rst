@@ -737,4 +737,6 @@ The architecture's design review (Review of the constraint time step) found grid
      - The finer step holds from 200 ps before to 600 ps after each searched edge's 50 % point, sized on every study point, and the line sample nearest the worst study point that is no study point itself is checked after sizing. A miss there takes the next finer step.
      - ``tests/test_step_study.py``: ``test_the_finer_step_is_the_coarsest_that_passes`` (unequal errors in both orders), ``test_an_inner_point_that_misses_after_sizing_takes_the_next_finer_step``, ``test_a_table_that_no_step_brings_inside_stays_out_with_its_error`` and ``test_the_breakpoints_hold_the_step_near_an_edge_and_leave_it_elsewhere`` (ngspice on an RC).
 
-ngspice has no largest step that changes inside one transient, so the finer step is made with breakpoints. Two step sources (``vstep1`` and ``vstep2``, 0 V and connected to nothing else) get a corner every two finer steps across each edge's window. After each breakpoint ngspice cuts its step to a tenth and doubles it from there, so the steps run at about a fifth, two fifths and four fifths of the spacing, and the largest is about the finer step (1.03 ps for breakpoints every 2 ps, and 2.10 ps for every 4 ps, on an RC with one edge). A window costs about two time points a finer step, twice what a true largest step would cost.
+ngspice takes one largest step for a whole transient, so the finer step is made with breakpoints on two step sources that are connected to nothing else, on one grid that starts at the first searched edge's 50 % point (``doc/method.rst``, Constraint step and noise study). With the breakpoints on absolute time, the noise study's shifts moved the edges against them and dfrtp_4's setup and hold falls at typ spread by up to 0.37 ps at 5 ps. Anchored at the edge, they spread by at most 0.01 ps.
+
+The cost that finding 26 asked to be measured came out far larger than its estimate. The clean-clone ``.ci/run`` at 538189d pinned to two cores took 93 min 25 s, because all four of dfrtp_4's setup and hold tables at typ miss at 10 ps (0.58 to 0.75 ps against 0.5 ps where they cross zero) and are searched again at 5 ps near their edges, and the study itself took 24.7 ngspice CPU minutes at typ. This stands in ``signoff/pending`` as ``plan:budget:ci-step-study``. The release run of the four cells with the study was started and stopped unfinished (``release:constraint:step-study``), so the study's figures at hot125 and cold-40, the playback at 1 ps there and sign-off's view of the rebuilt latch holds are not recorded yet.

@@ -521,6 +521,60 @@ At each point the search at the table's step is run with both searched edges mov
 
 A table that misses at 10 ps is studied again with a finer largest step from 200 ps before to 600 ps after each searched edge's 50 % point, 5 ps first, then 2 ps and 1 ps, until one passes at every study point. The line sample nearest the worst study point at 10 ps that is no study point itself is then searched at that step and at 1 ps, and a miss there takes the next finer step. The table is then searched again from its references and lines at the chosen step, each line search starting at the value found before. A table that misses at 1 ps near its edges is left out with its worst point.
 
+The figures below, for the tables of CI's sample at typ, come from the clean-clone run of ``.ci/run`` at 538189d pinned to two cores on 2026-12-21, through ``python3 bench/step_study.py build/lib/typ.report.json``. The worst point is the one with the largest error against its tolerance, which is 0.5 ps for the four tables that cross zero and 1.25 % of the least magnitude for the removal. The last error column is the worst of the study points and the inner point at the step chosen. The study of those five tables took 13.34 ngspice CPU minutes at 1 ps and 11.39 at the noise shifts, and the tables' other searches at 5 ps near the edges made the three rows 3.1 times as costly as at e9d481f (93.42 against 29.75 CPU minutes) (CI budget, below). The release run, which studies every other table at every use, had not finished when this was written (``release:constraint:step-study``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Study points
+     - Worst point at 10 ps (related, constrained ns)
+     - Error at 10 ps (ps)
+     - Tolerance (ps)
+     - Largest noise spread at 10 ps (ps)
+     - Step near the edges (ps)
+     - Worst error at that step (ps)
+   * - setup_rising rise
+     - 7
+     - 1.5, 0.0192 (zero crossing)
+     - 0.579
+     - 0.500
+     - 0.001
+     - 5
+     - 0.100
+   * - setup_rising fall
+     - 8
+     - 0.5, 0.01 (zero crossing)
+     - 0.750
+     - 0.500
+     - 0.007
+     - 5
+     - 0.133
+   * - hold_rising rise
+     - 8
+     - 1.5, 0.0192 (slow related, fast constrained)
+     - 0.615
+     - 0.500
+     - 0.014
+     - 5
+     - 0.096
+   * - hold_rising fall
+     - 8
+     - 0.1357, 0.01 (zero crossing)
+     - 0.656
+     - 0.500
+     - 0.005
+     - 5
+     - 0.427
+   * - removal_rising
+     - 6
+     - 0.0192, 1.5 (fast related, slow constrained)
+     - 0.297
+     - 3.438
+     - 0.008
+     - 10
+     - 0.297
+
 ngspice takes one largest step for a whole transient, so the finer step is made with breakpoints. Two step sources (``vstep1`` and ``vstep2``, at 0 V and connected to nothing else) get a corner every two finer steps across each edge's window, on one grid that starts at the first searched edge's 50 % point and on the 1 fs grid of the edge corners. After each breakpoint ngspice cuts its step to a tenth and doubles it from there, so the largest step is about the finer step (1.03 ps for breakpoints every 2 ps and 2.10 ps for every 4 ps, on an RC with one edge, ``tests/test_step_study.py``). Such a window costs about two time points a finer step. A first version put the breakpoints on multiples of their spacing in absolute time. The edges then moved against the breakpoints with the noise shift, and dfrtp_4's setup fall and hold fall at typ spread by up to 0.37 ps across the shifts at 5 ps. Anchored at the first edge, the same points spread by at most 0.01 ps and lie within 0.18 ps of the 1 ps search (one-off searches on 2026-12-21, script not kept).
 
 ngspice-45 now and then aborts a transient with a timestep too small on a step of about 1e-23 s at its stop, after every point that the verdict reads (dfrtp_4's hold fall at typ, 1.28e-21 s short of its stop at 4.582 ns, with the 5 ps window on absolute time). Every search run therefore echoes how far short of its stop it came. ``jetlvf/run.py`` accepts an aborted transient only where that line follows it and gives at most 1 fs, and a run that stops short by more is run once more ending 1 ps later. That run again may not abort.
@@ -830,7 +884,7 @@ CI budget
 
 A machine of this project's kind has two cores, and CI must end within 60 minutes there, so the sample that CI characterises is chosen to end within 50. The sample is ``ci.rows``. Each row names a cell, a use, a table kind (delay, constraint, power or sigma), an arc (the timing group as PIN/timing_type) and a method. Rows are taken in the architecture's order until the budget is spent: the arc on which each fault must fail, the delay arcs at typ and the clock-to-output arc at every use, every table kind at one use, and then the other arcs at hot125 and cold-40. The calibration, the timestep study and the pin capacitance of a cell always cover all of its arcs, so that a table comes out the same whichever rows select it (they are the shared row below). A row whose tables are not written fails CI's ``rows`` stage, and that stage also fails when ``signoff/jetlvf.toml`` judges other cells than the rows.
 
-The ngspice CPU minutes of each row below come from the run records of the clean-clone runs of ``.ci/run`` pinned to two cores (``taskset -c 0,1``, empty HOME), at 735defa while one or two single-core ngspice runs went on other cores, and at e9d481f, which judges storage nodes by mid-rail and searches clock pulses on both captures, while another clean-clone CI run went on the other six cores for its first 21 minutes. The model load of each deck, about 9 s, is not in the run records.
+The ngspice CPU minutes of each row below come from the run records of the clean-clone runs of ``.ci/run`` pinned to two cores (``taskset -c 0,1``, empty HOME), at 735defa while one or two single-core ngspice runs went on other cores, and at e9d481f, which judges storage nodes by mid-rail and searches clock pulses on both captures, while another clean-clone CI run went on the other six cores for its first 21 minutes, and at 538189d, which studies every constraint table across its points and searches a table that misses again with a finer step near its edges, while the release run and then a second characterisation of the same rows went on the other six cores. The model load of each deck, about 9 s, is not in the run records.
 
 .. list-table::
    :header-rows: 1
@@ -838,42 +892,52 @@ The ngspice CPU minutes of each row below come from the run records of the clean
    * - Row (cell, use, kind, arc)
      - CPU minutes (735defa)
      - CPU minutes (e9d481f)
+     - CPU minutes (538189d)
      - Why it is in the sample
    * - dfrtp_4, typ, constraint, D/hold_rising
      - 15.20
      - 13.54
+     - 43.06
      - the setup-for-hold fault fails on it
    * - dfrtp_4, typ, constraint, D/setup_rising
      - 15.14
      - 14.17
+     - 44.33
      - the fault writes its tables into the hold group
    * - dfrtp_4, typ, constraint, RESET_B/removal_rising
      - 2.59
      - 2.04
+     - 6.03
      - the hold-off criterion with a storage node, whose written value ``tests/test_disturb.py`` simulates again
    * - dfrtp_4, typ, delay, Q/rising_edge and Q/clear
      - 1.79 and 5.85
      - 1.53 and 4.53
+     - 2.05 and 6.43
      - the kit median at typ
    * - dlclkp_2, typ, delay, GCLK/combinational
      - 0.83
      - 0.79
+     - 0.57
      - the kit median at typ
    * - dfrtp_4 and dlclkp_2, hot125 and cold-40, delay, clock to output
      - 2.79, 2.75, 2.52 and 2.80
      - 2.01, 2.03, 2.28 and 2.12
+     - 2.60, 2.68, 2.95 and 2.93
      - the timed paths and sign-off's arc playback at every use
    * - power, both cells at every use
      - 2.42
      - 2.08
+     - 2.49
      - every table kind at one use, and the other arcs
    * - shared: calibration, timestep study, constraint start states and capacitance, both cells at every use
      - 9.24
      - 6.78
+     - 10.40
      - every use
    * - all
      - 63.93
      - 53.90
+     - 126.52
      -
 
 The run at 735defa passed with ``SIGNOFF PASS`` in 47 min 36 s, and the run at e9d481f in 42 min 23 s, with the setup-for-hold fault caught. Their stages took the times below. The removal table at typ has the same 760 runs under the new node rule and came out 6 by 6 instead of 6 by 7. The other rows ran the same blocks as at 735defa, so their smaller CPU at e9d481f is the machine's spread between runs (below), not a change of cost. The run before it, at 3a7f166 with every search playing its prepare steps and dlclkp_2's GATE setup in the sample, took 65 min 41 s, and its rows took 88.7 CPU minutes. The held start of the searches (Constraints) took dfrtp_4's typ hold from 26.96 to 15.20 CPU minutes and its setup from 20.95 to 15.14, for about the same runs (4,950 and 4,160). The CPU that the same blocks take varies by up to 1.7 times from one run to the next on this machine (dfrtp_4's typ hold took 15.88 CPU minutes at 1730574 and 26.96 at 3a7f166 for the same 5,023 runs). The hold at 735defa took 0.57 of the time points of 3a7f166 and the setup 0.76, so the run above was made at about the slow speed of 3a7f166, and a fast run ends earlier.
@@ -884,39 +948,53 @@ The run at 735defa passed with ``SIGNOFF PASS`` in 47 min 36 s, and the run at e
    * - Stage
      - Two cores, 735defa (s)
      - Two cores, e9d481f (s)
+     - Two cores, 538189d (s)
    * - install (venv and the project)
      - 44
      - 33
+     - 40
    * - unit tests
      - 47
      - 39
+     - 80
    * - extraction of the six cells and comparison
      - 4
      - 2
-   * - characterisation, typ, hot125 and cold-40 side by side (at e9d481f typ 1,981, hot125 858, cold-40 847)
+     - 4
+   * - characterisation, typ, hot125 and cold-40 side by side (at e9d481f typ 1,981, hot125 858, cold-40 847; at 538189d typ 4,639, hot125 1,166, cold-40 1,197)
      - 2,355
      - 1,983
+     - 4,641
    * - rows written and judged
+     - 2
      - 2
      - 2
    * - constraint playback at three uses
      - 28
      - 34
+     - 192
    * - timed paths at three uses, side by side
      - 53
+     - 52
      - 52
    * - Yosys mapping at three uses
      - 1
      - 2
+     - 1
    * - slow tests, two pytest processes side by side
      - 256
      - 335
+     - 427
    * - ``signoff run signoff/jetlvf.toml``, with the setup-for-hold fault
      - 66
      - 61
+     - 166
    * - all
      - 2,856
      - 2,543
+     - 5,605
+
+The run at 538189d took 93 min 25 s, far past the 60 minutes (``plan:budget:ci-step-study``). Its sign-off caught the setup-for-hold fault and failed only on the rebuilt check, because ``lib/ci`` still held the libraries of the tree before, which that run's libraries then replaced. Its typ characterisation alone took 4,641 s. dfrtp_4's four setup and hold tables at typ miss the step study at 10 ps and are searched again at 5 ps near their edges (``doc/results.rst``, The constraint time step). Of the 93.42 ngspice CPU minutes of the three typ constraint rows, the noise study took 11.39, the 1 ps step study 13.34, the line searches at both steps 17.59, the reference study 3.81, the grid 18.04 and the probes 29.24. The probes, every one of them at 5 ps near the edges, took 0.40 CPU s a run. The constraint playback at 1 ps with four points a table took 192 s against 34 s. The slow tests grew by 92 s, and the converged search of dlclkp_2's hold at hot125 (``tests/test_step_study.py``) is new among them.
 
 The slow tests grew by 79 s with the second simulations of the changed criteria (``tests/test_cells.py``), which run one deck each at typ. The same tree at e9d481f on a clean clone with an empty HOME on the other six cores (``taskset -c 2-7``) passed in 20 min 41 s with ``SIGNOFF PASS``.
 

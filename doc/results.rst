@@ -302,61 +302,9 @@ The timed paths of the same run, OpenSTA against ngspice with a clock slew of 0.
 The constraint time step
 ------------------------
 
-Every constraint table is now studied at several points against a search at 1 ps with ``reltol`` 1e-4 (``doc/method.rst``, Constraint step and noise study). At typ, dfrtp_4's setup and hold tables miss at 10 ps where they cross zero, so they are searched again with a largest step of 5 ps near their edges, and the removal keeps 10 ps. The figures below come from the clean-clone run of ``.ci/run`` at 538189d pinned to two cores on 2026-12-21, through ``python3 bench/step_study.py build/lib/typ.report.json``. The worst point is the one with the largest error against its tolerance, which is 0.5 ps for the four tables that cross zero and 1.25 % of the least magnitude for the removal. The last error column is the worst of the study points and the inner point at the step chosen.
+Every constraint table is now studied at several points against a search at 1 ps with ``reltol`` 1e-4 (``doc/method.rst``, Constraint step and noise study). At typ, dfrtp_4's setup and hold tables miss at 10 ps where they cross zero, so they are searched again with a largest step of 5 ps near their edges, and the removal keeps 10 ps. The study's figures per table, from the clean-clone run of ``.ci/run`` at 538189d pinned to two cores on 2026-12-21, are in ``doc/method.rst`` (Constraint step and noise study). In none of them is the worst point a kit corner, so the one-point study at the first kit point, which passed every kind at typ, could not have seen them. The tables that CI writes at typ moved accordingly (``lib/ci/typ.lib``).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Table
-     - Study points
-     - Worst point at 10 ps (related, constrained ns)
-     - Error at 10 ps (ps)
-     - Tolerance (ps)
-     - Largest noise spread at 10 ps (ps)
-     - Step near the edges (ps)
-     - Worst error at that step (ps)
-   * - setup_rising rise
-     - 7
-     - 1.5, 0.0192 (zero crossing)
-     - 0.579
-     - 0.500
-     - 0.001
-     - 5
-     - 0.100
-   * - setup_rising fall
-     - 8
-     - 0.5, 0.01 (zero crossing)
-     - 0.750
-     - 0.500
-     - 0.007
-     - 5
-     - 0.133
-   * - hold_rising rise
-     - 8
-     - 1.5, 0.0192 (slow related, fast constrained)
-     - 0.615
-     - 0.500
-     - 0.014
-     - 5
-     - 0.096
-   * - hold_rising fall
-     - 8
-     - 0.1357, 0.01 (zero crossing)
-     - 0.656
-     - 0.500
-     - 0.005
-     - 5
-     - 0.427
-   * - removal_rising
-     - 6
-     - 0.0192, 1.5 (fast related, slow constrained)
-     - 0.297
-     - 3.438
-     - 0.008
-     - 10
-     - 0.297
-
-In none of them is the worst point a kit corner, so the one-point study at the first kit point, which passed every kind at typ, could not have seen them. The tables that CI writes at typ moved accordingly (``lib/ci/typ.lib``).
+The constraint playback of the same run searched each of CI's five typ tables at its four validation points at 1 ps with ``reltol`` 1e-4 (four distinct points for the holds and the removal, and three for the setups, whose cell nearest zero is the slow-slow cell of the geometric-mean point). Every point passed. The largest errors were 0.86 ps (hold fall at 0.051 ns by 0.866 ns, against a bound of 16.2 ps), 0.85 ps (setup fall at the geometric-mean point, against 15.9 ps) and 5.55 ps for the removal (0.79 % of 698.06 ps). Against its bound, the worst was hold fall at 0.051 ns by 0.051 ns, 0.46 ps from -33.21 ps against 2 ps. The 18 searches took 184 runs and 329.5 ngspice CPU seconds, where the 10 ps playback at one point a table took 34 s of stage time at e9d481f.
 
 The release run of this tree was started on 2026-12-21 and had not finished when this record was written, so the release libraries under ``lib/`` are still the ones of the earlier release runs (below). The constraint playback at 1 ps with the added points, the step study of every table at every use and ``signoff run signoff/release.toml`` on libraries made with the study are therefore not yet recorded here, and ``release:constraint:step-study`` in ``signoff/pending`` stands for them.
 
