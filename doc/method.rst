@@ -994,7 +994,7 @@ The run at 735defa passed with ``SIGNOFF PASS`` in 47 min 36 s, and the run at e
      - 2,543
      - 5,605
 
-The run at 538189d took 93 min 25 s, far past the 60 minutes (``plan:budget:ci-step-study``). Its sign-off caught the setup-for-hold fault and failed only on the rebuilt check, because ``lib/ci`` still held the libraries of the tree before, which that run's libraries then replaced. Its typ characterisation alone took 4,641 s. dfrtp_4's four setup and hold tables at typ miss the step study at 10 ps and are searched again at 5 ps near their edges (``doc/results.rst``, The constraint time step). Of the 93.42 ngspice CPU minutes of the three typ constraint rows, the noise study took 11.39, the 1 ps step study 13.34, the line searches at both steps 17.59, the reference study 3.81, the grid 18.04 and the probes 29.24. The probes, every one of them at 5 ps near the edges, took 0.40 CPU s a run. The constraint playback at 1 ps with four points a table took 192 s against 34 s. The slow tests grew by 92 s, and the converged search of dlclkp_2's hold at hot125 (``tests/test_step_study.py``) is new among them.
+The run at 538189d took 93 min 25 s, far past the 60 minutes (``plan:budget:ci-step-study``). Its sign-off caught the setup-for-hold fault and failed only on the rebuilt check, because ``lib/ci`` still held the libraries of the tree before, which that run's libraries then replaced. Its typ characterisation alone took 4,641 s. dfrtp_4's four setup and hold tables at typ miss the step study at 10 ps and are searched again at 5 ps near their edges (``doc/results.rst``, The constraint time step). Of the 93.42 ngspice CPU minutes of the three typ constraint rows, the noise study took 11.39, the 1 ps step study 13.34, the line searches at both steps 17.59, the reference study 3.81, the grid 18.04 and the probes 29.24. The probes, every one of them at 5 ps near the edges, took 0.40 CPU s a run. The constraint playback at 1 ps with four points a table took 192 s against 34 s. The slow tests grew by 92 s, and the converged search of dlclkp_2's hold at hot125 (``tests/test_step_study.py``) is new among them. The tree at 2a6597e, which differs from 538189d by ``lib/ci``, ``signoff/pending`` and the documents only, passed on a clean clone with an empty HOME on six cores (``taskset -c 2-7``) in 45 min 24 s, ending in ``SIGNOFF PASS`` with the setup-for-hold fault caught: install 43 s, unit tests 74 s, extraction 1 s, characterisation 1,918 s (typ 1,916, hot125 450, cold-40 474), rows 2 s, playback 95 s, paths 36 s, mapping 1 s, slow tests 408 s and sign-off 146 s. A release run went on the other two cores for its last 32 minutes.
 
 The slow tests grew by 79 s with the second simulations of the changed criteria (``tests/test_cells.py``), which run one deck each at typ. The same tree at e9d481f on a clean clone with an empty HOME on the other six cores (``taskset -c 2-7``) passed in 20 min 41 s with ``SIGNOFF PASS``.
 
