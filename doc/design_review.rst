@@ -725,7 +725,7 @@ The architecture's design review (Review of the constraint time step) found grid
      - The playback's one validation point sits where the step errs by 0.2 ps, while off-grid points at CLK 0.021 and 0.039 ns, GATE 4.92 ns miss by 5.71 and 4.54 ps.
      - high
      - Every two-axis table has validation points in its fast-related, slow-constrained kit cell, its slow-related, fast-constrained kit cell and the kit cell where its edge lines come nearest zero, besides the geometric-mean point (``constraint.validation_points``). The characterisation keeps grid lines off all of them, and the playback places the last from the written table's kit edge values.
-     - ``tests/test_step_study.py::test_the_playback_adds_three_points_in_the_cells_the_plan_names`` (three tables whose corners all differ, each nearest zero in another cell). ``tests/test_step_study.py::test_dlclkp_2_hold_rise_at_hot125_off_grid_agrees_with_the_converged_search`` at CLK 0.021 ns, GATE 4.92 ns. The constraint playback at every use with the added points.
+     - ``tests/test_step_study.py::test_the_playback_adds_three_points_in_the_cells_the_plan_names`` (three tables whose corners all differ, each nearest zero in another cell). ``tests/test_step_study.py::test_dlclkp_2_hold_rise_at_hot125_off_grid_agrees_with_the_converged_search`` at CLK 0.021 ns, GATE 4.92 ns, a listed miss (``miss:test:dlclkp_2-hot125-hold-rise-converged``) until the release run writes that table again. The constraint playback with the added points on CI's tables at typ (``doc/results.rst``, The constraint time step); the release tables at every use wait for the release run.
    * - 26
      - The study and the 1 ps playback were not budgeted. A 1 ps run costs 6.2 to 8.8 times a 10 ps run, and a finer step on a dfrtp_4 hold row could add 24 CPU minutes.
      - medium
