@@ -318,12 +318,15 @@ def test_missing_kit_input_table_names_the_pin(monkeypatch):
 
 
 # SECOND SIMULATIONS
-def written_library():
+def written_library(cell=CELL):
     path = LIB_DIR / "typ.lib"
     if not path.is_file():
         pytest.fail(f"{path} is missing; build the library with 'jetlvf char' before the slow tests")
     library = parse_liberty(path.read_text())
-    return [group for group in library.get_groups("cell") if group.args[0] == CELL][0]
+    found = [group for group in library.get_groups("cell") if group.args[0] == cell]
+    if not found:
+        pytest.fail(f"{path} has no {cell}")
+    return found[0]
 
 
 def text_value(value):
@@ -352,10 +355,10 @@ def power_table(cell, pin, related_pin, kind):
     pytest.fail(f"typ.lib has no {kind} on {pin} related to {related_pin}")
 
 
-def second_simulation(tmp_path, name, **fields):
+def second_simulation(tmp_path, name, cell=CELL, **fields):
     use = corners.load("typ")
     values = {"models": str(catalogue.kit_root() / char.MODELS), "section": use.section,
-              "netlist": str(char.netlist_path(CELL, "extracted")), "temp": use.temp, "vdd": use.vdd, **fields}
+              "netlist": str(char.netlist_path(cell, "extracted")), "temp": use.temp, "vdd": use.vdd, **fields}
     (tmp_path / "deck.sp").write_text(Template((CASES / name).read_text()).substitute(values))
     (tmp_path / ".spiceinit").write_text(deck.SPICEINIT)
     try:
@@ -450,3 +453,38 @@ def test_clk_input_energy_against_a_second_simulation(tmp_path):
     assert abs(rise - fall) > 0.05 * max(abs(rise), abs(fall))
     assert written_rise == pytest.approx(rise, rel=0.05)
     assert written_fall == pytest.approx(fall, rel=0.05)
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed in signoff/pending as miss:test:dlclkp_2-gclk-fall-energy-second-simulation")
+def test_gclk_fall_energy_after_gate_low_against_a_second_simulation(tmp_path):
+    """dlclkp_2 with GATE taken low while CLK is high: CLK falls, GCLK falls and the opened latch then
+    takes the 0. The latch node flips after GCLK has settled, so the energy is integrated over 10 ns,
+    which must hold the settled figure within 0.5 % of the first 5 ns."""
+    gate_cell = "sky130_fd_sc_hd__dlclkp_2"
+    cell = written_library(gate_cell)
+    slews, loads, values = power_table(cell, "GCLK", "CLK", "fall_power")
+    i, j = 1, 0
+    slew, load = slews[i], loads[j]
+    vdd = corners.load("typ").vdd
+    ramp = slew / 0.6
+    sharp = 0.0167
+    window = 10.0
+    clock = pwl((0, 0), (1, 0), (1 + sharp, vdd), (11, vdd), (11 + ramp, 0))
+    gate = pwl((0, vdd), (6, vdd), (6 + sharp, 0))
+    second_simulation(tmp_path, "power_dlclkp_2.sp", cell=gate_cell, clk_pwl=clock, gate_pwl=gate, load=load,
+                      stop=11 + window + 1)
+    wave = np.loadtxt(tmp_path / "wave.txt")
+    before = wave[wave[:, 0] <= 11e-9]
+    assert before[-1, 1] > 0.99 * vdd
+    assert wave[-1, 1] < 0.01 * vdd
+
+    # leakage is the supply current over the window's last ns
+    time, supply = wave[:, 0], -(wave[:, 3] + wave[:, 5])
+    last = (time >= (10 + window) * 1e-9) & (time <= (11 + window) * 1e-9)
+    leakage = np.trapezoid(supply[last], time[last]) / (time[last][-1] - time[last][0])
+    energy = {span: energy_in_window(wave, 11, 11 + span, vdd) - leakage * span * 1e-9 * vdd * 1e12
+              for span in (window / 2, window)}
+    assert energy[window / 2] == pytest.approx(energy[window], rel=0.005)
+    assert values[i][j] == pytest.approx(energy[window], rel=0.05)
