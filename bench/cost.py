@@ -1,6 +1,7 @@
 """Cost of characterising dfrtp_4 from an empty cache, by block kind, against the same points run alone.
 
-Run from the project's root: python3 bench/cost.py [--use typ[,hot125,cold-40]] [-j 2] [--against REV]
+Run from the project's root: python3 bench/cost.py [--use typ[,hot125,cold-40]] [-j 2] [--kinds delay,power]
+[--against REV]
 """
 import argparse
 import json
@@ -103,9 +104,13 @@ def count_time_points(run):
     return rows
 
 
-def measure(use, jobs, sample):
-    """Characterise CELL from an empty cache with the jetlvf on PYTHONPATH and run a sample alone."""
-    from jetlvf import char, deck, run
+def measure(use, jobs, sample, kinds=None):
+    """Characterise CELL from an empty cache with the jetlvf on PYTHONPATH and run a sample alone.
+
+    'kinds' limits the run to some table kinds (delay, constraint, power), every arc of each.
+    """
+    from jetlvf import catalogue, char, deck, run
+    from jetlvf.rows import Selection
 
     rows = count_time_points(run)
     captured = []
@@ -118,7 +123,12 @@ def measure(use, jobs, sample):
     with tempfile.TemporaryDirectory() as folder:
         deck.CACHE = Path(folder) / "cache"
         char.run_blocks = capturing
-        report = char.characterise([CELL], use, out=Path(folder) / "lib", jobs=jobs)
+        cells = [CELL]
+        if kinds:
+            every = Selection.every(catalogue.load(CELL))
+            cells = {CELL: Selection(every.delay if "delay" in kinds else set(),
+                                     every.constraint if "constraint" in kinds else set(), "power" in kinds)}
+        report = char.characterise(cells, use, out=Path(folder) / "lib", jobs=jobs)
         records = [dict(record, time_points=rows.get(record["block"], 0))
                    for cell in report["cells"] for record in cell["blocks"]]
         grid = [(bench, item) for bench, _, items in captured for item in items]
@@ -162,10 +172,10 @@ def print_report(label, result):
     return figures
 
 
-def child(tree, use, jobs, sample, output):
+def child(tree, use, jobs, sample, output, kinds=None):
     """Measure with this script in a fresh interpreter that imports jetlvf from 'tree'."""
     command = [sys.executable, str(Path(__file__).resolve()), "--use", use, "-j", str(jobs),
-               "--sample", str(sample), "--json", str(output)]
+               "--sample", str(sample), "--json", str(output)] + (["--kinds", kinds] if kinds else [])
     environment = dict(os.environ, PYTHONPATH=str(tree))
     return subprocess.Popen(command, cwd=tree, env=environment)
 
@@ -175,12 +185,17 @@ def main(argv=None):
     parser.add_argument("--use", default="typ", help="a use, or several separated by commas")
     parser.add_argument("-j", "--jobs", type=int, default=1)
     parser.add_argument("--sample", type=int, default=SAMPLE)
+    parser.add_argument("--kinds", help="table kinds to characterise, separated by commas (default: every kind)")
     parser.add_argument("--against", metavar="REV", help="measure REV too, side by side, and print the ratio")
     parser.add_argument("--json", help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
 
+    kinds = args.kinds.split(",") if args.kinds else None
+    unknown = [kind for kind in kinds or [] if kind not in ("delay", "constraint", "power")]
+    if unknown:
+        raise BenchError(f"unknown table kind {', '.join(unknown)}; the kinds are delay, constraint and power")
     if args.json:
-        result = measure(args.use, args.jobs, args.sample)
+        result = measure(args.use, args.jobs, args.sample, kinds)
         Path(args.json).write_text(json.dumps(result))
         return 0
     uses = args.use.split(",")
@@ -195,7 +210,8 @@ def main(argv=None):
         try:
             runs = [(label, use) for label in trees for use in uses]
             outputs = {run: Path(folder) / f"{number}.json" for number, run in enumerate(runs)}
-            processes = {(label, use): child(trees[label], use, args.jobs, args.sample, outputs[(label, use)])
+            processes = {(label, use): child(trees[label], use, args.jobs, args.sample, outputs[(label, use)],
+                                            args.kinds)
                          for label, use in runs}
             failed = [f"{label} at {use}" for (label, use), process in processes.items() if process.wait() != 0]
             if failed:
@@ -208,8 +224,9 @@ def main(argv=None):
     if args.against:
         for use in uses:
             print_ratio(figures[("this tree", use)], figures[(args.against, use)], f"{args.against} at {use}")
-        print_constraint_cost({use: figures[("this tree", use)] for use in uses},
-                              {use: figures[(args.against, use)] for use in uses}, args.against)
+        if not kinds or "constraint" in kinds:
+            print_constraint_cost({use: figures[("this tree", use)] for use in uses},
+                                  {use: figures[(args.against, use)] for use in uses}, args.against)
     return 0
 
 

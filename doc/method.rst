@@ -27,12 +27,12 @@ Stimulus
 
 The catalogue entry of each arc edge gives the DC level of every input at the start, the prepare steps that put the cell in the state to be measured, the measured edge and, where the arc has side states, one list of extra prepare steps for each state. Prepare edges use the fastest slew of the arc's index. The measured edge is a linear ramp of slew / 0.6, from the header's 20 % and 80 % thresholds and its linear ``normalized_driver_waveform``.
 
-The time after each step comes from a calibration block. Every side state of every arc edge is run at its fastest slew, at the first and at the last load, with 20 ns after each step. For every step the block measures each output's level before and after the step and the time at which the output came within 1 % of the supply of its new rail. The time after a step is then as follows.
+The time after each step comes from a calibration block. Every side state of every arc edge is run at its fastest slew, at the first and at the last load, with 20 ns after each step. For every step the block measures each output's level before and after the step and the time at which the output came within 1 % of the supply of its new rail. After the measured edge it also finds the time at which the supply has settled (Power). The time after a step is then as follows.
 
 - A step that moves an output is followed by 1.25 times that output's settle time, interpolated linearly in load.
 - A step that moves no output is followed by the quiet gap, 1.25 times the slowest settle time of any calibrated step at the first load. It is meant to cover the internal nodes, which drive less than the lightest output load, and the comparison below finds no effect of it.
 - From the last prepare step that moves an output (the capture) on, every prepare step is followed by at least the dwell, which is the window of the first landing (twice the cell's slowest response, half the sharp ramp plus delay plus output slew, plus 0.3 ns). Where no prepare step moves an output, the last one is followed by the dwell.
-- The window after the measured edge is its own output's gap.
+- The window after the measured edge is its own output's gap, or the supply's settle time interpolated linearly in load where that is longer.
 
 Every corner of a source lies on a 1 fs grid, and every transient stops on a whole ps at or after the end of its window. dfsbp_1's timestep study at hot125 aborted with a timestep too small at the stop of its SET_B arc (57.69921833 ns, SET_B falling in 5 ns), in three runs that followed the deck's earlier runs. The same runs in a deck of their own ended normally, and with the corners on the 1 fs grid and the stop at 57.699218 ns the study deck still aborted. Stopping at 57.7 ns, the whole deck of 48 runs ended normally (one-off decks on 2026-12-21). The cause inside ngspice was not found.
 
@@ -169,7 +169,40 @@ Each leakage run sets ``option method=gear gmin=1e-18`` and puts back ``method=t
 
 The state held after a capture reads 2.5 times its settled current at typ with a 2 us window, and at cold-40 it is still 1.1 % high after 1 ms, although its quarters agree within 0.33 % there.
 
-The energy of an output arc is measured in the delay points that the grid, the probes and the refinement already run, at no extra run. The window is the point's own (see Stimulus), and the output is within 1 % of its rail at its end. The measured swing is subtracted rather than VDD, because the output may still be up to 1 % from its rail, and 1 % of C VDD squared at the last load (0.55 pF at typ) is 0.018 pJ, a third of the internal energy. The energy tables take the index of the arc's written delay tables, with the points added by refinement, and the kit's ``power_outputs_1`` template, renamed with the sizes for other sizes (``power_outputs_1_8_9``). They are not probed apart.
+The energy of an output arc is measured in the delay points that the grid, the probes and the refinement already run, at no extra run. The window is the point's own (see Stimulus). At its end the output is within 1 % of its rail and the supply has settled, because internal nodes can go on switching after the output has settled. With GATE taken low while CLK is high, dlclkp_2's GCLK falls to within 1 % of 0 V 0.176 ns after the start of the CLK ramp at typ (0.0231 ns, 0.5 fF), when the supplies have delivered 32.9 fJ of the 53.9 fJ that they deliver by 10 ns, because the latch that CLK opens takes the new 0 after that (the deck of the second simulation below).
+
+The calibration run of each side state reads the supply charge and the output level at 21 fixed times from 0.1 ns to 15 ns after the start of the measured edge, up to a ns before the end of its 20 ns window. The energy still to come after such a time is the supply charge from then to the window's end times VDD, less for a rise the charge that the load takes over the same span, because a large load is still charging 20 ns after the edge (dfrtp_4's Q into 1.186 pF at hot125). The supply has settled at the first time from which that stays within 0.5 % of the window's energy, or within 0.05 fJ for an edge that draws almost nothing, and a supply that has not settled by the last time stops the run. Leakage is left in, because the most that any state leaks over the window (0.21 nW at hot125) is 0.004 fJ. The gap after the measured edge of every point is at least the settle time at its load, interpolated linearly between the calibrated loads, and the report lists the times of every side state at both loads.
+
+In the run of CI's sample rows in this tree on 2026-12-22 (``jetlvf char --rows ci.rows --use USE -j 3``), the supply settled at typ as below, against the gap that the output alone gives (1.25 times its settle time). The supply sets the window at the first load of every side state at every use, and the output's own gap stays the longer at the last load. With GATE taken low, dlclkp_2's GCLK fall at the first load settles at 1.25 ns at hot125 and cold-40.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc edge, side state (typ)
+     - First load, supply and output gap (ns)
+     - Last load, supply and output gap (ns)
+   * - dfrtp_4 CLK to Q rise
+     - 1.25, 0.58
+     - 5.0, 5.18
+   * - dfrtp_4 CLK to Q fall
+     - 1.25, 0.67
+     - 2.0, 2.50
+   * - dfrtp_4 RESET_B to Q fall, each of its four states
+     - 0.8, 0.43
+     - 2.0, 2.23
+   * - dlclkp_2 CLK to GCLK rise
+     - 0.4, 0.22
+     - 4.0, 5.15
+   * - dlclkp_2 CLK to GCLK fall, GATE high
+     - 0.4, 0.19
+     - 2.0, 2.07
+   * - dlclkp_2 CLK to GCLK fall, GATE taken low
+     - 0.8, 0.19
+     - 1.5, 2.07
+
+``python3 bench/cost.py --use typ,hot125,cold-40 -j 1 --kinds delay,power --against a6f69ce`` characterised dfrtp_4's delay and power rows from an empty cache with this tree and with a6f69ce, the tree before the change, six processes side by side on 2026-12-22 on the 8-core development machine, beside other characterisations. A grid point takes 1.04, 1.03 and 1.01 times the time points at typ, hot125 and cold-40 and 1.02, 1.00 and 1.01 times the CPU, and a centre probe 1.05, 1.04 and 1.02 times the time points. The calibration runs the same time points, because its measures add none.
+
+The measured swing is subtracted rather than VDD, because the output may still be up to 1 % from its rail, and 1 % of C VDD squared at the last load (0.55 pF at typ) is 0.018 pJ, a third of the internal energy. The energy tables take the index of the arc's written delay tables, with the points added by refinement, and the kit's ``power_outputs_1`` template, renamed with the sizes for other sizes (``power_outputs_1_8_9``). They are not probed apart.
 
 The energy of an input pin is measured in a block of its own, one run for each slew of the kit's ``internal_power`` index of that pin. The run uses the pin's capacitance stimulus: the prepare steps at the fastest slew, each followed by 10 ns, and then the pin moves away from its prepared level and back, each edge followed by 10 ns. Every output must stay within 10 % of one rail through both edges. D therefore moves with CLK low, through the open master latch. The largest step is 10 ps. In one-off runs of the CLK stimulus at typ in this tree, which are not kept as a bench, the CLK energies with a 10 ps step agreed within 0.03 % with a 3 ps step at slew 0.12 ns, and 10 ns after the ramp start of a CLK rise at slew 1.5 ns held all but 0.25 % of the charge of 40 ns.
 
@@ -197,7 +230,7 @@ The run records of ``jetlvf char cells.ci.txt --use USE -j 3`` in this tree on 2
 
 Nearly all of it is the input power runs, about 31 ns and 3,000 to 4,700 time points each. Halving the 10 ns after each step would halve it, and in the same one-off runs it would lose about 0.2 % of the CLK rise energy.
 
-``tests/test_power.py`` compares the written figures at one point each with a second simulation, from hand-written decks in ``tests/cases`` and its own integration of the written waveform in numpy over 20 ns after each edge, with C VDD squared subtracted for the rise. The figures below are from its run against ``build/lib/typ.lib`` of ``jetlvf char cells.ci.txt --use typ -j 3`` in this tree on 2026-12-20.
+``tests/test_power.py`` compares the written figures at one point each with a second simulation, from hand-written decks in ``tests/cases`` and its own integration of the written waveform in numpy, over 20 ns after each edge of dfrtp_4 with C VDD squared subtracted for the rise. dlclkp_2's GCLK fall with GATE taken low is integrated over 10 ns less the supply current of the last ns over the window, and the energy of the first 5 ns must lie within 0.5 % of it, so that the supply is known to have settled. The figures below are from its decks, run one-off against the typ library of CI's sample rows in this tree on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -209,17 +242,17 @@ Nearly all of it is the input power runs, about 31 ns and 3,000 to 4,700 time po
      - Bound
    * - ``leakage_power`` of ``!RESET_B&!CLK&!D&!Q`` (nW)
      - ``op`` analysis
-     - 0.0244255
+     - 0.0244244
      - 0.0244238
      - 3 %
    * - Q ``rise_power`` related to CLK (pJ)
      - slew 1.5 ns, load 0.0533548 pF
-     - 0.053623
+     - 0.053648
      - 0.053818
      - 5 %
    * - Q ``fall_power`` related to CLK (pJ)
      - slew 1.5 ns, load 0.0533548 pF
-     - 0.056987
+     - 0.056994
      - 0.057068
      - 5 %
    * - CLK ``rise_power`` (pJ)
@@ -231,6 +264,11 @@ Nearly all of it is the input power runs, about 31 ns and 3,000 to 4,700 time po
      - slew 0.122474 ns
      - 0.025460
      - 0.025460
+     - 5 %
+   * - dlclkp_2 GCLK ``fall_power`` related to CLK, GATE taken low while CLK is high (pJ)
+     - slew 0.0230506 ns, load 0.0005 pF
+     - 0.053788
+     - 0.053840
      - 5 %
 
 The test point of the CLK to Q arc is where its rise and fall differ most (6 %), so the test, which also asserts that they differ by more than the bound, catches a swapped edge.

@@ -189,10 +189,12 @@ Power
 
 ``cell_leakage_power`` is 0.0231 nW at typ, 0.159 nW at hot125 and 0.00448 nW at cold-40, the mean of the twelve states. The sign-off arcs check holds the cell's figure, three states, each pin's rise plus fall energy and the capacitance to its rough bound at every use, and all passed. The written energies agree with separate hand-written decks at one point each within 0.4 % (``tests/test_power.py``, ``doc/method.rst``).
 
+The output energy tables of ``lib/`` and ``lib/ci/`` were written again on 2026-12-22, once every output arc's window lasted until the supply had settled (``doc/method.rst``, Power). Those of ``lib/ci/`` come from a run of ``ci.rows`` at each use in this tree. Those of ``lib/`` come from a run of the delay and power rows of ``release.rows`` at each use in the same tree (``jetlvf char --rows`` with those rows, ``-j 2`` a use), written into the release libraries by ``python3 -m jetlvf.merge``, which replaces only the output ``internal_power`` groups and refuses a group whose index values are not those of the library's own delay tables of the arc. dfsbp_1 at hot125, which ``lib/hot125.lib`` does not hold, stays out. The delay and transition tables of that run differ from the release libraries' by at most 0.013 ps and the input pin energies by at most 0.74 %, so every other group of ``lib/`` is left as the release run wrote it. The largest change is dlclkp_2's GCLK ``fall_power`` at the fast CLK slews, up by 42 % at typ, 39 % at hot125 and 49 % at cold-40, where GATE was taken low while CLK was high. dfrtp_4's Q ``fall_power`` related to CLK rises by 5.3 to 6.9 % at its fastest slew, and no other output table moves by more than 4.4 % (dfsbp_1's Q_N ``fall_power`` at typ).
+
 The clock gate, the latch and the preset flip-flop
 --------------------------------------------------
 
-dlclkp_2, dlxtn_1 and dfsbp_1 were characterised by the release run of 2026-12-21 on the extracted netlists (``bash tools/release.sh`` at 29f7d8a with ``JOBS=3``, from the block cache of earlier runs of the same catalogue entries), whose libraries are the ones under ``lib/``. ``signoff run signoff/release.toml`` on them ended in ``SIGNOFF OPEN`` (at 108ad70, whose libraries and pending list are the run's), with every open item listed in ``signoff/pending``: dfsbp_1 missing at hot125, and four arcs items that the command's hold and removal checks cannot judge (``tool:`` rows). CI characterises dlclkp_2's CLK to GCLK and power at every use, and its GATE setup runs in the release run only. The libraries under ``lib/`` were made before constraint searches started from a held state (``doc/method.rst``, Constraints), with every run playing its table's prepare steps, and have not been made again since.
+dlclkp_2, dlxtn_1 and dfsbp_1 were characterised by the release run of 2026-12-21 on the extracted netlists (``bash tools/release.sh`` at 29f7d8a with ``JOBS=3``, from the block cache of earlier runs of the same catalogue entries), whose libraries are the ones under ``lib/``. ``signoff run signoff/release.toml`` on them ended in ``SIGNOFF OPEN`` (at 108ad70, whose libraries and pending list are the run's), with every open item listed in ``signoff/pending``: dfsbp_1 missing at hot125, and four arcs items that the command's hold and removal checks cannot judge (``tool:`` rows). CI characterises dlclkp_2's CLK to GCLK and power at every use, and its GATE setup runs in the release run only. The libraries under ``lib/`` were made before constraint searches started from a held state (``doc/method.rst``, Constraints), with every run playing its table's prepare steps, and have not been made again since, apart from their output energy tables (Power, above).
 
 .. list-table:: What each library holds
    :header-rows: 1

@@ -100,6 +100,7 @@ class Bench:
         self.netlist = netlist
         self.thresholds = kitlib.thresholds(kit.header)
         self.settle = None          # {(edge, side, step): {output: (load, settle ns) pairs}} from calibration
+        self.supply = None          # {(edge, side): (load, supply settle ns) pairs} of the measured edge
         self.quiet = None           # gap after a step that moves no output, ns
         self.response = None        # (load, half sharp ramp + delay + slew ns) pairs, slowest measured edge
         self.slews = None           # (load, output slew ns) pairs from calibration
@@ -163,8 +164,18 @@ class Bench:
                 gap = max(gap, self.dwell(load))
             timed.append((pin, level, self.sharp(), gap))
         pin, level = edge.measured
-        timed.append((pin, level, self.ramp(slew), self.gap(edge, side, len(steps), load)))
+        timed.append((pin, level, self.ramp(slew), max(self.gap(edge, side, len(steps), load),
+                                                       self.supply_gap(edge, side, load))))
         return schedule(timed)
+
+    def supply_gap(self, edge, side, load):
+        """Time the supply takes to settle after the measured edge, interpolated in load, or 0 before calibration."""
+        if self.supply is None:
+            return 0.0
+        pairs = self.supply.get((edge.name, side))
+        if pairs is None:
+            raise CharError(f"{self.entry.name}: no supply settle time of {edge.name} side state {side}")
+        return interpolate(pairs, load)
 
     # DECK TEXT
     def alters(self, start, events, loads):
@@ -220,8 +231,10 @@ class Bench:
             names.append(f"{key}_{supply}")
         if settling:
             settle_measures, settle_names = self.settle_measures(key, events, stop, step)
-            measures += settle_measures
-            names += settle_names
+            supply_measures, supply_names = power.settle_measures(key, out, measured.start, end - measured.start,
+                                                                  seconds)
+            measures += settle_measures + supply_measures
+            names += settle_names + supply_names
         loads = {pin: self.first_load for pin in self.entry.outputs}
         loads[out] = load
         text = template("point.sp").substitute(
@@ -270,6 +283,14 @@ class Bench:
                                     f"after step {number + 1}")
                 settled[(number, output)] = crossing * 1e9 - event.start
         return settled
+
+    def read_supply_settling(self, point, values, where):
+        """Time after the measured edge's start at which the supply has settled, in ns."""
+        try:
+            return power.supply_settled(values, point.key, point.window, self.use.vdd, point.load * 1e-12,
+                                        point.edge.output == "rise", where)
+        except power.PowerError as error:
+            raise CharError(str(error)) from None
 
     def read_edge_point(self, point, values):
         """Delay and transition of a point in ns and its internal energy, or None with the reason.
@@ -520,7 +541,7 @@ class CellRun:
         blocks = [(f"calibration{number}", [item for item in items if item[0].edge is edge])
                   for number, edge in enumerate(self.all_edges)]
         values = run_blocks(self.bench, blocks, self.jobs, self.records)
-        settle, slews, responses = {}, [], []
+        settle, supply, slews, responses = {}, {}, [], []
         for point, _ in items:
             where = f"{self.entry.name} at {self.use.name}: calibration of {point.edge.name} side state {point.side}"
             got, reason = self.bench.read_edge_point(point, values)
@@ -530,7 +551,10 @@ class CellRun:
             responses.append((point.load, self.bench.ramp(point.slew) / 2 + got[0] + got[1]))
             for (number, output), after in self.bench.read_settling(point, values, where).items():
                 settle.setdefault((point.edge.name, point.side, number, output), []).append((point.load, after))
+            supply.setdefault((point.edge.name, point.side), []).append(
+                (point.load, self.bench.read_supply_settling(point, values, f"{where} at {point.load} pF")))
         bench = self.bench
+        bench.supply = {key: sorted(pairs) for key, pairs in supply.items()}
         bench.settle, bench.quiet, bench.slews, bench.response = calibration(settle, slews, responses,
                                                                              bench.first_load)
 
@@ -839,6 +863,8 @@ class CellRun:
             "settle_ns": [{"edge": edge, "side": side, "step": number + 1, "output": output, "pairs": pairs}
                           for (edge, side, number), outputs in self.bench.settle.items()
                           for output, pairs in outputs.items()],
+            "supply_settle_ns": [{"edge": edge, "side": side, "pairs": pairs}
+                                 for (edge, side), pairs in self.bench.supply.items()],
             "quiet_gap_ns": self.bench.quiet,
             "response_ns": self.bench.response,
             "slew_ns": self.bench.slews,
@@ -998,6 +1024,11 @@ def write_text_report(path, report):
         lines += ["", "| pin | rise capacitance (pF) | fall capacitance (pF) |", "| --- | --- | --- |"]
         for pin, (rise, fall) in cell["capacitance_pf"].items():
             lines.append(f"| {pin} | {rise:.6f} | {fall:.6f} |")
+        lines += ["", "| arc edge | side state | supply settled after the edge's start (load pF: ns) |",
+                  "| --- | --- | --- |"]
+        for row in cell["supply_settle_ns"]:
+            pairs = ", ".join(f"{load:g}: {after:g}" for load, after in row["pairs"])
+            lines.append(f"| {row['edge']} | {row['side']} | {pairs} |")
         if cell["power"]:
             lines += power.report_lines(cell["power"])
         lines += ["", "| timestep study | step (ps) | chosen step (ns) | ten times finer (ns) | difference (ps) | agrees |",

@@ -86,6 +86,72 @@ def internal_energy(charges, vdd, leakage_a, window_s, load_f=0.0, swing_v=0.0):
     return supplied_energy(charges, vdd) - leakage_a * vdd * window_s - load
 
 
+# SUPPLY SETTLING
+# An output arc's energy window must also hold the internal nodes that switch after the output has
+# settled. dlclkp_2's latch takes a new 0 about 1 ns after GCLK has fallen at a fast CLK slew, so the
+# calibration reads the supply charge at fixed times after the measured edge's start. Leakage is left
+# in, because the most that a state leaks over the 20 ns window (0.21 nW at hot125) is 0.004 fJ.
+SETTLE_SHARE = 0.005            # energy still to come, a share of the edge's energy, once settled
+SETTLE_FLOOR_J = 0.05e-15       # or this much, for an edge that draws almost nothing
+SETTLE_CHECKS_NS = (0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0,
+                    8.0, 10.0, 12.5, 15.0)
+
+
+def settle_checks(window_ns):
+    """Check times after the edge's start, at least a ns before the window's end."""
+    return [check for check in SETTLE_CHECKS_NS if check <= window_ns - 1.0]
+
+
+def settle_measures(key, output, start_ns, window_ns, seconds):
+    """Supply charge and output level at each check time after the measured edge's start."""
+    measures, names = [], []
+    for number, check in enumerate(settle_checks(window_ns)):
+        at = seconds(start_ns + check)
+        for supply in SUPPLIES:
+            measures.append(f"meas tran {key}_c{number}_{supply} integ i({supply}) from={seconds(start_ns)} to={at}")
+            names.append(f"{key}_c{number}_{supply}")
+        measures.append(f"meas tran {key}_c{number}_v find v({output}) at={at}")
+        names.append(f"{key}_c{number}_v")
+    return measures, names
+
+
+def supply_settled(values, key, window_ns, vdd, load_f, rising, where):
+    """Time after the edge's start from which the supply has settled, in ns.
+
+    The energy still to come after a time is the supply charge from then to the window's end times
+    VDD, less for a rise the charge that the load takes over the same span, because a large load is
+    still charging 20 ns after the edge at hot125. The supply has settled at the first check from
+    which that stays within SETTLE_SHARE of the window's energy.
+    """
+    def got(name):
+        value = values.get(f"{key}_{name}")
+        if value is None:
+            raise PowerError(f"{where}: measure {key}_{name} failed")
+        return value
+
+    pre = got("pre")
+
+    def energy(charges, level):
+        load = load_f * (level - pre) * vdd if rising else 0.0
+        return supplied_energy(charges, vdd) - load
+
+    whole = energy([got(supply) for supply in SUPPLIES], got("end"))
+    band = max(SETTLE_SHARE * abs(whole), SETTLE_FLOOR_J)
+    checks = settle_checks(window_ns)
+    if not checks:
+        raise PowerError(f"{where}: a window of {window_ns:g} ns leaves no time to judge the supply")
+    to_come = [abs(whole - energy([got(f"c{number}_{supply}") for supply in SUPPLIES], got(f"c{number}_v")))
+               for number in range(len(checks))]
+    if to_come[-1] > band:
+        share = to_come[-1] / abs(whole) * 100 if whole else math.inf
+        raise PowerError(f"{where}: the supply has not settled {checks[-1]:g} ns after the edge's start "
+                         f"({share:.2f} % of the energy still to come)")
+    settled = len(checks) - 1
+    while settled > 0 and to_come[settled - 1] <= band:
+        settled -= 1
+    return checks[settled]
+
+
 def mean(values):
     values = list(values)
     if not values:

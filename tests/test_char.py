@@ -71,6 +71,23 @@ def test_gap_and_step_follow_the_load():
         bench.step(0.0005)
 
 
+@pytest.mark.parametrize("supply, expected", [
+    ([(0.0005, 0.9), (0.551157, 3.0)], (0.9, 1.25 * 4.0)),         # the supply where longer at the first load
+    ([(0.0005, 0.3), (0.551157, 6.0)], (1.25 * 0.4, 6.0)),         # and at the last
+])
+def test_the_measured_edge_waits_for_the_longer_of_output_and_supply(supply, expected):
+    run = calibrated(cell_run(corners.load("typ")))
+    bench = run.bench
+    rise = run.edges[0]
+    bench.supply = {(rise.name, 0): supply}
+    for load, gap in zip((0.0005, 0.551157), expected):
+        events, stop = bench.sequence(rise, 0, 0.122474, load)
+        assert stop - events[-1].start - events[-1].ramp == pytest.approx(gap)
+    assert bench.supply_gap(rise, 0, 0.2758285) == pytest.approx((supply[0][1] + supply[1][1]) / 2, rel=1e-3)
+    with pytest.raises(char.CharError, match="no supply settle time of CLK_Q_rising_edge_fall side state 0"):
+        bench.sequence(run.edges[1], 0, 0.122474, 0.0005)
+
+
 def test_sequence_places_each_step_its_gap_after_the_last():
     run = calibrated(cell_run(corners.load("typ")))
     bench = run.bench

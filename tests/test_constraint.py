@@ -379,7 +379,8 @@ def test_the_report_gives_each_capture_and_the_one_that_binds(tmp_path, binds):
     entry = constraint.report(table)
     assert entry["binds"] == [[0.01, binds, found]]
     cell = {"cell": "cell", "probe_worst": {}, "added": {}, "capacitance_pf": {}, "power": None, "study": [],
-            "study_candidates": [], "steps_per_slew": 12, "constraints": [entry], "blocks": [], "left_out": []}
+            "supply_settle_ns": [], "study_candidates": [], "steps_per_slew": 12, "constraints": [entry], "blocks": [],
+            "left_out": []}
     path = tmp_path / "report.txt"
     char.write_text_report(path, {"use": "typ", "temp": 25, "vdd": 1.8, "section": "tt_mm", "outside_models": False,
                                   "cells": [cell]})

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import os
 import subprocess
 from pathlib import Path
@@ -263,6 +264,102 @@ def test_largest_energy_over_side_states_in_both_orders():
     assert char.slowest([unread, low]) == (0.31, 0.05, None)
 
 
+# SUPPLY SETTLING
+LEAKAGE_A = 20e-12
+
+
+def settling_values(energy_at, window=10.0, load_f=0.0, level_at=lambda time: 0.0):
+    """Measures of one calibration point whose internal energy up to a time is energy_at(time) in J.
+
+    The supply also delivers a leakage of 20 pA and the charge that the load has taken, with VPWR
+    carrying 0.9 of it and the n-well the rest.
+    """
+    values = {"k_pre": level_at(0.0), "k_end": level_at(window)}
+
+    def charge(time):
+        taken = load_f * (level_at(time) - level_at(0.0)) * VDD
+        return -(energy_at(time) + LEAKAGE_A * VDD * time * 1e-9 + taken) / VDD
+
+    def split(name, total):
+        values[f"k_{name}vvpwr"], values[f"k_{name}vvpb"] = 0.9 * total, 0.1 * total
+
+    split("", charge(window))
+    for number, check in enumerate(power.settle_checks(window)):
+        split(f"c{number}_", charge(check))
+        values[f"k_c{number}_v"] = level_at(check)
+    return values
+
+
+def step_energy(whole, remaining):
+    """Energy up to a time that leaves remaining[time] of 'whole' to come, and nothing after the last."""
+    times = sorted(remaining)
+    return lambda time: whole * (1 - next((remaining[t] for t in times if t >= time), 0.0))
+
+
+def test_settle_checks_leave_the_last_ns():
+    assert power.settle_checks(10.0)[-1] == 8.0
+    assert power.settle_checks(20.0)[-1] == 15.0
+    assert power.settle_checks(1.05) == []
+
+
+@pytest.mark.parametrize("at_one, at_next, settled", [
+    (0.0051, 0.0049, 1.25),         # just past the share at 1 ns, just inside it at 1.25 ns
+    (0.0049, 0.0051, 1.5),          # the other order: inside at 1 ns, out again at 1.25 ns
+    (0.0049, 0.0049, 1.0),
+])
+def test_supply_settles_where_the_energy_to_come_stays_within_its_share(at_one, at_next, settled):
+    energy = step_energy(50e-15, {0.8: 0.3, 1.0: at_one, 1.25: at_next, 1.5: 0.001, 2.0: 0.0})
+    assert power.supply_settled(settling_values(energy), "k", 10.0, VDD, 0.0, False, "t") == settled
+
+
+def test_a_small_edge_settles_within_the_floor():
+    energy = step_energy(2e-15, {0.3: 0.5, 0.4: 0.024, 0.5: 0.0})          # 0.048 fJ to come at 0.4 ns
+    assert power.supply_settled(settling_values(energy), "k", 10.0, VDD, 0.0, False, "t") == 0.4
+    energy = step_energy(2e-15, {0.3: 0.5, 0.4: 0.026, 0.5: 0.0})          # 0.052 fJ
+    assert power.supply_settled(settling_values(energy), "k", 10.0, VDD, 0.0, False, "t") == 0.5
+
+
+def test_a_rising_output_settles_on_its_internal_energy_alone():
+    """The load's charge keeps coming as the output creeps to its rail, and is not the cell's own."""
+    energy = step_energy(25e-15, {0.4: 0.2, 0.5: 0.0})
+    level = lambda time: VDD * (1 - 0.02 * math.exp(-time / 2.0)) if time > 0 else 0.0
+    values = settling_values(energy, load_f=0.5e-12, level_at=level)
+    assert power.supply_settled(values, "k", 10.0, VDD, 0.5e-12, True, "t") == 0.5
+    # read as supply energy, the load's 36 mV creep (32.4 fJ times e^-t/2 ns) is within 0.5 % of 1.645 pJ
+    # from 2.70 ns
+    assert power.supply_settled(values, "k", 10.0, VDD, 0.0, True, "t") == 3.0
+
+
+def test_a_supply_that_never_settles_stops_the_run():
+    energy = step_energy(50e-15, {8.0: 0.02})
+    with pytest.raises(power.PowerError, match="has not settled 8 ns after the edge's start"):
+        power.supply_settled(settling_values(energy), "k", 10.0, VDD, 0.0, False, "edge X")
+
+
+@pytest.mark.parametrize("name", ["k_c3_vvpb", "k_c17_vvpwr", "k_pre", "k_end", "k_vvpwr", "k_c0_v"])
+def test_a_failed_settling_measure_stops_the_run(name):
+    values = settling_values(step_energy(50e-15, {0.5: 0.1}))
+    values[name] = None
+    with pytest.raises(power.PowerError, match=f"edge X: measure {name} failed"):
+        power.supply_settled(values, "k", 10.0, VDD, 0.0, False, "edge X")
+    del values[name]
+    with pytest.raises(power.PowerError, match=name):
+        power.supply_settled(values, "k", 10.0, VDD, 0.0, False, "edge X")
+
+
+def test_a_window_too_short_to_judge_stops_the_run():
+    with pytest.raises(power.PowerError, match="no time to judge"):
+        power.supply_settled(settling_values(lambda time: 1e-15, window=1.05), "k", 1.05, VDD, 0.0, False, "t")
+
+
+def test_settling_measures_name_each_check_and_the_tail():
+    measures, names = power.settle_measures("k", "GCLK", 20.0, 10.0, deck.seconds)
+    checks = power.settle_checks(10.0)
+    assert len(names) == 3 * len(checks)
+    assert "meas tran k_c0_vvpwr integ i(vvpwr) from=20n to=20.1n" in measures
+    assert f"meas tran k_c{len(checks) - 1}_v find v(GCLK) at=28n" in measures
+
+
 # INPUT POWER
 def input_values(point, rise, fall, q=(0.01, 0.0)):
     values = {f"{point.key}_q_max": q[0], f"{point.key}_q_min": q[1]}
@@ -456,8 +553,6 @@ def test_clk_input_energy_against_a_second_simulation(tmp_path):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed in signoff/pending as miss:test:dlclkp_2-gclk-fall-energy-second-simulation")
 def test_gclk_fall_energy_after_gate_low_against_a_second_simulation(tmp_path):
     """dlclkp_2 with GATE taken low while CLK is high: CLK falls, GCLK falls and the opened latch then
     takes the 0. The latch node flips after GCLK has settled, so the energy is integrated over 10 ns,
