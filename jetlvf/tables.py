@@ -21,6 +21,15 @@ def interval(index, value):
     return min(max(position, 0), len(index) - 2)
 
 
+def linear(index, values, x):
+    """A one-axis table at x, straight past the ends as a Liberty reader extrapolates."""
+    if len(values) != len(index):
+        raise TableError(f"a table of {len(values)} values on an index of {len(index)}")
+    k = interval(index, x)
+    u = (x - index[k]) / (index[k + 1] - index[k])
+    return (1 - u) * values[k] + u * values[k + 1]
+
+
 def bilinear(index_1, index_2, values, x, y):
     i = interval(index_1, x)
     j = interval(index_2, y)

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from jetlvf import catalogue, char, corners, deck, kitlib, model, power
+from jetlvf import catalogue, char, corners, deck, kitlib, model, power, tables
 
 CELL = "sky130_fd_sc_hd__dfrtp_4"
 CASES = Path(__file__).parent / "cases"
@@ -452,6 +452,12 @@ def power_table(cell, pin, related_pin, kind):
     pytest.fail(f"typ.lib has no {kind} on {pin} related to {related_pin}")
 
 
+def pin_energy(cell, pin, kind, slew):
+    """An input pin's own table at a slew, as a reader reads it."""
+    index, _, values = power_table(cell, pin, None, kind)
+    return tables.linear(index, list(values[0]), slew)
+
+
 def second_simulation(tmp_path, name, cell=CELL, **fields):
     use = corners.load("typ")
     values = {"models": str(catalogue.kit_root() / char.MODELS), "section": use.section,
@@ -583,3 +589,107 @@ def test_gclk_fall_energy_after_gate_low_against_a_second_simulation(tmp_path):
               for span in (window / 2, window)}
     assert energy[window / 2] == pytest.approx(energy[window], rel=0.005)
     assert values[i][j] == pytest.approx(energy[window], rel=0.05)
+
+
+# ONE EVENT AS A READER ADDS IT
+# A reader adds the moving input's table and the table of every output that moves. Each event is
+# run once on transistors at typ, input ramp 0.05 ns, 2 fF on every output, and integrated over
+# 10 ns, which must hold the settled figure within 0.5 % of the first 5 ns.
+EVENT_SLEW = 0.05
+EVENT_LOAD = 0.002
+EVENT_WINDOW = 10.0
+RELEASE_LIB_DIR = Path(os.environ.get("JETLVF_RELEASE_LIB_DIR", deck.ROOT / "lib"))
+
+
+@dataclasses.dataclass
+class Event:
+    cell: str
+    start: dict
+    prepare: list               # (pin, level), 5 ns apart at the sharp slew
+    edge: tuple                 # (pin, level) at EVENT_SLEW
+    outputs: dict               # output: its level after the event
+
+
+EVENTS = [
+    Event("sky130_fd_sc_hd__dfrtp_4", {"CLK": 0, "D": 0, "RESET_B": 0}, [("RESET_B", 1), ("D", 1)], ("CLK", 1),
+          {"Q": 1}),
+    Event("sky130_fd_sc_hd__dlclkp_2", {"CLK": 0, "GATE": 1}, [], ("CLK", 1), {"GCLK": 1}),
+    Event("sky130_fd_sc_hd__dlxtn_1", {"D": 0, "GATE_N": 0}, [], ("D", 1), {"Q": 1}),
+    Event("sky130_fd_sc_hd__dfsbp_1", {"CLK": 0, "D": 0, "SET_B": 1}, [("CLK", 1), ("CLK", 0), ("D", 1)], ("CLK", 1),
+          {"Q": 1, "Q_N": 0}),
+]
+
+
+def reader_library(cell):
+    """The cell from CI's typ library where CI characterises it, else from the release library."""
+    for folder in (LIB_DIR, RELEASE_LIB_DIR):
+        path = folder / "typ.lib"
+        if path.is_file():
+            found = [group for group in parse_liberty(path.read_text()).get_groups("cell") if group.args[0] == cell]
+            if found:
+                return found[0]
+    pytest.fail(f"neither {LIB_DIR / 'typ.lib'} nor {RELEASE_LIB_DIR / 'typ.lib'} holds {cell}")
+
+
+def reader_sum(cell, event):
+    """The moving input's table and each moving output's table, read at the event's slew and loads."""
+    pin, level = event.edge
+    parts = {pin: pin_energy(cell, pin, "rise_power" if level else "fall_power", EVENT_SLEW)}
+    for output, after in event.outputs.items():
+        index_1, index_2, values = power_table(cell, output, pin, "rise_power" if after else "fall_power")
+        parts[output] = tables.bilinear(index_1, index_2, [list(row) for row in values], EVENT_SLEW, EVENT_LOAD)
+    return parts
+
+
+def event_energy(tmp_path, event):
+    """Supply energy of the event in pJ less leakage and the charge that rising outputs take into their loads."""
+    entry = catalogue.load(event.cell)
+    use = corners.load("typ")
+    vdd, sharp, ramp = use.vdd, 0.0167, EVENT_SLEW / 0.6
+    corners_of = {pin: [(0, level * vdd)] for pin, level in event.start.items()}
+    levels = dict(event.start)
+    time = 0.0
+    for pin, level in event.prepare + [event.edge]:
+        time += 5.0
+        edge_ramp = ramp if time == 5.0 * (len(event.prepare) + 1) else sharp
+        corners_of[pin] += [(time, levels[pin] * vdd), (time + edge_ramp, level * vdd)]
+        levels[pin] = level
+    sources = "\n".join(f"v{pin.lower()} {pin} 0 pwl({pwl(*points)})" for pin, points in corners_of.items())
+    loads = "\n".join(f"c{output.lower()} {output} 0 {EVENT_LOAD}p" for output in entry.outputs)
+    probes = " ".join(f"v({output})" for output in entry.outputs)
+    second_simulation(tmp_path, "power_event.sp", cell=event.cell, subckt=event.cell, sources=sources, loads=loads,
+                      probes=probes, ports=" ".join(entry.ports), stop=time + EVENT_WINDOW + 1)
+    wave = np.loadtxt(tmp_path / "wave.txt")
+    column = {output: 2 * number + 1 for number, output in enumerate(entry.outputs)}
+    supply = -(wave[:, 2 * len(entry.outputs) + 1] + wave[:, 2 * len(entry.outputs) + 3])
+    seconds = wave[:, 0]
+
+    def level_at(output, at_ns):
+        return np.interp(at_ns * 1e-9, seconds, wave[:, column[output]])
+
+    for output, after in event.outputs.items():
+        assert abs(level_at(output, time) - (1 - after) * vdd) < 0.01 * vdd, f"{output} does not start at its rail"
+        assert abs(level_at(output, time + EVENT_WINDOW) - after * vdd) < 0.01 * vdd, f"{output} does not switch"
+    last = (seconds >= (time + EVENT_WINDOW - 1) * 1e-9) & (seconds <= (time + EVENT_WINDOW) * 1e-9)
+    leakage = np.trapezoid(supply[last], seconds[last]) / (seconds[last][-1] - seconds[last][0])
+    energy = {}
+    for span in (EVENT_WINDOW / 2, EVENT_WINDOW):
+        inside = (seconds >= time * 1e-9) & (seconds <= (time + span) * 1e-9)
+        charge = np.trapezoid(supply[inside], seconds[inside]) - leakage * span * 1e-9
+        taken = sum(EVENT_LOAD * 1e-12 * (level_at(output, time + span) - level_at(output, time))
+                    for output, after in event.outputs.items() if after)
+        energy[span] = (charge - taken) * vdd * 1e12
+    assert energy[EVENT_WINDOW / 2] == pytest.approx(energy[EVENT_WINDOW], rel=0.005)
+    return energy[EVENT_WINDOW]
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed in signoff/pending as miss:test:power-event-reader-sum")
+@pytest.mark.parametrize("event", EVENTS, ids=[event.cell.split("__")[1] for event in EVENTS])
+def test_the_tables_a_reader_adds_for_one_event_sum_to_its_energy(tmp_path, event):
+    parts = reader_sum(reader_library(event.cell), event)
+    energy = event_energy(tmp_path, event)
+    shown = ", ".join(f"{name} {value * 1e3:.2f} fJ" for name, value in parts.items())
+    assert sum(parts.values()) == pytest.approx(energy, rel=0.05), \
+        f"{shown}: {sum(parts.values()) * 1e3:.2f} fJ against {energy * 1e3:.2f} fJ on transistors"

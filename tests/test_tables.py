@@ -36,6 +36,27 @@ def test_bilinear_off_grid_last_interval():
         by_hand(0.1, 0.5, 0.01, 0.1, 5.0, 11.0, 9.0, 20.0, x, y))
 
 
+LINE = [2.0, 3.5, 11.0]
+
+
+@pytest.mark.parametrize("x, expected", [
+    (0.1, 3.5),                                 # on the grid
+    (0.04, 2.0 + (0.04 - 0.01) / 0.09 * 1.5),   # first interval
+    (0.37, 3.5 + (0.37 - 0.1) / 0.4 * 7.5),     # last interval
+    (0.6, 3.5 + (0.6 - 0.1) / 0.4 * 7.5),       # past the last point, on the last interval's line
+    (0.0, 2.0 - 0.01 / 0.09 * 1.5),             # before the first
+])
+def test_linear_off_the_grid_and_past_the_ends(x, expected):
+    assert tables.linear(INDEX_1, LINE, x) == pytest.approx(expected)
+
+
+def test_linear_refuses_a_table_that_does_not_fit_its_index():
+    with pytest.raises(tables.TableError, match="2 values on an index of 3"):
+        tables.linear(INDEX_1, LINE[:2], 0.2)
+    with pytest.raises(tables.TableError):
+        tables.linear([0.01], [2.0], 0.2)
+
+
 def test_interval_needs_two_points():
     with pytest.raises(tables.TableError):
         tables.bilinear([0.1], INDEX_2, [[1.0, 2.0, 3.0]], 0.1, 0.01)
