@@ -741,6 +741,33 @@ ngspice takes one largest step for a whole transient, so the finer step is made 
 
 The cost that finding 26 asked to be measured came out far larger than its estimate. The clean-clone ``.ci/run`` at 538189d pinned to two cores took 93 min 25 s, because all four of dfrtp_4's setup and hold tables at typ miss at 10 ps (0.58 to 0.75 ps against 0.5 ps where they cross zero) and are searched again at 5 ps near their edges, and the study itself took 24.7 ngspice CPU minutes at typ. This stands in ``signoff/pending`` as ``plan:budget:ci-step-study``. The release run of the four cells with the study was started and stopped unfinished (``release:constraint:step-study``), so the study's figures at hot125 and cold-40, the playback at 1 ps there and sign-off's view of the rebuilt latch holds are not recorded yet.
 
+Review of the energy split
+--------------------------
+
+The output energy tables held the whole event, the related pin's own switching included, so a reader that adds the pin's table and each moving output's table counted one event more than once (issue 30). The proposed split (each output table holds the event less the related pin's own written energy at the same slew, shared among the outputs that the edge moves) went before it was built to one reviewer who had no part in it, with the issue's requirement and the written change. It ran its own ngspice decks on the extracted netlists at typ (0.01 ns prepare edges with 20 ns after each, a 5 ps largest step, a 15 ns window), which gave the issue's transistor figures within 0.2 fJ, and read sta 3.1.0's behaviour on a copied library. Its scripts were not kept in the project. Two faults came out. Figures are at an input ramp of 0.05 ns with 2 fF on every output, and a reader's sum is the moving pin's table plus every moving output's table under the split.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix proposed
+     - What was done
+   * - E1
+     - An output table holds the largest side state of its arc, and no ``when`` tells a reader the states apart, so events in the other states are overcounted: dlclkp_2's CLK fall with GATE high (every enabled cycle) is 35.20 fJ on transistors against a reader's 53.71 fJ (+52.6 %), dfrtp_4's clear with CLK and D low 45.54 against 60.83 fJ (+33.6 %), dfsbp_1's preset with CLK low and D high 39.07 against 65.38 fJ (+67.3 %). Over a cycle of an always-enabled dlclkp_2, OpenSTA would charge 76.5 fJ against 58.0 fJ.
+     - high
+     - One output ``internal_power`` group for each class of side state, with a ``when`` on the side pins, merged where classes agree within the bound (sta 3.1.0 read such groups without a message and weighted them by duty).
+     - Not built in this issue, which asks for the split and nothing else. The three events are cases of ``tests/test_power.py`` and stand in ``signoff/pending`` as ``miss:test:power-event-side-states``.
+   * - E2
+     - GATE's own tables of dlclkp_2 are measured with CLK low, where the open latch flips on the GATE edge itself, but GATE moves while CLK is high in use, where the latch flips at the next CLK fall. GATE falling with CLK high is 3.16 fJ on transistors against GATE's 21.38 fJ, and the gating-off sequence (GATE fall in the high phase, then the CLK fall) counts the flip twice (75.09 against 56.87 fJ).
+     - medium
+     - GATE groups with ``when`` on CLK, each from a stimulus in that state, and a CLK ``fall_power`` group for the latch taking a new value.
+     - Not built in this issue. GATE falling with CLK high is a case of ``tests/test_power.py`` and stands in ``signoff/pending`` as ``miss:test:power-gate-with-clk-high``.
+
+The reviewer found the split sound for the four events of the issue, which sum exactly at the grid points, and found every output table's slew index inside its related pin's power index in the six written libraries, so the pin's energy is read by interpolation and not by extrapolation. The event less the pin's energy is positive at every grid point of every written table (12.0 fJ at least, dlclkp_2's GCLK rise at cold-40). Halving dfsbp_1's event moves half of each output's load-dependent part to the other output's table, about 1 fJ across the load index (52.5 to 53.2 fJ for the CLK event and 64.9 to 66.0 fJ for the SET_B event at typ), so near 1 %. sta 3.1.0 holds no ``equal_or_opposite_output`` and charges each output on its own, so both halves are added. The reviewer did not check edfxtp_1 and sdfxtp_1, hot125 and cold-40, the sign-off command's energy check, or the project's own windows and step. The sign-off's energy check was run afterwards on CI's libraries with the split and passed at every use (``doc/results.rst``, Power).
+
 Findings of issues
 ------------------
 
@@ -753,3 +780,6 @@ Findings of issues
    * - 29
      - dlclkp_2's GCLK ``fall_power`` with GATE taken low read 29 % short at fast CLK slews, because the window ended once GCLK settled, before the latch took the 0. Windows now last until the supply settles.
      - ``tests/test_power.py`` second simulation
+   * - 30
+     - Output energy tables held the whole event, so a reader's sum overcounted it by 10 to 142 %. Each output now holds the event less the pin's own energy, shared among the moving outputs.
+     - ``tests/test_power.py`` reader sums

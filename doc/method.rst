@@ -104,7 +104,7 @@ Leakage and internal energy are taken from the two supply sources of the deck, `
    * - ``cell_leakage_power``
      - The mean of ``leakage_power`` over the catalogue's states, with equal weights.
    * - Output ``rise_power``, ``fall_power``
-     - E = VDD Q - VDD I T - C VDD dV, in pJ (``capacitive_load_unit`` times ``voltage_unit`` squared). Q is the supply charge from the start of the measured input ramp to the output's end-level measure, two time steps before the end of the point's window (T). I is the leakage current of the state that the cell is in after the edge. The last term is the load's charge, with dV the output's measured swing over the window, and applies to an output rise only, because a falling output returns its charge to ground. Where an arc has side states, the largest energy is written.
+     - E = (VDD Q - VDD I T - sum of C VDD dV - E_pin) / n, in pJ (``capacitive_load_unit`` times ``voltage_unit`` squared). Q is the supply charge from the start of the measured input ramp to the output's end-level measure, two time steps before the end of the point's window (T). I is the leakage current of the state that the cell is in after the edge. The sum is the charge that the loads take, with dV each output's measured swing over the window, and counts every output that rises, because a falling output returns its charge to ground. The measured output carries the point's load and every other output the first load. E_pin is the related pin's own written ``rise_power`` or ``fall_power`` for the direction of its edge, read at the point's slew by linear interpolation on the pin's index, and n is the number of outputs that the edge moves (2 for dfsbp_1's Q and Q_N, 1 elsewhere). Where an arc has side states, the largest energy is written.
    * - Input ``rise_power``, ``fall_power``
      - E = VDD Q - VDD I T for each edge of the pin, with Q over the edge's ramp and the 10 ns after it (T) and I the leakage of the state after the edge.
 
@@ -169,6 +169,8 @@ Each leakage run sets ``option method=gear gmin=1e-18`` and puts back ``method=t
 
 The state held after a capture reads 2.5 times its settled current at typ with a 2 us window, and at cold-40 it is still 1.1 % high after 1 ms, although its quarters agree within 0.33 % there.
 
+A reader such as OpenSTA's ``report_power`` adds an input pin's ``internal_power`` on every transition of that pin and each output pin's on every transition of that output. One event is therefore the moving input's table plus the table of every output that moves, and the output tables leave out the related pin's own energy and share the rest, as the kit's tables do with the pin's share. The report gives, at the middle of each output table, the event's energy, the pin's own, the number of moving outputs and the written value. dfsbp_1's Q and Q_N each hold half of their shared event, because OpenSTA 3.1 reads no ``equal_or_opposite_output`` and adds both tables. Half of each output's own load-dependent part is then counted with the other output's table, about 1 fJ across the load index at typ in the runs of the review of this split (``doc/design_review.rst``), so a reader's sum stays within about 1 % of the event there.
+
 The energy of an output arc is measured in the delay points that the grid, the probes and the refinement already run, at no extra run. The window is the point's own (see Stimulus). At its end the output is within 1 % of its rail and the supply has settled, because internal nodes can go on switching after the output has settled. With GATE taken low while CLK is high, dlclkp_2's GCLK falls to within 1 % of 0 V 0.176 ns after the start of the CLK ramp at typ (0.0231 ns, 0.5 fF), when the supplies have delivered 32.9 fJ of the 53.9 fJ that they deliver by 10 ns, because the latch that CLK opens takes the new 0 after that (the deck of the second simulation below).
 
 The calibration run of each side state reads the supply charge and the output level at 21 fixed times from 0.1 ns to 15 ns after the start of the measured edge, up to a ns before the end of its 20 ns window. The energy still to come after such a time is the supply charge from then to the window's end times VDD, less for a rise the charge that the load takes over the same span, because a large load is still charging 20 ns after the edge (dfrtp_4's Q into 1.186 pF at hot125). The supply has settled at the first time from which that stays within 0.5 % of the window's energy, or within 0.05 fJ for an edge that draws almost nothing, and a supply that has not settled by the last time stops the run. Leakage is left in, because the most that any state leaks over the window (0.21 nW at hot125) is 0.004 fJ. The gap after the measured edge of every point is at least the settle time at its load, interpolated linearly between the calibrated loads, and the report lists the times of every side state at both loads.
@@ -230,7 +232,7 @@ The run records of ``jetlvf char cells.ci.txt --use USE -j 3`` in this tree on 2
 
 Nearly all of it is the input power runs, about 31 ns and 3,000 to 4,700 time points each. Halving the 10 ns after each step would halve it, and in the same one-off runs it would lose about 0.2 % of the CLK rise energy.
 
-``tests/test_power.py`` compares the written figures at one point each with a second simulation, from hand-written decks in ``tests/cases`` and its own integration of the written waveform in numpy, over 20 ns after each edge of dfrtp_4 with C VDD squared subtracted for the rise. dlclkp_2's GCLK fall with GATE taken low is integrated over 10 ns less the supply current of the last ns over the window, and the energy of the first 5 ns must lie within 0.5 % of it, so that the supply is known to have settled. The figures below are from its decks, run one-off against the typ library of CI's sample rows in this tree on 2026-12-22.
+``tests/test_power.py`` compares the written figures at one point each with a second simulation, from hand-written decks in ``tests/cases`` and its own integration of the written waveform in numpy, over 20 ns after each edge of dfrtp_4 with C VDD squared subtracted for the rise. dlclkp_2's GCLK fall with GATE taken low is integrated over 10 ns less the supply current of the last ns over the window, and the energy of the first 5 ns must lie within 0.5 % of it, so that the supply is known to have settled. An output's figure is its table plus the related pin's own, as a reader adds them. The figures below are from its decks, run one-off against the typ library of CI's sample rows in this tree on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -245,14 +247,14 @@ Nearly all of it is the input power runs, about 31 ns and 3,000 to 4,700 time po
      - 0.0244244
      - 0.0244238
      - 3 %
-   * - Q ``rise_power`` related to CLK (pJ)
+   * - Q ``rise_power`` related to CLK, with CLK's ``rise_power`` (pJ)
      - slew 1.5 ns, load 0.0533548 pF
-     - 0.053648
+     - 0.035639 + 0.018008
      - 0.053818
      - 5 %
-   * - Q ``fall_power`` related to CLK (pJ)
+   * - Q ``fall_power`` related to CLK, with CLK's ``rise_power`` (pJ)
      - slew 1.5 ns, load 0.0533548 pF
-     - 0.056994
+     - 0.038985 + 0.018008
      - 0.057068
      - 5 %
    * - CLK ``rise_power`` (pJ)
@@ -265,13 +267,13 @@ Nearly all of it is the input power runs, about 31 ns and 3,000 to 4,700 time po
      - 0.025460
      - 0.025460
      - 5 %
-   * - dlclkp_2 GCLK ``fall_power`` related to CLK, GATE taken low while CLK is high (pJ)
+   * - dlclkp_2 GCLK ``fall_power`` related to CLK, GATE taken low while CLK is high, with CLK's ``fall_power`` (pJ)
      - slew 0.0230506 ns, load 0.0005 pF
-     - 0.053788
+     - 0.032722 + 0.021065
      - 0.053840
      - 5 %
 
-The test point of the CLK to Q arc is where its rise and fall differ most (6 %), so the test, which also asserts that they differ by more than the bound, catches a swapped edge.
+The test point of the CLK to Q arc is where its rise and fall differ most (6 %), so the test, which also asserts that they differ by more than the bound, catches a swapped edge. The same test file adds the tables as a reader does for one event of each cell against a transistor run of the event (``doc/results.rst``, Power).
 
 Refinement
 ----------

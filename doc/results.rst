@@ -189,12 +189,47 @@ Power
 
 ``cell_leakage_power`` is 0.0231 nW at typ, 0.159 nW at hot125 and 0.00448 nW at cold-40, the mean of the twelve states. The sign-off arcs check holds the cell's figure, three states, each pin's rise plus fall energy and the capacitance to its rough bound at every use, and all passed. The written energies agree with separate hand-written decks at one point each within 0.4 % (``tests/test_power.py``, ``doc/method.rst``).
 
-The output energy tables of ``lib/`` and ``lib/ci/`` were written again on 2026-12-22, once every output arc's window lasted until the supply had settled (``doc/method.rst``, Power). Those of ``lib/ci/`` come from a run of ``ci.rows`` at each use in this tree. Those of ``lib/`` come from a run of the delay and power rows of ``release.rows`` at each use in the same tree (``jetlvf char --rows`` with those rows, ``-j 2`` a use), written into the release libraries by ``python3 -m jetlvf.merge``, which replaces only the output ``internal_power`` groups and refuses a group whose index values are not those of the library's own delay tables of the arc. dfsbp_1 at hot125, which ``lib/hot125.lib`` does not hold, stays out. The delay and transition tables of that run differ from the release libraries' by at most 0.013 ps and the input pin energies by at most 0.74 %, so every other group of ``lib/`` is left as the release run wrote it. The largest change is dlclkp_2's GCLK ``fall_power`` at the fast CLK slews, up by 42 % at typ, 39 % at hot125 and 49 % at cold-40, where GATE was taken low while CLK was high. dfrtp_4's Q ``fall_power`` related to CLK rises by 5.3 to 6.9 % at its fastest slew, and no other output table moves by more than 4.4 % (dfsbp_1's Q_N ``fall_power`` at typ).
+The energy tables of ``lib/`` and ``lib/ci/`` were written again on 2026-12-22. Each output arc's window lasts until the supply has settled, and each output table holds its event less the related pin's own energy, shared among the outputs that the edge moves (``doc/method.rst``, Power). Those of ``lib/ci/`` come from a run of ``ci.rows`` at each use in this tree. Those of ``lib/`` come from a run of the delay and power rows of ``release.rows`` at each use in the same tree (``jetlvf char --rows`` with those rows, ``-j 2`` a use), written into the release libraries by ``python3 -m jetlvf.merge``. It replaces every ``internal_power`` group and refuses one whose index values are not those of the library's own delay tables of the arc (an output's) or of its own energy tables (an input pin's). dfsbp_1 at hot125, which ``lib/hot125.lib`` does not hold, stays out. The delay and transition tables of that run differ from the release libraries' by at most 0.013 ps, so they are left as the release run wrote them.
+
+``tests/test_power.py`` adds the tables as a reader does for one event of each cell at typ (input ramp 0.05 ns, 2 fF on every output) and compares the sum with one transistor run of the event, integrated over 10 ns less the last ns's supply current and the charge that rising outputs take into their loads. The figures below are from its decks, run one-off against CI's typ library (dfrtp_4, dlclkp_2) and ``lib/typ.lib`` (dlxtn_1, dfsbp_1) on 2026-12-22. The same decks gave 10 to 142 % more on the tables before the split.
+
+.. list-table:: One event as a reader adds it, typ
+   :header-rows: 1
+
+   * - Event
+     - Tables added (fJ)
+     - Sum (fJ)
+     - Transistors (fJ)
+     - Error
+   * - dfrtp_4 CLK rise, Q rises
+     - CLK 18.26, Q 34.59
+     - 52.85
+     - 52.99
+     - -0.3 %
+   * - dlclkp_2 CLK rise, GCLK rises
+     - CLK 6.17, GCLK 16.57
+     - 22.74
+     - 22.78
+     - -0.2 %
+   * - dlxtn_1 D rise through the open latch, Q rises
+     - D 2.44, Q 20.17
+     - 22.61
+     - 22.66
+     - -0.2 %
+   * - dfsbp_1 CLK rise, Q rises and Q_N falls
+     - CLK 20.16, Q 16.04, Q_N 15.95
+     - 52.16
+     - 52.19
+     - -0.1 %
+
+Events in the states that the tables do not take miss. An output table holds the largest side state of its arc, so dlclkp_2's CLK fall with GATE high reads 53.58 fJ against 35.22 fJ, dfrtp_4's clear with CLK and D low 60.67 against 45.48 fJ and dfsbp_1's preset with CLK low and D high 64.87 against 39.03 fJ. dlclkp_2's GATE falling with CLK high reads GATE's 21.29 fJ against 3.17 fJ, because GATE's table is measured with the latch open. These are cases E1 and E2 of ``doc/design_review.rst`` and stand in ``signoff/pending``.
+
+The sign-off command's energy check reads an output's tables against the supply energy of the whole events. On CI's libraries with the split it passed at every use, among them dfrtp_4's Q at typ at 72.69 fJ against 109.4 fJ, whose events hold CLK's own 44.42 fJ (``signoff run signoff/jetlvf.toml --only arcs`` on 2026-12-22).
 
 The clock gate, the latch and the preset flip-flop
 --------------------------------------------------
 
-dlclkp_2, dlxtn_1 and dfsbp_1 were characterised by the release run of 2026-12-21 on the extracted netlists (``bash tools/release.sh`` at 29f7d8a with ``JOBS=3``, from the block cache of earlier runs of the same catalogue entries), whose libraries are the ones under ``lib/``. ``signoff run signoff/release.toml`` on them ended in ``SIGNOFF OPEN`` (at 108ad70, whose libraries and pending list are the run's), with every open item listed in ``signoff/pending``: dfsbp_1 missing at hot125, and four arcs items that the command's hold and removal checks cannot judge (``tool:`` rows). CI characterises dlclkp_2's CLK to GCLK and power at every use, and its GATE setup runs in the release run only. The libraries under ``lib/`` were made before constraint searches started from a held state (``doc/method.rst``, Constraints), with every run playing its table's prepare steps, and have not been made again since, apart from their output energy tables (Power, above).
+dlclkp_2, dlxtn_1 and dfsbp_1 were characterised by the release run of 2026-12-21 on the extracted netlists (``bash tools/release.sh`` at 29f7d8a with ``JOBS=3``, from the block cache of earlier runs of the same catalogue entries), whose libraries are the ones under ``lib/``. ``signoff run signoff/release.toml`` on them ended in ``SIGNOFF OPEN`` (at 108ad70, whose libraries and pending list are the run's), with every open item listed in ``signoff/pending``: dfsbp_1 missing at hot125, and four arcs items that the command's hold and removal checks cannot judge (``tool:`` rows). CI characterises dlclkp_2's CLK to GCLK and power at every use, and its GATE setup runs in the release run only. The libraries under ``lib/`` were made before constraint searches started from a held state (``doc/method.rst``, Constraints), with every run playing its table's prepare steps, and have not been made again since, apart from their energy tables (Power, above).
 
 .. list-table:: What each library holds
    :header-rows: 1

@@ -168,6 +168,20 @@ class Bench:
                                                        self.supply_gap(edge, side, load))))
         return schedule(timed)
 
+    def moving(self, edge):
+        """How many outputs the measured edge moves, the same in every side state."""
+        counts = set()
+        for side in range(len(edge.sides)):
+            moved = self.settle.get((edge.name, side, len(edge.prepare) + len(edge.sides[side])), {})
+            if edge.pin not in moved:
+                raise CharError(f"{self.entry.name}: the calibration does not see {edge.name} move {edge.pin} "
+                                f"in side state {side}")
+            counts.add(len(moved))
+        if len(counts) != 1:
+            raise CharError(f"{self.entry.name}: {edge.name} moves {' or '.join(map(str, sorted(counts)))} outputs "
+                            f"in different side states")
+        return counts.pop()
+
     def supply_gap(self, edge, side, load):
         """Time the supply takes to settle after the measured edge, interpolated in load, or 0 before calibration."""
         if self.supply is None:
@@ -226,6 +240,11 @@ class Bench:
             f"meas tran {key}_end find v({out}) at={seconds(end)}",
         ]
         names = [f"{key}_{name}" for name in ("pre", "delay", "slew", "end")]
+        for other in self.entry.outputs:
+            if other != out:
+                for name, at in (("pre", td), ("end", seconds(end))):
+                    measures.append(f"meas tran {key}_{other.lower()}_{name} find v({other}) at={at}")
+                    names.append(f"{key}_{other.lower()}_{name}")
         for supply in power.SUPPLIES:
             measures.append(f"meas tran {key}_{supply} integ i({supply}) from={td} to={seconds(end)}")
             names.append(f"{key}_{supply}")
@@ -313,7 +332,7 @@ class Bench:
             return None, f"output slew measured as {got['slew']:.4g} s"
         energy = None
         if self.power is not None and self.power.leakage:
-            energy, reason = self.power.edge_energy(point, got["pre"], got["end"], values)
+            energy, reason = self.power.edge_energy(point, values)
             if energy is None:
                 return None, reason
         return (got["delay"] * 1e9, got["slew"] * 1e9 / self.thresholds.slew_derate, energy), None
@@ -805,7 +824,8 @@ class CellRun:
                                                      self.table(edge, column)))
             by_name[pin_name].timings.append(timing)
             if self.power:
-                by_name[pin_name].internal_power.append(self.power.output_group(related, edges, self.table))
+                by_name[pin_name].internal_power.append(self.power.output_group(related, edges, self.table,
+                                                                                 self.bench.moving))
 
         # CONSTRAINTS
         groups = {}
@@ -869,7 +889,7 @@ class CellRun:
             "response_ns": self.bench.response,
             "slew_ns": self.bench.slews,
             "capacitance_pf": self.capacitance,
-            "power": self.power.report(self.edges) if self.power else None,
+            "power": self.power.report(self.edges, self.bench.moving) if self.power else None,
             "sampled": {"delay": sorted(self.selection.delay), "constraint": sorted(self.selection.constraint),
                         "power": self.selection.power},
             "added": {edge.name: edge.added for edge in self.edges if edge.added},

@@ -5,8 +5,9 @@ from pathlib import Path
 
 from .errors import JetlvfError
 
-COMMENT = ("Output internal_power tables written again by python3 -m jetlvf.merge from {source}, "
-           "a jetlvf char run of the delay and power rows; every other group is the library's own.")
+COMMENT = ("internal_power tables written again by python3 -m jetlvf.merge from a jetlvf char run of the delay "
+           "and power rows; every other group is the library's own.")
+EARLIER = re.compile(r"^\s*/\* (Output )?internal_power tables written again by python3 -m jetlvf\.merge .*\*/\n", re.M)
 
 
 class MergeError(JetlvfError):
@@ -82,20 +83,22 @@ def indexes(text, kinds, where):
     return found
 
 
-def output_power(text, where):
-    """{(cell, pin, related pin): (start, end)} of every internal_power group with a related pin."""
+def power_groups(text, where):
+    """{(cell, pin, related pin or None): (start, end)} of every internal_power group."""
     found = {}
     for cell, cell_start, cell_end in cells(text, where):
         for pin, pin_start, pin_end in groups(text, "pin", where, cell_start + 1, cell_end - 1):
             for _, start, end in groups(text, "internal_power", where, pin_start + 1, pin_end - 1):
-                related = related_pin(text[start:end])
-                if related is None:
-                    continue
-                key = (cell, pin, related)
+                key = (cell, pin, related_pin(text[start:end]))
                 if key in found:
-                    raise MergeError(f"{where}: {cell} pin {pin} has two internal_power groups related to {related}")
+                    raise MergeError(f"{where}: {name(key)} has two internal_power groups")
                 found[key] = (start, end)
     return found
+
+
+def name(key):
+    cell, pin, related = key
+    return f"{cell} pin {pin}" + (f" related to {related}" if related else " (input)")
 
 
 def delay_indexes(text, where):
@@ -116,32 +119,33 @@ def delay_indexes(text, where):
 
 
 # MERGE
-def merge(old_text, new_text, where, source):
-    """The old library with each output internal_power group taken from the new one, and the names of
-    the new library's cells that the old one lacks, which stay out.
+def merge(old_text, new_text, where):
+    """The old library with each internal_power group taken from the new one, and the names of the new
+    library's cells that the old one lacks, which stay out.
 
-    Both libraries must hold the same output groups of every cell of the old one, and each new
-    group's index values must be those of a delay table of the same arc in the old library.
+    Both libraries must hold the same groups for every cell of the old one. Each new output group's
+    index values must be those of a delay table of the same arc in the old library, and each input
+    group's those of the old group.
     """
-    old = output_power(old_text, f"{where} (written)")
-    new = output_power(new_text, f"{where} (new)")
+    old = power_groups(old_text, f"{where} (written)")
+    new = power_groups(new_text, f"{where} (new)")
     held = {cell for cell, _, _ in cells(old_text, f"{where} (written)")}
     skipped = sorted({cell for cell, _, _ in new if cell not in held})
     new = {key: span for key, span in new.items() if key[0] in held}
-    faults = [f"{cell} pin {pin} related to {related}: no internal_power group in the new library"
-              for cell, pin, related in old if (cell, pin, related) not in new]
-    faults += [f"{cell} pin {pin} related to {related}: the written library has no such internal_power group"
-               for cell, pin, related in new if (cell, pin, related) not in old]
+    faults = [f"{name(key)}: no internal_power group in the new library" for key in old if key not in new]
+    faults += [f"{name(key)}: the written library has no such internal_power group" for key in new if key not in old]
     delays = delay_indexes(old_text, f"{where} (written)")
     for key, (start, end) in new.items():
         if key not in old:
             continue
         energy = indexes(new_text[start:end], ("rise_power", "fall_power"), where)
-        if not energy or not any(all(table.get(kind) == lines for kind, lines in energy.items())
-                                 for table in delays.get(key, [])):
-            cell, pin, related = key
-            faults.append(f"{cell} pin {pin} related to {related}: the new energy tables' index values are not "
-                          f"those of the written delay tables")
+        if key[2] is None:
+            written = [indexes(old_text[old[key][0]:old[key][1]], ("rise_power", "fall_power"), where)]
+        else:
+            written = delays.get(key, [])
+        if not energy or not any(all(table.get(kind) == lines for kind, lines in energy.items()) for table in written):
+            faults.append(f"{name(key)}: the new energy tables' index values are not those of the written "
+                          f"{'energy' if key[2] is None else 'delay'} tables")
     if faults:
         raise MergeError(f"{where}: " + "; ".join(faults))
     pieces, position = [], 0
@@ -150,14 +154,12 @@ def merge(old_text, new_text, where, source):
         pieces += [old_text[position:start], new_text[new_start:new_end]]
         position = end
     pieces.append(old_text[position:])
-    merged = "".join(pieces)
+    merged = EARLIER.sub("", "".join(pieces))
     head = re.search(r"^library\s*\([^)]*\)\s*\{\n(\s*)/\*.*?\*/\n", merged, re.M)
     if not head:
         raise MergeError(f"{where}: the written library has no comment after its library line")
-    note = f"{head.group(1)}/* {COMMENT.format(source=source)} */\n"
-    if note not in merged:
-        merged = merged[:head.end()] + note + merged[head.end():]
-    return merged, skipped
+    note = f"{head.group(1)}/* {COMMENT} */\n"
+    return merged[:head.end()] + note + merged[head.end():], skipped
 
 
 def read(path):
@@ -169,8 +171,8 @@ def read(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jetlvf.merge",
-                                     description="write the output internal_power groups of new libraries "
-                                                 "into written ones")
+                                     description="write the internal_power groups of new libraries into "
+                                                 "written ones")
     parser.add_argument("libs", help="folder of the written USE.lib files, changed in place")
     parser.add_argument("--from", dest="source", required=True, help="folder of the new USE.lib files")
     parser.add_argument("--uses", default="typ,hot125,cold-40")
@@ -179,7 +181,7 @@ def main(argv=None):
     try:
         for use in args.uses.split(","):
             written, new = Path(args.libs) / f"{use}.lib", Path(args.source) / f"{use}.lib"
-            merged[written], skipped = merge(read(written), read(new), str(written), str(new))
+            merged[written], skipped = merge(read(written), read(new), str(written))
             for cell in skipped:
                 print(f"{written}: {cell} is not in the library and stays out")
     except MergeError as error:
@@ -190,7 +192,7 @@ def main(argv=None):
         temporary.write_text(text)
     for path in merged:
         path.with_suffix(".tmp").replace(path)
-        print(f"{path}: output internal_power groups written again from {args.source}")
+        print(f"{path}: internal_power groups written again from {args.source}")
     return 0
 
 

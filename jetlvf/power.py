@@ -3,7 +3,7 @@ import math
 import re
 from dataclasses import dataclass, field
 
-from . import model
+from . import model, tables
 from .deck import parse_assignment, schedule, seconds, stop_time, template
 from .errors import JetlvfError
 from .logic import Expression, LogicError
@@ -76,14 +76,14 @@ def supplied_energy(charges, vdd):
     return -sum(charges) * vdd
 
 
-def internal_energy(charges, vdd, leakage_a, window_s, load_f=0.0, swing_v=0.0):
-    """Supply energy less the leakage over the window and less the charge that the load takes from the supply.
+def internal_energy(charges, vdd, leakage_a, window_s, loads=()):
+    """Supply energy less the leakage over the window and less the charge that the loads take from the supply.
 
-    The load's part is its capacitance times the output's measured swing, for an output rise only; an
-    output fall returns its charge to ground.
+    'loads' holds a (capacitance, measured swing) pair for each output. A load's part counts for an
+    output rise only, because an output fall returns its charge to ground.
     """
-    load = load_f * max(swing_v, 0.0) * vdd
-    return supplied_energy(charges, vdd) - leakage_a * vdd * window_s - load
+    taken = sum(load_f * max(swing_v, 0.0) * vdd for load_f, swing_v in loads)
+    return supplied_energy(charges, vdd) - leakage_a * vdd * window_s - taken
 
 
 # SUPPLY SETTLING
@@ -459,26 +459,60 @@ class PowerRun:
         levels[edge.pin] = 1 if edge.output == "rise" else 0
         return levels, where
 
-    def edge_energy(self, point, pre, end, values):
-        """Internal energy of a delay point in the energy unit, or None with the reason."""
+    def edge_energy(self, point, values):
+        """Internal energy of the whole event of a delay point in the energy unit, or None with the reason.
+
+        The measured output carries the point's load and every other output the first load.
+        """
         charges = []
         for supply in SUPPLIES:
             charge = values.get(f"{point.key}_{supply}")
             if charge is None:
                 return None, f"measure {supply} charge failed"
             charges.append(charge)
+        loads = []
+        for output in self.entry.outputs:
+            name = "" if output == point.edge.pin else f"_{output.lower()}"
+            pre, end = values.get(f"{point.key}{name}_pre"), values.get(f"{point.key}{name}_end")
+            if pre is None or end is None:
+                return None, f"level measure of {output} failed"
+            load = point.load if output == point.edge.pin else self.bench.first_load
+            loads.append((load * self.units.load_f, end - pre))
         levels, where = self.after_edge(point.edge, point.side)
         current = self.current_at(levels, where)
-        rising = point.edge.output == "rise"
-        energy = internal_energy(charges, self.use.vdd, current, point.window * 1e-9,
-                                 point.load * self.units.load_f if rising else 0.0, end - pre)
+        energy = internal_energy(charges, self.use.vdd, current, point.window * 1e-9, loads)
         return energy / self.units.energy_j, None
 
+    # EVENT SHARES
+    def pin_energy(self, pin, level, slew, where):
+        """The related pin's own written energy for an edge to 'level' at a slew, as a reader reads it."""
+        got = self.inputs.get(pin)
+        if got is None:
+            raise PowerError(f"{where}: {pin} has no input energy table to take from the event")
+        return tables.linear(got["index_1"], got["rise" if level else "fall"], slew)
+
+    def part(self, edge, slew, event, moving):
+        """An output's part of one event at a slew.
+
+        A reader adds the related pin's own table and the table of every output that moves to one event,
+        so each moving output holds an equal part of the event less the pin's own energy.
+        """
+        pin, level = edge.measured
+        return (event - self.pin_energy(pin, level, slew, f"{self.where}: {edge.name}")) / moving
+
+    def share(self, edge, events, moving):
+        """The output table of an arc edge from the event energies at its grid points."""
+        return [[self.part(edge, slew, event, moving) for event in row] for slew, row in zip(edge.index_1, events)]
+
     # LIBERTY
-    def output_group(self, related_pin, edges, table):
-        """internal_power of one output arc, on the index of its written delay tables."""
+    def output_group(self, related_pin, edges, table, moving):
+        """internal_power of one output arc, on the index of its written delay tables.
+
+        'moving' gives each edge's count of outputs that its measured edge moves.
+        """
         return model.InternalPower(related_pin, [
-            model.Table(f"{edge.output}_power", list(edge.index_1), list(edge.index_2), table(edge, 2))
+            model.Table(f"{edge.output}_power", list(edge.index_1), list(edge.index_2),
+                        self.share(edge, table(edge, 2), moving(edge)))
             for edge in edges])
 
     def attach(self, cell):
@@ -491,7 +525,7 @@ class PowerRun:
                     model.Table("rise_power", got["index_1"], None, [got["rise"]]),
                     model.Table("fall_power", got["index_1"], None, [got["fall"]])]))
 
-    def report(self, edges):
+    def report(self, edges, moving):
         leakage = [{"when": state.when, "current_a": self.leakage[state.when].current_a,
                     "quarters_a": list(self.leakage[state.when].quarters_a),
                     "power": self.leakage_power(state.when)} for state in self.states]
@@ -500,8 +534,11 @@ class PowerRun:
             if edge.failed or not edge.values:
                 continue
             slew, load = edge.index_1[len(edge.index_1) // 2], edge.index_2[len(edge.index_2) // 2]
+            event = edge.values[(slew, load)][2]
+            pin, level = edge.measured
             arcs.append({"edge": edge.name, "table": f"{edge.output}_power", "slew": slew, "load": load,
-                         "energy": edge.values[(slew, load)][2]})
+                         "event": event, "pin": self.pin_energy(pin, level, slew, f"{self.where}: {edge.name}"),
+                         "moving": moving(edge), "energy": self.part(edge, slew, event, moving(edge))})
         inputs = []
         for pin, got in self.inputs.items():
             middle = len(got["index_1"]) // 2
@@ -525,10 +562,11 @@ def report_lines(report):
         lines.append(f"| {row['when']} | {row['current_a'] * 1e12:.4f} | {first * 1e12:.4f}, {second * 1e12:.4f} | "
                      f"{row['power']:.6g} |")
     lines.append(f"| cell_leakage_power (mean) | | | {report['cell_leakage_power']:.6g} |")
-    lines += ["", f"| arc edge | table | slew (ns) | load (pF) | internal energy ({energy}) |",
-              "| --- | --- | --- | --- | --- |"]
+    lines += ["", f"| arc edge | table | slew (ns) | load (pF) | event ({energy}) | related pin's own ({energy}) | "
+                  f"outputs moving | written ({energy}) |", "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for row in report["output_power"]:
-        lines.append(f"| {row['edge']} | {row['table']} | {row['slew']:g} | {row['load']:g} | {row['energy']:.6f} |")
+        lines.append(f"| {row['edge']} | {row['table']} | {row['slew']:g} | {row['load']:g} | {row['event']:.6f} | "
+                     f"{row['pin']:.6f} | {row['moving']} | {row['energy']:.6f} |")
     lines += ["", f"| input pin | slew (ns) | rise_power ({energy}) | fall_power ({energy}) |", "| --- | --- | --- | --- |"]
     for row in report["input_power"]:
         lines.append(f"| {row['pin']} | {row['slew']:g} | {row['rise']:.6f} | {row['fall']:.6f} |")

@@ -88,6 +88,25 @@ def test_the_measured_edge_waits_for_the_longer_of_output_and_supply(supply, exp
         bench.sequence(run.edges[1], 0, 0.122474, 0.0005)
 
 
+def test_outputs_that_the_measured_edge_moves_are_counted_from_the_calibration():
+    run = calibrated(cell_run(corners.load("typ")))
+    bench = run.bench
+    rise, clear = run.edges[0], run.edges[2]
+    assert bench.moving(rise) == 1
+    bench.settle[(rise.name, 0, 1)]["Q_N"] = [(0.0005, 0.4), (0.551157, 4.0)]
+    assert bench.moving(rise) == 2
+    for side in range(4):
+        steps = len(clear.prepare) + len(clear.sides[side])
+        bench.settle[(clear.name, side, steps)] = {"Q": [(0.0005, 0.3), (0.551157, 3.0)]}
+    assert bench.moving(clear) == 1
+    bench.settle[(clear.name, 3, len(clear.prepare) + len(clear.sides[3]))]["Q_N"] = [(0.0005, 0.3), (0.5, 3.0)]
+    with pytest.raises(char.CharError, match="moves 1 or 2 outputs in different side states"):
+        bench.moving(clear)
+    del bench.settle[(clear.name, 0, len(clear.prepare) + len(clear.sides[0]))]
+    with pytest.raises(char.CharError, match="does not see RESET_B_Q_clear_fall move Q in side state 0"):
+        bench.moving(clear)
+
+
 def test_sequence_places_each_step_its_gap_after_the_last():
     run = calibrated(cell_run(corners.load("typ")))
     bench = run.bench

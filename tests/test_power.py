@@ -31,15 +31,18 @@ def with_states(states):
 def test_energy_subtracts_leakage_and_the_load_by_hand():
     # 0.2 pC from VPWR and 0.01 pC from the n-well, 10 pA for 5 ns, 0.1 pF charged by 1.8 V
     charges = (-0.2e-12, -0.01e-12)
-    got = power.internal_energy(charges, VDD, 10e-12, 5e-9, 0.1e-12, 1.8)
+    got = power.internal_energy(charges, VDD, 10e-12, 5e-9, [(0.1e-12, 1.8)])
     assert got == pytest.approx(0.21e-12 * 1.8 - 10e-12 * 1.8 * 5e-9 - 0.1e-12 * 1.8 * 1.8, rel=1e-12)
     assert got == pytest.approx(0.054e-12, rel=1e-3)
+    # a second output that rises into 5 fF takes its charge too, one that falls takes none
+    both = power.internal_energy(charges, VDD, 10e-12, 5e-9, [(0.1e-12, 1.8), (5e-15, 1.79), (5e-15, -1.8)])
+    assert both == pytest.approx(got - 5e-15 * 1.79 * 1.8, rel=1e-12)
 
 
 def test_energy_signs():
     assert power.supplied_energy((-1e-13, 0.0), VDD) == pytest.approx(1.8e-13)
     assert power.supplied_energy((1e-13, 0.0), VDD) == pytest.approx(-1.8e-13)     # charge back into VPWR
-    fall = power.internal_energy((-1e-13,), VDD, 0.0, 1e-9, 0.1e-12, -1.8)
+    fall = power.internal_energy((-1e-13,), VDD, 0.0, 1e-9, [(0.1e-12, -1.8)])
     assert fall == pytest.approx(1.8e-13)                                              # a fall takes no load charge
     assert power.internal_energy((-1e-13,), VDD, 1e-12, 1e-9) < power.internal_energy((-1e-13,), VDD, 0.0, 1e-9)
 
@@ -253,6 +256,66 @@ def test_edge_energy_subtracts_the_leakage_of_the_state_after_the_edge(leaky):
     assert names == ["!RESET_B&!CLK&D&!Q", "!RESET_B&!CLK&!D&!Q", "!RESET_B&CLK&D&!Q", "!RESET_B&CLK&!D&!Q"]
     rise_levels, _ = leaky.power.after_edge(leaky.edges[0], 0)
     assert power.state_of(leaky.power.states, rise_levels, "t").when == "RESET_B&CLK&D&Q"
+
+
+def test_edge_energy_takes_the_load_charge_of_every_rising_output():
+    """dfsbp_1's Q_N falls with the point's load while Q rises into the first load."""
+    cell = "sky130_fd_sc_hd__dfsbp_1"
+    use = corners.load("typ")
+    run = char.CellRun(catalogue.load(cell), use, kitlib.for_use(use), char.netlist_path(cell, "extracted"), 1)
+    run.power.leakage = {state.when: power.Leakage(10e-12, (10e-12, 10e-12)) for state in run.power.states}
+    edge = next(edge for edge in run.edges if edge.pin == "Q_N" and edge.arc["related_pin"] == "CLK"
+                and edge.output == "fall")
+    point, text = run.bench.edge_point(edge, 0.122474, 0.0166006)
+    assert f"{point.key}_q_pre find v(Q) at=" in text and f"{point.key}_q_end find v(Q) at=" in text
+    values = edge_values(point, -0.05e-12, VDD, 0.01)
+    values.update({f"{point.key}_q_pre": 0.0, f"{point.key}_q_end": 1.79})
+    got, reason = run.bench.read_edge_point(point, values)
+    assert reason is None
+    first = run.bench.first_load * 1e-12
+    expected = 0.05e-12 * VDD - 10e-12 * VDD * point.window * 1e-9 - first * 1.79 * VDD
+    assert got[2] == pytest.approx(expected / 1e-12, rel=1e-9)
+    values[f"{point.key}_q_end"] = None
+    got, reason = run.bench.read_edge_point(point, values)
+    assert got is None and "level measure of Q failed" in reason
+
+
+# EVENT SHARES
+PIN_INDEX = [0.01, 0.1, 1.5]
+
+
+@pytest.fixture
+def with_inputs(leaky):
+    leaky.power.inputs = {"CLK": {"index_1": PIN_INDEX, "rise": [0.018, 0.016, 0.020], "fall": [0.026, 0.025, 0.027]},
+                          "RESET_B": {"index_1": PIN_INDEX, "rise": [-0.006, -0.006, -0.006],
+                                      "fall": [0.006, 0.007, 0.009]}}
+    return leaky
+
+
+def test_an_output_holds_the_event_less_the_related_pins_own_energy(with_inputs):
+    edge = with_inputs.edges[0]                                     # CLK rise, Q rises
+    edge.index_1 = [0.01, 0.05, 1.5]
+    events = [[0.053, 0.055], [0.052, 0.056], [0.051, 0.057]]
+    clk_at_005 = 0.018 + (0.05 - 0.01) / 0.09 * (0.016 - 0.018)     # off the pin's index
+    got = with_inputs.power.share(edge, events, 1)
+    assert got[1] == pytest.approx([0.052 - clk_at_005, 0.056 - clk_at_005])
+    assert got[0] == pytest.approx([0.053 - 0.018, 0.055 - 0.018])
+    assert got[2] == pytest.approx([0.051 - 0.020, 0.057 - 0.020])
+
+
+@pytest.mark.parametrize("moving", [1, 2])
+def test_a_falling_pin_takes_its_fall_table_and_moving_outputs_share(with_inputs, moving):
+    edge = with_inputs.edges[2]                                     # RESET_B falls, Q falls
+    assert edge.measured == ("RESET_B", 0)
+    edge.index_1 = [0.1, 1.5]
+    got = with_inputs.power.share(edge, [[0.06], [0.07]], moving)
+    assert got == [[pytest.approx((0.06 - 0.007) / moving)], [pytest.approx((0.07 - 0.009) / moving)]]
+
+
+def test_an_event_whose_pin_has_no_input_table_stops(with_inputs):
+    del with_inputs.power.inputs["CLK"]
+    with pytest.raises(power.PowerError, match="CLK has no input energy table"):
+        with_inputs.power.share(with_inputs.edges[0], [[0.05] * 7] * 7, 1)
 
 
 def test_largest_energy_over_side_states_in_both_orders():
@@ -501,7 +564,10 @@ def test_leakage_against_an_operating_point(tmp_path):
 
 @pytest.mark.slow
 def test_clk_to_q_energy_against_a_second_simulation(tmp_path):
-    """One capture that moves Q up and one that moves it down, each with a 20 ns window after its edge."""
+    """One capture that moves Q up and one that moves it down, each with a 20 ns window after its edge.
+
+    Q's tables leave out CLK's own energy, which CLK's tables hold, so the two are added as a reader does.
+    """
     cell = written_library()
     slews, loads, rise_values = power_table(cell, "Q", "CLK", "rise_power")
     fall_slews, fall_loads, fall_values = power_table(cell, "Q", "CLK", "fall_power")
@@ -530,7 +596,8 @@ def test_clk_to_q_energy_against_a_second_simulation(tmp_path):
     fall = energy_in_window(wave, 20, 40 + ramp, vdd)
     fall -= written_leakage(cell, "RESET_B&CLK&!D&!Q") * 1e-9 * (20 + ramp) * 1e-9 * 1e12
 
-    written_rise, written_fall = rise_values[i][j], fall_values[i][j]
+    written_rise = rise_values[i][j] + pin_energy(cell, "CLK", "rise_power", slew)
+    written_fall = fall_values[i][j] + pin_energy(cell, "CLK", "rise_power", slew)
     assert abs(rise - fall) > 0.05 * max(abs(rise), abs(fall))
     assert written_rise == pytest.approx(rise, rel=0.05)
     assert written_fall == pytest.approx(fall, rel=0.05)
@@ -562,12 +629,14 @@ def test_clk_input_energy_against_a_second_simulation(tmp_path):
 def test_gclk_fall_energy_after_gate_low_against_a_second_simulation(tmp_path):
     """dlclkp_2 with GATE taken low while CLK is high: CLK falls, GCLK falls and the opened latch then
     takes the 0. The latch node flips after GCLK has settled, so the energy is integrated over 10 ns,
-    which must hold the settled figure within 0.5 % of the first 5 ns."""
+    which must hold the settled figure within 0.5 % of the first 5 ns. GCLK's table and CLK's own are
+    added as a reader adds them."""
     gate_cell = "sky130_fd_sc_hd__dlclkp_2"
     cell = written_library(gate_cell)
     slews, loads, values = power_table(cell, "GCLK", "CLK", "fall_power")
     i, j = 1, 0
     slew, load = slews[i], loads[j]
+    clock_energy = pin_energy(cell, "CLK", "fall_power", slew)
     vdd = corners.load("typ").vdd
     ramp = slew / 0.6
     sharp = 0.0167
@@ -588,7 +657,7 @@ def test_gclk_fall_energy_after_gate_low_against_a_second_simulation(tmp_path):
     energy = {span: energy_in_window(wave, 11, 11 + span, vdd) - leakage * span * 1e-9 * vdd * 1e12
               for span in (window / 2, window)}
     assert energy[window / 2] == pytest.approx(energy[window], rel=0.005)
-    assert values[i][j] == pytest.approx(energy[window], rel=0.05)
+    assert values[i][j] + clock_energy == pytest.approx(energy[window], rel=0.05)
 
 
 # ONE EVENT AS A READER ADDS IT
@@ -684,12 +753,41 @@ def event_energy(tmp_path, event):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed in signoff/pending as miss:test:power-event-reader-sum")
 @pytest.mark.parametrize("event", EVENTS, ids=[event.cell.split("__")[1] for event in EVENTS])
 def test_the_tables_a_reader_adds_for_one_event_sum_to_its_energy(tmp_path, event):
+    check_reader_sum(tmp_path, event)
+
+
+def check_reader_sum(tmp_path, event):
     parts = reader_sum(reader_library(event.cell), event)
     energy = event_energy(tmp_path, event)
     shown = ", ".join(f"{name} {value * 1e3:.2f} fJ" for name, value in parts.items())
     assert sum(parts.values()) == pytest.approx(energy, rel=0.05), \
         f"{shown}: {sum(parts.values()) * 1e3:.2f} fJ against {energy * 1e3:.2f} fJ on transistors"
+
+
+# Events in the states that the tables do not take. An output table holds the largest state of its
+# arc, and an input pin's table the state of its own stimulus, so a reader's sum misses these events.
+def listed_event(event, reason):
+    return pytest.param(event, marks=[pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason)],
+                        id=f"{event.cell.split('__')[1]}-{event.edge[0]}-{'rise' if event.edge[1] else 'fall'}")
+
+
+STATE_MISS = "listed in signoff/pending as miss:test:power-event-side-states"
+GATE_MISS = "listed in signoff/pending as miss:test:power-gate-with-clk-high"
+OTHER_STATES = [
+    listed_event(Event("sky130_fd_sc_hd__dlclkp_2", {"CLK": 0, "GATE": 1}, [("CLK", 1)], ("CLK", 0), {"GCLK": 0}),
+                 STATE_MISS),
+    listed_event(Event("sky130_fd_sc_hd__dfrtp_4", {"CLK": 0, "D": 0, "RESET_B": 0},
+                       [("RESET_B", 1), ("D", 1), ("CLK", 1), ("CLK", 0), ("D", 0)], ("RESET_B", 0), {"Q": 0}),
+                 STATE_MISS),
+    listed_event(Event("sky130_fd_sc_hd__dfsbp_1", {"CLK": 0, "D": 0, "SET_B": 1}, [("CLK", 1), ("CLK", 0), ("D", 1)],
+                       ("SET_B", 0), {"Q": 1, "Q_N": 0}), STATE_MISS),
+    listed_event(Event("sky130_fd_sc_hd__dlclkp_2", {"CLK": 0, "GATE": 1}, [("CLK", 1)], ("GATE", 0), {}), GATE_MISS),
+]
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("event", OTHER_STATES)
+def test_events_in_other_states_sum_to_their_energy(tmp_path, event):
+    check_reader_sum(tmp_path, event)

@@ -36,7 +36,7 @@ The main job characterises the CI sample's rows at the default use (typ) and wri
 bin/jetlvf char
 ```
 
-The test command runs the unit tests, the extraction check, the CI sample at every use, the project's gates and `signoff run signoff/jetlvf.toml`, printing the time of each stage. The CI sample is `ci.rows`, one row a cell, use, table kind (delay, constraint, power or sigma), arc (the timing group as PIN/timing_type, or `*`) and method, chosen so that CI ends within 50 minutes on two cores (`doc/method.rst`, CI budget). A row whose tables are not written fails CI. Every other row is characterised by the release run, `tools/release.sh`, over `release.rows`, which is not part of CI and ends with `signoff run signoff/release.toml`. The libraries under `lib/` are the release run's, with output energy tables written in later from a run of the delay and power rows (`doc/results.rst`, Power), and those under `lib/ci/` are CI's. The three uses are characterised side by side, each with every core, so that no core idles once the quickest use has finished. `.ci/run` checks for the machine's tools, installs the Debian packages it lacks and then calls the test command.
+The test command runs the unit tests, the extraction check, the CI sample at every use, the project's gates and `signoff run signoff/jetlvf.toml`, printing the time of each stage. The CI sample is `ci.rows`, one row a cell, use, table kind (delay, constraint, power or sigma), arc (the timing group as PIN/timing_type, or `*`) and method, chosen so that CI ends within 50 minutes on two cores (`doc/method.rst`, CI budget). A row whose tables are not written fails CI. Every other row is characterised by the release run, `tools/release.sh`, over `release.rows`, which is not part of CI and ends with `signoff run signoff/release.toml`. The libraries under `lib/` are the release run's, with energy tables written in later from a run of the delay and power rows (`doc/results.rst`, Power), and those under `lib/ci/` are CI's. The three uses are characterised side by side, each with every core, so that no core idles once the quickest use has finished. `.ci/run` checks for the machine's tools, installs the Debian packages it lacks and then calls the test command.
 
 ```
 bash tests/run.sh
@@ -54,7 +54,7 @@ bin/jetlvf paths build/lib/typ.lib --use typ   # timed-path gate: OpenSTA agains
 bin/jetlvf paths LIB --use typ --chains dfrtp_4,latch,gated_clock   # also through a transparent dlxtn_1 and a dlclkp_2 clock gate
 bin/jetlvf playback build/lib/typ.lib --use typ --rows ci.rows -j 3   # constraint tables against direct searches at the validation points, on a fresh Magic extraction
 bin/jetlvf map build/lib/typ.lib               # Yosys maps a shift register with reset to the library
-build/venv/bin/python -m jetlvf.merge lib --from build/power   # output energy tables of a delay and power run written into lib/USE.lib
+build/venv/bin/python -m jetlvf.merge lib --from build/power   # energy tables of a delay and power run written into lib/USE.lib
 signoff run signoff/jetlvf.toml                # sign-off of the CI sample
 signoff run signoff/release.toml               # sign-off of the release run
 build/venv/bin/python bench/cost.py --against REV   # benchmark: CPU a table point by block kind, against REV (--kinds delay,power for those tables alone)
