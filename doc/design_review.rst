@@ -695,7 +695,7 @@ The architecture's design review (Review of the storage-node and pulse-width cri
 
 The figures of the failing cases are as the architecture's design review gives them. The reviewer's runs had a single boundary in every sweep, no passing run that ended with the wrong stored value or glitched after the window, and a new boundary that did not move between a 10 ps and a 1 ps step (-56.5 to -56.25 ps at typ, -94.0 to -93.8 ps at hot125). At hot125, 0.996 ns by 0.337 ns, the boundary judged at the window's end alone lies 9 ps from the kit's table, where the old one lay 168 ps from it. With mid-rail through the window as well, our search gives -47.59 ps there, 33 ps from the kit's -80.17 ps and 46 ps before that boundary. The reviewer did not run dfsbp_1's removal, dlxtn_1's hold, cold-40, the project's own search template or the sign-off command.
 
-The release libraries under ``lib/`` were made with the old criteria and are not characterised again in this change. They are characterised again in the next issue (the constraint time step), which changes the step as well, so that the release run runs once. Until then the four ``tool:`` rows of ``signoff/pending`` (dlclkp_2's hold at hot125 and cold-40, dfsbp_1's removal at typ) and ``plan:constraint:two-captures`` stay, and sign-off's arcs check on the release libraries has not judged the new criteria. The one table of CI's sample whose criterion changes is dfrtp_4's removal at typ. CI characterises it again, and ``lib/ci/typ.lib`` follows from that run.
+The release libraries under ``lib/`` were made with the old criteria and are not characterised again in this change. They are characterised again in the next issue (the constraint time step), which changes the step as well, so that the release run runs once. Until then the four rows of ``signoff/pending`` for those tables (dlclkp_2's hold at hot125 and cold-40, dfsbp_1's removal at typ) and ``plan:constraint:two-captures`` stay, and sign-off's arcs check on the release libraries has not judged the new criteria. The one table of CI's sample whose criterion changes is dfrtp_4's removal at typ. CI characterises it again, and ``lib/ci/typ.lib`` follows from that run.
 
 Findings of the review of the constraint time step
 --------------------------------------------------
@@ -783,3 +783,6 @@ Findings of issues
    * - 30
      - Output energy tables held the whole event, so a reader's sum overcounted it by 10 to 142 %. Each output now holds the event less the pin's own energy, shared among the moving outputs.
      - ``tests/test_power.py`` reader sums
+   * - 31
+     - The documents named the release tables written under the former node criterion incompletely, and called the sign-off's view of four of them a fault of the command. Every such table now stands as a miss.
+     - ``signoff/pending`` rows

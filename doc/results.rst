@@ -104,7 +104,7 @@ Full-swing charge over swing, in fF, as written (rise and fall). The D and CLK v
 Constraints
 -----------
 
-Every constraint table of dfrtp_4 is written at every use. The figures below come from the release run of this tree on 2026-12-20 (``bash tools/release.sh`` at 1730574, from the block cache of ``jetlvf char --rows release.rows --use USE -j 4`` to ``-j 6`` of the same code), whose libraries are the ones under ``lib/``. It ended in ``SIGNOFF PASS`` on ``signoff/release.toml``. The constraint playback gate searches each table again at its validation point in a deck of its own, starting at zero offset, and compares the table's interpolation with it (bound 5 % or 2 ps). The CI run repeats the playback for the tables of its sample (setup, hold and removal at typ).
+Every constraint table of dfrtp_4 is written at every use. The figures below come from the release run of this tree on 2026-12-20 (``bash tools/release.sh`` at 1730574, from the block cache of ``jetlvf char --rows release.rows --use USE -j 4`` to ``-j 6`` of the same code), whose libraries are the ones under ``lib/``. It ended in ``SIGNOFF PASS`` on ``signoff/release.toml``. The constraint playback gate searches each table again at its validation point in a deck of its own, starting at zero offset, and compares the table's interpolation with it (bound 5 % or 2 ps). The CI run repeats the playback for the tables of its sample (setup, hold and removal at typ). These playbacks judged the tables by the former node criterion. By today's criterion dfrtp_4's removal, dlclkp_2's GATE holds and dfsbp_1's SET_B removal in these libraries are longer than the cells need and miss the bound.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +229,7 @@ The sign-off command's energy check reads an output's tables against the supply 
 The clock gate, the latch and the preset flip-flop
 --------------------------------------------------
 
-dlclkp_2, dlxtn_1 and dfsbp_1 were characterised by the release run of 2026-12-21 on the extracted netlists (``bash tools/release.sh`` at 29f7d8a with ``JOBS=3``, from the block cache of earlier runs of the same catalogue entries), whose libraries are the ones under ``lib/``. ``signoff run signoff/release.toml`` on them ended in ``SIGNOFF OPEN`` (at 108ad70, whose libraries and pending list are the run's), with every open item listed in ``signoff/pending``: dfsbp_1 missing at hot125, and four arcs items that the command's hold and removal checks cannot judge (``tool:`` rows). CI characterises dlclkp_2's CLK to GCLK and power at every use, and its GATE setup runs in the release run only. The libraries under ``lib/`` were made before constraint searches started from a held state (``doc/method.rst``, Constraints), with every run playing its table's prepare steps, and have not been made again since, apart from their energy tables (Power, above).
+dlclkp_2, dlxtn_1 and dfsbp_1 were characterised by the release run of 2026-12-21 on the extracted netlists (``bash tools/release.sh`` at 29f7d8a with ``JOBS=3``, from the block cache of earlier runs of the same catalogue entries), whose libraries are the ones under ``lib/``. ``signoff run signoff/release.toml`` on them ended in ``SIGNOFF OPEN`` (at 108ad70, whose libraries and pending list are the run's), with dfsbp_1 missing at hot125 and four arcs items on dlclkp_2's GATE holds and dfsbp_1's SET_B removal listed in ``signoff/pending``. Those four tables were written under the former node criterion, and the arcs check found them longer than the cells need, as today's criterion does (``release:former-criterion`` rows of ``signoff/pending``). CI characterises dlclkp_2's CLK to GCLK and power at every use, and its GATE setup runs in the release run only. The libraries under ``lib/`` were made before constraint searches started from a held state (``doc/method.rst``, Constraints), with every run playing its table's prepare steps, and have not been made again since, apart from their energy tables (Power, above).
 
 .. list-table:: What each library holds
    :header-rows: 1
@@ -272,7 +272,7 @@ The median error of the delay and transition tables against the kit's at typ is 
      - 5.87 % (616 entries)
      - 17.14 %
 
-The constraint playback of the same run passed at every use. Its worst point per table class of the three new cells is below (error and bound).
+The constraint playback of the same run passed at every use. Its worst point per table class of the three new cells is below (error and bound). These playbacks judged the tables by the former node criterion. By today's criterion dfrtp_4's removal, dlclkp_2's GATE holds and dfsbp_1's SET_B removal in these libraries are longer than the cells need and miss the bound.
 
 .. list-table:: Constraint playback, worst point, release run
    :header-rows: 1
@@ -348,7 +348,7 @@ The release run of this tree was started on 2026-12-21 and had not finished when
 Kit comparison of the constraint tables
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python3 bench/kit_constraints.py --lib lib --uses typ,cold-40`` compares every constraint table of a library with the kit's table of the same corner at the kit's own index points, our table interpolated there. A distance is ours less the kit's. The % figures leave out kit values under 1 ps. The run below, on 2026-12-21, reads the release libraries under ``lib/``, which the release runs of 2026-12-20 (dfrtp_4, at 1730574) and 2026-12-21 (dlclkp_2, dlxtn_1 and dfsbp_1, at 29f7d8a) made with the one-point step study and, for dlclkp_2's holds and dfsbp_1's removal, the former node criterion. A table that the library does not hold is marked not written.
+``python3 bench/kit_constraints.py --lib lib --uses typ,cold-40`` compares every constraint table of a library with the kit's table of the same corner at the kit's own index points, our table interpolated there. A distance is ours less the kit's. The % figures leave out kit values under 1 ps. The run below, on 2026-12-21, reads the release libraries under ``lib/``, which the release runs of 2026-12-20 (dfrtp_4, at 1730574) and 2026-12-21 (dlclkp_2, dlxtn_1 and dfsbp_1, at 29f7d8a) made with the one-point step study and, for dfrtp_4's removal, dlclkp_2's holds and dfsbp_1's removal, the former node criterion. A table that the library does not hold is marked not written.
 
 .. list-table::
    :header-rows: 1
