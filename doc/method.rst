@@ -561,7 +561,7 @@ At each point the search at the table's step is run with both searched edges mov
 
 A table that misses at 10 ps is studied again with a finer largest step from 200 ps before to 600 ps after each searched edge's 50 % point, 5 ps first, then 2 ps and 1 ps, until one passes at every study point. The line sample nearest the worst study point at 10 ps that is no study point itself is then searched at that step and at 1 ps, and a miss there takes the next finer step. The table is then searched again from its references and lines at the chosen step, each line search starting at the value found before. A table that misses at 1 ps near its edges is left out with its worst point.
 
-The figures below, for the tables of CI's sample at typ, come from the clean-clone run of ``.ci/run`` at 538189d pinned to two cores on 2026-12-21, through ``python3 bench/step_study.py build/lib/typ.report.json``. The worst point is the one with the largest error against its tolerance, which is 0.5 ps for the four tables that cross zero and 1.25 % of the least magnitude for the removal. The last error column is the worst of the study points and the inner point at the step chosen. The study of those five tables took 13.34 ngspice CPU minutes at 1 ps and 11.39 at the noise shifts, and the tables' other searches at 5 ps near the edges made the three rows 3.1 times as costly as at e9d481f (93.42 against 29.75 CPU minutes) (CI budget, below). The release run, which studies every other table at every use, had not finished when this was written (``release:constraint:step-study``).
+The figures below, for the tables of CI's sample at typ, come from the clean-clone run of ``.ci/run`` at 538189d pinned to two cores on 2026-12-21, through ``python3 bench/step_study.py build/lib/typ.report.json``. The worst point is the one with the largest error against its tolerance, which is 0.5 ps for the four tables that cross zero and 1.25 % of the least magnitude for the removal. The last error column is the worst of the study points and the inner point at the step chosen. The study of those five tables took 13.34 ngspice CPU minutes at 1 ps and 11.39 at the noise shifts, and the tables' other searches at 5 ps near the edges made the three rows 3.1 times as costly as at e9d481f (93.42 against 29.75 CPU minutes) (CI budget, below). The release run, which studies every other table at every use, had not finished when this was written (``plan:release:step-study``).
 
 .. list-table::
    :header-rows: 1

@@ -224,12 +224,12 @@ The energy tables of ``lib/`` and ``lib/ci/`` were written again on 2026-12-22. 
 
 Events in the states that the tables do not take miss. An output table holds the largest side state of its arc, so dlclkp_2's CLK fall with GATE high reads 53.58 fJ against 35.22 fJ, dfrtp_4's clear with CLK and D low 60.67 against 45.48 fJ and dfsbp_1's preset with CLK low and D high 64.87 against 39.03 fJ. dlclkp_2's GATE falling with CLK high reads GATE's 21.29 fJ against 3.17 fJ, because GATE's table is measured with the latch open. These are cases E1 and E2 of ``doc/design_review.rst`` and stand in ``signoff/pending``.
 
-The sign-off command's energy check reads an output's tables against the supply energy of the whole events. On CI's libraries with the split it passed at every use, among them dfrtp_4's Q at typ at 72.69 fJ against 109.4 fJ, whose events hold CLK's own 44.42 fJ (``signoff run signoff/jetlvf.toml --only arcs`` on 2026-12-22).
+The sign-off command's energy check reads an output's tables against the supply energy of the whole events. With the split it passed at every use on CI's libraries, among them dfrtp_4's Q at typ at 72.69 fJ against 109.4 fJ, whose events hold CLK's own 44.42 fJ, and on the release libraries, among them dfsbp_1's Q at typ at 31.44 fJ against 103.6 fJ (``signoff run signoff/jetlvf.toml --only arcs`` and ``signoff run signoff/release.toml --only arcs`` on 2026-12-22).
 
 The clock gate, the latch and the preset flip-flop
 --------------------------------------------------
 
-dlclkp_2, dlxtn_1 and dfsbp_1 were characterised by the release run of 2026-12-21 on the extracted netlists (``bash tools/release.sh`` at 29f7d8a with ``JOBS=3``, from the block cache of earlier runs of the same catalogue entries), whose libraries are the ones under ``lib/``. ``signoff run signoff/release.toml`` on them ended in ``SIGNOFF OPEN`` (at 108ad70, whose libraries and pending list are the run's), with dfsbp_1 missing at hot125 and four arcs items on dlclkp_2's GATE holds and dfsbp_1's SET_B removal listed in ``signoff/pending``. Those four tables were written under the former node criterion, and the arcs check found them longer than the cells need, as today's criterion does (``release:former-criterion`` rows of ``signoff/pending``). CI characterises dlclkp_2's CLK to GCLK and power at every use, and its GATE setup runs in the release run only. The libraries under ``lib/`` were made before constraint searches started from a held state (``doc/method.rst``, Constraints), with every run playing its table's prepare steps, and have not been made again since, apart from their energy tables (Power, above).
+dlclkp_2, dlxtn_1 and dfsbp_1 were characterised by the release run of 2026-12-21 on the extracted netlists (``bash tools/release.sh`` at 29f7d8a with ``JOBS=3``, from the block cache of earlier runs of the same catalogue entries), whose libraries are the ones under ``lib/``. ``signoff run signoff/release.toml`` on them ended in ``SIGNOFF OPEN`` (at 108ad70, whose libraries and pending list are the run's), with dfsbp_1 missing at hot125 and four arcs items on dlclkp_2's GATE holds and dfsbp_1's SET_B removal listed in ``signoff/pending``. Those four tables were written under the former node criterion, and the arcs check found them longer than the cells need, as today's criterion does (``miss:release`` rows of ``signoff/pending``). On the libraries under ``lib/`` of 2026-12-22, ``signoff run signoff/release.toml --only arcs`` passes 318 of 322 items and fails on exactly those four, so the release libraries are not signed off. CI characterises dlclkp_2's CLK to GCLK and power at every use, and its GATE setup runs in the release run only. The libraries under ``lib/`` were made before constraint searches started from a held state (``doc/method.rst``, Constraints), with every run playing its table's prepare steps, and have not been made again since, apart from their energy tables (Power, above).
 
 .. list-table:: What each library holds
    :header-rows: 1
@@ -343,7 +343,7 @@ Every constraint table is now studied at several points against a search at 1 ps
 
 The constraint playback of the same run searched each of CI's five typ tables at its four validation points at 1 ps with ``reltol`` 1e-4 (four distinct points for the holds and the removal, and three for the setups, whose cell nearest zero is the slow-slow cell of the geometric-mean point). Every point passed. The largest errors were 0.86 ps (hold fall at 0.051 ns by 0.866 ns, against a bound of 16.2 ps), 0.85 ps (setup fall at the geometric-mean point, against 15.9 ps) and 5.55 ps for the removal (0.79 % of 698.06 ps). Against its bound, the worst was hold fall at 0.051 ns by 0.051 ns, 0.46 ps from -33.21 ps against 2 ps. The 18 searches took 184 runs and 329.5 ngspice CPU seconds, where the 10 ps playback at one point a table took 34 s of stage time at e9d481f.
 
-The release run of this tree was started on 2026-12-21 and had not finished when this record was written, so the release libraries under ``lib/`` are still the ones of the earlier release runs (below). The constraint playback at 1 ps with the added points, the step study of every table at every use and ``signoff run signoff/release.toml`` on libraries made with the study are therefore not yet recorded here, and ``release:constraint:step-study`` in ``signoff/pending`` stands for them.
+The release run of this tree was started on 2026-12-21 and had not finished when this record was written, so the release libraries under ``lib/`` are still the ones of the earlier release runs (below). The constraint playback at 1 ps with the added points, the step study of every table at every use and ``signoff run signoff/release.toml`` on libraries made with the study are therefore not yet recorded here, and ``plan:release:step-study`` in ``signoff/pending`` stands for them.
 
 Kit comparison of the constraint tables
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
