@@ -739,7 +739,7 @@ The architecture's design review (Review of the constraint time step) found grid
 
 ngspice takes one largest step for a whole transient, so the finer step is made with breakpoints on two step sources that are connected to nothing else, on one grid that starts at the first searched edge's 50 % point (``doc/method.rst``, Constraint step and noise study). With the breakpoints on absolute time, the noise study's shifts moved the edges against them and dfrtp_4's setup and hold falls at typ spread by up to 0.37 ps at 5 ps. Anchored at the edge, they spread by at most 0.01 ps.
 
-The cost that finding 26 asked to be measured came out far larger than its estimate. The clean-clone ``.ci/run`` at 538189d pinned to two cores took 93 min 25 s, because all four of dfrtp_4's setup and hold tables at typ miss at 10 ps (0.58 to 0.75 ps against 0.5 ps where they cross zero) and are searched again at 5 ps near their edges, and the study itself took 24.7 ngspice CPU minutes at typ. This stands in ``signoff/pending`` as ``plan:budget:ci-step-study``. The release run of the four cells with the study was started and stopped unfinished (``plan:release:step-study``), so the study's figures at hot125 and cold-40, the playback at 1 ps there and sign-off's view of the rebuilt latch holds are not recorded yet.
+The cost that finding 26 asked to be measured came out far larger than its estimate. The clean-clone ``.ci/run`` at 538189d pinned to two cores took 93 min 25 s, because all four of dfrtp_4's setup and hold tables at typ miss at 10 ps (0.58 to 0.75 ps against 0.5 ps where they cross zero) and are searched again at 5 ps near their edges, and the study itself took 24.7 ngspice CPU minutes at typ. The clean-clone runs of 2026-12-22 at be33708 and ff5d567 ran the same tables at the same steps on two cores in 41 min 46 s and 47 min 54 s (``doc/method.rst``, CI budget). The release run of the four cells with the study was started and stopped unfinished (``plan:release:step-study``), so the study's figures at hot125 and cold-40, the playback at 1 ps there and sign-off's view of the rebuilt latch holds are not recorded yet.
 
 Review of the energy split
 --------------------------

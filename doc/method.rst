@@ -924,7 +924,7 @@ CI budget
 
 A machine of this project's kind has two cores, and CI must end within 60 minutes there, so the sample that CI characterises is chosen to end within 50. The sample is ``ci.rows``. Each row names a cell, a use, a table kind (delay, constraint, power or sigma), an arc (the timing group as PIN/timing_type) and a method. Rows are taken in the architecture's order until the budget is spent: the arc on which each fault must fail, the delay arcs at typ and the clock-to-output arc at every use, every table kind at one use, and then the other arcs at hot125 and cold-40. The calibration, the timestep study and the pin capacitance of a cell always cover all of its arcs, so that a table comes out the same whichever rows select it (they are the shared row below). A row whose tables are not written fails CI's ``rows`` stage, and that stage also fails when ``signoff/jetlvf.toml`` judges other cells than the rows.
 
-The ngspice CPU minutes of each row below come from the run records of the clean-clone runs of ``.ci/run`` pinned to two cores (``taskset -c 0,1``, empty HOME), at 735defa while one or two single-core ngspice runs went on other cores, and at e9d481f, which judges storage nodes by mid-rail and searches clock pulses on both captures, while another clean-clone CI run went on the other six cores for its first 21 minutes, and at 538189d, which studies every constraint table across its points and searches a table that misses again with a finer step near its edges, while the release run and then a second characterisation of the same rows went on the other six cores. The model load of each deck, about 9 s, is not in the run records.
+The ngspice CPU minutes of each row below come from the run records of the clean-clone runs of ``.ci/run`` pinned to two cores (``taskset -c 0,1``, empty HOME), at 735defa while one or two single-core ngspice runs went on other cores, and at e9d481f, which judges storage nodes by mid-rail and searches clock pulses on both captures, while another clean-clone CI run went on the other six cores for its first 21 minutes, and at 538189d, which studies every constraint table across its points and searches a table that misses again with a finer step near its edges, while the release run and then a second characterisation of the same rows went on the other six cores, and at ff5d567, which waits for the supply to settle after each measured edge and splits each event's energy between the tables that a reader adds. The model load of each deck, about 9 s, is not in the run records.
 
 .. list-table::
    :header-rows: 1
@@ -933,51 +933,61 @@ The ngspice CPU minutes of each row below come from the run records of the clean
      - CPU minutes (735defa)
      - CPU minutes (e9d481f)
      - CPU minutes (538189d)
+     - CPU minutes (ff5d567)
      - Why it is in the sample
    * - dfrtp_4, typ, constraint, D/hold_rising
      - 15.20
      - 13.54
      - 43.06
+     - 24.24
      - the setup-for-hold fault fails on it
    * - dfrtp_4, typ, constraint, D/setup_rising
      - 15.14
      - 14.17
      - 44.33
+     - 24.24
      - the fault writes its tables into the hold group
    * - dfrtp_4, typ, constraint, RESET_B/removal_rising
      - 2.59
      - 2.04
      - 6.03
+     - 3.18
      - the hold-off criterion with a storage node, whose written value ``tests/test_disturb.py`` simulates again
    * - dfrtp_4, typ, delay, Q/rising_edge and Q/clear
      - 1.79 and 5.85
      - 1.53 and 4.53
      - 2.05 and 6.43
+     - 0.88 and 2.79
      - the kit median at typ
    * - dlclkp_2, typ, delay, GCLK/combinational
      - 0.83
      - 0.79
      - 0.57
+     - 0.47
      - the kit median at typ
    * - dfrtp_4 and dlclkp_2, hot125 and cold-40, delay, clock to output
      - 2.79, 2.75, 2.52 and 2.80
      - 2.01, 2.03, 2.28 and 2.12
      - 2.60, 2.68, 2.95 and 2.93
+     - dfrtp_4 1.27 and 1.29, dlclkp_2 1.32 and 1.28
      - the timed paths and sign-off's arc playback at every use
    * - power, both cells at every use
      - 2.42
      - 2.08
      - 2.49
+     - 1.09
      - every table kind at one use, and the other arcs
    * - shared: calibration, timestep study, constraint start states and capacitance, both cells at every use
      - 9.24
      - 6.78
      - 10.40
+     - 4.68
      - every use
    * - all
      - 63.93
      - 53.90
      - 126.52
+     - 66.73
      -
 
 The run at 735defa passed with ``SIGNOFF PASS`` in 47 min 36 s, and the run at e9d481f in 42 min 23 s, with the setup-for-hold fault caught. Their stages took the times below. The removal table at typ has the same 760 runs under the new node rule and came out 6 by 6 instead of 6 by 7. The other rows ran the same blocks as at 735defa, so their smaller CPU at e9d481f is the machine's spread between runs (below), not a change of cost. The run before it, at 3a7f166 with every search playing its prepare steps and dlclkp_2's GATE setup in the sample, took 65 min 41 s, and its rows took 88.7 CPU minutes. The held start of the searches (Constraints) took dfrtp_4's typ hold from 26.96 to 15.20 CPU minutes and its setup from 20.95 to 15.14, for about the same runs (4,950 and 4,160). The CPU that the same blocks take varies by up to 1.7 times from one run to the next on this machine (dfrtp_4's typ hold took 15.88 CPU minutes at 1730574 and 26.96 at 3a7f166 for the same 5,023 runs). The hold at 735defa took 0.57 of the time points of 3a7f166 and the setup 0.76, so the run above was made at about the slow speed of 3a7f166, and a fast run ends earlier.
@@ -989,52 +999,66 @@ The run at 735defa passed with ``SIGNOFF PASS`` in 47 min 36 s, and the run at e
      - Two cores, 735defa (s)
      - Two cores, e9d481f (s)
      - Two cores, 538189d (s)
+     - Two cores, ff5d567 (s)
    * - install (venv and the project)
      - 44
      - 33
      - 40
+     - 18
    * - unit tests
      - 47
      - 39
      - 80
+     - 35
    * - extraction of the six cells and comparison
      - 4
      - 2
      - 4
-   * - characterisation, typ, hot125 and cold-40 side by side (at e9d481f typ 1,981, hot125 858, cold-40 847; at 538189d typ 4,639, hot125 1,166, cold-40 1,197)
+     - 1
+   * - characterisation, typ, hot125 and cold-40 side by side (at e9d481f typ 1,981, hot125 858, cold-40 847; at 538189d typ 4,639, hot125 1,166, cold-40 1,197; at ff5d567 typ 2,347, hot125 478, cold-40 530)
      - 2,355
      - 1,983
      - 4,641
+     - 2,348
    * - rows written and judged
      - 2
      - 2
      - 2
+     - 1
    * - constraint playback at three uses
      - 28
      - 34
      - 192
+     - 98
    * - timed paths at three uses, side by side
      - 53
      - 52
      - 52
+     - 31
    * - Yosys mapping at three uses
      - 1
      - 2
      - 1
+     - 0
    * - slow tests, two pytest processes side by side
      - 256
      - 335
      - 427
+     - 240
    * - ``signoff run signoff/jetlvf.toml``, with the setup-for-hold fault
      - 66
      - 61
      - 166
+     - 102
    * - all
      - 2,856
      - 2,543
      - 5,605
+     - 2,874
 
-The run at 538189d took 93 min 25 s, far past the 60 minutes (``plan:budget:ci-step-study``). Its sign-off caught the setup-for-hold fault and failed only on the rebuilt check, because ``lib/ci`` still held the libraries of the tree before, which that run's libraries then replaced. Its typ characterisation alone took 4,641 s. dfrtp_4's four setup and hold tables at typ miss the step study at 10 ps and are searched again at 5 ps near their edges (``doc/results.rst``, The constraint time step). Of the 93.42 ngspice CPU minutes of the three typ constraint rows, the noise study took 11.39, the 1 ps step study 13.34, the line searches at both steps 17.59, the reference study 3.81, the grid 18.04 and the probes 29.24. The probes, every one of them at 5 ps near the edges, took 0.40 CPU s a run. The constraint playback at 1 ps with four points a table took 192 s against 34 s. The slow tests grew by 92 s, and the converged search of dlclkp_2's hold at hot125 (``tests/test_step_study.py``) is new among them. The tree at 2a6597e, which differs from 538189d by ``lib/ci``, ``signoff/pending`` and the documents only, passed on a clean clone with an empty HOME on six cores (``taskset -c 2-7``) in 45 min 24 s, ending in ``SIGNOFF PASS`` with the setup-for-hold fault caught: install 43 s, unit tests 74 s, extraction 1 s, characterisation 1,918 s (typ 1,916, hot125 450, cold-40 474), rows 2 s, playback 95 s, paths 36 s, mapping 1 s, slow tests 408 s and sign-off 146 s. A release run went on the other two cores for its last 32 minutes.
+The clean-clone runs of ``.ci/run`` with an empty HOME at be33708 (``taskset -c 0,1``) and at ff5d567 (``taskset -c 2,3``, its first 28 minutes beside the first run) on 2026-12-22 passed with ``SIGNOFF PASS`` and the setup-for-hold fault caught, in 41 min 46 s and 47 min 54 s. The first run's stages took 22, 36, 2, 2,082 (typ 2,081, hot125 562, cold-40 595), 0, 79, 22, 0, 187 and 76 s in the order of the table, and its rows 59.20 CPU minutes. The two trees differ only in how the energy of an output arc is split, which adds level measures to dfsbp_1's points alone, so the CPU of the same blocks moved by 1.2 times between the two runs (dfrtp_4's typ hold 20.20 and 24.24 CPU minutes for the same 6,721 runs). The windows that wait for the supply to settle cost 1.01 to 1.05 times the time points of a delay point (Power). The typ constraint rows ran the same tables, studies and 5 ps steps as at 538189d, in 0.47 to 0.56 of its CPU, so most of the 93 minutes of that run was the release run and the second characterisation beside it.
+
+The run at 538189d took 93 min 25 s, far past the 60 minutes. Its sign-off caught the setup-for-hold fault and failed only on the rebuilt check, because ``lib/ci`` still held the libraries of the tree before, which that run's libraries then replaced. Its typ characterisation alone took 4,641 s. dfrtp_4's four setup and hold tables at typ miss the step study at 10 ps and are searched again at 5 ps near their edges (``doc/results.rst``, The constraint time step). Of the 93.42 ngspice CPU minutes of the three typ constraint rows, the noise study took 11.39, the 1 ps step study 13.34, the line searches at both steps 17.59, the reference study 3.81, the grid 18.04 and the probes 29.24. The probes, every one of them at 5 ps near the edges, took 0.40 CPU s a run. The constraint playback at 1 ps with four points a table took 192 s against 34 s. The slow tests grew by 92 s, and the converged search of dlclkp_2's hold at hot125 (``tests/test_step_study.py``) is new among them. The tree at 2a6597e, which differs from 538189d by ``lib/ci``, ``signoff/pending`` and the documents only, passed on a clean clone with an empty HOME on six cores (``taskset -c 2-7``) in 45 min 24 s, ending in ``SIGNOFF PASS`` with the setup-for-hold fault caught: install 43 s, unit tests 74 s, extraction 1 s, characterisation 1,918 s (typ 1,916, hot125 450, cold-40 474), rows 2 s, playback 95 s, paths 36 s, mapping 1 s, slow tests 408 s and sign-off 146 s. A release run went on the other two cores for its last 32 minutes.
 
 The slow tests grew by 79 s with the second simulations of the changed criteria (``tests/test_cells.py``), which run one deck each at typ. The same tree at e9d481f on a clean clone with an empty HOME on the other six cores (``taskset -c 2-7``) passed in 20 min 41 s with ``SIGNOFF PASS``.
 
