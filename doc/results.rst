@@ -1,7 +1,7 @@
 Results
 =======
 
-Two runs of 2026-12-20 give the figures below. The delay, capacitance, power and path figures come from the clean-clone run of ``.ci/run`` at dfcb6fc, which characterised dfrtp_4 on the extracted netlist at each use, and from the stages that follow it in the same run: ``jetlvf playback``, ``jetlvf paths``, ``jetlvf map`` and ``signoff run signoff/jetlvf.toml`` (signoff 1.6c). The delay and transition tables, pin capacitance and power of every later run are the same, because their blocks have not changed. The constraint figures come from the release run of this tree (``bash tools/release.sh`` at 1730574), which wrote the libraries under ``lib/`` with every row of ``release.rows``. CI repeats the sample of ``ci.rows`` on every landing.
+Two runs of 2026-12-20 give the figures below. The delay, capacitance, power and path figures come from the clean-clone run of ``.ci/run`` at dfcb6fc, which characterised dfrtp_4 on the extracted netlist at each use, and from the stages that follow it in the same run: ``jetlvf playback``, ``jetlvf paths``, ``jetlvf map`` and ``signoff run signoff/jetlvf.toml`` (signoff 1.6c). The delay and transition tables, pin capacitance and leakage of every later run are the same, because their blocks have not changed. The energy tables were written again on 2026-12-22 (Power). The constraint figures come from the release run of this tree (``bash tools/release.sh`` at 1730574), which wrote the libraries under ``lib/`` with every row of ``release.rows``. CI repeats the sample of ``ci.rows`` on every landing.
 
 Sign-off
 --------

@@ -8,7 +8,7 @@ A cell list (`cells.txt`, one full cell name a line) selects catalogue entries u
 
 For every cell and use one ngspice deck is built from the templates in `templates/`. It loads the combined sky130 models once, includes the cell's netlist (by default the Magic extraction in `netlists/extracted/`), and runs every slew and load point in a `.control` loop that changes the load with `alter` and the input edges by altering the PWL vector of each source. A deck is made of blocks (calibration, timestep study, grid, probes, refinement rounds, leakage, input power). Each block's results are cached under `build/cache` by the SHA-256 of its own text, the deck's common part (models, section, supply, temperature, options), the netlist text, the model path and the ngspice version. Any ngspice line that starts with `Error`, other than a failed measurement, fails the deck. A failed measurement is never given a value, and its arc is left out of the library and reported.
 
-Delays are taken at the header's 50 % thresholds and slews at its 20 % and 80 % thresholds, with a linear input ramp of slew / 0.6. After the grid run every cell of a table is probed at its centre, and where bilinear interpolation misses the probe by more than 2.5 % or 1 ps the midpoints are added and run, for at most three rounds. A table that still misses keeps its arc out of the library. Setup, hold, recovery, removal and pulse-width tables are found by searches on the offset between two edges, each judged by the criterion of its kind. Their index values start from the kit's and are placed from searches along the table's edges, where each search starts from a forecast of its value, and every cell of the placed grid is then probed at its centre and refined for at most two rounds. Leakage is the supply current of each static state in the catalogue, and internal energy the supply charge of an edge times VDD, less leakage and the load's charge. The method and its measured figures are in `doc/method.rst`, the results in `doc/results.rst`, and the design review in `doc/design_review.rst`.
+Delays are taken at the header's 50 % thresholds and slews at its 20 % and 80 % thresholds, with a linear input ramp of slew / 0.6. After the grid run every cell of a table is probed at its centre, and where bilinear interpolation misses the probe by more than 2.5 % or 1 ps the midpoints are added and run, for at most three rounds. A table that still misses keeps its arc out of the library. Setup, hold, recovery, removal and pulse-width tables are found by searches on the offset between two edges, each judged by the criterion of its kind. Their index values start from the kit's and are placed from searches along the table's edges, where each search starts from a forecast of its value, and every cell of the placed grid is then probed at its centre and refined for at most two rounds. Leakage is the supply current of each static state in the catalogue, and internal energy the supply charge of an edge times VDD, less leakage and the charge that rising outputs take into their loads, counted until the supply has settled. An output's table holds its event less the related pin's own energy, shared among the outputs that move, so that a reader adding the pin's and the outputs' tables counts the event once. The method and its measured figures are in `doc/method.rst`, the results in `doc/results.rst`, and the design review in `doc/design_review.rst`.
 
 ## Tools
 
