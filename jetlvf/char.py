@@ -250,8 +250,7 @@ class Bench:
             names.append(f"{key}_{supply}")
         if settling:
             settle_measures, settle_names = self.settle_measures(key, events, stop, step)
-            supply_measures, supply_names = power.settle_measures(key, out, measured.start, end - measured.start,
-                                                                  seconds)
+            supply_measures, supply_names = power.settle_measures(key, out, measured.start, end - measured.start)
             measures += settle_measures + supply_measures
             names += settle_names + supply_names
         loads = {pin: self.first_load for pin in self.entry.outputs}

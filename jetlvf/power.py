@@ -102,7 +102,7 @@ def settle_checks(window_ns):
     return [check for check in SETTLE_CHECKS_NS if check <= window_ns - 1.0]
 
 
-def settle_measures(key, output, start_ns, window_ns, seconds):
+def settle_measures(key, output, start_ns, window_ns):
     """Supply charge and output level at each check time after the measured edge's start."""
     measures, names = [], []
     for number, check in enumerate(settle_checks(window_ns)):

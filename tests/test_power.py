@@ -416,7 +416,7 @@ def test_a_window_too_short_to_judge_stops_the_run():
 
 
 def test_settling_measures_name_each_check_and_the_tail():
-    measures, names = power.settle_measures("k", "GCLK", 20.0, 10.0, deck.seconds)
+    measures, names = power.settle_measures("k", "GCLK", 20.0, 10.0)
     checks = power.settle_checks(10.0)
     assert len(names) == 3 * len(checks)
     assert "meas tran k_c0_vvpwr integ i(vvpwr) from=20n to=20.1n" in measures
@@ -635,29 +635,10 @@ def test_gclk_fall_energy_after_gate_low_against_a_second_simulation(tmp_path):
     cell = written_library(gate_cell)
     slews, loads, values = power_table(cell, "GCLK", "CLK", "fall_power")
     i, j = 1, 0
-    slew, load = slews[i], loads[j]
-    clock_energy = pin_energy(cell, "CLK", "fall_power", slew)
-    vdd = corners.load("typ").vdd
-    ramp = slew / 0.6
-    sharp = 0.0167
-    window = 10.0
-    clock = pwl((0, 0), (1, 0), (1 + sharp, vdd), (11, vdd), (11 + ramp, 0))
-    gate = pwl((0, vdd), (6, vdd), (6 + sharp, 0))
-    second_simulation(tmp_path, "power_dlclkp_2.sp", cell=gate_cell, clk_pwl=clock, gate_pwl=gate, load=load,
-                      stop=11 + window + 1)
-    wave = np.loadtxt(tmp_path / "wave.txt")
-    before = wave[wave[:, 0] <= 11e-9]
-    assert before[-1, 1] > 0.99 * vdd
-    assert wave[-1, 1] < 0.01 * vdd
-
-    # leakage is the supply current over the window's last ns
-    time, supply = wave[:, 0], -(wave[:, 3] + wave[:, 5])
-    last = (time >= (10 + window) * 1e-9) & (time <= (11 + window) * 1e-9)
-    leakage = np.trapezoid(supply[last], time[last]) / (time[last][-1] - time[last][0])
-    energy = {span: energy_in_window(wave, 11, 11 + span, vdd) - leakage * span * 1e-9 * vdd * 1e12
-              for span in (window / 2, window)}
-    assert energy[window / 2] == pytest.approx(energy[window], rel=0.005)
-    assert values[i][j] + clock_energy == pytest.approx(energy[window], rel=0.05)
+    clock_energy = pin_energy(cell, "CLK", "fall_power", slews[i])
+    gate_low = Event(gate_cell, {"CLK": 0, "GATE": 1}, [("CLK", 1), ("GATE", 0)], ("CLK", 0), {"GCLK": 0})
+    energy = event_energy(tmp_path, gate_low, slews[i], loads[j])
+    assert values[i][j] + clock_energy == pytest.approx(energy, rel=0.05)
 
 
 # ONE EVENT AS A READER ADDS IT
@@ -710,11 +691,14 @@ def reader_sum(cell, event):
     return parts
 
 
-def event_energy(tmp_path, event):
-    """Supply energy of the event in pJ less leakage and the charge that rising outputs take into their loads."""
+def event_energy(tmp_path, event, slew=EVENT_SLEW, load=EVENT_LOAD):
+    """Supply energy of the event in pJ less leakage and the charge that rising outputs take into their loads.
+
+    The measured edge has the given slew and every output the given load, in ns and pF.
+    """
     entry = catalogue.load(event.cell)
     use = corners.load("typ")
-    vdd, sharp, ramp = use.vdd, 0.0167, EVENT_SLEW / 0.6
+    vdd, sharp, ramp = use.vdd, 0.0167, slew / 0.6
     corners_of = {pin: [(0, level * vdd)] for pin, level in event.start.items()}
     levels = dict(event.start)
     time = 0.0
@@ -724,7 +708,7 @@ def event_energy(tmp_path, event):
         corners_of[pin] += [(time, levels[pin] * vdd), (time + edge_ramp, level * vdd)]
         levels[pin] = level
     sources = "\n".join(f"v{pin.lower()} {pin} 0 pwl({pwl(*points)})" for pin, points in corners_of.items())
-    loads = "\n".join(f"c{output.lower()} {output} 0 {EVENT_LOAD}p" for output in entry.outputs)
+    loads = "\n".join(f"c{output.lower()} {output} 0 {load}p" for output in entry.outputs)
     probes = " ".join(f"v({output})" for output in entry.outputs)
     second_simulation(tmp_path, "power_event.sp", cell=event.cell, subckt=event.cell, sources=sources, loads=loads,
                       probes=probes, ports=" ".join(entry.ports), stop=time + EVENT_WINDOW + 1)
@@ -745,7 +729,7 @@ def event_energy(tmp_path, event):
     for span in (EVENT_WINDOW / 2, EVENT_WINDOW):
         inside = (seconds >= time * 1e-9) & (seconds <= (time + span) * 1e-9)
         charge = np.trapezoid(supply[inside], seconds[inside]) - leakage * span * 1e-9
-        taken = sum(EVENT_LOAD * 1e-12 * (level_at(output, time + span) - level_at(output, time))
+        taken = sum(load * 1e-12 * (level_at(output, time + span) - level_at(output, time))
                     for output, after in event.outputs.items() if after)
         energy[span] = (charge - taken) * vdd * 1e12
     assert energy[EVENT_WINDOW / 2] == pytest.approx(energy[EVENT_WINDOW], rel=0.005)
